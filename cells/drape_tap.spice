@@ -1,0 +1,3 @@
+* Well and substrate ties under the rails
+.subckt drape_tap VDD VSS
+.ends

@@ -1,0 +1,102 @@
+// drape: one cell from netlist to GDS and LEF
+#include "drape.h"
+
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include "cell.h"
+#include "draw/draw.h"
+#include "place/place.h"
+#include "route/route.h"
+#include "write/write.h"
+
+namespace drape {
+
+namespace {
+
+void writeFile(const std::string &path, const std::string &content) {
+  std::filesystem::path target(path);
+  if (target.has_parent_path())
+    std::filesystem::create_directories(target.parent_path());
+  std::string temporary = path + ".part";
+  {
+    std::ofstream out(temporary, std::ios::binary);
+    out << content;
+    if (!out)
+      throw std::runtime_error("cannot write " + path);
+  }
+  std::filesystem::rename(temporary, path);
+}
+
+void printStages(const std::vector<StageReport> &stages) {
+  for (const auto &stage : stages)
+    std::fprintf(stderr, "  stage %-6s %-10s objective %.0f bound %.0f work %.3f\n", stage.name.c_str(),
+                 stage.status.c_str(), stage.objective, stage.bound, stage.deterministicTime);
+}
+
+} // namespace
+
+int runDrape(const Options &options) {
+  auto start = std::chrono::steady_clock::now();
+  std::string stage = "rules";
+
+  // a failed run leaves none of its outputs behind
+  for (const auto &path : {options.gdsPath, options.lefPath, options.reportPath})
+    if (!path.empty())
+      std::filesystem::remove(path);
+
+  try {
+    Rules rules = Rules::fromKitRoot(options.kitRoot);
+    stage = "template";
+    Template tmpl = readTemplate(options.templatePath);
+    stage = "netlist";
+    Netlist netlist = readNetlist(options.netlistPath, options.cell);
+
+    CellContext cell{rules, tmpl, netlist, {}, options.ties, {}, {}, 0, {}, {}};
+    cell.solver.seed = tmpl.seed;
+    cell.solver.deterministicTime = options.deterministicTime >= 0 ? options.deterministicTime : tmpl.deterministicTime;
+    stage = "template";
+    cell.frame = makeFrame(cell);
+
+    stage = "place";
+    placeCell(cell);
+    stage = "route";
+    Routed routed;
+    if (cell.fingers.empty()) {
+      routed.sites = 1;
+      routed.width = tmpl.siteWidth;
+    } else {
+      routed = routeCell(cell);
+    }
+    stage = "draw";
+    Drawn drawn = drawCell(cell, routed);
+
+    stage = "write";
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::string gds = gdsBytes(drawn, rules);
+    std::string lef = lefText(drawn, tmpl);
+    std::string report = reportJson(cell, &drawn, "", seconds, routed.usage);
+    writeFile(options.gdsPath, gds);
+    writeFile(options.lefPath, lef);
+    if (!options.reportPath.empty())
+      writeFile(options.reportPath, report);
+    std::fprintf(stderr, "drape: %s drawn, %d sites (%.2f um), %.1f s\n", options.cell.c_str(), drawn.sites,
+                 double(drawn.width) / 1000.0, seconds);
+    printStages(cell.stages);
+    return 0;
+  } catch (const StageError &error) {
+    std::fprintf(stderr, "drape: %s failed in stage %s: %s\n", options.cell.c_str(), stage.c_str(), error.what());
+    printStages({error.report});
+  } catch (const std::exception &error) {
+    std::fprintf(stderr, "drape: %s failed in stage %s: %s\n", options.cell.c_str(), stage.c_str(), error.what());
+  }
+  for (const auto &path : {options.gdsPath, options.lefPath, options.reportPath})
+    if (!path.empty())
+      std::filesystem::remove(path);
+  return 1;
+}
+
+} // namespace drape

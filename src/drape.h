@@ -1,0 +1,17 @@
+// drape entry point
+#pragma once
+
+#include <string>
+
+namespace drape {
+
+struct Options {
+  std::string kitRoot, templatePath, netlistPath, cell, gdsPath, lefPath, reportPath;
+  double deterministicTime = -1;  // below zero: the template's
+  bool ties = false;
+};
+
+// Draw one cell; returns the process exit code
+int runDrape(const Options &options);
+
+} // namespace drape

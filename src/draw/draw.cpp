@@ -1,0 +1,153 @@
+// Cell drawing
+#include "draw/draw.h"
+
+#include <algorithm>
+#include <functional>
+#include <set>
+
+namespace drape {
+
+namespace {
+
+// Union area of touching groups on one layer, on the rule grid
+std::vector<std::pair<int64_t, std::string>> pieceAreas(const std::vector<Shape> &shapes, Lay lay, int64_t grid) {
+  std::vector<const Shape *> layer;
+  for (const auto &shape : shapes)
+    if (shape.lay == lay)
+      layer.push_back(&shape);
+  std::vector<int> group(layer.size());
+  for (size_t i = 0; i < layer.size(); ++i)
+    group[i] = int(i);
+  std::function<int(int)> root = [&](int i) { return group[i] == i ? i : group[i] = root(group[i]); };
+  for (size_t i = 0; i < layer.size(); ++i)
+    for (size_t j = i + 1; j < layer.size(); ++j)
+      if (touches(layer[i]->rect, layer[j]->rect))
+        group[root(int(i))] = root(int(j));
+
+  std::map<int, std::vector<const Shape *>> pieces;
+  for (size_t i = 0; i < layer.size(); ++i)
+    pieces[root(int(i))].push_back(layer[i]);
+  std::vector<std::pair<int64_t, std::string>> areas;
+  for (const auto &[id, members] : pieces) {
+    Rect box = members.front()->rect;
+    for (const auto *shape : members)
+      box = spanning(box, shape->rect);
+    int64_t columns = box.width() / grid, rows = box.height() / grid;
+    std::vector<char> filled(size_t(columns * rows), 0);
+    for (const auto *shape : members)
+      for (int64_t row = (shape->rect.y0 - box.y0) / grid; row < (shape->rect.y1 - box.y0) / grid; ++row)
+        for (int64_t column = (shape->rect.x0 - box.x0) / grid; column < (shape->rect.x1 - box.x0) / grid; ++column)
+          filled[size_t(row * columns + column)] = 1;
+    int64_t count = std::count(filled.begin(), filled.end(), 1);
+    std::string net;
+    for (const auto *shape : members)
+      if (!shape->net.empty())
+        net = shape->net;
+    areas.push_back({count * grid * grid, net});
+  }
+  return areas;
+}
+
+} // namespace
+
+Drawn drawCell(CellContext &cell, const Routed &routed) {
+  const Rules &r = cell.rules;
+  const Template &t = cell.tmpl;
+  const Frame &f = cell.frame;
+  Drawn drawn;
+  drawn.cell = cell.netlist.cell;
+  drawn.sites = routed.sites;
+  drawn.width = routed.width;
+  drawn.height = t.siteHeight;
+  drawn.shapes = routed.shapes;
+  drawn.ports = cell.netlist.ports;
+  int64_t width = drawn.width, height = drawn.height;
+
+  // rails, each its own pin
+  for (auto [net, track] : {std::pair{std::string("VSS"), t.vssTrack}, std::pair{std::string("VDD"), t.vddTrack}}) {
+    Rect rail{0, t.trackY(track) - t.railWidth / 2, width, t.trackY(track) + t.railWidth / 2};
+    drawn.shapes.push_back({Lay::Metal1, rail, net});
+    drawn.pins.push_back({net, rail});
+  }
+  for (const auto &pin : routed.pins)
+    drawn.pins.push_back(pin);
+
+  // ties under the rails
+  bool pmos = std::any_of(cell.fingers.begin(), cell.fingers.end(),
+                          [](const Finger &finger) { return finger.type == DeviceType::Pmos; });
+  int64_t nwellOverhang = f.nwellOverhang;
+  if (cell.ties) {
+    int64_t contact = r.length("Cnt_a"), step = contact + r.length("Cnt_b");
+    int64_t margin = (r.length("Cnt_b") + 1) / 2;
+    int count = int((width - 2 * margin + r.length("Cnt_b")) / step);
+    if (count < 1)
+      throw DrawError("tie cell is too narrow for a contact");
+    int64_t total = count * contact + (count - 1) * r.length("Cnt_b");
+    int64_t start = ceilTo((width - total) / 2, r.grid());
+    for (auto [net, track] : {std::pair{std::string("VSS"), t.vssTrack}, std::pair{std::string("VDD"), t.vddTrack}}) {
+      int64_t y = t.trackY(track);
+      drawn.shapes.push_back({Lay::Activ, {0, y - f.tieHalfHeight, width, y + f.tieHalfHeight}, net});
+      for (int i = 0; i < count; ++i)
+        drawn.shapes.push_back({Lay::Cont, {start + i * step, y - contact / 2, start + i * step + contact, y + contact / 2}, net});
+    }
+    int64_t psdHalf = std::max(f.tieHalfHeight + r.length("pSD_c1"),
+                               ceilTo((r.area("pSD_k") + 2 * width - 1) / (2 * width), r.grid()));
+    drawn.shapes.push_back({Lay::PSD, {0, -psdHalf, width, psdHalf}, ""});
+    nwellOverhang = std::max(nwellOverhang, r.length("NW_e"));
+  }
+
+  // implant and well bands
+  if (pmos)
+    drawn.shapes.push_back({Lay::PSD, {0, f.psdBottom, width, f.psdTop}, ""});
+  if (pmos || cell.ties)
+    drawn.shapes.push_back({Lay::NWell, {-nwellOverhang, f.nwellBottom, width + nwellOverhang, f.nwellTop}, ""});
+  drawn.shapes.push_back({Lay::Boundary, {0, 0, width, height}, ""});
+
+  // labels on every pin
+  for (const auto &pin : drawn.pins) {
+    drawn.shapes.push_back({Lay::Metal1Pin, pin.rect, pin.net});
+    drawn.labels.push_back({pin.net, (pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2});
+  }
+
+  // port directions: a port reaching only gates is an input
+  std::set<std::string> onDiffusion;
+  for (const auto &finger : cell.fingers) {
+    onDiffusion.insert(finger.source);
+    onDiffusion.insert(finger.drain);
+  }
+  for (const auto &port : cell.netlist.ports) {
+    if (port == "VDD" || port == "VSS")
+      drawn.directions[port] = "INOUT";
+    else if (t.clockTracks.count(port) || !onDiffusion.count(port))
+      drawn.directions[port] = "INPUT";
+    else
+      drawn.directions[port] = "OUTPUT";
+  }
+
+  // minimum areas of every piece
+  struct AreaRule {
+    Lay lay;
+    const char *rule;
+  };
+  for (const auto &check : {AreaRule{Lay::Metal1, "M1_d"}, AreaRule{Lay::Metal2, "Mn_d"}, AreaRule{Lay::Poly, "Gat_e"},
+                            AreaRule{Lay::Activ, "Act_d"}, AreaRule{Lay::PSD, "pSD_k"}})
+    for (const auto &[area, net] : pieceAreas(drawn.shapes, check.lay, r.grid()))
+      if (area < r.area(check.rule))
+        throw DrawError(std::string(layName(check.lay)) + " piece of net " + (net.empty() ? "-" : net) + " has area " +
+                        std::to_string(area) + " nm2, under " + check.rule);
+
+  // one copy of each shape, in a fixed order
+  std::sort(drawn.shapes.begin(), drawn.shapes.end(), [](const Shape &a, const Shape &b) {
+    return std::tie(a.lay, a.rect.x0, a.rect.y0, a.rect.x1, a.rect.y1, a.net) <
+           std::tie(b.lay, b.rect.x0, b.rect.y0, b.rect.x1, b.rect.y1, b.net);
+  });
+  drawn.shapes.erase(std::unique(drawn.shapes.begin(), drawn.shapes.end(),
+                                 [](const Shape &a, const Shape &b) {
+                                   return a.lay == b.lay && a.rect.x0 == b.rect.x0 && a.rect.y0 == b.rect.y0 &&
+                                          a.rect.x1 == b.rect.x1 && a.rect.y1 == b.rect.y1;
+                                 }),
+                     drawn.shapes.end());
+  return drawn;
+}
+
+} // namespace drape

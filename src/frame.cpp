@@ -1,0 +1,105 @@
+// Cell frame from template and rules
+#include "cell.h"
+
+#include <algorithm>
+
+namespace drape {
+
+const char *layName(Lay lay) {
+  switch (lay) {
+  case Lay::Activ: return "Activ";
+  case Lay::Poly: return "GatPoly";
+  case Lay::Cont: return "Cont";
+  case Lay::Metal1: return "Metal1";
+  case Lay::Via1: return "Via1";
+  case Lay::Metal2: return "Metal2";
+  case Lay::PSD: return "pSD";
+  case Lay::NWell: return "NWell";
+  case Lay::Metal1Pin: return "Metal1.pin";
+  case Lay::Boundary: return "prBoundary";
+  }
+  return "?";
+}
+
+Frame makeFrame(CellContext &cell) {
+  const Rules &r = cell.rules;
+  const Template &t = cell.tmpl;
+  int64_t grid = r.grid();
+  Frame frame;
+
+  // column pitch: contact to gate, and Metal1 between neighbouring strips
+  int64_t longest = 0;
+  for (const auto &device : cell.netlist.devices)
+    longest = std::max(longest, device.length);
+  if (longest == 0)
+    longest = r.length("Gat_a");
+  struct Candidate {
+    int64_t value;
+    const char *rule;
+  };
+  std::vector<Candidate> pitch = {
+      {ceilTo((r.length("Cnt_a") + 2 * r.length("Cnt_f") + longest + 1) / 2, grid), "Cnt_f"},
+      {ceilTo((r.length("M1_a") + r.length("M1_b") + 1) / 2, grid), "M1_b"},
+      {ceilTo((r.length("Cnt_a") + r.length("Cnt_b") + 1) / 2, grid), "Cnt_b"},
+  };
+  auto widest = std::max_element(pitch.begin(), pitch.end(),
+                                 [](const Candidate &a, const Candidate &b) { return a.value < b.value; });
+  frame.halfPitch = widest->value;
+  cell.bindings.push_back({widest->rule, "diffusion contact column to gate column"});
+
+  // diffusion breaks: empty gate slots between two Activ runs
+  int64_t contactActiv = r.length("Cnt_a") + 2 * r.length("Cnt_c");
+  while (2 * frame.breakSlots * frame.halfPitch - contactActiv < r.length("Act_b"))
+    ++frame.breakSlots;
+  if (2 * frame.breakSlots * frame.halfPitch - contactActiv == r.length("Act_b"))
+    cell.bindings.push_back({"Act_b", "Activ runs across one empty gate slot"});
+
+  // side clearance of the first column: every inner shape a full space from the side
+  int64_t activHalf = r.length("Cnt_a") / 2 + r.length("Cnt_c");
+  std::vector<Candidate> side = {
+      {activHalf + r.length("Act_b"), "Act_b"},
+      {r.length("M1_a") / 2 + r.length("M1_b"), "M1_b"},
+      {(r.length("Cnt_a") + 2 * r.length("Cnt_d")) / 2 + r.length("Gat_b"), "Gat_b"},
+  };
+  auto sideWidest = std::max_element(side.begin(), side.end(),
+                                     [](const Candidate &a, const Candidate &b) { return a.value < b.value; });
+  frame.firstColumnX = ceilTo(sideWidest->value, grid);
+  cell.bindings.push_back({sideWidest->rule, "inner shapes to the cell side"});
+  cell.bindings.push_back({"Cnt_c", "Activ enclosure of diffusion contacts"});
+  cell.bindings.push_back({"Gat_c", "gate extension over Activ"});
+  cell.bindings.push_back({"M1_c1", "Metal1 endcap over contacts"});
+
+  // rows: a gate contact on the row's own track keeps Cnt_e from the Activ
+  int64_t contactReach = r.length("Cnt_e") + r.length("Cnt_a") / 2;
+  frame.nmosTop = t.trackY(t.nmosBelowTrack) - contactReach;
+  frame.pmosBottom = t.trackY(t.pmosAboveTrack) + contactReach;
+  cell.bindings.push_back({"Cnt_e", "Activ rows to the gate-contact tracks"});
+
+  // ties under the rails, implant and well bands
+  frame.tieHalfHeight = activHalf;
+  int64_t top = t.siteHeight;
+  frame.psdBottom = t.nwellFrom;
+  frame.psdTop = top - frame.tieHalfHeight - r.length("pSD_d1");
+  frame.nwellBottom = t.nwellFrom;
+  frame.nwellTop = top + frame.tieHalfHeight + r.length("NW_e");
+  frame.nwellOverhang = std::max<int64_t>(0, r.length("NW_c") - (frame.firstColumnX - activHalf));
+
+  // largest device widths that keep contacts off the rails and Activ inside pSD
+  int64_t railEdge = t.railWidth / 2;
+  int64_t lowestContact = railEdge + r.length("M1_b") + r.length("M1_c1");
+  frame.maxNmosWidth = frame.nmosTop - (lowestContact - r.length("Cnt_c"));
+  frame.maxPmosWidth = frame.psdTop - std::max(r.length("pSD_c"), r.length("pSD_i")) - frame.pmosBottom;
+
+  // template and rules must agree
+  if (frame.nwellBottom - frame.nmosTop < r.length("NW_d"))
+    throw TemplateError("NWell band starts closer to the NMOS row than NW_d");
+  if (frame.pmosBottom - frame.nwellBottom < r.length("NW_c"))
+    throw TemplateError("PMOS row starts closer to the NWell edge than NW_c");
+  if (frame.psdBottom - (frame.nmosTop + r.length("Gat_c")) < r.length("pSD_j"))
+    throw TemplateError("pSD band starts closer to the NMOS gates than pSD_j");
+  if (frame.pmosBottom - r.length("Gat_c") - frame.psdBottom < r.length("pSD_i"))
+    throw TemplateError("pSD band does not enclose the PMOS gates by pSD_i");
+  return frame;
+}
+
+} // namespace drape

@@ -1,0 +1,954 @@
+// Cell routing as one CP-SAT model
+#include "route/route.h"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <cstdlib>
+#include <set>
+
+namespace drape {
+
+using namespace operations_research::sat;
+using operations_research::Domain;
+
+namespace {
+
+enum class Kind { Fixed, Node, Edge, Contact, Via, Pin };
+
+struct Element {
+  Kind kind = Kind::Node;
+  Lay layer = Lay::Metal1;
+  int column = 0, track = 0;
+  int from = -1, to = -1;  // node ends of edges, contacts and vias
+  std::vector<Shape> shapes;
+  int fixedNet = -1;       // fixed shapes only; -1 for Activ
+  std::set<int> nets;      // nets a routing element may carry
+  int cost = 0;
+  int minOption = 0;       // narrowest width option that holds it
+  bool dropped = false;
+  Rect box;
+};
+
+struct Terminal {
+  int net = 0;
+  std::vector<int> fixed;     // fixed elements forming the terminal
+  std::vector<int> access;    // routing nodes that touch it
+  bool pin = false;
+};
+
+struct Relation {
+  int a, b;
+  enum Type { Touch, Close, Cross } type;
+  std::vector<int> bridges;
+};
+
+class Router {
+public:
+  explicit Router(CellContext &cell) : cell_(cell), r_(cell.rules), t_(cell.tmpl), f_(cell.frame) {}
+  Routed run();
+
+private:
+  int netIndex(const std::string &net) {
+    auto found = netIds_.find(net);
+    if (found != netIds_.end())
+      return found->second;
+    int id = int(netNames_.size());
+    netIds_[net] = id;
+    netNames_.push_back(net);
+    return id;
+  }
+  int add(Element element) {
+    element.box = element.shapes.front().rect;
+    for (const auto &shape : element.shapes)
+      element.box = spanning(element.box, shape.rect);
+    elements_.push_back(std::move(element));
+    return int(elements_.size()) - 1;
+  }
+  int64_t x(int column) const { return f_.columnX(column); }
+  int64_t y(int track) const { return t_.trackY(track); }
+  int64_t sideSpace(Lay lay) const;
+  int64_t layerSpace(Lay lay) const;
+
+  void buildDevices();
+  void buildGrid();
+  void buildPins();
+  void sizeOptions();
+  void relate();
+  void findTerminals();
+  Routed solve();
+
+  CellContext &cell_;
+  const Rules &r_;
+  const Template &t_;
+  const Frame &f_;
+  std::map<std::string, int> netIds_;
+  std::vector<std::string> netNames_;
+  std::vector<Element> elements_;
+  std::vector<Relation> relations_;
+  std::vector<Terminal> terminals_;
+  std::map<std::tuple<int, int, int>, int> nodeAt_;  // (layer, column, track)
+  std::vector<std::pair<int, std::vector<int>>> pinChoices_;  // net, candidate elements
+  int columns_ = 0;
+  int baseSites_ = 0;
+  std::vector<int64_t> optionWidth_;
+};
+
+int64_t Router::sideSpace(Lay lay) const {
+  switch (lay) {
+  case Lay::Metal1: return r_.length("M1_b");
+  case Lay::Poly: return r_.length("Gat_b");
+  case Lay::Metal2: return r_.length("Mn_b");
+  case Lay::Cont: return r_.length("Cnt_b");
+  case Lay::Via1: return r_.length("V1_b");
+  case Lay::Activ: return r_.length("Act_b");
+  default: return 0;
+  }
+}
+
+int64_t Router::layerSpace(Lay lay) const { return sideSpace(lay); }
+
+void Router::buildDevices() {
+  int64_t contactActiv = r_.length("Cnt_a") / 2 + r_.length("Cnt_c");
+  int64_t contactSize = r_.length("Cnt_a");
+  int64_t contactStep = r_.length("Cnt_a") + r_.length("Cnt_b");
+  int64_t strip = std::max(r_.length("M1_a"), contactSize);
+
+  // count where each net appears, to leave uncontacted series nodes bare
+  std::map<std::string, int> appearances;
+  for (const auto &port : cell_.netlist.ports)
+    appearances[port] += 2;
+  std::map<std::pair<int, int>, std::string> diffusion;  // (row, column) -> net
+  std::map<std::pair<int, int>, std::pair<int64_t, int64_t>> diffusionSpan;
+  std::map<std::pair<int, int>, int64_t> narrowestAt;
+  for (const auto &finger : cell_.fingers) {
+    int row = finger.type == DeviceType::Nmos ? 0 : 1;
+    appearances[finger.gate] += 1;
+    for (int side = 0; side < 2; ++side) {
+      int column = 2 * finger.slot + 2 * side;
+      const std::string &net = side == 0 ? finger.left() : finger.right();
+      auto key = std::make_pair(row, column);
+      if (!diffusion.count(key))
+        appearances[net] += 1;
+      diffusion[key] = net;
+      int64_t y0 = row == 0 ? f_.nmosTop - finger.width : f_.pmosBottom;
+      int64_t y1 = row == 0 ? f_.nmosTop : f_.pmosBottom + finger.width;
+      // contacts of a shared column stay inside the narrower finger
+      auto &span = diffusionSpan[key];
+      if (span.first == span.second)
+        span = {y0, y1};
+      span = {std::max(span.first, y0), std::min(span.second, y1)};
+      auto &narrowest = narrowestAt[key];
+      narrowest = narrowest == 0 ? finger.width : std::min(narrowest, finger.width);
+    }
+  }
+
+  // Activ and gate of each finger
+  for (const auto &finger : cell_.fingers) {
+    bool nmos = finger.type == DeviceType::Nmos;
+    int64_t y0 = nmos ? f_.nmosTop - finger.width : f_.pmosBottom;
+    int64_t y1 = nmos ? f_.nmosTop : f_.pmosBottom + finger.width;
+    Element activ;
+    activ.kind = Kind::Fixed;
+    activ.layer = Lay::Activ;
+    int row = nmos ? 0 : 1;
+    int64_t left = x(2 * finger.slot) - contactActiv, right = x(2 * finger.slot + 2) + contactActiv;
+
+    // beside a narrower neighbour the wider Activ steps back to keep Gat_d from its gate
+    int64_t step = f_.halfPitch - finger.length / 2 - r_.length("Act_c");
+    if (narrowestAt[{row, 2 * finger.slot}] < finger.width)
+      left = x(2 * finger.slot) + step;
+    if (narrowestAt[{row, 2 * finger.slot + 2}] < finger.width)
+      right = x(2 * finger.slot + 2) - step;
+    activ.shapes.push_back({Lay::Activ, {left, y0, right, y1}, ""});
+    add(activ);
+
+    Element gate;
+    gate.kind = Kind::Fixed;
+    gate.layer = Lay::Poly;
+    gate.fixedNet = netIndex(finger.gate);
+    int64_t gx = x(2 * finger.slot + 1);
+    gate.shapes.push_back({Lay::Poly, {gx - finger.length / 2, y0 - r_.length("Gat_c"),
+                                       gx - finger.length / 2 + finger.length, y1 + r_.length("Gat_c")}, finger.gate});
+    add(gate);
+  }
+
+  // diffusion contacts and their Metal1 strips
+  for (const auto &[key, net] : diffusion) {
+    if (appearances[net] < 2)
+      continue;
+    auto [y0, y1] = diffusionSpan[key];
+    int64_t usable = (y1 - y0) - 2 * r_.length("Cnt_c");
+    int count = int((usable + r_.length("Cnt_b")) / contactStep);
+    if (count < 1)
+      throw RouteError("diffusion of net " + net + " is too narrow for a contact");
+    int64_t total = count * contactSize + (count - 1) * r_.length("Cnt_b");
+    int64_t start = y0 + ((y1 - y0) - total) / 2;
+    start -= start % r_.grid();
+    int64_t cx = x(key.second);
+    Element element;
+    element.kind = Kind::Fixed;
+    element.layer = Lay::Metal1;
+    element.fixedNet = netIndex(net);
+    for (int i = 0; i < count; ++i) {
+      int64_t cy = start + i * contactStep;
+      element.shapes.push_back({Lay::Cont, {cx - contactSize / 2, cy, cx - contactSize / 2 + contactSize, cy + contactSize}, net});
+    }
+    int64_t low = start - r_.length("M1_c1"), high = start + total + r_.length("M1_c1");
+
+    // reach the nearest track when no track node meets the strip
+    int64_t half = r_.length("M1_a") / 2;
+    bool reaches = false;
+    int nearest = 0;
+    int64_t best = INT64_MAX;
+    for (int track = 0; track <= t_.topTrack(); ++track) {
+      if (y(track) + half >= low && y(track) - half <= high)
+        reaches = true;
+      int64_t distance = std::min(std::llabs(y(track) - low), std::llabs(y(track) - high));
+      if (distance < best) {
+        best = distance;
+        nearest = track;
+      }
+    }
+    if (!reaches) {
+      low = std::min(low, y(nearest) - half);
+      high = std::max(high, y(nearest) + half);
+    }
+    element.shapes.insert(element.shapes.begin(), {Lay::Metal1, {cx - strip / 2, low, cx - strip / 2 + strip, high}, net});
+    add(element);
+  }
+}
+
+void Router::buildGrid() {
+  int64_t m1 = r_.length("M1_a");
+  int64_t gate = r_.length("Gat_a");
+  int64_t pad = r_.length("Cnt_a") + 2 * r_.length("Cnt_d");
+  int64_t m2 = r_.length("Mn_a");
+  int64_t contact = r_.length("Cnt_a");
+  int64_t via = r_.length("V1_a");
+  int top = t_.topTrack();
+
+  auto node = [&](Lay layer, int column, int track, Rect rect) {
+    Element element;
+    element.kind = Kind::Node;
+    element.layer = layer;
+    element.column = column;
+    element.track = track;
+    element.shapes.push_back({layer, rect, ""});
+    nodeAt_[{int(layer), column, track}] = add(element);
+  };
+  for (int column = 0; column < columns_; ++column) {
+    for (int track = 0; track <= top; ++track) {
+      if (column % 2 == 0)
+        node(Lay::Metal1, column, track, centred(x(column), y(track), m1, m1));
+      if (track >= 1 && track < top) {
+        int64_t size = column % 2 ? gate : pad;
+        node(Lay::Poly, column, track, centred(x(column), y(track), size, size));
+        if (column % 2 == 0)
+          node(Lay::Metal2, column, track, centred(x(column), y(track), m2, m2));
+      }
+    }
+  }
+
+  auto link = [&](Kind kind, Lay layer, int from, int to, std::vector<Shape> shapes, int cost) {
+    if (from < 0 || to < 0)
+      return;
+    Element element;
+    element.kind = kind;
+    element.layer = layer;
+    element.from = from;
+    element.to = to;
+    element.column = elements_[from].column;
+    element.track = elements_[from].track;
+    element.shapes = std::move(shapes);
+    element.cost = cost;
+    add(element);
+  };
+  auto find = [&](Lay layer, int column, int track) {
+    auto found = nodeAt_.find({int(layer), column, track});
+    return found == nodeAt_.end() ? -1 : found->second;
+  };
+
+  for (int column = 0; column < columns_; ++column)
+    for (int track = 0; track <= top; ++track) {
+      // Metal1 wires between even columns and between tracks
+      if (column % 2 == 0) {
+        int here = find(Lay::Metal1, column, track);
+        int right = find(Lay::Metal1, column + 2, track);
+        if (right >= 0)
+          link(Kind::Edge, Lay::Metal1, here, right,
+               {{Lay::Metal1, {x(column) - m1 / 2, y(track) - m1 / 2, x(column + 2) + m1 / 2, y(track) + m1 / 2}, ""}}, 4);
+        int up = find(Lay::Metal1, column, track + 1);
+        if (up >= 0)
+          link(Kind::Edge, Lay::Metal1, here, up,
+               {{Lay::Metal1, {x(column) - m1 / 2, y(track) - m1 / 2, x(column) + m1 / 2, y(track + 1) + m1 / 2}, ""}}, 4);
+        int m2here = find(Lay::Metal2, column, track), m2up = find(Lay::Metal2, column, track + 1);
+        if (m2here >= 0 && m2up >= 0)
+          link(Kind::Edge, Lay::Metal2, m2here, m2up,
+               {{Lay::Metal2, {x(column) - m2 / 2, y(track) - m2 / 2, x(column) + m2 / 2, y(track + 1) + m2 / 2}, ""}}, 40);
+
+        // contact from a poly pad up to Metal1
+        int poly = find(Lay::Poly, column, track);
+        if (poly >= 0 && here >= 0) {
+          int64_t tall = contact + 2 * r_.length("M1_c1");
+          link(Kind::Contact, Lay::Cont, poly, here,
+               {{Lay::Cont, centred(x(column), y(track), contact, contact), ""},
+                {Lay::Poly, centred(x(column), y(track), pad, pad), ""},
+                {Lay::Metal1, centred(x(column), y(track), std::max(m1, contact), tall), ""}}, 8);
+        }
+
+        // via from Metal1 up to Metal2
+        if (m2here >= 0 && here >= 0) {
+          link(Kind::Via, Lay::Via1, here, m2here,
+               {{Lay::Via1, centred(x(column), y(track), via, via), ""},
+                {Lay::Metal1, centred(x(column), y(track), via + 2 * r_.length("V1_c"), via + 2 * r_.length("V1_c1")), ""},
+                {Lay::Metal2, centred(x(column), y(track), std::max(m2, via + 2 * r_.length("Mn_c")),
+                                      via + 2 * r_.length("Vn_c1")), ""}}, 30);
+        }
+      }
+
+      // poly: upright at gate columns, wide stubs between any neighbours
+      int poly = find(Lay::Poly, column, track);
+      if (poly < 0)
+        continue;
+      if (column % 2 == 1) {
+        int up = find(Lay::Poly, column, track + 1);
+        if (up >= 0)
+          link(Kind::Edge, Lay::Poly, poly, up,
+               {{Lay::Poly, {x(column) - gate / 2, y(track) - gate / 2, x(column) + gate / 2, y(track + 1) + gate / 2}, ""}}, 6);
+      }
+      int right = find(Lay::Poly, column + 1, track);
+      if (right >= 0) {
+        int64_t leftReach = column % 2 ? gate / 2 : pad / 2;
+        int64_t rightReach = column % 2 ? pad / 2 : gate / 2;
+        link(Kind::Edge, Lay::Poly, poly, right,
+             {{Lay::Poly, {x(column) - leftReach, y(track) - pad / 2, x(column + 1) + rightReach, y(track) + pad / 2}, ""}}, 6);
+      }
+    }
+}
+
+void Router::buildPins() {
+  int64_t m1 = r_.length("M1_a");
+  int64_t reach = r_.length("V1_a") / 2 + r_.length("V1_c1");
+  std::set<int> clockTracks;
+  for (const auto &[net, track] : t_.clockTracks)
+    clockTracks.insert(track);
+  int64_t widest = optionWidth_.back();
+  for (const auto &port : cell_.netlist.ports) {
+    if (port == "VDD" || port == "VSS")
+      continue;
+    std::vector<int> tracks;
+    if (t_.clockTracks.count(port)) {
+      tracks.push_back(t_.clockTracks.at(port));
+    } else {
+      for (int track = t_.firstSignalTrack; track <= t_.lastSignalTrack; ++track)
+        if (!clockTracks.count(track))
+          tracks.push_back(track);
+    }
+    std::vector<int> candidates;
+    for (int track : tracks)
+      for (int64_t k = 0; t_.metal2Offset + (k + 1) * t_.metal2Pitch < widest; ++k) {
+        int64_t left = t_.metal2Offset + k * t_.metal2Pitch, right = left + t_.metal2Pitch;
+        Rect rect{left - reach, y(track) - m1 / 2, right + reach, y(track) + m1 / 2};
+        if (rect.x0 < r_.length("M1_b"))
+          continue;
+        Element element;
+        element.kind = Kind::Pin;
+        element.layer = Lay::Metal1;
+        element.track = track;
+        element.shapes.push_back({Lay::Metal1, rect, port});
+        element.nets = {netIndex(port)};
+        candidates.push_back(add(element));
+      }
+    if (candidates.empty())
+      throw RouteError("pin " + port + " has no place on its tracks");
+    pinChoices_.push_back({netIndex(port), candidates});
+  }
+}
+
+void Router::sizeOptions() {
+  for (auto &element : elements_) {
+    if (element.kind == Kind::Fixed)
+      continue;
+    int option = 0;
+    for (const auto &shape : element.shapes) {
+      int64_t space = sideSpace(shape.lay);
+      if (shape.rect.x0 < space)
+        element.dropped = true;
+      while (option < int(optionWidth_.size()) && shape.rect.x1 + space > optionWidth_[option])
+        ++option;
+    }
+    if (option >= int(optionWidth_.size()))
+      element.dropped = true;
+    element.minOption = option;
+  }
+}
+
+void Router::relate() {
+  int64_t grid = r_.grid();
+  int64_t reach = 0;
+  for (Lay lay : {Lay::Metal1, Lay::Poly, Lay::Metal2, Lay::Cont, Lay::Via1, Lay::Activ})
+    reach = std::max(reach, layerSpace(lay));
+  reach = std::max({reach, r_.length("Gat_d"), r_.length("Cnt_e")});
+
+  // cross-layer rules: routing poly to Activ, poly contacts to Activ
+  struct Cross {
+    Lay a, b;
+    int64_t space;
+  };
+  std::vector<Cross> crosses = {{Lay::Poly, Lay::Activ, r_.length("Gat_d")}, {Lay::Cont, Lay::Activ, r_.length("Cnt_e")}};
+
+  std::vector<int> live;
+  for (size_t i = 0; i < elements_.size(); ++i)
+    if (!elements_[i].dropped)
+      live.push_back(int(i));
+  std::sort(live.begin(), live.end(), [&](int a, int b) { return elements_[a].box.x0 < elements_[b].box.x0; });
+
+  std::vector<std::vector<int>> touching(elements_.size());
+  std::vector<Relation> close;
+  for (size_t i = 0; i < live.size(); ++i) {
+    for (size_t j = i + 1; j < live.size(); ++j) {
+      int a = live[i], b = live[j];
+      Element &ea = elements_[a], &eb = elements_[b];
+      if (eb.box.x0 > ea.box.x1 + reach)
+        break;
+      if (ea.kind == Kind::Fixed && eb.kind == Kind::Fixed)
+        continue;
+      if (gapSquared(ea.box.grown(reach), eb.box) > 0)
+        continue;
+      bool touch = false, near = false, cross = false;
+      Lay nearLayer = Lay::Metal1;
+      for (const auto &sa : ea.shapes)
+        for (const auto &sb : eb.shapes) {
+          if (sa.lay == sb.lay) {
+            int64_t space = layerSpace(sa.lay);
+            if (touches(sa.rect, sb.rect)) {
+              touch = true;
+            } else if (gapSquared(sa.rect, sb.rect) < space * space) {
+              near = true;
+              nearLayer = sa.lay;
+            }
+          }
+          for (const auto &rule : crosses) {
+            bool pair = (sa.lay == rule.a && sb.lay == rule.b) || (sa.lay == rule.b && sb.lay == rule.a);
+            if (pair && (overlaps(sa.rect, sb.rect) || gapSquared(sa.rect, sb.rect) < rule.space * rule.space))
+              cross = true;
+          }
+        }
+      // a poly contact on an own device's Activ is never legal; diffusion contacts are fixed
+      if (cross) {
+        if (ea.kind == Kind::Fixed)
+          eb.dropped = true;
+        else if (eb.kind == Kind::Fixed)
+          ea.dropped = true;
+        else
+          relations_.push_back({a, b, Relation::Cross, {}});
+        continue;
+      }
+      if (touch) {
+        touching[a].push_back(b);
+        touching[b].push_back(a);
+        bool clean = true;
+        for (Lay lay : {Lay::Metal1, Lay::Poly, Lay::Metal2}) {
+          std::vector<Rect> layer;
+          for (const auto *e : {&ea, &eb})
+            for (const auto &shape : e->shapes)
+              if (shape.lay == lay)
+                layer.push_back(shape.rect);
+          if (!unionIsClean(layer, layerSpace(lay), grid))
+            clean = false;
+        }
+        if (!clean) {
+          if (ea.kind == Kind::Fixed)
+            eb.dropped = true;
+          else if (eb.kind == Kind::Fixed)
+            ea.dropped = true;
+          else
+            relations_.push_back({a, b, Relation::Cross, {}});
+        } else {
+          relations_.push_back({a, b, Relation::Touch, {}});
+        }
+        continue;
+      }
+      if (near)
+        close.push_back({a, b, Relation::Close, {int(nearLayer)}});
+    }
+  }
+
+  // bridges: an element touching both whose union with them is clean
+  for (auto &relation : close) {
+    Lay lay = Lay(relation.bridges.front());
+    relation.bridges.clear();
+    const Element &ea = elements_[relation.a], &eb = elements_[relation.b];
+    if (ea.dropped || eb.dropped)
+      continue;
+    std::set<int> second(touching[relation.b].begin(), touching[relation.b].end());
+    for (int c : touching[relation.a]) {
+      const Element &ec = elements_[c];
+      if (!second.count(c) || ec.dropped || ec.kind == Kind::Fixed)
+        continue;
+      std::vector<Rect> layer;
+      for (const auto *e : {&ea, &eb, &ec})
+        for (const auto &shape : e->shapes)
+          if (shape.lay == lay)
+            layer.push_back(shape.rect);
+      if (unionIsClean(layer, layerSpace(lay), grid))
+        relation.bridges.push_back(c);
+    }
+    bool fixedA = ea.kind == Kind::Fixed, fixedB = eb.kind == Kind::Fixed;
+    if (relation.bridges.empty() && (fixedA || fixedB)) {
+      elements_[fixedA ? relation.b : relation.a].dropped = true;
+      continue;
+    }
+    relations_.push_back(relation);
+  }
+
+  // fixed shapes settle which net a touching element may carry
+  for (const auto &relation : relations_) {
+    if (relation.type != Relation::Touch)
+      continue;
+    for (auto [fixed, other] : {std::pair{relation.a, relation.b}, std::pair{relation.b, relation.a}}) {
+      const Element &ef = elements_[fixed];
+      Element &eo = elements_[other];
+      if (ef.kind != Kind::Fixed || eo.kind == Kind::Fixed)
+        continue;
+      if (ef.fixedNet < 0)
+        eo.dropped = true;
+      else if (eo.kind == Kind::Pin && !eo.nets.count(ef.fixedNet))
+        eo.dropped = true;
+      else
+        eo.nets = {ef.fixedNet};
+    }
+  }
+}
+
+void Router::findTerminals() {
+  // every net with a fixed shape, plus the rails and the pins
+  std::map<int, std::vector<int>> fixedByNet;
+  for (size_t i = 0; i < elements_.size(); ++i)
+    if (elements_[i].kind == Kind::Fixed && elements_[i].fixedNet >= 0)
+      fixedByNet[elements_[i].fixedNet].push_back(int(i));
+  std::map<int, int> count;
+  for (const auto &[net, list] : fixedByNet)
+    count[net] += int(list.size());
+  for (const auto &choice : pinChoices_)
+    count[choice.first] += 1;
+
+  std::set<int> routed;
+  std::string skip = std::getenv("DRAPE_SKIP") ? std::getenv("DRAPE_SKIP") : "";
+  for (const auto &[net, n] : count)
+    if (n >= 2 && skip.find("," + netNames_[net] + ",") == std::string::npos)
+      routed.insert(net);
+
+  // routing elements carry only routed nets
+  for (auto &element : elements_) {
+    if (element.kind == Kind::Fixed)
+      continue;
+    if (element.nets.empty())
+      element.nets = routed;
+    std::set<int> kept;
+    for (int net : element.nets)
+      if (routed.count(net))
+        kept.insert(net);
+    element.nets = kept;
+    if (element.nets.empty())
+      element.dropped = true;
+  }
+
+  for (int net : routed) {
+    for (int fixed : fixedByNet[net]) {
+      Terminal terminal;
+      terminal.net = net;
+      terminal.fixed = {fixed};
+      for (const auto &relation : relations_) {
+        if (relation.type != Relation::Touch)
+          continue;
+        int other = relation.a == fixed ? relation.b : relation.b == fixed ? relation.a : -1;
+        if (other < 0 || elements_[other].dropped || elements_[other].kind != Kind::Node)
+          continue;
+        terminal.access.push_back(other);
+      }
+      std::sort(terminal.access.begin(), terminal.access.end());
+      if (terminal.access.empty())
+        throw RouteError("net " + netNames_[net] + ": a " + layName(elements_[fixed].layer) +
+                         " terminal has no free grid node to reach it");
+      terminals_.push_back(terminal);
+    }
+    for (const auto &choice : pinChoices_) {
+      if (choice.first != net)
+        continue;
+      Terminal terminal;
+      terminal.net = net;
+      terminal.pin = true;
+      std::set<int> access;
+      for (int candidate : choice.second) {
+        if (elements_[candidate].dropped)
+          continue;
+        for (const auto &relation : relations_) {
+          if (relation.type != Relation::Touch)
+            continue;
+          int other = relation.a == candidate ? relation.b : relation.b == candidate ? relation.a : -1;
+          if (other >= 0 && !elements_[other].dropped && elements_[other].kind == Kind::Node &&
+              elements_[other].layer == Lay::Metal1)
+            access.insert(other);
+        }
+      }
+      terminal.access.assign(access.begin(), access.end());
+      if (terminal.access.empty())
+        throw RouteError("net " + netNames_[net] + ": its pin has no free place");
+      terminals_.push_back(terminal);
+    }
+  }
+}
+
+Routed Router::solve() {
+  int relax = std::getenv("DRAPE_RELAX") ? std::atoi(std::getenv("DRAPE_RELAX")) : 0;
+  CpModelBuilder model;
+  int netCount = int(netNames_.size());
+  std::vector<std::map<int, BoolVar>> carries(elements_.size());
+  std::vector<LinearExpr> used(elements_.size());
+  std::vector<bool> live(elements_.size(), false);
+
+  // one net at most on each element
+  for (size_t e = 0; e < elements_.size(); ++e) {
+    const Element &element = elements_[e];
+    if (element.kind == Kind::Fixed || element.dropped)
+      continue;
+    if ((element.kind == Kind::Edge || element.kind == Kind::Contact || element.kind == Kind::Via) &&
+        (elements_[element.from].dropped || elements_[element.to].dropped))
+      continue;
+    live[e] = true;
+    std::vector<BoolVar> choices;
+    for (int net : element.nets) {
+      BoolVar var = model.NewBoolVar();
+      carries[e][net] = var;
+      choices.push_back(var);
+      used[e] += var;
+    }
+    model.AddAtMostOne(choices);
+  }
+  auto carry = [&](int e, int net) -> LinearExpr {
+    auto found = carries[e].find(net);
+    return found == carries[e].end() ? LinearExpr(0) : LinearExpr(found->second);
+  };
+
+  // links need their ends on the same net
+  for (size_t e = 0; e < elements_.size(); ++e) {
+    if (!live[e] || elements_[e].from < 0)
+      continue;
+    for (auto &[net, var] : carries[e]) {
+      for (int end : {elements_[e].from, elements_[e].to}) {
+        auto found = carries[end].find(net);
+        if (found == carries[end].end() || !live[end])
+          model.AddEquality(var, 0);
+        else
+          model.AddImplication(var, found->second);
+      }
+    }
+  }
+
+  // width options
+  std::vector<BoolVar> option;
+  for (size_t k = 0; k < optionWidth_.size(); ++k)
+    option.push_back(model.NewBoolVar());
+  model.AddExactlyOne(option);
+  for (size_t e = 0; e < elements_.size(); ++e) {
+    if (!live[e] || elements_[e].minOption == 0)
+      continue;
+    LinearExpr narrow = used[e];
+    for (int k = 0; k < elements_[e].minOption; ++k)
+      narrow += option[k];
+    model.AddLessOrEqual(narrow, 1);
+  }
+
+  // spacing between elements
+  for (const auto &relation : relations_) {
+    int a = relation.a, b = relation.b;
+    bool fixedA = elements_[a].kind == Kind::Fixed, fixedB = elements_[b].kind == Kind::Fixed;
+    if ((!fixedA && !live[a]) || (!fixedB && !live[b]))
+      continue;
+    if (fixedA && fixedB)
+      continue;
+    LinearExpr usedA = fixedA ? LinearExpr(1) : used[a];
+    LinearExpr usedB = fixedB ? LinearExpr(1) : used[b];
+    if (relation.type == Relation::Cross) {
+      if(!(relax&1)) model.AddLessOrEqual(usedA + usedB, 1);
+    } else if (relation.type == Relation::Close) {
+      LinearExpr bridges;
+      for (int c : relation.bridges)
+        if (live[c])
+          bridges += used[c];
+      if(!(relax&2)) model.AddLessOrEqual(usedA + usedB, LinearExpr(1) + bridges);
+    } else if (!fixedA && !fixedB) {
+      bool link = elements_[a].from == b || elements_[a].to == b || elements_[b].from == a || elements_[b].to == a;
+      if (link)
+        continue;
+      for (auto &[net, var] : carries[a])
+        if(!(relax&4)) model.AddLessOrEqual(LinearExpr(var) + usedB - carry(b, net), 1);
+    }
+  }
+
+  // no lone Metal1 or Metal2 nodes, and Metal2 runs long enough for Mn_d
+  std::vector<std::vector<int>> incident(elements_.size());
+  for (size_t e = 0; e < elements_.size(); ++e)
+    if (live[e] && elements_[e].kind == Kind::Edge) {
+      incident[elements_[e].from].push_back(int(e));
+      incident[elements_[e].to].push_back(int(e));
+    }
+  std::vector<std::vector<int>> coveringPins(elements_.size());
+  for (const auto &relation : relations_)
+    if (relation.type == Relation::Touch)
+      for (auto [p, n] : {std::pair{relation.a, relation.b}, std::pair{relation.b, relation.a}})
+        if (elements_[p].kind == Kind::Pin && live[p] && elements_[n].kind == Kind::Node)
+          coveringPins[n].push_back(p);
+  std::set<int> accessNodes;
+  for (const auto &terminal : terminals_)
+    if (!terminal.pin)
+      accessNodes.insert(terminal.access.begin(), terminal.access.end());
+  int64_t m2Width = r_.length("Mn_a");
+  int64_t m2Cap = r_.length("V1_a") + 2 * r_.length("Vn_c1");
+  int minRun = 1;
+  while (m2Width * (minRun * t_.trackPitch + m2Cap) < r_.area("Mn_d"))
+    ++minRun;
+  for (size_t e = 0; e < elements_.size(); ++e) {
+    const Element &element = elements_[e];
+    if (!live[e] || element.kind != Kind::Node || element.layer == Lay::Poly || accessNodes.count(int(e)))
+      continue;
+    LinearExpr support;
+    for (int edge : incident[e])
+      support += used[edge];
+    for (int pin : coveringPins[e])
+      support += used[pin];
+    if(!(relax&8)) model.AddLessOrEqual(used[e], support);
+  }
+  std::map<std::pair<int, int>, int> m2Edge;  // (column, lower track)
+  for (size_t e = 0; e < elements_.size(); ++e)
+    if (live[e] && elements_[e].kind == Kind::Edge && elements_[e].layer == Lay::Metal2)
+      m2Edge[{elements_[e].column, elements_[e].track}] = int(e);
+  if (minRun > 1)
+    for (const auto &[key, e] : m2Edge) {
+      LinearExpr windows;
+      for (int first = key.second - minRun + 1; first <= key.second; ++first) {
+        std::vector<BoolVar> run;
+        bool complete = true;
+        for (int track = first; track < first + minRun; ++track) {
+          auto found = m2Edge.find({key.first, track});
+          if (found == m2Edge.end()) {
+            complete = false;
+            break;
+          }
+          BoolVar any = model.NewBoolVar();
+          model.AddEquality(used[found->second], any);
+          run.push_back(any);
+        }
+        if (!complete)
+          continue;
+        BoolVar whole = model.NewBoolVar();
+        for (auto &step : run)
+          model.AddImplication(whole, step);
+        windows += whole;
+      }
+      if(!(relax&16)) model.AddLessOrEqual(used[e], windows);
+    }
+
+  // one pin shape for each signal port
+  for (const auto &choice : pinChoices_) {
+    std::vector<BoolVar> chosen;
+    for (int candidate : choice.second)
+      if (live[candidate])
+        chosen.push_back(carries[candidate].at(choice.first));
+    if (chosen.empty())
+      throw RouteError("net " + netNames_[choice.first] + ": no pin place survives the rules");
+    if(!(relax&32)) model.AddExactlyOne(chosen);
+  }
+
+  // connectivity: one flow per net from its first terminal to every used node and terminal
+  std::map<int, std::vector<int>> terminalsOf;
+  for (size_t i = 0; i < terminals_.size(); ++i)
+    terminalsOf[terminals_[i].net].push_back(int(i));
+  for (const auto &[net, list] : terminalsOf) {
+    std::vector<int> nodes;
+    for (size_t e = 0; e < elements_.size(); ++e)
+      if (live[e] && elements_[e].kind == Kind::Node && carries[e].count(net))
+        nodes.push_back(int(e));
+    int64_t capacity = int64_t(nodes.size() + list.size());
+    std::map<int, LinearExpr> balance;  // node -> inflow minus outflow
+    std::vector<LinearExpr> terminalBalance(list.size());
+    auto arc = [&](LinearExpr enable, std::function<void(IntVar, IntVar)> attach) {
+      IntVar forward = model.NewIntVar(Domain(0, capacity));
+      IntVar backward = model.NewIntVar(Domain(0, capacity));
+      model.AddLessOrEqual(forward + backward, capacity * enable);
+      attach(forward, backward);
+    };
+    for (size_t e = 0; e < elements_.size(); ++e) {
+      if (!live[e] || elements_[e].from < 0 || !carries[e].count(net))
+        continue;
+      int from = elements_[e].from, to = elements_[e].to;
+      arc(carries[e][net], [&](IntVar forward, IntVar backward) {
+        balance[to] += forward - backward;
+        balance[from] += backward - forward;
+      });
+    }
+    for (size_t i = 0; i < list.size(); ++i) {
+      const Terminal &terminal = terminals_[list[i]];
+      int open = 0;
+      for (int node : terminal.access)
+        open += live[node] && carries[node].count(net);
+      if (open == 0) {
+        std::string what = terminal.pin ? std::string("pin") : layName(elements_[terminal.fixed.front()].layer);
+        Rect box = terminal.pin ? Rect{} : elements_[terminal.fixed.front()].box;
+        throw RouteError("net " + netNames_[net] + ": no grid node can reach its " + what + " terminal at (" +
+                         std::to_string(box.x0) + ", " + std::to_string(box.y0) + ") nm");
+      }
+      for (int node : terminal.access) {
+        if (!live[node] || !carries[node].count(net))
+          continue;
+        BoolVar open = model.NewBoolVar();
+        model.AddImplication(open, carries[node][net]);
+        if (terminal.pin) {
+          LinearExpr covering;
+          for (int pin : coveringPins[node])
+            covering += carry(pin, net);
+          model.AddLessOrEqual(open, covering);
+        }
+        arc(open, [&](IntVar forward, IntVar backward) {
+          balance[node] += forward - backward;
+          terminalBalance[i] += backward - forward;
+        });
+      }
+    }
+    LinearExpr supply = int64_t(list.size()) - 1;
+    for (int node : nodes) {
+      model.AddEquality(balance[node], carries[node][net]);
+      supply += carries[node][net];
+    }
+    for (size_t i = 1; i < list.size(); ++i)
+      if(!(relax&64)) model.AddEquality(terminalBalance[i], 1);
+    model.AddEquality(terminalBalance[0] + supply, 0);
+  }
+
+  // objective: sites first, then wiring
+  LinearExpr cost;
+  int64_t wiring = 0;
+  for (size_t e = 0; e < elements_.size(); ++e)
+    if (live[e] && elements_[e].cost) {
+      cost += elements_[e].cost * used[e];
+      wiring += elements_[e].cost;
+    }
+  for (size_t k = 0; k < option.size(); ++k)
+    cost += (wiring + 1) * int64_t(k) * option[k];
+  model.Minimize(cost);
+
+  StageReport report;
+  CpSolverResponse response;
+  try {
+    response = solveStage(model, cell_.solver, "route", report);
+  } catch (StageError &error) {
+    cell_.stages.push_back(error.report);
+    throw StageError("stage route ended " + error.report.status + " (nets " +
+                         std::to_string(terminalsOf.size()) + ", first unrouted net " +
+                         (terminalsOf.empty() ? std::string("none") : netNames_[terminalsOf.begin()->first]) + ")",
+                     error.report);
+  }
+  cell_.stages.push_back(report);
+  (void)netCount;
+  if (relax) {
+    auto val = [&](int e) { return elements_[e].kind == Kind::Fixed ? 1 : (live[e] ? int(SolutionIntegerValue(response, used[e])) : 0); };
+    const char *kn[] = {"fixed", "node", "edge", "contact", "via", "pin"};
+    for (const auto &rel : relations_) {
+      if (rel.type != Relation::Close) continue;
+      int sb = 0;
+      for (int c : rel.bridges) if (live[c]) sb += val(c);
+      if (val(rel.a) + val(rel.b) > 1 + sb) {
+        const Element &a = elements_[rel.a], &b = elements_[rel.b];
+        std::fprintf(stderr, "close %s/%s c%d t%d  vs %s/%s c%d t%d bridges %zu\n", kn[int(a.kind)], layName(a.layer), a.column, a.track,
+                     kn[int(b.kind)], layName(b.layer), b.column, b.track, rel.bridges.size());
+      }
+    }
+  }
+
+  // read the solution back as shapes
+  Routed routed;
+  for (size_t k = 0; k < option.size(); ++k)
+    if (SolutionBooleanValue(response, option[k])) {
+      routed.sites = baseSites_ + int(k);
+      routed.width = optionWidth_[k];
+    }
+  for (size_t e = 0; e < elements_.size(); ++e) {
+    const Element &element = elements_[e];
+    int net = element.fixedNet;
+    if (element.kind != Kind::Fixed) {
+      net = -1;
+      if (!live[e])
+        continue;
+      for (auto &[candidate, var] : carries[e])
+        if (SolutionBooleanValue(response, var))
+          net = candidate;
+      if (net < 0)
+        continue;
+    }
+    const char *kinds[] = {"fixed", "node", "edge", "contact", "via", "pin"};
+    routed.usage[std::string(kinds[int(element.kind)]) + (element.kind == Kind::Edge ? std::string(".") + layName(element.layer) : "")] += 1;
+    for (const auto &shape : element.shapes) {
+      std::string name = net >= 0 ? netNames_[net] : "";
+      if (element.kind == Kind::Pin)
+        routed.pins.push_back({name, shape.rect});
+      routed.shapes.push_back({shape.lay, shape.rect, name});
+    }
+  }
+  return routed;
+}
+
+Routed Router::run() {
+  for (const auto &port : cell_.netlist.ports)
+    netIndex(port);
+  buildDevices();
+
+  // width options: the devices' own extent, then extra sites for wiring
+  int64_t extent = 0;
+  for (const auto &element : elements_)
+    for (const auto &shape : element.shapes)
+      extent = std::max(extent, shape.rect.x1 + sideSpace(shape.lay));
+  baseSites_ = std::max<int>(1, int((extent + t_.siteWidth - 1) / t_.siteWidth));
+  for (int k = 0; k <= t_.extraSites; ++k)
+    optionWidth_.push_back((baseSites_ + k) * t_.siteWidth);
+  columns_ = 0;
+  while (f_.columnX(columns_) < optionWidth_.back())
+    ++columns_;
+
+  // rails span the widest option
+  for (auto [net, track] : {std::pair{std::string("VSS"), t_.vssTrack}, std::pair{std::string("VDD"), t_.vddTrack}}) {
+    Element rail;
+    rail.kind = Kind::Fixed;
+    rail.layer = Lay::Metal1;
+    rail.fixedNet = netIndex(net);
+    rail.shapes.push_back({Lay::Metal1, {0, y(track) - t_.railWidth / 2, optionWidth_.back(), y(track) + t_.railWidth / 2}, net});
+    add(rail);
+  }
+
+  buildGrid();
+  buildPins();
+  sizeOptions();
+  relate();
+  findTerminals();
+  Routed routed = solve();
+
+  // rails are drawn by the drawing stage at the chosen width
+  routed.shapes.erase(std::remove_if(routed.shapes.begin(), routed.shapes.end(),
+                                     [&](const Shape &shape) {
+                                       return shape.lay == Lay::Metal1 && shape.rect.x0 == 0 &&
+                                              shape.rect.x1 == optionWidth_.back() &&
+                                              shape.rect.height() == t_.railWidth;
+                                     }),
+                      routed.shapes.end());
+  return routed;
+}
+
+} // namespace
+
+Routed routeCell(CellContext &cell) {
+  Router router(cell);
+  return router.run();
+}
+
+} // namespace drape

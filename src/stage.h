@@ -1,0 +1,35 @@
+// Solver stages
+#pragma once
+
+#include <stdexcept>
+#include <string>
+
+#include "ortools/sat/cp_model.h"
+
+namespace drape {
+
+struct StageReport {
+  std::string name;
+  std::string status;
+  double objective = 0, bound = 0;
+  double deterministicTime = 0, wallTime = 0;
+  int64_t branches = 0, conflicts = 0;
+  int variables = 0, constraints = 0;
+};
+
+struct StageError : std::runtime_error {
+  StageError(const std::string &what, StageReport report) : std::runtime_error(what), report(std::move(report)) {}
+  StageReport report;
+};
+
+struct SolverSettings {
+  int seed = 0;
+  double deterministicTime = 0;
+};
+
+// Solve on one worker with a fixed seed and a work limit; throw unless a solution is found
+operations_research::sat::CpSolverResponse solveStage(const operations_research::sat::CpModelBuilder &model,
+                                                      const SolverSettings &settings, const std::string &name,
+                                                      StageReport &report);
+
+} // namespace drape

@@ -1,0 +1,106 @@
+// Cell template reader
+#include "template/template.h"
+
+#include <cmath>
+#include <set>
+
+#include <toml++/toml.hpp>
+
+namespace drape {
+
+namespace {
+
+const std::map<std::string, std::set<std::string>> kKeys = {
+    {"site", {"name", "width", "height"}},
+    {"tracks", {"pitch", "signal"}},
+    {"rails", {"width", "VSS", "VDD"}},
+    {"clocks", {"VPC", "VPCB"}},
+    {"rows", {"nmos_below_track", "pmos_above_track", "nwell_from"}},
+    {"metal2", {"pitch", "offset"}},
+    {"solver", {"seed", "deterministic_time", "extra_sites"}},
+};
+
+} // namespace
+
+Template readTemplate(const std::string &path) {
+  toml::table table;
+  try {
+    table = toml::parse_file(path);
+  } catch (const toml::parse_error &error) {
+    throw TemplateError("template " + path + " does not parse: " + std::string(error.description()));
+  }
+
+  // refuse unknown and missing keys
+  for (const auto &[section, node] : table) {
+    std::string name(section.str());
+    auto known = kKeys.find(name);
+    if (known == kKeys.end())
+      throw TemplateError("template " + path + ": unknown section [" + name + "]");
+    if (!node.is_table())
+      throw TemplateError("template " + path + ": " + name + " is not a section");
+    for (const auto &[key, value] : *node.as_table())
+      if (!known->second.count(std::string(key.str())))
+        throw TemplateError("template " + path + ": unknown key " + name + "." + std::string(key.str()));
+  }
+  for (const auto &[section, keys] : kKeys)
+    for (const auto &key : keys)
+      if (!table[section][key])
+        throw TemplateError("template " + path + ": missing key " + section + "." + key);
+
+  auto microns = [&](const char *section, const char *key) {
+    auto value = table[section][key].value<double>();
+    if (!value)
+      throw TemplateError("template " + path + ": " + section + "." + key + " is not a number");
+    return int64_t(std::llround(*value * 1000.0));
+  };
+  auto integer = [&](const char *section, const char *key) {
+    auto value = table[section][key].value<int64_t>();
+    if (!value)
+      throw TemplateError("template " + path + ": " + section + "." + key + " is not a whole number");
+    return int(*value);
+  };
+
+  Template result;
+  result.siteName = table["site"]["name"].value_or(std::string());
+  result.siteWidth = microns("site", "width");
+  result.siteHeight = microns("site", "height");
+  result.trackPitch = microns("tracks", "pitch");
+  auto signal = table["tracks"]["signal"].as_array();
+  if (!signal || signal->size() != 2 || !(*signal)[0].value<int64_t>() || !(*signal)[1].value<int64_t>())
+    throw TemplateError("template " + path + ": tracks.signal must be [first, last]");
+  result.firstSignalTrack = int(*(*signal)[0].value<int64_t>());
+  result.lastSignalTrack = int(*(*signal)[1].value<int64_t>());
+  result.railWidth = microns("rails", "width");
+  result.vssTrack = integer("rails", "VSS");
+  result.vddTrack = integer("rails", "VDD");
+  result.clockTracks["VPC"] = integer("clocks", "VPC");
+  result.clockTracks["VPCB"] = integer("clocks", "VPCB");
+  result.nmosBelowTrack = integer("rows", "nmos_below_track");
+  result.pmosAboveTrack = integer("rows", "pmos_above_track");
+  result.nwellFrom = microns("rows", "nwell_from");
+  result.metal2Pitch = microns("metal2", "pitch");
+  result.metal2Offset = microns("metal2", "offset");
+  result.seed = integer("solver", "seed");
+  result.deterministicTime = table["solver"]["deterministic_time"].value_or(0.0);
+  result.extraSites = integer("solver", "extra_sites");
+
+  // check the track roles
+  if (result.siteHeight != result.trackPitch * (result.vddTrack - result.vssTrack) || result.vssTrack != 0)
+    throw TemplateError("template " + path + ": the rails must sit on track 0 and on the top edge");
+  std::map<int, std::string> roles = {{result.vssTrack, "VSS"}, {result.vddTrack, "VDD"}};
+  for (const auto &[net, track] : result.clockTracks) {
+    if (roles.count(track))
+      throw TemplateError("template " + path + ": track " + std::to_string(track) + " is given to both " +
+                          roles[track] + " and " + net);
+    roles[track] = net;
+    if (track < result.firstSignalTrack || track > result.lastSignalTrack)
+      throw TemplateError("template " + path + ": clock track of " + net + " is not a signal track");
+  }
+  if (!(result.nmosBelowTrack < result.pmosAboveTrack))
+    throw TemplateError("template " + path + ": the NMOS row must lie below the PMOS row");
+  if (result.deterministicTime <= 0)
+    throw TemplateError("template " + path + ": solver.deterministic_time must be positive");
+  return result;
+}
+
+} // namespace drape

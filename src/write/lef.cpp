@@ -1,0 +1,75 @@
+// LEF abstract writer
+#include "write/write.h"
+
+#include <cstdio>
+#include <set>
+#include <sstream>
+
+namespace drape {
+
+namespace {
+
+std::string microns(int64_t nanometres) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.3f", double(nanometres) / 1000.0);
+  return text;
+}
+
+std::string rect(const Rect &r) {
+  return "RECT " + microns(r.x0) + " " + microns(r.y0) + " " + microns(r.x1) + " " + microns(r.y1) + " ;";
+}
+
+} // namespace
+
+std::string lefText(const Drawn &drawn, const Template &tmpl) {
+  std::ostringstream out;
+  out << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
+  out << "MACRO " << drawn.cell << "\n";
+  out << "  CLASS CORE ;\n";
+  out << "  ORIGIN 0 0 ;\n";
+  out << "  FOREIGN " << drawn.cell << " 0 0 ;\n";
+  out << "  SIZE " << microns(drawn.width) << " BY " << microns(drawn.height) << " ;\n";
+  out << "  SYMMETRY X Y ;\n";
+  out << "  SITE " << tmpl.siteName << " ;\n";
+
+  std::set<std::pair<std::string, std::tuple<int64_t, int64_t, int64_t, int64_t>>> pinned;
+  for (const auto &port : drawn.ports) {
+    const std::string &direction = drawn.directions.at(port);
+    out << "  PIN " << port << "\n";
+    out << "    DIRECTION " << direction << " ;\n";
+    if (port == "VDD")
+      out << "    USE POWER ;\n    SHAPE ABUTMENT ;\n";
+    else if (port == "VSS")
+      out << "    USE GROUND ;\n    SHAPE ABUTMENT ;\n";
+    else
+      out << "    USE SIGNAL ;\n";
+    out << "    PORT\n      LAYER Metal1 ;\n";
+    for (const auto &pin : drawn.pins)
+      if (pin.net == port) {
+        out << "        " << rect(pin.rect) << "\n";
+        pinned.insert({"Metal1", {pin.rect.x0, pin.rect.y0, pin.rect.x1, pin.rect.y1}});
+      }
+    out << "    END\n  END " << port << "\n";
+  }
+
+  // every other metal is an obstruction
+  std::ostringstream obstructions;
+  for (Lay lay : {Lay::Metal1, Lay::Metal2}) {
+    std::ostringstream rects;
+    for (const auto &shape : drawn.shapes) {
+      if (shape.lay != lay)
+        continue;
+      if (pinned.count({layName(lay), {shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1}}))
+        continue;
+      rects << "      " << rect(shape.rect) << "\n";
+    }
+    if (!rects.str().empty())
+      obstructions << "    LAYER " << layName(lay) << " ;\n" << rects.str();
+  }
+  if (!obstructions.str().empty())
+    out << "  OBS\n" << obstructions.str() << "  END\n";
+  out << "END " << drawn.cell << "\n\nEND LIBRARY\n";
+  return out.str();
+}
+
+} // namespace drape

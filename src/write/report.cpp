@@ -1,0 +1,55 @@
+// JSON report writer
+#include "write/write.h"
+
+#include <nlohmann/json.hpp>
+
+namespace drape {
+
+std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::string &error, double seconds,
+                       const std::map<std::string, int> &usage) {
+  nlohmann::ordered_json report;
+  report["cell"] = cell.netlist.cell;
+  report["result"] = error.empty() ? "drawn" : "failed";
+  if (!error.empty())
+    report["error"] = error;
+  if (drawn) {
+    report["sites"] = drawn->sites;
+    report["width_um"] = double(drawn->width) / 1000.0;
+    report["height_um"] = double(drawn->height) / 1000.0;
+    report["area_um2"] = double(drawn->width) * double(drawn->height) / 1e6;
+  }
+  report["seconds"] = seconds;
+  report["solver"] = {{"workers", 1}, {"seed", cell.solver.seed}, {"deterministic_time", cell.solver.deterministicTime}};
+  nlohmann::ordered_json stages = nlohmann::ordered_json::array();
+  for (const auto &stage : cell.stages) {
+    double gap = 0;
+    if (stage.status == "OPTIMAL" || stage.status == "FEASIBLE")
+      gap = stage.objective == 0 ? 0 : (stage.objective - stage.bound) / std::max(1.0, std::abs(stage.objective));
+    stages.push_back({{"stage", stage.name},
+                      {"status", stage.status},
+                      {"objective", stage.objective},
+                      {"bound", stage.bound},
+                      {"gap", gap},
+                      {"deterministic_time", stage.deterministicTime},
+                      {"wall_seconds", stage.wallTime},
+                      {"branches", stage.branches},
+                      {"conflicts", stage.conflicts},
+                      {"variables", stage.variables},
+                      {"constraints", stage.constraints}});
+  }
+  report["stages"] = stages;
+  nlohmann::ordered_json bindings = nlohmann::ordered_json::array();
+  for (const auto &binding : cell.bindings)
+    bindings.push_back({{"rule", binding.rule},
+                        {"value_nm", cell.rules.values().at(binding.rule)},
+                        {"where", binding.where}});
+  report["binding_rules"] = bindings;
+  report["elements_used"] = usage;
+  nlohmann::ordered_json values;
+  for (const auto &[name, value] : cell.rules.values())
+    values[name] = value;
+  report["rules_read"] = values;
+  return report.dump(2) + "\n";
+}
+
+} // namespace drape

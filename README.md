@@ -1,0 +1,66 @@
+# drape-solve
+
+drape-solve is a cell library for the IHP SG13G2 PDK and the C++ tool, drape, that draws it. drape reads a cell's transistor netlist, takes every width, spacing, enclosure and extension value from the PDK's own KLayout rule deck, places and routes the cell by solving constraint models with the OR-Tools CP-SAT solver, and writes GDS, LEF and a JSON report. The library holds power-clocked adiabatic cells from the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" (PAL and LPAL), a domino buffer, and the static CMOS cells that a row needs. Every cell is judged by the installed `signoff` command.
+
+At present drape draws the PAL inverter in both clock phases (`drape_pal_inv_vpc` and `drape_pal_inv_vpcb`), the CMOS inverter `drape_inv_1` and the tap cell `drape_tap`. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells and the sign-off.
+
+## Requirements
+
+You need the following on the machine. None of them is part of this project.
+
+| item | where it is expected |
+|---|---|
+| IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) |
+| OR-Tools (C++) | `/opt/or-tools` |
+| `signoff` | on `PATH` |
+| KLayout, Magic, netgen, ngspice | on `PATH`, used by `signoff` |
+
+Set `PDK=ihp-sg13g2` in every shell that runs a tool of the flow, because the machine's default `PDK` names another kit.
+
+The libraries that the drape-solve architecture names (nlohmann-json, toml++ and Catch2) come from Debian's packages `nlohmann-json3-dev`, `libtomlplusplus-dev` and `catch2`. `make` installs them with apt when they are missing, and installs `cmake` and `g++` too if the machine has none.
+
+## Set-up
+
+From the repository root, run:
+
+```
+export PDK=ihp-sg13g2
+make
+make check
+```
+
+`make` installs what is missing, builds drape into `build/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell).
+
+`make check` runs the Catch2 unit tests through ctest, each printing its progress, and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when either fails.
+
+CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list.
+
+## Committed views
+
+Every tool writes only under `build/`. The LEF views in `lef/` are committed, and you refresh them on purpose with:
+
+```
+make views
+```
+
+which copies `build/lef/*.lef` into `lef/`. Commit the refreshed views on their own. The `rebuilt` check of `signoff` compares every committed view with the one just built, so a change to drape, the template or a schematic fails CI until its views are refreshed.
+
+To redraw a single cell, for example after editing its schematic, run `make faultcell CELL=drape_inv_1`.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `src/` | drape sources: rule reader, netlist reader, template, placement, routing, drawing, GDS and LEF writers |
+| `template/drape.toml` | the cell template (site, tracks, rails, rows) |
+| `cells/` | cell schematics, one `.subckt` per file |
+| `lef/` | committed LEF views and the site LEF |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | `unit/` (Catch2), `cases/` (inputs written for the tests), `fixtures/` (files taken from elsewhere), `faults/` (planted fault patches) |
+| `doc/` | the user guide in reStructuredText, with the design review table |
+| `.ci/run` | the CI entry |
+| `build/` | everything that is built, never committed |
+
+## Sign-off and open items
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, the project's list of open items, with one reason per row. CI prints that list at the end of every run, and no release is cut while it holds a row.
