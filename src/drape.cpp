@@ -33,8 +33,9 @@ void writeFile(const std::string &path, const std::string &content) {
 
 void printStages(const std::vector<StageReport> &stages) {
   for (const auto &stage : stages)
-    std::fprintf(stderr, "  stage %-6s %-10s objective %.0f bound %.0f work %.3f\n", stage.name.c_str(),
-                 stage.status.c_str(), stage.objective, stage.bound, stage.deterministicTime);
+    std::fprintf(stderr, "  stage %-7s %-10s objective %.0f bound %.0f work %.3f variables %d constraints %d\n",
+                 stage.name.c_str(), stage.status.c_str(), stage.objective, stage.bound, stage.deterministicTime,
+                 stage.variables, stage.constraints);
 }
 
 } // namespace
@@ -42,6 +43,7 @@ void printStages(const std::vector<StageReport> &stages) {
 int runDrape(const Options &options) {
   auto start = std::chrono::steady_clock::now();
   std::string stage = "rules";
+  std::vector<StageReport> history;  // solver stages of a failed run, for its message
 
   // a failed run leaves none of its outputs behind
   for (const auto &path : {options.gdsPath, options.lefPath, options.reportPath})
@@ -61,15 +63,20 @@ int runDrape(const Options &options) {
     stage = "template";
     cell.frame = makeFrame(cell);
 
-    stage = "place";
-    placeCell(cell);
-    stage = "route";
     Routed routed;
-    if (cell.fingers.empty()) {
-      routed.sites = 1;
-      routed.width = tmpl.siteWidth;
-    } else {
-      routed = routeCell(cell);
+    try {
+      stage = "place";
+      placeCell(cell);
+      stage = "route";
+      if (cell.fingers.empty()) {
+        routed.sites = 1;
+        routed.width = tmpl.siteWidth;
+      } else {
+        routed = routeCell(cell);
+      }
+    } catch (const StageError &) {
+      history = cell.stages;
+      throw;
     }
     stage = "draw";
     Drawn drawn = drawCell(cell, routed);
@@ -89,7 +96,7 @@ int runDrape(const Options &options) {
     return 0;
   } catch (const StageError &error) {
     std::fprintf(stderr, "drape: %s failed in stage %s: %s\n", options.cell.c_str(), stage.c_str(), error.what());
-    printStages({error.report});
+    printStages(history.empty() ? std::vector<StageReport>{error.report} : history);
   } catch (const std::exception &error) {
     std::fprintf(stderr, "drape: %s failed in stage %s: %s\n", options.cell.c_str(), stage.c_str(), error.what());
   }

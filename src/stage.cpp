@@ -3,6 +3,7 @@
 
 #include "ortools/sat/sat_parameters.pb.h"
 
+
 namespace drape {
 
 using namespace operations_research::sat;
@@ -29,6 +30,8 @@ CpSolverResponse solveStage(const CpModelBuilder &model, const SolverSettings &s
   report.conflicts = response.num_conflicts();
   report.variables = model.Proto().variables_size();
   report.constraints = model.Proto().constraints_size();
+  for (int variable : response.sufficient_assumptions_for_infeasibility())
+    report.core.push_back(variable);
   if (response.status() != CpSolverStatus::OPTIMAL && response.status() != CpSolverStatus::FEASIBLE)
     throw StageError("stage " + name + " ended " + report.status, report);
   return response;

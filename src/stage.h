@@ -3,6 +3,7 @@
 
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "ortools/sat/cp_model.h"
 
@@ -15,6 +16,7 @@ struct StageReport {
   double deterministicTime = 0, wallTime = 0;
   int64_t branches = 0, conflicts = 0;
   int variables = 0, constraints = 0;
+  std::vector<int> core;  // assumption variables that together cannot hold, when INFEASIBLE
 };
 
 struct StageError : std::runtime_error {

@@ -1,5 +1,6 @@
 // Cell drawing
 #include "draw/draw.h"
+#include <cstdlib>
 
 #include <algorithm>
 #include <functional>

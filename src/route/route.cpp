@@ -28,6 +28,7 @@ struct Element {
   int minOption = 0;       // narrowest width option that holds it
   bool dropped = false;
   Rect box;
+  Rect gateBand;           // Activ only: the x-range of the finger's gate
 };
 
 struct Terminal {
@@ -76,7 +77,8 @@ private:
   void sizeOptions();
   void relate();
   void findTerminals();
-  Routed solve();
+  Routed solve(int option);
+  std::string netList(const std::map<int, std::vector<int>> &nets) const;
 
   CellContext &cell_;
   const Rules &r_;
@@ -92,6 +94,7 @@ private:
   int columns_ = 0;
   int baseSites_ = 0;
   std::vector<int64_t> optionWidth_;
+  std::vector<std::pair<int, int>> gates_;  // fixed gate element, column
 };
 
 int64_t Router::sideSpace(Lay lay) const {
@@ -161,6 +164,8 @@ void Router::buildDevices() {
     if (narrowestAt[{row, 2 * finger.slot + 2}] < finger.width)
       right = x(2 * finger.slot + 2) - step;
     activ.shapes.push_back({Lay::Activ, {left, y0, right, y1}, ""});
+    int64_t gateX = x(2 * finger.slot + 1) - finger.length / 2;
+    activ.gateBand = {gateX, y0, gateX + finger.length, y1};
     add(activ);
 
     Element gate;
@@ -170,7 +175,7 @@ void Router::buildDevices() {
     int64_t gx = x(2 * finger.slot + 1);
     gate.shapes.push_back({Lay::Poly, {gx - finger.length / 2, y0 - r_.length("Gat_c"),
                                        gx - finger.length / 2 + finger.length, y1 + r_.length("Gat_c")}, finger.gate});
-    add(gate);
+    gates_.push_back({add(gate), 2 * finger.slot + 1});
   }
 
   // diffusion contacts and their Metal1 strips
@@ -250,6 +255,40 @@ void Router::buildGrid() {
     }
   }
 
+  // a gate end that no grid node meets gets a poly stub out to the next track beyond it
+  std::vector<std::pair<int, int>> stubs;  // stub node, grid node
+  for (auto [fixed, column] : gates_) {
+    Rect poly = elements_[fixed].shapes.front().rect;
+    for (int below = 0; below < 2; ++below) {
+      int64_t end = below ? poly.y0 : poly.y1;
+      int track = -1;
+      for (int t = 1; t < top; ++t) {
+        int64_t low = y(t) - gate / 2, high = y(t) + gate / 2;
+        if (low <= end && high >= end) {
+          track = -1;  // a node already meets this end
+          break;
+        }
+        if (below ? high < end : low > end) {
+          if (below || track < 0)
+            track = t;
+        }
+      }
+      if (track < 0)
+        continue;
+      auto found = nodeAt_.find({int(Lay::Poly), column, track});
+      if (found == nodeAt_.end())
+        continue;
+      Element stub;
+      stub.kind = Kind::Node;
+      stub.layer = Lay::Poly;
+      stub.column = column;
+      stub.track = track;
+      int64_t nodeEdge = below ? y(track) - gate / 2 : y(track) + gate / 2;
+      stub.shapes.push_back({Lay::Poly, {poly.x0, std::min(nodeEdge, end), poly.x1, std::max(nodeEdge, end)}, ""});
+      stubs.push_back({add(stub), found->second});
+    }
+  }
+
   auto link = [&](Kind kind, Lay layer, int from, int to, std::vector<Shape> shapes, int cost) {
     if (from < 0 || to < 0)
       return;
@@ -268,6 +307,9 @@ void Router::buildGrid() {
     auto found = nodeAt_.find({int(layer), column, track});
     return found == nodeAt_.end() ? -1 : found->second;
   };
+
+  for (auto [stub, node] : stubs)
+    link(Kind::Edge, Lay::Poly, stub, node, {elements_[stub].shapes.front()}, 6);
 
   for (int column = 0; column < columns_; ++column)
     for (int track = 0; track <= top; ++track) {
@@ -431,8 +473,15 @@ void Router::relate() {
           }
           for (const auto &rule : crosses) {
             bool pair = (sa.lay == rule.a && sb.lay == rule.b) || (sa.lay == rule.b && sb.lay == rule.a);
-            if (pair && (overlaps(sa.rect, sb.rect) || gapSquared(sa.rect, sb.rect) < rule.space * rule.space))
-              cross = true;
+            if (!pair || !(overlaps(sa.rect, sb.rect) || gapSquared(sa.rect, sb.rect) < rule.space * rule.space))
+              continue;
+            // poly in line with a finger's gate, no wider than it, only lengthens that gate
+            const Shape &poly = sa.lay == Lay::Poly ? sa : sb;
+            const Element &activ = sa.lay == Lay::Activ ? ea : eb;
+            if (poly.lay == Lay::Poly && !activ.gateBand.empty() && poly.rect.x0 >= activ.gateBand.x0 &&
+                poly.rect.x1 <= activ.gateBand.x1)
+              continue;
+            cross = true;
           }
         }
       // a poly contact on an own device's Activ is never legal; diffusion contacts are fixed
@@ -535,9 +584,8 @@ void Router::findTerminals() {
     count[choice.first] += 1;
 
   std::set<int> routed;
-  std::string skip = std::getenv("DRAPE_SKIP") ? std::getenv("DRAPE_SKIP") : "";
   for (const auto &[net, n] : count)
-    if (n >= 2 && skip.find("," + netNames_[net] + ",") == std::string::npos)
+    if (n >= 2)
       routed.insert(net);
 
   // routing elements carry only routed nets
@@ -601,10 +649,15 @@ void Router::findTerminals() {
   }
 }
 
-Routed Router::solve() {
-  int relax = std::getenv("DRAPE_RELAX") ? std::atoi(std::getenv("DRAPE_RELAX")) : 0;
+std::string Router::netList(const std::map<int, std::vector<int>> &nets) const {
+  std::string text;
+  for (const auto &entry : nets)
+    text += (text.empty() ? "" : ", ") + netNames_[entry.first];
+  return text;
+}
+
+Routed Router::solve(int widthOption) {
   CpModelBuilder model;
-  int netCount = int(netNames_.size());
   std::vector<std::map<int, BoolVar>> carries(elements_.size());
   std::vector<LinearExpr> used(elements_.size());
   std::vector<bool> live(elements_.size(), false);
@@ -612,7 +665,7 @@ Routed Router::solve() {
   // one net at most on each element
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
-    if (element.kind == Kind::Fixed || element.dropped)
+    if (element.kind == Kind::Fixed || element.dropped || element.minOption > widthOption)
       continue;
     if ((element.kind == Kind::Edge || element.kind == Kind::Contact || element.kind == Kind::Via) &&
         (elements_[element.from].dropped || elements_[element.to].dropped))
@@ -647,20 +700,6 @@ Routed Router::solve() {
     }
   }
 
-  // width options
-  std::vector<BoolVar> option;
-  for (size_t k = 0; k < optionWidth_.size(); ++k)
-    option.push_back(model.NewBoolVar());
-  model.AddExactlyOne(option);
-  for (size_t e = 0; e < elements_.size(); ++e) {
-    if (!live[e] || elements_[e].minOption == 0)
-      continue;
-    LinearExpr narrow = used[e];
-    for (int k = 0; k < elements_[e].minOption; ++k)
-      narrow += option[k];
-    model.AddLessOrEqual(narrow, 1);
-  }
-
   // spacing between elements
   for (const auto &relation : relations_) {
     int a = relation.a, b = relation.b;
@@ -672,19 +711,19 @@ Routed Router::solve() {
     LinearExpr usedA = fixedA ? LinearExpr(1) : used[a];
     LinearExpr usedB = fixedB ? LinearExpr(1) : used[b];
     if (relation.type == Relation::Cross) {
-      if(!(relax&1)) model.AddLessOrEqual(usedA + usedB, 1);
+      model.AddLessOrEqual(usedA + usedB, 1);
     } else if (relation.type == Relation::Close) {
       LinearExpr bridges;
       for (int c : relation.bridges)
         if (live[c])
           bridges += used[c];
-      if(!(relax&2)) model.AddLessOrEqual(usedA + usedB, LinearExpr(1) + bridges);
+      model.AddLessOrEqual(usedA + usedB, LinearExpr(1) + bridges);
     } else if (!fixedA && !fixedB) {
       bool link = elements_[a].from == b || elements_[a].to == b || elements_[b].from == a || elements_[b].to == a;
       if (link)
         continue;
       for (auto &[net, var] : carries[a])
-        if(!(relax&4)) model.AddLessOrEqual(LinearExpr(var) + usedB - carry(b, net), 1);
+        model.AddLessOrEqual(LinearExpr(var) + usedB - carry(b, net), 1);
     }
   }
 
@@ -719,7 +758,7 @@ Routed Router::solve() {
       support += used[edge];
     for (int pin : coveringPins[e])
       support += used[pin];
-    if(!(relax&8)) model.AddLessOrEqual(used[e], support);
+    model.AddLessOrEqual(used[e], support);
   }
   std::map<std::pair<int, int>, int> m2Edge;  // (column, lower track)
   for (size_t e = 0; e < elements_.size(); ++e)
@@ -748,8 +787,21 @@ Routed Router::solve() {
           model.AddImplication(whole, step);
         windows += whole;
       }
-      if(!(relax&16)) model.AddLessOrEqual(used[e], windows);
+      model.AddLessOrEqual(used[e], windows);
     }
+
+  // each net's connection holds under an assumption, so that a failure names the nets
+  std::map<int, BoolVar> connected;
+  for (const auto &terminal : terminals_)
+    if (!connected.count(terminal.net))
+      connected[terminal.net] = model.NewBoolVar();
+  for (const auto &choice : pinChoices_)
+    if (!connected.count(choice.first))
+      connected[choice.first] = model.NewBoolVar();
+  std::vector<BoolVar> assumptions;
+  for (auto &[net, var] : connected)
+    assumptions.push_back(var);
+  model.AddAssumptions(assumptions);
 
   // one pin shape for each signal port
   for (const auto &choice : pinChoices_) {
@@ -759,7 +811,7 @@ Routed Router::solve() {
         chosen.push_back(carries[candidate].at(choice.first));
     if (chosen.empty())
       throw RouteError("net " + netNames_[choice.first] + ": no pin place survives the rules");
-    if(!(relax&32)) model.AddExactlyOne(chosen);
+    model.AddExactlyOne(chosen).OnlyEnforceIf(connected.at(choice.first));
   }
 
   // connectivity: one flow per net from its first terminal to every used node and terminal
@@ -819,12 +871,12 @@ Routed Router::solve() {
     }
     LinearExpr supply = int64_t(list.size()) - 1;
     for (int node : nodes) {
-      model.AddEquality(balance[node], carries[node][net]);
+      model.AddEquality(balance[node], carries[node][net]).OnlyEnforceIf(connected.at(net));
       supply += carries[node][net];
     }
     for (size_t i = 1; i < list.size(); ++i)
-      if(!(relax&64)) model.AddEquality(terminalBalance[i], 1);
-    model.AddEquality(terminalBalance[0] + supply, 0);
+      model.AddEquality(terminalBalance[i], 1).OnlyEnforceIf(connected.at(net));
+    model.AddEquality(terminalBalance[0] + supply, 0).OnlyEnforceIf(connected.at(net));
   }
 
   // objective: sites first, then wiring
@@ -835,45 +887,33 @@ Routed Router::solve() {
       cost += elements_[e].cost * used[e];
       wiring += elements_[e].cost;
     }
-  for (size_t k = 0; k < option.size(); ++k)
-    cost += (wiring + 1) * int64_t(k) * option[k];
+  (void)wiring;
   model.Minimize(cost);
 
   StageReport report;
   CpSolverResponse response;
+  std::string name = "route" + std::to_string(baseSites_ + widthOption);
   try {
-    response = solveStage(model, cell_.solver, "route", report);
+    response = solveStage(model, cell_.solver, name, report);
   } catch (StageError &error) {
     cell_.stages.push_back(error.report);
-    throw StageError("stage route ended " + error.report.status + " (nets " +
-                         std::to_string(terminalsOf.size()) + ", first unrouted net " +
-                         (terminalsOf.empty() ? std::string("none") : netNames_[terminalsOf.begin()->first]) + ")",
+    std::map<int, std::vector<int>> blamed;
+    for (int variable : error.report.core)
+      for (auto &[net, var] : connected)
+        if (var.index() == variable)
+          blamed[net];
+    if (blamed.empty())
+      blamed = terminalsOf;
+    throw StageError("stage " + name + " ended " + error.report.status + " at " +
+                         std::to_string(baseSites_ + widthOption) + " sites; nets that cannot all connect: " +
+                         netList(blamed),
                      error.report);
   }
   cell_.stages.push_back(report);
-  (void)netCount;
-  if (relax) {
-    auto val = [&](int e) { return elements_[e].kind == Kind::Fixed ? 1 : (live[e] ? int(SolutionIntegerValue(response, used[e])) : 0); };
-    const char *kn[] = {"fixed", "node", "edge", "contact", "via", "pin"};
-    for (const auto &rel : relations_) {
-      if (rel.type != Relation::Close) continue;
-      int sb = 0;
-      for (int c : rel.bridges) if (live[c]) sb += val(c);
-      if (val(rel.a) + val(rel.b) > 1 + sb) {
-        const Element &a = elements_[rel.a], &b = elements_[rel.b];
-        std::fprintf(stderr, "close %s/%s c%d t%d  vs %s/%s c%d t%d bridges %zu\n", kn[int(a.kind)], layName(a.layer), a.column, a.track,
-                     kn[int(b.kind)], layName(b.layer), b.column, b.track, rel.bridges.size());
-      }
-    }
-  }
-
   // read the solution back as shapes
   Routed routed;
-  for (size_t k = 0; k < option.size(); ++k)
-    if (SolutionBooleanValue(response, option[k])) {
-      routed.sites = baseSites_ + int(k);
-      routed.width = optionWidth_[k];
-    }
+  routed.sites = baseSites_ + widthOption;
+  routed.width = optionWidth_[widthOption];
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
     int net = element.fixedNet;
@@ -931,7 +971,17 @@ Routed Router::run() {
   sizeOptions();
   relate();
   findTerminals();
-  Routed routed = solve();
+  // the narrowest width that routes; a width proven unroutable gives way to the next
+  Routed routed;
+  for (int option = 0;; ++option) {
+    try {
+      routed = solve(option);
+      break;
+    } catch (const StageError &error) {
+      if (error.report.status != "INFEASIBLE" || option + 1 >= int(optionWidth_.size()))
+        throw;
+    }
+  }
 
   // rails are drawn by the drawing stage at the chosen width
   routed.shapes.erase(std::remove_if(routed.shapes.begin(), routed.shapes.end(),
