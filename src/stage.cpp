@@ -3,7 +3,6 @@
 
 #include "ortools/sat/sat_parameters.pb.h"
 
-
 namespace drape {
 
 using namespace operations_research::sat;

@@ -1,6 +1,5 @@
 // Cell drawing
 #include "draw/draw.h"
-#include <cstdlib>
 
 #include <algorithm>
 #include <functional>

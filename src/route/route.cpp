@@ -902,11 +902,9 @@ Routed Router::solve(int widthOption) {
       for (auto &[net, var] : connected)
         if (var.index() == variable)
           blamed[net];
-    if (blamed.empty())
-      blamed = terminalsOf;
+    std::string nets = blamed.empty() ? "nets " + netList(terminalsOf) : "nets that cannot all connect: " + netList(blamed);
     throw StageError("stage " + name + " ended " + error.report.status + " at " +
-                         std::to_string(baseSites_ + widthOption) + " sites; nets that cannot all connect: " +
-                         netList(blamed),
+                         std::to_string(baseSites_ + widthOption) + " sites; " + nets,
                      error.report);
   }
   cell_.stages.push_back(report);
