@@ -879,15 +879,11 @@ Routed Router::solve(int widthOption) {
     model.AddEquality(terminalBalance[0] + supply, 0).OnlyEnforceIf(connected.at(net));
   }
 
-  // objective: sites first, then wiring
+  // objective: wiring cost at this width (the width loop settles the sites)
   LinearExpr cost;
-  int64_t wiring = 0;
   for (size_t e = 0; e < elements_.size(); ++e)
-    if (live[e] && elements_[e].cost) {
+    if (live[e] && elements_[e].cost)
       cost += elements_[e].cost * used[e];
-      wiring += elements_[e].cost;
-    }
-  (void)wiring;
   model.Minimize(cost);
 
   StageReport report;
