@@ -12,7 +12,7 @@ Running drape
 
 .. code-block:: sh
 
-   build/bin/drape --rules $PDK_ROOT/ihp-sg13g2 --template template/drape.toml \
+   build/cmake/bin/drape --rules $PDK_ROOT/ihp-sg13g2 --template template/drape.toml \
        --netlist build/cells/drape_pal_inv_vpc.spice --cell drape_pal_inv_vpc \
        --gds build/gds/drape_pal_inv_vpc.gds --lef build/lef/drape_pal_inv_vpc.lef \
        --report build/drape/drape_pal_inv_vpc.json

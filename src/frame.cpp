@@ -76,12 +76,19 @@ Frame makeFrame(CellContext &cell) {
   cell.bindings.push_back({"Cnt_e", "Activ rows to the gate-contact tracks"});
 
   // ties under the rails, implant and well bands
-  frame.tieHalfHeight = activHalf;
+  // ties stay inside the cell, their pSD half a pSD_b from the edge, so that rows abut at the rails
+  int64_t halfPsdSpace = ceilTo((r.length("pSD_b") + 1) / 2, grid);
+  frame.tieInset = halfPsdSpace + r.length("pSD_c1");
+  frame.tieReach = frame.tieInset + r.length("Cnt_a") + 2 * r.length("Cnt_c");
   int64_t top = t.siteHeight;
   frame.psdBottom = t.nwellFrom;
-  frame.psdTop = top - frame.tieHalfHeight - r.length("pSD_d1");
+  // PMOS pSD stops half a pSD_b short of the top edge, for the mirrored row's band. A tap's N+ tie
+  // beside it sits half an Act_b in from the tap's side, which keeps pSD_d1.
+  frame.psdTop = top - halfPsdSpace;
+  if (ceilTo((r.length("Act_b") + 1) / 2, grid) < r.length("pSD_d1"))
+    throw TemplateError("a tap's N+ tie comes closer than pSD_d1 to its neighbour's pSD");
   frame.nwellBottom = t.nwellFrom;
-  frame.nwellTop = top + frame.tieHalfHeight + r.length("NW_e");
+  frame.nwellTop = top - frame.tieInset + r.length("NW_e");
   frame.nwellOverhang = std::max<int64_t>(0, r.length("NW_c") - (frame.firstColumnX - activHalf));
 
   // largest device widths that keep contacts off the rails and Activ inside pSD
@@ -95,6 +102,8 @@ Frame makeFrame(CellContext &cell) {
     throw TemplateError("NWell band starts closer to the NMOS row than NW_d");
   if (frame.pmosBottom - frame.nwellBottom < r.length("NW_c"))
     throw TemplateError("PMOS row starts closer to the NWell edge than NW_c");
+  if (halfPsdSpace + (frame.nmosTop - frame.maxNmosWidth - r.length("Gat_c")) < r.length("pSD_j"))
+    throw TemplateError("a tie's pSD in the next row comes closer than pSD_j to the lowest NMOS gate");
   if (frame.psdBottom - (frame.nmosTop + r.length("Gat_c")) < r.length("pSD_j"))
     throw TemplateError("pSD band starts closer to the NMOS gates than pSD_j");
   if (frame.pmosBottom - r.length("Gat_c") - frame.psdBottom < r.length("pSD_i"))

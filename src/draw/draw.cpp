@@ -77,22 +77,37 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
                           [](const Finger &finger) { return finger.type == DeviceType::Pmos; });
   int64_t nwellOverhang = f.nwellOverhang;
   if (cell.ties) {
+    // tie Activ keeps half an Act_b from the sides, so that taps abut in a row
+    int64_t inset = ceilTo((r.length("Act_b") + 1) / 2, r.grid());
     int64_t contact = r.length("Cnt_a"), step = contact + r.length("Cnt_b");
-    int64_t margin = (r.length("Cnt_b") + 1) / 2;
-    int count = int((width - 2 * margin + r.length("Cnt_b")) / step);
+    int count = int((width - 2 * inset - 2 * r.length("Cnt_c") + r.length("Cnt_b")) / step);
     if (count < 1)
       throw DrawError("tie cell is too narrow for a contact");
     int64_t total = count * contact + (count - 1) * r.length("Cnt_b");
     int64_t start = ceilTo((width - total) / 2, r.grid());
+    int64_t endcap = r.length("M1_c1");
     for (auto [net, track] : {std::pair{std::string("VSS"), t.vssTrack}, std::pair{std::string("VDD"), t.vddTrack}}) {
-      int64_t y = t.trackY(track);
-      drawn.shapes.push_back({Lay::Activ, {0, y - f.tieHalfHeight, width, y + f.tieHalfHeight}, net});
+      int64_t edge = t.trackY(track);
+      int64_t sense = edge == 0 ? 1 : -1;
+      auto band = [&](int64_t near, int64_t far) {
+        return Rect{0, std::min(edge + sense * near, edge + sense * far), 0, std::max(edge + sense * near, edge + sense * far)};
+      };
+      Rect activ = band(f.tieInset, f.tieReach);
+      drawn.shapes.push_back({Lay::Activ, {inset, activ.y0, width - inset, activ.y1}, net});
+      Rect cut = band(f.tieInset + r.length("Cnt_c"), f.tieInset + r.length("Cnt_c") + contact);
       for (int i = 0; i < count; ++i)
-        drawn.shapes.push_back({Lay::Cont, {start + i * step, y - contact / 2, start + i * step + contact, y + contact / 2}, net});
+        drawn.shapes.push_back({Lay::Cont, {start + i * step, cut.y0, start + i * step + contact, cut.y1}, net});
+
+      // Metal1 from the rail over the contacts, part of the rail's pin
+      Rect cover = band(0, f.tieInset + r.length("Cnt_c") + contact + endcap);
+      Rect patch{start - endcap, cover.y0, start + total + endcap, cover.y1};
+      drawn.shapes.push_back({Lay::Metal1, patch, net});
+      drawn.pins.push_back({net, patch});
     }
-    int64_t psdHalf = std::max(f.tieHalfHeight + r.length("pSD_c1"),
-                               ceilTo((r.area("pSD_k") + 2 * width - 1) / (2 * width), r.grid()));
-    drawn.shapes.push_back({Lay::PSD, {0, -psdHalf, width, psdHalf}, ""});
+    int64_t psdBottom = f.tieInset - r.length("pSD_c1");
+    int64_t psdTop = std::max(f.tieReach + r.length("pSD_c1"),
+                              psdBottom + ceilTo((r.area("pSD_k") + width - 1) / width, r.grid()));
+    drawn.shapes.push_back({Lay::PSD, {0, psdBottom, width, psdTop}, ""});
     nwellOverhang = std::max(nwellOverhang, r.length("NW_e"));
   }
 

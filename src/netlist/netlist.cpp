@@ -86,7 +86,7 @@ Netlist readNetlist(const std::string &path, const std::string &cell) {
   }
 
   Netlist netlist;
-  bool inside = false, found = false;
+  bool inside = false, inOther = false, found = false;
   auto fail = [&](int line, const std::string &what) {
     throw NetlistError(path + ":" + std::to_string(line) + ": " + what);
   };
@@ -97,9 +97,10 @@ Netlist readNetlist(const std::string &path, const std::string &cell) {
     if (head == ".subckt") {
       if (words.size() < 2)
         fail(line.number, ".subckt without a name");
-      if (inside)
+      if (inside || inOther)
         fail(line.number, "nested .subckt");
       inside = words[1] == cell;
+      inOther = !inside;
       if (inside) {
         if (found)
           fail(line.number, "cell " + cell + " is defined twice");
@@ -110,9 +111,13 @@ Netlist readNetlist(const std::string &path, const std::string &cell) {
       continue;
     }
     if (head == ".ends") {
-      inside = false;
+      inside = inOther = false;
       continue;
     }
+
+    // other cells of the file are skipped
+    if (inOther)
+      continue;
     if (!inside) {
       if (head == ".end" || head[0] == '.' )
         continue;

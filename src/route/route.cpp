@@ -740,10 +740,18 @@ Routed Router::solve(int widthOption) {
       for (auto [p, n] : {std::pair{relation.a, relation.b}, std::pair{relation.b, relation.a}})
         if (elements_[p].kind == Kind::Pin && live[p] && elements_[n].kind == Kind::Node)
           coveringPins[n].push_back(p);
+  // an access node may stand alone only where the fixed Metal1 it meets already holds M1_d
   std::set<int> accessNodes;
-  for (const auto &terminal : terminals_)
-    if (!terminal.pin)
+  for (const auto &terminal : terminals_) {
+    if (terminal.pin)
+      continue;
+    int64_t area = 0;
+    for (const auto &shape : elements_[terminal.fixed.front()].shapes)
+      if (shape.lay == Lay::Metal1)
+        area += shape.rect.width() * shape.rect.height();
+    if (area >= r_.area("M1_d"))
       accessNodes.insert(terminal.access.begin(), terminal.access.end());
+  }
   int64_t m2Width = r_.length("Mn_a");
   int64_t m2Cap = r_.length("V1_a") + 2 * r_.length("Vn_c1");
   int minRun = 1;
@@ -814,16 +822,12 @@ Routed Router::solve(int widthOption) {
     model.AddExactlyOne(chosen).OnlyEnforceIf(connected.at(choice.first));
   }
 
-  // connectivity: one flow per net from its first terminal to every used node and terminal
+  // connectivity: one flow per net from its first terminal to each of the others
   std::map<int, std::vector<int>> terminalsOf;
   for (size_t i = 0; i < terminals_.size(); ++i)
     terminalsOf[terminals_[i].net].push_back(int(i));
   for (const auto &[net, list] : terminalsOf) {
-    std::vector<int> nodes;
-    for (size_t e = 0; e < elements_.size(); ++e)
-      if (live[e] && elements_[e].kind == Kind::Node && carries[e].count(net))
-        nodes.push_back(int(e));
-    int64_t capacity = int64_t(nodes.size() + list.size());
+    int64_t capacity = int64_t(list.size()) - 1;
     std::map<int, LinearExpr> balance;  // node -> inflow minus outflow
     std::vector<LinearExpr> terminalBalance(list.size());
     auto arc = [&](LinearExpr enable, std::function<void(IntVar, IntVar)> attach) {
@@ -869,14 +873,11 @@ Routed Router::solve(int widthOption) {
         });
       }
     }
-    LinearExpr supply = int64_t(list.size()) - 1;
-    for (int node : nodes) {
-      model.AddEquality(balance[node], carries[node][net]).OnlyEnforceIf(connected.at(net));
-      supply += carries[node][net];
-    }
+    for (auto &[node, flow] : balance)
+      model.AddEquality(flow, 0).OnlyEnforceIf(connected.at(net));
     for (size_t i = 1; i < list.size(); ++i)
       model.AddEquality(terminalBalance[i], 1).OnlyEnforceIf(connected.at(net));
-    model.AddEquality(terminalBalance[0] + supply, 0).OnlyEnforceIf(connected.at(net));
+    model.AddEquality(terminalBalance[0], -capacity).OnlyEnforceIf(connected.at(net));
   }
 
   // objective: wiring cost at this width (the width loop settles the sites)
@@ -904,22 +905,51 @@ Routed Router::solve(int widthOption) {
                      error.report);
   }
   cell_.stages.push_back(report);
+  // read each element's net back
+  std::vector<int> chosen(elements_.size(), -1);
+  for (size_t e = 0; e < elements_.size(); ++e) {
+    if (elements_[e].kind == Kind::Fixed)
+      chosen[e] = elements_[e].fixedNet;
+    else if (live[e])
+      for (auto &[candidate, var] : carries[e])
+        if (SolutionBooleanValue(response, var))
+          chosen[e] = candidate;
+  }
+
+  // drop wiring that reaches no terminal, since the flow only asks terminals to connect
+  std::vector<int> group(elements_.size());
+  for (size_t e = 0; e < group.size(); ++e)
+    group[e] = int(e);
+  std::function<int(int)> root = [&](int e) { return group[e] == e ? e : group[e] = root(group[e]); };
+  auto join = [&](int a, int b) {
+    if (chosen[a] >= 0 && chosen[a] == chosen[b])
+      group[root(a)] = root(b);
+  };
+  for (size_t e = 0; e < elements_.size(); ++e)
+    if (elements_[e].from >= 0 && chosen[e] >= 0) {
+      join(int(e), elements_[e].from);
+      join(int(e), elements_[e].to);
+    }
+  for (const auto &relation : relations_)
+    if (relation.type == Relation::Touch)
+      join(relation.a, relation.b);
+  std::set<int> anchored;
+  for (size_t e = 0; e < elements_.size(); ++e)
+    if (chosen[e] >= 0 && (elements_[e].kind == Kind::Fixed || elements_[e].kind == Kind::Pin))
+      anchored.insert(root(int(e)));
+
   // read the solution back as shapes
   Routed routed;
   routed.sites = baseSites_ + widthOption;
   routed.width = optionWidth_[widthOption];
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
-    int net = element.fixedNet;
-    if (element.kind != Kind::Fixed) {
-      net = -1;
-      if (!live[e])
-        continue;
-      for (auto &[candidate, var] : carries[e])
-        if (SolutionBooleanValue(response, var))
-          net = candidate;
-      if (net < 0)
-        continue;
+    int net = chosen[e];
+    if (net < 0 && element.kind != Kind::Fixed)
+      continue;
+    if (element.kind != Kind::Fixed && !anchored.count(root(int(e)))) {
+      routed.usage["dropped"] += 1;
+      continue;
     }
     const char *kinds[] = {"fixed", "node", "edge", "contact", "via", "pin"};
     routed.usage[std::string(kinds[int(element.kind)]) + (element.kind == Kind::Edge ? std::string(".") + layName(element.layer) : "")] += 1;

@@ -22,7 +22,7 @@ const std::vector<RuleSpec> kNeededRules = {
     {"Mn_b", RuleKind::Length},   {"Mn_c", RuleKind::Length},   {"Vn_c1", RuleKind::Length},
     {"Mn_d", RuleKind::Area},     {"NW_a", RuleKind::Length},   {"NW_c", RuleKind::Length},
     {"NW_d", RuleKind::Length},   {"NW_e", RuleKind::Length},   {"NW_f", RuleKind::Length},
-    {"pSD_a", RuleKind::Length},  {"pSD_c", RuleKind::Length},  {"pSD_c1", RuleKind::Length},
+    {"pSD_a", RuleKind::Length},  {"pSD_b", RuleKind::Length},  {"pSD_c", RuleKind::Length},  {"pSD_c1", RuleKind::Length},
     {"pSD_d", RuleKind::Length},  {"pSD_d1", RuleKind::Length}, {"pSD_i", RuleKind::Length},
     {"pSD_j", RuleKind::Length},  {"pSD_k", RuleKind::Area},    {"Cnt_b1_nr", RuleKind::Count},
 };

@@ -1,1 +1,157 @@
+// drape end-to-end tests
+#include <sys/wait.h>
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+using Catch::Matchers::ContainsSubstring;
+namespace fs = std::filesystem;
+
+namespace {
+
+const fs::path kSource = DRAPE_SOURCE_DIR;
+
+std::string kitRoot() {
+  const char *root = std::getenv("PDK_ROOT");
+  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
+}
+
+// Empty run directory in the build tree, one per test case
+fs::path freshDirectory(const std::string &name) {
+  fs::path directory = fs::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / name;
+  fs::remove_all(directory);
+  fs::create_directories(directory);
+  return directory;
+}
+
+std::string readBytes(const fs::path &path) {
+  std::ifstream in(path, std::ios::binary);
+  std::stringstream buffer;
+  buffer << in.rdbuf();
+  return buffer.str();
+}
+
+struct Run {
+  int status = -1;
+  std::string log;
+};
+
+std::string drapeCommand(const fs::path &directory, const std::string &label, const std::string &kit,
+                         const fs::path &netlist, const std::string &cell, const std::string &extra) {
+  return "cd '" + directory.string() + "' && PDK=ihp-sg13g2 '" + DRAPE_BINARY + "' --rules '" + kit +
+         "' --template '" + (kSource / "template/drape.toml").string() + "' --netlist '" + netlist.string() +
+         "' --cell " + cell + " --gds " + label + ".gds --lef " + label + ".lef " + extra + " > " + label +
+         ".log 2>&1";
+}
+
+Run finished(const fs::path &directory, const std::string &label, int status) {
+  Run run;
+  run.status = status;
+  run.log = readBytes(directory / (label + ".log"));
+  std::printf("draw:   %s exit %d\n%s", label.c_str(), run.status, run.log.c_str());
+  return run;
+}
+
+// Run drape in a directory, naming its outputs and log after the label
+Run drape(const fs::path &directory, const std::string &label, const std::string &kit, const fs::path &netlist,
+          const std::string &cell, const std::string &extra = "") {
+  REQUIRE(fs::exists(DRAPE_BINARY));
+  std::string command = drapeCommand(directory, label, kit, netlist, cell, extra);
+  std::printf("draw:   %s\n", command.c_str());
+  int status = std::system(command.c_str());
+  return finished(directory, label, WIFEXITED(status) ? WEXITSTATUS(status) : -1);
+}
+
+// Draw a cell twice at once and compare the outputs byte for byte
+void drawTwice(const std::string &name, const fs::path &netlist, const std::string &cell) {
+  REQUIRE(fs::exists(DRAPE_BINARY));
+  fs::path directory = freshDirectory(name);
+  std::string both;
+  for (const char *label : {"first", "second"})
+    both += "(" + drapeCommand(directory, label, kitRoot(), netlist, cell, "") + "; echo $? > '" +
+            (directory / label).string() + ".status') & ";
+  both += "wait";
+  std::printf("draw: %s, two runs side by side\n", cell.c_str());
+  std::system(both.c_str());
+  for (const char *label : {"first", "second"}) {
+    std::string status = readBytes(directory / (std::string(label) + ".status"));
+    Run run = finished(directory, label, status.empty() ? -1 : std::atoi(status.c_str()));
+    INFO(run.log);
+    REQUIRE(run.status == 0);
+  }
+
+  for (const char *extension : {".gds", ".lef"}) {
+    std::printf("draw: comparing the %s files\n", extension);
+    std::string first = readBytes(directory / (std::string("first") + extension));
+    std::string second = readBytes(directory / (std::string("second") + extension));
+    CHECK(!first.empty());
+    CHECK(first == second);
+  }
+}
+
+// Replace every copy of a word, and fail if there is none
+std::string replaceAll(std::string text, const std::string &from, const std::string &to) {
+  size_t count = 0;
+  for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size())) {
+    text.replace(at, from.size(), to);
+    ++count;
+  }
+  REQUIRE(count > 0);
+  return text;
+}
+
+} // namespace
+
+TEST_CASE("drape_inv_1 is drawn the same twice", "[draw]") {
+  drawTwice("inv_twice", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+}
+
+// Each run spends the template's full solver time, about three minutes.
+TEST_CASE("drape_pal_inv_vpc is drawn the same twice", "[draw][pal]") {
+  fs::path directory = freshDirectory("pal_inv_vpc_netlist");
+  std::string spice = readBytes(kSource / "cells/drape_pal_inv.spice");
+  spice = replaceAll(spice, " PC ", " VPC ");
+  spice = replaceAll(spice, ".subckt drape_pal_inv ", ".subckt drape_pal_inv_vpc ");
+  fs::path netlist = directory / "drape_pal_inv_vpc.spice";
+  std::ofstream(netlist) << spice;
+
+  drawTwice("pal_inv_vpc_twice", netlist, "drape_pal_inv_vpc");
+}
+
+TEST_CASE("a starved solver stage leaves no outputs", "[draw]") {
+  fs::path directory = freshDirectory("starved");
+
+  // leave stale outputs from an earlier run
+  for (const char *name : {"starved.gds", "starved.lef", "starved.json"})
+    std::ofstream(directory / name) << "stale\n";
+
+  std::printf("draw: drape_inv_1 with 0.0001 s of solver time\n");
+  Run run = drape(directory, "starved", kitRoot(), kSource / "cells/drape_inv_1.spice", "drape_inv_1",
+                  "--report starved.json --deterministic-time 0.0001");
+  CHECK(run.status == 1);
+  CHECK_THAT(run.log, ContainsSubstring("failed in stage"));
+
+  std::printf("draw: checking that only the log is left\n");
+  for (const auto &entry : fs::directory_iterator(directory)) {
+    INFO(entry.path().filename().string());
+    CHECK(entry.path().filename() == "starved.log");
+  }
+}
+
+TEST_CASE("a kit root without the deck leaves no outputs", "[draw]") {
+  fs::path directory = freshDirectory("nokit");
+
+  std::printf("draw: drape_inv_1 with kit root nokit\n");
+  Run run = drape(directory, "nokit", "nokit", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+  CHECK(run.status == 1);
+  CHECK_THAT(run.log, ContainsSubstring("no SG13G2 rule deck"));
+  CHECK_FALSE(fs::exists(directory / "nokit.gds"));
+  CHECK_FALSE(fs::exists(directory / "nokit.lef"));
+}

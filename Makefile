@@ -1,0 +1,87 @@
+# drape-solve build
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+
+KIT := $(PDK_ROOT)/$(PDK)
+CMAKE_TREE := build/cmake
+DRAPE := $(CMAKE_TREE)/bin/drape
+TEMPLATE := template/drape.toml
+
+CELLS := drape_pal_inv_vpc drape_pal_inv_vpcb drape_inv_1 drape_tap
+PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch
+
+SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
+SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
+
+.PHONY: all deps drape cells views check test signoff faultcell clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: deps drape cells
+
+# Install missing packages
+deps:
+	@missing=""; for package in $(PACKAGES); do \
+	  dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q "install ok installed" || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing$$missing"; \
+	  $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q --no-install-recommends $$missing; \
+	else echo "packages present"; fi
+
+# Build drape
+# A copied tree keeps the cache of its origin, which CMake refuses, so start that cache afresh.
+drape: $(DRAPE)
+
+$(DRAPE): $(SOURCES)
+	@if [ -f $(CMAKE_TREE)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_TREE)/CMakeCache.txt; then \
+	  echo "cmake cache from another tree, starting afresh"; rm -rf $(CMAKE_TREE); fi
+	cmake -S . -B $(CMAKE_TREE) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(CMAKE_TREE) -j$$(nproc)
+	@touch $@
+
+# Draw every cell
+cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/cells/$(cell).spice) build/lef/drape_site.lef
+
+build/cells/drape_pal_inv_vpc.spice: cells/drape_pal_inv.spice
+	@mkdir -p $(@D)
+	sed -e 's/\bPC\b/VPC/g' -e 's/^\.subckt drape_pal_inv /.subckt drape_pal_inv_vpc /' $< > $@
+
+build/cells/drape_pal_inv_vpcb.spice: cells/drape_pal_inv.spice
+	@mkdir -p $(@D)
+	sed -e 's/\bPC\b/VPCB/g' -e 's/^\.subckt drape_pal_inv /.subckt drape_pal_inv_vpcb /' $< > $@
+
+build/cells/%.spice: cells/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+build/gds/%.gds: build/cells/%.spice $(DRAPE) $(TEMPLATE)
+	@mkdir -p build/gds build/lef build/drape
+	$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist $< --cell $* \
+	  --gds $@ --lef build/lef/$*.lef --report build/drape/$*.json $(if $(filter drape_tap,$*),--ties)
+
+build/lef/drape_site.lef: lef/drape_site.lef
+	@mkdir -p $(@D)
+	cp $< $@
+
+# Refresh the committed LEF
+views: cells
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+
+# Redraw one cell, as a fault build does
+faultcell: deps drape
+	@test -n "$(CELL)" || { echo "faultcell needs CELL=name"; exit 2; }
+	rm -f build/gds/$(CELL).gds
+	$(MAKE) build/gds/$(CELL).gds
+
+check: test signoff
+
+test: drape
+	ctest --test-dir $(CMAKE_TREE) --output-on-failure
+
+signoff: cells
+	signoff run signoff/drape.toml
+
+clean:
+	rm -rf build

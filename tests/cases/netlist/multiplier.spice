@@ -1,0 +1,5 @@
+* Inverter with a multiplier on the NMOS
+.subckt inv A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u m=2
+XP Y A VDD VDD sg13_lv_pmos w=0.96u l=0.13u
+.ends

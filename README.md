@@ -29,7 +29,7 @@ make
 make check
 ```
 
-`make` installs what is missing, builds drape into `build/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell).
+`make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell).
 
 `make check` runs the Catch2 unit tests through ctest, each printing its progress, and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when either fails.
 
