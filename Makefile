@@ -14,7 +14,7 @@ PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync p
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 
-.PHONY: all deps drape cells views check test signoff faultcell clean
+.PHONY: all deps drape cells views check test review signoff faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -75,10 +75,13 @@ faultcell: deps drape
 	rm -f build/gds/$(CELL).gds
 	$(MAKE) build/gds/$(CELL).gds
 
-check: test signoff
+check: test review signoff
 
 test: drape
 	ctest --test-dir $(CMAKE_TREE) --output-on-failure
+
+review:
+	bash bench/review/check.sh
 
 signoff: cells
 	signoff run signoff/drape.toml

@@ -68,25 +68,29 @@ Review of the architecture
 Second review of the plan
 -------------------------
 
-A second review of the plan found the cases below. None is built yet. Each puts a rule on the part named.
+A second review of the plan, made by reading the plan and the specification, found the cases below. Each puts a rule on the part named. Only the third could be simulated with what is built now.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 36 40 20
+   :widths: 4 30 30 18 18
 
    * - #
      - failing case
      - rule on the part
+     - simulation
      - status
    * - 1
      - With the function Y = PC & A_N in the Verilog and Liberty of PAL and LPAL cells, two gates in a row on complementary clocks only ever pass zeros, because each gate's input has already returned to zero when its own clock is high.
      - The models sample the inputs as they were before the edge when PC rises, hold the result until PC falls, and then clear it. The Verilog of ``chain8`` is checked against the pattern of the chain bench.
-     - not built yet (listed on the pending list)
+     - none yet, because no Verilog or Liberty model exists
+     - not built yet (pending row ``review:pal_model_chain``)
    * - 2
      - The LPAL AND2 and XOR2 are never tested with decaying inputs, although their series NMOS stacks have half the drive of the inverter's.
      - A bench places the extracted AND2 and XOR2 between LPAL inverters on alternating phases, applies every input transition, and allows no wrong rail at any corner.
-     - not built yet (listed on the pending list)
+     - none yet, because neither cell has a schematic
+     - not built yet (pending row ``review:and2_xor2_decay_bench``)
    * - 3
      - An LPAL cell treated as a latch loses its held data when an input moves while MODE = 1, because the discharge device pulls the floating output low.
      - A holding cell needs all its inputs low while MODE = 1. Its Verilog output goes to X when that is broken, and each block netlist is checked for this section rule.
-     - not built yet (listed on the pending list)
+     - ``bench/review/lpal_hold_inputs.sp`` at the typical corner (the PAL inverter behind a 1 um PMOS head switch): with the inputs swapped while holding, Y falls below 0.6 V 0.76 ns after the inputs start to move (``errors 1``). With both inputs low it stays at 1.185 V (``errors 0``). ``make review`` runs both decks and fails when the all-low case loses the bit. The figures come from ``PDK=ihp-sg13g2 ngspice -b`` runs of both decks on 2026-12-22.
+     - the case holds. The Verilog X and the netlist check are not built yet (pending row ``review:lpal_hold_inputs``)

@@ -166,9 +166,11 @@ Pairs of candidates are then related by their drawn shapes:
 - Two candidates closer than their layer's space may only be used together when a third candidate bridges them into one clean shape.
 - Poly within ``Gat_d`` of Activ, and a poly contact within ``Cnt_e`` of Activ, are forbidden outright.
 
-Each candidate carries at most one net. Connectivity is a single-commodity flow for each net, from its first terminal to every other terminal and every used node of that net. Metal2 runs are kept long enough to meet ``Mn_d``. Each signal port gets exactly one Metal1 pin shape on a signal track, wide enough to reach two Metal2 tracks so that the block router has two ways in. A clock port's pin can only lie on the track of its phase, and no other port's pin lies on track 5 or 7. Candidates that would come closer to a cell side than their rule space are left out.
+Each candidate carries at most one net. Connectivity is a single-commodity flow for each net, from its first terminal to every other terminal, so every terminal is joined to the first through candidates of that net. Wiring that the solver leaves unjoined to any terminal is dropped before drawing. A Metal1 node must be used together with a wire or a pin, unless it only lands on a fixed Metal1 shape that already meets ``M1_d``, and Metal2 runs are kept long enough to meet ``Mn_d``. Each signal port gets exactly one Metal1 pin shape on a signal track, wide enough to reach two Metal2 tracks so that the block router has two ways in. A clock port's pin can only lie on the track of its phase, and no other port's pin lies on track 5 or 7. Candidates that would come closer to a cell side than their rule space are left out.
 
-The cell width is chosen inside the same model, from the devices' own extent up to the number of extra sites given in the template's ``[solver]`` section. The model minimises the number of sites first and then the wiring cost.
+The cell width is settled width by width. The first model is built for the devices' own extent, in whole sites, and minimises the wiring cost. When CP-SAT proves that width unroutable (INFEASIBLE), the next model adds one site, up to the number of extra sites given in the template's ``[solver]`` section. Each width is its own stage in the report (``route6``, ``route7`` and so on). A width that the solver cannot decide within its limit (UNKNOWN) fails the cell, because a wider cell drawn after it would hide that the narrower one was never settled.
+
+Each net's connection holds under an assumption literal. When a width is proven unroutable, the message names the nets of the solver's core, the set of nets that cannot all be connected together.
 
 Solver settings
 ---------------
@@ -178,7 +180,9 @@ Both models are solved by CP-SAT with one worker, a fixed seed and a limit on de
 Drawing
 -------
 
-The routed shapes are completed with the VSS and VDD rails at the chosen width, the pSD and NWell bands of the PMOS row, and the cell outline on prBoundary. For the tap cell (``--ties``), drape draws a row of substrate contacts under each rail, with pSD over the VSS tie and NWell over the VDD tie. Every pin, the rails included, is drawn on Metal1 drawing and Metal1 pin with a text label of its net. The GDS layer numbers come from the deck's layer definitions.
+The routed shapes are completed with the VSS and VDD rails at the chosen width, the pSD and NWell bands of the PMOS row, and the cell outline on prBoundary. The PMOS pSD band stops half a ``pSD_b`` short of the top edge, so that it keeps ``pSD_b`` from the band of the mirrored row above.
+
+For the tap cell (``--ties``), drape draws a row of substrate contacts inside the cell next to each rail, with pSD over the VSS tie and NWell over the VDD tie, and a Metal1 patch from the rail over the contacts as part of the rail's pin. The tie Activ keeps half an ``Act_b`` from the cell sides, so that two taps abut in a row, and its pSD keeps half a ``pSD_b`` from the rail edge, so that the ties of two rows never touch. The tap is therefore 2 sites (0.96 um) wide. Every pin, the rails included, is drawn on Metal1 drawing and Metal1 pin with a text label of its net. The GDS layer numbers come from the deck's layer definitions.
 
 A port is an input when it reaches only gates or is a clock, an output when it reaches a diffusion, and VDD and VSS are INOUT. Before writing, drape measures the area of every connected piece on Metal1, Metal2, GatPoly, Activ and pSD against ``M1_d``, ``Mn_d``, ``Gat_e``, ``Act_d`` and ``pSD_k``, and stops with an error when a piece is too small.
 
@@ -209,4 +213,4 @@ The report also lists the binding rules, the rules whose values set a distance o
 Failure
 -------
 
-A stage that ends UNKNOWN, INFEASIBLE or MODEL_INVALID fails the cell. drape then prints the stage and its status, exits non-zero and writes no GDS, LEF or report, so a cell that the solver did not decide never reaches sign-off. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
+A stage that ends UNKNOWN or MODEL_INVALID fails the cell, and so does INFEASIBLE at the widest width that the template allows. drape then prints the stage and its status, exits non-zero and writes no GDS, LEF or report, so a cell that the solver did not decide never reaches sign-off. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.

@@ -2,6 +2,7 @@
 #include "drape.h"
 
 #include <chrono>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -31,11 +32,15 @@ void writeFile(const std::string &path, const std::string &content) {
   std::filesystem::rename(temporary, path);
 }
 
+// An objective exists only where a solution was found, so other stages print a dash
 void printStages(const std::vector<StageReport> &stages) {
-  for (const auto &stage : stages)
-    std::fprintf(stderr, "  stage %-7s %-10s objective %.0f bound %.0f work %.3f variables %d constraints %d\n",
-                 stage.name.c_str(), stage.status.c_str(), stage.objective, stage.bound, stage.deterministicTime,
+  for (const auto &stage : stages) {
+    bool solved = stage.status == "OPTIMAL" || stage.status == "FEASIBLE";
+    std::string objective = solved ? std::to_string(std::llround(stage.objective)) : "-";
+    std::fprintf(stderr, "  stage %-7s %-10s objective %s bound %.0f work %.3f variables %d constraints %d\n",
+                 stage.name.c_str(), stage.status.c_str(), objective.c_str(), stage.bound, stage.deterministicTime,
                  stage.variables, stage.constraints);
+  }
 }
 
 } // namespace

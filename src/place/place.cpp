@@ -2,8 +2,6 @@
 #include "place/place.h"
 
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
 #include <set>
 
 namespace drape {
@@ -169,10 +167,6 @@ void placeCell(CellContext &cell) {
     cell.fingers[i].flipped = SolutionBooleanValue(response, flip[i]);
   }
   cell.slots = width;
-  if (std::getenv("DRAPE_DEBUG"))
-    for (const auto &finger : cell.fingers)
-      std::fprintf(stderr, "  finger %s slot %d %s|%s|%s\n", cell.netlist.devices[finger.device].name.c_str(),
-                   finger.slot, finger.left().c_str(), finger.gate.c_str(), finger.right().c_str());
 }
 
 } // namespace drape

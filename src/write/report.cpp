@@ -38,6 +38,14 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
                       {"constraints", stage.constraints}});
   }
   report["stages"] = stages;
+  nlohmann::ordered_json placement = nlohmann::ordered_json::array();
+  for (const auto &finger : cell.fingers)
+    placement.push_back({{"device", cell.netlist.devices[finger.device].name},
+                         {"slot", finger.slot},
+                         {"left", finger.left()},
+                         {"gate", finger.gate},
+                         {"right", finger.right()}});
+  report["placement"] = placement;
   nlohmann::ordered_json bindings = nlohmann::ordered_json::array();
   for (const auto &binding : cell.bindings)
     bindings.push_back({{"rule", binding.rule},
