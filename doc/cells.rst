@@ -60,7 +60,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - L_HI or L_LO, VDD VSS
      - not built yet
    * - ``drape_tap``
-     - ntap to VDD and ptap to VSS, under the rails
+     - ntap to VDD and ptap to VSS, inside the cell next to each rail, 2 sites wide
      - VDD VSS
      - drawn
    * - ``drape_fill_1``, ``drape_fill_2``

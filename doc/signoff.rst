@@ -68,7 +68,7 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - caught by
      - state
    * - ``lowered_rule.patch``
-     - the rule reader returns one grid step less than the PDK's value for a rule that binds in ``drape_pal_inv_vpc``, which is then redrawn
+     - the rule reader returns ``Cnt_c`` (Activ enclosure of a contact) one 5 nm grid step under the PDK's value, and ``drape_pal_inv_vpc`` is redrawn
      - ``drc``
      - built
    * - ``stale_lef.patch``
@@ -84,4 +84,4 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - ``lvs``
      - needs the LPAL inverter, listed on the pending list
 
-The lowered rule must be one that the PDK's deck checks in the sign-off run and that binds in a central cell, so that ``drc`` catches the fault for the right reason. A design is never weakened to let a fault be caught.
+The lowered rule must be one that the PDK's deck checks in the sign-off run and that binds in a central cell, so that ``drc`` catches the fault for the right reason. ``Cnt_c`` qualifies, because every diffusion column at the end of an Activ run keeps exactly ``Cnt_c`` between its contacts and the Activ edge, and the deck's main table runs ``Cnt.c``. ``Cnt_f``, which sets the column pitch, would bind as well, but only the deck's maximal table checks it. A design is never weakened to let a fault be caught.

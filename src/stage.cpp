@@ -8,12 +8,14 @@ namespace drape {
 using namespace operations_research::sat;
 
 CpSolverResponse solveStage(const CpModelBuilder &model, const SolverSettings &settings, const std::string &name,
-                            StageReport &report) {
+                            StageReport &report, int linearization) {
   SatParameters parameters;
   parameters.set_num_workers(1);
   parameters.set_random_seed(settings.seed);
   parameters.set_max_deterministic_time(settings.deterministicTime);
   parameters.set_log_search_progress(false);
+  if (linearization >= 0)
+    parameters.set_linearization_level(linearization);
 
   Model environment;
   environment.Add(NewSatParameters(parameters));

@@ -29,9 +29,10 @@ struct SolverSettings {
   double deterministicTime = 0;
 };
 
-// Solve on one worker with a fixed seed and a work limit; throw unless a solution is found
+// Solve on one worker with a fixed seed and a work limit; throw unless a solution is found.
+// A linearization level of -1 keeps CP-SAT's own.
 operations_research::sat::CpSolverResponse solveStage(const operations_research::sat::CpModelBuilder &model,
                                                       const SolverSettings &settings, const std::string &name,
-                                                      StageReport &report);
+                                                      StageReport &report, int linearization = -1);
 
 } // namespace drape

@@ -856,10 +856,12 @@ Routed Router::solve(int widthOption) {
         throw RouteError("net " + netNames_[net] + ": no grid node can reach its " + what + " terminal at (" +
                          std::to_string(box.x0) + ", " + std::to_string(box.y0) + ") nm");
       }
+      std::vector<BoolVar> opens;
       for (int node : terminal.access) {
         if (!live[node] || !carries[node].count(net))
           continue;
         BoolVar open = model.NewBoolVar();
+        opens.push_back(open);
         model.AddImplication(open, carries[node][net]);
         if (terminal.pin) {
           LinearExpr covering;
@@ -872,6 +874,9 @@ Routed Router::solve(int widthOption) {
           terminalBalance[i] += backward - forward;
         });
       }
+
+      // the flow implies this, but the clause lets the search see it without the LP
+      model.AddBoolOr(opens).OnlyEnforceIf(connected.at(net));
     }
     for (auto &[node, flow] : balance)
       model.AddEquality(flow, 0).OnlyEnforceIf(connected.at(net));
@@ -880,18 +885,13 @@ Routed Router::solve(int widthOption) {
     model.AddEquality(terminalBalance[0], -capacity).OnlyEnforceIf(connected.at(net));
   }
 
-  // objective: wiring cost at this width (the width loop settles the sites)
-  LinearExpr cost;
-  for (size_t e = 0; e < elements_.size(); ++e)
-    if (live[e] && elements_[e].cost)
-      cost += elements_[e].cost * used[e];
-  model.Minimize(cost);
-
-  StageReport report;
-  CpSolverResponse response;
+  // find any routing at this width first, without the cost and with no LP, because the
+  // cost-driven search rarely reaches the first solution of a crowded cell
   std::string name = "route" + std::to_string(baseSites_ + widthOption);
+  StageReport findReport;
+  CpSolverResponse found;
   try {
-    response = solveStage(model, cell_.solver, name, report);
+    found = solveStage(model, cell_.solver, name + ".find", findReport, 0);
   } catch (StageError &error) {
     cell_.stages.push_back(error.report);
     std::map<int, std::vector<int>> blamed;
@@ -900,11 +900,32 @@ Routed Router::solve(int widthOption) {
         if (var.index() == variable)
           blamed[net];
     std::string nets = blamed.empty() ? "nets " + netList(terminalsOf) : "nets that cannot all connect: " + netList(blamed);
-    throw StageError("stage " + name + " ended " + error.report.status + " at " +
+    throw StageError("stage " + name + ".find ended " + error.report.status + " at " +
                          std::to_string(baseSites_ + widthOption) + " sites; " + nets,
                      error.report);
   }
+  cell_.stages.push_back(findReport);
+
+  // then lower the wiring cost from that routing, on a budget of its own
+  for (int variable = 0; variable < model.Proto().variables_size(); ++variable)
+    model.AddHint(model.GetIntVarFromProtoIndex(variable), found.solution(variable));
+  LinearExpr cost;
+  for (size_t e = 0; e < elements_.size(); ++e)
+    if (live[e] && elements_[e].cost)
+      cost += elements_[e].cost * used[e];
+  model.Minimize(cost);
+  StageReport report;
+  CpSolverResponse response;
+  try {
+    response = solveStage(model, cell_.solver, name, report);
+  } catch (StageError &error) {
+    cell_.stages.push_back(error.report);
+    throw StageError("stage " + name + " ended " + error.report.status + " from a routing that stage " + name +
+                         ".find had found",
+                     error.report);
+  }
   cell_.stages.push_back(report);
+
   // read each element's net back
   std::vector<int> chosen(elements_.size(), -1);
   for (size_t e = 0; e < elements_.size(); ++e) {
