@@ -168,14 +168,27 @@ Pairs of candidates are then related by their drawn shapes:
 
 Each candidate carries at most one net. Connectivity is a single-commodity flow for each net, from its first terminal to every other terminal, so every terminal is joined to the first through candidates of that net. Wiring that the solver leaves unjoined to any terminal is dropped before drawing. A Metal1 node must be used together with a wire or a pin, unless it only lands on a fixed Metal1 shape that already meets ``M1_d``, and Metal2 runs are kept long enough to meet ``Mn_d``. Each signal port gets exactly one Metal1 pin shape on a signal track, wide enough to reach two Metal2 tracks so that the block router has two ways in. A clock port's pin can only lie on the track of its phase, and no other port's pin lies on track 5 or 7. Candidates that would come closer to a cell side than their rule space are left out.
 
-The cell width is settled width by width. The first model is built for the devices' own extent, in whole sites, and minimises the wiring cost. When CP-SAT proves that width unroutable (INFEASIBLE), the next model adds one site, up to the number of extra sites given in the template's ``[solver]`` section. Each width is its own stage in the report (``route6``, ``route7`` and so on). A width that the solver cannot decide within its limit (UNKNOWN) fails the cell, because a wider cell drawn after it would hide that the narrower one was never settled.
+The cell width is chosen inside the model, from the devices' own extent up to the number of extra sites given in the template's ``[solver]`` section. A candidate that would come closer to the right side than its rule space can only be used where the chosen width leaves room for it. The model is solved twice, as two stages of the report:
 
-Each net's connection holds under an assumption literal. When a width is proven unroutable, the message names the nets of the solver's core, the set of nets that cannot all be connected together.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - stage
+     - what it solves
+   * - ``route.find``
+     - any routing at any allowed width, with no objective and no linear relaxation, because CP-SAT's cost-driven search rarely reaches the first solution of a crowded cell
+   * - ``route``
+     - the fewest sites first and then the least wiring cost, starting from the routing that ``route.find`` found, on a budget of its own
+
+The report gives the ``route`` stage's bound in sites (``sites_bound``), so you can see whether a narrower cell has been ruled out. When ``sites_bound`` is below the drawn width, a narrower routing was neither found nor proven impossible within the budget.
+
+Each net's connection holds under an assumption literal. When ``route.find`` proves that no routing exists (INFEASIBLE), the message names the nets of the solver's core, the set of nets that cannot all be connected together.
 
 Solver settings
 ---------------
 
-Both models are solved by CP-SAT with one worker, a fixed seed and a limit on deterministic time. Deterministic time counts work rather than seconds, so the same input gives the same GDS and LEF with the same OR-Tools build, whatever the load of the machine. The seed and the limit are set in the template's ``[solver]`` section, and ``--deterministic-time`` overrides the limit.
+Both models are solved by CP-SAT with one worker, a fixed seed and a limit on deterministic time. Deterministic time counts work rather than seconds, so the same input gives the same GDS and LEF with the same OR-Tools build, whatever the load of the machine. The template's ``[solver]`` section sets the seed, ``deterministic_time`` for the placement and the ``route`` stage, and ``find_deterministic_time`` for the ``route.find`` stage, which stops as soon as it has a routing. ``--deterministic-time`` overrides both limits.
 
 Drawing
 -------
@@ -213,4 +226,4 @@ The report also lists the binding rules, the rules whose values set a distance o
 Failure
 -------
 
-A stage that ends UNKNOWN or MODEL_INVALID fails the cell, and so does INFEASIBLE at the widest width that the template allows. drape then prints the stage and its status, exits non-zero and writes no GDS, LEF or report, so a cell that the solver did not decide never reaches sign-off. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
+A stage that ends UNKNOWN, INFEASIBLE or MODEL_INVALID fails the cell. drape then prints the stage and its status, exits non-zero and writes no GDS, LEF or report, so a cell that the solver did not decide never reaches sign-off. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.

@@ -22,7 +22,7 @@ MACRO drape_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.600 1.105 1.760 ;
+        RECT 0.335 3.280 1.105 3.440 ;
     END
   END Y
   PIN VDD
@@ -71,7 +71,6 @@ MACRO drape_inv_1
       RECT 0.790 0.760 0.950 0.920 ;
       RECT 0.790 0.790 0.950 1.390 ;
       RECT 0.790 1.180 0.950 1.340 ;
-      RECT 0.790 1.600 0.950 1.760 ;
       RECT 0.790 2.390 0.950 2.650 ;
       RECT 0.790 2.440 0.950 2.600 ;
       RECT 0.790 3.700 0.950 3.860 ;

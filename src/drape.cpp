@@ -37,9 +37,12 @@ void printStages(const std::vector<StageReport> &stages) {
   for (const auto &stage : stages) {
     bool solved = stage.status == "OPTIMAL" || stage.status == "FEASIBLE";
     std::string objective = solved ? std::to_string(std::llround(stage.objective)) : "-";
-    std::fprintf(stderr, "  stage %-7s %-10s objective %s bound %.0f work %.3f variables %d constraints %d\n",
+    std::fprintf(stderr, "  stage %-10s %-10s objective %s bound %.0f work %.3f variables %d constraints %d",
                  stage.name.c_str(), stage.status.c_str(), objective.c_str(), stage.bound, stage.deterministicTime,
                  stage.variables, stage.constraints);
+    if (stage.siteWeight > 0)
+      std::fprintf(stderr, " sites at least %lld", (long long)std::floor(stage.bound / double(stage.siteWeight)));
+    std::fprintf(stderr, "\n");
   }
 }
 
@@ -65,6 +68,8 @@ int runDrape(const Options &options) {
     CellContext cell{rules, tmpl, netlist, {}, options.ties, {}, {}, 0, {}, {}};
     cell.solver.seed = tmpl.seed;
     cell.solver.deterministicTime = options.deterministicTime >= 0 ? options.deterministicTime : tmpl.deterministicTime;
+    cell.solver.findDeterministicTime =
+        options.deterministicTime >= 0 ? options.deterministicTime : tmpl.findDeterministicTime;
     stage = "template";
     cell.frame = makeFrame(cell);
 

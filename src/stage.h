@@ -17,6 +17,7 @@ struct StageReport {
   int64_t branches = 0, conflicts = 0;
   int variables = 0, constraints = 0;
   std::vector<int> core;  // assumption variables that together cannot hold, when INFEASIBLE
+  int64_t siteWeight = 0;  // route only: objective units per site, ahead of the wiring cost
 };
 
 struct StageError : std::runtime_error {
@@ -27,6 +28,7 @@ struct StageError : std::runtime_error {
 struct SolverSettings {
   int seed = 0;
   double deterministicTime = 0;
+  double findDeterministicTime = 0;  // the first search for any routing
 };
 
 // Solve on one worker with a fixed seed and a work limit; throw unless a solution is found.

@@ -77,7 +77,7 @@ private:
   void sizeOptions();
   void relate();
   void findTerminals();
-  Routed solve(int option);
+  Routed solve();
   std::string netList(const std::map<int, std::vector<int>> &nets) const;
 
   CellContext &cell_;
@@ -458,8 +458,8 @@ void Router::relate() {
         continue;
       if (gapSquared(ea.box.grown(reach), eb.box) > 0)
         continue;
-      bool touch = false, near = false, cross = false;
-      Lay nearLayer = Lay::Metal1;
+      bool touch = false, cross = false;
+      std::set<int> nearLayers;
       for (const auto &sa : ea.shapes)
         for (const auto &sb : eb.shapes) {
           if (sa.lay == sb.lay) {
@@ -467,8 +467,7 @@ void Router::relate() {
             if (touches(sa.rect, sb.rect)) {
               touch = true;
             } else if (gapSquared(sa.rect, sb.rect) < space * space) {
-              near = true;
-              nearLayer = sa.lay;
+              nearLayers.insert(int(sa.lay));
             }
           }
           for (const auto &rule : crosses) {
@@ -519,14 +518,14 @@ void Router::relate() {
         }
         continue;
       }
-      if (near)
-        close.push_back({a, b, Relation::Close, {int(nearLayer)}});
+      if (!nearLayers.empty())
+        close.push_back({a, b, Relation::Close, std::vector<int>(nearLayers.begin(), nearLayers.end())});
     }
   }
 
-  // bridges: an element touching both whose union with them is clean
+  // bridges: an element touching both whose union with them is clean on every layer that is too close
   for (auto &relation : close) {
-    Lay lay = Lay(relation.bridges.front());
+    std::vector<int> layers = relation.bridges;
     relation.bridges.clear();
     const Element &ea = elements_[relation.a], &eb = elements_[relation.b];
     if (ea.dropped || eb.dropped)
@@ -536,12 +535,16 @@ void Router::relate() {
       const Element &ec = elements_[c];
       if (!second.count(c) || ec.dropped || ec.kind == Kind::Fixed)
         continue;
-      std::vector<Rect> layer;
-      for (const auto *e : {&ea, &eb, &ec})
-        for (const auto &shape : e->shapes)
-          if (shape.lay == lay)
-            layer.push_back(shape.rect);
-      if (unionIsClean(layer, layerSpace(lay), grid))
+      bool clean = true;
+      for (int lay : layers) {
+        std::vector<Rect> layer;
+        for (const auto *e : {&ea, &eb, &ec})
+          for (const auto &shape : e->shapes)
+            if (int(shape.lay) == lay)
+              layer.push_back(shape.rect);
+        clean = clean && unionIsClean(layer, layerSpace(Lay(lay)), grid);
+      }
+      if (clean)
         relation.bridges.push_back(c);
     }
     bool fixedA = ea.kind == Kind::Fixed, fixedB = eb.kind == Kind::Fixed;
@@ -656,16 +659,29 @@ std::string Router::netList(const std::map<int, std::vector<int>> &nets) const {
   return text;
 }
 
-Routed Router::solve(int widthOption) {
+Routed Router::solve() {
   CpModelBuilder model;
   std::vector<std::map<int, BoolVar>> carries(elements_.size());
   std::vector<LinearExpr> used(elements_.size());
   std::vector<bool> live(elements_.size(), false);
 
+  // one width option, and from it the widest option each element needs
+  std::vector<BoolVar> pick;
+  for (size_t option = 0; option < optionWidth_.size(); ++option)
+    pick.push_back(model.NewBoolVar());
+  model.AddExactlyOne(pick);
+  std::vector<LinearExpr> allows(optionWidth_.size());  // picked option at least k
+  LinearExpr sites;
+  for (size_t k = 0; k < optionWidth_.size(); ++k) {
+    for (size_t option = k; option < optionWidth_.size(); ++option)
+      allows[k] += pick[option];
+    sites += int64_t(baseSites_ + k) * pick[k];
+  }
+
   // one net at most on each element
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
-    if (element.kind == Kind::Fixed || element.dropped || element.minOption > widthOption)
+    if (element.kind == Kind::Fixed || element.dropped)
       continue;
     if ((element.kind == Kind::Edge || element.kind == Kind::Contact || element.kind == Kind::Via) &&
         (elements_[element.from].dropped || elements_[element.to].dropped))
@@ -679,6 +695,8 @@ Routed Router::solve(int widthOption) {
       used[e] += var;
     }
     model.AddAtMostOne(choices);
+    if (element.minOption > 0)
+      model.AddLessOrEqual(used[e], allows[element.minOption]);
   }
   auto carry = [&](int e, int net) -> LinearExpr {
     auto found = carries[e].find(net);
@@ -885,13 +903,14 @@ Routed Router::solve(int widthOption) {
     model.AddEquality(terminalBalance[0], -capacity).OnlyEnforceIf(connected.at(net));
   }
 
-  // find any routing at this width first, without the cost and with no LP, because the
-  // cost-driven search rarely reaches the first solution of a crowded cell
-  std::string name = "route" + std::to_string(baseSites_ + widthOption);
+  // find any routing first, without the cost and with no LP, because the cost-driven
+  // search rarely reaches the first solution of a crowded cell
   StageReport findReport;
   CpSolverResponse found;
   try {
-    found = solveStage(model, cell_.solver, name + ".find", findReport, 0);
+    SolverSettings finding = cell_.solver;
+    finding.deterministicTime = cell_.solver.findDeterministicTime;
+    found = solveStage(model, finding, "route.find", findReport, 0);
   } catch (StageError &error) {
     cell_.stages.push_back(error.report);
     std::map<int, std::vector<int>> blamed;
@@ -900,31 +919,38 @@ Routed Router::solve(int widthOption) {
         if (var.index() == variable)
           blamed[net];
     std::string nets = blamed.empty() ? "nets " + netList(terminalsOf) : "nets that cannot all connect: " + netList(blamed);
-    throw StageError("stage " + name + ".find ended " + error.report.status + " at " +
-                         std::to_string(baseSites_ + widthOption) + " sites; " + nets,
+    throw StageError("stage route.find ended " + error.report.status + " within " +
+                         std::to_string(baseSites_ + int(optionWidth_.size()) - 1) + " sites; " + nets,
                      error.report);
   }
   cell_.stages.push_back(findReport);
 
-  // then lower the wiring cost from that routing, on a budget of its own
+  // then the fewest sites and, below that, the least wiring, starting from that routing
   for (int variable = 0; variable < model.Proto().variables_size(); ++variable)
     model.AddHint(model.GetIntVarFromProtoIndex(variable), found.solution(variable));
   LinearExpr cost;
+  int64_t costBound = 1;
   for (size_t e = 0; e < elements_.size(); ++e)
-    if (live[e] && elements_[e].cost)
+    if (live[e] && elements_[e].cost) {
       cost += elements_[e].cost * used[e];
-  model.Minimize(cost);
+      costBound += elements_[e].cost;
+    }
+  model.Minimize(costBound * sites + cost);
   StageReport report;
   CpSolverResponse response;
   try {
-    response = solveStage(model, cell_.solver, name, report);
+    response = solveStage(model, cell_.solver, "route", report);
   } catch (StageError &error) {
     cell_.stages.push_back(error.report);
-    throw StageError("stage " + name + " ended " + error.report.status + " from a routing that stage " + name +
-                         ".find had found",
+    throw StageError("stage route ended " + error.report.status + " from the routing that stage route.find had found",
                      error.report);
   }
+  report.siteWeight = costBound;
   cell_.stages.push_back(report);
+  int option = 0;
+  for (size_t k = 0; k < pick.size(); ++k)
+    if (SolutionBooleanValue(response, pick[k]))
+      option = int(k);
 
   // read each element's net back
   std::vector<int> chosen(elements_.size(), -1);
@@ -961,8 +987,8 @@ Routed Router::solve(int widthOption) {
 
   // read the solution back as shapes
   Routed routed;
-  routed.sites = baseSites_ + widthOption;
-  routed.width = optionWidth_[widthOption];
+  routed.sites = baseSites_ + option;
+  routed.width = optionWidth_[option];
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
     int net = chosen[e];
@@ -1016,17 +1042,7 @@ Routed Router::run() {
   sizeOptions();
   relate();
   findTerminals();
-  // the narrowest width that routes; a width proven unroutable gives way to the next
-  Routed routed;
-  for (int option = 0;; ++option) {
-    try {
-      routed = solve(option);
-      break;
-    } catch (const StageError &error) {
-      if (error.report.status != "INFEASIBLE" || option + 1 >= int(optionWidth_.size()))
-        throw;
-    }
-  }
+  Routed routed = solve();
 
   // rails are drawn by the drawing stage at the chosen width
   routed.shapes.erase(std::remove_if(routed.shapes.begin(), routed.shapes.end(),

@@ -17,7 +17,7 @@ const std::map<std::string, std::set<std::string>> kKeys = {
     {"clocks", {"VPC", "VPCB"}},
     {"rows", {"nmos_below_track", "pmos_above_track", "nwell_from"}},
     {"metal2", {"pitch", "offset"}},
-    {"solver", {"seed", "deterministic_time", "extra_sites"}},
+    {"solver", {"seed", "deterministic_time", "find_deterministic_time", "extra_sites"}},
 };
 
 } // namespace
@@ -82,6 +82,7 @@ Template readTemplate(const std::string &path) {
   result.metal2Offset = microns("metal2", "offset");
   result.seed = integer("solver", "seed");
   result.deterministicTime = table["solver"]["deterministic_time"].value_or(0.0);
+  result.findDeterministicTime = table["solver"]["find_deterministic_time"].value_or(0.0);
   result.extraSites = integer("solver", "extra_sites");
 
   // check the track roles
@@ -100,6 +101,8 @@ Template readTemplate(const std::string &path) {
     throw TemplateError("template " + path + ": the NMOS row must lie below the PMOS row");
   if (result.deterministicTime <= 0)
     throw TemplateError("template " + path + ": solver.deterministic_time must be positive");
+  if (result.findDeterministicTime <= 0)
+    throw TemplateError("template " + path + ": solver.find_deterministic_time must be positive");
   return result;
 }
 

@@ -24,7 +24,7 @@ struct Template {
   int64_t nwellFrom = 0;
   int64_t metal2Pitch = 0, metal2Offset = 0;
   int seed = 0;
-  double deterministicTime = 0;
+  double deterministicTime = 0, findDeterministicTime = 0;
   int extraSites = 0;
 
   int64_t trackY(int track) const { return track * trackPitch; }

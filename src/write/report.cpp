@@ -1,6 +1,8 @@
 // JSON report writer
 #include "write/write.h"
 
+#include <cmath>
+
 #include <nlohmann/json.hpp>
 
 namespace drape {
@@ -19,7 +21,10 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
     report["area_um2"] = double(drawn->width) * double(drawn->height) / 1e6;
   }
   report["seconds"] = seconds;
-  report["solver"] = {{"workers", 1}, {"seed", cell.solver.seed}, {"deterministic_time", cell.solver.deterministicTime}};
+  report["solver"] = {{"workers", 1},
+                      {"seed", cell.solver.seed},
+                      {"deterministic_time", cell.solver.deterministicTime},
+                      {"find_deterministic_time", cell.solver.findDeterministicTime}};
   nlohmann::ordered_json stages = nlohmann::ordered_json::array();
   for (const auto &stage : cell.stages) {
     double gap = 0;
@@ -36,6 +41,10 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
                       {"conflicts", stage.conflicts},
                       {"variables", stage.variables},
                       {"constraints", stage.constraints}});
+    if (stage.siteWeight > 0) {
+      stages.back()["site_weight"] = stage.siteWeight;
+      stages.back()["sites_bound"] = int64_t(std::floor(stage.bound / double(stage.siteWeight)));
+    }
   }
   report["stages"] = stages;
   nlohmann::ordered_json placement = nlohmann::ordered_json::array();

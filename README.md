@@ -31,7 +31,7 @@ make check
 
 `make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell).
 
-`make check` runs the Catch2 unit tests through ctest, each printing its progress, and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when either fails.
+`make check` runs the Catch2 unit tests through ctest, each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when any of them fails.
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list.
 
@@ -56,6 +56,7 @@ To redraw a single cell, for example after editing its schematic, run `make faul
 | `cells/` | cell schematics, one `.subckt` per file |
 | `lef/` | committed LEF views and the site LEF |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `bench/` | SPICE benches of the project's own, `review/` for the cases of the second design review |
 | `tests/` | `unit/` (Catch2), `cases/` (inputs written for the tests), `fixtures/` (files taken from elsewhere), `faults/` (planted fault patches) |
 | `doc/` | the user guide in reStructuredText, with the design review table |
 | `.ci/run` | the CI entry |
