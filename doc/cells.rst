@@ -70,4 +70,41 @@ PC stands for VPC or VPCB, after the phase of the variant.
 
 Every cell that is not built yet has a row on the pending list, as described on the Sign-off page. Device sizes are not final until the sizing study has run.
 
+Cell sizes
+----------
+
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` on 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 14 30
+
+   * - cell
+     - sites
+     - width (um)
+     - area (um2)
+     - routing
+   * - ``drape_inv_1``
+     - 3
+     - 1.44
+     - 7.26
+     - proven fewest sites and least wiring (``route`` OPTIMAL)
+   * - ``drape_pal_inv_vpc``
+     - 8
+     - 3.84
+     - 19.35
+     - ``route`` FEASIBLE, 6 sites not ruled out, 53 Metal2 wires
+   * - ``drape_pal_inv_vpcb``
+     - 8
+     - 3.84
+     - 19.35
+     - ``route`` FEASIBLE, 6 sites not ruled out, 59 Metal2 wires
+   * - ``drape_tap``
+     - 2
+     - 0.96
+     - 4.84
+     - no routing
+
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has six devices, two of them cross-coupled, and uses Metal2 heavily where a hand layout would not. Fewer Metal2 wires are open work on the pending list.
+
 Pictures of the drawn cells will be added in a later issue.

@@ -8,7 +8,7 @@ drape is a C++17 program built with CMake. It links OR-Tools from ``/opt/or-tool
 Running drape
 -------------
 
-``make`` runs drape for every cell. To draw one cell by hand, run it from the repository root:
+``make`` runs drape for every cell. To draw one cell on its own, run it from the repository root:
 
 .. code-block:: sh
 

@@ -19,6 +19,9 @@ struct Rect {
   bool contains(const Rect &other) const {
     return other.x0 >= x0 && other.y0 >= y0 && other.x1 <= x1 && other.y1 <= y1;
   }
+  bool operator==(const Rect &other) const {
+    return x0 == other.x0 && y0 == other.y0 && x1 == other.x1 && y1 == other.y1;
+  }
 };
 
 inline Rect centred(int64_t x, int64_t y, int64_t width, int64_t height) {

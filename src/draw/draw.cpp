@@ -151,6 +151,44 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
         throw DrawError(std::string(layName(check.lay)) + " piece of net " + (net.empty() ? "-" : net) + " has area " +
                         std::to_string(area) + " nm2, under " + check.rule);
 
+  // keep the row bindings only where the drawn cell shows them
+  std::vector<Rect> activs, polys, cuts;
+  for (const auto &shape : drawn.shapes) {
+    if (shape.lay == Lay::Activ)
+      activs.push_back(shape.rect);
+    else if (shape.lay == Lay::Poly)
+      polys.push_back(shape.rect);
+    else if (shape.lay == Lay::Cont)
+      cuts.push_back(shape.rect);
+  }
+  bool rowContact = false, bareGateEnd = false;
+  for (const auto &cut : cuts) {
+    int64_t middle = (cut.y0 + cut.y1) / 2;
+    if (middle != t.trackY(t.nmosBelowTrack) && middle != t.trackY(t.pmosAboveTrack))
+      continue;
+    for (const auto &activ : activs)
+      if (cut.x0 < activ.x1 && cut.x1 > activ.x0 &&
+          (activ.y0 - cut.y1 == r.length("Cnt_e") || cut.y0 - activ.y1 == r.length("Cnt_e")))
+        rowContact = true;
+  }
+  for (const auto &gate : polys)
+    for (const auto &activ : activs) {
+      if (gate.x0 < activ.x0 || gate.x1 > activ.x1 || gate.y0 >= activ.y0 || gate.y1 <= activ.y1)
+        continue;
+      auto covered = [&](int64_t y) {
+        return std::any_of(polys.begin(), polys.end(), [&](const Rect &other) {
+          return !(other == gate) && other.x0 < gate.x1 && other.x1 > gate.x0 && other.y0 <= y && other.y1 > y;
+        });
+      };
+      if ((gate.y1 - activ.y1 == r.length("Gat_c") && !covered(gate.y1)) ||
+          (activ.y0 - gate.y0 == r.length("Gat_c") && !covered(gate.y0 - 1)))
+        bareGateEnd = true;
+    }
+  auto unshown = [&](const Binding &binding) {
+    return (binding.rule == "Cnt_e" && !rowContact) || (binding.rule == "Gat_c" && !bareGateEnd);
+  };
+  cell.bindings.erase(std::remove_if(cell.bindings.begin(), cell.bindings.end(), unshown), cell.bindings.end());
+
   // one copy of each shape, in a fixed order
   std::sort(drawn.shapes.begin(), drawn.shapes.end(), [](const Shape &a, const Shape &b) {
     return std::tie(a.lay, a.rect.x0, a.rect.y0, a.rect.x1, a.rect.y1, a.net) <

@@ -6,10 +6,12 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <set>
 #include <string>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+#include <nlohmann/json.hpp>
 
 using Catch::Matchers::ContainsSubstring;
 namespace fs = std::filesystem;
@@ -23,9 +25,14 @@ std::string kitRoot() {
   return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
 }
 
+// Run directory in the build tree, one per test case
+fs::path runDirectory(const std::string &name) {
+  return fs::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / name;
+}
+
 // Empty run directory in the build tree, one per test case
 fs::path freshDirectory(const std::string &name) {
-  fs::path directory = fs::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / name;
+  fs::path directory = runDirectory(name);
   fs::remove_all(directory);
   fs::create_directories(directory);
   return directory;
@@ -75,7 +82,8 @@ void drawTwice(const std::string &name, const fs::path &netlist, const std::stri
   fs::path directory = freshDirectory(name);
   std::string both;
   for (const char *label : {"first", "second"})
-    both += "(" + drapeCommand(directory, label, kitRoot(), netlist, cell, "") + "; echo $? > '" +
+    both += "(" + drapeCommand(directory, label, kitRoot(), netlist, cell, std::string("--report ") + label + ".json") +
+            "; echo $? > '" +
             (directory / label).string() + ".status') & ";
   both += "wait";
   std::printf("draw: %s, two runs side by side\n", cell.c_str());
@@ -96,6 +104,17 @@ void drawTwice(const std::string &name, const fs::path &netlist, const std::stri
   }
 }
 
+// Rules that a report names as binding
+std::set<std::string> bindingRules(const fs::path &report) {
+  std::ifstream in(report);
+  REQUIRE(in);
+  auto json = nlohmann::json::parse(in);
+  std::set<std::string> rules;
+  for (const auto &binding : json.at("binding_rules"))
+    rules.insert(binding.at("rule").get<std::string>());
+  return rules;
+}
+
 // Replace every copy of a word, and fail if there is none
 std::string replaceAll(std::string text, const std::string &from, const std::string &to) {
   size_t count = 0;
@@ -111,6 +130,13 @@ std::string replaceAll(std::string text, const std::string &from, const std::str
 
 TEST_CASE("drape_inv_1 is drawn the same twice", "[draw]") {
   drawTwice("inv_twice", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+
+  // its only gate contact is on track 6, so Cnt_e does not bind
+  std::printf("draw: binding rules of drape_inv_1\n");
+  auto rules = bindingRules(runDirectory("inv_twice") / "first.json");
+  CHECK(rules.count("Gat_c") == 1);
+  CHECK(rules.count("Cnt_c") == 1);
+  CHECK(rules.count("Cnt_e") == 0);
 }
 
 // Each run spends the template's full solver time, about three minutes.
@@ -123,6 +149,12 @@ TEST_CASE("drape_pal_inv_vpc is drawn the same twice", "[draw][pal]") {
   std::ofstream(netlist) << spice;
 
   drawTwice("pal_inv_vpc_twice", netlist, "drape_pal_inv_vpc");
+
+  // a gate contact on the PMOS contact track sits Cnt_e from the Activ
+  std::printf("draw: binding rules of drape_pal_inv_vpc\n");
+  auto rules = bindingRules(runDirectory("pal_inv_vpc_twice") / "first.json");
+  CHECK(rules.count("Cnt_e") == 1);
+  CHECK(rules.count("Cnt_c") == 1);
 }
 
 TEST_CASE("a starved solver stage leaves no outputs", "[draw]") {
