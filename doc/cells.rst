@@ -93,18 +93,18 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 8
      - 3.84
      - 19.35
-     - ``route`` FEASIBLE, 6 sites not ruled out, 53 Metal2 wires
+     - ``route`` FEASIBLE, 7 sites not ruled out, 19 Metal2 wires
    * - ``drape_pal_inv_vpcb``
      - 8
      - 3.84
      - 19.35
-     - ``route`` FEASIBLE, 6 sites not ruled out, 59 Metal2 wires
+     - ``route`` FEASIBLE, 7 sites not ruled out, 24 Metal2 wires
    * - ``drape_tap``
      - 2
      - 0.96
      - 4.84
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has six devices, two of them cross-coupled, and uses Metal2 heavily where a hand layout would not. Fewer Metal2 wires are open work on the pending list.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has six devices, two of them cross-coupled, and uses more Metal2 than a dense layout needs. Fewer Metal2 wires are open work on the pending list.
 
 Pictures of the drawn cells will be added in a later issue.

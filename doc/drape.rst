@@ -179,7 +179,7 @@ The cell width is chosen inside the model, from the devices' own extent up to th
    * - ``route.find``
      - any routing at any allowed width, with no objective and no linear relaxation, because CP-SAT's cost-driven search rarely reaches the first solution of a crowded cell
    * - ``route``
-     - the fewest sites first and then the least wiring cost, starting from the routing that ``route.find`` found, on a budget of its own
+     - the fewest sites first and then the least wiring cost, starting from the routing that ``route.find`` found, on a budget of its own. CP-SAT interleaves its subsolvers on the one worker, so that large neighbourhood search can rework the first routing, which is full of detours.
 
 The report gives the ``route`` stage's bound in sites (``sites_bound``), so you can see whether a narrower cell has been ruled out. When ``sites_bound`` is below the drawn width, a narrower routing was neither found nor proven impossible within the budget.
 

@@ -73,6 +73,7 @@ MACRO drape_inv_1
       RECT 0.790 1.180 0.950 1.340 ;
       RECT 0.790 2.390 0.950 2.650 ;
       RECT 0.790 2.440 0.950 2.600 ;
+      RECT 0.790 3.280 0.950 3.440 ;
       RECT 0.790 3.700 0.950 3.860 ;
       RECT 0.790 3.760 0.950 4.360 ;
       RECT 0.790 4.120 0.950 4.280 ;

@@ -8,14 +8,15 @@ namespace drape {
 using namespace operations_research::sat;
 
 CpSolverResponse solveStage(const CpModelBuilder &model, const SolverSettings &settings, const std::string &name,
-                            StageReport &report, int linearization) {
+                            StageReport &report, StageSearch search) {
   SatParameters parameters;
   parameters.set_num_workers(1);
   parameters.set_random_seed(settings.seed);
   parameters.set_max_deterministic_time(settings.deterministicTime);
   parameters.set_log_search_progress(false);
-  if (linearization >= 0)
-    parameters.set_linearization_level(linearization);
+  if (search.linearization >= 0)
+    parameters.set_linearization_level(search.linearization);
+  parameters.set_interleave_search(search.interleave);
 
   Model environment;
   environment.Add(NewSatParameters(parameters));

@@ -31,10 +31,15 @@ struct SolverSettings {
   double findDeterministicTime = 0;  // the first search for any routing
 };
 
-// Solve on one worker with a fixed seed and a work limit; throw unless a solution is found.
-// A linearization level of -1 keeps CP-SAT's own.
+// Search settings of one stage; a linearization level of -1 keeps CP-SAT's own
+struct StageSearch {
+  int linearization = -1;
+  bool interleave = false;  // CP-SAT's subsolvers, LNS among them, in turn on the one worker
+};
+
+// Solve on one worker with a fixed seed and a work limit; throw unless a solution is found
 operations_research::sat::CpSolverResponse solveStage(const operations_research::sat::CpModelBuilder &model,
                                                       const SolverSettings &settings, const std::string &name,
-                                                      StageReport &report, int linearization = -1);
+                                                      StageReport &report, StageSearch search = {});
 
 } // namespace drape

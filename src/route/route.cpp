@@ -910,7 +910,7 @@ Routed Router::solve() {
   try {
     SolverSettings finding = cell_.solver;
     finding.deterministicTime = cell_.solver.findDeterministicTime;
-    found = solveStage(model, finding, "route.find", findReport, 0);
+    found = solveStage(model, finding, "route.find", findReport, StageSearch{0, false});
   } catch (StageError &error) {
     cell_.stages.push_back(error.report);
     std::map<int, std::vector<int>> blamed;
@@ -925,7 +925,8 @@ Routed Router::solve() {
   }
   cell_.stages.push_back(findReport);
 
-  // then the fewest sites and, below that, the least wiring, starting from that routing
+  // then the fewest sites and, below that, the least wiring, starting from that routing;
+  // interleaving lets large neighbourhood search rework the first routing on the one worker
   for (int variable = 0; variable < model.Proto().variables_size(); ++variable)
     model.AddHint(model.GetIntVarFromProtoIndex(variable), found.solution(variable));
   LinearExpr cost;
@@ -939,7 +940,7 @@ Routed Router::solve() {
   StageReport report;
   CpSolverResponse response;
   try {
-    response = solveStage(model, cell_.solver, "route", report);
+    response = solveStage(model, cell_.solver, "route", report, StageSearch{-1, true});
   } catch (StageError &error) {
     cell_.stages.push_back(error.report);
     throw StageError("stage route ended " + error.report.status + " from the routing that stage route.find had found",
