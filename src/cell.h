@@ -51,7 +51,8 @@ struct Frame {
   int64_t halfPitch = 0;     // between a diffusion column and a gate column
   int64_t firstColumnX = 0;  // x of device column 0
   int64_t nmosTop = 0, pmosBottom = 0;
-  int64_t tieInset = 0, tieReach = 0;  // tie Activ from the cell edge: its near and far side
+  int64_t tieInset = 0, tieReach = 0;  // tie Activ from the rail edge: its near and far side
+  int64_t tieSide = 0;                 // tie Activ from the cell's left and right sides
   int64_t psdBottom = 0, psdTop = 0;
   int64_t nwellBottom = 0, nwellTop = 0, nwellOverhang = 0;
   int64_t maxNmosWidth = 0, maxPmosWidth = 0;

@@ -82,8 +82,7 @@ int runDrape(const Options &options) {
         // a tie row needs room for one contact inside its inset Activ
         int64_t least = tmpl.siteWidth;
         if (options.ties)
-          least = 2 * ceilTo((rules.length("Act_b") + 1) / 2, rules.grid()) + rules.length("Cnt_a") +
-                  2 * rules.length("Cnt_c");
+          least = 2 * cell.frame.tieSide + rules.length("Cnt_a") + 2 * rules.length("Cnt_c");
         routed.sites = int((least + tmpl.siteWidth - 1) / tmpl.siteWidth);
         routed.width = routed.sites * tmpl.siteWidth;
       } else {

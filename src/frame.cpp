@@ -75,17 +75,18 @@ Frame makeFrame(CellContext &cell) {
   frame.pmosBottom = t.trackY(t.pmosAboveTrack) + contactReach;
   cell.bindings.push_back({"Cnt_e", "Activ rows to the gate-contact tracks"});
 
-  // ties under the rails, implant and well bands
-  // ties stay inside the cell, their pSD half a pSD_b from the edge, so that rows abut at the rails
+  // ties stay inside the cell, their pSD half a pSD_b from the rail edge so that rows abut, and
+  // their Activ half an Act_b from the sides so that taps abut in a row
   int64_t halfPsdSpace = ceilTo((r.length("pSD_b") + 1) / 2, grid);
   frame.tieInset = halfPsdSpace + r.length("pSD_c1");
   frame.tieReach = frame.tieInset + r.length("Cnt_a") + 2 * r.length("Cnt_c");
+  frame.tieSide = ceilTo((r.length("Act_b") + 1) / 2, grid);
   int64_t top = t.siteHeight;
   frame.psdBottom = t.nwellFrom;
   // PMOS pSD stops half a pSD_b short of the top edge, for the mirrored row's band. A tap's N+ tie
   // beside it sits half an Act_b in from the tap's side, which keeps pSD_d1.
   frame.psdTop = top - halfPsdSpace;
-  if (ceilTo((r.length("Act_b") + 1) / 2, grid) < r.length("pSD_d1"))
+  if (frame.tieSide < r.length("pSD_d1"))
     throw TemplateError("a tap's N+ tie comes closer than pSD_d1 to its neighbour's pSD");
   frame.nwellBottom = t.nwellFrom;
   frame.nwellTop = top - frame.tieInset + r.length("NW_e");

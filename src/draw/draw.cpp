@@ -77,8 +77,7 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
                           [](const Finger &finger) { return finger.type == DeviceType::Pmos; });
   int64_t nwellOverhang = f.nwellOverhang;
   if (cell.ties) {
-    // tie Activ keeps half an Act_b from the sides, so that taps abut in a row
-    int64_t inset = ceilTo((r.length("Act_b") + 1) / 2, r.grid());
+    int64_t inset = f.tieSide;
     int64_t contact = r.length("Cnt_a"), step = contact + r.length("Cnt_b");
     int count = int((width - 2 * inset - 2 * r.length("Cnt_c") + r.length("Cnt_b")) / step);
     if (count < 1)
