@@ -41,7 +41,7 @@ void printStages(const std::vector<StageReport> &stages) {
                  stage.name.c_str(), stage.status.c_str(), objective.c_str(), stage.bound, stage.deterministicTime,
                  stage.variables, stage.constraints);
     if (stage.siteWeight > 0)
-      std::fprintf(stderr, " sites at least %lld", (long long)std::floor(stage.bound / double(stage.siteWeight)));
+      std::fprintf(stderr, " sites at least %lld", (long long)stage.sitesBound());
     std::fprintf(stderr, "\n");
   }
 }

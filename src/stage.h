@@ -1,6 +1,7 @@
 // Solver stages
 #pragma once
 
+#include <cmath>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -18,6 +19,9 @@ struct StageReport {
   int variables = 0, constraints = 0;
   std::vector<int> core;  // assumption variables that together cannot hold, when INFEASIBLE
   int64_t siteWeight = 0;  // route only: objective units per site, ahead of the wiring cost
+
+  // Fewest sites that the bound still allows, for the route stage
+  int64_t sitesBound() const { return int64_t(std::floor(bound / double(siteWeight))); }
 };
 
 struct StageError : std::runtime_error {

@@ -43,7 +43,7 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
                       {"constraints", stage.constraints}});
     if (stage.siteWeight > 0) {
       stages.back()["site_weight"] = stage.siteWeight;
-      stages.back()["sites_bound"] = int64_t(std::floor(stage.bound / double(stage.siteWeight)));
+      stages.back()["sites_bound"] = stage.sitesBound();
     }
   }
   report["stages"] = stages;
