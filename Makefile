@@ -8,7 +8,7 @@ CMAKE_TREE := build/cmake
 DRAPE := $(CMAKE_TREE)/bin/drape
 TEMPLATE := template/drape.toml
 
-CELLS := drape_pal_inv_vpc drape_pal_inv_vpcb drape_inv_1 drape_tap
+CELLS := drape_pal_inv_vpc drape_pal_inv_vpcb drape_inv_1 drape_tap drape_fill_1 drape_fill_2
 PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch
 
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
@@ -56,10 +56,14 @@ build/cells/%.spice: cells/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
+# Cells without devices: the tap's ties and the fillers' widths
+CELL_FLAGS_drape_tap := --ties
+CELL_FLAGS_drape_fill_2 := --sites 2
+
 build/gds/%.gds: build/cells/%.spice $(DRAPE) $(TEMPLATE)
 	@mkdir -p build/gds build/lef build/drape
 	$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist $< --cell $* \
-	  --gds $@ --lef build/lef/$*.lef --report build/drape/$*.json $(if $(filter drape_tap,$*),--ties)
+	  --gds $@ --lef build/lef/$*.lef --report build/drape/$*.json $(CELL_FLAGS_$*)
 
 build/lef/drape_site.lef: lef/drape_site.lef
 	@mkdir -p $(@D)

@@ -37,9 +37,11 @@ void printStages(const std::vector<StageReport> &stages) {
   for (const auto &stage : stages) {
     bool solved = stage.status == "OPTIMAL" || stage.status == "FEASIBLE";
     std::string objective = solved ? std::to_string(std::llround(stage.objective)) : "-";
-    std::fprintf(stderr, "  stage %-10s %-10s objective %s bound %.0f work %.3f variables %d constraints %d",
-                 stage.name.c_str(), stage.status.c_str(), objective.c_str(), stage.bound, stage.deterministicTime,
-                 stage.variables, stage.constraints);
+    std::fprintf(stderr, "  attempt %d stage %-15s %-10s objective %s bound %.0f work %.3f variables %d constraints %d",
+                 stage.attempt, stage.name.c_str(), stage.status.c_str(), objective.c_str(), stage.bound,
+                 stage.deterministicTime, stage.variables, stage.constraints);
+    if (stage.rounds > 0)
+      std::fprintf(stderr, " iterations %d", stage.rounds);
     if (stage.siteWeight > 0)
       std::fprintf(stderr, " sites at least %lld", (long long)stage.sitesBound());
     std::fprintf(stderr, "\n");
@@ -76,17 +78,41 @@ int runDrape(const Options &options) {
     Routed routed;
     try {
       stage = "place";
-      placeCell(cell);
-      stage = "route";
+      Placer placer(cell);
       if (cell.fingers.empty()) {
         // a tie row needs room for one contact inside its inset Activ
-        int64_t least = tmpl.siteWidth;
+        int64_t least = tmpl.siteWidth * std::max(1, options.sites);
         if (options.ties)
-          least = 2 * cell.frame.tieSide + rules.length("Cnt_a") + 2 * rules.length("Cnt_c");
+          least = std::max(least, 2 * cell.frame.tieSide + rules.length("Cnt_a") + 2 * rules.length("Cnt_c"));
         routed.sites = int((least + tmpl.siteWidth - 1) / tmpl.siteWidth);
         routed.width = routed.sites * tmpl.siteWidth;
       } else {
-        routed = routeCell(cell);
+        // try placements best first while negotiation routes none of them, then let the
+        // solver decide on the best placement with its full work limit
+        bool done = false;
+        std::vector<Finger> best;
+        for (int attempt = 1; attempt <= tmpl.attempts && !done; ++attempt) {
+          stage = "place";
+          if (!placer.next())
+            break;
+          if (best.empty())
+            best = cell.fingers;
+          stage = "route";
+          try {
+            routed = routeCell(cell, attempt, true);
+            done = true;
+          } catch (const UnroutedError &) {
+            placer.exclude();
+          }
+        }
+        if (!done) {
+          cell.fingers = best;
+          cell.slots = 0;
+          for (const auto &finger : best)
+            cell.slots = std::max(cell.slots, finger.slot + 1);
+          stage = "route";
+          routed = routeCell(cell, 0, false);
+        }
       }
     } catch (const StageError &) {
       history = cell.stages;

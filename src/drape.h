@@ -9,6 +9,7 @@ struct Options {
   std::string kitRoot, templatePath, netlistPath, cell, gdsPath, lefPath, reportPath;
   double deterministicTime = -1;  // below zero: the template's
   bool ties = false;
+  int sites = 0;  // width of a cell without devices; 0 for one site
 };
 
 // Draw one cell; returns the process exit code

@@ -11,7 +11,7 @@ namespace {
 void usage() {
   std::fprintf(stderr,
                "usage: drape --rules KIT_ROOT --template TOML --netlist SPICE --cell NAME --gds OUT.gds --lef OUT.lef\n"
-               "             [--report OUT.json] [--deterministic-time SECONDS] [--ties]\n");
+               "             [--report OUT.json] [--deterministic-time SECONDS] [--ties] [--sites N]\n");
 }
 
 } // namespace
@@ -42,6 +42,15 @@ int main(int argc, char **argv) {
         std::fprintf(stderr, "drape: --deterministic-time takes a number of seconds\n");
         return 2;
       }
+    } else if (flag == "--sites") {
+      std::string text = value();
+      char *end = nullptr;
+      long sites = std::strtol(text.c_str(), &end, 10);
+      if (!end || *end || sites < 1) {
+        std::fprintf(stderr, "drape: --sites takes a whole number of sites\n");
+        return 2;
+      }
+      options.sites = int(sites);
     } else if (flag == "--ties") options.ties = true;
     else {
       usage();

@@ -17,6 +17,8 @@ struct StageReport {
   double deterministicTime = 0, wallTime = 0;
   int64_t branches = 0, conflicts = 0;
   int variables = 0, constraints = 0;
+  int rounds = 0;   // iterations of a stage that repeats, such as negotiation
+  int attempt = 0;  // placement attempt the stage belongs to
   std::vector<int> core;  // assumption variables that together cannot hold, when INFEASIBLE
   int64_t siteWeight = 0;  // route only: objective units per site, ahead of the wiring cost
 

@@ -113,7 +113,8 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
   // implant and well bands
   if (pmos)
     drawn.shapes.push_back({Lay::PSD, {0, f.psdBottom, width, f.psdTop}, ""});
-  if (pmos || cell.ties)
+  // a filler carries the well band across the gap it fills
+  if (pmos || cell.ties || cell.fingers.empty())
     drawn.shapes.push_back({Lay::NWell, {-nwellOverhang, f.nwellBottom, width + nwellOverhang, f.nwellTop}, ""});
   drawn.shapes.push_back({Lay::Boundary, {0, 0, width, height}, ""});
 

@@ -2,7 +2,10 @@
 #include "place/place.h"
 
 #include <algorithm>
+#include <cstdlib>
+#include <map>
 #include <set>
+#include <string>
 
 namespace drape {
 
@@ -12,8 +15,6 @@ using operations_research::Domain;
 namespace {
 
 void foldDevices(CellContext &cell) {
-  const auto &rails = cell.tmpl;
-  (void)rails;
   for (size_t index = 0; index < cell.netlist.devices.size(); ++index) {
     const Device &device = cell.netlist.devices[index];
     bool nmos = device.type == DeviceType::Nmos;
@@ -46,14 +47,62 @@ void foldDevices(CellContext &cell) {
   }
 }
 
+// Device permutation that exchanges every dual-rail port pair (P with P_N), with the
+// devices whose source and drain trade places; empty when the schematic has no such symmetry
+std::vector<std::pair<int, bool>> dualRailExchange(const Netlist &netlist) {
+  std::map<std::string, std::string> swap;
+  for (const auto &port : netlist.ports)
+    for (const auto &other : netlist.ports)
+      if (other == port + "_N") {
+        swap[port] = other;
+        swap[other] = port;
+      }
+  if (swap.empty())
+    return {};
+  auto swapped = [&](const std::string &net) {
+    auto found = swap.find(net);
+    return found == swap.end() ? net : found->second;
+  };
+  std::vector<std::pair<int, bool>> map(netlist.devices.size(), {-1, false});
+  std::vector<bool> taken(netlist.devices.size(), false);
+  for (size_t d = 0; d < netlist.devices.size(); ++d) {
+    const Device &device = netlist.devices[d];
+    for (size_t e = 0; e < netlist.devices.size(); ++e) {
+      const Device &other = netlist.devices[e];
+      if (taken[e] || other.type != device.type || other.width != device.width || other.length != device.length ||
+          other.fingers != device.fingers || other.gate != swapped(device.gate))
+        continue;
+      bool straight = other.source == swapped(device.source) && other.drain == swapped(device.drain);
+      bool turned = other.source == swapped(device.drain) && other.drain == swapped(device.source);
+      if (!straight && !turned)
+        continue;
+      map[d] = {int(e), !straight};
+      taken[e] = true;
+      break;
+    }
+    if (map[d].first < 0)
+      return {};
+  }
+  return map;
+}
+
 } // namespace
 
-void placeCell(CellContext &cell) {
+struct Placer::Model {
+  CpModelBuilder model;
+  std::vector<IntVar> slot;
+  std::vector<BoolVar> flip;
+  std::map<std::pair<int, int>, BoolVar> at;  // (finger, slot) -> finger sits there
+  std::vector<std::pair<int, bool>> exchange;  // finger -> twin finger, source and drain traded
+  std::vector<std::pair<int, bool>> current;
+  int proposals = 0;
+};
+
+Placer::Placer(CellContext &cell) : cell_(cell), model_(std::make_unique<Model>()) {
   foldDevices(cell);
-  if (cell.fingers.empty()) {
-    cell.slots = 0;
+  cell.slots = 0;
+  if (cell.fingers.empty())
     return;
-  }
 
   std::vector<int> nmos, pmos;
   for (size_t i = 0; i < cell.fingers.size(); ++i)
@@ -61,15 +110,20 @@ void placeCell(CellContext &cell) {
   int perSlot = cell.frame.breakSlots + 1;
   int slots = int(std::max(nmos.size(), pmos.size())) * perSlot;
 
-  CpModelBuilder model;
+  CpModelBuilder &model = model_->model;
   Domain slotDomain(0, slots - 1);
-  std::vector<IntVar> slot;
-  std::vector<BoolVar> flip;
+  std::vector<IntVar> &slot = model_->slot;
+  std::vector<BoolVar> &flip = model_->flip;
   for (size_t i = 0; i < cell.fingers.size(); ++i) {
     slot.push_back(model.NewIntVar(slotDomain));
     flip.push_back(model.NewBoolVar());
+    for (int s = 0; s < slots; ++s) {
+      BoolVar here = model.NewBoolVar();
+      model.AddEquality(slot.back(), s).OnlyEnforceIf(here);
+      model.AddNotEqual(slot.back(), s).OnlyEnforceIf(here.Not());
+      model_->at[{int(i), s}] = here;
+    }
   }
-
   // rows: distinct slots, shared diffusion only between equal nets
   for (const auto *row : {&nmos, &pmos}) {
     std::vector<IntVar> rowSlots;
@@ -157,16 +211,99 @@ void placeCell(CellContext &cell) {
   int64_t widthWeight = unsharedWeight * (unsharedMax + 1);
   model.Minimize(widthWeight * used + unsharedWeight * unshared + spans);
 
-  StageReport report;
-  auto response = solveStage(model, cell.solver, "place", report);
-  cell.stages.push_back(report);
 
-  int width = int(SolutionIntegerValue(response, used));
-  for (size_t i = 0; i < cell.fingers.size(); ++i) {
-    cell.fingers[i].slot = int(SolutionIntegerValue(response, slot[i]));
-    cell.fingers[i].flipped = SolutionBooleanValue(response, flip[i]);
+  // finger twins under the dual-rail exchange
+  std::vector<std::pair<int, bool>> devices = dualRailExchange(cell.netlist);
+  if (!devices.empty()) {
+    std::map<std::pair<int, int>, int> fingerOf;  // (device, finger index) -> finger
+    std::map<int, int> count;
+    for (size_t i = 0; i < cell.fingers.size(); ++i)
+      fingerOf[{cell.fingers[i].device, count[cell.fingers[i].device]++}] = int(i);
+    std::map<int, int> seen;
+    for (size_t i = 0; i < cell.fingers.size(); ++i) {
+      int device = cell.fingers[i].device;
+      auto [twin, turned] = devices[size_t(device)];
+      model_->exchange.push_back({fingerOf.at({twin, seen[device]++}), turned});
+    }
   }
-  cell.slots = width;
+}
+
+Placer::~Placer() = default;
+
+bool Placer::next() {
+  if (cell_.fingers.empty())
+    return model_->proposals++ == 0;
+  StageReport report;
+  report.attempt = ++model_->proposals;
+  CpSolverResponse response;
+  try {
+    response = solveStage(model_->model, cell_.solver, "place", report);
+  } catch (StageError &error) {
+    error.report.attempt = report.attempt;
+    if (error.report.status == "INFEASIBLE" && model_->proposals > 1) {
+      cell_.stages.push_back(error.report);
+      return false;
+    }
+    throw;
+  }
+  cell_.stages.push_back(report);
+
+  int width = 0;
+  model_->current.clear();
+  for (size_t i = 0; i < cell_.fingers.size(); ++i) {
+    cell_.fingers[i].slot = int(SolutionIntegerValue(response, model_->slot[i]));
+    cell_.fingers[i].flipped = SolutionBooleanValue(response, model_->flip[i]);
+    width = std::max(width, cell_.fingers[i].slot + 1);
+    model_->current.push_back({cell_.fingers[i].slot, cell_.fingers[i].flipped});
+  }
+  cell_.slots = width;
+  return true;
+}
+
+std::vector<std::vector<std::pair<int, bool>>> Placer::twins(const std::vector<std::pair<int, bool>> &placement) const {
+  int width = 0;
+  for (auto [slot, flipped] : placement)
+    width = std::max(width, slot + 1);
+  std::vector<std::vector<std::pair<int, bool>>> found{placement};
+  auto mirrored = [&](const std::vector<std::pair<int, bool>> &from) {
+    std::vector<std::pair<int, bool>> to;
+    for (auto [slot, flipped] : from)
+      to.push_back({width - 1 - slot, !flipped});
+    return to;
+  };
+  found.push_back(mirrored(placement));
+  if (!model_->exchange.empty()) {
+    std::vector<std::pair<int, bool>> exchanged(placement.size());
+    for (size_t i = 0; i < placement.size(); ++i) {
+      auto [twin, turned] = model_->exchange[i];
+      exchanged[size_t(twin)] = {placement[i].first, placement[i].second != turned};
+    }
+    found.push_back(exchanged);
+    found.push_back(mirrored(exchanged));
+  }
+  std::sort(found.begin(), found.end());
+  found.erase(std::unique(found.begin(), found.end()), found.end());
+  return found;
+}
+
+void Placer::exclude() {
+  if (cell_.fingers.empty())
+    return;
+  for (const auto &placement : twins(model_->current)) {
+    std::vector<BoolVar> differs;
+    bool placeable = true;
+    for (size_t i = 0; i < placement.size() && placeable; ++i) {
+      auto [slot, flipped] = placement[i];
+      auto found = model_->at.find({int(i), slot});
+      placeable = found != model_->at.end();
+      if (placeable) {
+        differs.push_back(found->second.Not());
+        differs.push_back(flipped ? model_->flip[i].Not() : BoolVar(model_->flip[i]));
+      }
+    }
+    if (placeable)
+      model_->model.AddBoolOr(differs);
+  }
 }
 
 } // namespace drape

@@ -1,9 +1,12 @@
 // Cell routing as one CP-SAT model
 #include "route/route.h"
+#include "route/graph.h"
 
 #include <algorithm>
 #include <cmath>
 #include <functional>
+#include <chrono>
+#include <cstdio>
 #include <cstdlib>
 #include <set>
 
@@ -14,39 +17,15 @@ using operations_research::Domain;
 
 namespace {
 
-enum class Kind { Fixed, Node, Edge, Contact, Via, Pin };
-
-struct Element {
-  Kind kind = Kind::Node;
-  Lay layer = Lay::Metal1;
-  int column = 0, track = 0;
-  int from = -1, to = -1;  // node ends of edges, contacts and vias
-  std::vector<Shape> shapes;
-  int fixedNet = -1;       // fixed shapes only; -1 for Activ
-  std::set<int> nets;      // nets a routing element may carry
-  int cost = 0;
-  int minOption = 0;       // narrowest width option that holds it
-  bool dropped = false;
-  Rect box;
-  Rect gateBand;           // Activ only: the x-range of the finger's gate
-};
-
-struct Terminal {
-  int net = 0;
-  std::vector<int> fixed;     // fixed elements forming the terminal
-  std::vector<int> access;    // routing nodes that touch it
-  bool pin = false;
-};
-
-struct Relation {
-  int a, b;
-  enum Type { Touch, Close, Cross } type;
-  std::vector<int> bridges;
-};
+using grid::Element;
+using grid::Kind;
+using grid::Relation;
+using grid::Terminal;
 
 class Router {
 public:
-  explicit Router(CellContext &cell) : cell_(cell), r_(cell.rules), t_(cell.tmpl), f_(cell.frame) {}
+  Router(CellContext &cell, int attempt, bool probe)
+      : cell_(cell), r_(cell.rules), t_(cell.tmpl), f_(cell.frame), attempt_(attempt), probe_(probe) {}
   Routed run();
 
 private:
@@ -84,6 +63,8 @@ private:
   const Rules &r_;
   const Template &t_;
   const Frame &f_;
+  int attempt_ = 0;
+  bool probe_ = false;
   std::map<std::string, int> netIds_;
   std::vector<std::string> netNames_;
   std::vector<Element> elements_;
@@ -228,11 +209,10 @@ void Router::buildGrid() {
   int64_t m1 = r_.length("M1_a");
   int64_t gate = r_.length("Gat_a");
   int64_t pad = r_.length("Cnt_a") + 2 * r_.length("Cnt_d");
-  int64_t m2 = r_.length("Mn_a");
   int64_t contact = r_.length("Cnt_a");
-  int64_t via = r_.length("V1_a");
   int top = t_.topTrack();
 
+  // Metal1 nodes on every column and track, thin poly nodes between the rails
   auto node = [&](Lay layer, int column, int track, Rect rect) {
     Element element;
     element.kind = Kind::Node;
@@ -242,18 +222,12 @@ void Router::buildGrid() {
     element.shapes.push_back({layer, rect, ""});
     nodeAt_[{int(layer), column, track}] = add(element);
   };
-  for (int column = 0; column < columns_; ++column) {
+  for (int column = 0; column < columns_; ++column)
     for (int track = 0; track <= top; ++track) {
-      if (column % 2 == 0)
-        node(Lay::Metal1, column, track, centred(x(column), y(track), m1, m1));
-      if (track >= 1 && track < top) {
-        int64_t size = column % 2 ? gate : pad;
-        node(Lay::Poly, column, track, centred(x(column), y(track), size, size));
-        if (column % 2 == 0)
-          node(Lay::Metal2, column, track, centred(x(column), y(track), m2, m2));
-      }
+      node(Lay::Metal1, column, track, centred(x(column), y(track), m1, m1));
+      if (track >= 1 && track < top)
+        node(Lay::Poly, column, track, centred(x(column), y(track), gate, gate));
     }
-  }
 
   // a gate end that no grid node meets gets a poly stub out to the next track beyond it
   std::vector<std::pair<int, int>> stubs;  // stub node, grid node
@@ -311,66 +285,41 @@ void Router::buildGrid() {
   for (auto [stub, node] : stubs)
     link(Kind::Edge, Lay::Poly, stub, node, {elements_[stub].shapes.front()}, 6);
 
-  for (int column = 0; column < columns_; ++column)
-    for (int track = 0; track <= top; ++track) {
-      // Metal1 wires between even columns and between tracks
-      if (column % 2 == 0) {
-        int here = find(Lay::Metal1, column, track);
-        int right = find(Lay::Metal1, column + 2, track);
+  // wires to the right and upwards on both layers, and poly contacts
+  struct Layer {
+    Lay lay;
+    int64_t width;
+    int across, along;  // cost of a step to the next column and to the next track
+  };
+  for (const Layer &layer : {Layer{Lay::Metal1, m1, 2, 4}, Layer{Lay::Poly, gate, 4, 6}})
+    for (int column = 0; column < columns_; ++column)
+      for (int track = 0; track <= top; ++track) {
+        int here = find(layer.lay, column, track);
+        if (here < 0)
+          continue;
+        int64_t half = layer.width / 2;
+        int right = find(layer.lay, column + 1, track);
         if (right >= 0)
-          link(Kind::Edge, Lay::Metal1, here, right,
-               {{Lay::Metal1, {x(column) - m1 / 2, y(track) - m1 / 2, x(column + 2) + m1 / 2, y(track) + m1 / 2}, ""}}, 4);
-        int up = find(Lay::Metal1, column, track + 1);
+          link(Kind::Edge, layer.lay, here, right,
+               {{layer.lay, {x(column) - half, y(track) - half, x(column + 1) + half, y(track) + half}, ""}}, layer.across);
+        int up = find(layer.lay, column, track + 1);
         if (up >= 0)
-          link(Kind::Edge, Lay::Metal1, here, up,
-               {{Lay::Metal1, {x(column) - m1 / 2, y(track) - m1 / 2, x(column) + m1 / 2, y(track + 1) + m1 / 2}, ""}}, 4);
-        int m2here = find(Lay::Metal2, column, track), m2up = find(Lay::Metal2, column, track + 1);
-        if (m2here >= 0 && m2up >= 0)
-          link(Kind::Edge, Lay::Metal2, m2here, m2up,
-               {{Lay::Metal2, {x(column) - m2 / 2, y(track) - m2 / 2, x(column) + m2 / 2, y(track + 1) + m2 / 2}, ""}}, 40);
-
-        // contact from a poly pad up to Metal1
-        int poly = find(Lay::Poly, column, track);
-        if (poly >= 0 && here >= 0) {
-          int64_t tall = contact + 2 * r_.length("M1_c1");
-          link(Kind::Contact, Lay::Cont, poly, here,
-               {{Lay::Cont, centred(x(column), y(track), contact, contact), ""},
-                {Lay::Poly, centred(x(column), y(track), pad, pad), ""},
-                {Lay::Metal1, centred(x(column), y(track), std::max(m1, contact), tall), ""}}, 8);
-        }
-
-        // via from Metal1 up to Metal2
-        if (m2here >= 0 && here >= 0) {
-          link(Kind::Via, Lay::Via1, here, m2here,
-               {{Lay::Via1, centred(x(column), y(track), via, via), ""},
-                {Lay::Metal1, centred(x(column), y(track), via + 2 * r_.length("V1_c"), via + 2 * r_.length("V1_c1")), ""},
-                {Lay::Metal2, centred(x(column), y(track), std::max(m2, via + 2 * r_.length("Mn_c")),
-                                      via + 2 * r_.length("Vn_c1")), ""}}, 30);
-        }
+          link(Kind::Edge, layer.lay, here, up,
+               {{layer.lay, {x(column) - half, y(track) - half, x(column) + half, y(track + 1) + half}, ""}}, layer.along);
       }
-
-      // poly: upright at gate columns, wide stubs between any neighbours
-      int poly = find(Lay::Poly, column, track);
-      if (poly < 0)
-        continue;
-      if (column % 2 == 1) {
-        int up = find(Lay::Poly, column, track + 1);
-        if (up >= 0)
-          link(Kind::Edge, Lay::Poly, poly, up,
-               {{Lay::Poly, {x(column) - gate / 2, y(track) - gate / 2, x(column) + gate / 2, y(track + 1) + gate / 2}, ""}}, 6);
-      }
-      int right = find(Lay::Poly, column + 1, track);
-      if (right >= 0) {
-        int64_t leftReach = column % 2 ? gate / 2 : pad / 2;
-        int64_t rightReach = column % 2 ? pad / 2 : gate / 2;
-        link(Kind::Edge, Lay::Poly, poly, right,
-             {{Lay::Poly, {x(column) - leftReach, y(track) - pad / 2, x(column + 1) + rightReach, y(track) + pad / 2}, ""}}, 6);
-      }
+  for (int column = 0; column < columns_; ++column)
+    for (int track = 1; track < top; ++track) {
+      int poly = find(Lay::Poly, column, track), metal = find(Lay::Metal1, column, track);
+      int64_t tall = contact + 2 * r_.length("M1_c1");
+      link(Kind::Contact, Lay::Cont, poly, metal,
+           {{Lay::Cont, centred(x(column), y(track), contact, contact), ""},
+            {Lay::Poly, centred(x(column), y(track), pad, pad), ""},
+            {Lay::Metal1, centred(x(column), y(track), std::max(m1, contact), tall), ""}}, 8);
     }
 }
 
 void Router::buildPins() {
-  int64_t m1 = r_.length("M1_a");
+  int64_t tall = std::max(r_.length("M1_a"), r_.length("V1_a") + 2 * r_.length("V1_c"));
   int64_t reach = r_.length("V1_a") / 2 + r_.length("V1_c1");
   std::set<int> clockTracks;
   for (const auto &[net, track] : t_.clockTracks)
@@ -391,7 +340,7 @@ void Router::buildPins() {
     for (int track : tracks)
       for (int64_t k = 0; t_.metal2Offset + (k + 1) * t_.metal2Pitch < widest; ++k) {
         int64_t left = t_.metal2Offset + k * t_.metal2Pitch, right = left + t_.metal2Pitch;
-        Rect rect{left - reach, y(track) - m1 / 2, right + reach, y(track) + m1 / 2};
+        Rect rect{left - reach, y(track) - tall / 2, right + reach, y(track) - tall / 2 + tall};
         if (rect.x0 < r_.length("M1_b"))
           continue;
         Element element;
@@ -429,7 +378,7 @@ void Router::sizeOptions() {
 void Router::relate() {
   int64_t grid = r_.grid();
   int64_t reach = 0;
-  for (Lay lay : {Lay::Metal1, Lay::Poly, Lay::Metal2, Lay::Cont, Lay::Via1, Lay::Activ})
+  for (Lay lay : {Lay::Metal1, Lay::Poly, Lay::Cont, Lay::Activ})
     reach = std::max(reach, layerSpace(lay));
   reach = std::max({reach, r_.length("Gat_d"), r_.length("Cnt_e")});
 
@@ -497,7 +446,7 @@ void Router::relate() {
         touching[a].push_back(b);
         touching[b].push_back(a);
         bool clean = true;
-        for (Lay lay : {Lay::Metal1, Lay::Poly, Lay::Metal2}) {
+        for (Lay lay : {Lay::Metal1, Lay::Poly}) {
           std::vector<Rect> layer;
           for (const auto *e : {&ea, &eb})
             for (const auto &shape : e->shapes)
@@ -683,7 +632,7 @@ Routed Router::solve() {
     const Element &element = elements_[e];
     if (element.kind == Kind::Fixed || element.dropped)
       continue;
-    if ((element.kind == Kind::Edge || element.kind == Kind::Contact || element.kind == Kind::Via) &&
+    if ((element.kind == Kind::Edge || element.kind == Kind::Contact) &&
         (elements_[element.from].dropped || elements_[element.to].dropped))
       continue;
     live[e] = true;
@@ -745,7 +694,7 @@ Routed Router::solve() {
     }
   }
 
-  // no lone Metal1 or Metal2 nodes, and Metal2 runs long enough for Mn_d
+  // no lone Metal1 nodes
   std::vector<std::vector<int>> incident(elements_.size());
   for (size_t e = 0; e < elements_.size(); ++e)
     if (live[e] && elements_[e].kind == Kind::Edge) {
@@ -770,14 +719,9 @@ Routed Router::solve() {
     if (area >= r_.area("M1_d"))
       accessNodes.insert(terminal.access.begin(), terminal.access.end());
   }
-  int64_t m2Width = r_.length("Mn_a");
-  int64_t m2Cap = r_.length("V1_a") + 2 * r_.length("Vn_c1");
-  int minRun = 1;
-  while (m2Width * (minRun * t_.trackPitch + m2Cap) < r_.area("Mn_d"))
-    ++minRun;
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
-    if (!live[e] || element.kind != Kind::Node || element.layer == Lay::Poly || accessNodes.count(int(e)))
+    if (!live[e] || element.kind != Kind::Node || element.layer != Lay::Metal1 || accessNodes.count(int(e)))
       continue;
     LinearExpr support;
     for (int edge : incident[e])
@@ -786,35 +730,6 @@ Routed Router::solve() {
       support += used[pin];
     model.AddLessOrEqual(used[e], support);
   }
-  std::map<std::pair<int, int>, int> m2Edge;  // (column, lower track)
-  for (size_t e = 0; e < elements_.size(); ++e)
-    if (live[e] && elements_[e].kind == Kind::Edge && elements_[e].layer == Lay::Metal2)
-      m2Edge[{elements_[e].column, elements_[e].track}] = int(e);
-  if (minRun > 1)
-    for (const auto &[key, e] : m2Edge) {
-      LinearExpr windows;
-      for (int first = key.second - minRun + 1; first <= key.second; ++first) {
-        std::vector<BoolVar> run;
-        bool complete = true;
-        for (int track = first; track < first + minRun; ++track) {
-          auto found = m2Edge.find({key.first, track});
-          if (found == m2Edge.end()) {
-            complete = false;
-            break;
-          }
-          BoolVar any = model.NewBoolVar();
-          model.AddEquality(used[found->second], any);
-          run.push_back(any);
-        }
-        if (!complete)
-          continue;
-        BoolVar whole = model.NewBoolVar();
-        for (auto &step : run)
-          model.AddImplication(whole, step);
-        windows += whole;
-      }
-      model.AddLessOrEqual(used[e], windows);
-    }
 
   // each net's connection holds under an assumption, so that a failure names the nets
   std::map<int, BoolVar> connected;
@@ -841,6 +756,12 @@ Routed Router::solve() {
   }
 
   // connectivity: one flow per net from its first terminal to each of the others
+  std::map<std::pair<int, int>, std::pair<IntVar, IntVar>> linkFlows;  // (link, net)
+  struct Access {
+    BoolVar open;
+    IntVar forward, backward;  // into the grid and back to the terminal
+  };
+  std::map<std::pair<int, int>, Access> accessFlows;  // (terminal, node)
   std::map<int, std::vector<int>> terminalsOf;
   for (size_t i = 0; i < terminals_.size(); ++i)
     terminalsOf[terminals_[i].net].push_back(int(i));
@@ -853,15 +774,17 @@ Routed Router::solve() {
       IntVar backward = model.NewIntVar(Domain(0, capacity));
       model.AddLessOrEqual(forward + backward, capacity * enable);
       attach(forward, backward);
+      return std::pair{forward, backward};
     };
     for (size_t e = 0; e < elements_.size(); ++e) {
       if (!live[e] || elements_[e].from < 0 || !carries[e].count(net))
         continue;
       int from = elements_[e].from, to = elements_[e].to;
-      arc(carries[e][net], [&](IntVar forward, IntVar backward) {
+      auto [forward, backward] = arc(carries[e][net], [&](IntVar forward, IntVar backward) {
         balance[to] += forward - backward;
         balance[from] += backward - forward;
       });
+      linkFlows[{int(e), net}] = {forward, backward};
     }
     for (size_t i = 0; i < list.size(); ++i) {
       const Terminal &terminal = terminals_[list[i]];
@@ -887,10 +810,11 @@ Routed Router::solve() {
             covering += carry(pin, net);
           model.AddLessOrEqual(open, covering);
         }
-        arc(open, [&](IntVar forward, IntVar backward) {
+        auto [forward, backward] = arc(open, [&](IntVar forward, IntVar backward) {
           balance[node] += forward - backward;
           terminalBalance[i] += backward - forward;
         });
+        accessFlows[{list[i], node}] = {open, forward, backward};
       }
 
       // the flow implies this, but the clause lets the search see it without the LP
@@ -903,6 +827,88 @@ Routed Router::solve() {
     model.AddEquality(terminalBalance[0], -capacity).OnlyEnforceIf(connected.at(net));
   }
 
+  // give a routing to the solver as a whole hint, each net's flow along a tree from its first terminal
+  std::vector<std::vector<int>> links(elements_.size());
+  for (size_t e = 0; e < elements_.size(); ++e)
+    if (live[e] && elements_[e].from >= 0) {
+      links[elements_[e].from].push_back(int(e));
+      links[elements_[e].to].push_back(int(e));
+    }
+  auto hint = [&](const grid::Negotiation &routing) {
+    for (size_t k = 0; k < pick.size(); ++k)
+      model.AddHint(pick[k], int(k) == routing.option);
+    for (size_t e = 0; e < elements_.size(); ++e)
+      for (auto &[net, var] : carries[e])
+        model.AddHint(var, routing.nets[e] == net);
+    for (const auto &[net, list] : terminalsOf) {
+      std::vector<int> entry(list.size(), -1);
+      for (size_t i = 0; i < list.size(); ++i) {
+        const Terminal &terminal = terminals_[list[i]];
+        for (int node : terminal.access) {
+          bool covered = !terminal.pin;
+          for (int pin : coveringPins[node])
+            covered = covered || routing.nets[pin] == net;
+          if (routing.nets[node] == net && covered) {
+            entry[i] = node;
+            break;
+          }
+        }
+      }
+      if (std::count(entry.begin(), entry.end(), -1) > 0)
+        continue;
+      std::map<int, std::pair<int, int>> parent;  // node -> (link, node nearer the root)
+      std::vector<int> queue{entry[0]};
+      parent[entry[0]] = {-1, -1};
+      for (size_t head = 0; head < queue.size(); ++head)
+        for (int link : links[queue[head]]) {
+          if (routing.nets[link] != net)
+            continue;
+          int other = elements_[link].from == queue[head] ? elements_[link].to : elements_[link].from;
+          if (!parent.count(other)) {
+            parent[other] = {link, queue[head]};
+            queue.push_back(other);
+          }
+        }
+      std::map<int, int64_t> forward, backward;
+      for (size_t i = 1; i < list.size(); ++i)
+        for (int node = entry[i]; parent.count(node) && parent[node].first >= 0; node = parent[node].second) {
+          auto [link, nearer] = parent[node];
+          (elements_[link].from == nearer ? forward : backward)[link] += 1;
+        }
+      for (auto &[key, flows] : linkFlows)
+        if (key.second == net) {
+          model.AddHint(flows.first, forward.count(key.first) ? forward[key.first] : 0);
+          model.AddHint(flows.second, backward.count(key.first) ? backward[key.first] : 0);
+        }
+      for (size_t i = 0; i < list.size(); ++i)
+        for (auto &[key, access] : accessFlows)
+          if (key.first == list[i]) {
+            bool entered = key.second == entry[i];
+            model.AddHint(access.open, entered);
+            model.AddHint(access.forward, entered && i == 0 ? int64_t(list.size()) - 1 : 0);
+            model.AddHint(access.backward, entered && i > 0 ? 1 : 0);
+          }
+    }
+  };
+
+  // negotiate a routing first
+  StageReport negotiation;
+  negotiation.name = "route.negotiate";
+  {
+    auto start = std::chrono::steady_clock::now();
+    grid::Graph graph{elements_, relations_, terminals_, pinChoices_, live, accessNodes};
+    grid::Negotiation routing = grid::negotiate(graph, int(optionWidth_.size()), t_.routeRounds);
+    negotiation.status = routing.routed ? "ROUTED" : "UNROUTED";
+    negotiation.rounds = routing.iterations;
+    negotiation.wallTime = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (routing.routed)
+      hint(routing);
+    negotiation.attempt = attempt_;
+    cell_.stages.push_back(negotiation);
+    if (!routing.routed && probe_)
+      throw UnroutedError("negotiation found no routing after " + std::to_string(routing.iterations) + " iterations");
+  }
+
   // find any routing first, without the cost and with no LP, because the cost-driven
   // search rarely reaches the first solution of a crowded cell
   StageReport findReport;
@@ -912,6 +918,7 @@ Routed Router::solve() {
     finding.deterministicTime = cell_.solver.findDeterministicTime;
     found = solveStage(model, finding, "route.find", findReport, StageSearch{0, false});
   } catch (StageError &error) {
+    error.report.attempt = attempt_;
     cell_.stages.push_back(error.report);
     std::map<int, std::vector<int>> blamed;
     for (int variable : error.report.core)
@@ -923,10 +930,12 @@ Routed Router::solve() {
                          std::to_string(baseSites_ + int(optionWidth_.size()) - 1) + " sites; " + nets,
                      error.report);
   }
+  findReport.attempt = attempt_;
   cell_.stages.push_back(findReport);
 
   // then the fewest sites and, below that, the least wiring, starting from that routing;
   // interleaving lets large neighbourhood search rework the first routing on the one worker
+  model.ClearHints();
   for (int variable = 0; variable < model.Proto().variables_size(); ++variable)
     model.AddHint(model.GetIntVarFromProtoIndex(variable), found.solution(variable));
   LinearExpr cost;
@@ -942,11 +951,13 @@ Routed Router::solve() {
   try {
     response = solveStage(model, cell_.solver, "route", report, StageSearch{-1, true});
   } catch (StageError &error) {
+    error.report.attempt = attempt_;
     cell_.stages.push_back(error.report);
     throw StageError("stage route ended " + error.report.status + " from the routing that stage route.find had found",
                      error.report);
   }
   report.siteWeight = costBound;
+  report.attempt = attempt_;
   cell_.stages.push_back(report);
   int option = 0;
   for (size_t k = 0; k < pick.size(); ++k)
@@ -999,7 +1010,7 @@ Routed Router::solve() {
       routed.usage["dropped"] += 1;
       continue;
     }
-    const char *kinds[] = {"fixed", "node", "edge", "contact", "via", "pin"};
+    const char *kinds[] = {"fixed", "node", "edge", "contact", "pin"};
     routed.usage[std::string(kinds[int(element.kind)]) + (element.kind == Kind::Edge ? std::string(".") + layName(element.layer) : "")] += 1;
     for (const auto &shape : element.shapes) {
       std::string name = net >= 0 ? netNames_[net] : "";
@@ -1058,8 +1069,8 @@ Routed Router::run() {
 
 } // namespace
 
-Routed routeCell(CellContext &cell) {
-  Router router(cell);
+Routed routeCell(CellContext &cell, int attempt, bool probe) {
+  Router router(cell, attempt, probe);
   return router.run();
 }
 

@@ -9,6 +9,11 @@ struct RouteError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// Negotiation found no routing for this placement, which proves nothing about it
+struct UnroutedError : RouteError {
+  using RouteError::RouteError;
+};
+
 struct Pin {
   std::string net;
   Rect rect;
@@ -22,7 +27,8 @@ struct Routed {
   std::map<std::string, int> usage;  // element counts by kind
 };
 
-// Place device shapes, then route every net on the grid as one CP-SAT model
-Routed routeCell(CellContext &cell);
+// Place device shapes, then route every net on the grid: negotiation first, then one CP-SAT
+// model started from its routing. A probe stops with UnroutedError where negotiation fails.
+Routed routeCell(CellContext &cell, int attempt, bool probe);
 
 } // namespace drape

@@ -17,7 +17,7 @@ const std::map<std::string, std::set<std::string>> kKeys = {
     {"clocks", {"VPC", "VPCB"}},
     {"rows", {"nmos_below_track", "pmos_above_track", "nwell_from"}},
     {"metal2", {"pitch", "offset"}},
-    {"solver", {"seed", "deterministic_time", "find_deterministic_time", "extra_sites"}},
+    {"solver", {"seed", "deterministic_time", "find_deterministic_time", "extra_sites", "rounds", "attempts"}},
 };
 
 } // namespace
@@ -84,6 +84,8 @@ Template readTemplate(const std::string &path) {
   result.deterministicTime = table["solver"]["deterministic_time"].value_or(0.0);
   result.findDeterministicTime = table["solver"]["find_deterministic_time"].value_or(0.0);
   result.extraSites = integer("solver", "extra_sites");
+  result.routeRounds = integer("solver", "rounds");
+  result.attempts = integer("solver", "attempts");
 
   // check the track roles
   if (result.siteHeight != result.trackPitch * (result.vddTrack - result.vssTrack) || result.vssTrack != 0)
@@ -101,6 +103,10 @@ Template readTemplate(const std::string &path) {
     throw TemplateError("template " + path + ": the NMOS row must lie below the PMOS row");
   if (result.deterministicTime <= 0)
     throw TemplateError("template " + path + ": solver.deterministic_time must be positive");
+  if (result.routeRounds <= 0)
+    throw TemplateError("template " + path + ": solver.rounds must be positive");
+  if (result.attempts <= 0)
+    throw TemplateError("template " + path + ": solver.attempts must be positive");
   if (result.findDeterministicTime <= 0)
     throw TemplateError("template " + path + ": solver.find_deterministic_time must be positive");
   return result;

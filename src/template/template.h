@@ -26,6 +26,8 @@ struct Template {
   int seed = 0;
   double deterministicTime = 0, findDeterministicTime = 0;
   int extraSites = 0;
+  int routeRounds = 0;  // negotiation iterations for each width
+  int attempts = 0;     // placements tried before the solver alone decides
 
   int64_t trackY(int track) const { return track * trackPitch; }
   int topTrack() const { return vddTrack; }

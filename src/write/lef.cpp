@@ -32,7 +32,8 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
   out << "  SYMMETRY X Y ;\n";
   out << "  SITE " << tmpl.siteName << " ;\n";
 
-  std::set<std::pair<std::string, std::tuple<int64_t, int64_t, int64_t, int64_t>>> pinned;
+  // each port holds every Metal1 shape of its net, and only inner nets are obstructions
+  std::set<std::string> ports(drawn.ports.begin(), drawn.ports.end());
   for (const auto &port : drawn.ports) {
     const std::string &direction = drawn.directions.at(port);
     out << "  PIN " << port << "\n";
@@ -44,25 +45,18 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
     else
       out << "    USE SIGNAL ;\n";
     out << "    PORT\n      LAYER Metal1 ;\n";
-    for (const auto &pin : drawn.pins)
-      if (pin.net == port) {
-        out << "        " << rect(pin.rect) << "\n";
-        pinned.insert({"Metal1", {pin.rect.x0, pin.rect.y0, pin.rect.x1, pin.rect.y1}});
-      }
+    for (const auto &shape : drawn.shapes)
+      if (shape.lay == Lay::Metal1 && shape.net == port)
+        out << "        " << rect(shape.rect) << "\n";
     out << "    END\n  END " << port << "\n";
   }
 
-  // every other metal is an obstruction
   std::ostringstream obstructions;
   for (Lay lay : {Lay::Metal1, Lay::Metal2}) {
     std::ostringstream rects;
-    for (const auto &shape : drawn.shapes) {
-      if (shape.lay != lay)
-        continue;
-      if (pinned.count({layName(lay), {shape.rect.x0, shape.rect.y0, shape.rect.x1, shape.rect.y1}}))
-        continue;
-      rects << "      " << rect(shape.rect) << "\n";
-    }
+    for (const auto &shape : drawn.shapes)
+      if (shape.lay == lay && !ports.count(shape.net))
+        rects << "      " << rect(shape.rect) << "\n";
     if (!rects.str().empty())
       obstructions << "    LAYER " << layName(lay) << " ;\n" << rects.str();
   }

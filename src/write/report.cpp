@@ -1,6 +1,7 @@
 // JSON report writer
 #include "write/write.h"
 
+#include <algorithm>
 #include <cmath>
 
 #include <nlohmann/json.hpp>
@@ -16,6 +17,8 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
     report["error"] = error;
   if (drawn) {
     report["sites"] = drawn->sites;
+    report["metal2_shapes"] = std::count_if(drawn->shapes.begin(), drawn->shapes.end(),
+                                            [](const Shape &shape) { return shape.lay == Lay::Metal2; });
     report["width_um"] = double(drawn->width) / 1000.0;
     report["height_um"] = double(drawn->height) / 1000.0;
     report["area_um2"] = double(drawn->width) * double(drawn->height) / 1e6;
@@ -30,7 +33,8 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
     double gap = 0;
     if (stage.status == "OPTIMAL" || stage.status == "FEASIBLE")
       gap = stage.objective == 0 ? 0 : (stage.objective - stage.bound) / std::max(1.0, std::abs(stage.objective));
-    stages.push_back({{"stage", stage.name},
+    stages.push_back({{"attempt", stage.attempt},
+                      {"stage", stage.name},
                       {"status", stage.status},
                       {"objective", stage.objective},
                       {"bound", stage.bound},
@@ -40,7 +44,8 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
                       {"branches", stage.branches},
                       {"conflicts", stage.conflicts},
                       {"variables", stage.variables},
-                      {"constraints", stage.constraints}});
+                      {"constraints", stage.constraints},
+                      {"iterations", stage.rounds}});
     if (stage.siteWeight > 0) {
       stages.back()["site_weight"] = stage.siteWeight;
       stages.back()["sites_bound"] = stage.sitesBound();

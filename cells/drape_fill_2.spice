@@ -1,0 +1,3 @@
+* Filler: rails and well band only
+.subckt drape_fill_2 VDD VSS
+.ends

@@ -1,0 +1,430 @@
+// Negotiated-congestion routing on the grid
+#include "route/graph.h"
+
+#include <algorithm>
+#include <limits>
+#include <map>
+#include <queue>
+
+namespace drape::grid {
+
+namespace {
+
+constexpr double kUnreached = std::numeric_limits<double>::infinity();
+
+struct Partner {
+  int element;
+  Relation::Type type;
+  int relation;
+};
+
+class Negotiator {
+public:
+  explicit Negotiator(const Graph &graph);
+  bool run(int option, int iterations, int &spent);
+  std::vector<int> assignment() const;
+
+private:
+  bool allowed(int e, int net) const;
+  int present(int e, int net) const;
+  double cost(int e, int net) const;
+  void use(int e, int net);
+  void ripUp(int net);
+  bool routeNet(int net);
+  bool supportLoneNodes(int net);
+  bool bridgeCloseShapes(int net);
+  bool bridge(const Relation &relation, int net);
+  bool usedBy(int e, int net) const;
+  int conflicts();
+
+  const Graph &g_;
+  int option_ = 0;
+  double pressure_ = 0;
+  std::vector<double> history_;
+  std::vector<std::vector<int>> users_;    // nets using each element
+  std::vector<std::vector<int>> usage_;    // elements used by each net
+  std::vector<std::vector<Partner>> partners_;
+  std::vector<std::vector<std::pair<int, int>>> links_;  // node -> (link, other node)
+  std::vector<std::vector<int>> covering_;  // node -> pin candidates over it
+  std::vector<std::set<int>> banned_;       // nets an element may not carry beside a fixed shape
+  std::map<int, std::vector<int>> terminalsOf_;
+  std::map<int, std::vector<int>> candidatesOf_;
+  int netCount_ = 0;
+};
+
+Negotiator::Negotiator(const Graph &graph) : g_(graph) {
+  size_t count = g_.elements.size();
+  history_.assign(count, 0);
+  users_.assign(count, {});
+  partners_.assign(count, {});
+  links_.assign(count, {});
+  covering_.assign(count, {});
+  banned_.assign(count, {});
+
+  auto present = [&](int e) {
+    return g_.elements[e].kind == Kind::Fixed ? g_.elements[e].fixedNet >= 0 : bool(g_.live[e]);
+  };
+  for (size_t index = 0; index < g_.relations.size(); ++index) {
+    const Relation &relation = g_.relations[index];
+    int a = relation.a, b = relation.b;
+    if (!present(a) || !present(b))
+      continue;
+    bool fixedA = g_.elements[a].kind == Kind::Fixed, fixedB = g_.elements[b].kind == Kind::Fixed;
+    if (fixedA || fixedB) {
+      // a fixed neighbour closer than its space leaves only its own net, and that with a bridge
+      int fixed = fixedA ? a : b, other = fixedA ? b : a;
+      if (relation.type == Relation::Close) {
+        for (int net : g_.elements[other].nets)
+          if (net != g_.elements[fixed].fixedNet)
+            banned_[other].insert(net);
+        partners_[other].push_back({fixed, relation.type, int(index)});
+      }
+      continue;
+    }
+    partners_[a].push_back({b, relation.type, int(index)});
+    partners_[b].push_back({a, relation.type, int(index)});
+    if (relation.type == Relation::Touch) {
+      if (g_.elements[a].kind == Kind::Pin && g_.elements[b].kind == Kind::Node)
+        covering_[b].push_back(a);
+      if (g_.elements[b].kind == Kind::Pin && g_.elements[a].kind == Kind::Node)
+        covering_[a].push_back(b);
+    }
+  }
+  for (size_t e = 0; e < count; ++e) {
+    const Element &element = g_.elements[e];
+    if (!g_.live[e] || element.from < 0)
+      continue;
+    links_[element.from].push_back({int(e), element.to});
+    links_[element.to].push_back({int(e), element.from});
+  }
+  for (size_t i = 0; i < g_.terminals.size(); ++i) {
+    const Terminal &terminal = g_.terminals[i];
+    terminalsOf_[terminal.net].push_back(int(i));
+    netCount_ = std::max(netCount_, terminal.net + 1);
+  }
+  for (const auto &[net, candidates] : g_.pinChoices) {
+    candidatesOf_[net] = candidates;
+    netCount_ = std::max(netCount_, net + 1);
+  }
+  usage_.assign(size_t(netCount_), {});
+}
+
+bool Negotiator::allowed(int e, int net) const {
+  const Element &element = g_.elements[e];
+  return g_.live[e] && element.minOption <= option_ && element.nets.count(net) && !banned_[e].count(net);
+}
+
+bool Negotiator::usedBy(int e, int net) const {
+  if (g_.elements[e].kind == Kind::Fixed)
+    return g_.elements[e].fixedNet == net;
+  return std::find(users_[e].begin(), users_[e].end(), net) != users_[e].end();
+}
+
+// Other nets' claims on an element and on the shapes it may not meet
+int Negotiator::present(int e, int net) const {
+  int count = 0;
+  for (int user : users_[e])
+    count += user != net;
+  for (const Partner &partner : partners_[e]) {
+    if (g_.elements[partner.element].kind == Kind::Fixed)
+      continue;
+    for (int user : users_[partner.element])
+      if (partner.type == Relation::Cross || user != net)
+        ++count;
+  }
+  return count;
+}
+
+double Negotiator::cost(int e, int net) const {
+  double base = std::max(1, g_.elements[e].cost);
+  return (base + history_[e]) * (1.0 + pressure_ * present(e, net));
+}
+
+void Negotiator::use(int e, int net) {
+  if (usedBy(e, net))
+    return;
+  users_[e].push_back(net);
+  usage_[net].push_back(e);
+}
+
+void Negotiator::ripUp(int net) {
+  for (int e : usage_[net]) {
+    auto &list = users_[e];
+    list.erase(std::find(list.begin(), list.end(), net));
+  }
+  usage_[net].clear();
+}
+
+// Grow a tree from the first terminal, each time to the nearest terminal not yet reached
+bool Negotiator::routeNet(int net) {
+  const std::vector<int> &list = terminalsOf_.at(net);
+  size_t count = g_.elements.size();
+  int pinVertex = int(count);
+  std::vector<bool> reached(list.size(), false);
+  std::vector<bool> inTree(count, false);
+
+  auto touchesTree = [&](const Terminal &terminal) {
+    for (int node : terminal.access)
+      if (inTree[node])
+        return true;
+    return false;
+  };
+
+  std::vector<int> sources;
+  for (int node : g_.terminals[list.front()].access)
+    if (allowed(node, net))
+      sources.push_back(node);
+  if (sources.empty())
+    return false;
+
+  bool first = true;
+  for (;;) {
+    bool open = false;
+    int pinTerminal = -1;
+    for (size_t i = 0; i < list.size(); ++i) {
+      const Terminal &terminal = g_.terminals[list[i]];
+      if (!reached[i] && !first && !terminal.pin && touchesTree(terminal))
+        reached[i] = true;
+      if (!reached[i] && terminal.pin)
+        pinTerminal = int(i);
+      open = open || !reached[i];
+    }
+    if (!first && !open)
+      return true;
+
+    // targets: access nodes of terminals not yet reached, and nodes under a pin place
+    std::vector<char> target(count, 0);
+    for (size_t i = 0; i < list.size(); ++i) {
+      const Terminal &terminal = g_.terminals[list[i]];
+      if (reached[i] || terminal.pin || (first && i == 0))
+        continue;
+      for (int node : terminal.access)
+        target[node] = 1;
+    }
+
+    std::vector<double> distance(count + 1, kUnreached);
+    std::vector<int> viaLink(count + 1, -1), previous(count + 1, -1);
+    int pinChoice = -1;
+    using Item = std::pair<double, int>;
+    std::priority_queue<Item, std::vector<Item>, std::greater<Item>> queue;
+    for (int node : sources) {
+      double start = inTree[node] ? 0.0 : cost(node, net);
+      if (start < distance[node]) {
+        distance[node] = start;
+        queue.push({start, node});
+      }
+    }
+    int goal = -1;
+    while (!queue.empty()) {
+      auto [d, v] = queue.top();
+      queue.pop();
+      if (d > distance[v])
+        continue;
+      if (v == pinVertex || target[v]) {
+        goal = v;
+        break;
+      }
+      for (auto [link, other] : links_[v]) {
+        if (!allowed(link, net) || !allowed(other, net))
+          continue;
+        double next = d + cost(link, net) + (inTree[other] ? 0.0 : cost(other, net));
+        if (next < distance[other]) {
+          distance[other] = next;
+          viaLink[other] = link;
+          previous[other] = v;
+          queue.push({next, other});
+        }
+      }
+      if (pinTerminal >= 0 && g_.elements[v].layer == Lay::Metal1)
+        for (int candidate : covering_[v]) {
+          if (!allowed(candidate, net))
+            continue;
+          double next = d + cost(candidate, net);
+          if (next < distance[pinVertex]) {
+            distance[pinVertex] = next;
+            previous[pinVertex] = v;
+            pinChoice = candidate;
+            queue.push({next, pinVertex});
+          }
+        }
+    }
+    if (goal < 0)
+      return false;
+
+    // take the path into the tree
+    int v = goal;
+    if (goal == pinVertex) {
+      use(pinChoice, net);
+      reached[size_t(pinTerminal)] = true;
+      v = previous[pinVertex];
+    }
+    while (v >= 0) {
+      use(v, net);
+      inTree[v] = true;
+      if (viaLink[v] >= 0)
+        use(viaLink[v], net);
+      v = previous[v];
+    }
+    if (first) {
+      reached[0] = true;
+      first = false;
+    }
+    sources.clear();
+    for (int e : usage_[net])
+      if (g_.elements[e].kind == Kind::Node)
+        sources.push_back(e);
+  }
+}
+
+// A Metal1 node needs a wire or a pin of its own unless the fixed Metal1 it meets is large
+bool Negotiator::supportLoneNodes(int net) {
+  bool clean = true;
+  std::vector<int> nodes;
+  for (int e : usage_[net])
+    if (g_.elements[e].kind == Kind::Node && g_.elements[e].layer == Lay::Metal1 && !g_.standAlone.count(e))
+      nodes.push_back(e);
+  for (int node : nodes) {
+    bool supported = false;
+    for (auto [link, other] : links_[node])
+      supported = supported || (g_.elements[link].kind == Kind::Edge && usedBy(link, net));
+    for (int candidate : covering_[node])
+      supported = supported || usedBy(candidate, net);
+    if (supported)
+      continue;
+    int best = -1, bestOther = -1;
+    double bestCost = kUnreached;
+    for (auto [link, other] : links_[node]) {
+      if (g_.elements[link].kind != Kind::Edge || !allowed(link, net) || !allowed(other, net))
+        continue;
+      double c = cost(link, net) + (usedBy(other, net) ? 0.0 : cost(other, net));
+      if (c < bestCost) {
+        bestCost = c;
+        best = link;
+        bestOther = other;
+      }
+    }
+    if (best < 0) {
+      clean = false;
+      history_[node] += 1;
+      continue;
+    }
+    use(best, net);
+    use(bestOther, net);
+  }
+  return clean;
+}
+
+// Add a bridge between two shapes of one net that are closer than their space
+bool Negotiator::bridge(const Relation &relation, int net) {
+  int best = -1;
+  double bestCost = kUnreached;
+  for (int c : relation.bridges) {
+    if (!allowed(c, net))
+      continue;
+    if (usedBy(c, net))
+      return true;
+    const Element &element = g_.elements[c];
+    if (element.from >= 0 && (!allowed(element.from, net) || !allowed(element.to, net)))
+      continue;
+    double total = cost(c, net);
+    if (element.from >= 0)
+      for (int end : {element.from, element.to})
+        total += usedBy(end, net) ? 0.0 : cost(end, net);
+    if (total < bestCost) {
+      bestCost = total;
+      best = c;
+    }
+  }
+  if (best < 0)
+    return false;
+  use(best, net);
+  if (g_.elements[best].from >= 0) {
+    use(g_.elements[best].from, net);
+    use(g_.elements[best].to, net);
+  }
+  return true;
+}
+
+bool Negotiator::bridgeCloseShapes(int net) {
+  bool clean = true;
+  std::vector<int> used = usage_[net];
+  for (int e : used)
+    for (const Partner &partner : partners_[e]) {
+      if (partner.type != Relation::Close || !usedBy(partner.element, net))
+        continue;
+      if (g_.elements[partner.element].kind != Kind::Fixed && partner.element < e)
+        continue;
+      if (!bridge(g_.relations[size_t(partner.relation)], net)) {
+        clean = false;
+        history_[e] += 1;
+      }
+    }
+  return clean;
+}
+
+int Negotiator::conflicts() {
+  int count = 0;
+  for (size_t e = 0; e < g_.elements.size(); ++e)
+    for (int net : users_[e])
+      if (present(int(e), net) > 0) {
+        ++count;
+        history_[e] += 1;
+      }
+  return count;
+}
+
+bool Negotiator::run(int option, int iterations, int &spent) {
+  option_ = option;
+  std::fill(history_.begin(), history_.end(), 0.0);
+  for (int net = 0; net < netCount_; ++net)
+    ripUp(net);
+  pressure_ = 0.5;
+  for (int iteration = 0; iteration < iterations; ++iteration) {
+    ++spent;
+    bool complete = true;
+    for (const auto &[net, list] : terminalsOf_) {
+      ripUp(net);
+      if (!routeNet(net)) {
+        complete = false;
+        break;
+      }
+    }
+    if (!complete)
+      return false;
+    bool clean = true;
+    for (const auto &[net, list] : terminalsOf_) {
+      clean = supportLoneNodes(net) && clean;
+      clean = bridgeCloseShapes(net) && clean;
+    }
+    if (conflicts() == 0 && clean)
+      return true;
+    pressure_ = std::min(pressure_ * 1.5, 1000.0);
+  }
+  return false;
+}
+
+std::vector<int> Negotiator::assignment() const {
+  std::vector<int> nets(g_.elements.size(), -1);
+  for (size_t e = 0; e < g_.elements.size(); ++e)
+    if (!users_[e].empty())
+      nets[e] = users_[e].front();
+  return nets;
+}
+
+} // namespace
+
+Negotiation negotiate(const Graph &graph, int options, int iterations) {
+  Negotiation result;
+  Negotiator negotiator(graph);
+  for (int option = 0; option < options; ++option) {
+    if (negotiator.run(option, iterations, result.iterations)) {
+      result.routed = true;
+      result.option = option;
+      result.nets = negotiator.assignment();
+      return result;
+    }
+  }
+  return result;
+}
+
+} // namespace drape::grid
