@@ -1,0 +1,36 @@
+// Every row cell in a block
+
+module allcells (
+  input  A,
+  input  A_N,
+  input  B,
+  input  VPC,
+  input  VPCB,
+  output Y,
+  output Y_N,
+  output Z
+);
+
+  wire [7:1] rail;
+  wire [7:1] rail_n;
+  wire [5:1] stage;
+
+  // PAL chain, phases alternating from VPC
+  drape_pal_inv_vpc  pal1 (.A(A),         .A_N(A_N),       .VPC(VPC),   .Y(rail[1]), .Y_N(rail_n[1]));
+  drape_pal_inv_vpcb pal2 (.A(rail[1]),   .A_N(rail_n[1]), .VPCB(VPCB), .Y(rail[2]), .Y_N(rail_n[2]));
+  drape_pal_inv_vpc  pal3 (.A(rail[2]),   .A_N(rail_n[2]), .VPC(VPC),   .Y(rail[3]), .Y_N(rail_n[3]));
+  drape_pal_inv_vpcb pal4 (.A(rail[3]),   .A_N(rail_n[3]), .VPCB(VPCB), .Y(rail[4]), .Y_N(rail_n[4]));
+  drape_pal_inv_vpc  pal5 (.A(rail[4]),   .A_N(rail_n[4]), .VPC(VPC),   .Y(rail[5]), .Y_N(rail_n[5]));
+  drape_pal_inv_vpcb pal6 (.A(rail[5]),   .A_N(rail_n[5]), .VPCB(VPCB), .Y(rail[6]), .Y_N(rail_n[6]));
+  drape_pal_inv_vpc  pal7 (.A(rail[6]),   .A_N(rail_n[6]), .VPC(VPC),   .Y(rail[7]), .Y_N(rail_n[7]));
+  drape_pal_inv_vpcb pal8 (.A(rail[7]),   .A_N(rail_n[7]), .VPCB(VPCB), .Y(Y),       .Y_N(Y_N));
+
+  // CMOS inverter chain
+  drape_inv_1 inv1 (.A(B),        .Y(stage[1]));
+  drape_inv_1 inv2 (.A(stage[1]), .Y(stage[2]));
+  drape_inv_1 inv3 (.A(stage[2]), .Y(stage[3]));
+  drape_inv_1 inv4 (.A(stage[3]), .Y(stage[4]));
+  drape_inv_1 inv5 (.A(stage[4]), .Y(stage[5]));
+  drape_inv_1 inv6 (.A(stage[5]), .Y(Z));
+
+endmodule

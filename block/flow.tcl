@@ -1,0 +1,338 @@
+# Block flow
+
+set flow_start [clock milliseconds]
+
+foreach name {DESIGN VERILOG OUT LEFS RULES} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    puts stderr "flow: $name is not set"
+    exit 2
+  }
+}
+set design $::env(DESIGN)
+set out $::env(OUT)
+file mkdir $out
+
+set tap_master drape_tap
+set fill_masters {drape_fill_1 drape_fill_2}
+set seed 42
+set route_iterations 64
+set rows [expr {[info exists ::env(ROWS)] ? $::env(ROWS) : 4}]
+set utilisation [expr {[info exists ::env(UTILISATION)] ? $::env(UTILISATION) : 0.5}]
+
+# Die, core and tracks share a 3.36 um grid, the least common multiple of the
+# 0.48 um site and Metal2 pitch and the 0.42 um Metal1 pitch. initialize_floorplan
+# snaps the core's bottom to whole rows, so it sits on a multiple of 10.08 um.
+set grid 3.36
+set core_margin_x 6.72
+set core_margin_y 10.08
+
+proc fail {message} {
+  puts stderr "flow: $message"
+  exit 1
+}
+
+proc step {name} {
+  puts "flow: $name ([expr {([clock milliseconds] - $::flow_start) / 1000.0}] s)"
+}
+
+proc round_up {value pitch} {
+  return [expr {ceil($value / $pitch - 1e-9) * $pitch}]
+}
+
+# Read the views
+step "read views"
+foreach lef $::env(LEFS) {
+  if {![file exists $lef]} {
+    fail "missing LEF $lef"
+  }
+  read_lef $lef
+}
+read_verilog $::env(VERILOG)
+link_design $design
+
+set db [ord::get_db]
+set block [ord::get_db_block]
+set tech [$db getTech]
+set dbu [$tech getDbUnitsPerMicron]
+
+foreach name [concat $tap_master $fill_masters] {
+  if {[$db findMaster $name] eq "NULL"} {
+    fail "master $name is not in the LEFs read"
+  }
+}
+
+# Read the latch-up distance from the kit's rule deck
+set rules_file [open $::env(RULES)]
+set rules_text [read $rules_file]
+close $rules_file
+set latchup {}
+foreach rule {LU_a LU_b} {
+  if {![regexp "\"$rule\":\\s*(\[0-9.\]+)" $rules_text -> value]} {
+    fail "rule $rule not found in $::env(RULES)"
+  }
+  lappend latchup $value
+}
+set latchup [tcl::mathfunc::min {*}$latchup]
+puts "flow: latch-up distance $latchup um (LU.a, LU.b)"
+
+# Size the core from the logic area
+step floorplan
+set logic_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set logic_area [expr {$logic_area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+}
+set site NULL
+foreach lib [$db getLibs] {
+  if {[$lib findSite DrapeSite] ne "NULL"} {
+    set site [$lib findSite DrapeSite]
+  }
+}
+if {$site eq "NULL"} {
+  fail "site DrapeSite is not in the LEFs read"
+}
+set row_height [expr {double([$site getHeight]) / $dbu}]
+set core_height [expr {$rows * $row_height}]
+set core_width [round_up [expr {$logic_area / $utilisation / $core_height}] $grid]
+set die_width [expr {$core_width + 2 * $core_margin_x}]
+set die_height [round_up [expr {$core_height + 2 * $core_margin_y}] $grid]
+initialize_floorplan -site DrapeSite \
+  -die_area [list 0 0 $die_width $die_height] \
+  -core_area [list $core_margin_x $core_margin_y [expr {$core_margin_x + $core_width}] [expr {$core_margin_y + $core_height}]]
+if {[llength [$block getRows]] != $rows} {
+  fail "floorplan made [llength [$block getRows]] rows, not $rows"
+}
+
+# Make tracks on the cells' own grid
+# The platform's track script puts Metal2 at 0.42 um, where two pin landings
+# 0.48 um apart are never both on a track, so every layer is set here from the
+# technology LEF, across the preferred direction on the site and Metal1 pitches.
+set site_width [expr {double([$site getWidth]) / $dbu}]
+set metal1_pitch [expr {double([[$tech findLayer Metal1] getPitch]) / $dbu}]
+set metal2_pitch [expr {double([[$tech findLayer Metal2] getPitch]) / $dbu}]
+if {$metal2_pitch != $site_width} {
+  fail "Metal2 pitch $metal2_pitch um differs from the $site_width um site"
+}
+foreach layer [$tech getLayers] {
+  if {[$layer getType] ne "ROUTING"} {
+    continue
+  }
+  set pitch [expr {double([$layer getPitch]) / $dbu}]
+  set offset [expr {double([$layer getOffset]) / $dbu}]
+  if {[$layer getDirection] eq "HORIZONTAL"} {
+    make_tracks [$layer getName] -y_pitch $pitch -y_offset $offset -x_pitch $site_width -x_offset 0
+  } else {
+    make_tracks [$layer getName] -x_pitch $pitch -x_offset $offset -y_pitch $metal1_pitch -y_offset 0
+  }
+}
+
+# Insert taps
+# tapcell leaves at most two distances between the taps of a row and between a
+# row's end and its nearest tap, so the distance is kept under half the latch-up
+# rule less a tap's width. The row check after placement measures the result.
+step taps
+set tap_width [expr {double([[$db findMaster $tap_master] getWidth]) / $dbu}]
+set tap_distance [expr {floor(($latchup - 2 * $tap_width) / 2 / $site_width) * $site_width}]
+tapcell -tapcell_master $tap_master -distance $tap_distance -tap_prefix TAP_
+
+# Build the supply grid
+step "power grid"
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name core -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid core -layer Metal4 -width 0.84 -pitch 10.08 -offset 2.4 -spacing 1.56 -extend_to_boundary
+add_pdn_connect -grid core -layers {Metal1 Metal4}
+pdngen
+
+# Place cells and pins
+step placement
+set_routing_layers -signal Metal2-Metal5
+global_placement -skip_io -density 0.7
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density 0.7
+detailed_placement
+if {[catch {check_placement -verbose} message]} {
+  fail "check_placement: $message"
+}
+
+# Check row orientations of every logic master
+set orientations [dict create]
+foreach inst [$block getInsts] {
+  dict lappend orientations [[$inst getMaster] getName] [$inst getOrient]
+}
+foreach lib [$db getLibs] {
+  foreach master [$lib getMasters] {
+    set name [$master getName]
+    if {![string match CORE* [$master getType]] || $name eq $tap_master || $name in $fill_masters} {
+      continue
+    }
+    if {![dict exists $orientations $name]} {
+      fail "$name is not used in $design"
+    }
+    set seen [dict get $orientations $name]
+    foreach {orient row} {R0 N MX FS} {
+      set count [llength [lsearch -all -exact $seen $orient]]
+      if {$count == 0} {
+        fail "no $name is placed in an $row row"
+      }
+      puts "flow: $name placed $count times in $row rows"
+    }
+  }
+}
+
+# Check every row for a tie within the latch-up distance
+proc row_insts {block row} {
+  set box [$row getBBox]
+  set found {}
+  foreach inst [$block getInsts] {
+    set inst_box [$inst getBBox]
+    if {[$inst_box yMin] == [$box yMin] && [$inst_box xMin] >= [$box xMin] && [$inst_box xMax] <= [$box xMax]} {
+      lappend found $inst
+    }
+  }
+  return $found
+}
+
+set latchup_dbu [expr {round($latchup * $dbu)}]
+foreach row [$block getRows] {
+  set taps {}
+  set cells {}
+  foreach inst [row_insts $block $row] {
+    set box [$inst getBBox]
+    set span [list [$box xMin] [$box xMax]]
+    if {[[$inst getMaster] getName] eq $tap_master} {
+      lappend taps $span
+    } else {
+      lappend cells [list [$inst getName] {*}$span]
+    }
+  }
+  if {[llength $taps] == 0} {
+    fail "row [$row getName] holds no $tap_master"
+  }
+  set worst 0
+  foreach cell $cells {
+    lassign $cell name low high
+    # Take the span from the tap's far side to the cell's far side, which bounds
+    # the distance from any device of the cell to the tap's ties.
+    set nearest {}
+    foreach tap $taps {
+      lassign $tap tap_low tap_high
+      set span [expr {max($high, $tap_high) - min($low, $tap_low)}]
+      if {$nearest eq "" || $span < $nearest} {
+        set nearest $span
+      }
+    }
+    if {$nearest > $latchup_dbu} {
+      fail "$name in row [$row getName] is [expr {double($nearest) / $dbu}] um from a tie, over $latchup um"
+    }
+    set worst [expr {max($worst, $nearest)}]
+  }
+  puts "flow: row [$row getName] [llength $taps] taps, [llength $cells] cells, farthest [expr {double($worst) / $dbu}] um"
+}
+
+# Save the placed block for signoff's early checks
+write_db $out/placed.odb
+
+# Route
+step "global route"
+global_route -verbose
+
+step "detailed route"
+set drc_report $out/route_drc.rpt
+file delete -force $drc_report
+detailed_route -output_drc $drc_report -droute_end_iter $route_iterations -or_seed $seed -verbose 1
+set violations [drt::detailed_route_num_drvs]
+
+# Fill every gap
+# An empty gap leaves NW.b1 notches between the cells' NWell overhangs.
+step fill
+filler_placement -prefix FILL_ $fill_masters
+if {[catch {check_placement -verbose} message]} {
+  fail "check_placement after filling: $message"
+}
+foreach row [$block getRows] {
+  set covered 0
+  foreach inst [row_insts $block $row] {
+    incr covered [[$inst getMaster] getWidth]
+  }
+  set width [expr {[[$row getBBox] xMax] - [[$row getBBox] xMin]}]
+  if {$covered != $width} {
+    fail "row [$row getName] is [expr {double($width - $covered) / $dbu}] um short of full after filling"
+  }
+}
+
+# Sum the cell areas
+foreach kind {logic tap fill} {
+  set area($kind) 0.0
+  set instances($kind) 0
+}
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set name [$master getName]
+  if {$name eq $tap_master} {
+    set kind tap
+  } elseif {$name in $fill_masters} {
+    set kind fill
+  } else {
+    set kind logic
+  }
+  set area($kind) [expr {$area($kind) + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+  incr instances($kind)
+}
+set core_area [expr {$core_width * $core_height}]
+
+# Count wire and vias
+# drt::route_layer_lengths gives one figure per technology layer, the length in
+# database units on a routing layer and the number of cuts on a cut layer.
+set wire_length 0
+set via_count 0
+set layers [$tech getLayers]
+foreach net [$block getNets] {
+  if {[$net getSigType] in {POWER GROUND}} {
+    continue
+  }
+  set wire [$net getWire]
+  if {$wire eq "NULL"} {
+    continue
+  }
+  foreach layer $layers figure [drt::route_layer_lengths $wire] {
+    switch -- [$layer getType] {
+      ROUTING { incr wire_length $figure }
+      CUT { incr via_count $figure }
+    }
+  }
+}
+
+# Write the report
+proc percent {part whole} {
+  return [format "%.1f %%" [expr {100.0 * $part / $whole}]]
+}
+set report [open $out/report.txt w]
+puts $report "design            $design"
+puts $report "views             [join $::env(LEFS) { }]"
+puts $report "die               [format {%.2f x %.2f um} $die_width $die_height]"
+puts $report "core              [format {%.2f x %.2f um} $core_width $core_height], $rows rows"
+puts $report "cells             $instances(logic) logic, $instances(tap) taps, $instances(fill) fillers"
+puts $report "utilisation       [percent [expr {$area(logic) + $area(tap)}] $core_area] (logic [percent $area(logic) $core_area], taps [percent $area(tap) $core_area])"
+puts $report "signal wire       [format {%.2f um} [expr {double($wire_length) / $dbu}]]"
+puts $report "signal vias       $via_count"
+puts $report "route violations  $violations"
+puts $report "route iterations  $route_iterations at most, seed $seed"
+puts $report "flow time         [format {%.1f s} [expr {([clock milliseconds] - $flow_start) / 1000.0}]]"
+close $report
+set report [open $out/report.txt]
+puts [read $report]
+close $report
+
+# Write the block
+if {$violations != 0} {
+  write_db $out/failed.odb
+  fail "$violations detailed-route violations, listed in $drc_report"
+}
+step write
+write_db $out/final.odb
+write_def $out/final.def
+step done
