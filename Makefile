@@ -14,11 +14,11 @@ PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync p
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 
-.PHONY: all deps drape cells views check test review signoff faultcell clean
+.PHONY: all deps drape cells block pictures views check test review signoff faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: deps drape cells
+all: deps drape cells block
 
 # Install missing packages
 deps:
@@ -68,6 +68,38 @@ build/gds/%.gds: build/cells/%.spice $(DRAPE) $(TEMPLATE)
 build/lef/drape_site.lef: lef/drape_site.lef
 	@mkdir -p $(@D)
 	cp $< $@
+
+# Place and route every block
+BLOCKS := allcells
+BLOCK_CELLS := $(CELLS) drape_fill_1 drape_fill_2
+BLOCK_LEFS ?= $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/drape_site.lef \
+  $(foreach cell,$(BLOCK_CELLS),build/lef/$(cell).lef)
+BLOCK_GDS ?= $(foreach cell,$(BLOCK_CELLS),build/gds/$(cell).gds)
+BLOCK_THREADS ?= 3
+RULE_VALUES := $(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+LAYER_MAP := $(KIT)/libs.tech/klayout/tech/sg13g2.map
+
+BLOCK_ODB := $(foreach block,$(BLOCKS),build/block/$(block)/final.odb)
+BLOCK_LAYOUTS := $(BLOCK_ODB:.odb=.gds)
+
+block: $(BLOCK_LAYOUTS)
+
+# Static pattern rules make a missing cell view an error rather than a reason to
+# keep an old result. A cell's LEF is written with its GDS, so the GDS stands for both.
+$(BLOCK_ODB): build/block/%/final.odb: block/%.v block/flow.tcl $(BLOCK_GDS) $(filter-out build/lef/%,$(BLOCK_LEFS))
+	@mkdir -p $(@D)
+	rm -f $(@D)/final.* $(@D)/failed.odb $(@D)/report.txt
+	DESIGN=$* VERILOG=$< OUT=$(@D) LEFS="$(BLOCK_LEFS)" RULES=$(RULE_VALUES) \
+	  openroad -exit -no_init -threads $(BLOCK_THREADS) -log $(@D)/flow.log block/flow.tcl
+
+$(BLOCK_LAYOUTS): build/block/%/final.gds: build/block/%/final.odb block/gds.py
+	klayout -zz -r block/gds.py -rd design=$* -rd def=$(@D)/final.def -rd lefs="$(BLOCK_LEFS)" \
+	  -rd cells="$(BLOCK_GDS)" -rd map=$(LAYER_MAP) -rd out=$@
+
+# Draw each block for the user guide
+pictures: block
+	$(foreach block,$(BLOCKS),klayout -zz -r block/png.py -rd gds=build/block/$(block)/final.gds \
+	  -rd lyp=$(KIT)/libs.tech/klayout/tech/sg13g2.lyp -rd out=build/block/$(block)/$(block).png &&) true
 
 # Refresh the committed LEF
 views: cells

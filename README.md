@@ -13,7 +13,8 @@ You need the following on the machine. None of them is part of this project.
 | IHP SG13G2 PDK | `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) |
 | OR-Tools (C++) | `/opt/or-tools` |
 | `signoff` | on `PATH` |
-| KLayout, Magic, netgen, ngspice | on `PATH`, used by `signoff` |
+| OpenROAD | on `PATH`, used by the block flow |
+| KLayout, Magic, netgen, ngspice | on `PATH`, used by `signoff` (KLayout by the block flow too) |
 
 Set `PDK=ihp-sg13g2` in every shell that runs a tool of the flow, because the machine's default `PDK` names another kit.
 
@@ -29,7 +30,7 @@ make
 make check
 ```
 
-`make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell).
+`make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell). It then places and routes the `allcells` block with OpenROAD into `build/block/allcells/`, as `doc/blocks.rst` describes.
 
 `make check` runs the Catch2 unit tests through ctest, each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when any of them fails.
 
