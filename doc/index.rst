@@ -14,5 +14,6 @@ To build and check everything, run ``make`` and then ``make check`` from the rep
 
    drape
    cells
+   blocks
    signoff
    design_review

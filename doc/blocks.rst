@@ -1,0 +1,150 @@
+.. _blocks:
+
+Blocks
+======
+
+The ``allcells`` block is a small circuit that uses every row cell of the library in both row orientations, placed and routed by OpenROAD. It is the library's test of pin access, and ``signoff``'s ``routed`` check judges its GDS with the PDK's DRC deck and LVS. An eight-stage dual-rail PAL chain runs from the block pins A and A_N to Y and Y_N, with ``drape_pal_inv_vpc`` and ``drape_pal_inv_vpcb`` alternating from the first stage. A chain of six ``drape_inv_1`` runs from B to Z. The power clocks VPC and VPCB are block pins and are routed to the cells' clock pins as ordinary signal nets. There are no tie cells yet, so every input is driven from a block pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - use
+   * - ``A``, ``A_N``
+     - input
+     - dual-rail data into the first PAL stage
+   * - ``VPC``, ``VPCB``
+     - input
+     - power clocks of the odd and even PAL stages, on Metal1 tracks 5 and 7 of the cells
+   * - ``B``
+     - input
+     - input of the inverter chain
+   * - ``Y``, ``Y_N``
+     - output
+     - dual-rail output of the eighth PAL stage
+   * - ``Z``
+     - output
+     - output of the inverter chain
+   * - ``VDD``, ``VSS``
+     - supply
+     - Metal4 straps of the supply grid
+
+The netlist is ``block/allcells.v``. It is structural Verilog written by hand, and it grows with each landed row cell.
+
+Flow
+----
+
+``block/flow.tcl`` is one OpenROAD script. It reads the PDK's technology LEF, ``lef/drape_site.lef`` and the LEF that drape has just written for every cell, and links the netlist. The core is sized for 50 % utilisation in four ``DrapeSite`` rows, which alternate between N and FS, so that neighbouring rows share their rails.
+
+The die, the core and the tracks share one grid. The Metal2 tracks run at the site width of 0.48 um from the die origin, because every pin offers its Via1 landings at multiples of 0.48 um from the cell origin. The Metal1 tracks run at 0.42 um, the pitch of the cell's own tracks. Every other layer takes its pitch from the technology LEF. The origins of die and core lie on multiples of 3.36 um, the least common multiple of the two pitches, and the core's bottom edge lies on a multiple of 10.08 um because ``initialize_floorplan`` snaps it to whole rows. Note that the track script of the OpenROAD platform for this PDK puts Metal2 at 0.42 um, where two landings 0.48 um apart are never both on a track, so the flow does not use it.
+
+The steps that follow are:
+
+#. ``tapcell`` inserts ``drape_tap`` at a distance derived from the PDK's latch-up rules (LU.a and LU.b, read from the rule deck's JSON values).
+#. ``pdngen`` connects VDD and VSS globally, lays Metal1 followpins on the rails and Metal4 straps with via stacks down to them, and makes the straps the block's supply pins.
+#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements, and ``detailed_placement`` and ``check_placement`` follow.
+#. ``global_route`` and ``detailed_route`` route the signals on Metal2 to Metal5, with seed 42 and at most 64 iterations.
+#. ``filler_placement`` fills every gap with ``drape_fill_1`` and ``drape_fill_2``, because an empty gap between the NWell overhangs of two cells leaves an NW.b1 notch.
+
+The flow stops with a non-zero exit status when any of its own checks fails:
+
+* every logic cell of the LEFs read is placed at least once in an N row and once in an FS row,
+* every row holds a tap, and no cell is further from its nearest tap in the same row than the latch-up distance (measured conservatively, from the tap's far side to the cell's far side),
+* every row is filled to its full width after filling,
+* the detailed router ends with no violation.
+
+An error of any OpenROAD command, such as a pin without an access point (DRT-0073), stops the flow as well.
+
+``block/gds.py`` then reads the routed DEF into KLayout with the PDK's layer map and fills every placed cell with the GDS that drape has drawn, so no LEF abstract and no PDK cell reaches the block. Every block pin is written on its metal's pin layer with its name on the text layer (for example Metal2 10/2 and 10/25), where LVS looks for ports. The script fails when a placed cell has no drawn GDS or a port has no label.
+
+Running the flow
+----------------
+
+``make`` runs the flow after drawing the cells. To run the block alone:
+
+.. code-block:: sh
+
+   export PDK=ihp-sg13g2
+   make block
+
+The Makefile sets the paths through the environment (``DESIGN``, ``VERILOG``, ``OUT``, ``LEFS`` and ``RULES``) and runs ``openroad -exit -no_init -threads 3 block/flow.tcl``, then ``klayout -zz -r block/gds.py``. You can point the flow at other views with ``BLOCK_LEFS`` and ``BLOCK_GDS`` on the make command line, which is how the results below that name LEF copies were made. ``make pictures`` draws ``build/block/allcells/allcells.png`` with the PDK's layer colours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - file in ``build/block/allcells/``
+     - contents
+   * - ``final.odb``, ``final.def``
+     - the routed and filled block, written only when the flow passes
+   * - ``final.gds``
+     - the block GDS with the drawn cells
+   * - ``report.txt``
+     - the LEFs read, die and core size, cell counts, utilisation, signal wire length and vias, route violations and flow time
+   * - ``placed.odb``
+     - the block after placement, for ``signoff run --early``
+   * - ``route_drc.rpt``
+     - the detailed router's violations
+   * - ``failed.odb``
+     - the routed block when the router left violations
+   * - ``flow.log``
+     - the OpenROAD log
+
+To judge the block, run:
+
+.. code-block:: sh
+
+   signoff run signoff/drape.toml --only routed -v
+
+Results
+-------
+
+The fill cells were not drawn yet when these runs were made, so every run used temporary copies of a one-site and a two-site fill cell (rails and NWell only) that are not part of the repository. The flow itself reads the LEFs that drape writes. With the landed views the detailed router stops at pin access, so the routed figures come from LEF copies in which the obstructions were cut down, while the block GDS still holds the cells as drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - figure
+     - value
+     - run
+   * - detailed route
+     - stops with DRT-0073, no access point for ``drape_inv_1`` A, ``drape_pal_inv_vpcb`` A and ``drape_pal_inv_vpc`` A_N
+     - ``make block`` with the landed LEFs
+   * - detailed route
+     - stops with DRT-0073, no access point for ``drape_pal_inv_vpcb`` Y_N
+     - ``make block`` with LEF copies whose OBS lacks every Metal2 shape and every Metal1 shape that touches a pin of the same cell
+   * - die
+     - 33.60 x 40.32 um
+     - ``make block`` with the copies above, from which also every OBS Metal1 shape closer than 0.18 um to a Via1 landing on a pin was removed (the run below)
+   * - core
+     - 20.16 x 20.16 um, 4 rows
+     - the same run
+   * - cells
+     - 14 logic, 6 taps, 39 fillers
+     - the same run
+   * - utilisation
+     - 56.0 % (logic 48.8 %, taps 7.1 %)
+     - the same run
+   * - signal wire (``drt::route_layer_lengths``)
+     - 322.18 um
+     - the same run
+   * - signal vias
+     - 92
+     - the same run
+   * - route violations
+     - 0
+     - the same run
+   * - flow time
+     - 1.0 s, and 3.0 s for ``make block`` with the GDS
+     - the same run
+   * - ``routed`` DRC
+     - M1.b 37, M2.b 25, V1.a 5, all inside cells where a router Via1 landing meets the cell's own Metal1, Metal2 or Via1
+     - ``signoff run signoff/drape.toml --only routed -v`` on the same run's GDS
+   * - ``routed`` LVS
+     - ports VPC and VPCB, VPC and Y, VPC and Y_N shorted
+     - the same, with a temporary configuration that lists the temporary fill cells
+
+The DRC and LVS failures are expected of the cut-down copies, because the router was told that the space held by the cells' Metal2 and Via1, and by Metal1 next to the pins, was free. They show where the cells must change. A Via1 landing has a Metal1 enclosure of 0.29 by 0.21 um, so a pin bar 0.16 um tall pushes the landing's metal past the bar and closer than M1.b (0.18 um) to the cell's other Metal1. A pin bar must therefore be at least 0.21 um tall and keep 0.18 um to the cell's other Metal1 over the length of both landings, and a cell must hold no Metal2 and no Via1 of its own.
