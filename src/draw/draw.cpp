@@ -61,6 +61,10 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
   drawn.height = t.siteHeight;
   drawn.shapes = routed.shapes;
   drawn.ports = cell.netlist.ports;
+  if (cell.ties)
+    drawn.lefClass = "CORE WELLTAP";
+  else if (cell.fingers.empty())
+    drawn.lefClass = "CORE SPACER";
   int64_t width = drawn.width, height = drawn.height;
 
   // rails, each its own pin

@@ -13,6 +13,7 @@ struct DrawError : std::runtime_error {
 struct Drawn {
   std::string cell;
   int sites = 0;
+  std::string lefClass = "CORE";  // CORE, CORE WELLTAP for the tap, CORE SPACER for fillers
   int64_t width = 0, height = 0;
   std::vector<Shape> shapes;
   std::vector<Label> labels;

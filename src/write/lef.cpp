@@ -25,7 +25,7 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
   std::ostringstream out;
   out << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
   out << "MACRO " << drawn.cell << "\n";
-  out << "  CLASS CORE ;\n";
+  out << "  CLASS " << drawn.lefClass << " ;\n";
   out << "  ORIGIN 0 0 ;\n";
   out << "  FOREIGN " << drawn.cell << " 0 0 ;\n";
   out << "  SIZE " << microns(drawn.width) << " BY " << microns(drawn.height) << " ;\n";
