@@ -71,7 +71,7 @@ build/lef/drape_site.lef: lef/drape_site.lef
 
 # Place and route every block
 BLOCKS := allcells
-BLOCK_CELLS := $(CELLS) drape_fill_1 drape_fill_2
+BLOCK_CELLS := $(CELLS)
 BLOCK_LEFS ?= $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/drape_site.lef \
   $(foreach cell,$(BLOCK_CELLS),build/lef/$(cell).lef)
 BLOCK_GDS ?= $(foreach cell,$(BLOCK_CELLS),build/gds/$(cell).gds)

@@ -153,7 +153,53 @@ set_routing_layers -signal Metal2-Metal5
 global_placement -skip_io -density 0.7
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.7
+
 detailed_placement
+
+# Put every logic master into both row orientations
+# Placement may leave all instances of a master in rows of one orientation, so one of them
+# is moved into the next row of the other orientation and the rows are legalised again.
+set core_box [$block getCoreArea]
+set row_dbu [$site getHeight]
+proc row_of {inst} {
+  return [expr {round(double([lindex [$inst getLocation] 1] - [$::core_box yMin]) / $::row_dbu)}]
+}
+set by_master [dict create]
+foreach inst [$block getInsts] {
+  set name [[$inst getMaster] getName]
+  if {$name ne $tap_master && $name ni $fill_masters} {
+    dict lappend by_master $name $inst
+  }
+}
+set moved 0
+foreach name [lsort [dict keys $by_master]] {
+  set insts [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [dict get $by_master $name]]
+  set parities {}
+  foreach inst $insts {
+    lappend parities [expr {[row_of $inst] % 2}]
+  }
+  if {[llength [lsort -unique $parities]] > 1} {
+    continue
+  }
+  if {[llength $insts] < 2} {
+    fail "$name is used once, so it cannot sit in both row orientations"
+  }
+  set inst [lindex $insts end]
+  set row [row_of $inst]
+  set target [expr {$row + 1 < [llength [$block getRows]] ? $row + 1 : $row - 1}]
+  # fix it there, on a site and in the row's orientation, so that legalising moves the others
+  lassign [$inst getLocation] x y
+  set site_dbu [$site getWidth]
+  set x [expr {[$core_box xMin] + ($x - [$core_box xMin]) / $site_dbu * $site_dbu}]
+  $inst setOrient [[lindex [$block getRows] $target] getOrient]
+  $inst setLocation $x [expr {[$core_box yMin] + $target * $row_dbu}]
+  $inst setPlacementStatus FIRM
+  puts "flow: [$inst getName] ($name) moved from row $row to row $target"
+  incr moved
+}
+if {$moved > 0} {
+  detailed_placement
+}
 if {[catch {check_placement -verbose} message]} {
   fail "check_placement: $message"
 }

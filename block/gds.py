@@ -20,7 +20,7 @@ def argument(name):
 
 design = argument("design")
 def_path = argument("def")
-lef_paths = argument("lefs").split()
+lef_paths = [os.path.abspath(path) for path in argument("lefs").split()]
 cell_paths = argument("cells").split()
 map_path = argument("map")
 out_path = argument("out")
@@ -75,6 +75,27 @@ for cell in layout.each_cell():
         fail(f"cell {cell.name} has no drawn GDS")
     if cell.is_empty():
         fail(f"cell {cell.name} is empty")
+
+# Check that no two cell outlines overlap, which a misread orientation would cause
+outline = layout.find_layer(189, 4)
+if outline is None:
+    fail("the cells hold no prBoundary outline")
+boxes = []
+for inst in top.each_inst():
+    if inst.cell.name.startswith("VIA_"):
+        continue
+    box = inst.cell.bbox_per_layer(outline).transformed(inst.cplx_trans)
+    if box.empty():
+        fail(f"{inst.cell.name} has no prBoundary outline")
+    boxes.append((box, inst.cell.name))
+boxes.sort(key=lambda item: (item[0].left, item[0].bottom))
+for index, (box, name) in enumerate(boxes):
+    for other, other_name in boxes[index + 1:]:
+        if other.left >= box.right:
+            break
+        if box.overlaps(other):
+            fail(f"{name} at {box} overlaps {other_name} at {other}")
+print(f"gds: {len(boxes)} cell outlines, none overlapping")
 
 # Check a label on every port
 # The DEF reader writes each pin on the layer's pin purpose (datatype 2) and its

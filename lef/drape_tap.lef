@@ -3,7 +3,7 @@ BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
 MACRO drape_tap
-  CLASS CORE ;
+  CLASS CORE WELLTAP ;
   ORIGIN 0 0 ;
   FOREIGN drape_tap 0 0 ;
   SIZE 0.960 BY 5.040 ;

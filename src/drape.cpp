@@ -9,6 +9,7 @@
 #include <iostream>
 
 #include "cell.h"
+#include "draw/access.h"
 #include "draw/draw.h"
 #include "place/place.h"
 #include "route/route.h"
@@ -120,6 +121,7 @@ int runDrape(const Options &options) {
     }
     stage = "draw";
     Drawn drawn = drawCell(cell, routed);
+    requireAccess(drawn, rules, tmpl.metal2Pitch, tmpl.metal2Offset);
 
     stage = "write";
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

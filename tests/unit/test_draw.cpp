@@ -13,6 +13,9 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <nlohmann/json.hpp>
 
+#include "draw/draw.h"
+#include "template/template.h"
+
 using Catch::Matchers::ContainsSubstring;
 namespace fs = std::filesystem;
 
@@ -67,7 +70,7 @@ Run finished(const fs::path &directory, const std::string &label, int status) {
 }
 
 // Run drape in a directory, naming its outputs and log after the label
-Run drape(const fs::path &directory, const std::string &label, const std::string &kit, const fs::path &netlist,
+Run drapeRun(const fs::path &directory, const std::string &label, const std::string &kit, const fs::path &netlist,
           const std::string &cell, const std::string &extra = "") {
   REQUIRE(fs::exists(DRAPE_BINARY));
   std::string command = drapeCommand(directory, label, kit, netlist, cell, extra);
@@ -115,17 +118,6 @@ std::set<std::string> bindingRules(const fs::path &report) {
   return rules;
 }
 
-// Replace every copy of a word, and fail if there is none
-std::string replaceAll(std::string text, const std::string &from, const std::string &to) {
-  size_t count = 0;
-  for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size())) {
-    text.replace(at, from.size(), to);
-    ++count;
-  }
-  REQUIRE(count > 0);
-  return text;
-}
-
 } // namespace
 
 TEST_CASE("drape_inv_1 is drawn the same twice", "[draw]") {
@@ -139,22 +131,37 @@ TEST_CASE("drape_inv_1 is drawn the same twice", "[draw]") {
   CHECK(rules.count("Cnt_e") == 0);
 }
 
-// Each run spends the template's full solver time, about three minutes.
-TEST_CASE("drape_pal_inv_vpc is drawn the same twice", "[draw][pal]") {
-  fs::path directory = freshDirectory("pal_inv_vpc_netlist");
-  std::string spice = readBytes(kSource / "cells/drape_pal_inv.spice");
-  spice = replaceAll(spice, " PC ", " VPC ");
-  spice = replaceAll(spice, ".subckt drape_pal_inv ", ".subckt drape_pal_inv_vpc ");
-  fs::path netlist = directory / "drape_pal_inv_vpc.spice";
-  std::ofstream(netlist) << spice;
+// A diffusion contact on the NMOS gate-contact track, its Activ a given distance below it
+std::set<std::string> rowBindings(int64_t below) {
+  using namespace drape;
+  Rules rules = Rules::fromKitRoot(kitRoot());
+  Template tmpl = readTemplate((kSource / "template/drape.toml").string());
+  Netlist netlist;
+  netlist.cell = "row_contact";
+  netlist.ports = {"VDD", "VSS"};
+  CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
+  cell.frame = makeFrame(cell);
 
-  drawTwice("pal_inv_vpc_twice", netlist, "drape_pal_inv_vpc");
+  int64_t half = rules.length("Cnt_a") / 2;
+  int64_t y = tmpl.trackY(tmpl.nmosBelowTrack);
+  Routed routed;
+  routed.sites = 3;
+  routed.width = 3 * tmpl.siteWidth;
+  routed.shapes.push_back({Lay::Cont, {720 - half, y - half, 720 + half, y + half}, "A"});
+  routed.shapes.push_back({Lay::Activ, {400, y - half - below - 500, 1040, y - half - below}, ""});
+  drawCell(cell, routed);
+  std::set<std::string> found;
+  for (const auto &binding : cell.bindings)
+    found.insert(binding.rule);
+  return found;
+}
 
-  // a gate contact on the PMOS contact track sits Cnt_e from the Activ
-  std::printf("draw: binding rules of drape_pal_inv_vpc\n");
-  auto rules = bindingRules(runDirectory("pal_inv_vpc_twice") / "first.json");
-  CHECK(rules.count("Cnt_e") == 1);
-  CHECK(rules.count("Cnt_c") == 1);
+TEST_CASE("Cnt_e binds only where a row contact sits exactly Cnt_e from the Activ", "[draw]") {
+  drape::Rules rules = drape::Rules::fromKitRoot(kitRoot());
+  std::printf("draw: contact Cnt_e above the Activ\n");
+  CHECK(rowBindings(rules.length("Cnt_e")).count("Cnt_e") == 1);
+  std::printf("draw: contact one grid step further away\n");
+  CHECK(rowBindings(rules.length("Cnt_e") + rules.grid()).count("Cnt_e") == 0);
 }
 
 TEST_CASE("a starved solver stage leaves no outputs", "[draw]") {
@@ -165,7 +172,7 @@ TEST_CASE("a starved solver stage leaves no outputs", "[draw]") {
     std::ofstream(directory / name) << "stale\n";
 
   std::printf("draw: drape_inv_1 with 0.0001 s of solver time\n");
-  Run run = drape(directory, "starved", kitRoot(), kSource / "cells/drape_inv_1.spice", "drape_inv_1",
+  Run run = drapeRun(directory, "starved", kitRoot(), kSource / "cells/drape_inv_1.spice", "drape_inv_1",
                   "--report starved.json --deterministic-time 0.0001");
   CHECK(run.status == 1);
   CHECK_THAT(run.log, ContainsSubstring("failed in stage"));
@@ -181,7 +188,7 @@ TEST_CASE("a kit root without the deck leaves no outputs", "[draw]") {
   fs::path directory = freshDirectory("nokit");
 
   std::printf("draw: drape_inv_1 with kit root nokit\n");
-  Run run = drape(directory, "nokit", "nokit", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+  Run run = drapeRun(directory, "nokit", "nokit", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
   CHECK(run.status == 1);
   CHECK_THAT(run.log, ContainsSubstring("no SG13G2 rule deck"));
   CHECK_FALSE(fs::exists(directory / "nokit.gds"));
