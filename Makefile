@@ -14,7 +14,7 @@ PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync p
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 
-.PHONY: all deps drape cells block pictures views check test review signoff faultcell clean
+.PHONY: all deps drape cells block pictures benchmark views check test review signoff faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -34,7 +34,7 @@ deps:
 # A copied tree keeps the cache of its origin, which CMake refuses, so start that cache afresh.
 drape: $(DRAPE)
 
-$(DRAPE): $(SOURCES)
+$(DRAPE): $(SOURCES) | deps
 	@if [ -f $(CMAKE_TREE)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_TREE)/CMakeCache.txt; then \
 	  echo "cmake cache from another tree, starting afresh"; rm -rf $(CMAKE_TREE); fi
 	cmake -S . -B $(CMAKE_TREE) -DCMAKE_BUILD_TYPE=Release >/dev/null
@@ -101,6 +101,16 @@ pictures: block
 	$(foreach block,$(BLOCKS),klayout -zz -r block/png.py -rd gds=build/block/$(block)/final.gds \
 	  -rd lyp=$(KIT)/libs.tech/klayout/tech/sg13g2.lyp -rd out=build/block/$(block)/$(block).png &&) true
 
+# Draw every cell one at a time and tabulate the reports
+benchmark: drape $(foreach cell,$(CELLS),build/cells/$(cell).spice)
+	rm -rf build/benchmark
+	mkdir -p build/benchmark
+	$(foreach cell,$(CELLS),$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist build/cells/$(cell).spice \
+	  --cell $(cell) --gds build/benchmark/$(cell).gds --lef build/benchmark/$(cell).lef \
+	  --report build/benchmark/$(cell).json $(CELL_FLAGS_$(cell)) &&) true
+	python3 tools/drawing_table.py $(foreach cell,$(CELLS),build/benchmark/$(cell).json) > build/benchmark/table.txt
+	cat build/benchmark/table.txt
+
 # Refresh the committed LEF
 views: cells
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
@@ -115,6 +125,7 @@ check: test review signoff
 
 test: drape
 	ctest --test-dir $(CMAKE_TREE) --output-on-failure
+	python3 -m unittest discover -v -s tests/unit -p 'test_*.py'
 
 review:
 	bash bench/review/check.sh

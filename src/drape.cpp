@@ -88,32 +88,38 @@ int runDrape(const Options &options) {
         routed.sites = int((least + tmpl.siteWidth - 1) / tmpl.siteWidth);
         routed.width = routed.sites * tmpl.siteWidth;
       } else {
-        // try placements best first while negotiation routes none of them, then let the
-        // solver decide on the best placement with its full work limit
-        bool done = false;
-        std::vector<Finger> best;
-        for (int attempt = 1; attempt <= tmpl.attempts && !done; ++attempt) {
+        // probe placements best first by negotiation alone, keep the one routed in the fewest
+        // sites, and give it to the solver; where none is routed the solver decides on the first
+        std::vector<Finger> first, best;
+        int bestAttempt = 0, bestSites = 0, firstSlots = 0;
+        for (int attempt = 1; attempt <= tmpl.attempts; ++attempt) {
           stage = "place";
           if (!placer.next())
             break;
-          if (best.empty())
-            best = cell.fingers;
+          if (first.empty()) {
+            first = cell.fingers;
+            firstSlots = cell.slots;
+          }
           stage = "route";
           try {
-            routed = routeCell(cell, attempt, true);
-            done = true;
+            Routed probed = routeCell(cell, attempt, true);
+            if (best.empty() || probed.sites < bestSites) {
+              best = cell.fingers;
+              bestAttempt = attempt;
+              bestSites = probed.sites;
+            }
+            if (probed.option == 0 && cell.slots == firstSlots)
+              break;
           } catch (const UnroutedError &) {
-            placer.exclude();
           }
+          placer.exclude();
         }
-        if (!done) {
-          cell.fingers = best;
-          cell.slots = 0;
-          for (const auto &finger : best)
-            cell.slots = std::max(cell.slots, finger.slot + 1);
-          stage = "route";
-          routed = routeCell(cell, 0, false);
-        }
+        cell.fingers = best.empty() ? first : best;
+        cell.slots = 0;
+        for (const auto &finger : cell.fingers)
+          cell.slots = std::max(cell.slots, finger.slot + 1);
+        stage = "route";
+        routed = routeCell(cell, bestAttempt, false);
       }
     } catch (const StageError &) {
       history = cell.stages;

@@ -609,10 +609,51 @@ std::string Router::netList(const std::map<int, std::vector<int>> &nets) const {
 }
 
 Routed Router::solve() {
+  // elements the model keeps: routing elements not dropped, links with both ends kept
+  std::vector<bool> live(elements_.size(), false);
+  for (size_t e = 0; e < elements_.size(); ++e) {
+    const Element &element = elements_[e];
+    live[e] = element.kind != Kind::Fixed && !element.dropped &&
+              (element.from < 0 || (!elements_[element.from].dropped && !elements_[element.to].dropped));
+  }
+
+  // an access node may stand alone only where the fixed Metal1 it meets already holds M1_d
+  std::set<int> accessNodes;
+  for (const auto &terminal : terminals_) {
+    if (terminal.pin)
+      continue;
+    int64_t area = 0;
+    for (const auto &shape : elements_[terminal.fixed.front()].shapes)
+      if (shape.lay == Lay::Metal1)
+        area += shape.rect.width() * shape.rect.height();
+    if (area >= r_.area("M1_d"))
+      accessNodes.insert(terminal.access.begin(), terminal.access.end());
+  }
+
+  // negotiate a routing first; a probe ends here with the width it reached
+  StageReport negotiation;
+  negotiation.name = "route.negotiate";
+  negotiation.attempt = attempt_;
+  auto start = std::chrono::steady_clock::now();
+  grid::Graph graph{elements_, relations_, terminals_, pinChoices_, live, accessNodes};
+  grid::Negotiation routing = grid::negotiate(graph, int(optionWidth_.size()), t_.routeRounds);
+  negotiation.status = routing.routed ? "ROUTED" : "UNROUTED";
+  negotiation.rounds = routing.iterations;
+  negotiation.wallTime = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  cell_.stages.push_back(negotiation);
+  if (probe_) {
+    if (!routing.routed)
+      throw UnroutedError("negotiation found no routing after " + std::to_string(routing.iterations) + " iterations");
+    Routed probed;
+    probed.sites = baseSites_ + routing.option;
+    probed.option = routing.option;
+    probed.width = optionWidth_[size_t(routing.option)];
+    return probed;
+  }
+
   CpModelBuilder model;
   std::vector<std::map<int, BoolVar>> carries(elements_.size());
   std::vector<LinearExpr> used(elements_.size());
-  std::vector<bool> live(elements_.size(), false);
 
   // one width option, and from it the widest option each element needs
   std::vector<BoolVar> pick;
@@ -630,12 +671,8 @@ Routed Router::solve() {
   // one net at most on each element
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
-    if (element.kind == Kind::Fixed || element.dropped)
+    if (!live[e])
       continue;
-    if ((element.kind == Kind::Edge || element.kind == Kind::Contact) &&
-        (elements_[element.from].dropped || elements_[element.to].dropped))
-      continue;
-    live[e] = true;
     std::vector<BoolVar> choices;
     for (int net : element.nets) {
       BoolVar var = model.NewBoolVar();
@@ -707,18 +744,6 @@ Routed Router::solve() {
       for (auto [p, n] : {std::pair{relation.a, relation.b}, std::pair{relation.b, relation.a}})
         if (elements_[p].kind == Kind::Pin && live[p] && elements_[n].kind == Kind::Node)
           coveringPins[n].push_back(p);
-  // an access node may stand alone only where the fixed Metal1 it meets already holds M1_d
-  std::set<int> accessNodes;
-  for (const auto &terminal : terminals_) {
-    if (terminal.pin)
-      continue;
-    int64_t area = 0;
-    for (const auto &shape : elements_[terminal.fixed.front()].shapes)
-      if (shape.lay == Lay::Metal1)
-        area += shape.rect.width() * shape.rect.height();
-    if (area >= r_.area("M1_d"))
-      accessNodes.insert(terminal.access.begin(), terminal.access.end());
-  }
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];
     if (!live[e] || element.kind != Kind::Node || element.layer != Lay::Metal1 || accessNodes.count(int(e)))
@@ -891,23 +916,8 @@ Routed Router::solve() {
     }
   };
 
-  // negotiate a routing first
-  StageReport negotiation;
-  negotiation.name = "route.negotiate";
-  {
-    auto start = std::chrono::steady_clock::now();
-    grid::Graph graph{elements_, relations_, terminals_, pinChoices_, live, accessNodes};
-    grid::Negotiation routing = grid::negotiate(graph, int(optionWidth_.size()), t_.routeRounds);
-    negotiation.status = routing.routed ? "ROUTED" : "UNROUTED";
-    negotiation.rounds = routing.iterations;
-    negotiation.wallTime = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    if (routing.routed)
-      hint(routing);
-    negotiation.attempt = attempt_;
-    cell_.stages.push_back(negotiation);
-    if (!routing.routed && probe_)
-      throw UnroutedError("negotiation found no routing after " + std::to_string(routing.iterations) + " iterations");
-  }
+  if (routing.routed)
+    hint(routing);
 
   // find any routing first, without the cost and with no LP, because the cost-driven
   // search rarely reaches the first solution of a crowded cell
@@ -1000,6 +1010,7 @@ Routed Router::solve() {
   // read the solution back as shapes
   Routed routed;
   routed.sites = baseSites_ + option;
+  routed.option = option;
   routed.width = optionWidth_[option];
   for (size_t e = 0; e < elements_.size(); ++e) {
     const Element &element = elements_[e];

@@ -21,6 +21,7 @@ struct Pin {
 
 struct Routed {
   int sites = 0;
+  int option = 0;  // extra sites beyond the devices' own extent
   int64_t width = 0;
   std::vector<Shape> shapes;  // device shapes and wiring
   std::vector<Pin> pins;      // signal pins; rails are drawn later
