@@ -14,9 +14,7 @@ MACRO drape_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 2.440 0.440 2.600 ;
         RECT 0.335 2.415 1.105 2.625 ;
-        RECT 0.535 2.440 0.695 2.600 ;
         RECT 0.790 2.390 0.950 2.650 ;
         RECT 0.790 2.440 0.950 2.600 ;
     END
@@ -40,10 +38,7 @@ MACRO drape_inv_1
         RECT 0.280 3.280 0.440 3.860 ;
         RECT 0.280 3.700 0.440 3.860 ;
         RECT 0.280 3.760 0.440 4.360 ;
-        RECT 0.335 3.255 1.105 3.465 ;
-        RECT 0.535 3.280 0.695 3.440 ;
-        RECT 0.790 3.280 0.950 3.440 ;
-        RECT 1.045 3.280 1.205 3.440 ;
+        RECT 0.335 1.575 1.105 1.785 ;
     END
   END Y
   PIN VDD
@@ -53,7 +48,6 @@ MACRO drape_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 4.820 1.440 5.260 ;
-        RECT 0.790 3.700 0.950 3.860 ;
         RECT 0.790 3.760 0.950 4.360 ;
         RECT 0.790 4.120 0.950 4.280 ;
         RECT 0.790 4.120 0.950 4.700 ;

@@ -15,9 +15,7 @@ MACRO drape_pal_inv_vpc
     PORT
       LAYER Metal1 ;
         RECT 2.255 2.415 3.025 2.625 ;
-        RECT 2.830 1.970 2.990 2.230 ;
-        RECT 2.830 2.020 2.990 2.180 ;
-        RECT 2.830 2.020 2.990 2.600 ;
+        RECT 2.830 2.390 2.990 2.650 ;
         RECT 2.830 2.440 2.990 2.600 ;
     END
   END A
@@ -26,9 +24,9 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.735 0.735 3.505 0.945 ;
-        RECT 2.830 0.710 2.990 0.970 ;
-        RECT 2.830 0.760 2.990 0.920 ;
+        RECT 2.735 1.575 3.505 1.785 ;
+        RECT 2.830 1.550 2.990 1.810 ;
+        RECT 2.830 1.600 2.990 1.760 ;
     END
   END A_N
   PIN Y
@@ -47,6 +45,7 @@ MACRO drape_pal_inv_vpc
         RECT 0.280 2.440 0.440 3.020 ;
         RECT 0.280 2.810 0.440 3.070 ;
         RECT 0.280 2.860 0.440 3.020 ;
+        RECT 1.775 3.255 2.545 3.465 ;
         RECT 1.810 2.810 1.970 3.070 ;
         RECT 1.810 2.860 1.970 3.020 ;
         RECT 1.810 2.860 1.970 3.440 ;
@@ -63,17 +62,20 @@ MACRO drape_pal_inv_vpc
         RECT 2.320 2.860 2.480 3.020 ;
         RECT 2.320 2.860 2.735 3.020 ;
         RECT 2.575 1.180 2.735 1.340 ;
+        RECT 2.575 1.180 2.990 1.340 ;
         RECT 2.575 2.860 2.735 3.020 ;
         RECT 2.575 2.860 2.990 3.020 ;
-        RECT 2.735 1.155 3.505 1.365 ;
+        RECT 2.830 1.180 2.990 1.340 ;
+        RECT 2.830 1.180 3.245 1.340 ;
         RECT 2.830 2.860 2.990 3.020 ;
         RECT 2.830 2.860 3.245 3.020 ;
+        RECT 3.085 1.180 3.245 1.340 ;
+        RECT 3.085 1.180 3.500 1.340 ;
         RECT 3.085 2.860 3.245 3.020 ;
         RECT 3.085 2.860 3.500 3.020 ;
+        RECT 3.340 1.130 3.500 1.390 ;
         RECT 3.340 1.180 3.500 1.340 ;
-        RECT 3.340 1.180 3.500 1.760 ;
-        RECT 3.340 1.600 3.500 1.760 ;
-        RECT 3.340 1.600 3.500 2.180 ;
+        RECT 3.340 1.970 3.500 2.230 ;
         RECT 3.340 2.020 3.500 2.180 ;
         RECT 3.340 2.020 3.500 2.600 ;
         RECT 3.340 2.440 3.500 2.600 ;
@@ -86,8 +88,7 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 3.675 1.105 3.885 ;
-        RECT 0.535 3.700 0.695 3.860 ;
+        RECT 0.335 3.255 1.105 3.465 ;
         RECT 0.790 2.020 0.950 2.180 ;
         RECT 0.790 2.020 0.950 2.600 ;
         RECT 0.790 2.020 1.205 2.180 ;
@@ -100,14 +101,14 @@ MACRO drape_pal_inv_vpc
         RECT 0.790 3.280 0.950 3.860 ;
         RECT 0.790 3.700 0.950 3.860 ;
         RECT 0.790 3.700 0.950 3.960 ;
+        RECT 1.045 1.600 1.205 1.760 ;
+        RECT 1.045 1.600 1.205 2.180 ;
+        RECT 1.045 1.600 1.460 1.760 ;
         RECT 1.045 2.020 1.205 2.180 ;
-        RECT 1.045 2.020 1.460 2.180 ;
         RECT 1.300 1.180 1.460 1.340 ;
         RECT 1.300 1.180 1.460 1.440 ;
         RECT 1.300 1.180 1.460 1.760 ;
         RECT 1.300 1.600 1.460 1.760 ;
-        RECT 1.300 1.600 1.460 2.180 ;
-        RECT 1.300 2.020 1.460 2.180 ;
     END
   END Y_N
   PIN VPC
@@ -161,8 +162,6 @@ MACRO drape_pal_inv_vpc
         RECT 0.790 0.760 0.950 1.340 ;
         RECT 0.790 1.180 0.950 1.340 ;
         RECT 0.790 1.180 0.950 1.440 ;
-        RECT 1.300 -0.080 1.460 0.080 ;
-        RECT 1.810 -0.080 1.970 0.080 ;
     END
   END VSS
 END drape_pal_inv_vpc

@@ -3,9 +3,11 @@
 #include <cstdlib>
 #include <string>
 
-#include <catch2/catch_test_macros.hpp>
-
 #include "draw/access.h"
+
+// OR-Tools brings absl's CHECK, which would abort instead of reporting
+#undef CHECK
+#include <catch2/catch_test_macros.hpp>
 
 using namespace drape;
 

@@ -9,12 +9,15 @@
 #include <set>
 #include <string>
 
-#include <catch2/catch_test_macros.hpp>
-#include <catch2/matchers/catch_matchers_string.hpp>
 #include <nlohmann/json.hpp>
 
 #include "draw/draw.h"
 #include "template/template.h"
+
+// OR-Tools brings absl's CHECK, which would abort instead of reporting
+#undef CHECK
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 using Catch::Matchers::ContainsSubstring;
 namespace fs = std::filesystem;

@@ -1,0 +1,97 @@
+// Placement loop tests
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <string>
+
+#include "place/place.h"
+#include "template/template.h"
+
+// OR-Tools brings absl's CHECK, which would abort instead of reporting
+#undef CHECK
+#include <catch2/catch_test_macros.hpp>
+
+using namespace drape;
+
+namespace {
+
+const std::string kSource = DRAPE_SOURCE_DIR;
+
+std::string kitRoot() {
+  const char *root = std::getenv("PDK_ROOT");
+  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
+}
+
+std::vector<std::pair<int, bool>> placementOf(const CellContext &cell) {
+  std::vector<std::pair<int, bool>> placement;
+  for (const auto &finger : cell.fingers)
+    placement.push_back({finger.slot, finger.flipped});
+  return placement;
+}
+
+void print(const char *what, const CellContext &cell) {
+  std::printf("place: %s:", what);
+  for (const auto &finger : cell.fingers)
+    std::printf(" %s@%d%s", cell.netlist.devices[size_t(finger.device)].name.c_str(), finger.slot,
+                finger.flipped ? "f" : "");
+  std::printf("\n");
+}
+
+} // namespace
+
+TEST_CASE("the PAL inverter's second placement is no twin of its first", "[place]") {
+  Rules rules = Rules::fromKitRoot(kitRoot());
+  Template tmpl = readTemplate(kSource + "/template/drape.toml");
+  Netlist netlist = readNetlist(kSource + "/cells/drape_pal_inv.spice", "drape_pal_inv");
+  CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
+  cell.solver.seed = tmpl.seed;
+  cell.solver.deterministicTime = tmpl.deterministicTime;
+  cell.frame = makeFrame(cell);
+
+  Placer placer(cell);
+  REQUIRE(placer.next());
+  print("first", cell);
+  auto first = placementOf(cell);
+  auto twins = placer.twins(first);
+  std::printf("place: %zu twins of the first placement, itself included\n", twins.size());
+
+  // the mirror, and the exchange of A with A_N and Y with Y_N, which swaps the devices in pairs
+  int width = 0;
+  for (auto [slot, flipped] : first)
+    width = std::max(width, slot + 1);
+  std::vector<std::pair<int, bool>> mirrored, exchanged(first.size());
+  for (auto [slot, flipped] : first)
+    mirrored.push_back({width - 1 - slot, !flipped});
+  std::map<std::string, std::string> partner = {{"XPY", "XPN"}, {"XPN", "XPY"}, {"XNY", "XNN"},
+                                                {"XNN", "XNY"}, {"XDY", "XDN"}, {"XDN", "XDY"}};
+  for (size_t i = 0; i < cell.fingers.size(); ++i)
+    for (size_t j = 0; j < cell.fingers.size(); ++j)
+      if (netlist.devices[size_t(cell.fingers[j].device)].name ==
+          partner.at(netlist.devices[size_t(cell.fingers[i].device)].name))
+        exchanged[j] = first[i];
+  CHECK(std::find(twins.begin(), twins.end(), first) != twins.end());
+  CHECK(std::find(twins.begin(), twins.end(), mirrored) != twins.end());
+  CHECK(std::find(twins.begin(), twins.end(), exchanged) != twins.end());
+
+  placer.exclude();
+  REQUIRE(placer.next());
+  print("second", cell);
+  auto second = placementOf(cell);
+  CHECK(std::find(twins.begin(), twins.end(), second) == twins.end());
+}
+
+TEST_CASE("a cell without dual-rail ports has only its mirror twin", "[place]") {
+  Rules rules = Rules::fromKitRoot(kitRoot());
+  Template tmpl = readTemplate(kSource + "/template/drape.toml");
+  Netlist netlist = readNetlist(kSource + "/cells/drape_inv_1.spice", "drape_inv_1");
+  CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
+  cell.solver.seed = tmpl.seed;
+  cell.solver.deterministicTime = tmpl.deterministicTime;
+  cell.frame = makeFrame(cell);
+
+  Placer placer(cell);
+  REQUIRE(placer.next());
+  print("inverter", cell);
+  CHECK(placer.twins(placementOf(cell)).size() == 2);
+}
