@@ -94,3 +94,73 @@ A second review of the plan, made by reading the plan and the specification, fou
      - A holding cell needs all its inputs low while MODE = 1. Its Verilog output goes to X when that is broken, and each block netlist is checked for this section rule.
      - ``bench/review/lpal_hold_inputs.sp`` at the typical corner (the PAL inverter behind a 1 um PMOS head switch): with the inputs swapped while holding, Y falls below 0.6 V 0.76 ns after the inputs start to move (``errors 1``). With both inputs low it stays at 1.185 V (``errors 0``). ``make review`` runs both decks and fails when the all-low case loses the bit. The figures come from ``PDK=ihp-sg13g2 ngspice -b`` runs of both decks on 2026-12-22.
      - the case holds. The Verilog X and the netlist check are not built yet (pending row ``review:lpal_hold_inputs``)
+
+Review of the changes after the first landing
+---------------------------------------------
+
+The first landing was tried as a library user would try it, and the plan was changed where the trials failed. OpenROAD was run on the landed LEF views in a block of eight PAL inverters and four CMOS inverters, and its detailed router stopped at pin access (DRT-0073) for ``drape_inv_1`` A, ``drape_pal_inv_vpc`` A_N and ``drape_pal_inv_vpcb`` A. The changed plan was then reviewed again, with the findings 9 to 13 below. The first four rows are the causes that the OpenROAD trial showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 20 18
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - T1
+     - The LEF listed a pin's own Metal1 again under OBS (7 of 43 OBS rectangles of ``drape_inv_1`` overlapped a pin, 17 of 172 in ``drape_pal_inv_vpc`` and 18 of 183 in ``drape_pal_inv_vpcb``), which the router reads as a short to the pin.
+     - high
+     - Each pin's PORT holds every Metal1 shape of its net, and OBS holds only the Metal1 of inner nets.
+     - ``signoff``'s ``lef`` check, and the ``allcells`` block routed by OpenROAD in CI with ``routed`` judging its GDS.
+     - built; ``lef`` and ``routed`` pass in the sign-off run of 2026-12-22 listed on the Blocks page
+   * - T2
+     - The cells routed on Metal2. ``drape_inv_1`` took Y over Metal2 around its input pin, and the PAL phases held 19 and 24 Metal2 wires on the 0.51 um device columns, off the 0.48 um Metal2 grid, which blocked 6 of the 8 Metal2 tracks over the cell.
+     - high
+     - drape routes on GatPoly and Metal1 only. Its grid has Metal1 and GatPoly nodes on every column, so a net can cross another in poly.
+     - ``metal2_shapes`` in each drape report and the drawing benchmark of the drape page, which show 0 for every cell.
+     - built. The Metal2 strip stage of the placement loop is not built, because no landed cell needs it
+   * - T3
+     - ``drape_pal_inv_vpcb`` pin A_N had no legal Via1 landing, because two Metal2 strips of other nets passed it 0.31 um apart where a Via1 with its Metal2 enclosure and spacing needs about 0.62 um.
+     - high
+     - Each signal pin is a horizontal Metal1 bar, as tall as a Via1's Metal1 enclosure, spanning two landings on the 0.48 um grid. drape refuses to write a cell whose pins have fewer than two landings that keep ``M1_b`` from every other net.
+     - Catch2 cases of the pin access check: a landing exactly ``M1_b`` from another net is accepted, one grid step closer is refused, in both orders of two neighbours, and a missing or empty pin fails. The ``allcells`` block in CI.
+     - built
+   * - T4
+     - The placed block had NW.b1 notches across empty gaps between cells, and LU.a errors in a row that ``tapcell`` had left without a tap.
+     - medium
+     - Fill cells ``drape_fill_1`` and ``drape_fill_2`` fill every gap, and the block flow fails unless every row holds a tap within the latch-up distance of every cell and is full after filling.
+     - The block flow's own checks, and ``routed`` DRC of the ``allcells`` block.
+     - built
+   * - 9
+     - The budget rows summed to 61 minutes, one PAL inverter draw cost about 100 deterministic units and 180 to 260 s, and three placement attempts at the landed limits would have cost more than the whole library's 600 units.
+     - high
+     - Each cell's attempts and units are capped in the template, the library budget is 800 units, and a benchmark measures every cell.
+     - ``make benchmark``, whose table is on the drape page with its run, and the stage times that ``.ci/run`` prints.
+     - built. The PAL inverter now takes about 12 units and 80 to 90 s per phase (table on the drape page)
+   * - 10
+     - After an UNKNOWN attempt the place and route loop added no cut, so it proposed the same placement again, and the Metal2 stage could never open.
+     - high
+     - Every placement that is not routed gets a cut that only records that it was tried. The report keeps each attempt's status, and a Metal2 stage follows the Metal1 attempts.
+     - The report of every drawn cell lists each attempt with its stages.
+     - built for Metal1: negotiation probes each placement (``UNROUTED`` proves nothing, like UNKNOWN), and where none is routed CP-SAT decides on the first placement with its full limit. The Metal2 stage comes with the LPAL inverter, whose issue also brings the unit case
+   * - 11
+     - A no-good cut left the symmetric twins of a placement, so K attempts tested at most K/4 distinct placements of the PAL inverter.
+     - medium
+     - The cut excludes the placement with its mirror and, where the schematic allows it, with the exchange of each dual-rail pair (A with A_N, Y with Y_N) and the mirror of that.
+     - Catch2 case on the PAL inverter: the twins hold the mirror and the exchange, and the second placement is none of them.
+     - built
+   * - 12
+     - The landed PAL core (pass and pair 0.5 um, discharge 0.3 um) gets 46 of 467 evaluations wrong at the fast corner, 1.32 V and 125 °C, with 5 fF on each inner rail, and no width between 0.15 and 1.0 um passes there.
+     - high
+     - The core must hold its outputs through recovery, and the sizing chains run at 5 fF and 0.1 pF at every corner.
+     - The sizing bench and the extracted PAL chain in CI, built by the issue that settles the 1.2 V circuits.
+     - not built yet (pending row ``review:pal_light_load``)
+   * - 13
+     - The OpenROAD platform's track script for this PDK puts Metal2 at 0.42 um, on which two landings 0.48 um apart are never both on a track.
+     - medium
+     - The block flow makes its own Metal2 tracks at 0.48 um and offset 0, and puts the die and core origins on a multiple of 3.36 um.
+     - The ``allcells`` block routed in CI with every logic cell in both row orientations.
+     - built

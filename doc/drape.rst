@@ -1,7 +1,7 @@
 drape, the layout synthesiser
 =============================
 
-drape draws one cell per run. It reads the PDK's rule values, the cell template and the cell's transistor netlist, places the devices and routes the nets with two CP-SAT models, draws the result with exact rule values, and writes GDS, LEF and a JSON report. One process draws one cell, so ``make -j`` draws cells in parallel.
+drape draws one cell per run. It reads the PDK's rule values, the cell template and the cell's transistor netlist, places the devices by a CP-SAT model, routes the nets by negotiation and a second CP-SAT model, draws the result with exact rule values, and writes GDS, LEF and a JSON report. One process draws one cell, so ``make -j`` draws cells in parallel.
 
 drape is a C++17 program built with CMake. It links OR-Tools from ``/opt/or-tools`` and the Debian packages of nlohmann-json and toml++, and its unit tests use Catch2.
 
@@ -66,7 +66,7 @@ drape keeps a typed list of the rules it needs, named as the deck names them (``
      - whole number
      - ``Cnt_b1_nr``
 
-Keys that are not on the list are never read. The file also holds text values and rules of devices that drape does not draw, and reading them would reject the PDK's own file. Minimum-area rules are honoured when drawing because a Metal2 jog between neighbouring tracks can be smaller than ``Mn_d``.
+Keys that are not on the list are never read. The file also holds text values and rules of devices that drape does not draw, and reading them would reject the PDK's own file. Minimum-area rules are honoured when drawing, because a short Metal1 stub can be smaller than ``M1_d``.
 
 The reader stops drape, with a message that names the file and the rule or layer, when:
 
@@ -155,20 +155,26 @@ Placement
 
 Each device is split into its ``ng`` fingers, and a finger that is wider than its row is rejected with a request to raise ``ng``. The placement model puts each finger in a gate slot of its row and chooses its orientation. Neighbouring fingers share a diffusion only when their facing terminals are on the same net, and otherwise they must be a diffusion break apart. The model minimises, in this order, the cell's width in slots, the number of NMOS and PMOS gates of one net that do not share a column, and the sum of every net's column span as an estimate of routing density.
 
+Placement and routing run in turn. The placement model proposes its best placement, routing probes it, and a cut then excludes that placement together with its twins before the next proposal. The twins are the mirrored row and, where the schematic is unchanged by exchanging every dual-rail port pair (A with A_N, Y with Y_N), the exchanged placement and its mirror. The cut only records that a placement was tried. It never claims that the placement cannot be routed.
+
+Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement of the narrowest row is routed at its narrowest width. The template's ``attempts`` caps the number of placements probed. When no probe routes, CP-SAT decides on the first placement with its full work limit, so an undecided cell still ends with a solver status.
+
 Routing
 -------
 
-Routing is one CP-SAT model over candidate elements. The candidates are grid nodes on GatPoly, Metal1 and Metal2 at the columns and Metal1 tracks, the wires between neighbouring nodes, poly contacts, Via1 cuts and the pin shapes. Metal2 runs vertically only and costs more than the other layers, because every Metal2 shape in a cell blocks the block router. Each candidate is drawn with exact rule values before the model is built, so the model never meets a shape that it has not measured.
+Routing runs on a grid of columns by Metal1 tracks, on GatPoly and Metal1 only. A cell holds no Metal2, as the PDK's own cells hold none, because every Metal2 shape in a cell takes tracks from the block router. The grid has a Metal1 node and a GatPoly node at every column and track, wires between neighbouring nodes on both layers, and a poly contact at every node. A net can therefore cross another net's Metal1 in poly, over the channel between the rows or under the rails. Every candidate is drawn with exact rule values before any model is built, so neither the negotiation nor the solver meets a shape that has not been measured.
 
-Pairs of candidates are then related by their drawn shapes:
+Pairs of candidates are related by their drawn shapes:
 
 - Two candidates that touch must carry the same net, and a touching pair whose union breaks a rule is forbidden.
 - Two candidates closer than their layer's space may only be used together when a third candidate bridges them into one clean shape.
 - Poly within ``Gat_d`` of Activ, and a poly contact within ``Cnt_e`` of Activ, are forbidden outright.
 
-Each candidate carries at most one net. Connectivity is a single-commodity flow for each net, from its first terminal to every other terminal, so every terminal is joined to the first through candidates of that net. Wiring that the solver leaves unjoined to any terminal is dropped before drawing. A Metal1 node must be used together with a wire or a pin, unless it only lands on a fixed Metal1 shape that already meets ``M1_d``, and Metal2 runs are kept long enough to meet ``Mn_d``. Each signal port gets exactly one Metal1 pin shape on a signal track, wide enough to reach two Metal2 tracks so that the block router has two ways in. A clock port's pin can only lie on the track of its phase, and no other port's pin lies on track 5 or 7. Candidates that would come closer to a cell side than their rule space are left out.
+Each signal pin is a horizontal Metal1 bar on a signal track, as tall as the Metal1 enclosure of a Via1 (``V1_a`` and twice ``V1_c``). It spans two landings on the block's Metal2 grid (multiples of 0.48 um from the cell's origin) and reaches ``V1_c1`` beyond each, so a Via1 lands on either end inside the bar. A clock port's pin can only lie on the track of its phase, and no other pin lies on track 5 or 7. Because the bar is a candidate like any other, the relations keep both landings ``M1_b`` from every other net, and no other net's Metal1 crosses the bar.
 
-The cell width is chosen inside the model, from the devices' own extent up to the number of extra sites given in the template's ``[solver]`` section. A candidate that would come closer to the right side than its rule space can only be used where the chosen width leaves room for it. The model is solved twice, as two stages of the report:
+The router first negotiates a routing, as PathFinder does for FPGAs. Each net in turn is grown as a tree from its first terminal to the nearest terminal not yet reached, by a shortest-path search whose cost for a candidate rises with the other nets that claim it or a candidate in conflict with it, and with a history of past conflicts. A lone Metal1 node gets a wire of its own and two close shapes of one net get their bridge. The nets are routed again until no conflict is left or the template's ``rounds`` are spent, at each width in turn. Negotiation takes well under a second per placement.
+
+The negotiated routing is then handed whole to a CP-SAT model as a hint, flows included. In that model each candidate carries at most one net, and each net is a single-commodity flow from its first terminal to the others, so every terminal is joined to the first through candidates of that net. A Metal1 node must be used with a wire or a pin unless it only lands on a fixed Metal1 shape that already meets ``M1_d``. The cell width is chosen inside the model, from the devices' own extent up to the number of extra sites given in the template. The model is solved twice:
 
 .. list-table::
    :header-rows: 1
@@ -177,23 +183,46 @@ The cell width is chosen inside the model, from the devices' own extent up to th
    * - stage
      - what it solves
    * - ``route.find``
-     - any routing at any allowed width, with no objective and no linear relaxation, because CP-SAT's cost-driven search rarely reaches the first solution of a crowded cell
+     - any routing at any allowed width, with no objective and no linear relaxation. It starts from the negotiated routing and checks it, and without one it searches on its own.
    * - ``route``
-     - the fewest sites first and then the least wiring cost, starting from the routing that ``route.find`` found, on a budget of its own. CP-SAT interleaves its subsolvers on the one worker, so that large neighbourhood search can rework the first routing, which is full of detours.
+     - the fewest sites first and then the least wiring cost, starting from the routing that ``route.find`` found. CP-SAT interleaves its subsolvers on the one worker, so that large neighbourhood search can rework that routing.
 
-The report gives the ``route`` stage's bound in sites (``sites_bound``), so you can see whether a narrower cell has been ruled out. When ``sites_bound`` is below the drawn width, a narrower routing was neither found nor proven impossible within the budget.
+The report gives the ``route`` stage's bound in sites (``sites_bound``), so you can see whether a narrower cell has been ruled out. Each net's connection holds under an assumption literal, and when ``route.find`` proves that no routing exists, the message names the nets of the solver's core.
 
-Each net's connection holds under an assumption literal. When ``route.find`` proves that no routing exists (INFEASIBLE), the message names the nets of the solver's core, the set of nets that cannot all be connected together.
+After drawing, drape checks every signal pin again on the drawn shapes. A pin needs at least two Via1 landings on the Metal2 grid whose Metal1 enclosure lies on the pin's own metal and keeps ``M1_b`` from every other net and from the cell sides. A cell that fails this check is not written.
 
 Solver settings
 ---------------
 
-Both models are solved by CP-SAT with one worker, a fixed seed and a limit on deterministic time. Deterministic time counts work rather than seconds, so the same input gives the same GDS and LEF with the same OR-Tools build, whatever the load of the machine. The template's ``[solver]`` section sets the seed, ``deterministic_time`` for the placement and the ``route`` stage, and ``find_deterministic_time`` for the ``route.find`` stage, which stops as soon as it has a routing. ``--deterministic-time`` overrides both limits.
+Every CP-SAT model runs with one worker, a fixed seed and a limit on deterministic time, and the negotiation has no randomness at all. Deterministic time counts work rather than seconds, so the same input gives the same GDS and LEF with the same OR-Tools build, whatever the load of the machine. The template's ``[solver]`` section holds the settings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - key
+     - meaning
+   * - ``seed``
+     - CP-SAT's random seed
+   * - ``deterministic_time``
+     - limit of the placement stage and of the ``route`` stage, in deterministic seconds
+   * - ``find_deterministic_time``
+     - limit of the ``route.find`` stage, which stops as soon as it has a routing
+   * - ``extra_sites``
+     - sites beyond the devices' own extent that routing may add
+   * - ``rounds``
+     - negotiation iterations at each width
+   * - ``attempts``
+     - placements probed at most
+
+``--deterministic-time`` overrides both limits.
 
 Drawing
 -------
 
 The routed shapes are completed with the VSS and VDD rails at the chosen width, the pSD and NWell bands of the PMOS row, and the cell outline on prBoundary. The PMOS pSD band stops half a ``pSD_b`` short of the top edge, so that it keeps ``pSD_b`` from the band of the mirrored row above.
+
+A cell without devices is drawn at the width that ``--sites`` gives, one site by default. The fill cells ``drape_fill_1`` and ``drape_fill_2`` are drawn so, with the rails and the NWell band across their whole width, so that the band runs on through the gap that they fill.
 
 For the tap cell (``--ties``), drape draws a row of substrate contacts inside the cell next to each rail, with pSD over the VSS tie and NWell over the VDD tie, and a Metal1 patch from the rail over the contacts as part of the rail's pin. The tie Activ keeps half an ``Act_b`` from the cell sides, so that two taps abut in a row, and its pSD keeps half a ``pSD_b`` from the rail edge, so that the ties of two rows never touch. The tap is therefore 2 sites (0.96 um) wide. Every pin, the rails included, is drawn on Metal1 drawing and Metal1 pin with a text label of its net. The GDS layer numbers come from the deck's layer definitions.
 
@@ -202,7 +231,7 @@ A port is an input when it reaches only gates or is a clock, an output when it r
 Outputs
 -------
 
-The GDS and LEF writers are part of drape. The LEF macro has CLASS CORE, its SIZE, SITE ``DrapeSite``, SYMMETRY X Y, every pin's Metal1 shapes with its direction, the rails as ABUTMENT shapes with USE POWER or USE GROUND, every other pin (the clock pin included) with USE SIGNAL, and OBS for every other Metal1 and Metal2 shape.
+The GDS and LEF writers are part of drape. The LEF macro has its class (CORE, CORE WELLTAP for the tap and CORE SPACER for the fillers), its SIZE, SITE ``DrapeSite`` and SYMMETRY X Y. Each pin's PORT holds every Metal1 shape of its net, so the block router sees the whole net as the pin. The rails are ABUTMENT shapes with USE POWER or USE GROUND, and every other pin, the clock pin included, has USE SIGNAL. OBS holds only the Metal1 of inner nets, because a pin's own metal under OBS reads to the block router as a short to the pin.
 
 The JSON report contains the cell's sites, width and area, the solver settings, and one entry for each solver stage:
 
@@ -212,8 +241,12 @@ The JSON report contains the cell's sites, width and area, the solver settings, 
 
    * - field
      - meaning
+   * - ``attempt``, ``stage``
+     - the placement attempt and the stage (``place``, ``route.negotiate``, ``route.find``, ``route``)
    * - ``status``
-     - CP-SAT's status, ``OPTIMAL`` or ``FEASIBLE`` in a written report
+     - CP-SAT's status, ``OPTIMAL`` or ``FEASIBLE`` in a written report, and ``ROUTED`` or ``UNROUTED`` for a negotiation
+   * - ``iterations``
+     - the negotiation's iterations over every width it tried
    * - ``objective``, ``bound``, ``gap``
      - the objective reached, the best proven bound and the relative gap between them
    * - ``deterministic_time``
@@ -221,7 +254,7 @@ The JSON report contains the cell's sites, width and area, the solver settings, 
    * - ``branches``, ``conflicts``, ``variables``, ``constraints``
      - the size of the model and of the search
 
-The report also lists the binding rules, the rules whose values set a distance of the drawn cell exactly, each with its value in nanometres and where it binds, and every rule value that was read. A stage that ends ``FEASIBLE`` is written like an optimal one, and its gap is reported.
+The report also gives ``metal2_shapes``, the number of Metal2 shapes in the cell, and lists the binding rules, the rules whose values set a distance of the drawn cell exactly, each with its value in nanometres and where it binds, and every rule value that was read. A stage that ends ``FEASIBLE`` is written like an optimal one, and its gap is reported.
 
 Failure
 -------
