@@ -204,30 +204,34 @@ if {[catch {check_placement -verbose} message]} {
   fail "check_placement: $message"
 }
 
-# Check row orientations of every logic master
-set orientations [dict create]
-foreach inst [$block getInsts] {
-  dict lappend orientations [[$inst getMaster] getName] [$inst getOrient]
-}
-foreach lib [$db getLibs] {
-  foreach master [$lib getMasters] {
-    set name [$master getName]
-    if {![string match CORE* [$master getType]] || $name eq $tap_master || $name in $fill_masters} {
-      continue
-    }
-    if {![dict exists $orientations $name]} {
-      fail "$name is not used in $design"
-    }
-    set seen [dict get $orientations $name]
-    foreach {orient row} {R0 N MX FS} {
-      set count [llength [lsearch -all -exact $seen $orient]]
-      if {$count == 0} {
-        fail "no $name is placed in an $row row"
+# Check row orientations of every logic master, and after filling of every row cell
+proc check_orientations {with_fill} {
+  set orientations [dict create]
+  foreach inst [$::block getInsts] {
+    dict lappend orientations [[$inst getMaster] getName] [$inst getOrient]
+  }
+  foreach lib [$::db getLibs] {
+    foreach master [$lib getMasters] {
+      set name [$master getName]
+      set filler [expr {$name eq $::tap_master || $name in $::fill_masters}]
+      if {![string match CORE* [$master getType]] || $filler != $with_fill} {
+        continue
       }
-      puts "flow: $name placed $count times in $row rows"
+      if {![dict exists $orientations $name]} {
+        fail "$name is not used in $::design"
+      }
+      set seen [dict get $orientations $name]
+      foreach {orient row} {R0 N MX FS} {
+        set count [llength [lsearch -all -exact $seen $orient]]
+        if {$count == 0} {
+          fail "no $name is placed in an $row row"
+        }
+        puts "flow: $name placed $count times in $row rows"
+      }
     }
   }
 }
+check_orientations 0
 
 # Check every row for a tie within the latch-up distance
 proc row_insts {block row} {
@@ -309,6 +313,7 @@ foreach row [$block getRows] {
     fail "row [$row getName] is [expr {double($width - $covered) / $dbu}] um short of full after filling"
   }
 }
+check_orientations 1
 
 # Sum the cell areas
 foreach kind {logic tap fill} {

@@ -31,7 +31,7 @@ The ``allcells`` block is a small circuit that uses every row cell of the librar
      - supply
      - Metal4 straps of the supply grid
 
-The netlist is ``block/allcells.v``. It is structural Verilog written by hand, and it grows with each landed row cell.
+The netlist is ``block/allcells.v``, structural Verilog kept as source, and it grows with each landed row cell.
 
 Flow
 ----
@@ -44,20 +44,20 @@ The steps that follow are:
 
 #. ``tapcell`` inserts ``drape_tap`` at a distance derived from the PDK's latch-up rules (LU.a and LU.b, read from the rule deck's JSON values).
 #. ``pdngen`` connects VDD and VSS globally, lays Metal1 followpins on the rails and Metal4 straps with via stacks down to them, and makes the straps the block's supply pins.
-#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements, and ``detailed_placement`` and ``check_placement`` follow.
+#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements, and ``detailed_placement`` follows. Where every instance of a logic cell has landed in rows of one orientation, the last of them by name is fixed in the next row of the other orientation and the rows are legalised again, so that each cell is routed in both orientations. ``check_placement`` then checks the result.
 #. ``global_route`` and ``detailed_route`` route the signals on Metal2 to Metal5, with seed 42 and at most 64 iterations.
 #. ``filler_placement`` fills every gap with ``drape_fill_1`` and ``drape_fill_2``, because an empty gap between the NWell overhangs of two cells leaves an NW.b1 notch.
 
 The flow stops with a non-zero exit status when any of its own checks fails:
 
-* every logic cell of the LEFs read is placed at least once in an N row and once in an FS row,
+* every logic cell of the LEFs read is placed at least once in an N row and once in an FS row, and after filling so is every tap and fill cell,
 * every row holds a tap, and no cell is further from its nearest tap in the same row than the latch-up distance (measured conservatively, from the tap's far side to the cell's far side),
 * every row is filled to its full width after filling,
 * the detailed router ends with no violation.
 
 An error of any OpenROAD command, such as a pin without an access point (DRT-0073), stops the flow as well.
 
-``block/gds.py`` then reads the routed DEF into KLayout with the PDK's layer map and fills every placed cell with the GDS that drape has drawn, so no LEF abstract and no PDK cell reaches the block. Every block pin is written on its metal's pin layer with its name on the text layer (for example Metal2 10/2 and 10/25), where LVS looks for ports. The script fails when a placed cell has no drawn GDS or a port has no label.
+``block/gds.py`` then reads the routed DEF into KLayout with the PDK's layer map and fills every placed cell with the GDS that drape has drawn, so no LEF abstract and no PDK cell reaches the block. Every block pin is written on its metal's pin layer with its name on the text layer (for example Metal2 10/2 and 10/25), where LVS looks for ports. The LEFs are passed to KLayout by absolute path, because it resolves a relative path from the DEF's folder and, when it finds no macro, places an FS row's cells one row too low. The script fails when a placed cell has no drawn GDS, when two cell outlines overlap, or when a port has no label.
 
 Running the flow
 ----------------
@@ -101,50 +101,35 @@ To judge the block, run:
 Results
 -------
 
-The fill cells were not drawn yet when these runs were made, so every run used temporary copies of a one-site and a two-site fill cell (rails and NWell only) that are not part of the repository. The flow itself reads the LEFs that drape writes. With the landed views the detailed router stops at pin access, so the routed figures come from LEF copies in which the obstructions were cut down, while the block GDS still holds the cells as drawn.
+The figures come from ``make`` and ``signoff run signoff/drape.toml`` at commit b2be3bc on 2026-12-22, with the LEF and GDS views that drape had just drawn.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 35 65
 
    * - figure
      - value
-     - run
-   * - detailed route
-     - stops with DRT-0073, no access point for ``drape_inv_1`` A, ``drape_pal_inv_vpcb`` A and ``drape_pal_inv_vpc`` A_N
-     - ``make block`` with the landed LEFs
-   * - detailed route
-     - stops with DRT-0073, no access point for ``drape_pal_inv_vpcb`` Y_N
-     - ``make block`` with LEF copies whose OBS lacks every Metal2 shape and every Metal1 shape that touches a pin of the same cell
    * - die
      - 33.60 x 40.32 um
-     - ``make block`` with the copies above, from which also every OBS Metal1 shape closer than 0.18 um to a Via1 landing on a pin was removed (the run below)
    * - core
      - 20.16 x 20.16 um, 4 rows
-     - the same run
    * - cells
-     - 14 logic, 6 taps, 39 fillers
-     - the same run
+     - 14 logic, 6 taps, 42 fillers
    * - utilisation
-     - 56.0 % (logic 48.8 %, taps 7.1 %)
-     - the same run
+     - 53.6 % (logic 46.4 %, taps 7.1 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 322.18 um
-     - the same run
+     - 241.29 um
    * - signal vias
-     - 92
-     - the same run
-   * - route violations
-     - 0
-     - the same run
+     - 83
+   * - detailed-route violations
+     - 0 (one after the first iteration, none after the second)
    * - flow time
-     - 1.0 s, and 3.0 s for ``make block`` with the GDS
-     - the same run
-   * - ``routed`` DRC
-     - M1.b 37, M2.b 25, V1.a 5, all inside cells where a router Via1 landing meets the cell's own Metal1, Metal2 or Via1
-     - ``signoff run signoff/drape.toml --only routed -v`` on the same run's GDS
-   * - ``routed`` LVS
-     - ports VPC and VPCB, VPC and Y, VPC and Y_N shorted
-     - the same, with a temporary configuration that lists the temporary fill cells
+     - 1.2 s for the OpenROAD script, about 3 s for ``make block`` with the GDS
+   * - ``routed``
+     - passes: every row cell as now drawn, KLayout DRC with no violation, LVS with 60 devices matched
+   * - orientations
+     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 1 N and 3 FS, ``drape_pal_inv_vpcb`` 3 N and 1 FS, ``drape_tap`` 3 and 3, ``drape_fill_1`` 4 and 2, ``drape_fill_2`` 21 and 15
 
-The DRC and LVS failures are expected of the cut-down copies, because the router was told that the space held by the cells' Metal2 and Via1, and by Metal1 next to the pins, was free. They show where the cells must change. A Via1 landing has a Metal1 enclosure of 0.29 by 0.21 um, so a pin bar 0.16 um tall pushes the landing's metal past the bar and closer than M1.b (0.18 um) to the cell's other Metal1. A pin bar must therefore be at least 0.21 um tall and keep 0.18 um to the cell's other Metal1 over the length of both landings, and a cell must hold no Metal2 and no Via1 of its own.
+No pin was hard to reach for the router. The first detailed-route iteration left one violation, which the second removed.
+
+The first landing's views did not route. The detailed router stopped at pin access (DRT-0073) for ``drape_inv_1`` A, ``drape_pal_inv_vpcb`` A and ``drape_pal_inv_vpc`` A_N, because the LEF listed each pin's own Metal1 again under OBS and the cells routed on Metal2. The review table of the Design review page lists these causes with their fixes.

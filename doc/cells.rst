@@ -64,47 +64,69 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - VDD VSS
      - drawn
    * - ``drape_fill_1``, ``drape_fill_2``
-     - rails and NWell only
+     - rails and the NWell band only, one and two sites wide
      - VDD VSS
-     - not built yet
+     - drawn
 
 Every cell that is not built yet has a row on the pending list, as described on the Sign-off page. Device sizes are not final until the sizing study has run.
+
+Pins
+----
+
+Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 0.77 um long. It holds two Via1 landings on the block's Metal2 grid, at multiples of 0.48 um from the cell's origin, and each landing keeps ``M1_b`` from every other net, so a block router can reach the pin from either Metal2 track. No other net's Metal1 crosses a pin bar. The clock pin of a power-clocked cell lies on the track of its phase, and no other pin lies on track 5 or 7. In the LEF view each pin holds every Metal1 shape of its net, and the obstructions hold only the Metal1 of the cell's inner nets. No cell holds Metal2.
 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` on 2026-12-22.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit fde4a7f on 2026-12-22, on 8 cores with the cells drawn in parallel.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 14 14 30
+   :widths: 26 8 12 12 10 32
 
    * - cell
      - sites
      - width (um)
      - area (um2)
+     - Metal2 shapes
      - routing
    * - ``drape_inv_1``
      - 3
      - 1.44
      - 7.26
-     - proven fewest sites and least wiring (``route`` OPTIMAL)
+     - 0
+     - fewest sites and least wiring proven (``route`` OPTIMAL)
    * - ``drape_pal_inv_vpc``
      - 8
      - 3.84
      - 19.35
-     - ``route`` FEASIBLE, 7 sites not ruled out, 19 Metal2 wires
+     - 0
+     - ``route`` FEASIBLE, 6 and 7 sites not ruled out
    * - ``drape_pal_inv_vpcb``
-     - 8
-     - 3.84
-     - 19.35
-     - ``route`` FEASIBLE, 7 sites not ruled out, 24 Metal2 wires
+     - 7
+     - 3.36
+     - 16.93
+     - 0
+     - ``route`` FEASIBLE, 6 sites not ruled out
    * - ``drape_tap``
      - 2
      - 0.96
      - 4.84
+     - 0
+     - no routing
+   * - ``drape_fill_1``
+     - 1
+     - 0.48
+     - 2.42
+     - 0
+     - no routing
+   * - ``drape_fill_2``
+     - 2
+     - 0.96
+     - 4.84
+     - 0
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has six devices, two of them cross-coupled, and uses more Metal2 than a dense layout needs. Fewer Metal2 wires are open work on the pending list.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has six devices, two of them cross-coupled, and its phases differ in width because the clock pin of ``_vpc`` lies on track 5, next to the NMOS row, where it blocks more of the channel than the ``_vpcb`` pin on track 7. Negotiation routed no placement of the PAL inverter at 6 sites, and the ``route`` stage proved no narrower width within its limit, so both phases may still shrink.
 
 Pictures of the drawn cells will be added in a later issue.

@@ -42,6 +42,8 @@ The last line of the run is the verdict:
 
 The checks that apply to this library are ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original``, ``routed``, ``logic``, ``liberty``, ``arcs``, ``spec``, ``rebuilt``, ``goals``, ``faults`` and ``lock``. ``signoff help checks`` describes each of them.
 
+The ``routed`` check judges the ``allcells`` block that ``make`` places and routes with OpenROAD (see :ref:`blocks`). It requires every row cell, as now drawn, in the block, and it runs the PDK's DRC and LVS on the block GDS.
+
 Committed views
 ---------------
 
