@@ -101,7 +101,7 @@ To judge the block, run:
 Results
 -------
 
-The figures come from ``make`` and ``signoff run signoff/drape.toml`` at commit b2be3bc on 2026-12-22, with the LEF and GDS views that drape had just drawn.
+The block figures come from ``make block`` at commit 839b2e4 on 2026-12-22, with the LEF and GDS views that drape had just drawn. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` at commit fde4a7f, whose block had the same cells, wire length and vias.
 
 .. list-table::
    :header-rows: 1

@@ -256,7 +256,64 @@ The JSON report contains the cell's sites, width and area, the solver settings, 
 
 The report also gives ``metal2_shapes``, the number of Metal2 shapes in the cell, and lists the binding rules, the rules whose values set a distance of the drawn cell exactly, each with its value in nanometres and where it binds, and every rule value that was read. A stage that ends ``FEASIBLE`` is written like an optimal one, and its gap is reported.
 
+Benchmark
+---------
+
+``make benchmark`` draws every cell one at a time into ``build/benchmark/`` and prints a table from the JSON reports. It is a measurement, not a test, so nothing fails on a slow run. The columns are the cell's sites and width, the ``route`` stage's bound in sites, the number of Metal2 shapes, the attempt that was drawn out of those probed, the status of each stage of that attempt, the deterministic units of every stage together, and the wall seconds of the whole run. The table below comes from ``make benchmark`` at commit b2be3bc on 2026-12-22, on a machine with 8 cores and no other load from this project's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 9 9 8 10 19 8 8
+
+   * - cell
+     - sites
+     - width (um)
+     - sites bound
+     - Metal2
+     - attempt
+     - place, negotiate, find, route
+     - units
+     - wall (s)
+   * - ``drape_pal_inv_vpc``
+     - 8
+     - 3.84
+     - 6
+     - 0
+     - 10 of 24
+     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 11.7
+     - 86.6
+   * - ``drape_pal_inv_vpcb``
+     - 7
+     - 3.36
+     - 6
+     - 0
+     - 1 of 24
+     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 11.5
+     - 75.4
+   * - ``drape_inv_1``
+     - 3
+     - 1.44
+     - 3
+     - 0
+     - 1 of 1
+     - OPTIMAL ROUTED OPTIMAL OPTIMAL
+     - 1.6
+     - 4.0
+   * - ``drape_tap``, ``drape_fill_1``, ``drape_fill_2``
+     - 2, 1, 2
+     - 0.96, 0.48, 0.96
+     - 
+     - 0
+     - 
+     - no solver stage
+     - 0.0
+     - 0.0
+
+The six cells take 24.8 units and 166 s in all. The landed drape drew each PAL phase in about 100 units and 180 to 260 s, with 19 and 24 Metal2 wires, and 600 units gave the same objective as 60. With negotiation, the ``route`` stage gains little from more work. Three runs of drape on ``drape_pal_inv_vpcb`` with template copies whose ``route`` limits were 60, 10 and 5 units, made on 2026-12-22 while the limit was chosen, reached wiring costs of 17855, 17895 and 17909 at 7 sites, in 179, 74 and 52 s, so the template sets 10. Of the PAL inverter's wall time, about 25 s is the ``route`` stage and most of the rest is building the candidate grid and its relations once for each of the 24 placements probed. Negotiation itself takes well under a second for each placement.
+
 Failure
 -------
 
-A stage that ends UNKNOWN, INFEASIBLE or MODEL_INVALID fails the cell. drape then prints the stage and its status, exits non-zero and writes no GDS, LEF or report, so a cell that the solver did not decide never reaches sign-off. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
+A CP-SAT stage that ends UNKNOWN, INFEASIBLE or MODEL_INVALID fails the cell. drape then prints the stage and its status, exits non-zero and writes no GDS, LEF or report, so a cell that the solver did not decide never reaches sign-off. A negotiation that ends ``UNROUTED`` only moves drape on to the next placement, and where no placement is routed, CP-SAT decides on the first. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
