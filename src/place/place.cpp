@@ -239,8 +239,9 @@ bool Placer::next() {
   try {
     response = solveStage(model_->model, cell_.solver, "place", report);
   } catch (StageError &error) {
+    // a later proposal that fails only ends the loop, since earlier ones may have routed
     error.report.attempt = report.attempt;
-    if (error.report.status == "INFEASIBLE" && model_->proposals > 1) {
+    if (model_->proposals > 1) {
       cell_.stages.push_back(error.report);
       return false;
     }

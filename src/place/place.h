@@ -13,7 +13,7 @@ public:
   explicit Placer(CellContext &cell);
   ~Placer();
 
-  // Place every finger by the next best placement not yet tried; false when none is left
+  // Place every finger by the next best placement not yet tried; false when no later one is found
   bool next();
 
   // Record the current placement as tried, with its mirror and dual-rail twins
