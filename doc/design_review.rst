@@ -98,7 +98,7 @@ A second review of the plan, made by reading the plan and the specification, fou
 Review of the changes after the first landing
 ---------------------------------------------
 
-The first landing was tried as a library user would try it, and the plan was changed where the trials failed. OpenROAD was run on the landed LEF views in a block of eight PAL inverters and four CMOS inverters, and its detailed router stopped at pin access (DRT-0073) for ``drape_inv_1`` A, ``drape_pal_inv_vpc`` A_N and ``drape_pal_inv_vpcb`` A. The changed plan was then reviewed again, with the findings 9 to 13 below. The first four rows are the causes that the OpenROAD trial showed.
+The first landing was tried as a library user would try it, and the plan was changed where the trials failed. OpenROAD was run on the landed LEF views in a block of eight PAL inverters and four CMOS inverters, and its detailed router stopped at pin access (DRT-0073) for ``drape_inv_1`` A, ``drape_pal_inv_vpc`` A_N and ``drape_pal_inv_vpcb`` A. The changed plan then went to a second review, whose findings 9 to 13 are below. The first four rows are the causes that the OpenROAD trial showed.
 
 .. list-table::
    :header-rows: 1

@@ -38,6 +38,11 @@ Shape strip(int64_t x) {
   return {Lay::Metal1, {x, 2000, x + 160, 3000}, "Y"};
 }
 
+// Left edge of a strip a given distance right of the second landing's Metal1 enclosure
+int64_t beyondSecondLanding(const Rules &rules, int64_t distance) {
+  return 960 + rules.length("V1_a") / 2 + rules.length("V1_c1") + distance;
+}
+
 std::vector<int64_t> landings(const Drawn &drawn, const Rules &rules) {
   auto found = pinAccess(drawn, rules, 480, 0);
   REQUIRE(found.size() == 1);
@@ -52,33 +57,26 @@ std::vector<int64_t> landings(const Drawn &drawn, const Rules &rules) {
 
 TEST_CASE("a pin whose landings keep M1_b from another net has two", "[access]") {
   Rules rules = Rules::fromKitRoot(kitRoot());
-  int64_t space = rules.length("M1_b");
-  int64_t padEnd = 960 + rules.length("V1_a") / 2 + rules.length("V1_c1");
-
   std::printf("access: another net exactly M1_b from the second landing\n");
   Drawn drawn = pinCell();
-  drawn.shapes.push_back(strip(padEnd + space));
+  drawn.shapes.push_back(strip(beyondSecondLanding(rules, rules.length("M1_b"))));
   CHECK((landings(drawn, rules) == std::vector<int64_t>{480, 960}));
   CHECK_NOTHROW(requireAccess(drawn, rules, 480, 0));
 }
 
 TEST_CASE("a pin whose second landing is one grid step too close is refused", "[access]") {
   Rules rules = Rules::fromKitRoot(kitRoot());
-  int64_t space = rules.length("M1_b");
-  int64_t padEnd = 960 + rules.length("V1_a") / 2 + rules.length("V1_c1");
-
   std::printf("access: another net one grid step inside M1_b of the second landing\n");
   Drawn drawn = pinCell();
-  drawn.shapes.push_back(strip(padEnd + space - rules.grid()));
+  drawn.shapes.push_back(strip(beyondSecondLanding(rules, rules.length("M1_b") - rules.grid())));
   CHECK(landings(drawn, rules) == std::vector<int64_t>{480});
   CHECK_THROWS_AS(requireAccess(drawn, rules, 480, 0), DrawError);
 }
 
 TEST_CASE("the closest other net decides, in either order", "[access]") {
   Rules rules = Rules::fromKitRoot(kitRoot());
-  int64_t space = rules.length("M1_b");
-  int64_t padEnd = 960 + rules.length("V1_a") / 2 + rules.length("V1_c1");
-  Shape clear = strip(padEnd + space), close = strip(padEnd + space - rules.grid());
+  Shape clear = strip(beyondSecondLanding(rules, rules.length("M1_b")));
+  Shape close = strip(beyondSecondLanding(rules, rules.length("M1_b") - rules.grid()));
   close.net = "Z";
 
   for (bool closeFirst : {false, true}) {

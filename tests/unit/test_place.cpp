@@ -38,16 +38,28 @@ void print(const char *what, const CellContext &cell) {
   std::printf("\n");
 }
 
+// A cell of the library with its frame, ready to be placed
+struct Setup {
+  Setup(const std::string &file, const std::string &name)
+      : rules(Rules::fromKitRoot(kitRoot())), tmpl(readTemplate(kSource + "/template/drape.toml")),
+        netlist(readNetlist(kSource + "/cells/" + file, name)),
+        cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}} {
+    cell.solver.seed = tmpl.seed;
+    cell.solver.deterministicTime = tmpl.deterministicTime;
+    cell.frame = makeFrame(cell);
+  }
+  Rules rules;
+  Template tmpl;
+  Netlist netlist;
+  CellContext cell;
+};
+
 } // namespace
 
 TEST_CASE("the PAL inverter's second placement is no twin of its first", "[place]") {
-  Rules rules = Rules::fromKitRoot(kitRoot());
-  Template tmpl = readTemplate(kSource + "/template/drape.toml");
-  Netlist netlist = readNetlist(kSource + "/cells/drape_pal_inv.spice", "drape_pal_inv");
-  CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
-  cell.solver.seed = tmpl.seed;
-  cell.solver.deterministicTime = tmpl.deterministicTime;
-  cell.frame = makeFrame(cell);
+  Setup setup("drape_pal_inv.spice", "drape_pal_inv");
+  CellContext &cell = setup.cell;
+  const Netlist &netlist = setup.netlist;
 
   Placer placer(cell);
   REQUIRE(placer.next());
@@ -82,13 +94,8 @@ TEST_CASE("the PAL inverter's second placement is no twin of its first", "[place
 }
 
 TEST_CASE("a cell without dual-rail ports has only its mirror twin", "[place]") {
-  Rules rules = Rules::fromKitRoot(kitRoot());
-  Template tmpl = readTemplate(kSource + "/template/drape.toml");
-  Netlist netlist = readNetlist(kSource + "/cells/drape_inv_1.spice", "drape_inv_1");
-  CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
-  cell.solver.seed = tmpl.seed;
-  cell.solver.deterministicTime = tmpl.deterministicTime;
-  cell.frame = makeFrame(cell);
+  Setup setup("drape_inv_1.spice", "drape_inv_1");
+  CellContext &cell = setup.cell;
 
   Placer placer(cell);
   REQUIRE(placer.next());
