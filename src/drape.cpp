@@ -110,7 +110,8 @@ int runDrape(const Options &options) {
             }
             if (probed.option == 0 && cell.slots == firstSlots)
               break;
-          } catch (const UnroutedError &) {
+          } catch (const RouteError &) {
+            // a placement that is not routed only moves the loop on
           }
           placer.exclude();
         }
