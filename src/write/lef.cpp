@@ -32,7 +32,7 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
   out << "  SYMMETRY X Y ;\n";
   out << "  SITE " << tmpl.siteName << " ;\n";
 
-  // each port holds every Metal1 shape of its net, and only inner nets are obstructions
+  // each port holds every Metal1 shape of its net; inner nets and any Metal2 are obstructions
   std::set<std::string> ports(drawn.ports.begin(), drawn.ports.end());
   for (const auto &port : drawn.ports) {
     const std::string &direction = drawn.directions.at(port);
@@ -55,7 +55,7 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
   for (Lay lay : {Lay::Metal1, Lay::Metal2}) {
     std::ostringstream rects;
     for (const auto &shape : drawn.shapes)
-      if (shape.lay == lay && !ports.count(shape.net))
+      if (shape.lay == lay && (lay == Lay::Metal2 || !ports.count(shape.net)))
         rects << "      " << rect(shape.rect) << "\n";
     if (!rects.str().empty())
       obstructions << "    LAYER " << layName(lay) << " ;\n" << rects.str();
