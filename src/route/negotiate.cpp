@@ -48,7 +48,6 @@ private:
   std::vector<std::vector<int>> covering_;  // node -> pin candidates over it
   std::vector<std::set<int>> banned_;       // nets an element may not carry beside a fixed shape
   std::map<int, std::vector<int>> terminalsOf_;
-  std::map<int, std::vector<int>> candidatesOf_;
   int netCount_ = 0;
 };
 
@@ -102,10 +101,8 @@ Negotiator::Negotiator(const Graph &graph) : g_(graph) {
     terminalsOf_[terminal.net].push_back(int(i));
     netCount_ = std::max(netCount_, terminal.net + 1);
   }
-  for (const auto &[net, candidates] : g_.pinChoices) {
-    candidatesOf_[net] = candidates;
-    netCount_ = std::max(netCount_, net + 1);
-  }
+  for (const auto &choice : g_.pinChoices)
+    netCount_ = std::max(netCount_, choice.first + 1);
   usage_.assign(size_t(netCount_), {});
 }
 

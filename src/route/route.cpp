@@ -1,13 +1,12 @@
-// Cell routing as one CP-SAT model
+// Cell routing on the grid
 #include "route/route.h"
 #include "route/graph.h"
 
 #include <algorithm>
-#include <cmath>
-#include <functional>
 #include <chrono>
-#include <cstdio>
+#include <cmath>
 #include <cstdlib>
+#include <functional>
 #include <set>
 
 namespace drape {
