@@ -231,7 +231,7 @@ A port is an input when it reaches only gates or is a clock, an output when it r
 Outputs
 -------
 
-The GDS and LEF writers are part of drape. The LEF macro has its class (CORE, CORE WELLTAP for the tap and CORE SPACER for the fillers), its SIZE, SITE ``DrapeSite`` and SYMMETRY X Y. Each pin's PORT holds every Metal1 shape of its net, so the block router sees the whole net as the pin. The rails are ABUTMENT shapes with USE POWER or USE GROUND, and every other pin, the clock pin included, has USE SIGNAL. OBS holds only the Metal1 of inner nets, because a pin's own metal under OBS reads to the block router as a short to the pin.
+The GDS and LEF writers are part of drape. The LEF macro has its class (CORE, CORE WELLTAP for the tap and CORE SPACER for the fillers), its SIZE, SITE ``DrapeSite`` and SYMMETRY X Y. Each pin's PORT holds every Metal1 shape of its net, so the block router sees the whole net as the pin. The rails are ABUTMENT shapes with USE POWER or USE GROUND, and every other pin, the clock pin included, has USE SIGNAL. OBS holds the Metal1 of inner nets and any Metal2, of which no landed cell has any. A pin's own Metal1 is never under OBS, because the block router reads that as a short to the pin.
 
 The JSON report contains the cell's sites, width and area, the solver settings, and one entry for each solver stage:
 
