@@ -2,7 +2,6 @@
 #include "place/place.h"
 
 #include <algorithm>
-#include <cstdlib>
 #include <map>
 #include <set>
 #include <string>
