@@ -14,7 +14,7 @@ PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync p
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 
-.PHONY: all deps drape cells block pictures benchmark views check test review signoff faultcell clean
+.PHONY: all deps drape cells block pictures benchmark views check test review bench bench-extracted sizing signoff faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -44,13 +44,16 @@ $(DRAPE): $(SOURCES) | deps
 # Draw every cell
 cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/cells/$(cell).spice) build/lef/drape_site.lef
 
-build/cells/drape_pal_inv_vpc.spice: cells/drape_pal_inv.spice
+# Phase variants of the power-clocked cells: PC renamed in the schematic, never from the layout
+PHASED := drape_pal_inv drape_lpal_inv drape_lpal_and2 drape_lpal_xor2
+PHASED_SCHEMATICS := $(foreach cell,$(PHASED),build/cells/$(cell)_vpc.spice build/cells/$(cell)_vpcb.spice)
+$(foreach cell,$(PHASED),build/cells/$(cell)_vpc.spice): build/cells/%_vpc.spice: cells/%.spice
 	@mkdir -p $(@D)
-	sed -e 's/\bPC\b/VPC/g' -e 's/^\.subckt drape_pal_inv /.subckt drape_pal_inv_vpc /' $< > $@
+	sed -e 's/\bPC\b/VPC/g' -e 's/^\.subckt $* /.subckt $*_vpc /' $< > $@
 
-build/cells/drape_pal_inv_vpcb.spice: cells/drape_pal_inv.spice
+$(foreach cell,$(PHASED),build/cells/$(cell)_vpcb.spice): build/cells/%_vpcb.spice: cells/%.spice
 	@mkdir -p $(@D)
-	sed -e 's/\bPC\b/VPCB/g' -e 's/^\.subckt drape_pal_inv /.subckt drape_pal_inv_vpcb /' $< > $@
+	sed -e 's/\bPC\b/VPCB/g' -e 's/^\.subckt $* /.subckt $*_vpcb /' $< > $@
 
 build/cells/%.spice: cells/%.spice
 	@mkdir -p $(@D)
@@ -121,7 +124,7 @@ faultcell: deps drape
 	rm -f build/gds/$(CELL).gds
 	$(MAKE) build/gds/$(CELL).gds
 
-check: test review signoff
+check: test review bench signoff
 
 test: drape
 	ctest --test-dir $(CMAKE_TREE) --output-on-failure
@@ -129,6 +132,27 @@ test: drape
 
 review:
 	bash bench/review/check.sh
+
+# Circuit benches on the schematics, reduced for CI; `make sizing` runs the whole sweep
+bench: $(PHASED_SCHEMATICS) bench-extracted
+	python3 bench/sizing.py --list ci
+	python3 bench/hold.py
+
+sizing:
+	python3 bench/sizing.py --list cases --json build/bench/cases.json
+	python3 bench/sizing.py --list sweep --json build/bench/sweep.json
+	python3 bench/sizing_table.py build/bench/cases.json build/bench/sweep.json > doc/sizing_table.rst
+
+# PAL chain on the netlists that signoff extracts, at the cases that the landed core failed
+EXTRACTED_PAL := build/extracted/drape_pal_inv_vpc.spice build/extracted/drape_pal_inv_vpcb.spice
+
+$(EXTRACTED_PAL) &: build/gds/drape_pal_inv_vpc.gds build/gds/drape_pal_inv_vpcb.gds build/cells/drape_pal_inv_vpc.spice build/cells/drape_pal_inv_vpcb.spice
+	signoff extract signoff/drape.toml drape_pal_inv_vpc drape_pal_inv_vpcb
+
+bench-extracted: $(EXTRACTED_PAL)
+	$(foreach case,ff:25 ff:125,python3 bench/chain.py --chain pal $(foreach netlist,$(EXTRACTED_PAL),--netlist $(netlist)) \
+	  --cell-vpc drape_pal_inv_vpc --cell-vpcb drape_pal_inv_vpcb --corner $(word 1,$(subst :, ,$(case))) \
+	  --temp $(word 2,$(subst :, ,$(case))) --load 5f --run build/bench/extracted/$(subst :,_,$(case)) --require-pass &&) true
 
 signoff: cells
 	signoff run signoff/drape.toml

@@ -2,13 +2,7 @@ LPAL inverter hold with swapped inputs
 
 * load the typical models
 .lib $PDK_ROOT/$PDK/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../../cells/drape_pal_inv.spice
-
-* wrap the PAL inverter with the MODE head switch
-.subckt lpal_inv_bench A A_N Y Y_N PC MODE VDD VSS
-Xcore A A_N Y Y_N pcint VDD VSS drape_pal_inv
-Xhead pcint MODE PC VDD sg13_lv_pmos w=1u l=0.13u
-.ends
+.include ../../cells/drape_lpal_inv.spice
 
 * drive the supply and power clock
 Vvdd vdd 0 1.2
@@ -16,11 +10,12 @@ Vpc pc 0 PWL(0 0 12.5n 1.2)
 
 * hold from 12.5 ns, then swap the inputs at 14.6 ns
 Vmode mode 0 PWL(0 0 12.5n 0 12.6n 1.2)
+Vmode_n mode_n 0 PWL(0 1.2 12.5n 1.2 12.6n 0)
 Va a 0 PWL(0 0 14.6n 0 15.6n 1.2)
 Va_n a_n 0 PWL(0 1.2 14.6n 1.2 15.6n 0)
 
 * place the cell and its loads
-Xdut a a_n y y_n pc mode vdd 0 lpal_inv_bench
+Xdut a a_n mode mode_n y y_n pc vdd 0 drape_lpal_inv
 Cy y 0 10f
 Cy_n y_n 0 10f
 

@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+# Power-clocked chain bench
+
+import argparse
+import json
+import math
+import os
+import random
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import BenchError, energy, judge, read_table, value_at  # noqa: E402
+
+CORNERS = {
+    "tt": ("mos_tt", 1.2),
+    "ss": ("mos_ss", 1.08),
+    "ff": ("mos_ff", 1.32),
+}
+
+CLOCK_HZ = 20e6
+DATA_PERIOD = 1 / CLOCK_HZ
+CLOCK_PERIOD = 4 * DATA_PERIOD
+MODE_EDGE = 0.2e-9
+MODE_LINES = ("mode1", "mode2", "mode1_n", "mode2_n")
+
+
+class Chain:
+    def __init__(self, kind, cells, stages=8, periods=12, seed=1, inner_load=5e-15,
+                 end_load=100e-15, corner="tt", temp=25, netlists=(), judge_from=1, energy_periods=8):
+        if kind not in ("pal", "lpal"):
+            raise BenchError(f"unknown chain {kind}")
+        if corner not in CORNERS:
+            raise BenchError(f"unknown corner {corner}")
+        if stages < 2 or periods <= energy_periods or energy_periods < 1:
+            raise BenchError("a chain needs two stages and more periods than it measures")
+        self.kind = kind
+        self.cells = cells
+        self.stages = stages
+        self.periods = periods
+        self.seed = seed
+        self.inner_load = inner_load
+        self.end_load = end_load
+        self.corner = corner
+        self.temp = temp
+        self.netlists = list(netlists)
+        self.judge_from = judge_from
+        self.energy_periods = energy_periods
+        self.section, self.vdd = CORNERS[corner]
+        self.stop = periods * CLOCK_PERIOD
+
+        # Draw one bit for every VPCB pulse, including the one at time zero
+        pulses = int(round(self.stop / DATA_PERIOD)) + 1
+        generator = random.Random(seed)
+        self.bits = [generator.randint(0, 1) for _ in range(pulses)]
+
+    # Phase and peak times of a stage; stage 0 is the input
+    def phase(self, stage):
+        return "vpcb" if stage % 2 == 0 else "vpc"
+
+    def peak(self, stage, index):
+        return index * DATA_PERIOD + (DATA_PERIOD / 2 if self.phase(stage) == "vpc" else 0.0)
+
+    # Mode line of a stage in the energy-saving scheme
+    def mode(self, stage):
+        return "clk" if stage <= self.stages // 2 else "clkb"
+
+    def active(self, stage, at):
+        if self.kind == "pal":
+            return True
+        # A stage runs while its mode line is low
+        clock_high = (at % CLOCK_PERIOD) >= CLOCK_PERIOD / 2
+        return not clock_high if self.mode(stage) == "clk" else clock_high
+
+    # Logic value and activity at each peak; a value is None until defined
+    def expected(self):
+        count = int(round(self.stop / DATA_PERIOD)) + 1
+        values = {0: {self.peak(0, index): (bit, True) for index, bit in enumerate(self.bits)}}
+        for stage in range(1, self.stages + 1):
+            values[stage] = {}
+            value = None
+            for index in range(count):
+                at = self.peak(stage, index)
+                if at > self.stop:
+                    break
+                live = self.active(stage, at - DATA_PERIOD / 4)
+                if live:
+                    source = self.latest(values[stage - 1], at - DATA_PERIOD / 2)
+                    value = None if source is None else 1 - source
+                values[stage][at] = (value, live)
+        return values
+
+    @staticmethod
+    def latest(stage_values, before):
+        times = [at for at in stage_values if at <= before + 1e-15]
+        if not times:
+            return None
+        return stage_values[max(times)][0]
+
+    # Nets of a stage
+    @staticmethod
+    def rails(stage):
+        return (f"s{stage}_y", f"s{stage}_yn")
+
+    def cell_line(self, stage):
+        phase = self.phase(stage)
+        name, ports = self.cells[phase]
+        true_in, false_in = self.rails(stage - 1)
+        true_out, false_out = self.rails(stage)
+        mode = "mode1" if self.mode(stage) == "clk" else "mode2"
+        nets = {
+            "A": true_in, "A_N": false_in, "Y": true_out, "Y_N": false_out,
+            "PC": phase, "VPC": "vpc", "VPCB": "vpcb",
+            "MODE": mode, "MODE_N": mode + "_n",
+            "VDD": "vdd", "VSS": "0",
+        }
+        try:
+            connected = [nets[port.upper()] for port in ports]
+        except KeyError as error:
+            raise BenchError(f"cell {name} has a port the chain cannot drive: {error}") from error
+        if self.kind == "pal" and "MODE" in [port.upper() for port in ports]:
+            raise BenchError(f"cell {name} has a MODE port, which a PAL chain does not drive")
+        if self.kind == "lpal" and "MODE" not in [port.upper() for port in ports]:
+            raise BenchError(f"cell {name} has no MODE port")
+        return f"X{stage} {' '.join(connected)} {name}"
+
+    # Write the deck
+    def deck(self, table):
+        vdd = self.vdd
+        models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                              "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+        osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
+                            "libs.tech", "ngspice", "osdi")
+        lines = [f"{self.kind} chain of {self.stages} stages, {self.corner} {vdd} V {self.temp} C",
+                 f".lib {models} {self.section}"]
+        lines += [f".include {os.path.abspath(path)}" for path in self.netlists]
+        lines += [f".temp {self.temp}", ""]
+
+        # Supply and power clocks, 180 degrees apart
+        lines += [f"Vvdd vdd 0 {vdd}",
+                  f"Vvpc vpc 0 SIN({vdd / 2} {vdd / 2} {CLOCK_HZ} 0 0 -90)",
+                  f"Vvpcb vpcb 0 SIN({vdd / 2} {vdd / 2} {CLOCK_HZ} 0 0 90)"]
+
+        # Mode lines, edges at VPCB peaks
+        half = CLOCK_PERIOD / 2
+        lines += [f"Vmode1 mode1 0 PULSE(0 {vdd} {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})",
+                  f"Vmode2 mode2 0 PULSE({vdd} 0 {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})",
+                  f"Vmode1_n mode1_n 0 PULSE({vdd} 0 {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})",
+                  f"Vmode2_n mode2_n 0 PULSE(0 {vdd} {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})"]
+
+        # Input bits, changing at VPCB troughs
+        points = [f"0 {self.bits[0]}"]
+        for index in range(1, len(self.bits)):
+            edge = index * DATA_PERIOD - DATA_PERIOD / 2
+            points.append(f"{edge:.6e} {self.bits[index - 1]} {edge + 1e-12:.6e} {self.bits[index]}")
+        lines += ["Vbit bit 0 PWL(" + " ".join(points) + ")"]
+
+        # Ideal dual-rail input that decays with VPCB
+        true_in, false_in = self.rails(0)
+        lines += [f"Bin_y {true_in} 0 V=v(vpcb)*v(bit)",
+                  f"Bin_yn {false_in} 0 V=v(vpcb)*(1-v(bit))",
+                  f"Cin_y {true_in} 0 {self.end_load}",
+                  f"Cin_yn {false_in} 0 {self.end_load}", ""]
+
+        # Stages and loads
+        for stage in range(1, self.stages + 1):
+            lines.append(self.cell_line(stage))
+            load = self.end_load if stage == self.stages else self.inner_load
+            for rail in self.rails(stage):
+                lines.append(f"C{rail} {rail} 0 {load}")
+        lines.append("")
+
+        probes = ["v(vpc)", "v(vpcb)", "v(vdd)", "i(vvpc)", "i(vvpcb)", "i(vvdd)"]
+        if self.kind == "lpal":
+            probes += [f"v({line})" for line in MODE_LINES] + [f"i(v{line})" for line in MODE_LINES]
+        for stage in range(1, self.stages + 1):
+            probes += [f"v({rail})" for rail in self.rails(stage)]
+        lines += [f".tran 0.05n {self.stop:.6e} 0 0.1n", "",
+                  ".control",
+                  f"pre_osdi {osdi}/psp103.osdi",
+                  f"pre_osdi {osdi}/psp103_nqs.osdi",
+                  "set num_threads=1",
+                  "set wr_singlescale",
+                  "set wr_vecnames",
+                  "run",
+                  f"wrdata {table} {' '.join(probes)}",
+                  ".endc", ".end"]
+        return "\n".join(lines) + "\n", probes
+
+    # Simulate and measure
+    def run(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        table = os.path.join(folder, "chain.data")
+        deck_text, probes = self.deck(table)
+        deck_path = os.path.join(folder, "chain.sp")
+        with open(deck_path, "w") as handle:
+            handle.write(deck_text)
+        if os.path.exists(table):
+            os.remove(table)
+        log_path = os.path.join(folder, "chain.log")
+        with open(log_path, "w") as log:
+            status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
+        if status != 0:
+            raise BenchError(f"ngspice failed with status {status}, see {log_path}")
+        with open(log_path) as log:
+            for line in log:
+                if "error" in line.lower() and "no error" not in line.lower():
+                    raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
+        return self.measure(read_table(table, probes))
+
+    def measure(self, data):
+        time = data["time"]
+        samples = []
+        expected = self.expected()
+        start = self.judge_from * CLOCK_PERIOD
+        for stage in range(1, self.stages + 1):
+            true_rail, false_rail = (f"v({rail})" for rail in self.rails(stage))
+            for at, (bit, live) in sorted(expected[stage].items()):
+                if bit is None or not live or at < start:
+                    continue
+                y = value_at(time, data[true_rail], at)
+                y_n = value_at(time, data[false_rail], at)
+                high, low = (y, y_n) if bit else (y_n, y)
+                samples.append({"stage": stage, "at": at, "high": high, "low": low})
+        if not samples:
+            raise BenchError("no peak was judged")
+        errors, levels = judge(samples, self.vdd / 2)
+
+        # Energy over the last periods, returned energy counted as negative
+        stop = self.stop
+        begin = stop - self.energy_periods * CLOCK_PERIOD
+        drawn = {}
+        for source, node in (("vpc", "vpc"), ("vpcb", "vpcb"), ("vdd", "vdd")):
+            drawn[source] = energy(time, data[f"v({node})"], data[f"i(v{source})"], begin, stop) / self.energy_periods
+        # Mode lines are ideal sources here, so their share is reported apart
+        mode = 0.0
+        if self.kind == "lpal":
+            for line in MODE_LINES:
+                mode += energy(time, data[f"v({line})"], data[f"i(v{line})"], begin, stop) / self.energy_periods
+        return {
+            "mode_energy_per_cycle_fj": mode * 1e15,
+            "errors": errors,
+            "judged": len(samples),
+            "levels": {str(stage): value for stage, value in sorted(levels.items())},
+            "energy_per_cycle_fj": {source: value * 1e15 for source, value in drawn.items()},
+            "energy_per_cycle_total_fj": sum(drawn.values()) * 1e15,
+            "wrong": [(sample["stage"], round(sample["at"] * 1e9, 3)) for sample in samples
+                      if sample["high"] <= self.vdd / 2 or sample["low"] >= self.vdd / 2][:20],
+        }
+
+
+# Ports of a subcircuit, continuation lines included
+def subckt_ports(path, name):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            ports = words[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port for port in ports if "=" not in port]
+    raise BenchError(f"{path} has no subcircuit {name}")
+
+
+def load(text):
+    value = text.strip().lower()
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    try:
+        farads = float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+    except (ValueError, IndexError) as error:
+        raise BenchError(f"load '{text}' is not a capacitance") from error
+    if not math.isfinite(farads) or farads < 0:
+        raise BenchError(f"load '{text}' is not a capacitance")
+    return farads
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--chain", choices=["pal", "lpal"], default="pal")
+    parser.add_argument("--netlist", action="append", required=True)
+    parser.add_argument("--cell", help="one subcircuit with port PC for both phases")
+    parser.add_argument("--cell-vpc")
+    parser.add_argument("--cell-vpcb")
+    parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
+    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--load", default="5f")
+    parser.add_argument("--periods", type=int, default=12)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--run", required=True)
+    parser.add_argument("--json")
+    parser.add_argument("--require-pass", action="store_true", help="exit non-zero on any wrong rail")
+    arguments = parser.parse_args()
+
+    try:
+        cells = {}
+        for phase in ("vpc", "vpcb"):
+            name = getattr(arguments, f"cell_{phase}") or arguments.cell
+            if not name:
+                raise BenchError(f"no cell for {phase}")
+            path = next((path for path in arguments.netlist
+                         if any(line.split()[:2] == [".subckt", name] for line in open(path) if line.strip())), None)
+            if path is None:
+                raise BenchError(f"no netlist holds {name}")
+            cells[phase] = (name, subckt_ports(path, name))
+        chain = Chain(arguments.chain, cells, periods=arguments.periods, seed=arguments.seed,
+                      inner_load=load(arguments.load), corner=arguments.corner, temp=arguments.temp,
+                      netlists=arguments.netlist)
+        print(f"chain: {arguments.chain} at {arguments.corner} {arguments.temp} C, inner load {arguments.load}")
+        result = chain.run(arguments.run)
+    except BenchError as error:
+        print(f"chain: FAIL, {error}")
+        return 2
+    if arguments.json:
+        with open(arguments.json, "w") as handle:
+            json.dump(result, handle, indent=1)
+    for stage, level in result["levels"].items():
+        print(f"chain: stage {stage}, highest low {level['highest_low']:.3f} V, lowest high {level['lowest_high']:.3f} V")
+    print(f"chain: {result['errors']} of {result['judged']} evaluations wrong, "
+          f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle")
+    if arguments.require_pass and result["errors"]:
+        print("chain: FAIL, wrong rails")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

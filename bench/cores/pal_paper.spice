@@ -1,0 +1,7 @@
+* PAL inverter as in the paper, without discharge devices
+.subckt pal_paper A A_N Y Y_N PC VDD VSS
+XPY Y Y_N PC VDD sg13_lv_pmos w=0.5u l=0.13u
+XPN Y_N Y PC VDD sg13_lv_pmos w=0.5u l=0.13u
+XNY Y A_N PC VSS sg13_lv_nmos w=0.5u l=0.13u
+XNN Y_N A PC VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends

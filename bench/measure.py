@@ -1,0 +1,82 @@
+# Chain bench measurements
+
+import math
+
+import numpy
+
+
+class BenchError(Exception):
+    pass
+
+
+# Read a wrdata table written with wr_singlescale and wr_vecnames
+def read_table(path, names):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path} lacks {', '.join(missing)}")
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds {len(rows)} rows")
+
+    try:
+        data = numpy.array([[float(cell) for cell in row] for row in rows])
+    except ValueError as error:
+        raise BenchError(f"{path} has a value that is not a number: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise BenchError(f"{path} has rows of unequal length")
+    if not numpy.all(numpy.isfinite(data)):
+        raise BenchError(f"{path} holds nan or inf")
+
+    table = {name: data[:, header.index(name)] for name in names}
+    time = data[:, 0]
+    if numpy.any(numpy.diff(time) < 0):
+        raise BenchError(f"{path} has time running backwards")
+    table["time"] = time
+    return table
+
+
+# Interpolate a waveform at one time inside its span
+def value_at(time, wave, at):
+    if at < time[0] or at > time[-1]:
+        raise BenchError(f"sample at {at:.4g} s lies outside {time[0]:.4g} to {time[-1]:.4g} s")
+    return float(numpy.interp(at, time, wave))
+
+
+# Judge one rail pair against the bit it should carry
+def pair_wrong(high, low, threshold):
+    return not (high > threshold and low < threshold)
+
+
+# Count wrong pairs and keep each stage's worst levels
+def judge(samples, threshold):
+    errors = 0
+    levels = {}
+    for sample in samples:
+        stage = sample["stage"]
+        high = sample["high"]
+        low = sample["low"]
+        if pair_wrong(high, low, threshold):
+            errors += 1
+        worst = levels.setdefault(stage, {"highest_low": -math.inf, "lowest_high": math.inf, "judged": 0})
+        worst["highest_low"] = max(worst["highest_low"], low)
+        worst["lowest_high"] = min(worst["lowest_high"], high)
+        worst["judged"] += 1
+    return errors, levels
+
+
+# Energy delivered by a source between two times, as -integral of v*i
+def energy(time, volts, amps, start, stop):
+    if not start < stop:
+        raise BenchError(f"energy window {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"energy window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    power = -numpy.interp(grid, time, volts) * numpy.interp(grid, time, amps)
+    return float(numpy.sum((power[1:] + power[:-1]) * numpy.diff(grid)) / 2)

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# Sizing bench for the power-clocked cells
+
+import argparse
+import itertools
+import json
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from chain import Chain, subckt_ports  # noqa: E402
+from measure import BenchError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+CASES = [(corner, temp, load)
+         for corner, temp in (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
+         for load in ("5f", "100f")]
+
+# Chains: kind, netlist, subcircuit, whether a failure is a listed miss
+CHAINS = {
+    "pal": ("pal", "cells/drape_pal_inv.spice", "drape_pal_inv", False),
+    "lpal": ("lpal", "cells/drape_lpal_inv.spice", "drape_lpal_inv", False),
+    "lpal_pmos_head": ("lpal", "bench/cores/lpal_inv_pmos_head.spice", "lpal_inv_pmos_head", True),
+    "pal_paper": ("pal", "bench/cores/pal_paper.spice", "pal_paper", True),
+    "pal_landed": ("pal", "bench/cores/pal_landed.spice", "pal_landed", True),
+}
+
+# Device groups by instance name, and the widths swept for each
+GROUPS = {"pass": "XN", "pair": "XP", "discharge": "XD", "head": "XH"}
+SWEEP = {"pass": (0.3, 0.5), "pair": (0.3, 0.5), "discharge": (0.15, 0.3), "head": (0.5, 1.0)}
+
+LISTS = {
+    # Every chain at its schematic sizes, every case
+    "cases": lambda: [(chain, None, case) for chain in CHAINS for case in CASES],
+    # Sweep of the chosen circuit
+    "sweep": lambda: [(chain, point, case) for chain in ("pal", "lpal")
+                      for point in points(chain) for case in CASES],
+    # Reduced list for CI: the chosen cells at the cases the landed core failed, and one miss each
+    "ci": lambda: [(chain, None, case) for chain in ("pal", "lpal")
+                   for case in (("ff", 25, "5f"), ("ff", 125, "5f"), ("ss", -40, "100f"), ("tt", 25, "100f"))]
+                  + [("pal_landed", None, ("ff", 125, "5f")), ("lpal_pmos_head", None, ("ss", -40, "100f"))],
+}
+
+
+# Sweep points of a chain, as width per group
+def points(chain):
+    groups = ["pass", "pair", "discharge"] + (["head"] if CHAINS[chain][0] == "lpal" else [])
+    return [dict(zip(groups, widths)) for widths in itertools.product(*(SWEEP[group] for group in groups))]
+
+
+# Rewrite the widths of a netlist by device group
+def resize(text, point):
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            for group, width in point.items():
+                if words[0].upper().startswith(GROUPS[group]):
+                    line, count = re.subn(r"\bw=[0-9.]+u", f"w={width}u", line)
+                    if count != 1:
+                        raise BenchError(f"cannot resize '{line}'")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def label(point):
+    return "none" if not point else "_".join(f"{group}{width}" for group, width in sorted(point.items()))
+
+
+# Run one chain at one case in its own folder
+def run_one(job):
+    chain, point, (corner, temp, load), folder = job
+    kind, netlist, cell, miss = CHAINS[chain]
+    source = os.path.join(ROOT, netlist)
+    try:
+        os.makedirs(folder, exist_ok=True)
+        if point:
+            with open(source) as handle:
+                text = resize(handle.read(), point)
+            source = os.path.join(folder, "cell.spice")
+            with open(source, "w") as handle:
+                handle.write(text)
+        ports = subckt_ports(source, cell)
+        bench = Chain(kind, {"vpc": (cell, ports), "vpcb": (cell, ports)}, corner=corner, temp=temp,
+                      inner_load=float(load[:-1]) * 1e-15, netlists=[source])
+        result = bench.run(folder)
+    except BenchError as error:
+        result = {"failed": str(error)}
+    result.update(chain=chain, point=point or {}, corner=corner, temp=temp, load=load, miss=miss)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--list", choices=sorted(LISTS), default="ci")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "bench", "sizing"))
+    parser.add_argument("--json")
+    arguments = parser.parse_args()
+
+    jobs = []
+    for chain, point, case in LISTS[arguments.list]():
+        folder = os.path.join(arguments.run, arguments.list,
+                              f"{chain}_{label(point)}_{case[0]}_{case[1]}_{case[2]}")
+        jobs.append((chain, point, case, folder))
+    print(f"sizing: {len(jobs)} runs of list {arguments.list} on {arguments.jobs} workers")
+
+    results = []
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        for result in pool.map(run_one, jobs):
+            results.append(result)
+            state = result.get("failed") or f"{result['errors']} of {result['judged']} wrong, " \
+                f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
+            print(f"sizing: {result['chain']} {label(result['point'])} {result['corner']} {result['temp']} C "
+                  f"{result['load']}: {state}{' (listed miss)' if result['miss'] else ''}", flush=True)
+
+    if arguments.json:
+        with open(arguments.json, "w") as handle:
+            json.dump(results, handle, indent=1)
+
+    # A crash fails every chain; a wrong rail fails every chain that is not a listed miss
+    broken = [result for result in results if "failed" in result]
+    wrong = [result for result in results if "failed" not in result and result["errors"] and not result["miss"]]
+    passing_misses = {result["chain"] for result in results if result["miss"] and "failed" not in result} - \
+        {result["chain"] for result in results if result["miss"] and "failed" not in result and result["errors"]}
+    for result in broken:
+        print(f"sizing: FAIL, {result['chain']} at {result['corner']} {result['temp']} C did not run: {result['failed']}")
+    for result in wrong:
+        print(f"sizing: FAIL, {result['chain']} {label(result['point'])} at {result['corner']} {result['temp']} C "
+              f"{result['load']} has {result['errors']} wrong rails")
+    for chain in sorted(passing_misses):
+        print(f"sizing: note, listed miss {chain} passed every case it ran")
+    if broken or (wrong and arguments.list != "sweep"):
+        return 1
+    print("sizing: PASS" if arguments.list != "sweep" else "sizing: sweep done")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# Sizing tables for the user guide
+
+import json
+import sys
+
+CASE_ORDER = [("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40)]
+LOADS = ("5f", "100f")
+# A contact needs Cnt.a plus two Cnt.c of diffusion, so drape draws no contacted device under 0.30 um
+DRAWABLE = 0.3
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def load(path):
+    with open(path) as handle:
+        results = json.load(handle)
+    for result in results:
+        if "failed" in result:
+            sys.exit(f"sizing_table: {result['chain']} at {result['corner']} {result['temp']} C did not run")
+    return results
+
+
+def case_name(corner, temp, load):
+    return f"{corner} {temp} C {load.replace('f', ' fF')}"
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: sizing_table.py CASES.json SWEEP.json")
+    cases, sweep = load(sys.argv[1]), load(sys.argv[2])
+    out = [".. Written by bench/sizing_table.py from `make sizing`; do not edit.", ""]
+
+    # Wrong rails and energy of every chain at every case
+    chains = list(dict.fromkeys(result["chain"] for result in cases))
+    header = ["case"] + chains
+    rows = []
+    for corner, temp in CASE_ORDER:
+        for load_name in LOADS:
+            row = [case_name(corner, temp, load_name)]
+            for chain in chains:
+                match = [r for r in cases if r["chain"] == chain and r["corner"] == corner
+                         and r["temp"] == temp and r["load"] == load_name]
+                if len(match) != 1:
+                    sys.exit(f"sizing_table: {chain} has {len(match)} results at {row[0]}")
+                result = match[0]
+                row.append(f"{result['errors']}/{result['judged']}, {result['energy_per_cycle_total_fj']:.0f}")
+            rows.append(row)
+    out += ["Cases", "-----", "",
+            "Each entry gives wrong rails out of the evaluations judged, then the energy per cycle in fJ "
+            "from VPC, VPCB and VDD.", "", table(header, rows), ""]
+
+    # Sweep points: worst case and typical energy
+    out += ["Sweep", "-----", "",
+            "Widths are in um. A point passes when its chain has no wrong rail in any of the 12 cases. "
+            "Energy is per cycle in fJ at tt, 25 C.", ""]
+    for chain in ("pal", "lpal"):
+        points = []
+        for result in sweep:
+            if result["chain"] == chain and result["point"] not in points:
+                points.append(result["point"])
+        groups = sorted(points[0])
+        rows = []
+        best = None
+        for point in points:
+            runs = [r for r in sweep if r["chain"] == chain and r["point"] == point]
+            if len(runs) != len(CASE_ORDER) * len(LOADS):
+                sys.exit(f"sizing_table: {chain} {point} has {len(runs)} runs")
+            wrong = sum(r["errors"] for r in runs)
+            typical = {r["load"]: r["energy_per_cycle_total_fj"] for r in runs if r["corner"] == "tt"}
+            total = typical["5f"] + typical["100f"]
+            drawable = point["discharge"] >= DRAWABLE
+            if wrong == 0 and drawable and (best is None or total < best[1]):
+                best = (point, total)
+            rows.append([point[group] for group in groups] +
+                        [wrong, f"{typical['5f']:.1f}", f"{typical['100f']:.1f}", "yes" if drawable else "no"])
+        if best is None:
+            sys.exit(f"sizing_table: no {chain} point passes every case")
+        for row, point in zip(rows, points):
+            row.append("chosen" if point == best[0] else "")
+        out += [chain.upper() + " chain", "", table(groups + ["wrong rails", "5 fF", "0.1 pF", "drawable", ""], rows), ""]
+    print("\n".join(out))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,288 @@
+# Chain bench logic model tests
+
+import math
+import os
+import sys
+import unittest
+
+import numpy
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
+
+from chain import DATA_PERIOD, Chain, load, subckt_ports  # noqa: E402
+from measure import BenchError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases", "bench")
+NS = 1e-9
+
+PAL_PORTS = ["A", "A_N", "Y", "Y_N", "PC", "VDD", "VSS"]
+LPAL_PORTS = ["A", "A_N", "MODE", "MODE_N", "Y", "Y_N", "PC", "VDD", "VSS"]
+PAL_CELLS = {"vpc": ("pal_inv", PAL_PORTS), "vpcb": ("pal_inv", PAL_PORTS)}
+LPAL_CELLS = {"vpc": ("lpal_inv", LPAL_PORTS), "vpcb": ("lpal_inv", LPAL_PORTS)}
+
+# Nine bits cover the 50 ns peaks of two 200 ns periods, time zero included
+BITS = [1, 0, 1, 1, 0, 0, 1, 0, 1]
+
+
+def chain(kind, cells, stages=8):
+    built = Chain(kind, cells, stages=stages, periods=2, energy_periods=1)
+    built.bits = list(BITS)
+    return built
+
+
+# Look a peak up by its time in nanoseconds
+def at_peak(values, nanoseconds):
+    matches = [value for at, value in values.items() if math.isclose(at, nanoseconds * NS, abs_tol=1e-15)]
+    if len(matches) != 1:
+        raise AssertionError(f"{len(matches)} peaks at {nanoseconds} ns")
+    return matches[0]
+
+
+class Timing(unittest.TestCase):
+    def test_phases_and_peaks(self):
+        print("chain: stage 0 and even stages on VPCB, odd stages on VPC")
+        pal = chain("pal", PAL_CELLS)
+        self.assertEqual([pal.phase(stage) for stage in range(4)], ["vpcb", "vpc", "vpcb", "vpc"])
+        self.assertAlmostEqual(pal.peak(0, 2) / NS, 100.0)
+        self.assertAlmostEqual(pal.peak(1, 0) / NS, 25.0)
+        self.assertAlmostEqual(pal.peak(1, 3) / NS, 175.0)
+        self.assertAlmostEqual(pal.peak(2, 3) / NS, 150.0)
+
+    def test_pal_always_active(self):
+        print("chain: a PAL stage is active at every time")
+        pal = chain("pal", PAL_CELLS)
+        for stage in (1, 5):
+            for nanoseconds in (0.0, 99.9, 100.0, 150.0, 199.9):
+                self.assertTrue(pal.active(stage, nanoseconds * NS))
+
+    def test_lpal_mode_edges(self):
+        print("chain: LPAL stages 1 to 4 run while CLK is low, stages 5 to 8 while CLKB is low")
+        lpal = chain("lpal", LPAL_CELLS)
+        self.assertEqual([lpal.mode(stage) for stage in range(1, 9)], ["clk"] * 4 + ["clkb"] * 4)
+        for nanoseconds, low_half in ((0.0, True), (99.99, True), (100.0, False), (199.99, False),
+                                      (200.01, True), (300.0, False)):
+            with self.subTest(at=nanoseconds):
+                self.assertEqual(lpal.active(4, nanoseconds * NS), low_half)
+                self.assertEqual(lpal.active(5, nanoseconds * NS), not low_half)
+
+
+class Expected(unittest.TestCase):
+    def test_pal_delays_and_inverts(self):
+        print("chain: PAL stage i carries the input bit delayed and inverted i times")
+        pal = chain("pal", PAL_CELLS)
+        values = pal.expected()
+        for stage in range(1, 9):
+            offset = 25.0 if stage % 2 else 0.0
+            peaks = sorted(values[stage])
+            self.assertEqual([round(at / NS, 6) for at in peaks],
+                             [offset + 50.0 * index for index in range(len(peaks))])
+            self.assertLessEqual(peaks[-1], pal.stop)
+            for at in peaks:
+                with self.subTest(stage=stage, at=at / NS):
+                    index = round((at / NS - 25.0 * stage) / 50.0)
+                    bit = None if index < 0 else BITS[index] ^ (stage % 2)
+                    self.assertEqual(values[stage][at], (bit, True))
+
+    def test_pal_first_stages_by_hand(self):
+        print("chain: PAL stages 1 and 2 at their first peaks")
+        values = chain("pal", PAL_CELLS).expected()
+        self.assertEqual(at_peak(values[1], 25.0), (0, True))
+        self.assertEqual(at_peak(values[1], 75.0), (1, True))
+        self.assertEqual(at_peak(values[2], 0.0), (None, True))
+        self.assertEqual(at_peak(values[2], 50.0), (1, True))
+        self.assertEqual(at_peak(values[2], 100.0), (0, True))
+
+    def test_lpal_holding_stage_keeps_value(self):
+        print("chain: LPAL stage 1 holds the bit of 75 ns through the high half of CLK")
+        values = chain("lpal", LPAL_CELLS).expected()
+        self.assertEqual(at_peak(values[1], 25.0), (0, True))
+        self.assertEqual(at_peak(values[1], 75.0), (1, True))
+
+        # A running stage would give 0 here, from bits 2 and 3
+        self.assertEqual(at_peak(values[1], 125.0), (1, False))
+        self.assertEqual(at_peak(values[1], 175.0), (1, False))
+        self.assertEqual(at_peak(values[1], 225.0), (1 - BITS[4], True))
+
+    def test_lpal_second_half_takes_held_value(self):
+        print("chain: LPAL stage 5 reads stage 4 while stage 4 holds")
+        values = chain("lpal", LPAL_CELLS).expected()
+
+        # Stage 4 runs up to its peak at 100 ns, then holds
+        self.assertEqual(at_peak(values[4], 50.0), (None, True))
+        self.assertEqual(at_peak(values[4], 100.0), (BITS[0], True))
+        self.assertEqual(at_peak(values[4], 150.0), (BITS[0], False))
+
+        # Stage 5 waits for CLKB and then inverts the held value
+        self.assertEqual(at_peak(values[5], 25.0), (None, False))
+        self.assertEqual(at_peak(values[5], 125.0), (1 - BITS[0], True))
+        self.assertEqual(at_peak(values[5], 175.0), (1 - BITS[0], True))
+        self.assertEqual(at_peak(values[5], 225.0), (1 - BITS[0], False))
+
+        # Stage 8 carries bit 0 at 200 ns
+        self.assertEqual(at_peak(values[8], 200.0), (BITS[0], True))
+        self.assertEqual(at_peak(values[8], 250.0), (BITS[0], False))
+
+    def test_lpal_activity_follows_mode(self):
+        print("chain: every LPAL peak is active exactly when its mode line is low")
+        lpal = chain("lpal", LPAL_CELLS)
+        values = lpal.expected()
+        for stage in range(1, 9):
+            previous = None
+            for at in sorted(values[stage]):
+                value, live = values[stage][at]
+                with self.subTest(stage=stage, at=at / NS):
+                    self.assertEqual(live, lpal.active(stage, at - DATA_PERIOD / 4))
+                    if not live:
+                        self.assertEqual(value, previous)
+                previous = value
+
+
+class CellLine(unittest.TestCase):
+    def test_pal_lines(self):
+        print("chain: PAL instance lines for stages 1 and 2")
+        pal = chain("pal", PAL_CELLS)
+        self.assertEqual(pal.cell_line(1), "X1 s0_y s0_yn s1_y s1_yn vpc vdd 0 pal_inv")
+        self.assertEqual(pal.cell_line(2), "X2 s1_y s1_yn s2_y s2_yn vpcb vdd 0 pal_inv")
+
+    def test_lpal_lines(self):
+        print("chain: LPAL instance lines for stages 4 and 5")
+        lpal = chain("lpal", LPAL_CELLS)
+        self.assertEqual(lpal.cell_line(4), "X4 s3_y s3_yn mode1 mode1_n s4_y s4_yn vpcb vdd 0 lpal_inv")
+        self.assertEqual(lpal.cell_line(5), "X5 s4_y s4_yn mode2 mode2_n s5_y s5_yn vpc vdd 0 lpal_inv")
+
+    def test_refused_cells(self):
+        unknown = ["A", "A_N", "B", "Y", "Y_N", "PC", "VDD", "VSS"]
+        for label, kind, cells in (
+                ("PAL cell with MODE", "pal", LPAL_CELLS),
+                ("LPAL cell without MODE", "lpal", PAL_CELLS),
+                ("PAL cell with port B", "pal", {"vpc": ("odd", unknown), "vpcb": ("odd", unknown)})):
+            with self.subTest(case=label):
+                print(f"chain: {label} must be refused")
+                with self.assertRaises(BenchError):
+                    chain(kind, cells).cell_line(1)
+
+    def test_refused_chains(self):
+        for label, arguments in (("unknown kind", {"kind": "cmos"}),
+                                 ("unknown corner", {"corner": "fs"}),
+                                 ("one stage", {"stages": 1}),
+                                 ("as many periods as measured", {"periods": 8, "energy_periods": 8})):
+            with self.subTest(case=label):
+                print(f"chain: {label} must be refused")
+                settings = {"kind": "pal", "cells": PAL_CELLS}
+                settings.update(arguments)
+                with self.assertRaises(BenchError):
+                    Chain(**settings)
+
+
+class Ports(unittest.TestCase):
+    netlist = os.path.join(CASES, "cells.spice")
+
+    def test_one_line(self):
+        print("subckt_ports: ports on the .subckt line")
+        self.assertEqual(subckt_ports(self.netlist, "pal_inv"), PAL_PORTS)
+
+    def test_continuation_and_parameter(self):
+        print("subckt_ports: continuation lines joined, parameter dropped, name in any case")
+        self.assertEqual(subckt_ports(self.netlist, "lpal_inv"), LPAL_PORTS)
+
+    def test_missing_cell(self):
+        print("subckt_ports: a missing cell must be refused")
+        with self.assertRaises(BenchError):
+            subckt_ports(self.netlist, "pal_buf")
+
+    def test_missing_netlist(self):
+        print("subckt_ports: a missing netlist must be refused")
+        with self.assertRaises(BenchError):
+            subckt_ports(os.path.join(CASES, "absent.spice"), "pal_inv")
+
+
+class Load(unittest.TestCase):
+    def test_scaled(self):
+        print("load: 5f, 1p, 0.1n and a bare number")
+        self.assertTrue(math.isclose(load("5f"), 5e-15, rel_tol=1e-12))
+        self.assertTrue(math.isclose(load("1P"), 1e-12, rel_tol=1e-12))
+        self.assertTrue(math.isclose(load(" 0.1n "), 1e-10, rel_tol=1e-12))
+        self.assertEqual(load("2e-14"), 2e-14)
+
+    def test_garbled(self):
+        for text in ("", "f", "5x", "5ff", "five"):
+            with self.subTest(text=text):
+                print(f"load: '{text}' must be refused")
+                with self.assertRaises(BenchError):
+                    load(text)
+
+    def test_not_a_capacitance(self):
+        for text in ("-5f", "nanf", "infinity"):
+            print(f"load: '{text}' must be refused")
+            with self.assertRaises(BenchError):
+                load(text)
+
+
+class Measure(unittest.TestCase):
+    vdd = 1.2
+
+    # Build rails that hold each peak's expected level for a half data period either side
+    def data(self, pal, wrong=None):
+        time = numpy.linspace(0.0, pal.stop, 801)
+        expected = pal.expected()
+        table = {"time": time}
+        for stage in (1, 2):
+            offset = DATA_PERIOD / 2 if stage % 2 else 0.0
+            true_rail = numpy.zeros_like(time)
+            false_rail = numpy.zeros_like(time)
+            for row, moment in enumerate(time):
+                index = max(0, round((moment - offset) / DATA_PERIOD))
+                at = pal.peak(stage, index)
+                bit = expected[stage].get(at, (None, True))[0] if at <= pal.stop else None
+                if (stage, round(at / NS)) == wrong:
+                    bit = 1 - bit
+                if bit is not None:
+                    true_rail[row], false_rail[row] = (self.vdd, 0.0) if bit else (0.0, self.vdd)
+            table[f"v(s{stage}_y)"] = true_rail
+            table[f"v(s{stage}_yn)"] = false_rail
+
+        # Hold the supplies at fixed levels, with VDD drawing 1 uA and VPCB returning 0.5 uA
+        for source, volts, amps in (("vpc", 0.6, 0.0), ("vpcb", 1.2, 0.5e-6), ("vdd", 1.2, -1e-6)):
+            table[f"v({source})"] = numpy.full_like(time, volts)
+            table[f"i(v{source})"] = numpy.full_like(time, amps)
+        return table
+
+    def chain(self):
+        return Chain("pal", PAL_CELLS, stages=2, periods=2, energy_periods=1)
+
+    def test_all_right(self):
+        print("measure: two-stage PAL chain, every pair right")
+        pal = self.chain()
+        result = pal.measure(self.data(pal))
+        self.assertEqual(result["errors"], 0)
+        self.assertEqual(result["judged"], 9)
+        self.assertEqual(result["wrong"], [])
+
+    def test_one_wrong_peak(self):
+        print("measure: stage 2 wrong at 300 ns")
+        pal = self.chain()
+        result = pal.measure(self.data(pal, wrong=(2, 300)))
+        self.assertEqual(result["errors"], 1)
+        self.assertEqual(result["judged"], 9)
+        self.assertEqual(result["wrong"], [(2, 300.0)])
+        self.assertEqual(result["levels"]["2"]["highest_low"], self.vdd)
+        self.assertEqual(result["levels"]["1"]["highest_low"], 0.0)
+
+    def test_wrong_before_judged_window(self):
+        print("measure: stage 2 wrong at 100 ns, before the judged period")
+        pal = self.chain()
+        self.assertEqual(pal.measure(self.data(pal, wrong=(2, 100)))["errors"], 0)
+
+    def test_energy_per_cycle(self):
+        print("measure: energy per cycle over the last period")
+        pal = self.chain()
+        result = pal.measure(self.data(pal))
+        drawn = result["energy_per_cycle_fj"]
+        self.assertAlmostEqual(drawn["vdd"], 240.0, places=6)
+        self.assertAlmostEqual(drawn["vpcb"], -120.0, places=6)
+        self.assertAlmostEqual(drawn["vpc"], 0.0, places=6)
+        self.assertAlmostEqual(result["energy_per_cycle_total_fj"], 120.0, places=6)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
