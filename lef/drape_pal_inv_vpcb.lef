@@ -6,7 +6,7 @@ MACRO drape_pal_inv_vpcb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN drape_pal_inv_vpcb 0 0 ;
-  SIZE 3.360 BY 5.040 ;
+  SIZE 4.800 BY 5.040 ;
   SYMMETRY X Y ;
   SITE DrapeSite ;
   PIN A
@@ -14,22 +14,20 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 2.065 1.970 2.225 2.230 ;
+        RECT 2.065 2.020 2.225 2.180 ;
+        RECT 2.065 2.020 2.480 2.180 ;
         RECT 2.255 2.415 3.025 2.625 ;
-        RECT 2.320 1.970 2.480 2.230 ;
         RECT 2.320 2.020 2.480 2.180 ;
-        RECT 2.320 2.020 2.480 2.600 ;
         RECT 2.320 2.020 2.735 2.180 ;
-        RECT 2.320 2.440 2.480 2.600 ;
         RECT 2.575 2.020 2.735 2.180 ;
+        RECT 2.575 2.020 2.735 2.600 ;
         RECT 2.575 2.020 2.990 2.180 ;
-        RECT 2.830 0.710 2.990 0.970 ;
-        RECT 2.830 0.760 2.990 0.920 ;
-        RECT 2.830 0.760 2.990 1.340 ;
-        RECT 2.830 1.180 2.990 1.340 ;
-        RECT 2.830 1.180 2.990 1.760 ;
-        RECT 2.830 1.600 2.990 1.760 ;
-        RECT 2.830 1.600 2.990 2.180 ;
+        RECT 2.575 2.440 2.735 2.600 ;
         RECT 2.830 2.020 2.990 2.180 ;
+        RECT 2.830 2.020 3.245 2.180 ;
+        RECT 3.085 1.970 3.245 2.230 ;
+        RECT 3.085 2.020 3.245 2.180 ;
     END
   END A
   PIN A_N
@@ -37,9 +35,11 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 3.675 3.025 3.885 ;
-        RECT 2.830 3.650 2.990 3.910 ;
-        RECT 2.830 3.700 2.990 3.860 ;
+        RECT 0.280 1.970 0.440 2.230 ;
+        RECT 0.280 2.020 0.440 2.180 ;
+        RECT 0.280 2.020 0.440 2.600 ;
+        RECT 0.280 2.440 0.440 2.600 ;
+        RECT 0.335 2.415 1.105 2.625 ;
     END
   END A_N
   PIN Y
@@ -47,33 +47,43 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 2.440 0.440 2.600 ;
-        RECT 0.280 2.440 0.440 3.020 ;
-        RECT 0.280 2.440 0.695 2.600 ;
-        RECT 0.280 2.810 0.440 3.070 ;
-        RECT 0.280 2.860 0.440 3.020 ;
-        RECT 0.280 2.860 0.440 3.440 ;
-        RECT 0.280 3.280 0.440 3.440 ;
-        RECT 0.280 3.280 0.695 3.440 ;
-        RECT 0.535 2.440 0.695 2.600 ;
-        RECT 0.535 2.440 0.950 2.600 ;
-        RECT 0.535 3.280 0.695 3.440 ;
-        RECT 0.535 3.280 0.950 3.440 ;
-        RECT 0.790 1.180 0.950 1.340 ;
-        RECT 0.790 1.180 0.950 1.440 ;
-        RECT 0.790 1.180 0.950 1.760 ;
-        RECT 0.790 1.600 0.950 1.760 ;
-        RECT 0.790 1.600 0.950 2.180 ;
-        RECT 0.790 2.020 0.950 2.180 ;
-        RECT 0.790 2.020 0.950 2.600 ;
-        RECT 0.790 2.440 0.950 2.600 ;
-        RECT 0.790 3.280 0.950 3.440 ;
-        RECT 0.790 3.280 0.950 3.860 ;
-        RECT 0.790 3.700 0.950 3.860 ;
-        RECT 0.790 3.700 0.950 3.960 ;
-        RECT 2.255 3.255 3.025 3.465 ;
-        RECT 2.320 3.230 2.480 3.490 ;
-        RECT 2.320 3.280 2.480 3.440 ;
+        RECT 0.815 3.675 1.585 3.885 ;
+        RECT 1.300 3.650 1.460 3.910 ;
+        RECT 1.300 3.700 1.460 3.860 ;
+        RECT 2.830 1.180 2.990 1.340 ;
+        RECT 2.830 1.180 2.990 1.440 ;
+        RECT 2.830 1.180 2.990 1.760 ;
+        RECT 2.830 1.600 2.990 1.760 ;
+        RECT 2.830 1.600 3.245 1.760 ;
+        RECT 2.830 3.700 2.990 3.860 ;
+        RECT 2.830 3.700 2.990 3.960 ;
+        RECT 2.830 3.700 2.990 4.280 ;
+        RECT 2.830 3.700 3.245 3.860 ;
+        RECT 2.830 4.120 2.990 4.280 ;
+        RECT 2.830 4.120 3.245 4.280 ;
+        RECT 3.085 1.600 3.245 1.760 ;
+        RECT 3.085 1.600 3.500 1.760 ;
+        RECT 3.085 2.860 3.245 3.020 ;
+        RECT 3.085 2.860 3.245 3.440 ;
+        RECT 3.085 2.860 3.500 3.020 ;
+        RECT 3.085 3.280 3.245 3.440 ;
+        RECT 3.085 3.280 3.245 3.860 ;
+        RECT 3.085 3.700 3.245 3.860 ;
+        RECT 3.085 4.120 3.245 4.280 ;
+        RECT 3.085 4.120 3.500 4.280 ;
+        RECT 3.340 1.600 3.500 1.760 ;
+        RECT 3.340 1.600 3.755 1.760 ;
+        RECT 3.340 2.860 3.500 3.020 ;
+        RECT 3.340 2.860 3.755 3.020 ;
+        RECT 3.340 4.070 3.500 4.330 ;
+        RECT 3.340 4.120 3.500 4.280 ;
+        RECT 3.595 1.600 3.755 1.760 ;
+        RECT 3.595 1.600 3.755 2.180 ;
+        RECT 3.595 2.020 3.755 2.180 ;
+        RECT 3.595 2.020 3.755 2.600 ;
+        RECT 3.595 2.440 3.755 2.600 ;
+        RECT 3.595 2.440 3.755 3.020 ;
+        RECT 3.595 2.860 3.755 3.020 ;
     END
   END Y
   PIN Y_N
@@ -81,27 +91,48 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 4.095 2.545 4.305 ;
+        RECT 0.790 4.070 0.950 4.330 ;
+        RECT 0.790 4.120 0.950 4.280 ;
+        RECT 0.790 4.120 1.205 4.280 ;
+        RECT 1.045 4.120 1.205 4.280 ;
+        RECT 1.045 4.120 1.460 4.280 ;
+        RECT 1.300 2.810 1.460 3.070 ;
+        RECT 1.300 2.860 1.460 3.020 ;
+        RECT 1.300 2.860 1.715 3.020 ;
+        RECT 1.300 4.120 1.460 4.280 ;
+        RECT 1.300 4.120 1.715 4.280 ;
+        RECT 1.555 1.600 1.715 1.760 ;
+        RECT 1.555 1.600 1.715 2.180 ;
+        RECT 1.555 1.600 1.970 1.760 ;
+        RECT 1.555 2.020 1.715 2.180 ;
+        RECT 1.555 2.020 1.715 2.600 ;
+        RECT 1.555 2.440 1.715 2.600 ;
+        RECT 1.555 2.440 1.970 2.600 ;
+        RECT 1.555 2.860 1.715 3.020 ;
+        RECT 1.555 2.860 1.970 3.020 ;
+        RECT 1.555 4.120 1.715 4.280 ;
+        RECT 1.555 4.120 1.970 4.280 ;
         RECT 1.810 1.180 1.970 1.340 ;
         RECT 1.810 1.180 1.970 1.440 ;
         RECT 1.810 1.180 1.970 1.760 ;
         RECT 1.810 1.600 1.970 1.760 ;
-        RECT 1.810 1.600 1.970 2.180 ;
-        RECT 1.810 2.020 1.970 2.180 ;
-        RECT 1.810 2.020 1.970 2.600 ;
         RECT 1.810 2.440 1.970 2.600 ;
         RECT 1.810 2.440 1.970 3.020 ;
         RECT 1.810 2.860 1.970 3.020 ;
-        RECT 1.810 2.860 1.970 3.440 ;
-        RECT 1.810 3.280 1.970 3.440 ;
-        RECT 1.810 3.280 1.970 3.860 ;
+        RECT 1.810 2.860 2.225 3.020 ;
         RECT 1.810 3.700 1.970 3.860 ;
         RECT 1.810 3.700 1.970 3.960 ;
         RECT 1.810 3.700 1.970 4.280 ;
         RECT 1.810 4.120 1.970 4.280 ;
-        RECT 2.065 4.120 2.225 4.280 ;
-        RECT 2.320 4.070 2.480 4.330 ;
-        RECT 2.320 4.120 2.480 4.280 ;
+        RECT 2.065 2.860 2.225 3.020 ;
+        RECT 2.065 2.860 2.480 3.020 ;
+        RECT 2.320 2.860 2.480 3.020 ;
+        RECT 2.320 2.860 2.735 3.020 ;
+        RECT 2.575 2.810 2.735 3.070 ;
+        RECT 2.575 2.860 2.735 3.020 ;
+        RECT 3.595 3.230 3.755 3.490 ;
+        RECT 3.595 3.280 3.755 3.440 ;
+        RECT 3.695 3.255 4.465 3.465 ;
     END
   END Y_N
   PIN VPCB
@@ -109,22 +140,53 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 2.835 1.585 3.045 ;
-        RECT 1.300 1.080 1.460 1.340 ;
-        RECT 1.300 1.180 1.460 1.340 ;
-        RECT 1.300 1.180 1.460 1.760 ;
-        RECT 1.300 1.600 1.460 1.760 ;
-        RECT 1.300 1.600 1.460 2.180 ;
-        RECT 1.300 2.020 1.460 2.180 ;
-        RECT 1.300 2.020 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 3.020 ;
-        RECT 1.300 2.860 1.460 3.020 ;
-        RECT 1.300 2.860 1.460 3.440 ;
+        RECT 0.280 2.810 0.440 3.070 ;
+        RECT 0.280 2.860 0.440 3.020 ;
+        RECT 0.280 2.860 0.695 3.020 ;
+        RECT 0.335 2.835 1.105 3.045 ;
+        RECT 0.535 2.860 0.695 3.020 ;
+        RECT 0.535 2.860 0.950 3.020 ;
+        RECT 0.790 0.760 0.950 0.920 ;
+        RECT 0.790 0.760 0.950 1.340 ;
+        RECT 0.790 0.760 1.205 0.920 ;
+        RECT 0.790 1.180 0.950 1.340 ;
+        RECT 0.790 1.180 0.950 1.760 ;
+        RECT 0.790 1.600 0.950 1.760 ;
+        RECT 0.790 1.600 0.950 2.180 ;
+        RECT 0.790 1.970 0.950 2.230 ;
+        RECT 0.790 2.020 0.950 2.180 ;
+        RECT 0.790 2.860 0.950 3.020 ;
+        RECT 0.790 2.860 0.950 3.440 ;
+        RECT 0.790 3.280 0.950 3.440 ;
+        RECT 0.790 3.280 1.205 3.440 ;
+        RECT 1.045 0.760 1.205 0.920 ;
+        RECT 1.045 0.760 1.460 0.920 ;
+        RECT 1.045 3.280 1.205 3.440 ;
+        RECT 1.045 3.280 1.460 3.440 ;
+        RECT 1.300 0.760 1.460 0.920 ;
+        RECT 1.300 0.760 1.715 0.920 ;
         RECT 1.300 3.280 1.460 3.440 ;
-        RECT 1.300 3.280 1.460 3.860 ;
-        RECT 1.300 3.700 1.460 3.860 ;
-        RECT 1.300 3.700 1.460 3.960 ;
+        RECT 1.300 3.280 1.715 3.440 ;
+        RECT 1.555 0.760 1.715 0.920 ;
+        RECT 1.555 0.760 1.970 0.920 ;
+        RECT 1.555 3.280 1.715 3.440 ;
+        RECT 1.555 3.280 1.970 3.440 ;
+        RECT 1.810 0.760 1.970 0.920 ;
+        RECT 1.810 0.760 2.225 0.920 ;
+        RECT 1.810 3.280 1.970 3.440 ;
+        RECT 1.810 3.280 2.225 3.440 ;
+        RECT 2.065 0.760 2.225 0.920 ;
+        RECT 2.065 0.760 2.480 0.920 ;
+        RECT 2.065 3.280 2.225 3.440 ;
+        RECT 2.065 3.280 2.480 3.440 ;
+        RECT 2.320 0.760 2.480 0.920 ;
+        RECT 2.320 0.760 2.480 1.340 ;
+        RECT 2.320 1.080 2.480 1.340 ;
+        RECT 2.320 1.180 2.480 1.340 ;
+        RECT 2.320 3.280 2.480 3.440 ;
+        RECT 2.320 3.280 2.480 3.860 ;
+        RECT 2.320 3.700 2.480 3.860 ;
+        RECT 2.320 3.700 2.480 3.960 ;
     END
   END VPCB
   PIN VDD
@@ -133,7 +195,7 @@ MACRO drape_pal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 3.360 5.260 ;
+        RECT 0.000 4.820 4.800 5.260 ;
     END
   END VDD
   PIN VSS
@@ -142,7 +204,7 @@ MACRO drape_pal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 3.360 0.220 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
         RECT 0.280 -0.080 0.440 0.080 ;
         RECT 0.280 -0.080 0.440 0.500 ;
         RECT 0.280 -0.080 0.695 0.080 ;
@@ -153,7 +215,13 @@ MACRO drape_pal_inv_vpcb
         RECT 0.280 1.180 0.440 1.340 ;
         RECT 0.280 1.180 0.440 1.440 ;
         RECT 0.535 -0.080 0.695 0.080 ;
+        RECT 0.535 -0.080 0.950 0.080 ;
+        RECT 0.790 -0.080 0.950 0.080 ;
+        RECT 0.790 -0.080 1.205 0.080 ;
         RECT 1.045 -0.080 1.205 0.080 ;
+        RECT 1.045 -0.080 1.460 0.080 ;
+        RECT 1.300 -0.080 1.460 0.080 ;
+        RECT 1.300 -0.080 1.715 0.080 ;
         RECT 1.555 -0.080 1.715 0.080 ;
         RECT 1.555 -0.080 1.970 0.080 ;
         RECT 1.810 -0.080 1.970 0.080 ;
@@ -161,13 +229,29 @@ MACRO drape_pal_inv_vpcb
         RECT 2.065 -0.080 2.225 0.080 ;
         RECT 2.065 -0.080 2.480 0.080 ;
         RECT 2.320 -0.080 2.480 0.080 ;
-        RECT 2.320 -0.080 2.480 0.500 ;
-        RECT 2.320 0.340 2.480 0.500 ;
-        RECT 2.320 0.340 2.480 0.920 ;
-        RECT 2.320 0.760 2.480 0.920 ;
-        RECT 2.320 0.760 2.480 1.340 ;
-        RECT 2.320 1.180 2.480 1.340 ;
-        RECT 2.320 1.180 2.480 1.440 ;
+        RECT 2.320 -0.080 2.735 0.080 ;
+        RECT 2.575 -0.080 2.735 0.080 ;
+        RECT 2.575 -0.080 2.990 0.080 ;
+        RECT 2.830 -0.080 2.990 0.080 ;
+        RECT 2.830 -0.080 3.245 0.080 ;
+        RECT 3.085 -0.080 3.245 0.080 ;
+        RECT 3.085 -0.080 3.500 0.080 ;
+        RECT 3.340 -0.080 3.500 0.080 ;
+        RECT 3.340 -0.080 3.755 0.080 ;
+        RECT 3.595 -0.080 3.755 0.080 ;
+        RECT 3.595 -0.080 4.010 0.080 ;
+        RECT 3.850 -0.080 4.010 0.080 ;
+        RECT 3.850 -0.080 4.265 0.080 ;
+        RECT 4.105 -0.080 4.265 0.080 ;
+        RECT 4.105 -0.080 4.520 0.080 ;
+        RECT 4.360 -0.080 4.520 0.080 ;
+        RECT 4.360 -0.080 4.520 0.500 ;
+        RECT 4.360 0.340 4.520 0.500 ;
+        RECT 4.360 0.340 4.520 0.920 ;
+        RECT 4.360 0.760 4.520 0.920 ;
+        RECT 4.360 0.760 4.520 1.340 ;
+        RECT 4.360 1.180 4.520 1.340 ;
+        RECT 4.360 1.180 4.520 1.440 ;
     END
   END VSS
 END drape_pal_inv_vpcb
