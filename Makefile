@@ -9,7 +9,7 @@ DRAPE := $(CMAKE_TREE)/bin/drape
 TEMPLATE := template/drape.toml
 
 CELLS := drape_pal_inv_vpc drape_pal_inv_vpcb drape_inv_1 drape_tap drape_fill_1 drape_fill_2
-PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch python3
+PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch python3 python3-numpy
 
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
@@ -141,7 +141,9 @@ bench: $(PHASED_SCHEMATICS) bench-extracted
 sizing:
 	python3 bench/sizing.py --list cases --json build/bench/cases.json
 	python3 bench/sizing.py --list sweep --json build/bench/sweep.json
-	python3 bench/sizing_table.py build/bench/cases.json build/bench/sweep.json > doc/sizing_table.rst
+	python3 bench/sizing.py --list explored --json build/bench/explored.json
+	python3 bench/sizing_table.py build/bench/cases.json build/bench/sweep.json build/bench/explored.json > build/bench/sizing_table.rst
+	cp build/bench/sizing_table.rst doc/sizing_table.rst
 
 # PAL chain on the netlists that signoff extracts, at the cases that the landed core failed
 EXTRACTED_PAL := build/extracted/drape_pal_inv_vpc.spice build/extracted/drape_pal_inv_vpcb.spice

@@ -19,14 +19,22 @@ CASES = [(corner, temp, load)
          for corner, temp in (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
          for load in ("5f", "100f")]
 
-# Chains: kind, netlist, subcircuit, whether a failure is a listed miss
+# Chains: kind, netlist, subcircuit, and role; only a "cell" chain gates, a "miss" is listed on
+# signoff/pending, and a "study" core is reported for the record
 CHAINS = {
-    "pal": ("pal", "cells/drape_pal_inv.spice", "drape_pal_inv", False),
-    "lpal": ("lpal", "cells/drape_lpal_inv.spice", "drape_lpal_inv", False),
-    "lpal_pmos_head": ("lpal", "bench/cores/lpal_inv_pmos_head.spice", "lpal_inv_pmos_head", True),
-    "pal_paper": ("pal", "bench/cores/pal_paper.spice", "pal_paper", True),
-    "pal_landed": ("pal", "bench/cores/pal_landed.spice", "pal_landed", True),
+    "pal": ("pal", "cells/drape_pal_inv.spice", "drape_pal_inv", "cell"),
+    "lpal": ("lpal", "cells/drape_lpal_inv.spice", "drape_lpal_inv", "cell"),
+    "lpal_pmos_head": ("lpal", "bench/cores/lpal_inv_pmos_head.spice", "lpal_inv_pmos_head", "miss"),
+    "pal_paper": ("pal", "bench/cores/pal_paper.spice", "pal_paper", "miss"),
+    "pal_landed": ("pal", "bench/cores/pal_landed.spice", "pal_landed", "miss"),
 }
+
+# Cores tried on the way to the stacked discharge, each a listed miss or a rejected design
+EXPLORED = ("conditional_discharge", "cross_coupled_discharge", "clock_reset", "clock_reset_cross_coupled",
+            "conditional_long_l060", "conditional_long_l100", "stacked_discharge_2", "stacked_discharge_3")
+for core in EXPLORED:
+    CHAINS[core] = ("pal", "bench/cores/explored.spice", core, "study")
+SCREEN = [("ff", 125, "5f"), ("tt", 25, "5f"), ("ss", -40, "100f"), ("ff", 25, "5f")]
 
 # Device groups by instance name, and the widths swept for each
 GROUPS = {"pass": "XN", "pair": "XP", "discharge": "XD", "head": "XH"}
@@ -34,7 +42,9 @@ SWEEP = {"pass": (0.3, 0.5), "pair": (0.3, 0.5), "discharge": (0.15, 0.3), "head
 
 LISTS = {
     # Every chain at its schematic sizes, every case
-    "cases": lambda: [(chain, None, case) for chain in CHAINS for case in CASES],
+    "cases": lambda: [(chain, None, case) for chain in CHAINS if chain not in EXPLORED for case in CASES],
+    # Every core tried, at the four cases that told them apart
+    "explored": lambda: [(chain, None, case) for chain in EXPLORED for case in SCREEN],
     # Sweep of the chosen circuit
     "sweep": lambda: [(chain, point, case) for chain in ("pal", "lpal")
                       for point in points(chain) for case in CASES],
@@ -73,7 +83,7 @@ def label(point):
 # Run one chain at one case in its own folder
 def run_one(job):
     chain, point, (corner, temp, load), folder = job
-    kind, netlist, cell, miss = CHAINS[chain]
+    kind, netlist, cell, role = CHAINS[chain]
     source = os.path.join(ROOT, netlist)
     try:
         os.makedirs(folder, exist_ok=True)
@@ -89,7 +99,7 @@ def run_one(job):
         result = bench.run(folder)
     except BenchError as error:
         result = {"failed": str(error)}
-    result.update(chain=chain, point=point or {}, corner=corner, temp=temp, load=load, miss=miss)
+    result.update(chain=chain, point=point or {}, corner=corner, temp=temp, load=load, role=role)
     return result
 
 
@@ -115,7 +125,7 @@ def main():
             state = result.get("failed") or f"{result['errors']} of {result['judged']} wrong, " \
                 f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
             print(f"sizing: {result['chain']} {label(result['point'])} {result['corner']} {result['temp']} C "
-                  f"{result['load']}: {state}{' (listed miss)' if result['miss'] else ''}", flush=True)
+                  f"{result['load']}: {state}{'' if result['role'] == 'cell' else ' (' + result['role'] + ')'}", flush=True)
 
     if arguments.json:
         with open(arguments.json, "w") as handle:
@@ -123,9 +133,9 @@ def main():
 
     # A crash fails every chain; a wrong rail fails every chain that is not a listed miss
     broken = [result for result in results if "failed" in result]
-    wrong = [result for result in results if "failed" not in result and result["errors"] and not result["miss"]]
-    passing_misses = {result["chain"] for result in results if result["miss"] and "failed" not in result} - \
-        {result["chain"] for result in results if result["miss"] and "failed" not in result and result["errors"]}
+    wrong = [result for result in results if "failed" not in result and result["errors"] and result["role"] == "cell"]
+    misses = [result for result in results if result["role"] == "miss"]
+    passing_misses = {result["chain"] for result in misses} - {result["chain"] for result in misses if result.get("errors")}
     for result in broken:
         print(f"sizing: FAIL, {result['chain']} at {result['corner']} {result['temp']} C did not run: {result['failed']}")
     for result in wrong:

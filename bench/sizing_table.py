@@ -27,14 +27,25 @@ def load(path):
     return results
 
 
+# Least typical energy among points that pass every case and can be drawn
+def choose(candidates):
+    best = None
+    for point, wrong, energy in candidates:
+        if wrong == 0 and point["discharge"] >= DRAWABLE and (best is None or energy < best[1]):
+            best = (point, energy)
+    if best is None:
+        raise ValueError("no point passes every case")
+    return best[0]
+
+
 def case_name(corner, temp, load):
     return f"{corner} {temp} C {load.replace('f', ' fF')}"
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: sizing_table.py CASES.json SWEEP.json")
-    cases, sweep = load(sys.argv[1]), load(sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: sizing_table.py CASES.json SWEEP.json EXPLORED.json")
+    cases, sweep, explored = load(sys.argv[1]), load(sys.argv[2]), load(sys.argv[3])
     out = [".. Written by bench/sizing_table.py from `make sizing`; do not edit.", ""]
 
     # Wrong rails and energy of every chain at every case
@@ -56,6 +67,22 @@ def main():
             "Each entry gives wrong rails out of the evaluations judged, then the energy per cycle in fJ "
             "from VPC, VPCB and VDD.", "", table(header, rows), ""]
 
+    # Cores tried on the way, at the cases that told them apart
+    cores = list(dict.fromkeys(result["chain"] for result in explored))
+    screen = list(dict.fromkeys((r["corner"], r["temp"], r["load"]) for r in explored))
+    rows = []
+    for core in cores:
+        row = [core.replace("_", " ")]
+        for corner, temp, load_name in screen:
+            match = [r for r in explored if r["chain"] == core and (r["corner"], r["temp"], r["load"]) == (corner, temp, load_name)]
+            if len(match) != 1:
+                sys.exit(f"sizing_table: {core} has {len(match)} results at {corner} {temp} C {load_name}")
+            row.append(f"{match[0]['errors']}/{match[0]['judged']}, {match[0]['energy_per_cycle_total_fj']:.0f}")
+        rows.append(row)
+    out += ["Cores tried", "-----------", "",
+            "The PAL chain with each core of ``bench/cores/explored.spice``, entries as above.", "",
+            table(["core"] + [case_name(*case) for case in screen], rows), ""]
+
     # Sweep points: worst case and typical energy
     out += ["Sweep", "-----", "",
             "Widths are in um. A point passes when its chain has no wrong rail in any of the 12 cases. "
@@ -67,7 +94,7 @@ def main():
                 points.append(result["point"])
         groups = sorted(points[0])
         rows = []
-        best = None
+        candidates = []
         for point in points:
             runs = [r for r in sweep if r["chain"] == chain and r["point"] == point]
             if len(runs) != len(CASE_ORDER) * len(LOADS):
@@ -76,14 +103,15 @@ def main():
             typical = {r["load"]: r["energy_per_cycle_total_fj"] for r in runs if r["corner"] == "tt"}
             total = typical["5f"] + typical["100f"]
             drawable = point["discharge"] >= DRAWABLE
-            if wrong == 0 and drawable and (best is None or total < best[1]):
-                best = (point, total)
+            candidates.append((point, wrong, total))
             rows.append([point[group] for group in groups] +
                         [wrong, f"{typical['5f']:.1f}", f"{typical['100f']:.1f}", "yes" if drawable else "no"])
-        if best is None:
-            sys.exit(f"sizing_table: no {chain} point passes every case")
+        try:
+            chosen = choose(candidates)
+        except ValueError as error:
+            sys.exit(f"sizing_table: {chain}: {error}")
         for row, point in zip(rows, points):
-            row.append("chosen" if point == best[0] else "")
+            row.append("chosen" if point == chosen else "")
         out += [chain.upper() + " chain", "", table(groups + ["wrong rails", "5 fF", "0.1 pF", "drawable", ""], rows), ""]
     print("\n".join(out))
 

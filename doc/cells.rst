@@ -12,7 +12,30 @@ The power-clocked cells evaluate on a sinusoidal power clock and return its char
 
 Inputs and outputs are dual-rail. While the clock is low both output rails are low, and as the clock rises the rail selected by the inputs follows it.
 
-The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" with one change. Each output rail has a discharge NMOS to VSS gated by the opposite rail's input, so the rail that must stay low is pulled to VSS before the cross-coupled PMOS pair resolves. Without it, the paper's core resolves the wrong way at 1.2 V with two clocks 180 degrees apart, as the design review of the architecture shows in its section on the PAL core at 1.2 V. The cells therefore differ from the paper's.
+The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" with one change, its discharge paths. Each output rail has a path to VSS through three series NMOS, all gated by the opposite rail's input, so the rail that must stay low is cleared before the cross-coupled PMOS pair resolves. The paper's core has no such path and resolves the wrong way at 1.2 V with two clocks 180 degrees apart, as the design review of the architecture shows in its section on the PAL core at 1.2 V. The cells therefore differ from the paper's.
+
+.. list-table:: PAL inverter (``cells/drape_pal_inv.spice``)
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - devices
+     - width (um)
+     - connection
+   * - XPY, XPN
+     - 0.5
+     - cross-coupled sg13_lv_pmos from PC to Y and Y_N
+   * - XNY, XNN
+     - 0.5
+     - sg13_lv_nmos pass devices from PC, gated by A_N and A
+   * - XDY1 to XDY3, XDN1 to XDN3
+     - 0.3
+     - three series sg13_lv_nmos from each rail to VSS, gated by A (for Y) and A_N (for Y_N)
+
+Every device has L = 0.13 um. The three-device stack is what keeps a gate's outputs through its recovery. With two clocks 180 degrees apart, a gate's next input rises while its own clock falls, and the following gate reads the outputs at that same time. A single discharge device, gated by the new input, pulled the high rail down in mid-recovery, the PMOS pair then flipped, and the following gate read the wrong value (the light-load failure at the fast corner). The stack conducts little until its gate is near full swing, because the body effect raises the threshold of its upper devices, so it clears the old rail only around the clock's trough, after the following gate has latched. How the circuit was chosen is described under `Circuit study`_.
+
+The LPAL inverter is the same core behind a mode switch between PC and the core's clock node PCI. The switch is a transmission gate, a 1.0 um sg13_lv_pmos on MODE and a 1.0 um sg13_lv_nmos on MODE_N, so the cell has the port MODE_N beside the paper's MODE. The cell runs while MODE = 0 (MODE_N = 1) and holds its outputs while MODE = 1. The paper's single PMOS switch passes the clock only above its threshold, so after a standby the core's clock node stays near that threshold at the trough, the held rail is not cleared, and the first evaluation goes wrong.
+
+A holding cell must have all its inputs low while MODE = 1. A discharge stack whose input rises during standby pulls the floating high rail to VSS within about a nanosecond, so the held bit is lost (the third case of the second review of the plan, on the Design review page). In the paper's energy-saving scheme the sections hold only while their inputs are low, so the scheme meets this rule.
 
 Cells of the first release
 --------------------------
@@ -33,16 +56,16 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - drawn
    * - ``drape_lpal_inv_vpc``, ``drape_lpal_inv_vpcb``
      - LPAL inverter, as PAL while MODE = 0, holds its outputs while MODE = 1
-     - A A_N MODE Y Y_N PC VDD VSS
-     - not built yet
+     - A A_N MODE MODE_N Y Y_N PC VDD VSS
+     - schematic
    * - ``drape_lpal_and2_vpc``, ``drape_lpal_and2_vpcb``
      - LPAL dual-rail AND/NAND, Y = A & B, Y_N = A_N | B_N
-     - A A_N B B_N MODE Y Y_N PC VDD VSS
-     - not built yet
+     - A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
+     - schematic
    * - ``drape_lpal_xor2_vpc``, ``drape_lpal_xor2_vpcb``
      - LPAL dual-rail XOR/XNOR
-     - A A_N B B_N MODE Y Y_N PC VDD VSS
-     - not built yet
+     - A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
+     - schematic
    * - ``drape_domino_buf``
      - footed domino buffer, Y = CLK & A, reset while CLK = 0
      - A CLK Y VDD VSS
@@ -68,7 +91,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - VDD VSS
      - drawn
 
-Every cell that is not built yet has a row on the pending list, as described on the Sign-off page. Device sizes are not final until the sizing study has run.
+Every cell that is not drawn yet has a row on the pending list, as described on the Sign-off page. A cell marked "schematic" has its sized schematic in ``cells/`` and is simulated by the benches, but drape does not draw it yet.
 
 Pins
 ----
@@ -78,7 +101,7 @@ Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit fde4a7f on 2026-12-22, on 8 cores with the cells drawn in parallel.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit fde4a7f on 2026-12-22, and for the PAL inverter at commit 82d812b on 2026-12-23, on 8 cores with the cells drawn in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -97,17 +120,17 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - fewest sites and least wiring proven (``route`` OPTIMAL)
    * - ``drape_pal_inv_vpc``
-     - 8
-     - 3.84
-     - 19.35
+     - 10
+     - 4.80
+     - 24.19
      - 0
-     - ``route`` FEASIBLE, 6 and 7 sites not ruled out
+     - ``route`` FEASIBLE, width proven least (bound 10 sites)
    * - ``drape_pal_inv_vpcb``
-     - 7
-     - 3.36
-     - 16.93
+     - 10
+     - 4.80
+     - 24.19
      - 0
-     - ``route`` FEASIBLE, 6 sites not ruled out
+     - ``route`` FEASIBLE, width proven least (bound 10 sites)
    * - ``drape_tap``
      - 2
      - 0.96
@@ -127,6 +150,6 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has six devices, two of them cross-coupled, and its phases differ in width because the clock pin of ``_vpc`` lies on track 5, next to the NMOS row, where it blocks more of the channel than the ``_vpcb`` pin on track 7. Negotiation routed no placement of the PAL inverter at 6 sites, and the ``route`` stage proved no narrower width within its limit, so both phases may still shrink.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has ten devices. Its two discharge stacks each fill a run of three gates in the NMOS row, which sets the width at 10 sites in both phases. The stacked discharge made the cell 2 sites (0.96 um) wider than the landed six-device cell of the earlier issue.
 
 Pictures of the drawn cells will be added in a later issue.

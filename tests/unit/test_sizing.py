@@ -1,0 +1,63 @@
+# Sizing bench selection and resizing
+
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
+from measure import BenchError  # noqa: E402
+from sizing import resize  # noqa: E402
+from sizing_table import choose  # noqa: E402
+
+CELL = """* cell
+.subckt cell A A_N Y Y_N PC VDD VSS
+XPY Y Y_N PC VDD sg13_lv_pmos w=0.5u l=0.13u
+XNY Y A_N PC VSS sg13_lv_nmos w=0.5u l=0.13u
+XDY1 Y A DY1 VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+"""
+
+
+class Choose(unittest.TestCase):
+    def test_least_energy_in_both_orders(self):
+        print("choose: the cheaper of two passing points, in both orders")
+        cheap = {"discharge": 0.3, "pass": 0.3}
+        dear = {"discharge": 0.3, "pass": 0.5}
+        self.assertEqual(choose([(cheap, 0, 100.0), (dear, 0, 120.0)]), cheap)
+        self.assertEqual(choose([(dear, 0, 120.0), (cheap, 0, 100.0)]), cheap)
+
+    def test_failing_point_is_passed_over(self):
+        print("choose: a cheaper point with one wrong rail is not chosen")
+        good = {"discharge": 0.3}
+        self.assertEqual(choose([({"discharge": 0.5}, 1, 50.0), (good, 0, 100.0)]), good)
+
+    def test_undrawable_point_is_passed_over(self):
+        print("choose: a discharge just under the contacted width is not chosen")
+        good = {"discharge": 0.3}
+        self.assertEqual(choose([({"discharge": 0.299}, 0, 50.0), (good, 0, 100.0)]), good)
+
+    def test_nothing_passes(self):
+        print("choose: no passing point is an error")
+        with self.assertRaises(ValueError):
+            choose([({"discharge": 0.3}, 2, 50.0)])
+        with self.assertRaises(ValueError):
+            choose([])
+
+
+class Resize(unittest.TestCase):
+    def test_groups(self):
+        print("resize: each group takes its own width")
+        text = resize(CELL, {"pass": 0.8, "discharge": 0.15})
+        self.assertIn("XNY Y A_N PC VSS sg13_lv_nmos w=0.8u", text)
+        self.assertIn("XDY1 Y A DY1 VSS sg13_lv_nmos w=0.15u", text)
+        self.assertIn("XPY Y Y_N PC VDD sg13_lv_pmos w=0.5u", text)
+
+    def test_device_without_width(self):
+        print("resize: a device of the group without a width is refused")
+        with self.assertRaises(BenchError):
+            resize(CELL.replace("w=0.5u l=0.13u\nXNY", "l=0.13u\nXNY").replace(
+                "XNY Y A_N PC VSS sg13_lv_nmos w=0.5u", "XNY Y A_N PC VSS sg13_lv_nmos"), {"pass": 0.8})
+
+
+if __name__ == "__main__":
+    unittest.main()
