@@ -2,8 +2,8 @@ LPAL standby hold read by the next stage
 
 * Models and cells are given here for runs outside signoff, which drops them
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../build/cells/drape_lpal_inv_vpc.spice
-.include ../build/cells/drape_lpal_inv_vpcb.spice
+.include build/cells/drape_lpal_inv_vpc.spice
+.include build/cells/drape_lpal_inv_vpcb.spice
 
 * Supply and power clocks, VPC rising from its trough at time zero
 Vvdd vdd 0 {vdd}
