@@ -101,7 +101,7 @@ To judge the block, run:
 Results
 -------
 
-The block figures come from ``make block`` at commit 839b2e4 on 2026-12-22, with the LEF and GDS views that drape had just drawn. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` at commit fde4a7f, whose block had the same cells, wire length and vias.
+The block figures come from ``make block`` at commit 82d812b on 2026-12-23, with the LEF and GDS views that drape had just drawn of the ten-device PAL inverter. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` on the same views after they were committed.
 
 .. list-table::
    :header-rows: 1
@@ -110,26 +110,26 @@ The block figures come from ``make block`` at commit 839b2e4 on 2026-12-22, with
    * - figure
      - value
    * - die
-     - 33.60 x 40.32 um
+     - 36.96 x 40.32 um
    * - core
-     - 20.16 x 20.16 um, 4 rows
+     - 23.52 x 20.16 um, 4 rows
    * - cells
-     - 14 logic, 6 taps, 42 fillers
+     - 14 logic, 6 taps, 45 fillers
    * - utilisation
-     - 53.6 % (logic 46.4 %, taps 7.1 %)
+     - 56.1 % (logic 50.0 %, taps 6.1 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 241.29 um
+     - 264.32 um
    * - signal vias
-     - 83
+     - 88
    * - detailed-route violations
-     - 0 (one after the first iteration, none after the second)
+     - 0
    * - flow time
-     - 1.2 s for the OpenROAD script, about 3 s for ``make block`` with the GDS
+     - 3.3 s for the OpenROAD script on a loaded machine
    * - ``routed``
-     - passes: every row cell as now drawn, KLayout DRC with no violation, LVS with 60 devices matched
+     - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
    * - orientations
-     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 1 N and 3 FS, ``drape_pal_inv_vpcb`` 3 N and 1 FS, ``drape_tap`` 3 and 3, ``drape_fill_1`` 4 and 2, ``drape_fill_2`` 21 and 15
+     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 3 N and 1 FS, ``drape_pal_inv_vpcb`` 2 N and 2 FS, ``drape_tap`` 3 and 3, ``drape_fill_1`` 1 and 3, ``drape_fill_2`` 19 and 22
 
-No pin was hard to reach for the router. The first detailed-route iteration left one violation, which the second removed.
+No pin was hard to reach for the router, and the first detailed-route iteration ended with no violation.
 
 The first landing's views did not route. The detailed router stopped at pin access (DRT-0073) for ``drape_inv_1`` A, ``drape_pal_inv_vpcb`` A and ``drape_pal_inv_vpc`` A_N, because the LEF listed each pin's own Metal1 again under OBS and the cells routed on Metal2. The review table of the Design review page lists these causes with their fixes.

@@ -92,7 +92,7 @@ A second review of the plan, made by reading the plan and the specification, fou
    * - 3
      - An LPAL cell treated as a latch loses its held data when an input moves while MODE = 1, because the discharge device pulls the floating output low.
      - A holding cell needs all its inputs low while MODE = 1. Its Verilog output goes to X when that is broken, and each block netlist is checked for this section rule.
-     - ``bench/review/lpal_hold_inputs.sp`` at the typical corner (the PAL inverter behind a 1 um PMOS head switch): with the inputs swapped while holding, Y falls below 0.6 V 0.76 ns after the inputs start to move (``errors 1``). With both inputs low it stays at 1.185 V (``errors 0``). ``make review`` runs both decks and fails when the all-low case loses the bit. The figures come from ``PDK=ihp-sg13g2 ngspice -b`` runs of both decks on 2026-12-22.
+     - ``bench/review/lpal_hold_inputs.sp`` at the typical corner (the LPAL inverter of ``cells/drape_lpal_inv.spice``): with the inputs swapped while holding, Y falls below 0.6 V 0.93 ns after the inputs start to move (``errors 1``). With both inputs low it stays at 1.154 V (``errors 0``). ``make review`` runs both decks and fails when the all-low case loses the bit. The figures come from ``make review`` on 2026-12-23 at commit 82d812b. The standby bench ``bench/hold.sp`` (all inputs low for 100 ns, then read by the next stage) has no error at any corner at -40 °C or 125 °C (``make bench``).
      - the case holds. The Verilog X and the netlist check are not built yet (pending row ``review:lpal_hold_inputs``)
 
 Review of the changes after the first landing
@@ -155,9 +155,9 @@ The first landing was tried as a library user would try it, and the plan was cha
    * - 12
      - The landed PAL core (pass and pair 0.5 um, discharge 0.3 um) gets 46 of 467 evaluations wrong at the fast corner, 1.32 V and 125 °C, with 5 fF on each inner rail, and no width between 0.15 and 1.0 um passes there.
      - high
-     - The core must hold its outputs through recovery, and the sizing chains run at 5 fF and 0.1 pF at every corner.
-     - The sizing bench and the extracted PAL chain in CI, built by the issue that settles the 1.2 V circuits.
-     - not built yet (pending row ``review:pal_light_load``)
+     - Each discharge device became a stack of three series NMOS gated by the same input, which stays off until the new input is near full swing, so a gate's outputs hold through its recovery while the next gate reads them. The LPAL inverter's mode switch became a transmission gate (new port MODE_N), because the paper's PMOS switch leaves the core's clock node near its threshold after standby.
+     - The sizing bench (``make sizing``, table on the Cells page with its run) runs the PAL and LPAL chains at 5 fF and 0.1 pF at every corner, with the landed core, the paper's core and the PMOS switch kept as listed misses. ``make bench`` in CI runs the chosen cells at the cases the landed core failed, and the PAL chain on the netlists that ``signoff extract`` writes at ff 25 °C and 125 °C with 5 fF.
+     - built. The chosen PAL and LPAL chains have no wrong rail in any of the 12 cases, and the extracted PAL chain none of 356 at either fast case (``make bench-extracted`` at commit c6f3c10)
    * - 13
      - The OpenROAD platform's track script for this PDK puts Metal2 at 0.42 um, on which two landings 0.48 um apart are never both on a track.
      - medium
