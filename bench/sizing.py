@@ -39,6 +39,8 @@ SCREEN = [("ff", 125, "5f"), ("tt", 25, "5f"), ("ss", -40, "100f"), ("ff", 25, "
 # Device groups by instance name, and the widths swept for each
 GROUPS = {"pass": "XN", "pair": "XP", "discharge": "XD", "head": "XH"}
 SWEEP = {"pass": (0.3, 0.5), "pair": (0.3, 0.5), "discharge": (0.15, 0.3), "head": (0.5, 1.0)}
+WIDE = [{"pass": 0.5, "pair": 0.8, "discharge": 0.3}, {"pass": 0.8, "pair": 0.5, "discharge": 0.3},
+        {"pass": 0.8, "pair": 0.8, "discharge": 0.3}]
 
 LISTS = {
     # Every chain at its schematic sizes, every case
@@ -48,6 +50,9 @@ LISTS = {
     # Sweep of the chosen circuit
     "sweep": lambda: [(chain, point, case) for chain in ("pal", "lpal")
                       for point in points(chain) for case in CASES],
+    # Wider pass devices and pair, where the sweep's least energy lay at its edge
+    "wide": lambda: [(chain, dict(point, **({"head": 1.0} if chain == "lpal" else {})), case)
+                     for chain in ("pal", "lpal") for point in WIDE for case in CASES],
     # Reduced list for CI: the chosen cells at the cases the landed core failed, and one miss each
     "ci": lambda: [(chain, None, case) for chain in ("pal", "lpal")
                    for case in (("ff", 25, "5f"), ("ff", 125, "5f"), ("ss", -40, "100f"), ("tt", 25, "100f"))]

@@ -43,9 +43,10 @@ def case_name(corner, temp, load):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: sizing_table.py CASES.json SWEEP.json EXPLORED.json")
-    cases, sweep, explored = load(sys.argv[1]), load(sys.argv[2]), load(sys.argv[3])
+    if len(sys.argv) != 5:
+        sys.exit("usage: sizing_table.py CASES.json SWEEP.json WIDE.json EXPLORED.json")
+    cases, explored = load(sys.argv[1]), load(sys.argv[4])
+    sweep = load(sys.argv[2]) + load(sys.argv[3])
     out = [".. Written by bench/sizing_table.py from `make sizing`; do not edit.", ""]
 
     # Wrong rails and energy of every chain at every case
