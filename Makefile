@@ -137,6 +137,7 @@ review:
 bench: $(PHASED_SCHEMATICS) bench-extracted
 	python3 bench/sizing.py --list ci
 	python3 bench/hold.py
+	python3 bench/gates.py --jobs $$(nproc)
 
 sizing:
 	python3 bench/sizing.py --list cases --json build/bench/cases.json

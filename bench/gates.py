@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+# LPAL gate bench
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from time import monotonic
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from chain import CLOCK_HZ, CORNERS, subckt_ports  # noqa: E402
+from measure import BenchError, energy, judge, read_table, value_at  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+DATA_PERIOD = 1 / CLOCK_HZ
+CLOCK_PERIOD = 4 * DATA_PERIOD
+PERIODS = 12
+ENERGY_PERIODS = 8
+JUDGE_FROM = CLOCK_PERIOD
+SOURCE_LOAD = 100e-15
+END_LOAD = 100e-15
+MAX_JOBS = os.cpu_count() or 1
+
+INVERTER = ("cells/drape_lpal_inv.spice", "drape_lpal_inv")
+GATES = {
+    "and2": ("cells/drape_lpal_and2.spice", "drape_lpal_and2", lambda a, b: a & b),
+    "xor2": ("cells/drape_lpal_xor2.spice", "drape_lpal_xor2", lambda a, b: a ^ b),
+}
+
+CASES = [(corner, temp, load)
+         for corner, temp in (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
+         for load in ("5f", "100f")]
+
+# Input pairs as a de Bruijn sequence, which holds every transition of (A, B) once in 16 evaluations
+ORDER = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3)
+
+# Sources, inverters and gate on alternating phases
+NODES = {
+    "s0a": ("vpcb", None, ()),
+    "s0b": ("vpcb", None, ()),
+    "s1a": ("vpc", "inv", ("s0a",)),
+    "s1b": ("vpc", "inv", ("s0b",)),
+    "s2": ("vpcb", "gate", ("s1a", "s1b")),
+    "s3": ("vpc", "inv", ("s2",)),
+    "s4": ("vpcb", "inv", ("s3",)),
+}
+GATE_NODE = "s2"
+LAST_NODE = "s4"
+
+
+class GateBench:
+    def __init__(self, gate, corner, temp, load, netlist=None, inverter=None):
+        if gate not in GATES:
+            raise BenchError(f"unknown gate {gate}")
+        if corner not in CORNERS:
+            raise BenchError(f"unknown corner {corner}")
+        self.gate = gate
+        default_netlist, self.cell, self.logic = GATES[gate]
+        self.netlist = os.path.abspath(netlist or os.path.join(ROOT, default_netlist))
+        self.inverter_netlist = os.path.abspath(inverter or os.path.join(ROOT, INVERTER[0]))
+        self.corner = corner
+        self.temp = temp
+        self.load = load
+        self.inner_load = float(load[:-1]) * 1e-15
+        self.section, self.vdd = CORNERS[corner]
+        self.stop = PERIODS * CLOCK_PERIOD
+        self.pulses = int(round(self.stop / DATA_PERIOD)) + 1
+        symbols = [ORDER[index % len(ORDER)] for index in range(self.pulses)]
+        self.bits = {"s0a": [symbol >> 1 for symbol in symbols], "s0b": [symbol & 1 for symbol in symbols]}
+        self.ports = {INVERTER[1]: subckt_ports(self.inverter_netlist, INVERTER[1]),
+                      self.cell: subckt_ports(self.netlist, self.cell)}
+
+        counts = self.transitions()
+        if len(counts) != 16 or min(counts.values()) < 2:
+            raise BenchError(f"the data holds {len(counts)} of 16 input transitions, some fewer than twice")
+
+    @staticmethod
+    def peak(phase, index):
+        return index * DATA_PERIOD + (DATA_PERIOD / 2 if phase == "vpc" else 0.0)
+
+    # Work out every node's logic value at its peaks. A VPCB node reads the VPC peak before its own.
+    def expected(self):
+        values = {}
+        for node, (phase, cell, inputs) in NODES.items():
+            if cell is None:
+                values[node] = list(self.bits[node])
+                continue
+            shift = 0 if phase == "vpc" else 1
+            row = []
+            for index in range(self.pulses):
+                read = index - shift
+                bits = [values[source][read] if read >= 0 else None for source in inputs]
+                if None in bits:
+                    row.append(None)
+                elif cell == "inv":
+                    row.append(1 - bits[0])
+                else:
+                    row.append(self.logic(*bits))
+            values[node] = row
+        return values
+
+    # Count the gate's input transitions between judged evaluations
+    def transitions(self):
+        values = self.expected()
+        phase, _, inputs = NODES[GATE_NODE]
+        shift = 0 if phase == "vpc" else 1
+        pairs = []
+        for index in range(shift, self.pulses):
+            if JUDGE_FROM <= self.peak(phase, index) <= self.stop:
+                pairs.append(tuple(values[source][index - shift] for source in inputs))
+        counts = {}
+        for before, after in zip(pairs, pairs[1:]):
+            counts[(before, after)] = counts.get((before, after), 0) + 1
+        return counts
+
+    def cell_line(self, node):
+        phase, cell, inputs = NODES[node]
+        name = INVERTER[1] if cell == "inv" else self.cell
+        nets = {"MODE": "mode", "MODE_N": "mode_n", "PC": phase, "VDD": "vdd", "VSS": "0",
+                "Y": f"{node}_y", "Y_N": f"{node}_yn"}
+        for port, source in zip(("A", "B"), inputs):
+            nets[port] = f"{source}_y"
+            nets[f"{port}_N"] = f"{source}_yn"
+        try:
+            connected = [nets[port.upper()] for port in self.ports[name]]
+        except KeyError as error:
+            raise BenchError(f"cell {name} has a port the bench cannot drive: {error}") from error
+        return f"X{node} {' '.join(connected)} {name}"
+
+    # Write the deck
+    def deck(self, table):
+        vdd = self.vdd
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+        lines = [f"lpal {self.gate} between inverters, {self.corner} {vdd} V {self.temp} C, load {self.load}",
+                 f".lib {os.path.join(kit, 'models', 'cornerMOSlv.lib')} {self.section}",
+                 f".include {self.inverter_netlist}",
+                 f".include {self.netlist}",
+                 f".temp {self.temp}", ""]
+
+        # Drive supply, clocks and mode lines, every cell running
+        lines += [f"Vvdd vdd 0 {vdd}",
+                  f"Vvpc vpc 0 SIN({vdd / 2} {vdd / 2} {CLOCK_HZ} 0 0 -90)",
+                  f"Vvpcb vpcb 0 SIN({vdd / 2} {vdd / 2} {CLOCK_HZ} 0 0 90)",
+                  "Vmode mode 0 0",
+                  f"Vmode_n mode_n 0 {vdd}", ""]
+
+        # Drive the ideal dual-rail sources, bits changing at VPCB troughs
+        for node, bits in self.bits.items():
+            points = [f"0 {bits[0]}"]
+            for index in range(1, len(bits)):
+                edge = index * DATA_PERIOD - DATA_PERIOD / 2
+                points.append(f"{edge:.6e} {bits[index - 1]} {edge + 1e-12:.6e} {bits[index]}")
+            lines += [f"V{node}_bit {node}_bit 0 PWL(" + " ".join(points) + ")",
+                      f"B{node}_y {node}_y 0 V=v(vpcb)*v({node}_bit)",
+                      f"B{node}_yn {node}_yn 0 V=v(vpcb)*(1-v({node}_bit))",
+                      f"C{node}_y {node}_y 0 {SOURCE_LOAD}",
+                      f"C{node}_yn {node}_yn 0 {SOURCE_LOAD}"]
+        lines.append("")
+
+        # Place cells and loads
+        probes = ["v(vpc)", "v(vpcb)", "v(vdd)", "i(vvpc)", "i(vvpcb)", "i(vvdd)"]
+        for node, (_, cell, _) in NODES.items():
+            if cell is None:
+                continue
+            lines.append(self.cell_line(node))
+            load = END_LOAD if node == LAST_NODE else self.inner_load
+            for rail in (f"{node}_y", f"{node}_yn"):
+                lines.append(f"C{rail} {rail} 0 {load}")
+                probes.append(f"v({rail})")
+        lines.append("")
+
+        lines += [f".tran 0.05n {self.stop:.6e} 0 0.1n", "",
+                  ".control",
+                  f"pre_osdi {os.path.join(kit, 'osdi', 'psp103.osdi')}",
+                  f"pre_osdi {os.path.join(kit, 'osdi', 'psp103_nqs.osdi')}",
+                  "set num_threads=1",
+                  "set wr_singlescale",
+                  "set wr_vecnames",
+                  "run",
+                  f"wrdata {table} {' '.join(probes)}",
+                  ".endc", ".end"]
+        return "\n".join(lines) + "\n", probes
+
+    # Simulate and measure
+    def run(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        table = os.path.join(folder, "gates.data")
+        deck_text, probes = self.deck(table)
+        deck_path = os.path.join(folder, "gates.sp")
+        with open(deck_path, "w") as handle:
+            handle.write(deck_text)
+        if os.path.exists(table):
+            os.remove(table)
+        log_path = os.path.join(folder, "gates.log")
+        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+        environment.setdefault("PDK_ROOT", "/opt/pdk")
+        try:
+            with open(log_path, "w") as log:
+                status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                        env=environment).returncode
+        except OSError as error:
+            raise BenchError(f"cannot run ngspice: {error}") from error
+        if status != 0:
+            raise BenchError(f"ngspice failed with status {status}, see {log_path}")
+        with open(log_path) as log:
+            for line in log:
+                if "error" in line.lower() and "no error" not in line.lower():
+                    raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
+        data = read_table(table, probes)
+        if data["time"][-1] < self.stop * (1 - 1e-6):
+            raise BenchError(f"run stopped at {data['time'][-1]:.4g} s, see {log_path}")
+        return self.measure(data)
+
+    def measure(self, data):
+        # Judge every rail pair at its peaks
+        time = data["time"]
+        samples = []
+        for node, row in self.expected().items():
+            phase, cell, _ = NODES[node]
+            if cell is None:
+                continue
+            for index, bit in enumerate(row):
+                at = self.peak(phase, index)
+                if bit is None or at < JUDGE_FROM or at > self.stop:
+                    continue
+                y = value_at(time, data[f"v({node}_y)"], at)
+                y_n = value_at(time, data[f"v({node}_yn)"], at)
+                high, low = (y, y_n) if bit else (y_n, y)
+                samples.append({"stage": node, "at": at, "high": high, "low": low})
+        if not samples:
+            raise BenchError("no peak was judged")
+        errors, levels = judge(samples, self.vdd / 2)
+
+        # Sum energy over the last periods, returned energy negative
+        begin = self.stop - ENERGY_PERIODS * CLOCK_PERIOD
+        drawn = {source: energy(time, data[f"v({source})"], data[f"i(v{source})"], begin, self.stop)
+                 / ENERGY_PERIODS * 1e15 for source in ("vpc", "vpcb", "vdd")}
+        return {
+            "errors": errors,
+            "judged": len(samples),
+            "levels": levels,
+            "energy_per_cycle_fj": drawn,
+            "energy_per_cycle_total_fj": sum(drawn.values()),
+            "wrong": [(sample["stage"], round(sample["at"] * 1e9, 3)) for sample in samples
+                      if sample["high"] <= self.vdd / 2 or sample["low"] >= self.vdd / 2][:20],
+        }
+
+
+# Run one gate at one case in its own folder
+def run_one(job):
+    gate, (corner, temp, load), netlist, inverter, folder = job
+    started = monotonic()
+    try:
+        result = GateBench(gate, corner, temp, load, netlist, inverter).run(folder)
+    except BenchError as error:
+        result = {"failed": str(error)}
+    result.update(gate=gate, corner=corner, temp=temp, load=load, folder=folder,
+                  seconds=monotonic() - started)
+    return result
+
+
+def case_of(text):
+    try:
+        corner, temp, load = text.split(",")
+        case = (corner, int(temp), load)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER,TEMP,LOAD") from error
+    if case not in CASES:
+        raise argparse.ArgumentTypeError(f"'{text}' is not one of the bench cases")
+    return case
+
+
+def netlist_of(text):
+    gate, _, path = text.partition("=")
+    if gate not in list(GATES) + ["inv"] or not path:
+        raise argparse.ArgumentTypeError(f"'{text}' is not GATE=PATH")
+    return gate, path
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gate", action="append", choices=sorted(GATES))
+    parser.add_argument("--case", action="append", type=case_of, help="CORNER,TEMP,LOAD, for example ff,25,5f")
+    parser.add_argument("--netlist", action="append", type=netlist_of, default=[],
+                        help="GATE=PATH or inv=PATH, a schematic to bench in place of the one in cells/")
+    parser.add_argument("--jobs", type=int, default=min(3, MAX_JOBS))
+    parser.add_argument("--run", default=os.path.join(ROOT, "build", "bench", "gates"))
+    parser.add_argument("--json")
+    arguments = parser.parse_args()
+    if not 1 <= arguments.jobs <= MAX_JOBS:
+        parser.error(f"--jobs must lie between 1 and {MAX_JOBS}")
+
+    # List the runs
+    netlists = dict(arguments.netlist)
+    jobs = []
+    for gate in arguments.gate or sorted(GATES):
+        for case in arguments.case or CASES:
+            folder = os.path.join(arguments.run, f"{gate}_{case[0]}_{case[1]}_{case[2]}")
+            jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder))
+    print(f"gates: {len(jobs)} runs on {arguments.jobs} workers", flush=True)
+
+    results = []
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        for result in pool.map(run_one, jobs):
+            results.append(result)
+            state = result.get("failed") or f"{result['errors']} of {result['judged']} wrong, " \
+                f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
+            print(f"gates: {result['gate']} {result['corner']} {result['temp']} C {result['load']}: {state}, "
+                  f"{result['seconds']:.0f} s", flush=True)
+
+    if arguments.json:
+        with open(arguments.json, "w") as handle:
+            json.dump(results, handle, indent=1)
+
+    # Print the results table
+    print()
+    print(f"{'gate':6} {'corner':6} {'temp':>5} {'load':>5} {'wrong':>6} {'judged':>6} "
+          f"{'VPC fJ':>8} {'VPCB fJ':>8} {'VDD fJ':>8} {'total fJ':>9} {'run s':>6}")
+    for result in results:
+        head = f"{result['gate']:6} {result['corner']:6} {result['temp']:>5} {result['load']:>5}"
+        if "failed" in result:
+            print(f"{head} {'crash':>6}")
+            continue
+        drawn = result["energy_per_cycle_fj"]
+        print(f"{head} {result['errors']:>6} {result['judged']:>6} {drawn['vpc']:>8.1f} {drawn['vpcb']:>8.1f} "
+              f"{drawn['vdd']:>8.2f} {result['energy_per_cycle_total_fj']:>9.1f} {result['seconds']:>6.0f}")
+    print()
+
+    # Fail on a crash or a wrong rail
+    broken = [result for result in results if "failed" in result]
+    wrong = [result for result in results if "failed" not in result and result["errors"]]
+    for result in broken:
+        print(f"gates: FAIL, {result['gate']} at {result['corner']} {result['temp']} C {result['load']} "
+              f"did not run: {result['failed']}")
+    for result in wrong:
+        print(f"gates: FAIL, {result['gate']} at {result['corner']} {result['temp']} C {result['load']} "
+              f"has {result['errors']} wrong rails, first at {result['wrong'][:4]}")
+    if broken or wrong:
+        return 1
+    print("gates: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
