@@ -37,6 +37,174 @@ The LPAL inverter is the same core behind a mode switch between PC and the core'
 
 A holding cell must have all its inputs low while MODE = 1. A discharge stack whose input rises during standby pulls the floating high rail to VSS within about a nanosecond, so the held bit is lost (the third case of the second review of the plan, on the Design review page). In the paper's energy-saving scheme the sections hold only while their inputs are low, so the scheme meets this rule.
 
+Circuit study
+-------------
+
+The power-clocked circuits were settled with a chain bench on their schematics (``bench/chain.py``). Eight cells sit in a chain with phases alternating from VPC. VPC and VPCB are 0 to VDD sinusoids at 20 MHz, 180 degrees apart. The chain's input is an ideal dual-rail source that decays with VPCB, and its data come from a fixed pseudo-random sequence (seed 1) that changes at every VPCB trough. Each rail of the input and of the last stage carries 0.1 pF, and each inner rail carries either 5 fF (a gate in a block) or 0.1 pF (the paper's main nodes). In the LPAL chain, gates 1 to 4 run on MODE = CLK and gates 5 to 8 on MODE = CLKB, a 5 MHz clock whose edges fall on VPCB peaks, as in the paper's section 3.2. A run lasts 12 clock periods of 200 ns. Every stage is judged at each of its clock peaks after the first period, while it runs, and a rail pair is right when its high rail is above VDD/2 and its low rail below. The bench reports wrong rails, each stage's highest low and lowest high, and the energy per cycle drawn from VPC, VPCB and VDD over the last 8 periods, with returned energy counted as negative. The mode lines are ideal sources in this bench, so their share is reported apart.
+
+Every chain runs in 12 cases, the corners tt 1.2 V 25 °C, ss 1.08 V 125 °C, ff 1.32 V -40 °C, ff 1.32 V 25 °C, ff 1.32 V 125 °C and ss 1.08 V -40 °C, each with both inner loads. ``make sizing`` runs the whole study and writes the tables of ``doc/sizing_table.rst`` (included below). ``make bench`` runs a reduced list in CI.
+
+What was tried
+~~~~~~~~~~~~~~
+
+The cores of ``bench/cores/`` were compared first in a PAL chain at four cases that told them apart (ff 125 °C 5 fF, tt 25 °C 5 fF, ss -40 °C 0.1 pF and ff 25 °C 5 fF). Each figure below comes from the ``cases`` and ``explored`` lists of ``bench/sizing.py``, run on 2026-12-23 at commit c6f3c10, with 356 evaluations judged per run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - core
+     - result
+     - why
+   * - the paper's, no discharge
+     - wrong in all 12 cases (23 to 264 of 356)
+     - the true rail's pass device cuts off below the false rail's residual, as in the first finding of the design review
+   * - the landed core, one 0.3 um discharge device per rail
+     - 181 and 159 wrong at ff 25 °C and 125 °C with 5 fF, right elsewhere
+     - the device gated by the new input pulls the high rail down in mid-recovery, the PMOS pair flips, and the next gate reads the flipped rails
+   * - discharge in series with an NMOS on the opposite output
+     - 180 wrong at tt 5 fF, 178 at ss -40 °C
+     - immune once latched, but the opposite output is too low at the start of evaluation to clear the residual
+   * - cross-coupled NMOS in place of the discharge
+     - 22 to 180 wrong in every case
+     - it latches the old value
+   * - an NMOS from each rail to PC on the false input, with the series discharge
+     - 112 wrong at ss -40 °C 0.1 pF, lows up to 0.48 V elsewhere
+     - both rails follow PC up to the pass devices' cut-off, so only the weak series discharge decides
+   * - the same NMOS to PC with cross-coupled NMOS
+     - no error in the four cases, but 433 fJ at tt 5 fF and 1893 fJ at ff 125 °C
+     - the cross-coupled NMOS holds the false rail low while the NMOS to PC feeds it, so current flows from PC to VSS in every evaluation
+   * - series discharge and a 0.15 by 0.6 um device per rail
+     - 181 and 195 wrong at ff 125 °C and 25 °C with 5 fF
+     - the long device is still strong enough to flip the pair in mid-recovery
+   * - series discharge and a 0.15 by 1.0 um device per rail
+     - no error, 292 fJ at tt 5 fF
+     - it works, but drape sets one column pitch from the longest gate of a cell, so a 1 um gate would widen every column
+   * - two series 0.15 um discharge devices per rail
+     - 181 wrong at ff 125 °C 5 fF
+     - too strong in mid-recovery
+   * - three series 0.15 um discharge devices per rail
+     - no error, 228 fJ at tt 5 fF
+     - chosen, as described at the top of this page
+
+A core with the other phase's clock in series with each discharge device needs a second clock pin on the cell, which the template does not give, and it was not run here.
+
+Mode switch
+~~~~~~~~~~~
+
+The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``) gets 94 of 178 evaluations wrong at ss -40 °C with either load and is right elsewhere. With the transmission gate it has no error in any case, and it draws less at tt (109.6 fJ against 113 fJ with 5 fF, 619.9 fJ against 713 fJ with 0.1 pF). The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss.
+
+Sizing
+~~~~~~
+
+The widths of the chosen circuit were swept over a fixed list, pass and pair 0.3 and 0.5 um, discharge 0.15 and 0.3 um and, for the LPAL cell, a mode switch of 0.5 and 1.0 um, and then over the wider points of the ``wide`` list (pass and pair up to 0.8 um, discharge 0.3 um, mode switch 1.0 um). A point is chosen when its chain has no wrong rail in any of the 12 cases, and among those the least energy per cycle at tt, summed over both loads, wins. drape draws no contacted device under 0.30 um, because a diffusion contact needs ``Cnt_a`` plus twice ``Cnt_c`` of Activ, so the 0.15 um discharge points are reported but not chosen. In the PAL chain they would save about 1 % of energy, and with a 0.3 um pair one of them fails at ff 125 °C.
+
+.. include:: sizing_table.rst
+
+The ``sweep`` list ran at commit 82d812b and the ``wide`` list at commit 48fb1f3, both on 2026-12-23. The chosen sizes are the ones in ``cells/`` and in the device table at the top of this page.
+
+.. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit c6f3c10)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - chain
+     - inner load
+     - VPC (fJ)
+     - VPCB (fJ)
+     - total per cycle (fJ)
+     - worst levels (V)
+   * - PAL
+     - 5 fF
+     - 39.5
+     - 195.1
+     - 234.6
+     - low 0.023, high 1.199
+   * - PAL
+     - 0.1 pF
+     - 639.9
+     - 606.4
+     - 1246.3
+     - low 0.003, high 1.199
+   * - LPAL
+     - 5 fF
+     - 14.6
+     - 95.0
+     - 109.6
+     - low 0.052, high 1.197
+   * - LPAL
+     - 0.1 pF
+     - 298.3
+     - 321.7
+     - 619.9
+     - low 0.003, high 1.197
+
+VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of all 12 cases are a low of 0.31 V and a high of 1.31 V, in the LPAL chain at ff 125 °C with 5 fF.
+
+On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF (309.6 fJ and 438.9 fJ per cycle, ``make bench-extracted`` at commit c6f3c10), the two cases in which the landed core failed. CI runs these two cases on every landing.
+
+Two-input cells
+~~~~~~~~~~~~~~~
+
+The LPAL AND2 and XOR2 take the same pass networks as the paper's cells and a stacked discharge network on each rail that conducts exactly when the rail must be low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - cell
+     - devices
+     - discharge networks (0.3 um devices)
+   * - ``drape_lpal_and2``
+     - 17
+     - Y: A_N, A_N, A_N in series, beside B_N, B_N, A in series, so that exactly one branch conducts for any input. Y_N: A, B, A in series.
+   * - ``drape_lpal_xor2``
+     - 18
+     - a shared two-device stack on A to node DA and one on A_N to node DAN, and one device on B or B_N from each rail to DA or DAN, so that every path holds three devices and exactly one path per rail conducts
+
+Both cells have the transmission-gate mode switch (1.0 um), the PMOS pair and pass devices of 0.5 um. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split.
+
+The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. GATES_RESULT
+
+Standby hold
+~~~~~~~~~~~~
+
+The hold bench (``bench/hold.sp``, run on the schematics by ``bench/hold.py``) lets two LPAL inverters evaluate once, one to each value, holds them from their clock peak with every input low, and reads them with running LPAL inverters on VPCB at 150 ns, after 125 ns of standby. Each inverter drives 5 fF. It prints ``errors`` (0 to 2) and the held high rail.
+
+.. list-table:: Standby hold (``make bench`` at commit 994eccd on 2026-12-23)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - temperature
+     - errors
+     - held high rail at 150 ns (V)
+   * - tt, 1.2 V
+     - -40 °C
+     - 0
+     - 1.289
+   * - tt, 1.2 V
+     - 125 °C
+     - 0
+     - 1.229
+   * - ss, 1.08 V
+     - -40 °C
+     - 0
+     - 1.153
+   * - ss, 1.08 V
+     - 125 °C
+     - 0
+     - 1.142
+   * - ff, 1.32 V
+     - -40 °C
+     - 0
+     - 1.421
+   * - ff, 1.32 V
+     - 125 °C
+     - 0
+     - 1.265
+
+Note that the held high rail can stand above VDD, by up to 0.1 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stays at 1.324 V at ff -40 °C. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. The ``hold_errors`` row of the specification needs the LPAL inverter as a drawn library cell before ``signoff`` runs this deck, so it stays open on the pending list.
+
 Cells of the first release
 --------------------------
 

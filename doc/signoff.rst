@@ -52,7 +52,7 @@ drape writes its LEF views into ``build/lef/``. The copies in ``lef/`` are commi
 Pending list
 ------------
 
-``signoff/pending`` lists every item that is not met yet, with its reason, one row each. A row keyed ``drape:CHECK`` or ``drape:CHECK:ITEM`` covers a failing sign-off item, so that a run whose every failure is listed ends ``SIGNOFF OPEN`` instead of ``SIGNOFF FAIL``. Rows with other keys (``cell:``, ``block:``, ``study:``, ``fault:``, ``spec:``) are the project's own record of the cells, blocks, faults and specification rows that are not built yet. A listed item is still run and printed.
+``signoff/pending`` lists every item that is not met yet, with its reason, one row each. A row keyed ``drape:CHECK`` or ``drape:CHECK:ITEM`` covers a failing sign-off item, so that a run whose every failure is listed ends ``SIGNOFF OPEN`` instead of ``SIGNOFF FAIL``. Rows with other keys (``cell:``, ``block:``, ``study:``, ``fault:``, ``spec:``, ``review:``, ``bench:``) are the project's own record of the cells, blocks, faults, specification rows and review cases that are not built yet, and of the listed misses of the circuit benches. A listed item is still run and printed.
 
 When a problem lies in ``signoff`` itself, or it cannot serve a cell, the row's reason begins with ``tool:`` and says what was seen, and the smallest bench of the project's own stands in for the check. A row under which nothing fails any more must be removed. CI prints the list at the end of every run, and no release is cut while it holds a row.
 
