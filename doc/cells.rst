@@ -163,7 +163,49 @@ The LPAL AND2 and XOR2 take the same pass networks as the paper's cells and a st
 
 Both cells have the transmission-gate mode switch (1.0 um), the PMOS pair and pass devices of 0.5 um. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split.
 
-The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. GATES_RESULT
+The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
+
+.. list-table:: Gate bench (``make bench`` at commit 994eccd on 2026-12-23), wrong rails out of those judged, then energy per cycle in fJ
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - case
+     - AND2, 5 fF
+     - AND2, 0.1 pF
+     - XOR2, 5 fF
+     - XOR2, 0.1 pF
+   * - tt, 1.2 V, 25 °C
+     - 0/222, 198
+     - 0/222, 842
+     - 0/222, 213
+     - 0/222, 874
+   * - ss, 1.08 V, 125 °C
+     - 0/222, 203
+     - 0/222, 886
+     - 0/222, 214
+     - 0/222, 910
+   * - ff, 1.32 V, -40 °C
+     - 0/222, 194
+     - 0/222, 771
+     - 0/222, 217
+     - 0/222, 815
+   * - ff, 1.32 V, 25 °C
+     - 0/222, 200
+     - 0/222, 746
+     - 0/222, 229
+     - 0/222, 794
+   * - ff, 1.32 V, 125 °C
+     - 0/222, 237
+     - 0/222, 741
+     - 0/222, 278
+     - 0/222, 805
+   * - ss, 1.08 V, -40 °C
+     - 0/222, 249
+     - 0/222, 1071
+     - 0/222, 257
+     - 0/222, 1090
+
+No rail is wrong in any case. The worst levels are a low of 0.30 V (AND2) and 0.24 V (XOR2), both at ff 125 °C with 5 fF, and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it).
 
 Standby hold
 ~~~~~~~~~~~~
