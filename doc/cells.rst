@@ -22,10 +22,10 @@ The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-t
      - width (um)
      - connection
    * - XPY, XPN
-     - 0.5
+     - 0.8
      - cross-coupled sg13_lv_pmos from PC to Y and Y_N
    * - XNY, XNN
-     - 0.5
+     - 0.8
      - sg13_lv_nmos pass devices from PC, gated by A_N and A
    * - XDY1 to XDY3, XDN1 to XDN3
      - 0.3
@@ -97,7 +97,7 @@ The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_he
 Sizing
 ~~~~~~
 
-The widths of the chosen circuit were swept over a fixed list, pass and pair 0.3 and 0.5 um, discharge 0.15 and 0.3 um and, for the LPAL cell, a mode switch of 0.5 and 1.0 um, and then over the wider points of the ``wide`` list (pass and pair up to 0.8 um, discharge 0.3 um, mode switch 1.0 um). A point is chosen when its chain has no wrong rail in any of the 12 cases, and among those the least energy per cycle at tt, summed over both loads, wins. drape draws no contacted device under 0.30 um, because a diffusion contact needs ``Cnt_a`` plus twice ``Cnt_c`` of Activ, so the 0.15 um discharge points are reported but not chosen. In the PAL chain they would save about 1 % of energy, and with a 0.3 um pair one of them fails at ff 125 °C.
+The widths of the chosen circuit were swept over a fixed list, pass and pair 0.3 and 0.5 um, discharge 0.15 and 0.3 um and, for the LPAL cell, a mode switch of 0.5 and 1.0 um, and then over the wider points of the ``wide`` list (pass and pair up to 0.8 um, discharge 0.3 um, mode switch 1.0 um). A point is chosen when its chain has no wrong rail in any of the 12 cases, and among those the least energy per cycle at tt, summed over both loads, wins. The winner is the widest point of the ``wide`` list, pass devices and pair at 0.8 um, with 11 % less energy than at 0.5 um in both chains. Wider devices were not swept. Each output's pair and pass devices load the previous gate, and a PMOS finger is limited to about 1.0 um on this template, so a wider pair would need a second finger. drape draws no contacted device under 0.30 um, because a diffusion contact needs ``Cnt_a`` plus twice ``Cnt_c`` of Activ, so the 0.15 um discharge points are reported but not chosen. In the PAL chain they would save about 1 % of energy, and with a 0.3 um pair one of them fails at ff 125 °C.
 
 .. include:: sizing_table.rst
 
@@ -161,7 +161,7 @@ The LPAL AND2 and XOR2 take the same pass networks as the paper's cells and a st
      - 18
      - a shared two-device stack on A to node DA and one on A_N to node DAN, and one device on B or B_N from each rail to DA or DAN, so that every path holds three devices and exactly one path per rail conducts
 
-Both cells have the transmission-gate mode switch (1.0 um), the PMOS pair and pass devices of 0.5 um. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split.
+Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair and pass devices are 0.5 um, because the sweep covered the inverter only. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split.
 
 The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
 

@@ -1,10 +1,10 @@
 * LPAL inverter with the paper's PMOS mode switch, kept for the sizing bench
 .subckt lpal_inv_pmos_head A A_N MODE Y Y_N PC VDD VSS
 XHP PCI MODE PC VDD sg13_lv_pmos w=1.0u l=0.13u
-XPY Y Y_N PCI VDD sg13_lv_pmos w=0.5u l=0.13u
-XPN Y_N Y PCI VDD sg13_lv_pmos w=0.5u l=0.13u
-XNY Y A_N PCI VSS sg13_lv_nmos w=0.5u l=0.13u
-XNN Y_N A PCI VSS sg13_lv_nmos w=0.5u l=0.13u
+XPY Y Y_N PCI VDD sg13_lv_pmos w=0.8u l=0.13u
+XPN Y_N Y PCI VDD sg13_lv_pmos w=0.8u l=0.13u
+XNY Y A_N PCI VSS sg13_lv_nmos w=0.8u l=0.13u
+XNN Y_N A PCI VSS sg13_lv_nmos w=0.8u l=0.13u
 XDY1 Y A DY1 VSS sg13_lv_nmos w=0.3u l=0.13u
 XDY2 DY1 A DY2 VSS sg13_lv_nmos w=0.3u l=0.13u
 XDY3 DY2 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
