@@ -17,17 +17,17 @@ MACRO drape_pal_inv_vpcb
         RECT 2.065 1.970 2.225 2.230 ;
         RECT 2.065 2.020 2.225 2.180 ;
         RECT 2.065 2.020 2.480 2.180 ;
-        RECT 2.255 2.415 3.025 2.625 ;
         RECT 2.320 2.020 2.480 2.180 ;
         RECT 2.320 2.020 2.735 2.180 ;
         RECT 2.575 2.020 2.735 2.180 ;
-        RECT 2.575 2.020 2.735 2.600 ;
         RECT 2.575 2.020 2.990 2.180 ;
-        RECT 2.575 2.440 2.735 2.600 ;
         RECT 2.830 2.020 2.990 2.180 ;
         RECT 2.830 2.020 3.245 2.180 ;
         RECT 3.085 1.970 3.245 2.230 ;
         RECT 3.085 2.020 3.245 2.180 ;
+        RECT 3.695 3.675 4.465 3.885 ;
+        RECT 4.105 3.650 4.265 3.910 ;
+        RECT 4.105 3.700 4.265 3.860 ;
     END
   END A
   PIN A_N
@@ -47,43 +47,45 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 3.675 1.585 3.885 ;
-        RECT 1.300 3.650 1.460 3.910 ;
-        RECT 1.300 3.700 1.460 3.860 ;
+        RECT 0.815 4.095 1.585 4.305 ;
+        RECT 1.300 4.070 1.460 4.330 ;
+        RECT 1.300 4.120 1.460 4.280 ;
         RECT 2.830 1.180 2.990 1.340 ;
         RECT 2.830 1.180 2.990 1.440 ;
         RECT 2.830 1.180 2.990 1.760 ;
         RECT 2.830 1.600 2.990 1.760 ;
         RECT 2.830 1.600 3.245 1.760 ;
+        RECT 2.830 3.280 2.990 3.440 ;
+        RECT 2.830 3.280 2.990 3.860 ;
+        RECT 2.830 3.280 3.245 3.440 ;
+        RECT 2.830 3.680 2.990 4.280 ;
         RECT 2.830 3.700 2.990 3.860 ;
-        RECT 2.830 3.700 2.990 3.960 ;
-        RECT 2.830 3.700 2.990 4.280 ;
-        RECT 2.830 3.700 3.245 3.860 ;
-        RECT 2.830 4.120 2.990 4.280 ;
-        RECT 2.830 4.120 3.245 4.280 ;
         RECT 3.085 1.600 3.245 1.760 ;
         RECT 3.085 1.600 3.500 1.760 ;
+        RECT 3.085 2.810 3.245 3.070 ;
         RECT 3.085 2.860 3.245 3.020 ;
         RECT 3.085 2.860 3.245 3.440 ;
         RECT 3.085 2.860 3.500 3.020 ;
         RECT 3.085 3.280 3.245 3.440 ;
-        RECT 3.085 3.280 3.245 3.860 ;
-        RECT 3.085 3.700 3.245 3.860 ;
-        RECT 3.085 4.120 3.245 4.280 ;
-        RECT 3.085 4.120 3.500 4.280 ;
         RECT 3.340 1.600 3.500 1.760 ;
         RECT 3.340 1.600 3.755 1.760 ;
         RECT 3.340 2.860 3.500 3.020 ;
         RECT 3.340 2.860 3.755 3.020 ;
-        RECT 3.340 4.070 3.500 4.330 ;
-        RECT 3.340 4.120 3.500 4.280 ;
         RECT 3.595 1.600 3.755 1.760 ;
         RECT 3.595 1.600 3.755 2.180 ;
         RECT 3.595 2.020 3.755 2.180 ;
-        RECT 3.595 2.020 3.755 2.600 ;
-        RECT 3.595 2.440 3.755 2.600 ;
-        RECT 3.595 2.440 3.755 3.020 ;
+        RECT 3.595 2.020 4.010 2.180 ;
         RECT 3.595 2.860 3.755 3.020 ;
+        RECT 3.595 2.860 4.010 3.020 ;
+        RECT 3.850 2.020 4.010 2.180 ;
+        RECT 3.850 2.020 4.265 2.180 ;
+        RECT 3.850 2.860 4.010 3.020 ;
+        RECT 3.850 2.860 4.265 3.020 ;
+        RECT 4.105 2.020 4.265 2.180 ;
+        RECT 4.105 2.020 4.265 2.600 ;
+        RECT 4.105 2.440 4.265 2.600 ;
+        RECT 4.105 2.440 4.265 3.020 ;
+        RECT 4.105 2.860 4.265 3.020 ;
     END
   END Y
   PIN Y_N
@@ -91,16 +93,18 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.790 4.070 0.950 4.330 ;
-        RECT 0.790 4.120 0.950 4.280 ;
-        RECT 0.790 4.120 1.205 4.280 ;
-        RECT 1.045 4.120 1.205 4.280 ;
-        RECT 1.045 4.120 1.460 4.280 ;
+        RECT 0.790 3.650 0.950 3.910 ;
+        RECT 0.790 3.700 0.950 3.860 ;
+        RECT 0.790 3.700 1.205 3.860 ;
+        RECT 1.045 3.700 1.205 3.860 ;
+        RECT 1.045 3.700 1.460 3.860 ;
+        RECT 1.300 2.440 1.460 2.600 ;
+        RECT 1.300 2.440 1.460 3.020 ;
+        RECT 1.300 2.440 1.715 2.600 ;
         RECT 1.300 2.810 1.460 3.070 ;
         RECT 1.300 2.860 1.460 3.020 ;
-        RECT 1.300 2.860 1.715 3.020 ;
-        RECT 1.300 4.120 1.460 4.280 ;
-        RECT 1.300 4.120 1.715 4.280 ;
+        RECT 1.300 3.700 1.460 3.860 ;
+        RECT 1.300 3.700 1.715 3.860 ;
         RECT 1.555 1.600 1.715 1.760 ;
         RECT 1.555 1.600 1.715 2.180 ;
         RECT 1.555 1.600 1.970 1.760 ;
@@ -108,28 +112,30 @@ MACRO drape_pal_inv_vpcb
         RECT 1.555 2.020 1.715 2.600 ;
         RECT 1.555 2.440 1.715 2.600 ;
         RECT 1.555 2.440 1.970 2.600 ;
-        RECT 1.555 2.860 1.715 3.020 ;
-        RECT 1.555 2.860 1.970 3.020 ;
-        RECT 1.555 4.120 1.715 4.280 ;
-        RECT 1.555 4.120 1.970 4.280 ;
+        RECT 1.555 3.700 1.715 3.860 ;
+        RECT 1.555 3.700 1.970 3.860 ;
         RECT 1.810 1.180 1.970 1.340 ;
         RECT 1.810 1.180 1.970 1.440 ;
         RECT 1.810 1.180 1.970 1.760 ;
         RECT 1.810 1.600 1.970 1.760 ;
         RECT 1.810 2.440 1.970 2.600 ;
-        RECT 1.810 2.440 1.970 3.020 ;
-        RECT 1.810 2.860 1.970 3.020 ;
-        RECT 1.810 2.860 2.225 3.020 ;
+        RECT 1.810 2.440 2.225 2.600 ;
+        RECT 1.810 3.680 1.970 4.280 ;
         RECT 1.810 3.700 1.970 3.860 ;
-        RECT 1.810 3.700 1.970 3.960 ;
-        RECT 1.810 3.700 1.970 4.280 ;
-        RECT 1.810 4.120 1.970 4.280 ;
-        RECT 2.065 2.860 2.225 3.020 ;
-        RECT 2.065 2.860 2.480 3.020 ;
-        RECT 2.320 2.860 2.480 3.020 ;
-        RECT 2.320 2.860 2.735 3.020 ;
-        RECT 2.575 2.810 2.735 3.070 ;
-        RECT 2.575 2.860 2.735 3.020 ;
+        RECT 2.065 2.440 2.225 2.600 ;
+        RECT 2.065 2.440 2.480 2.600 ;
+        RECT 2.320 2.440 2.480 2.600 ;
+        RECT 2.320 2.440 2.735 2.600 ;
+        RECT 2.575 2.440 2.735 2.600 ;
+        RECT 2.575 2.440 2.990 2.600 ;
+        RECT 2.830 2.440 2.990 2.600 ;
+        RECT 2.830 2.440 3.245 2.600 ;
+        RECT 3.085 2.440 3.245 2.600 ;
+        RECT 3.085 2.440 3.500 2.600 ;
+        RECT 3.340 2.440 3.500 2.600 ;
+        RECT 3.340 2.440 3.755 2.600 ;
+        RECT 3.595 2.390 3.755 2.650 ;
+        RECT 3.595 2.440 3.755 2.600 ;
         RECT 3.595 3.230 3.755 3.490 ;
         RECT 3.595 3.280 3.755 3.440 ;
         RECT 3.695 3.255 4.465 3.465 ;
@@ -180,13 +186,11 @@ MACRO drape_pal_inv_vpcb
         RECT 2.065 3.280 2.225 3.440 ;
         RECT 2.065 3.280 2.480 3.440 ;
         RECT 2.320 0.760 2.480 0.920 ;
-        RECT 2.320 0.760 2.480 1.340 ;
-        RECT 2.320 1.080 2.480 1.340 ;
-        RECT 2.320 1.180 2.480 1.340 ;
+        RECT 2.320 0.760 2.480 1.360 ;
         RECT 2.320 3.280 2.480 3.440 ;
         RECT 2.320 3.280 2.480 3.860 ;
+        RECT 2.320 3.680 2.480 4.280 ;
         RECT 2.320 3.700 2.480 3.860 ;
-        RECT 2.320 3.700 2.480 3.960 ;
     END
   END VPCB
   PIN VDD
