@@ -175,16 +175,7 @@ class Chain:
             probes += [f"v({line})" for line in MODE_LINES] + [f"i(v{line})" for line in MODE_LINES]
         for stage in range(1, self.stages + 1):
             probes += [f"v({rail})" for rail in self.rails(stage)]
-        lines += [f".tran 0.05n {self.stop:.6e} 0 0.1n", "",
-                  ".control",
-                  f"pre_osdi {osdi}/psp103.osdi",
-                  f"pre_osdi {osdi}/psp103_nqs.osdi",
-                  "set num_threads=1",
-                  "set wr_singlescale",
-                  "set wr_vecnames",
-                  "run",
-                  f"wrdata {table} {' '.join(probes)}",
-                  ".endc", ".end"]
+        lines += [f".tran 0.05n {self.stop:.6e} 0 0.1n", ""] + control(osdi, table, probes)
         return "\n".join(lines) + "\n", probes
 
     # Simulate and measure
@@ -192,22 +183,7 @@ class Chain:
         os.makedirs(folder, exist_ok=True)
         table = os.path.join(folder, "chain.data")
         deck_text, probes = self.deck(table)
-        deck_path = os.path.join(folder, "chain.sp")
-        with open(deck_path, "w") as handle:
-            handle.write(deck_text)
-        if os.path.exists(table):
-            os.remove(table)
-        log_path = os.path.join(folder, "chain.log")
-        with open(log_path, "w") as log:
-            status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
-        if status != 0:
-            raise BenchError(f"ngspice failed with status {status}, see {log_path}")
-        with open(log_path) as log:
-            for line in log:
-                if "error" in line.lower() and "no error" not in line.lower():
-                    raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
-        return self.measure(read_table(table, probes))
+        return self.measure(simulate(os.path.join(folder, "chain.sp"), deck_text, table, probes, self.stop))
 
     def measure(self, data):
         time = data["time"]
@@ -248,6 +224,44 @@ class Chain:
             "wrong": [(sample["stage"], round(sample["at"] * 1e9, 3)) for sample in samples
                       if sample["high"] <= self.vdd / 2 or sample["low"] >= self.vdd / 2][:20],
         }
+
+
+# Control block that writes every probe into one table
+def control(osdi, table, probes):
+    return [".control",
+            f"pre_osdi {osdi}/psp103.osdi",
+            f"pre_osdi {osdi}/psp103_nqs.osdi",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "run",
+            f"wrdata {table} {' '.join(probes)}",
+            ".endc", ".end"]
+
+
+# Run one deck with ngspice and read its table; any error or a short run fails
+def simulate(deck_path, deck_text, table, probes, stop):
+    with open(deck_path, "w") as handle:
+        handle.write(deck_text)
+    if os.path.exists(table):
+        os.remove(table)
+    log_path = os.path.splitext(deck_path)[0] + ".log"
+    try:
+        with open(log_path, "w") as log:
+            status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1")).returncode
+    except OSError as error:
+        raise BenchError(f"cannot run ngspice: {error}") from error
+    if status != 0:
+        raise BenchError(f"ngspice failed with status {status}, see {log_path}")
+    with open(log_path) as log:
+        for line in log:
+            if "error" in line.lower() and "no error" not in line.lower():
+                raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
+    data = read_table(table, probes)
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"run stopped at {data['time'][-1]:.4g} s, see {log_path}")
+    return data
 
 
 # Ports of a subcircuit, continuation lines included

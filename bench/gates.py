@@ -4,14 +4,13 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from time import monotonic
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chain import CLOCK_HZ, CORNERS, subckt_ports  # noqa: E402
-from measure import BenchError, energy, judge, read_table, value_at  # noqa: E402
+from chain import CLOCK_HZ, CORNERS, control, simulate, subckt_ports  # noqa: E402
+from measure import BenchError, energy, judge, value_at  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -172,16 +171,7 @@ class GateBench:
                 probes.append(f"v({rail})")
         lines.append("")
 
-        lines += [f".tran 0.05n {self.stop:.6e} 0 0.1n", "",
-                  ".control",
-                  f"pre_osdi {os.path.join(kit, 'osdi', 'psp103.osdi')}",
-                  f"pre_osdi {os.path.join(kit, 'osdi', 'psp103_nqs.osdi')}",
-                  "set num_threads=1",
-                  "set wr_singlescale",
-                  "set wr_vecnames",
-                  "run",
-                  f"wrdata {table} {' '.join(probes)}",
-                  ".endc", ".end"]
+        lines += [f".tran 0.05n {self.stop:.6e} 0 0.1n", ""] + control(os.path.join(kit, "osdi"), table, probes)
         return "\n".join(lines) + "\n", probes
 
     # Simulate and measure
@@ -189,30 +179,7 @@ class GateBench:
         os.makedirs(folder, exist_ok=True)
         table = os.path.join(folder, "gates.data")
         deck_text, probes = self.deck(table)
-        deck_path = os.path.join(folder, "gates.sp")
-        with open(deck_path, "w") as handle:
-            handle.write(deck_text)
-        if os.path.exists(table):
-            os.remove(table)
-        log_path = os.path.join(folder, "gates.log")
-        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-        environment.setdefault("PDK_ROOT", "/opt/pdk")
-        try:
-            with open(log_path, "w") as log:
-                status = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                        env=environment).returncode
-        except OSError as error:
-            raise BenchError(f"cannot run ngspice: {error}") from error
-        if status != 0:
-            raise BenchError(f"ngspice failed with status {status}, see {log_path}")
-        with open(log_path) as log:
-            for line in log:
-                if "error" in line.lower() and "no error" not in line.lower():
-                    raise BenchError(f"ngspice reported '{line.strip()}', see {log_path}")
-        data = read_table(table, probes)
-        if data["time"][-1] < self.stop * (1 - 1e-6):
-            raise BenchError(f"run stopped at {data['time'][-1]:.4g} s, see {log_path}")
-        return self.measure(data)
+        return self.measure(simulate(os.path.join(folder, "gates.sp"), deck_text, table, probes, self.stop))
 
     def measure(self, data):
         # Judge every rail pair at its peaks

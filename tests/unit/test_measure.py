@@ -38,8 +38,8 @@ def step_down(value):
     return float(numpy.nextafter(value, -math.inf))
 
 
-# Delivered energy of the RC ramp by hand
-def rc_hand_energy():
+# Delivered energy of the RC ramp in closed form
+def rc_closed_form():
     span = RAMP
     resistor = (RESISTANCE * CAPACITANCE ** 2 * SWING ** 2 / span ** 2
                 * (span - 2 * TAU * (1 - math.exp(-span / TAU)) + TAU / 2 * (1 - math.exp(-2 * span / TAU))))
@@ -139,18 +139,18 @@ class EnergyWindow(unittest.TestCase):
     volts = time / 1e-9
     amps = numpy.full(11, -1e-3)
 
-    def hand(self, start, stop):
+    def closed_form(self, start, stop):
         return 1e-3 * (stop ** 2 - start ** 2) / (2 * 1e-9)
 
     def test_whole_run(self):
         print("energy: window exactly the span of the run")
-        self.assertAlmostEqual(energy(self.time, self.volts, self.amps, 0.0, 1e-9) / self.hand(0.0, 1e-9), 1.0,
+        self.assertAlmostEqual(energy(self.time, self.volts, self.amps, 0.0, 1e-9) / self.closed_form(0.0, 1e-9), 1.0,
                                places=12)
 
     def test_window_between_samples(self):
         print("energy: window edges between samples")
         measured = energy(self.time, self.volts, self.amps, 0.25e-9, 0.65e-9)
-        self.assertAlmostEqual(measured / self.hand(0.25e-9, 0.65e-9), 1.0, places=12)
+        self.assertAlmostEqual(measured / self.closed_form(0.25e-9, 0.65e-9), 1.0, places=12)
 
     def test_window_outside_run(self):
         for start, stop in ((0.0, step_up(1e-9)), (step_down(0.0), 1e-9)):
@@ -169,10 +169,10 @@ class EnergyWindow(unittest.TestCase):
 
 class EnergyRamp(unittest.TestCase):
     def check(self, label, time, volts, amps, tolerance):
-        resistor, delivered = rc_hand_energy()
+        resistor, delivered = rc_closed_form()
         measured = energy(time, volts, amps, time[0], time[-1])
         print(f"energy: {label} ramp delivers {measured * 1e15:.4f} fJ, "
-              f"by hand {delivered * 1e15:.4f} fJ ({measured / delivered - 1:+.4%})")
+              f"closed form {delivered * 1e15:.4f} fJ ({measured / delivered - 1:+.4%})")
         self.assertLess(abs(measured / delivered - 1), tolerance)
 
         # Flip the current, so a swapped sign shows
@@ -199,9 +199,9 @@ class EnergyRamp(unittest.TestCase):
         self.check("synthetic", time, volts, amps, 0.01)
 
         # Check the resistor share on its own
-        resistor, _ = rc_hand_energy()
+        resistor, _ = rc_closed_form()
         dissipated = energy(time, volts - capacitor, amps, 0.0, RUN)
-        print(f"energy: synthetic resistor takes {dissipated * 1e15:.4f} fJ, by hand {resistor * 1e15:.4f} fJ")
+        print(f"energy: synthetic resistor takes {dissipated * 1e15:.4f} fJ, closed form {resistor * 1e15:.4f} fJ")
         self.assertLess(abs(dissipated / resistor - 1), 0.01)
 
     def test_ngspice_ramp(self):
