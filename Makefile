@@ -142,10 +142,9 @@ bench: $(PHASED_SCHEMATICS) bench-extracted
 sizing:
 	python3 bench/sizing.py --list cases --json build/bench/cases.json
 	python3 bench/sizing.py --list sweep --json build/bench/sweep.json
-	python3 bench/sizing.py --list wide --json build/bench/wide.json
 	python3 bench/sizing.py --list explored --json build/bench/explored.json
-	python3 bench/sizing_table.py build/bench/cases.json build/bench/sweep.json build/bench/wide.json \
-	  build/bench/explored.json > build/bench/sizing_table.rst
+	python3 bench/sizing_table.py build/bench/cases.json build/bench/sweep.json build/bench/explored.json \
+	  > build/bench/sizing_table.rst
 	cp build/bench/sizing_table.rst doc/sizing_table.rst
 
 # PAL chain on the netlists that signoff extracts, at the cases that the landed core failed

@@ -31,7 +31,7 @@ GATES = {
 
 CASES = [(corner, temp, load)
          for corner, temp in (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
-         for load in ("5f", "100f")]
+         for load in ("5f", "100f")] + [("ff", 125, "1f"), ("ff", 125, "3f")]
 
 # Input pairs as a de Bruijn sequence, which holds every transition of (A, B) once in 16 evaluations
 ORDER = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3)

@@ -15,9 +15,11 @@ from measure import BenchError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-CASES = [(corner, temp, load)
-         for corner, temp in (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
-         for load in ("5f", "100f")]
+TEMPERATURES = (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
+CASES = [(corner, temp, load) for corner, temp in TEMPERATURES for load in ("5f", "100f")]
+
+# Wire-only loads between abutting cells, where a review found the three-device stack flipping
+LIGHT = [("ff", 125, "2f"), ("ff", 125, "3f")] + [(corner, temp, "1f") for corner, temp in TEMPERATURES]
 
 # Chains: kind, netlist, subcircuit, and role; only a "cell" chain gates, a "miss" is listed on
 # signoff/pending, and a "study" core is reported for the record
@@ -31,31 +33,28 @@ CHAINS = {
 
 # Cores tried on the way to the stacked discharge, each a listed miss or a rejected design
 EXPLORED = ("conditional_discharge", "cross_coupled_discharge", "clock_reset", "clock_reset_cross_coupled",
-            "conditional_long_l060", "conditional_long_l100", "stacked_discharge_2", "stacked_discharge_3")
+            "conditional_long_l060", "conditional_long_l100", "stacked_discharge_2", "stacked_discharge_3",
+            "stacked_discharge_4")
 for core in EXPLORED:
     CHAINS[core] = ("pal", "bench/cores/explored.spice", core, "study")
-SCREEN = [("ff", 125, "5f"), ("tt", 25, "5f"), ("ss", -40, "100f"), ("ff", 25, "5f")]
+SCREEN = [("ff", 125, "5f"), ("tt", 25, "5f"), ("ss", -40, "100f"), ("ff", 25, "5f"), ("ff", 125, "1f")]
 
 # Device groups by instance name, and the widths swept for each
 GROUPS = {"pass": "XN", "pair": "XP", "discharge": "XD", "head": "XH"}
-SWEEP = {"pass": (0.3, 0.5), "pair": (0.3, 0.5), "discharge": (0.15, 0.3), "head": (0.5, 1.0)}
-WIDE = [{"pass": 0.5, "pair": 0.8, "discharge": 0.3}, {"pass": 0.8, "pair": 0.5, "discharge": 0.3},
-        {"pass": 0.8, "pair": 0.8, "discharge": 0.3}]
+SWEEP = {"pass": (0.3, 0.5, 0.8), "pair": (0.3, 0.5, 0.8), "discharge": (0.3, 0.5), "head": (0.5, 1.0)}
 
 LISTS = {
     # Every chain at its schematic sizes, every case
-    "cases": lambda: [(chain, None, case) for chain in CHAINS if chain not in EXPLORED for case in CASES],
+    "cases": lambda: [(chain, None, case) for chain in CHAINS if chain not in EXPLORED for case in CASES + LIGHT],
     # Every core tried, at the four cases that told them apart
     "explored": lambda: [(chain, None, case) for chain in EXPLORED for case in SCREEN],
-    # Sweep of the chosen circuit
+    # Sweep of the chosen circuit, with the lightest load at the fast hot corner
     "sweep": lambda: [(chain, point, case) for chain in ("pal", "lpal")
-                      for point in points(chain) for case in CASES],
-    # Wider pass devices and pair, where the sweep's least energy lay at its edge
-    "wide": lambda: [(chain, dict(point, **({"head": 1.0} if chain == "lpal" else {})), case)
-                     for chain in ("pal", "lpal") for point in WIDE for case in CASES],
+                      for point in points(chain) for case in CASES + [("ff", 125, "1f")]],
     # Reduced list for CI: the chosen cells at the cases the landed core failed, and one miss each
     "ci": lambda: [(chain, None, case) for chain in ("pal", "lpal")
-                   for case in (("ff", 25, "5f"), ("ff", 125, "5f"), ("ss", -40, "100f"), ("tt", 25, "100f"))]
+                   for case in (("ff", 25, "5f"), ("ff", 125, "5f"), ("ss", -40, "100f"), ("tt", 25, "100f"),
+                                ("ff", 125, "1f"))]
                   + [("pal_landed", None, ("ff", 125, "5f")), ("lpal_pmos_head", None, ("ss", -40, "100f"))],
 }
 

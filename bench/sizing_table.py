@@ -5,7 +5,7 @@ import json
 import sys
 
 CASE_ORDER = [("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40)]
-LOADS = ("5f", "100f")
+LOADS = ("1f", "2f", "3f", "5f", "100f")
 # A contact needs Cnt.a plus two Cnt.c of diffusion, so drape draws no contacted device under 0.30 um
 DRAWABLE = 0.3
 
@@ -43,18 +43,20 @@ def case_name(corner, temp, load):
 
 
 def main():
-    if len(sys.argv) != 5:
-        sys.exit("usage: sizing_table.py CASES.json SWEEP.json WIDE.json EXPLORED.json")
-    cases, explored = load(sys.argv[1]), load(sys.argv[4])
-    sweep = load(sys.argv[2]) + load(sys.argv[3])
+    if len(sys.argv) != 4:
+        sys.exit("usage: sizing_table.py CASES.json SWEEP.json EXPLORED.json")
+    cases, sweep, explored = load(sys.argv[1]), load(sys.argv[2]), load(sys.argv[3])
     out = [".. Written by bench/sizing_table.py from `make sizing`; do not edit.", ""]
 
     # Wrong rails and energy of every chain at every case
     chains = list(dict.fromkeys(result["chain"] for result in cases))
     header = ["case"] + chains
     rows = []
+    present = {(r["corner"], r["temp"], r["load"]) for r in cases}
     for corner, temp in CASE_ORDER:
         for load_name in LOADS:
+            if (corner, temp, load_name) not in present:
+                continue
             row = [case_name(corner, temp, load_name)]
             for chain in chains:
                 match = [r for r in cases if r["chain"] == chain and r["corner"] == corner
@@ -86,8 +88,8 @@ def main():
 
     # Sweep points: worst case and typical energy
     out += ["Sweep", "-----", "",
-            "Widths are in um. A point passes when its chain has no wrong rail in any of the 12 cases. "
-            "Energy is per cycle in fJ at tt, 25 C.", ""]
+            "Widths are in um. A point passes when its chain has no wrong rail in any of the 13 cases, the 12 "
+            "of the cases table at 5 fF and 0.1 pF and ff 125 C at 1 fF. Energy is per cycle in fJ at tt, 25 C.", ""]
     for chain in ("pal", "lpal"):
         points = []
         for result in sweep:
@@ -98,10 +100,12 @@ def main():
         candidates = []
         for point in points:
             runs = [r for r in sweep if r["chain"] == chain and r["point"] == point]
-            if len(runs) != len(CASE_ORDER) * len(LOADS):
+            if len(runs) != len(CASE_ORDER) * 2 + 1:
                 sys.exit(f"sizing_table: {chain} {point} has {len(runs)} runs")
             wrong = sum(r["errors"] for r in runs)
             typical = {r["load"]: r["energy_per_cycle_total_fj"] for r in runs if r["corner"] == "tt"}
+            if set(typical) != {"5f", "100f"}:
+                sys.exit(f"sizing_table: {chain} {point} lacks a typical run")
             total = typical["5f"] + typical["100f"]
             drawable = point["discharge"] >= DRAWABLE
             candidates.append((point, wrong, total))

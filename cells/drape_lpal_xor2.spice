@@ -11,9 +11,11 @@ XNY0 Y B NAN VSS sg13_lv_nmos w=0.5u l=0.13u
 XNN1 Y_N B NA VSS sg13_lv_nmos w=0.5u l=0.13u
 XNN0 Y_N B_N NAN VSS sg13_lv_nmos w=0.5u l=0.13u
 XDA1 DA A DA1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDA2 DA1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XDA2 DA1 A DA2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XDA3 DA2 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XDAN1 DAN A_N DAN1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XDAN2 DAN1 A_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XDAN2 DAN1 A_N DAN2 VSS sg13_lv_nmos w=0.3u l=0.13u
+XDAN3 DAN2 A_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XDY1 Y B DA VSS sg13_lv_nmos w=0.3u l=0.13u
 XDY0 Y B_N DAN VSS sg13_lv_nmos w=0.3u l=0.13u
 XDN1 Y_N B_N DA VSS sg13_lv_nmos w=0.3u l=0.13u

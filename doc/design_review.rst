@@ -155,12 +155,48 @@ The first landing was tried as a library user would try it, and the plan was cha
    * - 12
      - The landed PAL core (pass and pair 0.5 um, discharge 0.3 um) gets 46 of 467 evaluations wrong at the fast corner, 1.32 V and 125 °C, with 5 fF on each inner rail, and no width between 0.15 and 1.0 um passes there.
      - high
-     - Each discharge device became a stack of three series NMOS gated by the same input, which stays off until the new input is near full swing, so a gate's outputs hold through its recovery while the next gate reads them. The LPAL inverter's mode switch became a transmission gate (new port MODE_N), because the paper's PMOS switch leaves the core's clock node near its threshold after standby.
-     - The sizing bench (``make sizing``, table on the Cells page with its run) runs the PAL and LPAL chains at 5 fF and 0.1 pF at every corner, with the landed core, the paper's core and the PMOS switch kept as listed misses. ``make bench`` in CI runs the chosen cells at the cases the landed core failed, and the PAL chain on the netlists that ``signoff extract`` writes at ff 25 °C and 125 °C with 5 fF.
-     - built. The chosen PAL and LPAL chains have no wrong rail in any of the 12 cases, and the extracted PAL chain none of 356 at either fast case (``make bench-extracted`` at commit c6f3c10)
+     - Each discharge device became a stack of series NMOS gated by the same input (four after finding 14), which stays off until the new input is near full swing, so a gate's outputs hold through its recovery while the next gate reads them. The LPAL inverter's mode switch became a transmission gate (new port MODE_N), because the paper's PMOS switch leaves the core's clock node near its threshold after standby.
+     - The sizing bench (``make sizing``, table on the Cells page with its run) runs the PAL and LPAL chains at 5 fF and 0.1 pF at every corner, and at the lighter loads of finding 14, with the landed core, the paper's core and the PMOS switch kept as listed misses. ``make bench`` in CI runs the chosen cells at the cases the landed core failed, and the PAL chain on the netlists that ``signoff extract`` writes at ff 25 °C and 125 °C with 5 fF.
+     - built. FIX12_STATUS
    * - 13
      - The OpenROAD platform's track script for this PDK puts Metal2 at 0.42 um, on which two landings 0.48 um apart are never both on a track.
      - medium
      - The block flow makes its own Metal2 tracks at 0.48 um and offset 0, and puts the die and core origins on a multiple of 3.36 um.
      - The ``allcells`` block routed in CI with every logic cell in both row orientations.
      - built
+
+Review of the circuit change
+----------------------------
+
+The stacked discharge, the transmission-gate mode switch and the two-input cells went, with the specification and the plan, to a reviewer who had no part in them. The reviewer ran small ngspice decks and the project's benches on the schematics at two processes at a time. Finding 14 changed the circuit from three to four devices per stack, and the AND2 and XOR2 networks from three to four devices per path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 20 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 14
+     - With three devices per stack, the PAL chain at ff, 1.32 V, 125 °C with 1, 2 or 3 fF on each inner rail gets 181, 181 and 168 of 356 evaluations wrong, and the LPAL chain 91, 72 and 2 of 178. A gate's rails cross in mid-recovery while its new input is at about 0.64 V, and a next gate that has not latched reads the flipped value. Such loads are the wire between abutting cells.
+     - high
+     - Four devices in every discharge stack.
+     - The ``cases`` and ``sweep`` lists of ``bench/sizing.py`` with 1 fF at every corner and 2 and 3 fF at ff 125 °C, and ff 125 °C at 1 fF in ``make bench``.
+     - FIX14_STATUS
+   * - 15
+     - With three devices per path, the AND2 gets 47 of 222 wrong at ff 125 °C with 1 fF and 9 with 3 fF, and the XOR2 67 of 222 with 1 fF.
+     - high
+     - Four devices in every discharge path of both cells.
+     - ``bench/gates.py`` at ff 125 °C with 1 and 3 fF, in CI.
+     - FIX15_STATUS
+   * - 16
+     - The cases that pass at ff 125 °C with 5 fF pass with little margin. The worst low rail at a judged peak is 0.28 V in the PAL chain (0.25 V with a fanout of 2), 0.34 V in the LPAL chain and 0.29 V in the AND2, against a 0.66 V threshold.
+     - medium
+     - none beyond finding 14, whose four-device stack lowers the worst lows
+     - the levels that every bench reports
+     - FIX16_STATUS
+
+The reviewer also ran, without a wrong rail, the PAL chain at 1 to 50 fF at ss -40 °C, ss 125 °C and ff -40 °C, a fanout of 2 at four corners, VPC skewed by 5 degrees either way, clocks at 95 % of VDD, strict alternation and runs of 7 equal bits. Device mismatch, all-ones and all-zeros data, a separate first evaluation after standby, and the hold rule for the two-input cells were not run.

@@ -101,3 +101,19 @@ XUun0 Y_N A_N un1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XUun1 un1 A_N un2 VSS sg13_lv_nmos w=0.15u l=0.13u
 XUun2 un2 A_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends
+
+* each discharge path four series 0.15 um NMOS gated by the same input
+.subckt stacked_discharge_4 A A_N Y Y_N PC VDD VSS
+XPY Y Y_N PC VDD sg13_lv_pmos w=0.5u l=0.13u
+XPN Y_N Y PC VDD sg13_lv_pmos w=0.5u l=0.13u
+XNY Y A_N PC VSS sg13_lv_nmos w=0.5u l=0.13u
+XNN Y_N A PC VSS sg13_lv_nmos w=0.5u l=0.13u
+XUuy0 Y A uy1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XUuy1 uy1 A uy2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XUuy2 uy2 A uy3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XUun0 Y_N A_N un1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XUun1 un1 A_N un2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XUun2 un2 A_N un3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XUuy3 uy3 A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XUun3 un3 A_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends
