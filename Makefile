@@ -147,16 +147,17 @@ sizing:
 	  > build/bench/sizing_table.rst
 	cp build/bench/sizing_table.rst doc/sizing_table.rst
 
-# PAL chain on the netlists that signoff extracts, at the cases that the landed core failed
+# PAL chain on the netlists that signoff extracts, at the cases that the landed core and the three-device stack failed
 EXTRACTED_PAL := build/extracted/drape_pal_inv_vpc.spice build/extracted/drape_pal_inv_vpcb.spice
 
 $(EXTRACTED_PAL) &: build/gds/drape_pal_inv_vpc.gds build/gds/drape_pal_inv_vpcb.gds build/cells/drape_pal_inv_vpc.spice build/cells/drape_pal_inv_vpcb.spice
 	signoff extract signoff/drape.toml drape_pal_inv_vpc drape_pal_inv_vpcb
 
 bench-extracted: $(EXTRACTED_PAL)
-	$(foreach case,ff:25 ff:125,python3 bench/chain.py --chain pal $(foreach netlist,$(EXTRACTED_PAL),--netlist $(netlist)) \
-	  --cell-vpc drape_pal_inv_vpc --cell-vpcb drape_pal_inv_vpcb --corner $(word 1,$(subst :, ,$(case))) \
-	  --temp $(word 2,$(subst :, ,$(case))) --load 5f --run build/bench/extracted/$(subst :,_,$(case)) --require-pass &&) true
+	$(foreach case,ff:25:5f ff:125:5f ff:125:1f,python3 bench/chain.py --chain pal \
+	  $(foreach netlist,$(EXTRACTED_PAL),--netlist $(netlist)) --cell-vpc drape_pal_inv_vpc --cell-vpcb drape_pal_inv_vpcb \
+	  --corner $(word 1,$(subst :, ,$(case))) --temp $(word 2,$(subst :, ,$(case))) --load $(word 3,$(subst :, ,$(case))) \
+	  --run build/bench/extracted/$(subst :,_,$(case)) --require-pass &&) true
 
 signoff: cells
 	signoff run signoff/drape.toml

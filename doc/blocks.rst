@@ -101,7 +101,7 @@ To judge the block, run:
 Results
 -------
 
-The block figures come from ``make block`` at commit 82d812b on 2026-12-23, with the LEF and GDS views that drape had just drawn of the ten-device PAL inverter. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` on the same views after they were committed.
+The block figures come from ``make block`` at commit fc9d7c5 on 2026-12-23, with the LEF and GDS views that drape had just drawn of the twelve-device PAL inverter. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` on the same views after they were committed.
 
 .. list-table::
    :header-rows: 1
@@ -110,25 +110,25 @@ The block figures come from ``make block`` at commit 82d812b on 2026-12-23, with
    * - figure
      - value
    * - die
-     - 36.96 x 40.32 um
+     - 43.68 x 40.32 um
    * - core
-     - 23.52 x 20.16 um, 4 rows
+     - 30.24 x 20.16 um, 4 rows
    * - cells
-     - 14 logic, 6 taps, 45 fillers
+     - 14 logic, 9 taps, 61 fillers
    * - utilisation
-     - 56.1 % (logic 50.0 %, taps 6.1 %)
+     - 55.6 % (logic 48.4 %, taps 7.1 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 264.32 um
+     - 297.61 um
    * - signal vias
-     - 88
+     - 82
    * - detailed-route violations
      - 0
    * - flow time
-     - 3.3 s for the OpenROAD script on a loaded machine
+     - 2.1 s for the OpenROAD script on a loaded machine
    * - ``routed``
      - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
    * - orientations
-     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 3 N and 1 FS, ``drape_pal_inv_vpcb`` 2 N and 2 FS, ``drape_tap`` 3 and 3, ``drape_fill_1`` 1 and 3, ``drape_fill_2`` 19 and 22
+     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 3 N and 1 FS, ``drape_pal_inv_vpcb`` 1 N and 3 FS, ``drape_tap`` 5 and 4, ``drape_fill_1`` 5 and 5, ``drape_fill_2`` 28 and 23
 
 No pin was hard to reach for the router, and the first detailed-route iteration ended with no violation.
 

@@ -12,7 +12,7 @@ The power-clocked cells evaluate on a sinusoidal power clock and return its char
 
 Inputs and outputs are dual-rail. While the clock is low both output rails are low, and as the clock rises the rail selected by the inputs follows it.
 
-The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" with one change, its discharge paths. Each output rail has a path to VSS through three series NMOS, all gated by the opposite rail's input, so the rail that must stay low is cleared before the cross-coupled PMOS pair resolves. The paper's core has no such path and resolves the wrong way at 1.2 V with two clocks 180 degrees apart, as the design review of the architecture shows in its section on the PAL core at 1.2 V. The cells therefore differ from the paper's.
+The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" with one change, its discharge paths. Each output rail has a path to VSS through four series NMOS, all gated by the opposite rail's input, so the rail that must stay low is cleared before the cross-coupled PMOS pair resolves. The paper's core has no such path and resolves the wrong way at 1.2 V with two clocks 180 degrees apart, as the design review of the architecture shows in its section on the PAL core at 1.2 V. The cells therefore differ from the paper's.
 
 .. list-table:: PAL inverter (``cells/drape_pal_inv.spice``)
    :header-rows: 1
@@ -27,11 +27,11 @@ The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-t
    * - XNY, XNN
      - 0.8
      - sg13_lv_nmos pass devices from PC, gated by A_N and A
-   * - XDY1 to XDY3, XDN1 to XDN3
+   * - XDY1 to XDY4, XDN1 to XDN4
      - 0.3
-     - three series sg13_lv_nmos from each rail to VSS, gated by A (for Y) and A_N (for Y_N)
+     - four series sg13_lv_nmos from each rail to VSS, gated by A (for Y) and A_N (for Y_N)
 
-Every device has L = 0.13 um. The three-device stack is what keeps a gate's outputs through its recovery. With two clocks 180 degrees apart, a gate's next input rises while its own clock falls, and the following gate reads the outputs at that same time. A single discharge device, gated by the new input, pulled the high rail down in mid-recovery, the PMOS pair then flipped, and the following gate read the wrong value (the light-load failure at the fast corner). The stack conducts little until its gate is near full swing, because the body effect raises the threshold of its upper devices, so it clears the old rail only around the clock's trough, after the following gate has latched. How the circuit was chosen is described under `Circuit study`_.
+Every device has L = 0.13 um. The four-device stack is what keeps a gate's outputs through its recovery. With two clocks 180 degrees apart, a gate's next input rises while its own clock falls, and the following gate reads the outputs at that same time. A single discharge device, gated by the new input, pulled the high rail down in mid-recovery, the PMOS pair then flipped, and the following gate read the wrong value (the light-load failure at the fast corner). The stack conducts little until its gate is near full swing, because the body effect raises the threshold of its upper devices, so it clears the old rail only around the clock's trough, after the following gate has latched. A stack of three held at 5 fF and 0.1 pF but flipped at ff 125 °C with 1 to 3 fF of wire, which the review of the circuit change found (finding 14 on the Design review page), so the cells have four. How the circuit was chosen is described under `Circuit study`_.
 
 The LPAL inverter is the same core behind a mode switch between PC and the core's clock node PCI. The switch is a transmission gate, a 1.0 um sg13_lv_pmos on MODE and a 1.0 um sg13_lv_nmos on MODE_N, so the cell has the port MODE_N beside the paper's MODE. The cell runs while MODE = 0 (MODE_N = 1) and holds its outputs while MODE = 1. The paper's single PMOS switch passes the clock only above its threshold, so after a standby the core's clock node stays near that threshold at the trough, the held rail is not cleared, and the first evaluation goes wrong.
 
@@ -47,7 +47,7 @@ Every chain runs in 12 cases, the corners tt 1.2 V 25 °C, ss 1.08 V 125 °C, ff
 What was tried
 ~~~~~~~~~~~~~~
 
-The cores of ``bench/cores/`` were compared first in a PAL chain at four cases that told them apart (ff 125 °C 5 fF, tt 25 °C 5 fF, ss -40 °C 0.1 pF and ff 25 °C 5 fF). Each figure below comes from the ``cases`` and ``explored`` lists of ``bench/sizing.py``, run on 2026-12-23 at commit c6f3c10, with 356 evaluations judged per run.
+The cores of ``bench/cores/`` were compared first in a PAL chain at four cases that told them apart (ff 125 °C 5 fF, tt 25 °C 5 fF, ss -40 °C 0.1 pF and ff 25 °C 5 fF). Each figure below comes from the ``explored`` list of ``bench/sizing.py`` at commit c6f3c10 and its ``cases`` list at commit 8c5b037, both run on 2026-12-23, with 356 evaluations judged per run.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,10 @@ The cores of ``bench/cores/`` were compared first in a PAL chain at four cases t
      - 181 wrong at ff 125 °C 5 fF
      - too strong in mid-recovery
    * - three series 0.15 um discharge devices per rail
-     - no error, 228 fJ at tt 5 fF
+     - no error at 5 fF and 0.1 pF (228 fJ at tt 5 fF), EXPLORED3
+     - chosen first, then deepened after the review's light-load cases
+   * - four series 0.15 um discharge devices per rail
+     - EXPLORED4
      - chosen, as described at the top of this page
 
 A core with the other phase's clock in series with each discharge device needs a second clock pin on the cell, which the template does not give, and it was not run here.
@@ -92,7 +95,7 @@ A core with the other phase's clock in series with each discharge device needs a
 Mode switch
 ~~~~~~~~~~~
 
-The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``) gets 94 of 178 evaluations wrong at ss -40 °C with either load and is right elsewhere. With the transmission gate it has no error in any case, and it draws less at tt (109.6 fJ against 113 fJ with 5 fF, 619.9 fJ against 713 fJ with 0.1 pF). The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss.
+The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``) gets 94 of 178 evaluations wrong at ss -40 °C with either load and is right elsewhere. With the transmission gate it has no error in any case, and it draws less at tt (102.7 fJ against 112.8 fJ with 5 fF, 545.9 fJ against 659.3 fJ with 0.1 pF). The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss.
 
 Sizing
 ~~~~~~
@@ -103,7 +106,7 @@ The widths of the chosen circuit were swept over a fixed list, pass and pair 0.3
 
 The ``sweep`` list ran at commit 82d812b and the ``wide`` list at commit 48fb1f3, both on 2026-12-23. The chosen sizes are the ones in ``cells/`` and in the device table at the top of this page.
 
-.. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit c6f3c10)
+.. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit 8c5b037)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -115,32 +118,32 @@ The ``sweep`` list ran at commit 82d812b and the ``wide`` list at commit 48fb1f3
      - worst levels (V)
    * - PAL
      - 5 fF
-     - 39.5
-     - 195.1
-     - 234.6
-     - low 0.023, high 1.199
+     - 44.9
+     - 178.3
+     - 223.2
+     - low 0.047, high 1.199
    * - PAL
      - 0.1 pF
-     - 639.9
-     - 606.4
-     - 1246.3
-     - low 0.003, high 1.199
+     - 561.3
+     - 530.5
+     - 1091.8
+     - low 0.007, high 1.199
    * - LPAL
      - 5 fF
-     - 14.6
-     - 95.0
-     - 109.6
-     - low 0.052, high 1.197
+     - 16.5
+     - 86.2
+     - 102.7
+     - low 0.084, high 1.198
    * - LPAL
      - 0.1 pF
-     - 298.3
-     - 321.7
-     - 619.9
-     - low 0.003, high 1.197
+     - 262.6
+     - 283.3
+     - 545.9
+     - low 0.007, high 1.198
 
-VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of all 12 cases are a low of 0.31 V and a high of 1.31 V, in the LPAL chain at ff 125 °C with 5 fF.
+VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of all 12 cases are a low of 0.34 V and a high of 1.30 V, in the LPAL chain at ff 125 °C with 5 fF, where the chain also draws most (622 fJ per cycle, 497 fJ of it from VPC).
 
-On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF (309.6 fJ and 438.9 fJ per cycle, ``make bench-extracted`` at commit c6f3c10), the two cases in which the landed core failed. CI runs these two cases on every landing.
+On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF, the two cases in which the landed core failed, nor at ff 125 °C with 1 fF, where the three-device stack failed (303.1, 404.7 and 419.1 fJ per cycle, ``make bench-extracted`` at commit fc9d7c5). CI runs these three cases on every landing.
 
 Two-input cells
 ~~~~~~~~~~~~~~~
@@ -155,13 +158,13 @@ The LPAL AND2 and XOR2 take the same pass networks as the paper's cells and a st
      - devices
      - discharge networks (0.3 um devices)
    * - ``drape_lpal_and2``
-     - 17
-     - Y: A_N, A_N, A_N in series, beside B_N, B_N, A in series, so that exactly one branch conducts for any input. Y_N: A, B, A in series.
+     - 20
+     - Y: A_N, A_N, A_N, A_N in series, beside B_N, B_N, B_N, A in series, so that exactly one branch conducts for any input. Y_N: A, B, A, B in series.
    * - ``drape_lpal_xor2``
-     - 18
-     - a shared two-device stack on A to node DA and one on A_N to node DAN, and one device on B or B_N from each rail to DA or DAN, so that every path holds three devices and exactly one path per rail conducts
+     - 20
+     - a shared three-device stack on A to node DA and one on A_N to node DAN, and one device on B or B_N from each rail to DA or DAN, so that every path holds four devices and exactly one path per rail conducts
 
-Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair and pass devices are 0.5 um, because the sweep covered the inverter only. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split.
+Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair and pass devices are 0.5 um, because the sweep covered the inverter only. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split. With three devices per path both cells flipped at ff 125 °C with 1 fF (finding 15 on the Design review page), so every path now holds four.
 
 The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
 
@@ -311,7 +314,7 @@ Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit fde4a7f on 2026-12-22, and for the PAL inverter at commit 82d812b on 2026-12-23, on 8 cores with the cells drawn in parallel.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit fde4a7f on 2026-12-22, and for the PAL inverter at commit f82d3e5 on 2026-12-23, on 8 cores with the cells drawn in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -330,17 +333,17 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - fewest sites and least wiring proven (``route`` OPTIMAL)
    * - ``drape_pal_inv_vpc``
-     - 10
-     - 4.80
-     - 24.19
+     - 13
+     - 6.24
+     - 31.45
      - 0
-     - ``route`` FEASIBLE, width proven least (bound 10 sites)
+     - ``route`` FEASIBLE, width proven least (bound 13 sites)
    * - ``drape_pal_inv_vpcb``
-     - 10
-     - 4.80
-     - 24.19
+     - 13
+     - 6.24
+     - 31.45
      - 0
-     - ``route`` FEASIBLE, width proven least (bound 10 sites)
+     - ``route`` FEASIBLE, width proven least (bound 13 sites)
    * - ``drape_tap``
      - 2
      - 0.96
@@ -360,6 +363,6 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has ten devices. Its two discharge stacks each fill a run of three gates in the NMOS row, which sets the width at 10 sites in both phases. The stacked discharge made the cell 2 sites (0.96 um) wider than the landed six-device cell of the earlier issue.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices. Its two discharge stacks each fill a run of four gates in the NMOS row, which sets the width at 13 sites in both phases, proven least by the ``route`` stage's bound. The stacked discharge made the cell 5 sites (2.40 um) wider than the landed six-device cell of the earlier issue.
 
 Pictures of the drawn cells will be added in a later issue.

@@ -8,18 +8,18 @@ Each entry gives wrong rails out of the evaluations judged, then the energy per 
 ===============  ===========  ==========  ==============  =============  ============
 case             pal          lpal        lpal_pmos_head  pal_paper      pal_landed
 ===============  ===========  ==========  ==============  =============  ============
-tt 25 C 5 fF     0/356, 235   0/178, 110  0/178, 113      194/356, 231   0/356, 236
-tt 25 C 100 fF   0/356, 1246  0/178, 620  0/178, 713      204/356, 1911  0/356, 1242
-ss 125 C 5 fF    0/356, 223   0/178, 111  0/178, 109      176/356, 223   0/356, 221
-ss 125 C 100 fF  0/356, 1261  0/178, 657  0/178, 689      192/356, 1478  0/356, 1253
-ff -40 C 5 fF    0/356, 264   0/178, 111  0/178, 143      188/356, 270   0/356, 401
-ff -40 C 100 fF  0/356, 1236  0/178, 571  0/178, 697      212/356, 1954  0/356, 1250
-ff 25 C 5 fF     0/356, 301   0/178, 123  0/178, 159      23/356, 339    181/356, 369
-ff 25 C 100 fF   0/356, 1234  0/178, 558  0/178, 687      192/356, 1716  0/356, 1283
-ff 125 C 5 fF    0/356, 447   0/178, 371  0/178, 330      33/356, 346    159/356, 311
-ff 125 C 100 fF  0/356, 1308  0/178, 579  0/178, 696      264/356, 1990  0/356, 1485
-ss -40 C 5 fF    0/356, 267   0/178, 137  94/178, 98      181/356, 228   0/356, 262
-ss -40 C 100 fF  0/356, 1544  0/178, 804  94/178, 733     202/356, 1267  0/356, 1536
+tt 25 C 5 fF     0/356, 223   0/178, 103  0/178, 113      194/356, 231   0/356, 236
+tt 25 C 100 fF   0/356, 1092  0/178, 546  0/178, 659      204/356, 1911  0/356, 1242
+ss 125 C 5 fF    0/356, 205   0/178, 103  0/178, 108      176/356, 223   0/356, 221
+ss 125 C 100 fF  0/356, 1070  0/178, 574  0/178, 640      192/356, 1478  0/356, 1253
+ff -40 C 5 fF    0/356, 263   0/178, 108  0/178, 151      188/356, 270   0/356, 401
+ff -40 C 100 fF  0/356, 1140  0/178, 515  0/178, 651      212/356, 1954  0/356, 1250
+ff 25 C 5 fF     0/356, 306   0/178, 137  0/178, 171      23/356, 339    181/356, 369
+ff 25 C 100 fF   0/356, 1161  0/178, 509  0/178, 642      192/356, 1716  0/356, 1283
+ff 125 C 5 fF    0/356, 477   0/178, 622  0/178, 504      33/356, 346    159/356, 311
+ff 125 C 100 fF  0/356, 1271  0/178, 548  0/178, 676      264/356, 1990  0/356, 1485
+ss -40 C 5 fF    0/356, 248   0/178, 131  94/178, 101     181/356, 228   0/356, 262
+ss -40 C 100 fF  0/356, 1352  0/178, 729  94/178, 698     202/356, 1267  0/356, 1536
 ===============  ===========  ==========  ==============  =============  ============
 
 Cores tried
