@@ -47,7 +47,7 @@ Every chain runs in 12 cases, the corners tt 1.2 V 25 °C, ss 1.08 V 125 °C, ff
 What was tried
 ~~~~~~~~~~~~~~
 
-The cores of ``bench/cores/`` were compared first in a PAL chain at four cases that told them apart (ff 125 °C 5 fF, tt 25 °C 5 fF, ss -40 °C 0.1 pF and ff 25 °C 5 fF). Each figure below comes from the ``explored`` list of ``bench/sizing.py`` at commit c6f3c10 and its ``cases`` list at commit 8c5b037, both run on 2026-12-23, with 356 evaluations judged per run.
+The cores of ``bench/cores/`` were compared first in a PAL chain at five cases that told them apart (ff 125 °C 5 fF, tt 25 °C 5 fF, ss -40 °C 0.1 pF, ff 25 °C 5 fF and ff 125 °C 1 fF). Each has pass devices and pair of 0.5 um. The table below gives the main result of each, and the generated tables at the end of this section give every figure. Each figure below comes from the ``explored`` and ``cases`` lists of ``bench/sizing.py`` at commit f82d3e5, run on 2026-12-23, with 356 evaluations judged per run.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The cores of ``bench/cores/`` were compared first in a PAL chain at four cases t
      - wrong in all 12 cases (23 to 264 of 356)
      - the true rail's pass device cuts off below the false rail's residual, as in the first finding of the design review
    * - the landed core, one 0.3 um discharge device per rail
-     - 181 and 159 wrong at ff 25 °C and 125 °C with 5 fF, right elsewhere
+     - 181 and 159 wrong at ff 25 °C and 125 °C with 5 fF, right in the other cases with 5 fF and 0.1 pF, and wrong at every fast case with 1 fF
      - the device gated by the new input pulls the high rail down in mid-recovery, the PMOS pair flips, and the next gate reads the flipped rails
    * - discharge in series with an NMOS on the opposite output
      - 180 wrong at tt 5 fF, 178 at ss -40 °C
@@ -78,35 +78,35 @@ The cores of ``bench/cores/`` were compared first in a PAL chain at four cases t
      - 181 and 195 wrong at ff 125 °C and 25 °C with 5 fF
      - the long device is still strong enough to flip the pair in mid-recovery
    * - series discharge and a 0.15 by 1.0 um device per rail
-     - no error, 292 fJ at tt 5 fF
-     - it works, but drape sets one column pitch from the longest gate of a cell, so a 1 um gate would widen every column
+     - no error at 5 fF and 0.1 pF (292 fJ at tt 5 fF), 181 wrong at ff 125 °C with 1 fF
+     - it holds at the main loads, but drape sets one column pitch from the longest gate of a cell, so a 1 um gate would widen every column
    * - two series 0.15 um discharge devices per rail
      - 181 wrong at ff 125 °C 5 fF
      - too strong in mid-recovery
    * - three series 0.15 um discharge devices per rail
-     - no error at 5 fF and 0.1 pF (228 fJ at tt 5 fF), EXPLORED3
+     - no error at 5 fF and 0.1 pF (228 fJ at tt 5 fF), 181 wrong at ff 125 °C with 1 fF
      - chosen first, then deepened after the review's light-load cases
    * - four series 0.15 um discharge devices per rail
-     - EXPLORED4
-     - chosen, as described at the top of this page
+     - no error at 5 fF and 0.1 pF (229 fJ at tt 5 fF), 181 wrong at ff 125 °C with 1 fF at these widths
+     - chosen, with the pair and pass devices of 0.8 um and the 0.3 um stack that the sweep below found to hold at 1 fF
 
 A core with the other phase's clock in series with each discharge device needs a second clock pin on the cell, which the template does not give, and it was not run here.
 
 Mode switch
 ~~~~~~~~~~~
 
-The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``) gets 94 of 178 evaluations wrong at ss -40 °C with either load and is right elsewhere. With the transmission gate it has no error in any case, and it draws less at tt (102.7 fJ against 112.8 fJ with 5 fF, 545.9 fJ against 659.3 fJ with 0.1 pF). The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss.
+The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``) gets 94 of 178 evaluations wrong at ss -40 °C with 5 fF or 0.1 pF and is right at the other corners. With the transmission gate it has no error in any case, and it draws less at tt (103.8 fJ against 114.0 fJ with 5 fF, 548.3 fJ against 661.1 fJ with 0.1 pF). At 1 fF the PMOS switch also gets 48 of 178 wrong at ss -40 °C. The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss.
 
 Sizing
 ~~~~~~
 
-The widths of the chosen circuit were swept over a fixed list, pass and pair 0.3 and 0.5 um, discharge 0.15 and 0.3 um and, for the LPAL cell, a mode switch of 0.5 and 1.0 um, and then over the wider points of the ``wide`` list (pass and pair up to 0.8 um, discharge 0.3 um, mode switch 1.0 um). A point is chosen when its chain has no wrong rail in any of the 12 cases, and among those the least energy per cycle at tt, summed over both loads, wins. The winner is the widest point of the ``wide`` list, pass devices and pair at 0.8 um, with 11 % less energy than at 0.5 um in both chains. Wider devices were not swept. Each output's pair and pass devices load the previous gate, and a PMOS finger is limited to about 1.0 um on this template, so a wider pair would need a second finger. drape draws no contacted device under 0.30 um, because a diffusion contact needs ``Cnt_a`` plus twice ``Cnt_c`` of Activ, so the 0.15 um discharge points are reported but not chosen. In the PAL chain they would save about 1 % of energy, and with a 0.3 um pair one of them fails at ff 125 °C.
+The widths of the four-device circuit were swept over a fixed list, pass devices and pair 0.3, 0.5 and 0.8 um, discharge 0.3 and 0.5 um and, for the LPAL cell, a mode switch of 0.5 and 1.0 um. A point is chosen when its chain has no wrong rail in any of 13 cases, the 12 above and ff 125 °C with 1 fF, and among those the least energy per cycle at tt, summed over both loads, wins. The lightest load decides most of the sweep. Every point with a 0.3 um pair fails there, as do most points with a 0.5 um discharge stack, whose stronger pull brings the mid-recovery flip back. The winner in both chains is pass devices and pair at 0.8 um, discharge 0.3 um and a 1.0 um mode switch, which are the widest pass devices and pair swept. Wider devices were not swept, because each output's pair and pass devices load the previous gate, and a PMOS finger is limited to about 1.0 um on this template, so a wider pair would need a second finger. drape draws no contacted device under 0.30 um, because a diffusion contact needs ``Cnt_a`` plus twice ``Cnt_c`` of Activ, so no narrower discharge device was swept.
 
 .. include:: sizing_table.rst
 
-The ``sweep`` list ran at commit 82d812b and the ``wide`` list at commit 48fb1f3, both on 2026-12-23. The chosen sizes are the ones in ``cells/`` and in the device table at the top of this page.
+The ``sweep`` list ran at commit f82d3e5 on 2026-12-23. The chosen sizes are the ones in ``cells/`` and in the device table at the top of this page.
 
-.. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit 8c5b037)
+.. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit f82d3e5)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -118,30 +118,30 @@ The ``sweep`` list ran at commit 82d812b and the ``wide`` list at commit 48fb1f3
      - worst levels (V)
    * - PAL
      - 5 fF
-     - 44.9
-     - 178.3
-     - 223.2
-     - low 0.047, high 1.199
+     - 46.6
+     - 179.5
+     - 226.1
+     - low 0.041, high 1.199
    * - PAL
      - 0.1 pF
-     - 561.3
-     - 530.5
-     - 1091.8
-     - low 0.007, high 1.199
+     - 563.6
+     - 532.5
+     - 1096.2
+     - low 0.006, high 1.199
    * - LPAL
      - 5 fF
-     - 16.5
-     - 86.2
-     - 102.7
-     - low 0.084, high 1.198
+     - 17.2
+     - 86.7
+     - 103.8
+     - low 0.077, high 1.198
    * - LPAL
      - 0.1 pF
-     - 262.6
-     - 283.3
-     - 545.9
+     - 263.9
+     - 284.4
+     - 548.3
      - low 0.007, high 1.198
 
-VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of all 12 cases are a low of 0.34 V and a high of 1.30 V, in the LPAL chain at ff 125 °C with 5 fF, where the chain also draws most (622 fJ per cycle, 497 fJ of it from VPC).
+VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of the 12 cases are a low of 0.30 V and a high of 1.31 V, in the LPAL chain at ff 125 °C with 5 fF. With 1 fF at that corner the low rises to 0.40 V against the 0.66 V threshold, and the chain draws most there (893 fJ per cycle, 776 fJ of it from VPC). The cases table gives the PAL and LPAL chains at 1 fF at every corner and at 2 and 3 fF at ff 125 °C, all without a wrong rail.
 
 On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF, the two cases in which the landed core failed, nor at ff 125 °C with 1 fF, where the three-device stack failed (303.1, 404.7 and 419.1 fJ per cycle, ``make bench-extracted`` at commit fc9d7c5). CI runs these three cases on every landing.
 
@@ -166,56 +166,66 @@ The LPAL AND2 and XOR2 take the same pass networks as the paper's cells and a st
 
 Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair and pass devices are 0.5 um, because the sweep covered the inverter only. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split. With three devices per path both cells flipped at ff 125 °C with 1 fF (finding 15 on the Design review page), so every path now holds four.
 
-The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
+The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The bench runs the 12 cases of the chain bench and ff 125 °C with 1 and 3 fF. The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
 
-.. list-table:: Gate bench (``make bench`` at commit 994eccd on 2026-12-23), wrong rails out of those judged, then energy per cycle in fJ
+.. list-table:: Gate bench (``make bench`` at commit 394ca33 on 2026-12-23), wrong rails out of those judged, then energy per cycle in fJ
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 40 30 30
 
    * - case
-     - AND2, 5 fF
-     - AND2, 0.1 pF
-     - XOR2, 5 fF
-     - XOR2, 0.1 pF
-   * - tt, 1.2 V, 25 °C
-     - 0/222, 198
-     - 0/222, 842
-     - 0/222, 213
-     - 0/222, 874
-   * - ss, 1.08 V, 125 °C
-     - 0/222, 203
-     - 0/222, 886
-     - 0/222, 214
-     - 0/222, 910
-   * - ff, 1.32 V, -40 °C
-     - 0/222, 194
-     - 0/222, 771
-     - 0/222, 217
-     - 0/222, 815
-   * - ff, 1.32 V, 25 °C
-     - 0/222, 200
-     - 0/222, 746
-     - 0/222, 229
-     - 0/222, 794
-   * - ff, 1.32 V, 125 °C
-     - 0/222, 237
-     - 0/222, 741
-     - 0/222, 278
-     - 0/222, 805
-   * - ss, 1.08 V, -40 °C
-     - 0/222, 249
-     - 0/222, 1071
-     - 0/222, 257
-     - 0/222, 1090
+     - AND2
+     - XOR2
+   * - tt, 1.2 V, 25 °C, 5 fF
+     - 0/222, 180
+     - 0/222, 197
+   * - tt, 1.2 V, 25 °C, 0.1 pF
+     - 0/222, 762
+     - 0/222, 796
+   * - ss, 1.08 V, 125 °C, 5 fF
+     - 0/222, 184
+     - 0/222, 196
+   * - ss, 1.08 V, 125 °C, 0.1 pF
+     - 0/222, 799
+     - 0/222, 825
+   * - ff, 1.32 V, -40 °C, 5 fF
+     - 0/222, 179
+     - 0/222, 204
+   * - ff, 1.32 V, -40 °C, 0.1 pF
+     - 0/222, 704
+     - 0/222, 752
+   * - ff, 1.32 V, 25 °C, 5 fF
+     - 0/222, 181
+     - 0/222, 211
+   * - ff, 1.32 V, 25 °C, 0.1 pF
+     - 0/222, 683
+     - 0/222, 737
+   * - ff, 1.32 V, 125 °C, 5 fF
+     - 0/222, 209
+     - 0/222, 248
+   * - ff, 1.32 V, 125 °C, 0.1 pF
+     - 0/222, 687
+     - 0/222, 760
+   * - ss, 1.08 V, -40 °C, 5 fF
+     - 0/222, 233
+     - 0/222, 242
+   * - ss, 1.08 V, -40 °C, 0.1 pF
+     - 0/222, 996
+     - 0/222, 1016
+   * - ff, 1.32 V, 125 °C, 1 fF
+     - 0/222, 207
+     - 0/222, 244
+   * - ff, 1.32 V, 125 °C, 3 fF
+     - 0/222, 206
+     - 0/222, 245
 
-No rail is wrong in any case. The worst levels are a low of 0.30 V (AND2) and 0.24 V (XOR2), both at ff 125 °C with 5 fF, and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it).
+No rail is wrong in any case. The worst levels are a low of 0.37 V (AND2, ff 125 °C, 1 fF) and 0.31 V (XOR2, ff 125 °C, 1 fF), and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it).
 
 Standby hold
 ~~~~~~~~~~~~
 
 The hold bench (``bench/hold.sp``, run on the schematics by ``bench/hold.py``) lets two LPAL inverters evaluate once, one to each value, holds them from their clock peak with every input low, and reads them with running LPAL inverters on VPCB at 150 ns, after 125 ns of standby. Each inverter drives 5 fF. It prints ``errors`` (0 to 2) and the held high rail.
 
-.. list-table:: Standby hold (``make bench`` at commit 994eccd on 2026-12-23)
+.. list-table:: Standby hold (``make bench`` at commit 394ca33 on 2026-12-23)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -226,29 +236,29 @@ The hold bench (``bench/hold.sp``, run on the schematics by ``bench/hold.py``) l
    * - tt, 1.2 V
      - -40 °C
      - 0
-     - 1.289
+     - 1.316
    * - tt, 1.2 V
      - 125 °C
      - 0
-     - 1.229
+     - 1.244
    * - ss, 1.08 V
      - -40 °C
      - 0
-     - 1.153
+     - 1.177
    * - ss, 1.08 V
      - 125 °C
      - 0
-     - 1.142
+     - 1.163
    * - ff, 1.32 V
      - -40 °C
      - 0
-     - 1.421
+     - 1.450
    * - ff, 1.32 V
      - 125 °C
      - 0
-     - 1.265
+     - 1.277
 
-Note that the held high rail can stand above VDD, by up to 0.1 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stays at 1.324 V at ff -40 °C. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. The ``hold_errors`` row of the specification needs the LPAL inverter as a drawn library cell before ``signoff`` runs this deck, so it stays open on the pending list.
+Note that the held high rail can stand above VDD, by up to 0.13 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stays at 1.324 V at ff -40 °C. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. The ``hold_errors`` row of the specification needs the LPAL inverter as a drawn library cell before ``signoff`` runs this deck, so it stays open on the pending list.
 
 Cells of the first release
 --------------------------

@@ -157,7 +157,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - Each discharge device became a stack of series NMOS gated by the same input (four after finding 14), which stays off until the new input is near full swing, so a gate's outputs hold through its recovery while the next gate reads them. The LPAL inverter's mode switch became a transmission gate (new port MODE_N), because the paper's PMOS switch leaves the core's clock node near its threshold after standby.
      - The sizing bench (``make sizing``, table on the Cells page with its run) runs the PAL and LPAL chains at 5 fF and 0.1 pF at every corner, and at the lighter loads of finding 14, with the landed core, the paper's core and the PMOS switch kept as listed misses. ``make bench`` in CI runs the chosen cells at the cases the landed core failed, and the PAL chain on the netlists that ``signoff extract`` writes at ff 25 °C and 125 °C with 5 fF.
-     - built. FIX12_STATUS
+     - built. The chosen PAL and LPAL chains have no wrong rail in any of the 12 cases (``cases`` list at commit f82d3e5), and the PAL chain on extracted cells none of 356 at ff 25 °C and ff 125 °C with 5 fF and at ff 125 °C with 1 fF (``make bench-extracted`` at commit fc9d7c5)
    * - 13
      - The OpenROAD platform's track script for this PDK puts Metal2 at 0.42 um, on which two landings 0.48 um apart are never both on a track.
      - medium
@@ -185,18 +185,18 @@ The stacked discharge, the transmission-gate mode switch and the two-input cells
      - high
      - Four devices in every discharge stack.
      - The ``cases`` and ``sweep`` lists of ``bench/sizing.py`` with 1 fF at every corner and 2 and 3 fF at ff 125 °C, and ff 125 °C at 1 fF in ``make bench``.
-     - FIX14_STATUS
+     - built. The PAL and LPAL chains have no wrong rail with 1 fF at every corner or with 2 and 3 fF at ff 125 °C (``cases`` list at commit f82d3e5). The sweep shows that the margin rests on the widths: every point with a 0.3 um pair and most with a 0.5 um stack still fail at ff 125 °C with 1 fF, and so does the four-device core with a 0.5 um pair and 0.15 um stack
    * - 15
      - With three devices per path, the AND2 gets 47 of 222 wrong at ff 125 °C with 1 fF and 9 with 3 fF, and the XOR2 67 of 222 with 1 fF.
      - high
      - Four devices in every discharge path of both cells.
      - ``bench/gates.py`` at ff 125 °C with 1 and 3 fF, in CI.
-     - FIX15_STATUS
+     - built. No wrong rail at ff 125 °C with 1 or 3 fF, nor in the 12 other cases (``make bench`` at commit 394ca33)
    * - 16
      - The cases that pass at ff 125 °C with 5 fF pass with little margin. The worst low rail at a judged peak is 0.28 V in the PAL chain (0.25 V with a fanout of 2), 0.34 V in the LPAL chain and 0.29 V in the AND2, against a 0.66 V threshold.
      - medium
      - none beyond finding 14, whose four-device stack lowers the worst lows
      - the levels that every bench reports
-     - FIX16_STATUS
+     - reported, no gate. With four-device stacks the worst low at ff 125 °C is 0.27 V in the PAL chain and 0.30 V in the LPAL chain with 5 fF, and 0.40 V in the LPAL chain with 1 fF (``cases`` list at commit f82d3e5)
 
 The reviewer also ran, without a wrong rail, the PAL chain at 1 to 50 fF at ss -40 °C, ss 125 °C and ff -40 °C, a fanout of 2 at four corners, VPC skewed by 5 degrees either way, clocks at 95 % of VDD, strict alternation and runs of 7 equal bits. Device mismatch, all-ones and all-zeros data, a separate first evaluation after standby, and the hold rule for the two-input cells were not run.
