@@ -75,10 +75,11 @@ TEST_CASE("the PAL inverter's second placement is no twin of its first", "[place
   std::vector<std::pair<int, bool>> mirrored, exchanged(first.size());
   for (auto [slot, flipped] : first)
     mirrored.push_back({width - 1 - slot, !flipped});
-  std::map<std::string, std::string> partner = {{"XPY", "XPN"},   {"XPN", "XPY"},   {"XNY", "XNN"},
-                                                {"XNN", "XNY"},   {"XDY1", "XDN1"}, {"XDN1", "XDY1"},
-                                                {"XDY2", "XDN2"}, {"XDN2", "XDY2"}, {"XDY3", "XDN3"},
-                                                {"XDN3", "XDY3"}};
+  std::map<std::string, std::string> partner = {{"XPY", "XPN"}, {"XPN", "XPY"}, {"XNY", "XNN"}, {"XNN", "XNY"}};
+  for (int level = 1; level <= 4; ++level) {
+    partner["XDY" + std::to_string(level)] = "XDN" + std::to_string(level);
+    partner["XDN" + std::to_string(level)] = "XDY" + std::to_string(level);
+  }
   for (size_t i = 0; i < cell.fingers.size(); ++i)
     for (size_t j = 0; j < cell.fingers.size(); ++j)
       if (netlist.devices[size_t(cell.fingers[j].device)].name ==
