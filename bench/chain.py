@@ -8,6 +8,7 @@ import os
 import random
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import BenchError, energy, judge, read_table, value_at  # noqa: E402
@@ -262,6 +263,21 @@ def simulate(deck_path, deck_text, table, probes, stop):
     if data["time"][-1] < stop * (1 - 1e-6):
         raise BenchError(f"run stopped at {data['time'][-1]:.4g} s, see {log_path}")
     return data
+
+
+# Run jobs on a pool of workers, report each result and keep them all
+def farm(worker, jobs, workers, describe, json_path=None):
+    results = []
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        for result in pool.map(worker, jobs):
+            results.append(result)
+            state = result.get("failed") or f"{result['errors']} of {result['judged']} wrong, " \
+                f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
+            print(f"{describe(result)}: {state}", flush=True)
+    if json_path:
+        with open(json_path, "w") as handle:
+            json.dump(results, handle, indent=1)
+    return results
 
 
 # Ports of a subcircuit, continuation lines included

@@ -2,14 +2,12 @@
 # LPAL gate bench
 
 import argparse
-import json
 import os
 import sys
-from concurrent.futures import ProcessPoolExecutor
 from time import monotonic
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chain import CLOCK_HZ, CORNERS, control, simulate, subckt_ports  # noqa: E402
+from chain import CLOCK_HZ, CORNERS, control, farm, simulate, subckt_ports  # noqa: E402
 from measure import BenchError, energy, judge, value_at  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -269,18 +267,9 @@ def main():
             jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder))
     print(f"gates: {len(jobs)} runs on {arguments.jobs} workers", flush=True)
 
-    results = []
-    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        for result in pool.map(run_one, jobs):
-            results.append(result)
-            state = result.get("failed") or f"{result['errors']} of {result['judged']} wrong, " \
-                f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
-            print(f"gates: {result['gate']} {result['corner']} {result['temp']} C {result['load']}: {state}, "
-                  f"{result['seconds']:.0f} s", flush=True)
-
-    if arguments.json:
-        with open(arguments.json, "w") as handle:
-            json.dump(results, handle, indent=1)
+    results = farm(run_one, jobs, arguments.jobs,
+                   lambda result: f"gates: {result['gate']} {result['corner']} {result['temp']} C {result['load']}, "
+                                  f"{result['seconds']:.0f} s", arguments.json)
 
     # Print the results table
     print()

@@ -3,14 +3,12 @@
 
 import argparse
 import itertools
-import json
 import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chain import Chain, subckt_ports  # noqa: E402
+from chain import Chain, farm, subckt_ports  # noqa: E402
 from measure import BenchError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -122,18 +120,10 @@ def main():
         jobs.append((chain, point, case, folder))
     print(f"sizing: {len(jobs)} runs of list {arguments.list} on {arguments.jobs} workers")
 
-    results = []
-    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
-        for result in pool.map(run_one, jobs):
-            results.append(result)
-            state = result.get("failed") or f"{result['errors']} of {result['judged']} wrong, " \
-                f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
-            print(f"sizing: {result['chain']} {label(result['point'])} {result['corner']} {result['temp']} C "
-                  f"{result['load']}: {state}{'' if result['role'] == 'cell' else ' (' + result['role'] + ')'}", flush=True)
-
-    if arguments.json:
-        with open(arguments.json, "w") as handle:
-            json.dump(results, handle, indent=1)
+    results = farm(run_one, jobs, arguments.jobs,
+                   lambda result: f"sizing: {result['chain']} {label(result['point'])} {result['corner']} "
+                                  f"{result['temp']} C {result['load']}"
+                                  f"{'' if result['role'] == 'cell' else ' (' + result['role'] + ')'}", arguments.json)
 
     # A crash fails every chain; a wrong rail fails every chain that is not a listed miss
     broken = [result for result in results if "failed" in result]
