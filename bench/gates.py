@@ -8,6 +8,7 @@ from time import monotonic
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from chain import CLOCK_HZ, CORNERS, control, farm, simulate, subckt_ports  # noqa: E402
+from chain import load as capacitance  # noqa: E402
 from measure import BenchError, energy, judge, value_at  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -61,7 +62,7 @@ class GateBench:
         self.corner = corner
         self.temp = temp
         self.load = load
-        self.inner_load = float(load[:-1]) * 1e-15
+        self.inner_load = capacitance(load)
         self.section, self.vdd = CORNERS[corner]
         self.stop = PERIODS * CLOCK_PERIOD
         self.pulses = int(round(self.stop / DATA_PERIOD)) + 1

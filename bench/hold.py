@@ -8,8 +8,10 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from chain import CORNERS  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = {"tt": ("mos_tt", 1.2), "ss": ("mos_ss", 1.08), "ff": ("mos_ff", 1.32)}
 CASES = [(corner, temp) for corner in ("tt", "ss", "ff") for temp in (-40, 125)]
 CELLS = ["build/cells/drape_lpal_inv_vpc.spice", "build/cells/drape_lpal_inv_vpcb.spice"]
 

@@ -8,7 +8,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from chain import Chain, farm, subckt_ports  # noqa: E402
+from chain import Chain, farm, load, subckt_ports  # noqa: E402
 from measure import BenchError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -29,7 +29,7 @@ CHAINS = {
     "pal_landed": ("pal", "bench/cores/pal_landed.spice", "pal_landed", "miss"),
 }
 
-# Cores tried on the way to the stacked discharge, each a listed miss or a rejected design
+# Cores tried on the way to the stacked discharge, reported for the record
 EXPLORED = ("conditional_discharge", "cross_coupled_discharge", "clock_reset", "clock_reset_cross_coupled",
             "conditional_long_l060", "conditional_long_l100", "stacked_discharge_2", "stacked_discharge_3",
             "stacked_discharge_4")
@@ -44,12 +44,12 @@ SWEEP = {"pass": (0.3, 0.5, 0.8), "pair": (0.3, 0.5, 0.8), "discharge": (0.3, 0.
 LISTS = {
     # Every chain at its schematic sizes, every case
     "cases": lambda: [(chain, None, case) for chain in CHAINS if chain not in EXPLORED for case in CASES + LIGHT],
-    # Every core tried, at the four cases that told them apart
+    # Every core tried, at the five cases that told them apart
     "explored": lambda: [(chain, None, case) for chain in EXPLORED for case in SCREEN],
     # Sweep of the chosen circuit, with the lightest load at the fast hot corner
     "sweep": lambda: [(chain, point, case) for chain in ("pal", "lpal")
                       for point in points(chain) for case in CASES + [("ff", 125, "1f")]],
-    # Reduced list for CI: the chosen cells at the cases the landed core failed, and one miss each
+    # Reduced list for CI: the chosen cells at the hardest cases of each kind, and one miss each
     "ci": lambda: [(chain, None, case) for chain in ("pal", "lpal")
                    for case in (("ff", 25, "5f"), ("ff", 125, "5f"), ("ss", -40, "100f"), ("tt", 25, "100f"),
                                 ("ff", 125, "1f"))]
@@ -84,7 +84,7 @@ def label(point):
 
 # Run one chain at one case in its own folder
 def run_one(job):
-    chain, point, (corner, temp, load), folder = job
+    chain, point, (corner, temp, load_name), folder = job
     kind, netlist, cell, role = CHAINS[chain]
     source = os.path.join(ROOT, netlist)
     try:
@@ -97,11 +97,11 @@ def run_one(job):
                 handle.write(text)
         ports = subckt_ports(source, cell)
         bench = Chain(kind, {"vpc": (cell, ports), "vpcb": (cell, ports)}, corner=corner, temp=temp,
-                      inner_load=float(load[:-1]) * 1e-15, netlists=[source])
+                      inner_load=load(load_name), netlists=[source])
         result = bench.run(folder)
     except BenchError as error:
         result = {"failed": str(error)}
-    result.update(chain=chain, point=point or {}, corner=corner, temp=temp, load=load, role=role)
+    result.update(chain=chain, point=point or {}, corner=corner, temp=temp, load=load_name, role=role)
     return result
 
 
