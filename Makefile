@@ -8,7 +8,7 @@ CMAKE_TREE := build/cmake
 DRAPE := $(CMAKE_TREE)/bin/drape
 TEMPLATE := template/drape.toml
 
-CELLS := drape_pal_inv_vpc drape_pal_inv_vpcb drape_inv_1 drape_tap drape_fill_1 drape_fill_2
+CELLS := drape_pal_inv_vpc drape_pal_inv_vpcb drape_lpal_inv_vpc drape_lpal_inv_vpcb drape_inv_1 drape_tap drape_fill_1 drape_fill_2
 PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch python3 python3-numpy
 
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)

@@ -4,16 +4,24 @@ module allcells (
   input  A,
   input  A_N,
   input  B,
+  input  C,
+  input  C_N,
+  input  MODE,
+  input  MODE_N,
   input  VPC,
   input  VPCB,
   output Y,
   output Y_N,
-  output Z
+  output Z,
+  output W,
+  output W_N
 );
 
   wire [7:1] rail;
   wire [7:1] rail_n;
   wire [5:1] stage;
+  wire [3:1] lrail;
+  wire [3:1] lrail_n;
 
   // PAL chain, phases alternating from VPC
   drape_pal_inv_vpc  pal1 (.A(A),         .A_N(A_N),       .VPC(VPC),   .Y(rail[1]), .Y_N(rail_n[1]));
@@ -24,6 +32,12 @@ module allcells (
   drape_pal_inv_vpcb pal6 (.A(rail[5]),   .A_N(rail_n[5]), .VPCB(VPCB), .Y(rail[6]), .Y_N(rail_n[6]));
   drape_pal_inv_vpc  pal7 (.A(rail[6]),   .A_N(rail_n[6]), .VPC(VPC),   .Y(rail[7]), .Y_N(rail_n[7]));
   drape_pal_inv_vpcb pal8 (.A(rail[7]),   .A_N(rail_n[7]), .VPCB(VPCB), .Y(Y),       .Y_N(Y_N));
+
+  // LPAL chain on one mode line, phases alternating from VPC
+  drape_lpal_inv_vpc  lpal1 (.A(C),        .A_N(C_N),        .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(lrail[1]), .Y_N(lrail_n[1]));
+  drape_lpal_inv_vpcb lpal2 (.A(lrail[1]), .A_N(lrail_n[1]), .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(lrail[2]), .Y_N(lrail_n[2]));
+  drape_lpal_inv_vpc  lpal3 (.A(lrail[2]), .A_N(lrail_n[2]), .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(lrail[3]), .Y_N(lrail_n[3]));
+  drape_lpal_inv_vpcb lpal4 (.A(lrail[3]), .A_N(lrail_n[3]), .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(W),        .Y_N(W_N));
 
   // CMOS inverter chain
   drape_inv_1 inv1 (.A(B),        .Y(stage[1]));
