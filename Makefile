@@ -127,7 +127,7 @@ faultcell: deps drape
 check: test review bench signoff
 
 test: drape
-	ctest --test-dir $(CMAKE_TREE) --output-on-failure
+	ctest --test-dir $(CMAKE_TREE) --output-on-failure -j$$(nproc)
 	python3 -m unittest discover -v -s tests/unit -p 'test_*.py'
 
 review:

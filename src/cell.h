@@ -57,7 +57,14 @@ struct Frame {
   int64_t nwellBottom = 0, nwellTop = 0, nwellOverhang = 0;
   int64_t maxNmosWidth = 0, maxPmosWidth = 0;
   int breakSlots = 1;
-  int64_t columnX(int column) const { return firstColumnX + column * halfPitch; }
+  int64_t bareHalfPitch = 0;          // beside a bare series diffusion, gate to gate at Gat_b
+  std::vector<int64_t> compactedX;    // column x of the current placement, empty before one
+  int64_t columnX(int column) const {
+    if (compactedX.empty())
+      return firstColumnX + column * halfPitch;
+    int last = int(compactedX.size()) - 1;
+    return column <= last ? compactedX[column] : compactedX[last] + (column - last) * halfPitch;
+  }
 };
 
 struct CellContext {
@@ -74,5 +81,12 @@ struct CellContext {
 };
 
 Frame makeFrame(CellContext &cell);
+
+// Times each net is reached by a port, a gate or a diffusion column; a net reached once needs no contact
+std::map<std::string, int> netAppearances(const CellContext &cell);
+
+// Column x of the current placement, with the gates on both sides of a bare series diffusion moved
+// together to the poly space wherever both rows allow it
+std::vector<int64_t> compactColumns(const CellContext &cell);
 
 } // namespace drape

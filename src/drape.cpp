@@ -90,35 +90,21 @@ int runDrape(const Options &options) {
       } else {
         // probe placements best first by negotiation alone, keep the one routed in the fewest
         // sites, and give it to the solver; where none is routed the solver decides on the first
-        std::vector<Finger> first, best;
-        int bestAttempt = 0, bestSites = 0, firstSlots = 0;
-        for (int attempt = 1; attempt <= tmpl.attempts; ++attempt) {
-          stage = "place";
-          if (!placer.next())
-            break;
-          if (first.empty()) {
-            first = cell.fingers;
-            firstSlots = cell.slots;
-          }
+        LoopResult loop = placementLoop(cell, placer, tmpl.attempts, [&](int attempt) -> std::optional<Probe> {
           stage = "route";
+          std::optional<Probe> result;
           try {
             Routed probed = routeCell(cell, attempt, true);
-            if (best.empty() || probed.sites < bestSites) {
-              best = cell.fingers;
-              bestAttempt = attempt;
-              bestSites = probed.sites;
-            }
-            if (probed.option == 0 && cell.slots == firstSlots)
-              break;
+            result = Probe{probed.sites, probed.option};
           } catch (const RouteError &) {
             // a placement that is not routed only moves the loop on
           }
-          placer.exclude();
-        }
-        cell.fingers = best.empty() ? first : best;
-        cell.slots = 0;
-        for (const auto &finger : cell.fingers)
-          cell.slots = std::max(cell.slots, finger.slot + 1);
+          stage = "place";
+          return result;
+        });
+        cell.fingers = loop.fingers;
+        cell.slots = loop.slots;
+        int bestAttempt = loop.attempt;
         stage = "route";
         routed = routeCell(cell, bestAttempt, false);
       }

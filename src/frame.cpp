@@ -2,6 +2,7 @@
 #include "cell.h"
 
 #include <algorithm>
+#include <set>
 
 namespace drape {
 
@@ -38,7 +39,7 @@ Frame makeFrame(CellContext &cell) {
     const char *rule;
   };
   std::vector<Candidate> pitch = {
-      {ceilTo((r.length("Cnt_a") + 2 * r.length("Cnt_f") + longest + 1) / 2, grid), "Cnt_f"},
+      {upperHalf(r.length("Cnt_a"), grid) + r.length("Cnt_f") + upperHalf(longest, grid), "Cnt_f"},
       {ceilTo((r.length("M1_a") + r.length("M1_b") + 1) / 2, grid), "M1_b"},
       {ceilTo((r.length("Cnt_a") + r.length("Cnt_b") + 1) / 2, grid), "Cnt_b"},
   };
@@ -46,20 +47,21 @@ Frame makeFrame(CellContext &cell) {
                                  [](const Candidate &a, const Candidate &b) { return a.value < b.value; });
   frame.halfPitch = widest->value;
   cell.bindings.push_back({widest->rule, "diffusion contact column to gate column"});
+  frame.bareHalfPitch = std::min(frame.halfPitch, ceilTo(upperHalf(r.length("Gat_b"), grid) + upperHalf(longest, grid), grid));
 
   // diffusion breaks: empty gate slots between two Activ runs
-  int64_t contactActiv = r.length("Cnt_a") + 2 * r.length("Cnt_c");
+  int64_t activHalf = upperHalf(r.length("Cnt_a"), grid) + r.length("Cnt_c");
+  int64_t contactActiv = 2 * activHalf;
   while (2 * frame.breakSlots * frame.halfPitch - contactActiv < r.length("Act_b"))
     ++frame.breakSlots;
   if (2 * frame.breakSlots * frame.halfPitch - contactActiv == r.length("Act_b"))
     cell.bindings.push_back({"Act_b", "Activ runs across one empty gate slot"});
 
   // side clearance of the first column: every inner shape a full space from the side
-  int64_t activHalf = r.length("Cnt_a") / 2 + r.length("Cnt_c");
   std::vector<Candidate> side = {
       {activHalf + r.length("Act_b"), "Act_b"},
-      {r.length("M1_a") / 2 + r.length("M1_b"), "M1_b"},
-      {(r.length("Cnt_a") + 2 * r.length("Cnt_d")) / 2 + r.length("Gat_b"), "Gat_b"},
+      {upperHalf(r.length("M1_a"), grid) + r.length("M1_b"), "M1_b"},
+      {upperHalf(r.length("Cnt_a") + 2 * r.length("Cnt_d"), grid) + r.length("Gat_b"), "Gat_b"},
   };
   auto sideWidest = std::max_element(side.begin(), side.end(),
                                      [](const Candidate &a, const Candidate &b) { return a.value < b.value; });
@@ -70,7 +72,7 @@ Frame makeFrame(CellContext &cell) {
   cell.bindings.push_back({"M1_c1", "Metal1 endcap over contacts"});
 
   // rows: a gate contact on the row's own track keeps Cnt_e from the Activ
-  int64_t contactReach = r.length("Cnt_e") + r.length("Cnt_a") / 2;
+  int64_t contactReach = r.length("Cnt_e") + upperHalf(r.length("Cnt_a"), grid);
   frame.nmosTop = t.trackY(t.nmosBelowTrack) - contactReach;
   frame.pmosBottom = t.trackY(t.pmosAboveTrack) + contactReach;
   cell.bindings.push_back({"Cnt_e", "Activ rows to the gate-contact tracks"});
@@ -93,7 +95,7 @@ Frame makeFrame(CellContext &cell) {
   frame.nwellOverhang = std::max<int64_t>(0, r.length("NW_c") - (frame.firstColumnX - activHalf));
 
   // largest device widths that keep contacts off the rails and Activ inside pSD
-  int64_t railEdge = t.railWidth / 2;
+  int64_t railEdge = upperHalf(t.railWidth, grid);
   int64_t lowestContact = railEdge + r.length("M1_b") + r.length("M1_c1");
   frame.maxNmosWidth = frame.nmosTop - (lowestContact - r.length("Cnt_c"));
   frame.maxPmosWidth = frame.psdTop - std::max(r.length("pSD_c"), r.length("pSD_i")) - frame.pmosBottom;
@@ -110,6 +112,65 @@ Frame makeFrame(CellContext &cell) {
   if (frame.pmosBottom - r.length("Gat_c") - frame.psdBottom < r.length("pSD_i"))
     throw TemplateError("pSD band does not enclose the PMOS gates by pSD_i");
   return frame;
+}
+
+std::map<std::string, int> netAppearances(const CellContext &cell) {
+  std::map<std::string, int> appearances;
+  for (const auto &port : cell.netlist.ports)
+    appearances[port] += 2;
+  std::set<std::pair<int, int>> seen;
+  for (const auto &finger : cell.fingers) {
+    int row = finger.type == DeviceType::Nmos ? 0 : 1;
+    appearances[finger.gate] += 1;
+    for (int side = 0; side < 2; ++side)
+      if (seen.insert({row, 2 * finger.slot + 2 * side}).second)
+        appearances[side == 0 ? finger.left() : finger.right()] += 1;
+  }
+  return appearances;
+}
+
+std::vector<int64_t> compactColumns(const CellContext &cell) {
+  const Frame &f = cell.frame;
+  int columns = 0;
+  for (const auto &finger : cell.fingers)
+    columns = std::max(columns, 2 * finger.slot + 3);
+
+  // fingers by row and slot
+  std::map<std::pair<int, int>, const Finger *> at;
+  for (const auto &finger : cell.fingers)
+    at[{finger.type == DeviceType::Nmos ? 0 : 1, finger.slot}] = &finger;
+  auto appearances = netAppearances(cell);
+
+  // a diffusion column is bare in a row when two fingers of one width share it without a contact,
+  // and clear when the row has no finger within one slot of it
+  auto narrows = [&](int column) {
+    int slot = column / 2;
+    bool bare = false;
+    for (int row = 0; row < 2; ++row) {
+      auto left = at.find({row, slot - 1}), right = at.find({row, slot});
+      bool hasLeft = left != at.end(), hasRight = right != at.end();
+      if (!hasLeft && !hasRight) {
+        if (at.count({row, slot - 2}) || at.count({row, slot + 1}))
+          return false;
+        continue;
+      }
+      if (!hasLeft || !hasRight)
+        return false;
+      const Finger &a = *left->second, &b = *right->second;
+      if (a.right() != b.left() || a.width != b.width || appearances[a.right()] >= 2)
+        return false;
+      bare = true;
+    }
+    return bare;
+  };
+
+  std::vector<int64_t> x(columns, f.firstColumnX);
+  for (int column = 1; column < columns; ++column) {
+    int diffusion = column % 2 == 0 ? column : column - 1;
+    bool narrow = diffusion > 0 && narrows(diffusion);
+    x[column] = x[column - 1] + (narrow ? f.bareHalfPitch : f.halfPitch);
+  }
+  return x;
 }
 
 } // namespace drape

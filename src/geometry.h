@@ -24,8 +24,14 @@ struct Rect {
   }
 };
 
-inline Rect centred(int64_t x, int64_t y, int64_t width, int64_t height) {
-  return {x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height};
+// Halves of a length on the grid. A length of an odd number of steps keeps its size and puts
+// the extra step above or right of the centre, so that every edge stays on the grid.
+inline int64_t lowerHalf(int64_t length, int64_t grid) { return length / grid / 2 * grid; }
+inline int64_t upperHalf(int64_t length, int64_t grid) { return length - lowerHalf(length, grid); }
+
+inline Rect centred(int64_t x, int64_t y, int64_t width, int64_t height, int64_t grid) {
+  int64_t left = x - lowerHalf(width, grid), bottom = y - lowerHalf(height, grid);
+  return {left, bottom, left + width, bottom + height};
 }
 
 inline Rect spanning(const Rect &a, const Rect &b) {

@@ -46,9 +46,9 @@ std::vector<PinAccess> pinAccess(const Drawn &drawn, const Rules &rules, int64_t
     if (pin.rect.empty())
       throw DrawError("pin " + pin.net + " has no shape");
     PinAccess access{pin.net, {}};
-    int64_t middle = (pin.rect.y0 + pin.rect.y1) / 2;
+    int64_t middle = pin.rect.y0 + lowerHalf(pin.rect.height(), grid);
     for (int64_t x = offset; x <= drawn.width; x += pitch) {
-      Rect pad = centred(x, middle, along, across);
+      Rect pad = centred(x, middle, along, across, grid);
       if (pad.x0 < space || pad.x1 > drawn.width - space || !pin.rect.contains(Rect{x, middle, x, middle}))
         continue;
       if (!covered(pad, metal[pin.net], grid))

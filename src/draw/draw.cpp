@@ -69,7 +69,8 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
 
   // rails, each its own pin
   for (auto [net, track] : {std::pair{std::string("VSS"), t.vssTrack}, std::pair{std::string("VDD"), t.vddTrack}}) {
-    Rect rail{0, t.trackY(track) - t.railWidth / 2, width, t.trackY(track) + t.railWidth / 2};
+    int64_t bottom = t.trackY(track) - lowerHalf(t.railWidth, r.grid());
+    Rect rail{0, bottom, width, bottom + t.railWidth};
     drawn.shapes.push_back({Lay::Metal1, rail, net});
     drawn.pins.push_back({net, rail});
   }
@@ -125,7 +126,8 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
   // labels on every pin
   for (const auto &pin : drawn.pins) {
     drawn.shapes.push_back({Lay::Metal1Pin, pin.rect, pin.net});
-    drawn.labels.push_back({pin.net, (pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2});
+    drawn.labels.push_back({pin.net, pin.rect.x0 + lowerHalf(pin.rect.width(), r.grid()),
+                             pin.rect.y0 + lowerHalf(pin.rect.height(), r.grid())});
   }
 
   // port directions: a port reaching only gates is an input
@@ -167,7 +169,7 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
   }
   bool rowContact = false, bareGateEnd = false;
   for (const auto &cut : cuts) {
-    int64_t middle = (cut.y0 + cut.y1) / 2;
+    int64_t middle = cut.y0 + lowerHalf(cut.height(), r.grid());
     if (middle != t.trackY(t.nmosBelowTrack) && middle != t.trackY(t.pmosAboveTrack))
       continue;
     for (const auto &activ : activs)

@@ -306,4 +306,33 @@ void Placer::exclude() {
   }
 }
 
+LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts,
+                         const std::function<std::optional<Probe>(int attempt)> &probe) {
+  LoopResult first, best;
+  int bestSites = 0;
+  for (int attempt = 1; attempt <= attempts; ++attempt) {
+    if (!placer.next())
+      break;
+    ++best.probed;
+    if (first.fingers.empty()) {
+      first.fingers = cell.fingers;
+      first.slots = cell.slots;
+    }
+    std::optional<Probe> routed = probe(attempt);
+    if (routed && (best.fingers.empty() || routed->sites < bestSites)) {
+      best.fingers = cell.fingers;
+      best.slots = cell.slots;
+      best.attempt = attempt;
+      bestSites = routed->sites;
+    }
+    // a placement of the narrowest row routed at its narrowest width ends the search
+    if (routed && routed->option == 0 && cell.slots == first.slots)
+      break;
+    placer.exclude();
+  }
+  LoopResult result = best.fingers.empty() ? first : best;
+  result.probed = best.probed;
+  return result;
+}
+
 } // namespace drape

@@ -1,7 +1,9 @@
 // Transistor placement
 #pragma once
 
+#include <functional>
 #include <memory>
+#include <optional>
 
 #include "cell.h"
 
@@ -27,5 +29,24 @@ private:
   CellContext &cell_;
   std::unique_ptr<Model> model_;
 };
+
+// A placement routed by a probe: its sites, and the extra sites beyond the devices' own extent
+struct Probe {
+  int sites = 0;
+  int option = 0;
+};
+
+// Outcome of the placement loop: the placement to route in full and the attempt that proposed it
+struct LoopResult {
+  std::vector<Finger> fingers;
+  int slots = 0;
+  int attempt = 0;  // 0 where no probe routed and the first placement is given
+  int probed = 0;
+};
+
+// Probe placements best first, each returning the sites it routed in or nothing, and keep the one
+// routed in the fewest sites. Every placement tried is excluded with its twins before the next.
+LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts,
+                         const std::function<std::optional<Probe>(int attempt)> &probe);
 
 } // namespace drape

@@ -92,27 +92,23 @@ int64_t Router::sideSpace(Lay lay) const {
 int64_t Router::layerSpace(Lay lay) const { return sideSpace(lay); }
 
 void Router::buildDevices() {
-  int64_t contactActiv = r_.length("Cnt_a") / 2 + r_.length("Cnt_c");
+  int64_t grid = r_.grid();
+  int64_t contactActiv = upperHalf(r_.length("Cnt_a"), grid) + r_.length("Cnt_c");
   int64_t contactSize = r_.length("Cnt_a");
   int64_t contactStep = r_.length("Cnt_a") + r_.length("Cnt_b");
   int64_t strip = std::max(r_.length("M1_a"), contactSize);
 
   // count where each net appears, to leave uncontacted series nodes bare
-  std::map<std::string, int> appearances;
-  for (const auto &port : cell_.netlist.ports)
-    appearances[port] += 2;
+  std::map<std::string, int> appearances = netAppearances(cell_);
   std::map<std::pair<int, int>, std::string> diffusion;  // (row, column) -> net
   std::map<std::pair<int, int>, std::pair<int64_t, int64_t>> diffusionSpan;
   std::map<std::pair<int, int>, int64_t> narrowestAt;
   for (const auto &finger : cell_.fingers) {
     int row = finger.type == DeviceType::Nmos ? 0 : 1;
-    appearances[finger.gate] += 1;
     for (int side = 0; side < 2; ++side) {
       int column = 2 * finger.slot + 2 * side;
       const std::string &net = side == 0 ? finger.left() : finger.right();
       auto key = std::make_pair(row, column);
-      if (!diffusion.count(key))
-        appearances[net] += 1;
       diffusion[key] = net;
       int64_t y0 = row == 0 ? f_.nmosTop - finger.width : f_.pmosBottom;
       int64_t y1 = row == 0 ? f_.nmosTop : f_.pmosBottom + finger.width;
@@ -138,23 +134,21 @@ void Router::buildDevices() {
     int64_t left = x(2 * finger.slot) - contactActiv, right = x(2 * finger.slot + 2) + contactActiv;
 
     // beside a narrower neighbour the wider Activ steps back to keep Gat_d from its gate
-    int64_t step = f_.halfPitch - finger.length / 2 - r_.length("Act_c");
+    int64_t gateLeft = x(2 * finger.slot + 1) - lowerHalf(finger.length, grid);
     if (narrowestAt[{row, 2 * finger.slot}] < finger.width)
-      left = x(2 * finger.slot) + step;
+      left = gateLeft - r_.length("Act_c");
     if (narrowestAt[{row, 2 * finger.slot + 2}] < finger.width)
-      right = x(2 * finger.slot + 2) - step;
+      right = gateLeft + finger.length + r_.length("Act_c");
     activ.shapes.push_back({Lay::Activ, {left, y0, right, y1}, ""});
-    int64_t gateX = x(2 * finger.slot + 1) - finger.length / 2;
-    activ.gateBand = {gateX, y0, gateX + finger.length, y1};
+    activ.gateBand = {gateLeft, y0, gateLeft + finger.length, y1};
     add(activ);
 
     Element gate;
     gate.kind = Kind::Fixed;
     gate.layer = Lay::Poly;
     gate.fixedNet = netIndex(finger.gate);
-    int64_t gx = x(2 * finger.slot + 1);
-    gate.shapes.push_back({Lay::Poly, {gx - finger.length / 2, y0 - r_.length("Gat_c"),
-                                       gx - finger.length / 2 + finger.length, y1 + r_.length("Gat_c")}, finger.gate});
+    gate.shapes.push_back({Lay::Poly, {gateLeft, y0 - r_.length("Gat_c"), gateLeft + finger.length,
+                                       y1 + r_.length("Gat_c")}, finger.gate});
     gates_.push_back({add(gate), 2 * finger.slot + 1});
   }
 
@@ -168,8 +162,7 @@ void Router::buildDevices() {
     if (count < 1)
       throw RouteError("diffusion of net " + net + " is too narrow for a contact");
     int64_t total = count * contactSize + (count - 1) * r_.length("Cnt_b");
-    int64_t start = y0 + ((y1 - y0) - total) / 2;
-    start -= start % r_.grid();
+    int64_t start = y0 + lowerHalf((y1 - y0) - total, grid);
     int64_t cx = x(key.second);
     Element element;
     element.kind = Kind::Fixed;
@@ -177,17 +170,18 @@ void Router::buildDevices() {
     element.fixedNet = netIndex(net);
     for (int i = 0; i < count; ++i) {
       int64_t cy = start + i * contactStep;
-      element.shapes.push_back({Lay::Cont, {cx - contactSize / 2, cy, cx - contactSize / 2 + contactSize, cy + contactSize}, net});
+      int64_t left = cx - lowerHalf(contactSize, grid);
+      element.shapes.push_back({Lay::Cont, {left, cy, left + contactSize, cy + contactSize}, net});
     }
     int64_t low = start - r_.length("M1_c1"), high = start + total + r_.length("M1_c1");
 
     // reach the nearest track when no track node meets the strip
-    int64_t half = r_.length("M1_a") / 2;
+    int64_t below = lowerHalf(r_.length("M1_a"), grid), above = upperHalf(r_.length("M1_a"), grid);
     bool reaches = false;
     int nearest = 0;
     int64_t best = INT64_MAX;
     for (int track = 0; track <= t_.topTrack(); ++track) {
-      if (y(track) + half >= low && y(track) - half <= high)
+      if (y(track) + above >= low && y(track) - below <= high)
         reaches = true;
       int64_t distance = std::min(std::llabs(y(track) - low), std::llabs(y(track) - high));
       if (distance < best) {
@@ -196,15 +190,17 @@ void Router::buildDevices() {
       }
     }
     if (!reaches) {
-      low = std::min(low, y(nearest) - half);
-      high = std::max(high, y(nearest) + half);
+      low = std::min(low, y(nearest) - below);
+      high = std::max(high, y(nearest) + above);
     }
-    element.shapes.insert(element.shapes.begin(), {Lay::Metal1, {cx - strip / 2, low, cx - strip / 2 + strip, high}, net});
+    int64_t stripLeft = cx - lowerHalf(strip, grid);
+    element.shapes.insert(element.shapes.begin(), {Lay::Metal1, {stripLeft, low, stripLeft + strip, high}, net});
     add(element);
   }
 }
 
 void Router::buildGrid() {
+  int64_t grid = r_.grid();
   int64_t m1 = r_.length("M1_a");
   int64_t gate = r_.length("Gat_a");
   int64_t pad = r_.length("Cnt_a") + 2 * r_.length("Cnt_d");
@@ -223,9 +219,9 @@ void Router::buildGrid() {
   };
   for (int column = 0; column < columns_; ++column)
     for (int track = 0; track <= top; ++track) {
-      node(Lay::Metal1, column, track, centred(x(column), y(track), m1, m1));
+      node(Lay::Metal1, column, track, centred(x(column), y(track), m1, m1, grid));
       if (track >= 1 && track < top)
-        node(Lay::Poly, column, track, centred(x(column), y(track), gate, gate));
+        node(Lay::Poly, column, track, centred(x(column), y(track), gate, gate, grid));
     }
 
   // a gate end that no grid node meets gets a poly stub out to the next track beyond it
@@ -236,7 +232,7 @@ void Router::buildGrid() {
       int64_t end = below ? poly.y0 : poly.y1;
       int track = -1;
       for (int t = 1; t < top; ++t) {
-        int64_t low = y(t) - gate / 2, high = y(t) + gate / 2;
+        int64_t low = y(t) - lowerHalf(gate, grid), high = low + gate;
         if (low <= end && high >= end) {
           track = -1;  // a node already meets this end
           break;
@@ -256,7 +252,7 @@ void Router::buildGrid() {
       stub.layer = Lay::Poly;
       stub.column = column;
       stub.track = track;
-      int64_t nodeEdge = below ? y(track) - gate / 2 : y(track) + gate / 2;
+      int64_t nodeEdge = below ? y(track) - lowerHalf(gate, grid) : y(track) + upperHalf(gate, grid);
       stub.shapes.push_back({Lay::Poly, {poly.x0, std::min(nodeEdge, end), poly.x1, std::max(nodeEdge, end)}, ""});
       stubs.push_back({add(stub), found->second});
     }
@@ -296,30 +292,30 @@ void Router::buildGrid() {
         int here = find(layer.lay, column, track);
         if (here < 0)
           continue;
-        int64_t half = layer.width / 2;
+        int64_t below = lowerHalf(layer.width, grid), above = upperHalf(layer.width, grid);
         int right = find(layer.lay, column + 1, track);
         if (right >= 0)
           link(Kind::Edge, layer.lay, here, right,
-               {{layer.lay, {x(column) - half, y(track) - half, x(column + 1) + half, y(track) + half}, ""}}, layer.across);
+               {{layer.lay, {x(column) - below, y(track) - below, x(column + 1) + above, y(track) + above}, ""}}, layer.across);
         int up = find(layer.lay, column, track + 1);
         if (up >= 0)
           link(Kind::Edge, layer.lay, here, up,
-               {{layer.lay, {x(column) - half, y(track) - half, x(column) + half, y(track + 1) + half}, ""}}, layer.along);
+               {{layer.lay, {x(column) - below, y(track) - below, x(column) + above, y(track + 1) + above}, ""}}, layer.along);
       }
   for (int column = 0; column < columns_; ++column)
     for (int track = 1; track < top; ++track) {
       int poly = find(Lay::Poly, column, track), metal = find(Lay::Metal1, column, track);
       int64_t tall = contact + 2 * r_.length("M1_c1");
       link(Kind::Contact, Lay::Cont, poly, metal,
-           {{Lay::Cont, centred(x(column), y(track), contact, contact), ""},
-            {Lay::Poly, centred(x(column), y(track), pad, pad), ""},
-            {Lay::Metal1, centred(x(column), y(track), std::max(m1, contact), tall), ""}}, 8);
+           {{Lay::Cont, centred(x(column), y(track), contact, contact, grid), ""},
+            {Lay::Poly, centred(x(column), y(track), pad, pad, grid), ""},
+            {Lay::Metal1, centred(x(column), y(track), std::max(m1, contact), tall, grid), ""}}, 8);
     }
 }
 
 void Router::buildPins() {
   int64_t tall = std::max(r_.length("M1_a"), r_.length("V1_a") + 2 * r_.length("V1_c"));
-  int64_t reach = r_.length("V1_a") / 2 + r_.length("V1_c1");
+  int64_t reach = upperHalf(r_.length("V1_a"), r_.grid()) + r_.length("V1_c1");
   std::set<int> clockTracks;
   for (const auto &[net, track] : t_.clockTracks)
     clockTracks.insert(track);
@@ -339,7 +335,8 @@ void Router::buildPins() {
     for (int track : tracks)
       for (int64_t k = 0; t_.metal2Offset + (k + 1) * t_.metal2Pitch < widest; ++k) {
         int64_t left = t_.metal2Offset + k * t_.metal2Pitch, right = left + t_.metal2Pitch;
-        Rect rect{left - reach, y(track) - tall / 2, right + reach, y(track) - tall / 2 + tall};
+        int64_t bottom = y(track) - lowerHalf(tall, r_.grid());
+        Rect rect{left - reach, bottom, right + reach, bottom + tall};
         if (rect.x0 < r_.length("M1_b"))
           continue;
         Element element;
@@ -1055,7 +1052,8 @@ Routed Router::run() {
     rail.kind = Kind::Fixed;
     rail.layer = Lay::Metal1;
     rail.fixedNet = netIndex(net);
-    rail.shapes.push_back({Lay::Metal1, {0, y(track) - t_.railWidth / 2, optionWidth_.back(), y(track) + t_.railWidth / 2}, net});
+    int64_t bottom = y(track) - lowerHalf(t_.railWidth, r_.grid());
+    rail.shapes.push_back({Lay::Metal1, {0, bottom, optionWidth_.back(), bottom + t_.railWidth}, net});
     add(rail);
   }
 
@@ -1080,6 +1078,7 @@ Routed Router::run() {
 } // namespace
 
 Routed routeCell(CellContext &cell, int attempt, bool probe) {
+  cell.frame.compactedX = compactColumns(cell);
   Router router(cell, attempt, probe);
   return router.run();
 }

@@ -134,6 +134,21 @@ TEST_CASE("drape_inv_1 is drawn the same twice", "[draw]") {
   CHECK(rules.count("Cnt_e") == 0);
 }
 
+TEST_CASE("the LPAL inverter with the PMOS mode switch is drawn without Metal2", "[draw]") {
+  fs::path directory = freshDirectory("lpal_pmos_head");
+  std::printf("draw: LPAL inverter with the paper's PMOS mode switch, kept as a drawn case\n");
+  Run run = drapeRun(directory, "pmos_head", kitRoot(), kSource / "tests/cases/netlist/lpal_inv_pmos_head.spice",
+                     "lpal_inv_pmos_head_vpc", "--report pmos_head.json");
+  REQUIRE(run.status == 0);
+  std::ifstream in(directory / "pmos_head.json");
+  REQUIRE(in);
+  auto report = nlohmann::json::parse(in);
+  std::printf("draw: %d sites, %d Metal2 shapes\n", report.at("sites").get<int>(),
+              report.at("metal2_shapes").get<int>());
+  CHECK(report.at("metal2_shapes").get<int>() == 0);
+  CHECK(report.at("result").get<std::string>() == "drawn");
+}
+
 // A diffusion contact on the NMOS gate-contact track, its Activ a given distance below it
 std::set<std::string> rowBindings(int64_t below) {
   using namespace drape;
@@ -196,4 +211,70 @@ TEST_CASE("a kit root without the deck leaves no outputs", "[draw]") {
   CHECK_THAT(run.log, ContainsSubstring("no SG13G2 rule deck"));
   CHECK_FALSE(fs::exists(directory / "nokit.gds"));
   CHECK_FALSE(fs::exists(directory / "nokit.lef"));
+}
+
+TEST_CASE("a length of an odd number of grid steps keeps its size on the grid", "[draw]") {
+  using drape::centred;
+  std::printf("draw: 0.145 um and 0.16 um squares about a grid point\n");
+  drape::Rect odd = centred(1000, 2000, 145, 145, 5);
+  CHECK(odd == drape::Rect{930, 1930, 1075, 2075});
+  drape::Rect even = centred(1000, 2000, 160, 160, 5);
+  CHECK(even == drape::Rect{920, 1920, 1080, 2080});
+  CHECK(drape::lowerHalf(145, 5) + drape::upperHalf(145, 5) == 145);
+}
+
+// Kit root whose rule values differ from the PDK's in one rule, the deck's other files linked
+fs::path loweredKit(const fs::path &directory, const std::string &rule, double value) {
+  fs::path decks = "libs.tech/klayout/tech/drc/rule_decks";
+  fs::path source = fs::path(kitRoot()) / decks;
+  fs::path target = directory / "kit" / decks;
+  fs::create_directories(target);
+  for (const auto &entry : fs::directory_iterator(source))
+    if (entry.path().filename() != "sg13g2_tech_default.json")
+      fs::create_symlink(entry.path(), target / entry.path().filename());
+  std::ifstream in(source / "sg13g2_tech_default.json");
+  REQUIRE(in);
+  auto json = nlohmann::json::parse(in);
+  REQUIRE(json.at("drc_rules").contains(rule));
+  json["drc_rules"][rule] = value;
+  std::ofstream(target / "sg13g2_tech_default.json") << json.dump(1) << "\n";
+  return directory / "kit";
+}
+
+TEST_CASE("drape_inv_1 with Cnt_a lowered to 0.145 um passes the kit's deck at that value", "[draw]") {
+  fs::path directory = freshDirectory("cnt_a_145");
+  fs::path kit = loweredKit(directory, "Cnt_a", 0.145);
+
+  std::printf("draw: drape_inv_1 with Cnt_a 0.145 um\n");
+  Run run = drapeRun(directory, "inv", kit.string(), kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+  REQUIRE(run.status == 0);
+
+  // the deck reads its values from the lowered file, given as both of its rule files
+  fs::path json = kit / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+  fs::path deck = fs::path(kitRoot()) / "libs.tech/klayout/tech/drc/ihp-sg13g2.drc";
+  std::string command = "cd '" + directory.string() + "' && klayout -b -r '" + deck.string() +
+                        "' -rd input=inv.gds -rd topcell=drape_inv_1 -rd report=inv.lyrdb -rd drc_json='" +
+                        json.string() + "' -rd drc_json_default='" + json.string() +
+                        "' -rd no_density=true > drc.log 2>&1";
+  std::printf("draw:   %s\n", command.c_str());
+  int status = std::system(command.c_str());
+  REQUIRE(WIFEXITED(status));
+  REQUIRE(WEXITSTATUS(status) == 0);
+  std::string log = readBytes(directory / "drc.log");
+  REQUIRE_THAT(log, ContainsSubstring("Loaded default DRC rules values from " + json.string()));
+
+  // a lone cell has no substrate tie, so only the latch-up rules may report
+  std::string report = readBytes(directory / "inv.lyrdb");
+  REQUIRE_THAT(report, ContainsSubstring("<report-database>"));
+  std::set<std::string> violated;
+  for (size_t at = report.find("<item>"); at != std::string::npos; at = report.find("<item>", at + 1)) {
+    size_t open = report.find("<category>", at), close = report.find("</category>", at);
+    REQUIRE(open != std::string::npos);
+    REQUIRE(close != std::string::npos);
+    violated.insert(report.substr(open + 10, close - open - 10));
+  }
+  for (const auto &rule : violated) {
+    std::printf("draw: deck reports %s\n", rule.c_str());
+    CHECK((rule == "'LU.a'" || rule == "'LU.b'"));
+  }
 }

@@ -105,3 +105,61 @@ TEST_CASE("a cell without dual-rail ports has only its mirror twin", "[place]") 
   print("inverter", cell);
   CHECK(placer.twins(placementOf(cell)).size() == 2);
 }
+
+TEST_CASE("an attempt that does not route is followed by a new placement, no twin of an earlier one", "[place]") {
+  Setup setup("drape_pal_inv.spice", "drape_pal_inv");
+  CellContext &cell = setup.cell;
+  Placer placer(cell);
+
+  std::vector<std::vector<std::pair<int, bool>>> tried;
+  LoopResult loop = placementLoop(cell, placer, 3, [&](int attempt) -> std::optional<Probe> {
+    std::printf("place: attempt %d, not routed\n", attempt);
+    print("proposed", cell);
+    tried.push_back(placementOf(cell));
+    return std::nullopt;
+  });
+  REQUIRE(tried.size() == 3);
+  CHECK(loop.probed == 3);
+  CHECK(loop.attempt == 0);
+
+  // the first placement goes on to the solver
+  std::vector<std::pair<int, bool>> given;
+  for (const auto &finger : loop.fingers)
+    given.push_back({finger.slot, finger.flipped});
+  CHECK(given == tried[0]);
+  for (size_t later = 1; later < tried.size(); ++later)
+    for (size_t earlier = 0; earlier < later; ++earlier) {
+      auto twins = placer.twins(tried[earlier]);
+      CHECK(std::find(twins.begin(), twins.end(), tried[later]) == twins.end());
+    }
+}
+
+TEST_CASE("the loop keeps the placement routed in the fewest sites, in either order", "[place]") {
+  for (auto sites : {std::vector<int>{12, 11}, std::vector<int>{11, 12}, std::vector<int>{11, 11}}) {
+    Setup setup("drape_pal_inv.spice", "drape_pal_inv");
+    CellContext &cell = setup.cell;
+    Placer placer(cell);
+    LoopResult loop = placementLoop(cell, placer, 2, [&](int attempt) -> std::optional<Probe> {
+      std::printf("place: attempt %d routed in %d sites with one extra\n", attempt, sites[size_t(attempt - 1)]);
+      return Probe{sites[size_t(attempt - 1)], 1};
+    });
+    int expected = sites[1] < sites[0] ? 2 : 1;
+    std::printf("place: kept attempt %d\n", loop.attempt);
+    CHECK(loop.attempt == expected);
+    CHECK(loop.probed == 2);
+  }
+}
+
+TEST_CASE("a placement routed without extra sites ends the loop", "[place]") {
+  Setup setup("drape_pal_inv.spice", "drape_pal_inv");
+  CellContext &cell = setup.cell;
+  Placer placer(cell);
+  LoopResult loop = placementLoop(cell, placer, 5, [&](int attempt) -> std::optional<Probe> {
+    std::printf("place: attempt %d\n", attempt);
+    if (attempt == 1)
+      return std::nullopt;
+    return Probe{11, 0};
+  });
+  CHECK(loop.attempt == 2);
+  CHECK(loop.probed == 2);
+}
