@@ -6,7 +6,7 @@ MACRO drape_lpal_inv_vpcb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN drape_lpal_inv_vpcb 0 0 ;
-  SIZE 6.720 BY 5.040 ;
+  SIZE 5.760 BY 5.040 ;
   SYMMETRY X Y ;
   SITE DrapeSite ;
   PIN A
@@ -14,9 +14,41 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 0.735 2.545 0.945 ;
-        RECT 2.065 0.710 2.225 0.970 ;
-        RECT 2.065 0.760 2.225 0.920 ;
+        RECT 1.710 1.600 1.870 1.760 ;
+        RECT 1.710 1.600 1.870 2.180 ;
+        RECT 1.710 1.970 1.870 2.230 ;
+        RECT 1.710 2.020 1.870 2.180 ;
+        RECT 1.710 2.020 2.025 2.180 ;
+        RECT 1.775 1.575 2.545 1.785 ;
+        RECT 1.865 2.020 2.025 2.180 ;
+        RECT 1.865 2.020 2.180 2.180 ;
+        RECT 2.020 2.020 2.180 2.180 ;
+        RECT 2.020 2.020 2.335 2.180 ;
+        RECT 2.175 2.020 2.335 2.180 ;
+        RECT 2.175 2.020 2.490 2.180 ;
+        RECT 2.330 2.020 2.490 2.180 ;
+        RECT 2.330 2.020 2.645 2.180 ;
+        RECT 2.485 2.020 2.645 2.180 ;
+        RECT 2.485 2.020 2.900 2.180 ;
+        RECT 2.740 2.020 2.900 2.180 ;
+        RECT 2.740 2.020 3.155 2.180 ;
+        RECT 2.995 2.020 3.155 2.180 ;
+        RECT 2.995 2.020 3.410 2.180 ;
+        RECT 3.250 1.180 3.410 1.340 ;
+        RECT 3.250 1.180 3.410 1.760 ;
+        RECT 3.250 1.180 3.665 1.340 ;
+        RECT 3.250 1.600 3.410 1.760 ;
+        RECT 3.250 1.600 3.410 2.180 ;
+        RECT 3.250 2.020 3.410 2.180 ;
+        RECT 3.505 0.710 3.665 0.970 ;
+        RECT 3.505 0.760 3.665 0.920 ;
+        RECT 3.505 0.760 3.665 1.340 ;
+        RECT 3.505 0.760 3.920 0.920 ;
+        RECT 3.505 1.180 3.665 1.340 ;
+        RECT 3.760 0.760 3.920 0.920 ;
+        RECT 3.760 0.760 4.175 0.920 ;
+        RECT 4.015 0.710 4.175 0.970 ;
+        RECT 4.015 0.760 4.175 0.920 ;
     END
   END A
   PIN A_N
@@ -24,32 +56,11 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 2.415 1.105 2.625 ;
-        RECT 0.535 1.970 0.695 2.230 ;
-        RECT 0.535 2.020 0.695 2.180 ;
-        RECT 0.535 2.020 0.695 2.600 ;
-        RECT 0.535 2.440 0.695 2.600 ;
-        RECT 0.535 2.440 0.950 2.600 ;
-        RECT 0.790 2.440 0.950 2.600 ;
-        RECT 0.790 2.440 1.205 2.600 ;
-        RECT 1.045 2.440 1.205 2.600 ;
-        RECT 1.045 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.715 2.600 ;
-        RECT 1.555 2.440 1.715 2.600 ;
-        RECT 1.555 2.440 1.970 2.600 ;
-        RECT 1.810 2.440 1.970 2.600 ;
-        RECT 1.810 2.440 2.225 2.600 ;
-        RECT 2.065 2.440 2.225 2.600 ;
-        RECT 2.065 2.440 2.480 2.600 ;
-        RECT 2.320 2.440 2.480 2.600 ;
-        RECT 2.320 2.440 2.735 2.600 ;
-        RECT 2.575 2.440 2.735 2.600 ;
-        RECT 2.575 2.440 2.990 2.600 ;
-        RECT 2.830 2.440 2.990 2.600 ;
-        RECT 2.830 2.440 3.245 2.600 ;
-        RECT 3.085 2.390 3.245 2.650 ;
-        RECT 3.085 2.440 3.245 2.600 ;
+        RECT 3.695 1.575 4.465 1.785 ;
+        RECT 4.270 1.600 4.430 1.760 ;
+        RECT 4.270 1.600 4.430 2.180 ;
+        RECT 4.270 1.970 4.430 2.230 ;
+        RECT 4.270 2.020 4.430 2.180 ;
     END
   END A_N
   PIN MODE
@@ -57,11 +68,9 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.175 4.095 4.945 4.305 ;
-        RECT 4.870 3.650 5.030 3.910 ;
-        RECT 4.870 3.700 5.030 3.860 ;
-        RECT 4.870 3.700 5.030 4.280 ;
-        RECT 4.870 4.120 5.030 4.280 ;
+        RECT 1.295 3.675 2.065 3.885 ;
+        RECT 1.300 3.650 1.460 3.910 ;
+        RECT 1.300 3.700 1.460 3.860 ;
     END
   END MODE
   PIN MODE_N
@@ -69,9 +78,9 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.615 2.415 6.385 2.625 ;
-        RECT 5.635 2.390 5.795 2.650 ;
-        RECT 5.635 2.440 5.795 2.600 ;
+        RECT 1.295 4.095 2.065 4.305 ;
+        RECT 1.865 4.070 2.025 4.330 ;
+        RECT 1.865 4.120 2.025 4.280 ;
     END
   END MODE_N
   PIN Y
@@ -79,31 +88,25 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.790 1.180 0.950 1.340 ;
-        RECT 0.790 1.180 0.950 1.440 ;
-        RECT 0.790 1.180 0.950 1.760 ;
-        RECT 0.790 1.600 0.950 1.760 ;
-        RECT 0.790 1.600 1.205 1.760 ;
-        RECT 1.045 1.600 1.205 1.760 ;
-        RECT 1.045 1.600 1.205 2.180 ;
-        RECT 1.045 2.020 1.205 2.180 ;
-        RECT 1.045 2.020 1.460 2.180 ;
-        RECT 1.300 2.020 1.460 2.180 ;
-        RECT 1.300 2.020 1.715 2.180 ;
-        RECT 1.555 1.970 1.715 2.230 ;
-        RECT 1.555 2.020 1.715 2.180 ;
-        RECT 1.555 2.810 1.715 3.070 ;
-        RECT 1.555 2.860 1.715 3.020 ;
-        RECT 1.555 2.860 1.715 3.440 ;
-        RECT 1.555 3.280 1.715 3.440 ;
-        RECT 1.555 3.280 1.970 3.440 ;
-        RECT 1.810 3.280 1.970 3.440 ;
-        RECT 1.810 3.280 1.970 3.860 ;
-        RECT 1.810 3.680 1.970 4.280 ;
-        RECT 1.810 3.700 1.970 3.860 ;
-        RECT 3.215 4.095 3.985 4.305 ;
-        RECT 3.340 4.070 3.500 4.330 ;
-        RECT 3.340 4.120 3.500 4.280 ;
+        RECT 2.735 2.415 3.505 2.625 ;
+        RECT 3.250 2.390 3.410 2.650 ;
+        RECT 3.250 2.440 3.410 2.600 ;
+        RECT 4.270 3.680 4.430 4.280 ;
+        RECT 4.270 3.700 4.430 3.860 ;
+        RECT 4.270 3.700 4.685 3.860 ;
+        RECT 4.525 3.700 4.685 3.860 ;
+        RECT 4.525 3.700 4.940 3.860 ;
+        RECT 4.780 1.180 4.940 1.340 ;
+        RECT 4.780 1.180 4.940 1.440 ;
+        RECT 4.780 1.180 4.940 1.760 ;
+        RECT 4.780 1.600 4.940 1.760 ;
+        RECT 4.780 1.600 4.940 2.180 ;
+        RECT 4.780 2.020 4.940 2.180 ;
+        RECT 4.780 2.020 4.940 2.600 ;
+        RECT 4.780 2.390 4.940 2.650 ;
+        RECT 4.780 2.440 4.940 2.600 ;
+        RECT 4.780 3.650 4.940 3.910 ;
+        RECT 4.780 3.700 4.940 3.860 ;
     END
   END Y
   PIN Y_N
@@ -111,54 +114,54 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 3.255 1.105 3.465 ;
-        RECT 1.045 3.230 1.205 3.490 ;
-        RECT 1.045 3.280 1.205 3.440 ;
-        RECT 2.065 2.810 2.225 3.070 ;
-        RECT 2.065 2.860 2.225 3.020 ;
-        RECT 2.065 2.860 2.480 3.020 ;
-        RECT 2.320 2.860 2.480 3.020 ;
-        RECT 2.320 2.860 2.735 3.020 ;
-        RECT 2.575 2.860 2.735 3.020 ;
-        RECT 2.575 2.860 2.990 3.020 ;
-        RECT 2.830 2.860 2.990 3.020 ;
-        RECT 2.830 2.860 3.245 3.020 ;
-        RECT 2.830 3.680 2.990 4.280 ;
-        RECT 2.830 3.700 2.990 3.860 ;
-        RECT 2.830 3.700 3.245 3.860 ;
-        RECT 3.085 2.860 3.245 3.020 ;
-        RECT 3.085 2.860 3.500 3.020 ;
-        RECT 3.085 3.700 3.245 3.860 ;
-        RECT 3.085 3.700 3.500 3.860 ;
-        RECT 3.340 2.860 3.500 3.020 ;
-        RECT 3.340 2.860 3.755 3.020 ;
-        RECT 3.340 3.700 3.500 3.860 ;
-        RECT 3.340 3.700 3.755 3.860 ;
-        RECT 3.595 2.860 3.755 3.020 ;
-        RECT 3.595 2.860 4.010 3.020 ;
-        RECT 3.595 3.700 3.755 3.860 ;
-        RECT 3.595 3.700 4.010 3.860 ;
-        RECT 3.850 2.810 4.010 3.070 ;
-        RECT 3.850 2.860 4.010 3.020 ;
-        RECT 3.850 2.860 4.265 3.020 ;
-        RECT 3.850 3.650 4.010 3.910 ;
-        RECT 3.850 3.700 4.010 3.860 ;
-        RECT 4.105 2.860 4.265 3.020 ;
-        RECT 4.105 2.860 4.520 3.020 ;
-        RECT 4.360 1.600 4.520 1.760 ;
-        RECT 4.360 1.600 4.520 2.180 ;
-        RECT 4.360 1.600 4.775 1.760 ;
-        RECT 4.360 2.020 4.520 2.180 ;
-        RECT 4.360 2.020 4.520 2.600 ;
-        RECT 4.360 2.440 4.520 2.600 ;
-        RECT 4.360 2.440 4.520 3.020 ;
-        RECT 4.360 2.860 4.520 3.020 ;
-        RECT 4.615 1.600 4.775 1.760 ;
-        RECT 4.615 1.600 5.030 1.760 ;
-        RECT 4.870 1.180 5.030 1.340 ;
-        RECT 4.870 1.180 5.030 1.440 ;
-        RECT 4.870 1.180 5.030 1.760 ;
-        RECT 4.870 1.600 5.030 1.760 ;
+        RECT 1.300 1.180 1.460 1.340 ;
+        RECT 1.300 1.180 1.460 1.440 ;
+        RECT 1.300 1.180 1.460 1.760 ;
+        RECT 1.300 1.600 1.460 1.760 ;
+        RECT 1.300 1.600 1.460 2.180 ;
+        RECT 1.300 2.020 1.460 2.180 ;
+        RECT 1.300 2.020 1.460 2.600 ;
+        RECT 1.300 2.440 1.460 2.600 ;
+        RECT 1.300 2.440 1.715 2.600 ;
+        RECT 1.555 2.440 1.715 2.600 ;
+        RECT 1.555 2.440 1.870 2.600 ;
+        RECT 1.710 2.440 1.870 2.600 ;
+        RECT 1.710 2.440 2.025 2.600 ;
+        RECT 1.865 2.440 2.025 2.600 ;
+        RECT 1.865 2.440 2.180 2.600 ;
+        RECT 2.020 2.440 2.180 2.600 ;
+        RECT 2.020 2.440 2.335 2.600 ;
+        RECT 2.175 2.440 2.335 2.600 ;
+        RECT 2.175 2.440 2.490 2.600 ;
+        RECT 2.330 2.440 2.490 2.600 ;
+        RECT 2.330 2.440 2.490 3.020 ;
+        RECT 2.330 2.860 2.490 3.020 ;
+        RECT 2.330 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.900 3.020 ;
+        RECT 2.740 2.810 2.900 3.070 ;
+        RECT 2.740 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 3.155 3.020 ;
+        RECT 2.740 3.650 2.900 3.910 ;
+        RECT 2.740 3.700 2.900 3.860 ;
+        RECT 2.740 3.700 3.155 3.860 ;
+        RECT 2.995 2.860 3.155 3.020 ;
+        RECT 2.995 2.860 3.410 3.020 ;
+        RECT 2.995 3.700 3.155 3.860 ;
+        RECT 2.995 3.700 3.410 3.860 ;
+        RECT 3.250 2.860 3.410 3.020 ;
+        RECT 3.250 2.860 3.665 3.020 ;
+        RECT 3.250 3.680 3.410 4.280 ;
+        RECT 3.250 3.700 3.410 3.860 ;
+        RECT 3.505 2.860 3.665 3.020 ;
+        RECT 3.505 2.860 3.920 3.020 ;
+        RECT 3.695 2.415 4.465 2.625 ;
+        RECT 3.760 2.860 3.920 3.020 ;
+        RECT 3.760 2.860 4.175 3.020 ;
+        RECT 4.015 2.440 4.175 2.600 ;
+        RECT 4.015 2.440 4.175 3.020 ;
+        RECT 4.015 2.810 4.175 3.070 ;
+        RECT 4.015 2.860 4.175 3.020 ;
     END
   END Y_N
   PIN VPCB
@@ -166,25 +169,25 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.615 2.835 6.385 3.045 ;
-        RECT 5.890 0.490 6.050 1.430 ;
-        RECT 5.890 1.180 6.050 1.340 ;
-        RECT 5.890 1.180 6.050 1.760 ;
-        RECT 5.890 1.600 6.050 1.760 ;
-        RECT 5.890 1.600 6.305 1.760 ;
-        RECT 5.890 3.280 6.050 3.440 ;
-        RECT 5.890 3.280 6.050 3.860 ;
-        RECT 5.890 3.280 6.305 3.440 ;
-        RECT 5.890 3.610 6.050 4.550 ;
-        RECT 5.890 3.700 6.050 3.860 ;
-        RECT 6.145 1.600 6.305 1.760 ;
-        RECT 6.145 1.600 6.305 2.180 ;
-        RECT 6.145 1.970 6.305 2.230 ;
-        RECT 6.145 2.020 6.305 2.180 ;
-        RECT 6.145 2.810 6.305 3.070 ;
-        RECT 6.145 2.860 6.305 3.020 ;
-        RECT 6.145 2.860 6.305 3.440 ;
-        RECT 6.145 3.280 6.305 3.440 ;
+        RECT 0.280 0.490 0.440 1.430 ;
+        RECT 0.280 1.180 0.440 1.340 ;
+        RECT 0.280 1.180 0.440 1.760 ;
+        RECT 0.280 1.600 0.440 1.760 ;
+        RECT 0.280 1.600 0.440 2.180 ;
+        RECT 0.280 2.020 0.440 2.180 ;
+        RECT 0.280 2.020 0.440 2.600 ;
+        RECT 0.280 2.440 0.440 2.600 ;
+        RECT 0.280 2.440 0.440 3.020 ;
+        RECT 0.280 2.810 0.440 3.070 ;
+        RECT 0.280 2.860 0.440 3.020 ;
+        RECT 0.280 2.860 0.440 3.440 ;
+        RECT 0.280 3.280 0.440 3.440 ;
+        RECT 0.280 3.280 0.440 3.860 ;
+        RECT 0.280 3.610 0.440 4.550 ;
+        RECT 0.280 3.700 0.440 3.860 ;
+        RECT 1.295 2.835 2.065 3.045 ;
+        RECT 1.300 2.810 1.460 3.070 ;
+        RECT 1.300 2.860 1.460 3.020 ;
     END
   END VPCB
   PIN VDD
@@ -193,7 +196,7 @@ MACRO drape_lpal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 6.720 5.260 ;
+        RECT 0.000 4.820 5.760 5.260 ;
     END
   END VDD
   PIN VSS
@@ -202,122 +205,88 @@ MACRO drape_lpal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 6.720 0.220 ;
-        RECT 2.830 -0.080 2.990 0.080 ;
-        RECT 2.830 -0.080 2.990 0.500 ;
-        RECT 2.830 0.340 2.990 0.500 ;
-        RECT 2.830 0.340 2.990 0.920 ;
-        RECT 2.830 0.760 2.990 0.920 ;
-        RECT 2.830 0.760 2.990 1.340 ;
-        RECT 2.830 1.180 2.990 1.340 ;
-        RECT 2.830 1.180 2.990 1.440 ;
+        RECT 0.000 -0.220 5.760 0.220 ;
+        RECT 2.740 -0.080 2.900 0.080 ;
+        RECT 2.740 -0.080 2.900 0.500 ;
+        RECT 2.740 0.340 2.900 0.500 ;
+        RECT 2.740 0.340 2.900 0.920 ;
+        RECT 2.740 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 2.900 1.340 ;
+        RECT 2.740 1.180 2.900 1.340 ;
+        RECT 2.740 1.180 2.900 1.440 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.280 0.760 0.440 0.920 ;
-      RECT 0.280 0.760 0.440 1.360 ;
-      RECT 0.280 0.760 0.695 0.920 ;
-      RECT 0.535 0.760 0.695 0.920 ;
-      RECT 0.535 0.760 0.950 0.920 ;
-      RECT 0.790 0.760 0.950 0.920 ;
-      RECT 0.790 0.760 1.205 0.920 ;
-      RECT 1.045 0.760 1.205 0.920 ;
-      RECT 1.045 0.760 1.460 0.920 ;
-      RECT 1.300 0.760 1.460 0.920 ;
-      RECT 1.300 0.760 1.460 1.340 ;
-      RECT 1.300 1.180 1.460 1.340 ;
-      RECT 1.300 1.180 1.715 1.340 ;
-      RECT 1.555 1.180 1.715 1.340 ;
-      RECT 1.555 1.180 1.715 1.760 ;
-      RECT 1.555 1.600 1.715 1.760 ;
-      RECT 1.555 1.600 1.970 1.760 ;
-      RECT 1.810 1.600 1.970 1.760 ;
-      RECT 1.810 1.600 2.225 1.760 ;
-      RECT 2.065 1.600 2.225 1.760 ;
-      RECT 2.065 1.600 2.480 1.760 ;
-      RECT 2.320 1.600 2.480 1.760 ;
-      RECT 2.320 1.600 2.735 1.760 ;
-      RECT 2.320 3.280 2.480 3.440 ;
-      RECT 2.320 3.280 2.480 3.860 ;
-      RECT 2.320 3.280 2.735 3.440 ;
-      RECT 2.320 3.680 2.480 4.280 ;
-      RECT 2.320 3.700 2.480 3.860 ;
-      RECT 2.575 1.600 2.735 1.760 ;
-      RECT 2.575 1.600 2.735 2.180 ;
-      RECT 2.575 2.020 2.735 2.180 ;
-      RECT 2.575 2.020 2.990 2.180 ;
-      RECT 2.575 3.280 2.735 3.440 ;
-      RECT 2.575 3.280 2.990 3.440 ;
-      RECT 2.830 2.020 2.990 2.180 ;
-      RECT 2.830 2.020 3.245 2.180 ;
-      RECT 2.830 3.280 2.990 3.440 ;
-      RECT 2.830 3.280 3.245 3.440 ;
-      RECT 3.085 2.020 3.245 2.180 ;
-      RECT 3.085 2.020 3.500 2.180 ;
-      RECT 3.085 3.280 3.245 3.440 ;
-      RECT 3.085 3.280 3.500 3.440 ;
-      RECT 3.340 2.020 3.500 2.180 ;
-      RECT 3.340 2.020 3.755 2.180 ;
-      RECT 3.340 3.280 3.500 3.440 ;
-      RECT 3.340 3.280 3.755 3.440 ;
-      RECT 3.595 1.600 3.755 1.760 ;
-      RECT 3.595 1.600 3.755 2.180 ;
-      RECT 3.595 1.600 4.010 1.760 ;
-      RECT 3.595 2.020 3.755 2.180 ;
-      RECT 3.595 3.280 3.755 3.440 ;
-      RECT 3.595 3.280 4.010 3.440 ;
-      RECT 3.850 1.180 4.010 1.340 ;
-      RECT 3.850 1.180 4.010 1.760 ;
-      RECT 3.850 1.180 4.265 1.340 ;
-      RECT 3.850 1.600 4.010 1.760 ;
-      RECT 3.850 3.280 4.010 3.440 ;
-      RECT 3.850 3.280 4.265 3.440 ;
-      RECT 4.105 1.180 4.265 1.340 ;
-      RECT 4.105 1.180 4.520 1.340 ;
-      RECT 4.105 3.280 4.265 3.440 ;
-      RECT 4.105 3.280 4.520 3.440 ;
-      RECT 4.360 0.760 4.520 0.920 ;
-      RECT 4.360 0.760 4.520 1.340 ;
-      RECT 4.360 0.760 4.775 0.920 ;
-      RECT 4.360 1.180 4.520 1.340 ;
-      RECT 4.360 3.280 4.520 3.440 ;
-      RECT 4.360 3.280 4.775 3.440 ;
-      RECT 4.615 0.760 4.775 0.920 ;
-      RECT 4.615 0.760 5.030 0.920 ;
-      RECT 4.615 3.280 4.775 3.440 ;
-      RECT 4.615 3.280 5.030 3.440 ;
-      RECT 4.870 0.760 5.030 0.920 ;
-      RECT 4.870 0.760 5.285 0.920 ;
-      RECT 4.870 2.020 5.030 2.180 ;
-      RECT 4.870 2.020 5.030 2.600 ;
-      RECT 4.870 2.020 5.285 2.180 ;
-      RECT 4.870 2.440 5.030 2.600 ;
-      RECT 4.870 2.440 5.030 3.020 ;
-      RECT 4.870 2.860 5.030 3.020 ;
-      RECT 4.870 2.860 5.285 3.020 ;
-      RECT 4.870 3.280 5.030 3.440 ;
-      RECT 4.870 3.280 5.285 3.440 ;
-      RECT 5.125 0.760 5.285 0.920 ;
-      RECT 5.125 0.760 5.540 0.920 ;
-      RECT 5.125 2.020 5.285 2.180 ;
-      RECT 5.125 2.020 5.540 2.180 ;
-      RECT 5.125 2.860 5.285 3.020 ;
-      RECT 5.125 2.860 5.285 3.440 ;
-      RECT 5.125 3.280 5.285 3.440 ;
-      RECT 5.125 3.280 5.540 3.440 ;
-      RECT 5.380 0.760 5.540 0.920 ;
-      RECT 5.380 0.760 5.540 1.340 ;
-      RECT 5.380 0.760 5.540 1.360 ;
-      RECT 5.380 1.180 5.540 1.340 ;
-      RECT 5.380 1.180 5.540 1.760 ;
-      RECT 5.380 1.600 5.540 1.760 ;
-      RECT 5.380 1.600 5.540 2.180 ;
-      RECT 5.380 2.020 5.540 2.180 ;
-      RECT 5.380 3.280 5.540 3.440 ;
-      RECT 5.380 3.280 5.540 3.860 ;
-      RECT 5.380 3.610 5.540 4.550 ;
-      RECT 5.380 3.700 5.540 3.860 ;
+      RECT 0.790 0.760 0.950 1.360 ;
+      RECT 0.790 1.180 0.950 1.340 ;
+      RECT 0.790 1.180 0.950 1.760 ;
+      RECT 0.790 1.600 0.950 1.760 ;
+      RECT 0.790 1.600 0.950 2.180 ;
+      RECT 0.790 2.020 0.950 2.180 ;
+      RECT 0.790 2.020 0.950 2.600 ;
+      RECT 0.790 2.440 0.950 2.600 ;
+      RECT 0.790 2.440 0.950 3.020 ;
+      RECT 0.790 2.860 0.950 3.020 ;
+      RECT 0.790 2.860 0.950 3.440 ;
+      RECT 0.790 3.280 0.950 3.440 ;
+      RECT 0.790 3.280 0.950 3.860 ;
+      RECT 0.790 3.280 1.205 3.440 ;
+      RECT 0.790 3.610 0.950 4.550 ;
+      RECT 0.790 3.700 0.950 3.860 ;
+      RECT 1.045 3.280 1.205 3.440 ;
+      RECT 1.045 3.280 1.460 3.440 ;
+      RECT 1.300 3.280 1.460 3.440 ;
+      RECT 1.300 3.280 1.715 3.440 ;
+      RECT 1.555 3.280 1.715 3.440 ;
+      RECT 1.555 3.280 1.870 3.440 ;
+      RECT 1.710 3.280 1.870 3.440 ;
+      RECT 1.710 3.280 2.025 3.440 ;
+      RECT 1.865 3.280 2.025 3.440 ;
+      RECT 1.865 3.280 2.180 3.440 ;
+      RECT 2.020 3.280 2.180 3.440 ;
+      RECT 2.020 3.280 2.335 3.440 ;
+      RECT 2.175 3.280 2.335 3.440 ;
+      RECT 2.175 3.280 2.490 3.440 ;
+      RECT 2.330 3.280 2.490 3.440 ;
+      RECT 2.330 3.280 2.645 3.440 ;
+      RECT 2.485 3.280 2.645 3.440 ;
+      RECT 2.485 3.280 2.900 3.440 ;
+      RECT 2.740 3.280 2.900 3.440 ;
+      RECT 2.740 3.280 3.155 3.440 ;
+      RECT 2.995 3.280 3.155 3.440 ;
+      RECT 2.995 3.280 3.410 3.440 ;
+      RECT 3.250 3.280 3.410 3.440 ;
+      RECT 3.250 3.280 3.665 3.440 ;
+      RECT 3.505 3.280 3.665 3.440 ;
+      RECT 3.505 3.280 3.920 3.440 ;
+      RECT 3.760 3.280 3.920 3.440 ;
+      RECT 3.760 3.280 3.920 3.860 ;
+      RECT 3.760 3.280 4.175 3.440 ;
+      RECT 3.760 3.680 3.920 4.280 ;
+      RECT 3.760 3.700 3.920 3.860 ;
+      RECT 4.015 3.280 4.175 3.440 ;
+      RECT 4.015 3.280 4.430 3.440 ;
+      RECT 4.270 3.280 4.430 3.440 ;
+      RECT 4.270 3.280 4.685 3.440 ;
+      RECT 4.525 2.860 4.685 3.020 ;
+      RECT 4.525 2.860 4.685 3.440 ;
+      RECT 4.525 2.860 4.940 3.020 ;
+      RECT 4.525 3.280 4.685 3.440 ;
+      RECT 4.780 2.860 4.940 3.020 ;
+      RECT 4.780 2.860 5.195 3.020 ;
+      RECT 5.035 2.860 5.195 3.020 ;
+      RECT 5.035 2.860 5.450 3.020 ;
+      RECT 5.290 0.760 5.450 1.360 ;
+      RECT 5.290 1.180 5.450 1.340 ;
+      RECT 5.290 1.180 5.450 1.760 ;
+      RECT 5.290 1.600 5.450 1.760 ;
+      RECT 5.290 1.600 5.450 2.180 ;
+      RECT 5.290 2.020 5.450 2.180 ;
+      RECT 5.290 2.020 5.450 2.600 ;
+      RECT 5.290 2.440 5.450 2.600 ;
+      RECT 5.290 2.440 5.450 3.020 ;
+      RECT 5.290 2.860 5.450 3.020 ;
   END
 END drape_lpal_inv_vpcb
 

@@ -6,7 +6,7 @@ MACRO drape_pal_inv_vpcb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN drape_pal_inv_vpcb 0 0 ;
-  SIZE 6.240 BY 5.040 ;
+  SIZE 5.280 BY 5.040 ;
   SYMMETRY X Y ;
   SITE DrapeSite ;
   PIN A
@@ -14,24 +14,22 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 1.575 2.065 1.785 ;
-        RECT 1.555 1.550 1.715 1.810 ;
-        RECT 1.555 1.600 1.715 1.760 ;
-        RECT 1.555 1.600 1.970 1.760 ;
-        RECT 1.810 1.600 1.970 1.760 ;
-        RECT 1.810 1.600 2.225 1.760 ;
-        RECT 2.065 1.600 2.225 1.760 ;
-        RECT 2.065 1.600 2.225 2.180 ;
-        RECT 2.065 2.020 2.225 2.180 ;
-        RECT 2.065 2.020 2.480 2.180 ;
-        RECT 2.320 2.020 2.480 2.180 ;
-        RECT 2.320 2.020 2.735 2.180 ;
-        RECT 2.575 2.020 2.735 2.180 ;
-        RECT 2.575 2.020 2.990 2.180 ;
-        RECT 2.830 2.020 2.990 2.180 ;
-        RECT 2.830 2.020 3.245 2.180 ;
-        RECT 3.085 1.970 3.245 2.230 ;
-        RECT 3.085 2.020 3.245 2.180 ;
+        RECT 0.690 1.180 0.850 1.340 ;
+        RECT 0.690 1.180 0.850 1.760 ;
+        RECT 0.690 1.550 0.850 1.810 ;
+        RECT 0.690 1.600 0.850 1.760 ;
+        RECT 0.815 1.155 1.585 1.365 ;
+        RECT 1.665 1.970 1.825 2.230 ;
+        RECT 1.665 2.020 1.825 2.180 ;
+        RECT 1.665 2.020 2.080 2.180 ;
+        RECT 1.920 2.020 2.080 2.180 ;
+        RECT 1.920 2.020 2.335 2.180 ;
+        RECT 2.175 2.020 2.335 2.180 ;
+        RECT 2.175 2.020 2.590 2.180 ;
+        RECT 2.430 2.020 2.590 2.180 ;
+        RECT 2.430 2.020 2.845 2.180 ;
+        RECT 2.685 1.970 2.845 2.230 ;
+        RECT 2.685 2.020 2.845 2.180 ;
     END
   END A
   PIN A_N
@@ -39,9 +37,9 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.575 2.390 2.735 2.650 ;
-        RECT 2.575 2.440 2.735 2.600 ;
-        RECT 2.735 2.415 3.505 2.625 ;
+        RECT 1.775 2.415 2.545 2.625 ;
+        RECT 2.175 2.390 2.335 2.650 ;
+        RECT 2.175 2.440 2.335 2.600 ;
     END
   END A_N
   PIN Y
@@ -49,73 +47,33 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.790 1.180 0.950 1.340 ;
-        RECT 0.790 1.180 0.950 1.760 ;
-        RECT 0.790 1.180 1.205 1.340 ;
-        RECT 0.790 1.600 0.950 1.760 ;
-        RECT 0.790 1.600 0.950 2.180 ;
-        RECT 0.790 2.020 0.950 2.180 ;
-        RECT 0.790 2.020 0.950 2.600 ;
-        RECT 0.790 2.440 0.950 2.600 ;
-        RECT 0.790 2.440 0.950 3.020 ;
-        RECT 0.790 2.860 0.950 3.020 ;
-        RECT 0.790 2.860 1.205 3.020 ;
-        RECT 1.045 1.180 1.205 1.340 ;
-        RECT 1.045 1.180 1.460 1.340 ;
-        RECT 1.045 2.860 1.205 3.020 ;
-        RECT 1.045 2.860 1.460 3.020 ;
-        RECT 1.300 1.180 1.460 1.340 ;
-        RECT 1.300 1.180 1.715 1.340 ;
-        RECT 1.300 2.860 1.460 3.020 ;
-        RECT 1.300 2.860 1.460 3.440 ;
-        RECT 1.300 2.860 1.715 3.020 ;
-        RECT 1.300 3.280 1.460 3.440 ;
-        RECT 1.300 3.280 1.460 3.860 ;
-        RECT 1.300 3.700 1.460 3.860 ;
-        RECT 1.300 3.700 1.715 3.860 ;
-        RECT 1.555 1.180 1.715 1.340 ;
-        RECT 1.555 1.180 1.970 1.340 ;
-        RECT 1.555 2.860 1.715 3.020 ;
-        RECT 1.555 2.860 1.970 3.020 ;
-        RECT 1.555 3.700 1.715 3.860 ;
-        RECT 1.555 3.700 1.970 3.860 ;
-        RECT 1.810 1.180 1.970 1.340 ;
-        RECT 1.810 1.180 2.225 1.340 ;
-        RECT 1.810 2.860 1.970 3.020 ;
-        RECT 1.810 2.860 2.225 3.020 ;
-        RECT 1.810 3.700 1.970 3.860 ;
-        RECT 1.810 3.700 2.225 3.860 ;
-        RECT 2.065 1.180 2.225 1.340 ;
-        RECT 2.065 1.180 2.480 1.340 ;
-        RECT 2.065 2.860 2.225 3.020 ;
-        RECT 2.065 2.860 2.480 3.020 ;
-        RECT 2.065 3.700 2.225 3.860 ;
-        RECT 2.065 3.700 2.480 3.860 ;
-        RECT 2.320 1.180 2.480 1.340 ;
-        RECT 2.320 1.180 2.480 1.440 ;
-        RECT 2.320 2.860 2.480 3.020 ;
-        RECT 2.320 2.860 2.735 3.020 ;
-        RECT 2.320 3.680 2.480 4.280 ;
-        RECT 2.320 3.700 2.480 3.860 ;
-        RECT 2.575 2.860 2.735 3.020 ;
-        RECT 2.575 2.860 2.990 3.020 ;
-        RECT 2.830 2.860 2.990 3.020 ;
-        RECT 2.830 2.860 3.245 3.020 ;
-        RECT 3.085 2.860 3.245 3.020 ;
-        RECT 3.085 2.860 3.500 3.020 ;
-        RECT 3.340 2.860 3.500 3.020 ;
-        RECT 3.340 2.860 3.755 3.020 ;
-        RECT 3.595 2.860 3.755 3.020 ;
-        RECT 3.595 2.860 4.010 3.020 ;
-        RECT 3.695 4.095 4.465 4.305 ;
-        RECT 3.850 2.860 4.010 3.020 ;
-        RECT 3.850 2.860 4.265 3.020 ;
-        RECT 4.105 2.390 4.265 2.650 ;
-        RECT 4.105 2.440 4.265 2.600 ;
-        RECT 4.105 2.440 4.265 3.020 ;
-        RECT 4.105 2.860 4.265 3.020 ;
-        RECT 4.360 4.070 4.520 4.330 ;
-        RECT 4.360 4.120 4.520 4.280 ;
+        RECT 0.815 2.415 1.585 2.625 ;
+        RECT 1.155 1.600 1.315 1.760 ;
+        RECT 1.155 1.600 1.315 2.180 ;
+        RECT 1.155 1.600 1.570 1.760 ;
+        RECT 1.155 2.020 1.315 2.180 ;
+        RECT 1.155 2.020 1.315 2.600 ;
+        RECT 1.155 2.440 1.315 2.600 ;
+        RECT 1.155 2.440 1.570 2.600 ;
+        RECT 1.410 1.600 1.570 1.760 ;
+        RECT 1.410 1.600 1.825 1.760 ;
+        RECT 1.410 2.440 1.570 2.600 ;
+        RECT 1.410 2.440 1.570 3.020 ;
+        RECT 1.410 2.810 1.570 3.070 ;
+        RECT 1.410 2.860 1.570 3.020 ;
+        RECT 1.410 3.650 1.570 3.910 ;
+        RECT 1.410 3.700 1.570 3.860 ;
+        RECT 1.410 3.700 1.825 3.860 ;
+        RECT 1.665 1.600 1.825 1.760 ;
+        RECT 1.665 1.600 2.080 1.760 ;
+        RECT 1.665 3.700 1.825 3.860 ;
+        RECT 1.665 3.700 2.080 3.860 ;
+        RECT 1.920 1.180 2.080 1.340 ;
+        RECT 1.920 1.180 2.080 1.440 ;
+        RECT 1.920 1.180 2.080 1.760 ;
+        RECT 1.920 1.600 2.080 1.760 ;
+        RECT 1.920 3.680 2.080 4.280 ;
+        RECT 1.920 3.700 2.080 3.860 ;
     END
   END Y
   PIN Y_N
@@ -123,37 +81,56 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 3.255 2.545 3.465 ;
-        RECT 2.065 3.230 2.225 3.490 ;
-        RECT 2.065 3.280 2.225 3.440 ;
-        RECT 3.340 1.180 3.500 1.340 ;
-        RECT 3.340 1.180 3.500 1.440 ;
-        RECT 3.340 1.180 3.500 1.760 ;
-        RECT 3.340 1.600 3.500 1.760 ;
-        RECT 3.340 1.600 3.755 1.760 ;
-        RECT 3.340 3.680 3.500 4.280 ;
-        RECT 3.340 3.700 3.500 3.860 ;
-        RECT 3.340 3.700 3.755 3.860 ;
-        RECT 3.595 1.600 3.755 1.760 ;
-        RECT 3.595 1.600 3.755 2.180 ;
-        RECT 3.595 2.020 3.755 2.180 ;
-        RECT 3.595 2.020 4.010 2.180 ;
-        RECT 3.595 3.700 3.755 3.860 ;
-        RECT 3.595 3.700 4.010 3.860 ;
-        RECT 3.850 2.020 4.010 2.180 ;
-        RECT 3.850 2.020 4.265 2.180 ;
-        RECT 3.850 3.650 4.010 3.910 ;
-        RECT 3.850 3.700 4.010 3.860 ;
-        RECT 4.105 2.020 4.265 2.180 ;
-        RECT 4.105 2.020 4.520 2.180 ;
-        RECT 4.360 2.020 4.520 2.180 ;
-        RECT 4.360 2.020 4.775 2.180 ;
-        RECT 4.615 2.020 4.775 2.180 ;
-        RECT 4.615 2.020 4.775 2.600 ;
-        RECT 4.615 2.440 4.775 2.600 ;
-        RECT 4.615 2.440 4.775 3.020 ;
-        RECT 4.615 2.810 4.775 3.070 ;
-        RECT 4.615 2.860 4.775 3.020 ;
+        RECT 0.335 4.095 1.105 4.305 ;
+        RECT 0.845 4.070 1.005 4.330 ;
+        RECT 0.845 4.120 1.005 4.280 ;
+        RECT 0.845 4.120 1.160 4.280 ;
+        RECT 1.000 3.280 1.160 3.440 ;
+        RECT 1.000 3.280 1.160 3.860 ;
+        RECT 1.000 3.280 1.315 3.440 ;
+        RECT 1.000 3.700 1.160 3.860 ;
+        RECT 1.000 3.700 1.160 4.280 ;
+        RECT 1.000 4.120 1.160 4.280 ;
+        RECT 1.155 3.280 1.315 3.440 ;
+        RECT 1.155 3.280 1.570 3.440 ;
+        RECT 1.410 3.280 1.570 3.440 ;
+        RECT 1.410 3.280 1.825 3.440 ;
+        RECT 1.665 3.280 1.825 3.440 ;
+        RECT 1.665 3.280 2.080 3.440 ;
+        RECT 1.920 2.860 2.080 3.020 ;
+        RECT 1.920 2.860 2.080 3.440 ;
+        RECT 1.920 2.860 2.335 3.020 ;
+        RECT 1.920 3.280 2.080 3.440 ;
+        RECT 2.175 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.590 3.020 ;
+        RECT 2.430 2.860 2.590 3.020 ;
+        RECT 2.430 2.860 2.845 3.020 ;
+        RECT 2.685 2.860 2.845 3.020 ;
+        RECT 2.685 2.860 3.100 3.020 ;
+        RECT 2.940 1.180 3.100 1.340 ;
+        RECT 2.940 1.180 3.100 1.440 ;
+        RECT 2.940 1.180 3.100 1.760 ;
+        RECT 2.940 1.600 3.100 1.760 ;
+        RECT 2.940 1.600 3.355 1.760 ;
+        RECT 2.940 2.860 3.100 3.020 ;
+        RECT 2.940 2.860 3.355 3.020 ;
+        RECT 2.940 3.680 3.100 4.280 ;
+        RECT 2.940 3.700 3.100 3.860 ;
+        RECT 2.940 3.700 3.355 3.860 ;
+        RECT 3.195 1.600 3.355 1.760 ;
+        RECT 3.195 1.600 3.355 2.180 ;
+        RECT 3.195 2.020 3.355 2.180 ;
+        RECT 3.195 2.020 3.355 2.600 ;
+        RECT 3.195 2.440 3.355 2.600 ;
+        RECT 3.195 2.440 3.355 3.020 ;
+        RECT 3.195 2.810 3.355 3.070 ;
+        RECT 3.195 2.860 3.355 3.020 ;
+        RECT 3.195 3.700 3.355 3.860 ;
+        RECT 3.195 3.700 3.610 3.860 ;
+        RECT 3.450 3.700 3.610 3.860 ;
+        RECT 3.450 3.700 3.865 3.860 ;
+        RECT 3.705 3.650 3.865 3.910 ;
+        RECT 3.705 3.700 3.865 3.860 ;
     END
   END Y_N
   PIN VPCB
@@ -161,60 +138,44 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.830 0.760 2.990 0.920 ;
-        RECT 2.830 0.760 2.990 1.360 ;
-        RECT 2.830 0.760 3.245 0.920 ;
-        RECT 2.830 3.280 2.990 3.440 ;
-        RECT 2.830 3.280 2.990 3.860 ;
-        RECT 2.830 3.280 3.245 3.440 ;
-        RECT 2.830 3.680 2.990 4.280 ;
-        RECT 2.830 3.700 2.990 3.860 ;
-        RECT 3.085 0.760 3.245 0.920 ;
-        RECT 3.085 0.760 3.500 0.920 ;
-        RECT 3.085 3.280 3.245 3.440 ;
-        RECT 3.085 3.280 3.500 3.440 ;
-        RECT 3.340 0.760 3.500 0.920 ;
-        RECT 3.340 0.760 3.755 0.920 ;
-        RECT 3.340 3.280 3.500 3.440 ;
-        RECT 3.340 3.280 3.755 3.440 ;
-        RECT 3.595 0.760 3.755 0.920 ;
-        RECT 3.595 0.760 4.010 0.920 ;
-        RECT 3.595 3.280 3.755 3.440 ;
-        RECT 3.595 3.280 4.010 3.440 ;
-        RECT 3.850 0.760 4.010 0.920 ;
-        RECT 3.850 0.760 4.265 0.920 ;
-        RECT 3.850 3.280 4.010 3.440 ;
-        RECT 3.850 3.280 4.265 3.440 ;
-        RECT 4.105 0.760 4.265 0.920 ;
-        RECT 4.105 0.760 4.520 0.920 ;
-        RECT 4.105 3.280 4.265 3.440 ;
-        RECT 4.105 3.280 4.520 3.440 ;
-        RECT 4.360 0.760 4.520 0.920 ;
-        RECT 4.360 0.760 4.775 0.920 ;
-        RECT 4.360 3.280 4.520 3.440 ;
-        RECT 4.360 3.280 4.775 3.440 ;
-        RECT 4.615 0.760 4.775 0.920 ;
-        RECT 4.615 0.760 5.030 0.920 ;
-        RECT 4.615 3.280 4.775 3.440 ;
-        RECT 4.615 3.280 5.030 3.440 ;
-        RECT 4.870 0.760 5.030 0.920 ;
-        RECT 4.870 0.760 5.030 1.340 ;
-        RECT 4.870 1.180 5.030 1.340 ;
-        RECT 4.870 1.180 5.030 1.760 ;
-        RECT 4.870 1.600 5.030 1.760 ;
-        RECT 4.870 1.600 5.285 1.760 ;
-        RECT 4.870 3.280 5.030 3.440 ;
-        RECT 4.870 3.280 5.285 3.440 ;
-        RECT 5.125 1.600 5.285 1.760 ;
-        RECT 5.125 1.600 5.285 2.180 ;
-        RECT 5.125 2.020 5.285 2.180 ;
-        RECT 5.125 2.020 5.285 2.600 ;
-        RECT 5.125 2.440 5.285 2.600 ;
-        RECT 5.125 2.440 5.285 3.020 ;
-        RECT 5.125 2.860 5.285 3.020 ;
-        RECT 5.125 2.860 5.285 3.440 ;
-        RECT 5.125 3.280 5.285 3.440 ;
-        RECT 5.135 2.835 5.905 3.045 ;
+        RECT 2.430 0.760 2.590 0.920 ;
+        RECT 2.430 0.760 2.590 1.360 ;
+        RECT 2.430 0.760 2.845 0.920 ;
+        RECT 2.430 3.280 2.590 3.440 ;
+        RECT 2.430 3.280 2.590 3.860 ;
+        RECT 2.430 3.280 2.845 3.440 ;
+        RECT 2.430 3.680 2.590 4.280 ;
+        RECT 2.430 3.700 2.590 3.860 ;
+        RECT 2.685 0.760 2.845 0.920 ;
+        RECT 2.685 0.760 3.100 0.920 ;
+        RECT 2.685 3.280 2.845 3.440 ;
+        RECT 2.685 3.280 3.100 3.440 ;
+        RECT 2.940 0.760 3.100 0.920 ;
+        RECT 2.940 0.760 3.355 0.920 ;
+        RECT 2.940 3.280 3.100 3.440 ;
+        RECT 2.940 3.280 3.355 3.440 ;
+        RECT 3.195 0.760 3.355 0.920 ;
+        RECT 3.195 0.760 3.610 0.920 ;
+        RECT 3.195 3.280 3.355 3.440 ;
+        RECT 3.195 3.280 3.610 3.440 ;
+        RECT 3.450 0.760 3.610 0.920 ;
+        RECT 3.450 0.760 3.865 0.920 ;
+        RECT 3.450 3.280 3.610 3.440 ;
+        RECT 3.450 3.280 3.865 3.440 ;
+        RECT 3.695 2.835 4.465 3.045 ;
+        RECT 3.705 0.760 3.865 0.920 ;
+        RECT 3.705 0.760 3.865 1.340 ;
+        RECT 3.705 1.180 3.865 1.340 ;
+        RECT 3.705 1.180 3.865 1.760 ;
+        RECT 3.705 1.600 3.865 1.760 ;
+        RECT 3.705 1.600 3.865 2.180 ;
+        RECT 3.705 2.020 3.865 2.180 ;
+        RECT 3.705 2.020 3.865 2.600 ;
+        RECT 3.705 2.440 3.865 2.600 ;
+        RECT 3.705 2.440 3.865 3.020 ;
+        RECT 3.705 2.860 3.865 3.020 ;
+        RECT 3.705 2.860 3.865 3.440 ;
+        RECT 3.705 3.280 3.865 3.440 ;
     END
   END VPCB
   PIN VDD
@@ -223,7 +184,7 @@ MACRO drape_pal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 6.240 5.260 ;
+        RECT 0.000 4.820 5.280 5.260 ;
     END
   END VDD
   PIN VSS
@@ -232,7 +193,7 @@ MACRO drape_pal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 6.240 0.220 ;
+        RECT 0.000 -0.220 5.280 0.220 ;
         RECT 0.280 -0.080 0.440 0.080 ;
         RECT 0.280 -0.080 0.440 0.500 ;
         RECT 0.280 -0.080 0.695 0.080 ;
@@ -243,51 +204,51 @@ MACRO drape_pal_inv_vpcb
         RECT 0.280 1.180 0.440 1.340 ;
         RECT 0.280 1.180 0.440 1.440 ;
         RECT 0.535 -0.080 0.695 0.080 ;
-        RECT 0.535 -0.080 0.950 0.080 ;
-        RECT 0.790 -0.080 0.950 0.080 ;
-        RECT 0.790 -0.080 1.205 0.080 ;
-        RECT 1.045 -0.080 1.205 0.080 ;
-        RECT 1.045 -0.080 1.460 0.080 ;
-        RECT 1.300 -0.080 1.460 0.080 ;
-        RECT 1.300 -0.080 1.715 0.080 ;
-        RECT 1.555 -0.080 1.715 0.080 ;
-        RECT 1.555 -0.080 1.970 0.080 ;
-        RECT 1.810 -0.080 1.970 0.080 ;
-        RECT 1.810 -0.080 2.225 0.080 ;
-        RECT 2.065 -0.080 2.225 0.080 ;
-        RECT 2.065 -0.080 2.480 0.080 ;
-        RECT 2.320 -0.080 2.480 0.080 ;
-        RECT 2.320 -0.080 2.735 0.080 ;
-        RECT 2.575 -0.080 2.735 0.080 ;
-        RECT 2.575 -0.080 2.990 0.080 ;
-        RECT 2.830 -0.080 2.990 0.080 ;
-        RECT 2.830 -0.080 3.245 0.080 ;
-        RECT 3.085 -0.080 3.245 0.080 ;
-        RECT 3.085 -0.080 3.500 0.080 ;
-        RECT 3.340 -0.080 3.500 0.080 ;
-        RECT 3.340 -0.080 3.755 0.080 ;
-        RECT 3.595 -0.080 3.755 0.080 ;
-        RECT 3.595 -0.080 4.010 0.080 ;
-        RECT 3.850 -0.080 4.010 0.080 ;
-        RECT 3.850 -0.080 4.265 0.080 ;
-        RECT 4.105 -0.080 4.265 0.080 ;
-        RECT 4.105 -0.080 4.520 0.080 ;
-        RECT 4.360 -0.080 4.520 0.080 ;
-        RECT 4.360 -0.080 4.775 0.080 ;
-        RECT 4.615 -0.080 4.775 0.080 ;
-        RECT 4.615 -0.080 5.030 0.080 ;
-        RECT 4.870 -0.080 5.030 0.080 ;
-        RECT 4.870 -0.080 5.285 0.080 ;
-        RECT 5.125 -0.080 5.285 0.080 ;
-        RECT 5.125 -0.080 5.540 0.080 ;
-        RECT 5.380 -0.080 5.540 0.080 ;
-        RECT 5.380 -0.080 5.540 0.500 ;
-        RECT 5.380 0.340 5.540 0.500 ;
-        RECT 5.380 0.340 5.540 0.920 ;
-        RECT 5.380 0.760 5.540 0.920 ;
-        RECT 5.380 0.760 5.540 1.340 ;
-        RECT 5.380 1.180 5.540 1.340 ;
-        RECT 5.380 1.180 5.540 1.440 ;
+        RECT 0.535 -0.080 0.850 0.080 ;
+        RECT 0.690 -0.080 0.850 0.080 ;
+        RECT 0.690 -0.080 1.005 0.080 ;
+        RECT 0.845 -0.080 1.005 0.080 ;
+        RECT 0.845 -0.080 1.160 0.080 ;
+        RECT 1.000 -0.080 1.160 0.080 ;
+        RECT 1.000 -0.080 1.315 0.080 ;
+        RECT 1.155 -0.080 1.315 0.080 ;
+        RECT 1.155 -0.080 1.570 0.080 ;
+        RECT 1.410 -0.080 1.570 0.080 ;
+        RECT 1.410 -0.080 1.825 0.080 ;
+        RECT 1.665 -0.080 1.825 0.080 ;
+        RECT 1.665 -0.080 2.080 0.080 ;
+        RECT 1.920 -0.080 2.080 0.080 ;
+        RECT 1.920 -0.080 2.335 0.080 ;
+        RECT 2.175 -0.080 2.335 0.080 ;
+        RECT 2.175 -0.080 2.590 0.080 ;
+        RECT 2.430 -0.080 2.590 0.080 ;
+        RECT 2.430 -0.080 2.845 0.080 ;
+        RECT 2.685 -0.080 2.845 0.080 ;
+        RECT 2.685 -0.080 3.100 0.080 ;
+        RECT 2.940 -0.080 3.100 0.080 ;
+        RECT 2.940 -0.080 3.355 0.080 ;
+        RECT 3.195 -0.080 3.355 0.080 ;
+        RECT 3.195 -0.080 3.610 0.080 ;
+        RECT 3.450 -0.080 3.610 0.080 ;
+        RECT 3.450 -0.080 3.865 0.080 ;
+        RECT 3.705 -0.080 3.865 0.080 ;
+        RECT 3.705 -0.080 4.020 0.080 ;
+        RECT 3.860 -0.080 4.020 0.080 ;
+        RECT 3.860 -0.080 4.175 0.080 ;
+        RECT 4.015 -0.080 4.175 0.080 ;
+        RECT 4.015 -0.080 4.330 0.080 ;
+        RECT 4.170 -0.080 4.330 0.080 ;
+        RECT 4.170 -0.080 4.485 0.080 ;
+        RECT 4.325 -0.080 4.485 0.080 ;
+        RECT 4.325 -0.080 4.740 0.080 ;
+        RECT 4.580 -0.080 4.740 0.080 ;
+        RECT 4.580 -0.080 4.740 0.500 ;
+        RECT 4.580 0.340 4.740 0.500 ;
+        RECT 4.580 0.340 4.740 0.920 ;
+        RECT 4.580 0.760 4.740 0.920 ;
+        RECT 4.580 0.760 4.740 1.340 ;
+        RECT 4.580 1.180 4.740 1.340 ;
+        RECT 4.580 1.180 4.740 1.440 ;
     END
   END VSS
 END drape_pal_inv_vpcb
