@@ -141,8 +141,13 @@ std::vector<int64_t> compactColumns(const CellContext &cell) {
     at[{finger.type == DeviceType::Nmos ? 0 : 1, finger.slot}] = &finger;
   auto appearances = netAppearances(cell);
 
+  // Activ runs on both sides of a clear column come closer by the narrowing
+  const Rules &r = cell.rules;
+  int64_t activHalf = upperHalf(r.length("Cnt_a"), r.grid()) + r.length("Cnt_c");
+  bool runsApart = 2 * (f.halfPitch + f.bareHalfPitch) - 2 * activHalf >= r.length("Act_b");
+
   // a diffusion column is bare in a row when two fingers of one width share it without a contact,
-  // and clear when the row has no finger within one slot of it
+  // and clear when no finger of the row reaches it
   auto narrows = [&](int column) {
     int slot = column / 2;
     bool bare = false;
@@ -150,7 +155,7 @@ std::vector<int64_t> compactColumns(const CellContext &cell) {
       auto left = at.find({row, slot - 1}), right = at.find({row, slot});
       bool hasLeft = left != at.end(), hasRight = right != at.end();
       if (!hasLeft && !hasRight) {
-        if (at.count({row, slot - 2}) || at.count({row, slot + 1}))
+        if (!runsApart && (at.count({row, slot - 2}) || at.count({row, slot + 1})))
           return false;
         continue;
       }

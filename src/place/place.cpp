@@ -309,7 +309,7 @@ void Placer::exclude() {
 LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts,
                          const std::function<std::optional<Probe>(int attempt)> &probe) {
   LoopResult first, best;
-  int bestSites = 0;
+  int bestSites = 0, leastExtent = 0;
   for (int attempt = 1; attempt <= attempts; ++attempt) {
     if (!placer.next())
       break;
@@ -325,9 +325,14 @@ LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts,
       best.attempt = attempt;
       bestSites = routed->sites;
     }
-    // a placement of the narrowest row routed at its narrowest width ends the search
-    if (routed && routed->option == 0 && cell.slots == first.slots)
-      break;
+    // a routing as narrow as the least device extent of any placement routed so far ends the search;
+    // compaction makes that extent differ between placements of one slot count
+    if (routed) {
+      int extent = routed->sites - routed->option;
+      leastExtent = leastExtent == 0 ? extent : std::min(leastExtent, extent);
+      if (routed->sites <= leastExtent)
+        break;
+    }
     placer.exclude();
   }
   LoopResult result = best.fingers.empty() ? first : best;

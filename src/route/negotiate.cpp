@@ -11,6 +11,7 @@ namespace drape::grid {
 namespace {
 
 constexpr double kUnreached = std::numeric_limits<double>::infinity();
+constexpr int kFinishPasses = 8;  // rounds of support and bridging for one net
 
 struct Partner {
   int element;
@@ -321,6 +322,10 @@ bool Negotiator::bridge(const Relation &relation, int net) {
     if (usedBy(c, net))
       return true;
     const Element &element = g_.elements[c];
+
+    // a port has one pin shape, so another pin place never serves as a bridge
+    if (element.kind == Kind::Pin)
+      continue;
     if (element.from >= 0 && (!allowed(element.from, net) || !allowed(element.to, net)))
       continue;
     double total = cost(c, net);
@@ -344,18 +349,20 @@ bool Negotiator::bridge(const Relation &relation, int net) {
 
 bool Negotiator::bridgeCloseShapes(int net) {
   bool clean = true;
-  std::vector<int> used = usage_[net];
-  for (int e : used)
+  std::set<int> done;
+
+  // read the net's list as it grows, since a bridge can bring close shapes of its own
+  for (size_t i = 0; i < usage_[net].size(); ++i) {
+    int e = usage_[net][i];
     for (const Partner &partner : partners_[e]) {
-      if (partner.type != Relation::Close || !usedBy(partner.element, net))
-        continue;
-      if (g_.elements[partner.element].kind != Kind::Fixed && partner.element < e)
+      if (partner.type != Relation::Close || !usedBy(partner.element, net) || !done.insert(partner.relation).second)
         continue;
       if (!bridge(g_.relations[size_t(partner.relation)], net)) {
         clean = false;
         history_[e] += 1;
       }
     }
+  }
   return clean;
 }
 
@@ -388,10 +395,17 @@ bool Negotiator::run(int option, int iterations, int &spent) {
     }
     if (!complete)
       return false;
+    // support and bridges each add shapes that may need the other, so repeat while the net grows
     bool clean = true;
     for (const auto &[net, list] : terminalsOf_) {
-      clean = supportLoneNodes(net) && clean;
-      clean = bridgeCloseShapes(net) && clean;
+      bool supported = true, bridged = true;
+      size_t before = 0;
+      for (int pass = 0; pass < kFinishPasses && usage_[net].size() != before; ++pass) {
+        before = usage_[net].size();
+        supported = supportLoneNodes(net);
+        bridged = bridgeCloseShapes(net);
+      }
+      clean = clean && supported && bridged && usage_[net].size() == before;
     }
     if (conflicts() == 0 && clean)
       return true;

@@ -26,6 +26,7 @@ public:
   Router(CellContext &cell, int attempt, bool probe)
       : cell_(cell), r_(cell.rules), t_(cell.tmpl), f_(cell.frame), attempt_(attempt), probe_(probe) {}
   Routed run();
+  int gateNodes(int finger);
 
 private:
   int netIndex(const std::string &net) {
@@ -49,11 +50,13 @@ private:
   int64_t sideSpace(Lay lay) const;
   int64_t layerSpace(Lay lay) const;
 
+  void prepare();
   void buildDevices();
   void buildGrid();
   void buildPins();
   void sizeOptions();
   void relate();
+  bool inLineWithGate(const Rect &poly, const Element &activ) const;
   void findTerminals();
   Routed solve();
   std::string netList(const std::map<int, std::vector<int>> &nets) const;
@@ -75,6 +78,7 @@ private:
   int baseSites_ = 0;
   std::vector<int64_t> optionWidth_;
   std::vector<std::pair<int, int>> gates_;  // fixed gate element, column
+  std::vector<int> activs_;                 // fixed Activ elements, one per finger
 };
 
 int64_t Router::sideSpace(Lay lay) const {
@@ -371,8 +375,27 @@ void Router::sizeOptions() {
   }
 }
 
+bool Router::inLineWithGate(const Rect &poly, const Element &activ) const {
+  auto within = [&](const Element &finger) {
+    return !finger.gateBand.empty() && poly.x0 >= finger.gateBand.x0 && poly.x1 <= finger.gateBand.x1;
+  };
+  if (within(activ))
+    return true;
+  for (int index : activs_) {
+    const Element &other = elements_[size_t(index)];
+    if (&other != &activ && overlaps(other.box, activ.box) && activ.box.y0 >= other.box.y0 &&
+        activ.box.y1 <= other.box.y1 && within(other))
+      return true;
+  }
+  return false;
+}
+
 void Router::relate() {
   int64_t grid = r_.grid();
+  activs_.clear();
+  for (size_t i = 0; i < elements_.size(); ++i)
+    if (elements_[i].kind == Kind::Fixed && elements_[i].layer == Lay::Activ)
+      activs_.push_back(int(i));
   int64_t reach = 0;
   for (Lay lay : {Lay::Metal1, Lay::Poly, Lay::Cont, Lay::Activ})
     reach = std::max(reach, layerSpace(lay));
@@ -419,11 +442,12 @@ void Router::relate() {
             bool pair = (sa.lay == rule.a && sb.lay == rule.b) || (sa.lay == rule.b && sb.lay == rule.a);
             if (!pair || !(overlaps(sa.rect, sb.rect) || gapSquared(sa.rect, sb.rect) < rule.space * rule.space))
               continue;
-            // poly in line with a finger's gate, no wider than it, only lengthens that gate
+            // poly in line with a finger's gate, no wider than it, only lengthens that gate; the finger
+            // may be a neighbour in one diffusion whose Activ spans this one's height, because the edge
+            // between the two fingers' Activ lies inside the merged diffusion
             const Shape &poly = sa.lay == Lay::Poly ? sa : sb;
             const Element &activ = sa.lay == Lay::Activ ? ea : eb;
-            if (poly.lay == Lay::Poly && !activ.gateBand.empty() && poly.rect.x0 >= activ.gateBand.x0 &&
-                poly.rect.x1 <= activ.gateBand.x1)
+            if (poly.lay == Lay::Poly && inLineWithGate(poly.rect, activ))
               continue;
             cross = true;
           }
@@ -1030,6 +1054,32 @@ Routed Router::solve() {
 }
 
 Routed Router::run() {
+  prepare();
+  Routed routed = solve();
+
+  // rails are drawn by the drawing stage at the chosen width
+  routed.shapes.erase(std::remove_if(routed.shapes.begin(), routed.shapes.end(),
+                                     [&](const Shape &shape) {
+                                       return shape.lay == Lay::Metal1 && shape.rect.x0 == 0 &&
+                                              shape.rect.x1 == optionWidth_.back() &&
+                                              shape.rect.height() == t_.railWidth;
+                                     }),
+                      routed.shapes.end());
+  return routed;
+}
+
+int Router::gateNodes(int finger) {
+  prepare();
+  const Shape &gate = elements_[size_t(gates_.at(size_t(finger)).first)].shapes.front();
+  int count = 0;
+  for (const auto &element : elements_)
+    if (element.kind == Kind::Node && element.layer == Lay::Poly && !element.dropped &&
+        touches(element.shapes.front().rect, gate.rect))
+      ++count;
+  return count;
+}
+
+void Router::prepare() {
   for (const auto &port : cell_.netlist.ports)
     netIndex(port);
   buildDevices();
@@ -1062,17 +1112,6 @@ Routed Router::run() {
   sizeOptions();
   relate();
   findTerminals();
-  Routed routed = solve();
-
-  // rails are drawn by the drawing stage at the chosen width
-  routed.shapes.erase(std::remove_if(routed.shapes.begin(), routed.shapes.end(),
-                                     [&](const Shape &shape) {
-                                       return shape.lay == Lay::Metal1 && shape.rect.x0 == 0 &&
-                                              shape.rect.x1 == optionWidth_.back() &&
-                                              shape.rect.height() == t_.railWidth;
-                                     }),
-                      routed.shapes.end());
-  return routed;
 }
 
 } // namespace
@@ -1081,6 +1120,12 @@ Routed routeCell(CellContext &cell, int attempt, bool probe) {
   cell.frame.compactedX = compactColumns(cell);
   Router router(cell, attempt, probe);
   return router.run();
+}
+
+int gateExits(CellContext &cell, int finger) {
+  cell.frame.compactedX = compactColumns(cell);
+  Router router(cell, 0, true);
+  return router.gateNodes(finger);
 }
 
 } // namespace drape

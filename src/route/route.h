@@ -32,4 +32,7 @@ struct Routed {
 // model started from its routing. A probe stops with UnroutedError where negotiation fails.
 Routed routeCell(CellContext &cell, int attempt, bool probe);
 
+// GatPoly grid nodes left to a finger's gate after the rule relations, for tests of the routing graph
+int gateExits(CellContext &cell, int finger);
+
 } // namespace drape

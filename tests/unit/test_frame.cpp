@@ -77,6 +77,27 @@ TEST_CASE("a bare series diffusion brings its two gates to the poly space", "[fr
   CHECK(frame.bareHalfPitch < frame.halfPitch);
 }
 
+TEST_CASE("a row with no finger at the column lets the other row narrow it", "[frame]") {
+  Stack stack;
+  const Frame &frame = stack.cell.frame;
+
+  // PMOS fingers end one slot before and start one slot after the NMOS stack's bare column
+  stack.cell.fingers[0].slot = 1;
+  stack.cell.fingers[1].slot = 2;
+  stack.cell.fingers.push_back(finger(DeviceType::Pmos, "Y", "A", "VDD", 0, 800));
+  stack.cell.fingers.push_back(finger(DeviceType::Pmos, "VDD", "A", "Y", 3, 800));
+  auto gaps = stack.gaps();
+  REQUIRE(gaps.size() == 8);
+  CHECK(gaps[3] == frame.bareHalfPitch);
+  CHECK(gaps[4] == frame.bareHalfPitch);
+
+  // the two PMOS Activ runs still keep Act_b
+  int64_t activHalf = upperHalf(stack.rules.length("Cnt_a"), stack.rules.grid()) + stack.rules.length("Cnt_c");
+  int64_t apart = gaps[2] + gaps[3] + gaps[4] + gaps[5] - 2 * activHalf;
+  std::printf("frame: PMOS Activ runs %lld nm apart\n", (long long)apart);
+  CHECK(apart >= stack.rules.length("Act_b"));
+}
+
 TEST_CASE("a diffusion that needs a contact keeps the contacted pitch", "[frame]") {
   Stack stack;
   int64_t pitch = stack.cell.frame.halfPitch;

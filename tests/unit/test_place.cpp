@@ -150,6 +150,20 @@ TEST_CASE("the loop keeps the placement routed in the fewest sites, in either or
   }
 }
 
+TEST_CASE("a routing at the least device extent seen ends the loop, and a wider one does not", "[place]") {
+  Setup setup("drape_pal_inv.spice", "drape_pal_inv");
+  CellContext &cell = setup.cell;
+  Placer placer(cell);
+  std::vector<Probe> probes = {{11, 1}, {11, 0}, {10, 0}, {10, 0}};
+  LoopResult loop = placementLoop(cell, placer, 4, [&](int attempt) -> std::optional<Probe> {
+    Probe probe = probes[size_t(attempt - 1)];
+    std::printf("place: attempt %d routed in %d sites, %d extra\n", attempt, probe.sites, probe.option);
+    return probe;
+  });
+  CHECK(loop.attempt == 3);
+  CHECK(loop.probed == 3);
+}
+
 TEST_CASE("a placement routed without extra sites ends the loop", "[place]") {
   Setup setup("drape_pal_inv.spice", "drape_pal_inv");
   CellContext &cell = setup.cell;

@@ -1,0 +1,108 @@
+// Negotiation tests on small graphs
+#include <cstdio>
+#include <set>
+#include <vector>
+
+#include "route/graph.h"
+
+// OR-Tools brings absl's CHECK, which would abort instead of reporting
+#undef CHECK
+#include <catch2/catch_test_macros.hpp>
+
+using namespace drape;
+using namespace drape::grid;
+
+namespace {
+
+// A poly path N0 - N1 - N2 between two terminals of net 0, with N0 and N2 closer than their
+// space. Their only bridge B reaches a spare node N3, which is itself close to N2.
+struct Path {
+  Path() {
+    for (int i = 0; i < 4; ++i)
+      node();
+    edge(0, 1);
+    edge(1, 2);
+    bridge = edge(0, 3);
+    relations.push_back({0, 2, Relation::Close, {bridge}});
+    relations.push_back({3, 2, Relation::Close, {}});
+    terminals.push_back({0, {}, {0}, false});
+    terminals.push_back({0, {}, {2}, false});
+  }
+  int node() {
+    Element element;
+    element.kind = Kind::Node;
+    element.layer = Lay::Poly;
+    element.nets = {0};
+    elements.push_back(element);
+    return int(elements.size()) - 1;
+  }
+  int edge(int from, int to) {
+    Element element;
+    element.kind = Kind::Edge;
+    element.layer = Lay::Poly;
+    element.from = from;
+    element.to = to;
+    element.nets = {0};
+    element.cost = 1;
+    elements.push_back(element);
+    return int(elements.size()) - 1;
+  }
+  Negotiation run() {
+    live.assign(elements.size(), true);
+    Graph graph{elements, relations, terminals, pinChoices, live, standAlone};
+    Negotiation result = negotiate(graph, 1, 20);
+    std::printf("negotiate: %s after %d iterations\n", result.routed ? "routed" : "not routed", result.iterations);
+    return result;
+  }
+  std::vector<Element> elements;
+  std::vector<Relation> relations;
+  std::vector<Terminal> terminals;
+  std::vector<PinChoice> pinChoices;
+  std::vector<bool> live;
+  std::set<int> standAlone;
+  int bridge = -1;
+};
+
+} // namespace
+
+TEST_CASE("a bridge that brings an unbridgeable close pair leaves the net unrouted", "[negotiate]") {
+  Path path;
+  CHECK_FALSE(path.run().routed);
+}
+
+TEST_CASE("a bridge that brings a close pair is itself bridged", "[negotiate]") {
+  Path path;
+  int second = path.edge(3, 2);
+  path.relations[1].bridges = {second};
+  Negotiation result = path.run();
+  REQUIRE(result.routed);
+  CHECK(result.nets[size_t(path.bridge)] == 0);
+  CHECK(result.nets[size_t(second)] == 0);
+}
+
+TEST_CASE("a second pin place of the port never bridges a close pair", "[negotiate]") {
+  Path path;
+  path.elements[2].layer = Lay::Metal1;
+  path.relations.pop_back();
+
+  // the far terminal is the port's pin, whose two places are P1 over N2 and P2 elsewhere
+  auto pin = [&]() {
+    Element element;
+    element.kind = Kind::Pin;
+    element.layer = Lay::Metal1;
+    element.nets = {0};
+    path.elements.push_back(element);
+    return int(path.elements.size()) - 1;
+  };
+  int first = pin(), second = pin();
+  path.pinChoices.push_back({0, {first, second}});
+  path.relations.push_back({first, 2, Relation::Touch, {}});
+  path.terminals[1].pin = true;
+  path.relations[0].bridges = {second};
+
+  Negotiation result = path.run();
+  int pins = int(result.routed && result.nets[size_t(first)] == 0) + int(result.routed && result.nets[size_t(second)] == 0);
+  std::printf("negotiate: %d pin places used\n", pins);
+  CHECK_FALSE(result.routed);
+  CHECK(pins <= 1);
+}

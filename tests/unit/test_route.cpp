@@ -1,0 +1,85 @@
+// Routing graph tests on the first LPAL probe
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <memory>
+#include <string>
+
+#include "place/place.h"
+#include "route/route.h"
+#include "template/template.h"
+
+// OR-Tools brings absl's CHECK, which would abort instead of reporting
+#undef CHECK
+#include <catch2/catch_test_macros.hpp>
+
+using namespace drape;
+
+namespace {
+
+const std::string kSource = DRAPE_SOURCE_DIR;
+
+std::string kitRoot() {
+  const char *root = std::getenv("PDK_ROOT");
+  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
+}
+
+// The probe of the PAL core behind a PMOS mode switch, placed by hand as the landed drape placed it.
+// In the NMOS row VSS|A|Y|A_N|PCI|A|Y_N|A_N|VSS the gates of XNY and XNN sit between gates of the
+// other input.
+struct LandedProbe {
+  LandedProbe()
+      : rules(Rules::fromKitRoot(kitRoot())), tmpl(readTemplate(kSource + "/template/drape.toml")),
+        netlist(readNetlist(kSource + "/tests/cases/netlist/lpal_inv_pmos_head_05.spice", "lpal_inv_pmos_head_05")),
+        cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}} {
+    cell.solver.seed = tmpl.seed;
+    cell.solver.deterministicTime = tmpl.deterministicTime;
+    cell.solver.findDeterministicTime = 30.0;
+    cell.frame = makeFrame(cell);
+    placer = std::make_unique<Placer>(cell);
+    std::map<std::string, std::pair<int, bool>> slots = {{"XDY", {0, false}}, {"XNY", {1, true}}, {"XNN", {2, false}},
+                                                         {"XDN", {3, true}},  {"XPY", {0, true}}, {"XPN", {1, false}},
+                                                         {"XH", {3, true}}};
+    cell.slots = 0;
+    for (auto &finger : cell.fingers) {
+      auto [slot, flipped] = slots.at(name(finger));
+      finger.slot = slot;
+      finger.flipped = flipped;
+      cell.slots = std::max(cell.slots, slot + 1);
+    }
+  }
+  std::string name(const Finger &finger) const { return netlist.devices[size_t(finger.device)].name; }
+  int finger(const std::string &device) const {
+    for (size_t i = 0; i < cell.fingers.size(); ++i)
+      if (name(cell.fingers[i]) == device)
+        return int(i);
+    return -1;
+  }
+  Rules rules;
+  Template tmpl;
+  Netlist netlist;
+  CellContext cell;
+  std::unique_ptr<Placer> placer;
+};
+
+} // namespace
+
+// The grid nodes in line with an inner gate lie 40 nm from the neighbouring finger's Activ, which is
+// part of the same diffusion. Taking that Activ for a foreign one dropped them, so the gate could
+// leave only by its node on track 4, and A and A_N blocked each other.
+TEST_CASE("an inner gate of a shared diffusion keeps its in-line grid nodes", "[route]") {
+  LandedProbe probe;
+  for (const char *device : {"XNY", "XNN", "XDY", "XPY", "XPN"}) {
+    int exits = gateExits(probe.cell, probe.finger(device));
+    std::printf("route: gate of %s has %d GatPoly nodes\n", device, exits);
+    CHECK(exits >= 3);
+  }
+}
+
+// Listed miss: the probe does not route on GatPoly and Metal1 in this placement
+TEST_CASE("the first LPAL probe routes in the landed placement", "[route][!mayfail]") {
+  LandedProbe probe;
+  std::printf("route: routing the probe placement with a 30 unit find limit\n");
+  Routed routed;
+  CHECK_NOTHROW(routed = routeCell(probe.cell, 1, false));
+}
