@@ -14,9 +14,11 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.735 0.735 3.505 0.945 ;
-        RECT 2.995 0.710 3.155 0.970 ;
-        RECT 2.995 0.760 3.155 0.920 ;
+        RECT 4.175 2.415 4.945 2.625 ;
+        RECT 4.835 1.970 4.995 2.230 ;
+        RECT 4.835 2.020 4.995 2.180 ;
+        RECT 4.835 2.020 4.995 2.600 ;
+        RECT 4.835 2.440 4.995 2.600 ;
     END
   END A
   PIN A_N
@@ -24,13 +26,9 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.655 4.095 5.425 4.305 ;
-        RECT 5.290 3.230 5.450 3.490 ;
-        RECT 5.290 3.280 5.450 3.440 ;
-        RECT 5.290 3.280 5.450 3.860 ;
-        RECT 5.290 3.700 5.450 3.860 ;
-        RECT 5.290 3.700 5.450 4.280 ;
-        RECT 5.290 4.120 5.450 4.280 ;
+        RECT 0.815 2.415 1.585 2.625 ;
+        RECT 1.300 2.390 1.460 2.650 ;
+        RECT 1.300 2.440 1.460 2.600 ;
     END
   END A_N
   PIN MODE
@@ -38,9 +36,9 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 3.675 2.065 3.885 ;
-        RECT 1.300 3.650 1.460 3.910 ;
-        RECT 1.300 3.700 1.460 3.860 ;
+        RECT 1.295 3.255 2.065 3.465 ;
+        RECT 1.300 3.230 1.460 3.490 ;
+        RECT 1.300 3.280 1.460 3.440 ;
     END
   END MODE
   PIN MODE_N
@@ -48,48 +46,12 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.710 1.600 1.870 1.760 ;
-        RECT 1.710 1.600 1.870 2.180 ;
-        RECT 1.710 1.970 1.870 2.230 ;
-        RECT 1.710 2.020 1.870 2.180 ;
-        RECT 1.775 1.575 2.545 1.785 ;
+        RECT 1.295 4.095 2.065 4.305 ;
+        RECT 1.710 4.070 1.870 4.330 ;
+        RECT 1.710 4.120 1.870 4.280 ;
     END
   END MODE_N
   PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.735 2.415 3.505 2.625 ;
-        RECT 3.505 2.020 3.665 2.180 ;
-        RECT 3.505 2.020 3.665 2.600 ;
-        RECT 3.505 2.020 3.920 2.180 ;
-        RECT 3.505 2.390 3.665 2.650 ;
-        RECT 3.505 2.440 3.665 2.600 ;
-        RECT 3.760 2.020 3.920 2.180 ;
-        RECT 3.760 2.020 4.175 2.180 ;
-        RECT 4.015 2.020 4.175 2.180 ;
-        RECT 4.015 2.020 4.430 2.180 ;
-        RECT 4.270 2.020 4.430 2.180 ;
-        RECT 4.270 2.020 4.685 2.180 ;
-        RECT 4.270 3.680 4.430 4.280 ;
-        RECT 4.270 3.700 4.430 3.860 ;
-        RECT 4.270 3.700 4.685 3.860 ;
-        RECT 4.525 1.600 4.685 1.760 ;
-        RECT 4.525 1.600 4.685 2.180 ;
-        RECT 4.525 1.600 4.940 1.760 ;
-        RECT 4.525 2.020 4.685 2.180 ;
-        RECT 4.525 3.700 4.685 3.860 ;
-        RECT 4.525 3.700 4.940 3.860 ;
-        RECT 4.780 1.180 4.940 1.340 ;
-        RECT 4.780 1.180 4.940 1.440 ;
-        RECT 4.780 1.180 4.940 1.760 ;
-        RECT 4.780 1.600 4.940 1.760 ;
-        RECT 4.780 3.650 4.940 3.910 ;
-        RECT 4.780 3.700 4.940 3.860 ;
-    END
-  END Y
-  PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -100,48 +62,79 @@ MACRO drape_lpal_inv_vpc
         RECT 1.300 1.600 1.460 1.760 ;
         RECT 1.300 1.600 1.460 2.180 ;
         RECT 1.300 2.020 1.460 2.180 ;
-        RECT 1.300 2.020 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 3.020 ;
-        RECT 1.300 2.860 1.460 3.020 ;
-        RECT 1.300 2.860 1.715 3.020 ;
-        RECT 1.555 2.860 1.715 3.020 ;
-        RECT 1.555 2.860 1.870 3.020 ;
-        RECT 1.710 2.860 1.870 3.020 ;
-        RECT 1.710 2.860 2.025 3.020 ;
-        RECT 1.865 2.860 2.025 3.020 ;
-        RECT 1.865 2.860 2.180 3.020 ;
-        RECT 2.020 2.860 2.180 3.020 ;
-        RECT 2.020 2.860 2.335 3.020 ;
-        RECT 2.175 2.860 2.335 3.020 ;
-        RECT 2.175 2.860 2.490 3.020 ;
-        RECT 2.330 2.860 2.490 3.020 ;
-        RECT 2.330 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.900 3.020 ;
-        RECT 2.740 2.810 2.900 3.070 ;
-        RECT 2.740 2.860 2.900 3.020 ;
-        RECT 2.740 2.860 3.155 3.020 ;
-        RECT 2.740 3.650 2.900 3.910 ;
+        RECT 1.300 2.020 1.715 2.180 ;
+        RECT 1.555 2.020 1.715 2.180 ;
+        RECT 1.555 2.020 1.870 2.180 ;
+        RECT 1.710 2.020 1.870 2.180 ;
+        RECT 1.710 2.020 2.025 2.180 ;
+        RECT 1.865 2.020 2.025 2.180 ;
+        RECT 1.865 2.020 2.025 2.600 ;
+        RECT 1.865 2.390 2.025 2.650 ;
+        RECT 1.865 2.440 2.025 2.600 ;
+        RECT 2.330 3.650 2.490 3.910 ;
+        RECT 2.330 3.700 2.490 3.860 ;
+        RECT 2.330 3.700 2.645 3.860 ;
+        RECT 2.485 3.700 2.645 3.860 ;
+        RECT 2.485 3.700 2.900 3.860 ;
+        RECT 2.740 3.680 2.900 4.280 ;
         RECT 2.740 3.700 2.900 3.860 ;
-        RECT 2.740 3.700 3.155 3.860 ;
+        RECT 4.170 3.230 4.330 3.490 ;
+        RECT 4.170 3.280 4.330 3.440 ;
+        RECT 4.175 3.255 4.945 3.465 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.735 2.415 3.505 2.625 ;
+        RECT 2.995 2.440 3.155 2.600 ;
+        RECT 2.995 2.440 3.155 3.020 ;
+        RECT 2.995 2.440 3.410 2.600 ;
+        RECT 2.995 2.810 3.155 3.070 ;
         RECT 2.995 2.860 3.155 3.020 ;
-        RECT 2.995 2.860 3.410 3.020 ;
-        RECT 2.995 3.700 3.155 3.860 ;
-        RECT 2.995 3.700 3.410 3.860 ;
-        RECT 3.250 2.860 3.410 3.020 ;
-        RECT 3.250 2.860 3.665 3.020 ;
-        RECT 3.250 3.680 3.410 4.280 ;
-        RECT 3.250 3.700 3.410 3.860 ;
-        RECT 3.505 2.860 3.665 3.020 ;
-        RECT 3.505 2.860 3.920 3.020 ;
+        RECT 3.250 2.440 3.410 2.600 ;
+        RECT 3.250 2.440 3.665 2.600 ;
+        RECT 3.505 2.440 3.665 2.600 ;
+        RECT 3.505 2.440 3.920 2.600 ;
+        RECT 3.760 2.440 3.920 2.600 ;
+        RECT 3.760 2.440 3.920 3.020 ;
         RECT 3.760 2.860 3.920 3.020 ;
+        RECT 3.760 2.860 3.920 3.440 ;
         RECT 3.760 2.860 4.175 3.020 ;
-        RECT 4.015 2.440 4.175 2.600 ;
-        RECT 4.015 2.440 4.175 3.020 ;
-        RECT 4.015 2.810 4.175 3.070 ;
+        RECT 3.760 3.280 3.920 3.440 ;
+        RECT 3.760 3.280 3.920 3.860 ;
+        RECT 3.760 3.680 3.920 4.280 ;
+        RECT 3.760 3.700 3.920 3.860 ;
         RECT 4.015 2.860 4.175 3.020 ;
-        RECT 4.175 2.415 4.945 2.625 ;
+        RECT 4.015 2.860 4.330 3.020 ;
+        RECT 4.170 2.860 4.330 3.020 ;
+        RECT 4.170 2.860 4.485 3.020 ;
+        RECT 4.325 2.860 4.485 3.020 ;
+        RECT 4.325 2.860 4.740 3.020 ;
+        RECT 4.580 1.180 4.740 1.340 ;
+        RECT 4.580 1.180 4.740 1.440 ;
+        RECT 4.580 1.180 4.740 1.760 ;
+        RECT 4.580 1.600 4.740 1.760 ;
+        RECT 4.580 1.600 4.995 1.760 ;
+        RECT 4.580 2.860 4.740 3.020 ;
+        RECT 4.580 2.860 4.995 3.020 ;
+        RECT 4.835 1.600 4.995 1.760 ;
+        RECT 4.835 1.600 5.250 1.760 ;
+        RECT 4.835 2.860 4.995 3.020 ;
+        RECT 4.835 2.860 5.250 3.020 ;
+        RECT 5.090 1.600 5.250 1.760 ;
+        RECT 5.090 1.600 5.505 1.760 ;
+        RECT 5.090 2.860 5.250 3.020 ;
+        RECT 5.090 2.860 5.505 3.020 ;
+        RECT 5.345 1.600 5.505 1.760 ;
+        RECT 5.345 1.600 5.505 2.180 ;
+        RECT 5.345 2.020 5.505 2.180 ;
+        RECT 5.345 2.020 5.505 2.600 ;
+        RECT 5.345 2.440 5.505 2.600 ;
+        RECT 5.345 2.440 5.505 3.020 ;
+        RECT 5.345 2.860 5.505 3.020 ;
     END
   END Y_N
   PIN VPC
@@ -156,7 +149,6 @@ MACRO drape_lpal_inv_vpc
         RECT 0.280 1.600 0.440 2.180 ;
         RECT 0.280 2.020 0.440 2.180 ;
         RECT 0.280 2.020 0.440 2.600 ;
-        RECT 0.280 2.390 0.440 2.650 ;
         RECT 0.280 2.440 0.440 2.600 ;
         RECT 0.280 2.440 0.440 3.020 ;
         RECT 0.280 2.860 0.440 3.020 ;
@@ -165,11 +157,7 @@ MACRO drape_lpal_inv_vpc
         RECT 0.280 3.280 0.440 3.860 ;
         RECT 0.280 3.610 0.440 4.550 ;
         RECT 0.280 3.700 0.440 3.860 ;
-        RECT 2.175 2.020 2.335 2.180 ;
-        RECT 2.175 2.020 2.335 2.600 ;
-        RECT 2.175 2.390 2.335 2.650 ;
-        RECT 2.175 2.440 2.335 2.600 ;
-        RECT 2.255 1.995 3.025 2.205 ;
+        RECT 0.335 1.995 1.105 2.205 ;
     END
   END VPC
   PIN VDD
@@ -188,93 +176,111 @@ MACRO drape_lpal_inv_vpc
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 5.760 0.220 ;
-        RECT 2.175 -0.080 2.335 0.080 ;
-        RECT 2.175 -0.080 2.335 0.500 ;
-        RECT 2.175 0.340 2.335 0.500 ;
-        RECT 2.175 0.340 2.335 0.920 ;
-        RECT 2.175 0.760 2.335 0.920 ;
-        RECT 2.175 0.760 2.335 1.340 ;
-        RECT 2.175 1.180 2.335 1.340 ;
-        RECT 2.175 1.180 2.490 1.340 ;
-        RECT 2.330 1.180 2.490 1.340 ;
-        RECT 2.330 1.180 2.645 1.340 ;
-        RECT 2.485 1.180 2.645 1.340 ;
-        RECT 2.485 1.180 2.900 1.340 ;
+        RECT 2.740 -0.080 2.900 0.080 ;
+        RECT 2.740 -0.080 2.900 0.500 ;
+        RECT 2.740 0.340 2.900 0.500 ;
+        RECT 2.740 0.340 2.900 0.920 ;
+        RECT 2.740 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 2.900 1.340 ;
         RECT 2.740 1.180 2.900 1.340 ;
         RECT 2.740 1.180 2.900 1.440 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.790 0.760 0.950 0.920 ;
       RECT 0.790 0.760 0.950 1.360 ;
-      RECT 0.790 1.180 0.950 1.340 ;
-      RECT 0.790 1.180 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 3.020 ;
+      RECT 0.790 0.760 1.205 0.920 ;
       RECT 0.790 2.860 0.950 3.020 ;
       RECT 0.790 2.860 0.950 3.440 ;
+      RECT 0.790 2.860 1.205 3.020 ;
       RECT 0.790 3.280 0.950 3.440 ;
       RECT 0.790 3.280 0.950 3.860 ;
-      RECT 0.790 3.280 1.205 3.440 ;
       RECT 0.790 3.610 0.950 4.550 ;
       RECT 0.790 3.700 0.950 3.860 ;
-      RECT 1.045 3.280 1.205 3.440 ;
-      RECT 1.045 3.280 1.460 3.440 ;
-      RECT 1.300 3.280 1.460 3.440 ;
-      RECT 1.300 3.280 1.715 3.440 ;
-      RECT 1.555 3.280 1.715 3.440 ;
-      RECT 1.555 3.280 1.870 3.440 ;
-      RECT 1.710 3.280 1.870 3.440 ;
-      RECT 1.710 3.280 2.025 3.440 ;
-      RECT 1.865 3.280 2.025 3.440 ;
-      RECT 1.865 3.280 2.180 3.440 ;
-      RECT 2.020 3.280 2.180 3.440 ;
-      RECT 2.020 3.280 2.335 3.440 ;
-      RECT 2.175 3.280 2.335 3.440 ;
-      RECT 2.175 3.280 2.490 3.440 ;
-      RECT 2.330 3.280 2.490 3.440 ;
-      RECT 2.330 3.280 2.645 3.440 ;
+      RECT 1.045 0.760 1.205 0.920 ;
+      RECT 1.045 0.760 1.460 0.920 ;
+      RECT 1.045 2.860 1.205 3.020 ;
+      RECT 1.045 2.860 1.460 3.020 ;
+      RECT 1.300 0.760 1.460 0.920 ;
+      RECT 1.300 0.760 1.715 0.920 ;
+      RECT 1.300 2.860 1.460 3.020 ;
+      RECT 1.300 2.860 1.715 3.020 ;
+      RECT 1.555 0.760 1.715 0.920 ;
+      RECT 1.555 0.760 1.870 0.920 ;
+      RECT 1.555 2.860 1.715 3.020 ;
+      RECT 1.555 2.860 1.870 3.020 ;
+      RECT 1.710 0.760 1.870 0.920 ;
+      RECT 1.710 0.760 1.870 1.340 ;
+      RECT 1.710 1.180 1.870 1.340 ;
+      RECT 1.710 1.180 2.025 1.340 ;
+      RECT 1.710 2.860 1.870 3.020 ;
+      RECT 1.710 2.860 2.025 3.020 ;
+      RECT 1.865 1.180 2.025 1.340 ;
+      RECT 1.865 1.180 2.180 1.340 ;
+      RECT 1.865 2.860 2.025 3.020 ;
+      RECT 1.865 2.860 2.180 3.020 ;
+      RECT 2.020 1.180 2.180 1.340 ;
+      RECT 2.020 1.180 2.335 1.340 ;
+      RECT 2.020 2.860 2.180 3.020 ;
+      RECT 2.020 2.860 2.335 3.020 ;
+      RECT 2.175 1.180 2.335 1.340 ;
+      RECT 2.175 1.180 2.490 1.340 ;
+      RECT 2.175 2.860 2.335 3.020 ;
+      RECT 2.175 2.860 2.490 3.020 ;
+      RECT 2.330 1.180 2.490 1.340 ;
+      RECT 2.330 1.180 2.490 1.760 ;
+      RECT 2.330 1.600 2.490 1.760 ;
+      RECT 2.330 1.600 2.490 2.180 ;
+      RECT 2.330 2.020 2.490 2.180 ;
+      RECT 2.330 2.020 2.490 2.600 ;
+      RECT 2.330 2.020 2.645 2.180 ;
+      RECT 2.330 2.440 2.490 2.600 ;
+      RECT 2.330 2.440 2.490 3.020 ;
+      RECT 2.330 2.860 2.490 3.020 ;
+      RECT 2.330 2.860 2.645 3.020 ;
+      RECT 2.485 2.020 2.645 2.180 ;
+      RECT 2.485 2.020 2.900 2.180 ;
+      RECT 2.485 2.860 2.645 3.020 ;
+      RECT 2.485 2.860 2.645 3.440 ;
       RECT 2.485 3.280 2.645 3.440 ;
       RECT 2.485 3.280 2.900 3.440 ;
+      RECT 2.740 2.020 2.900 2.180 ;
+      RECT 2.740 2.020 3.155 2.180 ;
       RECT 2.740 3.280 2.900 3.440 ;
       RECT 2.740 3.280 3.155 3.440 ;
+      RECT 2.995 1.600 3.155 1.760 ;
+      RECT 2.995 1.600 3.155 2.180 ;
+      RECT 2.995 1.600 3.410 1.760 ;
+      RECT 2.995 2.020 3.155 2.180 ;
       RECT 2.995 3.280 3.155 3.440 ;
       RECT 2.995 3.280 3.410 3.440 ;
+      RECT 3.250 1.600 3.410 1.760 ;
+      RECT 3.250 1.600 3.665 1.760 ;
       RECT 3.250 3.280 3.410 3.440 ;
-      RECT 3.250 3.280 3.665 3.440 ;
-      RECT 3.505 3.280 3.665 3.440 ;
-      RECT 3.505 3.280 3.920 3.440 ;
-      RECT 3.760 3.280 3.920 3.440 ;
-      RECT 3.760 3.280 3.920 3.860 ;
-      RECT 3.760 3.280 4.175 3.440 ;
-      RECT 3.760 3.680 3.920 4.280 ;
-      RECT 3.760 3.700 3.920 3.860 ;
-      RECT 4.015 3.280 4.175 3.440 ;
-      RECT 4.015 3.280 4.430 3.440 ;
-      RECT 4.270 3.280 4.430 3.440 ;
-      RECT 4.270 3.280 4.685 3.440 ;
-      RECT 4.525 3.280 4.685 3.440 ;
-      RECT 4.525 3.280 4.940 3.440 ;
-      RECT 4.780 2.860 4.940 3.020 ;
-      RECT 4.780 2.860 4.940 3.440 ;
-      RECT 4.780 2.860 5.195 3.020 ;
-      RECT 4.780 3.280 4.940 3.440 ;
-      RECT 5.035 2.860 5.195 3.020 ;
-      RECT 5.035 2.860 5.450 3.020 ;
-      RECT 5.290 0.760 5.450 1.360 ;
-      RECT 5.290 1.180 5.450 1.340 ;
-      RECT 5.290 1.180 5.450 1.760 ;
-      RECT 5.290 1.600 5.450 1.760 ;
-      RECT 5.290 1.600 5.450 2.180 ;
-      RECT 5.290 2.020 5.450 2.180 ;
-      RECT 5.290 2.020 5.450 2.600 ;
-      RECT 5.290 2.440 5.450 2.600 ;
-      RECT 5.290 2.440 5.450 3.020 ;
-      RECT 5.290 2.860 5.450 3.020 ;
+      RECT 3.250 3.280 3.410 3.860 ;
+      RECT 3.250 3.680 3.410 4.280 ;
+      RECT 3.250 3.700 3.410 3.860 ;
+      RECT 3.505 1.600 3.665 1.760 ;
+      RECT 3.505 1.600 3.920 1.760 ;
+      RECT 3.760 1.600 3.920 1.760 ;
+      RECT 3.760 1.600 4.175 1.760 ;
+      RECT 4.015 1.600 4.175 1.760 ;
+      RECT 4.015 1.600 4.330 1.760 ;
+      RECT 4.170 0.760 4.330 0.920 ;
+      RECT 4.170 0.760 4.330 1.340 ;
+      RECT 4.170 0.760 4.485 0.920 ;
+      RECT 4.170 1.180 4.330 1.340 ;
+      RECT 4.170 1.180 4.330 1.760 ;
+      RECT 4.170 1.600 4.330 1.760 ;
+      RECT 4.325 0.760 4.485 0.920 ;
+      RECT 4.325 0.760 4.740 0.920 ;
+      RECT 4.580 0.760 4.740 0.920 ;
+      RECT 4.580 0.760 4.995 0.920 ;
+      RECT 4.835 0.760 4.995 0.920 ;
+      RECT 4.835 0.760 5.250 0.920 ;
+      RECT 5.090 0.760 5.250 0.920 ;
+      RECT 5.090 0.760 5.250 1.360 ;
   END
 END drape_lpal_inv_vpc
 

@@ -14,41 +14,9 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.710 1.600 1.870 1.760 ;
-        RECT 1.710 1.600 1.870 2.180 ;
-        RECT 1.710 1.970 1.870 2.230 ;
-        RECT 1.710 2.020 1.870 2.180 ;
-        RECT 1.710 2.020 2.025 2.180 ;
-        RECT 1.775 1.575 2.545 1.785 ;
-        RECT 1.865 2.020 2.025 2.180 ;
-        RECT 1.865 2.020 2.180 2.180 ;
-        RECT 2.020 2.020 2.180 2.180 ;
-        RECT 2.020 2.020 2.335 2.180 ;
-        RECT 2.175 2.020 2.335 2.180 ;
-        RECT 2.175 2.020 2.490 2.180 ;
-        RECT 2.330 2.020 2.490 2.180 ;
-        RECT 2.330 2.020 2.645 2.180 ;
-        RECT 2.485 2.020 2.645 2.180 ;
-        RECT 2.485 2.020 2.900 2.180 ;
-        RECT 2.740 2.020 2.900 2.180 ;
-        RECT 2.740 2.020 3.155 2.180 ;
-        RECT 2.995 2.020 3.155 2.180 ;
-        RECT 2.995 2.020 3.410 2.180 ;
-        RECT 3.250 1.180 3.410 1.340 ;
-        RECT 3.250 1.180 3.410 1.760 ;
-        RECT 3.250 1.180 3.665 1.340 ;
-        RECT 3.250 1.600 3.410 1.760 ;
-        RECT 3.250 1.600 3.410 2.180 ;
-        RECT 3.250 2.020 3.410 2.180 ;
+        RECT 3.215 0.735 3.985 0.945 ;
         RECT 3.505 0.710 3.665 0.970 ;
         RECT 3.505 0.760 3.665 0.920 ;
-        RECT 3.505 0.760 3.665 1.340 ;
-        RECT 3.505 0.760 3.920 0.920 ;
-        RECT 3.505 1.180 3.665 1.340 ;
-        RECT 3.760 0.760 3.920 0.920 ;
-        RECT 3.760 0.760 4.175 0.920 ;
-        RECT 4.015 0.710 4.175 0.970 ;
-        RECT 4.015 0.760 4.175 0.920 ;
     END
   END A
   PIN A_N
@@ -68,9 +36,9 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 3.675 2.065 3.885 ;
-        RECT 1.300 3.650 1.460 3.910 ;
-        RECT 1.300 3.700 1.460 3.860 ;
+        RECT 1.295 3.255 2.065 3.465 ;
+        RECT 1.300 3.230 1.460 3.490 ;
+        RECT 1.300 3.280 1.460 3.440 ;
     END
   END MODE
   PIN MODE_N
@@ -79,8 +47,8 @@ MACRO drape_lpal_inv_vpcb
     PORT
       LAYER Metal1 ;
         RECT 1.295 4.095 2.065 4.305 ;
-        RECT 1.865 4.070 2.025 4.330 ;
-        RECT 1.865 4.120 2.025 4.280 ;
+        RECT 1.710 4.070 1.870 4.330 ;
+        RECT 1.710 4.120 1.870 4.280 ;
     END
   END MODE_N
   PIN Y
@@ -89,11 +57,28 @@ MACRO drape_lpal_inv_vpcb
     PORT
       LAYER Metal1 ;
         RECT 2.735 2.415 3.505 2.625 ;
+        RECT 3.250 1.180 3.410 1.340 ;
+        RECT 3.250 1.180 3.410 1.760 ;
+        RECT 3.250 1.180 3.665 1.340 ;
+        RECT 3.250 1.600 3.410 1.760 ;
+        RECT 3.250 1.600 3.410 2.180 ;
+        RECT 3.250 2.020 3.410 2.180 ;
+        RECT 3.250 2.020 3.410 2.600 ;
         RECT 3.250 2.390 3.410 2.650 ;
         RECT 3.250 2.440 3.410 2.600 ;
+        RECT 3.505 1.180 3.665 1.340 ;
+        RECT 3.505 1.180 3.920 1.340 ;
+        RECT 3.760 1.180 3.920 1.340 ;
+        RECT 3.760 1.180 4.175 1.340 ;
+        RECT 4.015 1.180 4.175 1.340 ;
+        RECT 4.015 1.180 4.430 1.340 ;
+        RECT 4.270 1.180 4.430 1.340 ;
+        RECT 4.270 1.180 4.685 1.340 ;
         RECT 4.270 3.680 4.430 4.280 ;
         RECT 4.270 3.700 4.430 3.860 ;
         RECT 4.270 3.700 4.685 3.860 ;
+        RECT 4.525 1.180 4.685 1.340 ;
+        RECT 4.525 1.180 4.940 1.340 ;
         RECT 4.525 3.700 4.685 3.860 ;
         RECT 4.525 3.700 4.940 3.860 ;
         RECT 4.780 1.180 4.940 1.340 ;
@@ -122,19 +107,19 @@ MACRO drape_lpal_inv_vpcb
         RECT 1.300 2.020 1.460 2.180 ;
         RECT 1.300 2.020 1.460 2.600 ;
         RECT 1.300 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.715 2.600 ;
-        RECT 1.555 2.440 1.715 2.600 ;
-        RECT 1.555 2.440 1.870 2.600 ;
-        RECT 1.710 2.440 1.870 2.600 ;
-        RECT 1.710 2.440 2.025 2.600 ;
-        RECT 1.865 2.440 2.025 2.600 ;
-        RECT 1.865 2.440 2.180 2.600 ;
-        RECT 2.020 2.440 2.180 2.600 ;
-        RECT 2.020 2.440 2.335 2.600 ;
-        RECT 2.175 2.440 2.335 2.600 ;
-        RECT 2.175 2.440 2.490 2.600 ;
-        RECT 2.330 2.440 2.490 2.600 ;
-        RECT 2.330 2.440 2.490 3.020 ;
+        RECT 1.300 2.440 1.460 3.020 ;
+        RECT 1.300 2.860 1.460 3.020 ;
+        RECT 1.300 2.860 1.715 3.020 ;
+        RECT 1.555 2.860 1.715 3.020 ;
+        RECT 1.555 2.860 1.870 3.020 ;
+        RECT 1.710 2.860 1.870 3.020 ;
+        RECT 1.710 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.490 3.020 ;
         RECT 2.330 2.860 2.490 3.020 ;
         RECT 2.330 2.860 2.645 3.020 ;
         RECT 2.485 2.860 2.645 3.020 ;
@@ -178,16 +163,13 @@ MACRO drape_lpal_inv_vpcb
         RECT 0.280 2.020 0.440 2.600 ;
         RECT 0.280 2.440 0.440 2.600 ;
         RECT 0.280 2.440 0.440 3.020 ;
-        RECT 0.280 2.810 0.440 3.070 ;
         RECT 0.280 2.860 0.440 3.020 ;
         RECT 0.280 2.860 0.440 3.440 ;
         RECT 0.280 3.280 0.440 3.440 ;
         RECT 0.280 3.280 0.440 3.860 ;
         RECT 0.280 3.610 0.440 4.550 ;
         RECT 0.280 3.700 0.440 3.860 ;
-        RECT 1.295 2.835 2.065 3.045 ;
-        RECT 1.300 2.810 1.460 3.070 ;
-        RECT 1.300 2.860 1.460 3.020 ;
+        RECT 0.335 2.835 1.105 3.045 ;
     END
   END VPCB
   PIN VDD
@@ -218,38 +200,53 @@ MACRO drape_lpal_inv_vpcb
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.790 0.760 0.950 0.920 ;
       RECT 0.790 0.760 0.950 1.360 ;
-      RECT 0.790 1.180 0.950 1.340 ;
-      RECT 0.790 1.180 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 3.020 ;
-      RECT 0.790 2.860 0.950 3.020 ;
-      RECT 0.790 2.860 0.950 3.440 ;
-      RECT 0.790 3.280 0.950 3.440 ;
-      RECT 0.790 3.280 0.950 3.860 ;
-      RECT 0.790 3.280 1.205 3.440 ;
+      RECT 0.790 0.760 1.205 0.920 ;
       RECT 0.790 3.610 0.950 4.550 ;
       RECT 0.790 3.700 0.950 3.860 ;
-      RECT 1.045 3.280 1.205 3.440 ;
-      RECT 1.045 3.280 1.460 3.440 ;
-      RECT 1.300 3.280 1.460 3.440 ;
-      RECT 1.300 3.280 1.715 3.440 ;
-      RECT 1.555 3.280 1.715 3.440 ;
-      RECT 1.555 3.280 1.870 3.440 ;
-      RECT 1.710 3.280 1.870 3.440 ;
-      RECT 1.710 3.280 2.025 3.440 ;
-      RECT 1.865 3.280 2.025 3.440 ;
-      RECT 1.865 3.280 2.180 3.440 ;
-      RECT 2.020 3.280 2.180 3.440 ;
-      RECT 2.020 3.280 2.335 3.440 ;
-      RECT 2.175 3.280 2.335 3.440 ;
-      RECT 2.175 3.280 2.490 3.440 ;
+      RECT 0.790 3.700 1.205 3.860 ;
+      RECT 1.045 0.760 1.205 0.920 ;
+      RECT 1.045 0.760 1.460 0.920 ;
+      RECT 1.045 3.700 1.205 3.860 ;
+      RECT 1.045 3.700 1.460 3.860 ;
+      RECT 1.300 0.760 1.460 0.920 ;
+      RECT 1.300 0.760 1.715 0.920 ;
+      RECT 1.300 3.700 1.460 3.860 ;
+      RECT 1.300 3.700 1.715 3.860 ;
+      RECT 1.555 0.760 1.715 0.920 ;
+      RECT 1.555 0.760 1.870 0.920 ;
+      RECT 1.555 3.700 1.715 3.860 ;
+      RECT 1.555 3.700 1.870 3.860 ;
+      RECT 1.710 0.760 1.870 0.920 ;
+      RECT 1.710 0.760 2.025 0.920 ;
+      RECT 1.710 3.700 1.870 3.860 ;
+      RECT 1.710 3.700 2.025 3.860 ;
+      RECT 1.865 0.760 2.025 0.920 ;
+      RECT 1.865 0.760 2.025 1.340 ;
+      RECT 1.865 1.180 2.025 1.340 ;
+      RECT 1.865 1.180 2.025 1.760 ;
+      RECT 1.865 1.600 2.025 1.760 ;
+      RECT 1.865 1.600 2.025 2.180 ;
+      RECT 1.865 2.020 2.025 2.180 ;
+      RECT 1.865 2.020 2.180 2.180 ;
+      RECT 1.865 3.700 2.025 3.860 ;
+      RECT 1.865 3.700 2.180 3.860 ;
+      RECT 2.020 2.020 2.180 2.180 ;
+      RECT 2.020 2.020 2.180 2.600 ;
+      RECT 2.020 2.440 2.180 2.600 ;
+      RECT 2.020 2.440 2.335 2.600 ;
+      RECT 2.020 3.700 2.180 3.860 ;
+      RECT 2.020 3.700 2.335 3.860 ;
+      RECT 2.175 2.390 2.335 2.650 ;
+      RECT 2.175 2.440 2.335 2.600 ;
+      RECT 2.175 3.650 2.335 3.910 ;
+      RECT 2.175 3.700 2.335 3.860 ;
+      RECT 2.175 3.700 2.490 3.860 ;
       RECT 2.330 3.280 2.490 3.440 ;
+      RECT 2.330 3.280 2.490 3.860 ;
       RECT 2.330 3.280 2.645 3.440 ;
+      RECT 2.330 3.700 2.490 3.860 ;
       RECT 2.485 3.280 2.645 3.440 ;
       RECT 2.485 3.280 2.900 3.440 ;
       RECT 2.740 3.280 2.900 3.440 ;

@@ -6,7 +6,7 @@ MACRO drape_pal_inv_vpcb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN drape_pal_inv_vpcb 0 0 ;
-  SIZE 5.280 BY 5.040 ;
+  SIZE 4.800 BY 5.040 ;
   SYMMETRY X Y ;
   SITE DrapeSite ;
   PIN A
@@ -14,22 +14,28 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.690 1.180 0.850 1.340 ;
-        RECT 0.690 1.180 0.850 1.760 ;
-        RECT 0.690 1.550 0.850 1.810 ;
-        RECT 0.690 1.600 0.850 1.760 ;
-        RECT 0.815 1.155 1.585 1.365 ;
-        RECT 1.665 1.970 1.825 2.230 ;
-        RECT 1.665 2.020 1.825 2.180 ;
-        RECT 1.665 2.020 2.080 2.180 ;
-        RECT 1.920 2.020 2.080 2.180 ;
-        RECT 1.920 2.020 2.335 2.180 ;
-        RECT 2.175 2.020 2.335 2.180 ;
-        RECT 2.175 2.020 2.590 2.180 ;
-        RECT 2.430 2.020 2.590 2.180 ;
-        RECT 2.430 2.020 2.845 2.180 ;
-        RECT 2.685 1.970 2.845 2.230 ;
-        RECT 2.685 2.020 2.845 2.180 ;
+        RECT 0.690 0.710 0.850 0.970 ;
+        RECT 0.690 0.760 0.850 0.920 ;
+        RECT 0.815 0.735 1.585 0.945 ;
+        RECT 0.845 0.710 1.005 0.970 ;
+        RECT 0.845 0.760 1.005 0.920 ;
+        RECT 1.000 0.710 1.160 0.970 ;
+        RECT 1.000 0.760 1.160 0.920 ;
+        RECT 1.310 1.550 1.470 1.810 ;
+        RECT 1.310 1.600 1.470 1.760 ;
+        RECT 1.310 1.600 1.470 2.180 ;
+        RECT 1.310 2.020 1.470 2.180 ;
+        RECT 1.310 2.020 1.625 2.180 ;
+        RECT 1.465 2.020 1.625 2.180 ;
+        RECT 1.465 2.020 1.880 2.180 ;
+        RECT 1.720 2.020 1.880 2.180 ;
+        RECT 1.720 2.020 2.135 2.180 ;
+        RECT 1.975 2.020 2.135 2.180 ;
+        RECT 1.975 2.020 2.390 2.180 ;
+        RECT 2.230 2.020 2.390 2.180 ;
+        RECT 2.230 2.020 2.645 2.180 ;
+        RECT 2.485 1.970 2.645 2.230 ;
+        RECT 2.485 2.020 2.645 2.180 ;
     END
   END A
   PIN A_N
@@ -37,9 +43,11 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 2.415 2.545 2.625 ;
-        RECT 2.175 2.390 2.335 2.650 ;
-        RECT 2.175 2.440 2.335 2.600 ;
+        RECT 3.695 2.415 4.465 2.625 ;
+        RECT 4.180 1.970 4.340 2.230 ;
+        RECT 4.180 2.020 4.340 2.180 ;
+        RECT 4.180 2.020 4.340 2.600 ;
+        RECT 4.180 2.440 4.340 2.600 ;
     END
   END A_N
   PIN Y
@@ -47,33 +55,49 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 2.415 1.585 2.625 ;
-        RECT 1.155 1.600 1.315 1.760 ;
-        RECT 1.155 1.600 1.315 2.180 ;
-        RECT 1.155 1.600 1.570 1.760 ;
-        RECT 1.155 2.020 1.315 2.180 ;
-        RECT 1.155 2.020 1.315 2.600 ;
-        RECT 1.155 2.440 1.315 2.600 ;
-        RECT 1.155 2.440 1.570 2.600 ;
-        RECT 1.410 1.600 1.570 1.760 ;
-        RECT 1.410 1.600 1.825 1.760 ;
-        RECT 1.410 2.440 1.570 2.600 ;
-        RECT 1.410 2.440 1.570 3.020 ;
-        RECT 1.410 2.810 1.570 3.070 ;
-        RECT 1.410 2.860 1.570 3.020 ;
-        RECT 1.410 3.650 1.570 3.910 ;
-        RECT 1.410 3.700 1.570 3.860 ;
-        RECT 1.410 3.700 1.825 3.860 ;
-        RECT 1.665 1.600 1.825 1.760 ;
-        RECT 1.665 1.600 2.080 1.760 ;
-        RECT 1.665 3.700 1.825 3.860 ;
-        RECT 1.665 3.700 2.080 3.860 ;
-        RECT 1.920 1.180 2.080 1.340 ;
-        RECT 1.920 1.180 2.080 1.440 ;
-        RECT 1.920 1.180 2.080 1.760 ;
-        RECT 1.920 1.600 2.080 1.760 ;
-        RECT 1.920 3.680 2.080 4.280 ;
-        RECT 1.920 3.700 2.080 3.860 ;
+        RECT 0.335 2.415 1.105 2.625 ;
+        RECT 0.845 1.180 1.005 1.340 ;
+        RECT 0.845 1.180 1.005 1.760 ;
+        RECT 0.845 1.180 1.160 1.340 ;
+        RECT 0.845 1.600 1.005 1.760 ;
+        RECT 0.845 1.600 1.005 2.180 ;
+        RECT 0.845 2.020 1.005 2.180 ;
+        RECT 0.845 2.020 1.005 2.600 ;
+        RECT 0.845 2.440 1.005 2.600 ;
+        RECT 0.845 2.440 1.005 3.020 ;
+        RECT 0.845 2.860 1.005 3.020 ;
+        RECT 0.845 2.860 1.160 3.020 ;
+        RECT 1.000 1.180 1.160 1.340 ;
+        RECT 1.000 1.180 1.315 1.340 ;
+        RECT 1.000 2.860 1.160 3.020 ;
+        RECT 1.000 2.860 1.315 3.020 ;
+        RECT 1.155 1.180 1.315 1.340 ;
+        RECT 1.155 1.180 1.470 1.340 ;
+        RECT 1.155 2.860 1.315 3.020 ;
+        RECT 1.155 2.860 1.470 3.020 ;
+        RECT 1.310 1.180 1.470 1.340 ;
+        RECT 1.310 1.180 1.625 1.340 ;
+        RECT 1.310 2.860 1.470 3.020 ;
+        RECT 1.310 2.860 1.625 3.020 ;
+        RECT 1.465 1.180 1.625 1.340 ;
+        RECT 1.465 1.180 1.880 1.340 ;
+        RECT 1.465 2.860 1.625 3.020 ;
+        RECT 1.465 2.860 1.880 3.020 ;
+        RECT 1.720 1.180 1.880 1.340 ;
+        RECT 1.720 1.180 1.880 1.440 ;
+        RECT 1.720 2.860 1.880 3.020 ;
+        RECT 1.720 2.860 1.880 3.440 ;
+        RECT 1.720 2.860 2.135 3.020 ;
+        RECT 1.720 3.280 1.880 3.440 ;
+        RECT 1.720 3.280 1.880 3.860 ;
+        RECT 1.720 3.680 1.880 4.280 ;
+        RECT 1.720 3.700 1.880 3.860 ;
+        RECT 1.975 2.860 2.135 3.020 ;
+        RECT 1.975 2.860 2.390 3.020 ;
+        RECT 2.230 2.860 2.390 3.020 ;
+        RECT 2.230 2.860 2.645 3.020 ;
+        RECT 2.485 2.810 2.645 3.070 ;
+        RECT 2.485 2.860 2.645 3.020 ;
     END
   END Y
   PIN Y_N
@@ -81,56 +105,48 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 4.095 1.105 4.305 ;
-        RECT 0.845 4.070 1.005 4.330 ;
-        RECT 0.845 4.120 1.005 4.280 ;
-        RECT 0.845 4.120 1.160 4.280 ;
+        RECT 0.335 3.255 1.105 3.465 ;
         RECT 1.000 3.280 1.160 3.440 ;
-        RECT 1.000 3.280 1.160 3.860 ;
         RECT 1.000 3.280 1.315 3.440 ;
-        RECT 1.000 3.700 1.160 3.860 ;
-        RECT 1.000 3.700 1.160 4.280 ;
-        RECT 1.000 4.120 1.160 4.280 ;
         RECT 1.155 3.280 1.315 3.440 ;
-        RECT 1.155 3.280 1.570 3.440 ;
-        RECT 1.410 3.280 1.570 3.440 ;
-        RECT 1.410 3.280 1.825 3.440 ;
-        RECT 1.665 3.280 1.825 3.440 ;
-        RECT 1.665 3.280 2.080 3.440 ;
-        RECT 1.920 2.860 2.080 3.020 ;
-        RECT 1.920 2.860 2.080 3.440 ;
-        RECT 1.920 2.860 2.335 3.020 ;
-        RECT 1.920 3.280 2.080 3.440 ;
-        RECT 2.175 2.860 2.335 3.020 ;
-        RECT 2.175 2.860 2.590 3.020 ;
-        RECT 2.430 2.860 2.590 3.020 ;
-        RECT 2.430 2.860 2.845 3.020 ;
-        RECT 2.685 2.860 2.845 3.020 ;
-        RECT 2.685 2.860 3.100 3.020 ;
-        RECT 2.940 1.180 3.100 1.340 ;
-        RECT 2.940 1.180 3.100 1.440 ;
-        RECT 2.940 1.180 3.100 1.760 ;
-        RECT 2.940 1.600 3.100 1.760 ;
-        RECT 2.940 1.600 3.355 1.760 ;
-        RECT 2.940 2.860 3.100 3.020 ;
-        RECT 2.940 2.860 3.355 3.020 ;
-        RECT 2.940 3.680 3.100 4.280 ;
-        RECT 2.940 3.700 3.100 3.860 ;
-        RECT 2.940 3.700 3.355 3.860 ;
-        RECT 3.195 1.600 3.355 1.760 ;
-        RECT 3.195 1.600 3.355 2.180 ;
-        RECT 3.195 2.020 3.355 2.180 ;
-        RECT 3.195 2.020 3.355 2.600 ;
-        RECT 3.195 2.440 3.355 2.600 ;
-        RECT 3.195 2.440 3.355 3.020 ;
-        RECT 3.195 2.810 3.355 3.070 ;
-        RECT 3.195 2.860 3.355 3.020 ;
-        RECT 3.195 3.700 3.355 3.860 ;
-        RECT 3.195 3.700 3.610 3.860 ;
-        RECT 3.450 3.700 3.610 3.860 ;
-        RECT 3.450 3.700 3.865 3.860 ;
-        RECT 3.705 3.650 3.865 3.910 ;
-        RECT 3.705 3.700 3.865 3.860 ;
+        RECT 1.155 3.280 1.470 3.440 ;
+        RECT 1.310 2.390 1.470 2.650 ;
+        RECT 1.310 2.440 1.470 2.600 ;
+        RECT 1.310 2.440 1.625 2.600 ;
+        RECT 1.310 3.230 1.470 3.490 ;
+        RECT 1.310 3.280 1.470 3.440 ;
+        RECT 1.465 2.440 1.625 2.600 ;
+        RECT 1.465 2.440 1.880 2.600 ;
+        RECT 1.720 2.440 1.880 2.600 ;
+        RECT 1.720 2.440 2.135 2.600 ;
+        RECT 1.975 2.440 2.135 2.600 ;
+        RECT 1.975 2.440 2.390 2.600 ;
+        RECT 2.230 2.440 2.390 2.600 ;
+        RECT 2.230 2.440 2.645 2.600 ;
+        RECT 2.485 2.440 2.645 2.600 ;
+        RECT 2.485 2.440 2.900 2.600 ;
+        RECT 2.740 1.180 2.900 1.340 ;
+        RECT 2.740 1.180 2.900 1.440 ;
+        RECT 2.740 1.180 2.900 1.760 ;
+        RECT 2.740 1.600 2.900 1.760 ;
+        RECT 2.740 1.600 3.155 1.760 ;
+        RECT 2.740 2.440 2.900 2.600 ;
+        RECT 2.740 2.440 3.155 2.600 ;
+        RECT 2.740 3.680 2.900 4.280 ;
+        RECT 2.740 3.700 2.900 3.860 ;
+        RECT 2.740 3.700 3.155 3.860 ;
+        RECT 2.995 1.600 3.155 1.760 ;
+        RECT 2.995 1.600 3.155 2.180 ;
+        RECT 2.995 2.020 3.155 2.180 ;
+        RECT 2.995 2.020 3.155 2.600 ;
+        RECT 2.995 2.440 3.155 2.600 ;
+        RECT 2.995 2.440 3.155 3.020 ;
+        RECT 2.995 2.810 3.155 3.070 ;
+        RECT 2.995 2.860 3.155 3.020 ;
+        RECT 2.995 3.700 3.155 3.860 ;
+        RECT 2.995 3.700 3.310 3.860 ;
+        RECT 3.150 3.650 3.310 3.910 ;
+        RECT 3.150 3.700 3.310 3.860 ;
     END
   END Y_N
   PIN VPCB
@@ -138,44 +154,51 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.430 0.760 2.590 0.920 ;
-        RECT 2.430 0.760 2.590 1.360 ;
-        RECT 2.430 0.760 2.845 0.920 ;
-        RECT 2.430 3.280 2.590 3.440 ;
-        RECT 2.430 3.280 2.590 3.860 ;
-        RECT 2.430 3.280 2.845 3.440 ;
-        RECT 2.430 3.680 2.590 4.280 ;
-        RECT 2.430 3.700 2.590 3.860 ;
-        RECT 2.685 0.760 2.845 0.920 ;
-        RECT 2.685 0.760 3.100 0.920 ;
-        RECT 2.685 3.280 2.845 3.440 ;
-        RECT 2.685 3.280 3.100 3.440 ;
-        RECT 2.940 0.760 3.100 0.920 ;
-        RECT 2.940 0.760 3.355 0.920 ;
-        RECT 2.940 3.280 3.100 3.440 ;
-        RECT 2.940 3.280 3.355 3.440 ;
-        RECT 3.195 0.760 3.355 0.920 ;
-        RECT 3.195 0.760 3.610 0.920 ;
-        RECT 3.195 3.280 3.355 3.440 ;
-        RECT 3.195 3.280 3.610 3.440 ;
-        RECT 3.450 0.760 3.610 0.920 ;
-        RECT 3.450 0.760 3.865 0.920 ;
-        RECT 3.450 3.280 3.610 3.440 ;
-        RECT 3.450 3.280 3.865 3.440 ;
+        RECT 2.230 0.760 2.390 0.920 ;
+        RECT 2.230 0.760 2.390 1.360 ;
+        RECT 2.230 0.760 2.645 0.920 ;
+        RECT 2.230 3.280 2.390 3.440 ;
+        RECT 2.230 3.280 2.390 3.860 ;
+        RECT 2.230 3.280 2.645 3.440 ;
+        RECT 2.230 3.680 2.390 4.280 ;
+        RECT 2.230 3.700 2.390 3.860 ;
+        RECT 2.485 0.760 2.645 0.920 ;
+        RECT 2.485 0.760 2.900 0.920 ;
+        RECT 2.485 3.280 2.645 3.440 ;
+        RECT 2.485 3.280 2.900 3.440 ;
+        RECT 2.740 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 3.155 0.920 ;
+        RECT 2.740 3.280 2.900 3.440 ;
+        RECT 2.740 3.280 3.155 3.440 ;
+        RECT 2.995 0.760 3.155 0.920 ;
+        RECT 2.995 0.760 3.310 0.920 ;
+        RECT 2.995 3.280 3.155 3.440 ;
+        RECT 2.995 3.280 3.310 3.440 ;
+        RECT 3.150 0.760 3.310 0.920 ;
+        RECT 3.150 0.760 3.465 0.920 ;
+        RECT 3.150 3.280 3.310 3.440 ;
+        RECT 3.150 3.280 3.465 3.440 ;
+        RECT 3.305 0.760 3.465 0.920 ;
+        RECT 3.305 0.760 3.620 0.920 ;
+        RECT 3.305 3.280 3.465 3.440 ;
+        RECT 3.305 3.280 3.620 3.440 ;
+        RECT 3.460 0.760 3.620 0.920 ;
+        RECT 3.460 0.760 3.775 0.920 ;
+        RECT 3.460 2.860 3.620 3.020 ;
+        RECT 3.460 2.860 3.620 3.440 ;
+        RECT 3.460 2.860 3.775 3.020 ;
+        RECT 3.460 3.280 3.620 3.440 ;
+        RECT 3.615 0.760 3.775 0.920 ;
+        RECT 3.615 0.760 3.775 1.340 ;
+        RECT 3.615 1.180 3.775 1.340 ;
+        RECT 3.615 1.180 3.775 1.760 ;
+        RECT 3.615 1.600 3.775 1.760 ;
+        RECT 3.615 1.600 3.775 2.180 ;
+        RECT 3.615 1.970 3.775 2.230 ;
+        RECT 3.615 2.020 3.775 2.180 ;
+        RECT 3.615 2.810 3.775 3.070 ;
+        RECT 3.615 2.860 3.775 3.020 ;
         RECT 3.695 2.835 4.465 3.045 ;
-        RECT 3.705 0.760 3.865 0.920 ;
-        RECT 3.705 0.760 3.865 1.340 ;
-        RECT 3.705 1.180 3.865 1.340 ;
-        RECT 3.705 1.180 3.865 1.760 ;
-        RECT 3.705 1.600 3.865 1.760 ;
-        RECT 3.705 1.600 3.865 2.180 ;
-        RECT 3.705 2.020 3.865 2.180 ;
-        RECT 3.705 2.020 3.865 2.600 ;
-        RECT 3.705 2.440 3.865 2.600 ;
-        RECT 3.705 2.440 3.865 3.020 ;
-        RECT 3.705 2.860 3.865 3.020 ;
-        RECT 3.705 2.860 3.865 3.440 ;
-        RECT 3.705 3.280 3.865 3.440 ;
     END
   END VPCB
   PIN VDD
@@ -184,7 +207,7 @@ MACRO drape_pal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 5.280 5.260 ;
+        RECT 0.000 4.820 4.800 5.260 ;
     END
   END VDD
   PIN VSS
@@ -193,7 +216,7 @@ MACRO drape_pal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.280 0.220 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
         RECT 0.280 -0.080 0.440 0.080 ;
         RECT 0.280 -0.080 0.440 0.500 ;
         RECT 0.280 -0.080 0.695 0.080 ;
@@ -212,43 +235,43 @@ MACRO drape_pal_inv_vpcb
         RECT 1.000 -0.080 1.160 0.080 ;
         RECT 1.000 -0.080 1.315 0.080 ;
         RECT 1.155 -0.080 1.315 0.080 ;
-        RECT 1.155 -0.080 1.570 0.080 ;
-        RECT 1.410 -0.080 1.570 0.080 ;
-        RECT 1.410 -0.080 1.825 0.080 ;
-        RECT 1.665 -0.080 1.825 0.080 ;
-        RECT 1.665 -0.080 2.080 0.080 ;
-        RECT 1.920 -0.080 2.080 0.080 ;
-        RECT 1.920 -0.080 2.335 0.080 ;
-        RECT 2.175 -0.080 2.335 0.080 ;
-        RECT 2.175 -0.080 2.590 0.080 ;
-        RECT 2.430 -0.080 2.590 0.080 ;
-        RECT 2.430 -0.080 2.845 0.080 ;
-        RECT 2.685 -0.080 2.845 0.080 ;
-        RECT 2.685 -0.080 3.100 0.080 ;
-        RECT 2.940 -0.080 3.100 0.080 ;
-        RECT 2.940 -0.080 3.355 0.080 ;
-        RECT 3.195 -0.080 3.355 0.080 ;
-        RECT 3.195 -0.080 3.610 0.080 ;
-        RECT 3.450 -0.080 3.610 0.080 ;
-        RECT 3.450 -0.080 3.865 0.080 ;
-        RECT 3.705 -0.080 3.865 0.080 ;
-        RECT 3.705 -0.080 4.020 0.080 ;
-        RECT 3.860 -0.080 4.020 0.080 ;
-        RECT 3.860 -0.080 4.175 0.080 ;
-        RECT 4.015 -0.080 4.175 0.080 ;
-        RECT 4.015 -0.080 4.330 0.080 ;
-        RECT 4.170 -0.080 4.330 0.080 ;
-        RECT 4.170 -0.080 4.485 0.080 ;
-        RECT 4.325 -0.080 4.485 0.080 ;
-        RECT 4.325 -0.080 4.740 0.080 ;
-        RECT 4.580 -0.080 4.740 0.080 ;
-        RECT 4.580 -0.080 4.740 0.500 ;
-        RECT 4.580 0.340 4.740 0.500 ;
-        RECT 4.580 0.340 4.740 0.920 ;
-        RECT 4.580 0.760 4.740 0.920 ;
-        RECT 4.580 0.760 4.740 1.340 ;
-        RECT 4.580 1.180 4.740 1.340 ;
-        RECT 4.580 1.180 4.740 1.440 ;
+        RECT 1.155 -0.080 1.470 0.080 ;
+        RECT 1.310 -0.080 1.470 0.080 ;
+        RECT 1.310 -0.080 1.625 0.080 ;
+        RECT 1.465 -0.080 1.625 0.080 ;
+        RECT 1.465 -0.080 1.880 0.080 ;
+        RECT 1.720 -0.080 1.880 0.080 ;
+        RECT 1.720 -0.080 2.135 0.080 ;
+        RECT 1.975 -0.080 2.135 0.080 ;
+        RECT 1.975 -0.080 2.390 0.080 ;
+        RECT 2.230 -0.080 2.390 0.080 ;
+        RECT 2.230 -0.080 2.645 0.080 ;
+        RECT 2.485 -0.080 2.645 0.080 ;
+        RECT 2.485 -0.080 2.900 0.080 ;
+        RECT 2.740 -0.080 2.900 0.080 ;
+        RECT 2.740 -0.080 3.155 0.080 ;
+        RECT 2.995 -0.080 3.155 0.080 ;
+        RECT 2.995 -0.080 3.310 0.080 ;
+        RECT 3.150 -0.080 3.310 0.080 ;
+        RECT 3.150 -0.080 3.465 0.080 ;
+        RECT 3.305 -0.080 3.465 0.080 ;
+        RECT 3.305 -0.080 3.620 0.080 ;
+        RECT 3.460 -0.080 3.620 0.080 ;
+        RECT 3.460 -0.080 3.775 0.080 ;
+        RECT 3.615 -0.080 3.775 0.080 ;
+        RECT 3.615 -0.080 3.930 0.080 ;
+        RECT 3.770 -0.080 3.930 0.080 ;
+        RECT 3.770 -0.080 4.085 0.080 ;
+        RECT 3.925 -0.080 4.085 0.080 ;
+        RECT 3.925 -0.080 4.340 0.080 ;
+        RECT 4.180 -0.080 4.340 0.080 ;
+        RECT 4.180 -0.080 4.340 0.500 ;
+        RECT 4.180 0.340 4.340 0.500 ;
+        RECT 4.180 0.340 4.340 0.920 ;
+        RECT 4.180 0.760 4.340 0.920 ;
+        RECT 4.180 0.760 4.340 1.340 ;
+        RECT 4.180 1.180 4.340 1.340 ;
+        RECT 4.180 1.180 4.340 1.440 ;
     END
   END VSS
 END drape_pal_inv_vpcb
