@@ -432,11 +432,13 @@ void Router::relate() {
         for (const auto &sb : eb.shapes) {
           if (sa.lay == sb.lay) {
             int64_t space = layerSpace(sa.lay);
-            if (touches(sa.rect, sb.rect)) {
+            // contacts never merge into a bar, and no bridge mends their space
+            if (sa.lay == Lay::Cont && (overlaps(sa.rect, sb.rect) || gapSquared(sa.rect, sb.rect) < space * space))
+              cross = true;
+            else if (touches(sa.rect, sb.rect))
               touch = true;
-            } else if (gapSquared(sa.rect, sb.rect) < space * space) {
+            else if (gapSquared(sa.rect, sb.rect) < space * space)
               nearLayers.insert(int(sa.lay));
-            }
           }
           for (const auto &rule : crosses) {
             bool pair = (sa.lay == rule.a && sb.lay == rule.b) || (sa.lay == rule.b && sb.lay == rule.a);

@@ -1,8 +1,12 @@
 // Routing graph tests on the first LPAL probe
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
+#include <fstream>
 #include <map>
 #include <memory>
+#include <regex>
+#include <sstream>
 #include <string>
 
 #include "place/place.h"
@@ -82,4 +86,47 @@ TEST_CASE("the first LPAL probe routes in the landed placement", "[route][!mayfa
   std::printf("route: routing the probe placement with a 30 unit find limit\n");
   Routed routed;
   CHECK_NOTHROW(routed = routeCell(probe.cell, 1, false));
+}
+
+// Poly contacts of neighbouring compacted columns overlapped into a contact bar, which CntB.h1 rejects
+TEST_CASE("no two contacts of the routed PAL inverter come closer than Cnt_b", "[route]") {
+  namespace fs = std::filesystem;
+  fs::path directory = fs::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / "contact_space";
+  fs::create_directories(directory);
+
+  // the VPCB phase, renamed from the schematic as the build does
+  std::ifstream in(kSource + "/cells/drape_pal_inv.spice");
+  REQUIRE(in);
+  std::stringstream text;
+  text << in.rdbuf();
+  std::string netlistText = std::regex_replace(text.str(), std::regex("\\bPC\\b"), "VPCB");
+  netlistText = std::regex_replace(netlistText, std::regex("\\.subckt drape_pal_inv "), ".subckt drape_pal_inv_vpcb ");
+  std::ofstream(directory / "drape_pal_inv_vpcb.spice") << netlistText;
+
+  Rules rules = Rules::fromKitRoot(kitRoot());
+  Template tmpl = readTemplate(kSource + "/template/drape.toml");
+  Netlist netlist = readNetlist((directory / "drape_pal_inv_vpcb.spice").string(), "drape_pal_inv_vpcb");
+  CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
+  cell.solver.seed = tmpl.seed;
+  cell.solver.deterministicTime = tmpl.deterministicTime;
+  cell.solver.findDeterministicTime = tmpl.findDeterministicTime;
+  cell.frame = makeFrame(cell);
+  Placer placer(cell);
+  REQUIRE(placer.next());
+
+  std::printf("route: routing the first placement of drape_pal_inv_vpcb\n");
+  Routed routed = routeCell(cell, 1, false);
+  std::vector<Rect> contacts;
+  for (const auto &shape : routed.shapes)
+    if (shape.lay == Lay::Cont)
+      contacts.push_back(shape.rect);
+  std::printf("route: %zu contacts in %d sites\n", contacts.size(), routed.sites);
+  int64_t space = rules.length("Cnt_b");
+  int closer = 0;
+  for (size_t i = 0; i < contacts.size(); ++i)
+    for (size_t j = i + 1; j < contacts.size(); ++j)
+      if (gapSquared(contacts[i], contacts[j]) < space * space)
+        ++closer;
+  std::printf("route: %d contact pairs closer than Cnt_b\n", closer);
+  CHECK(closer == 0);
 }
