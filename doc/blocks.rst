@@ -3,7 +3,7 @@
 Blocks
 ======
 
-The ``allcells`` block is a small circuit that uses every row cell of the library in both row orientations, placed and routed by OpenROAD. It is the library's test of pin access, and ``signoff``'s ``routed`` check judges its GDS with the PDK's DRC deck and LVS. An eight-stage dual-rail PAL chain runs from the block pins A and A_N to Y and Y_N, with ``drape_pal_inv_vpc`` and ``drape_pal_inv_vpcb`` alternating from the first stage. A chain of six ``drape_inv_1`` runs from B to Z. The power clocks VPC and VPCB are block pins and are routed to the cells' clock pins as ordinary signal nets. There are no tie cells yet, so every input is driven from a block pin.
+The ``allcells`` block is a small circuit that uses every row cell of the library in both row orientations, placed and routed by OpenROAD. It is the library's test of pin access, and ``signoff``'s ``routed`` check judges its GDS with the PDK's DRC deck and LVS. An eight-stage dual-rail PAL chain runs from the block pins A and A_N to Y and Y_N, with ``drape_pal_inv_vpc`` and ``drape_pal_inv_vpcb`` alternating from the first stage. A four-stage LPAL chain runs from C and C_N to W and W_N, also alternating from ``drape_lpal_inv_vpc``, with every stage on the mode lines MODE and MODE_N. A chain of six ``drape_inv_1`` runs from B to Z. The power clocks VPC and VPCB are block pins and are routed to the cells' clock pins as ordinary signal nets. There are no tie cells yet, so every input is driven from a block pin.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +17,22 @@ The ``allcells`` block is a small circuit that uses every row cell of the librar
      - dual-rail data into the first PAL stage
    * - ``VPC``, ``VPCB``
      - input
-     - power clocks of the odd and even PAL stages, on Metal1 tracks 5 and 7 of the cells
+     - power clocks of the odd and even PAL and LPAL stages, on Metal1 tracks 5 and 7 of the cells
+   * - ``C``, ``C_N``
+     - input
+     - dual-rail data into the first LPAL stage
+   * - ``MODE``, ``MODE_N``
+     - input
+     - mode lines of every LPAL stage, running while MODE = 0
    * - ``B``
      - input
      - input of the inverter chain
    * - ``Y``, ``Y_N``
      - output
      - dual-rail output of the eighth PAL stage
+   * - ``W``, ``W_N``
+     - output
+     - dual-rail output of the fourth LPAL stage
    * - ``Z``
      - output
      - output of the inverter chain
@@ -101,7 +110,7 @@ To judge the block, run:
 Results
 -------
 
-The block figures come from ``make block`` at commit fc9d7c5 on 2026-12-23, with the LEF and GDS views that drape had just drawn of the twelve-device PAL inverter. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` on the same views after they were committed.
+The block figures come from ``make block`` at commit 8448ceb on 2026-12-23, with the LEF and GDS views that drape had just drawn of the compacted PAL and LPAL inverters. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` on the same views after they were committed.
 
 .. list-table::
    :header-rows: 1
@@ -110,26 +119,26 @@ The block figures come from ``make block`` at commit fc9d7c5 on 2026-12-23, with
    * - figure
      - value
    * - die
-     - 43.68 x 40.32 um
+     - 50.40 x 40.32 um
    * - core
-     - 30.24 x 20.16 um, 4 rows
+     - 36.96 x 20.16 um, 4 rows
    * - cells
-     - 14 logic, 9 taps, 61 fillers
+     - 18 logic, 12 taps, 71 fillers
    * - utilisation
-     - 55.6 % (logic 48.4 %, taps 7.1 %)
+     - 56.5 % (logic 48.7 %, taps 7.8 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 297.61 um
+     - 499.34 um
    * - signal vias
-     - 82
+     - 138
    * - detailed-route violations
      - 0
    * - flow time
-     - 2.1 s for the OpenROAD script on a loaded machine
+     - 2.7 s for the OpenROAD script on a loaded machine
    * - ``routed``
      - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
    * - orientations
-     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 3 N and 1 FS, ``drape_pal_inv_vpcb`` 1 N and 3 FS, ``drape_tap`` 5 and 4, ``drape_fill_1`` 5 and 5, ``drape_fill_2`` 28 and 23
+     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 1 N and 3 FS, ``drape_pal_inv_vpcb`` 2 N and 2 FS, ``drape_lpal_inv_vpc`` 1 N and 1 FS, ``drape_lpal_inv_vpcb`` 1 N and 1 FS, ``drape_tap`` 6 and 6, ``drape_fill_1`` 2 and 6, ``drape_fill_2`` 41 and 22
 
-No pin was hard to reach for the router, and the first detailed-route iteration ended with no violation.
+No pin was hard to reach for the router (no DRT-0073 message). The first detailed-route iteration ended with one violation, and the second with none.
 
 The first landing's views did not route. The detailed router stopped at pin access (DRT-0073) for ``drape_inv_1`` A, ``drape_pal_inv_vpcb`` A and ``drape_pal_inv_vpc`` A_N, because the LEF listed each pin's own Metal1 again under OBS and the cells routed on Metal2. The review table of the Design review page lists these causes with their fixes.

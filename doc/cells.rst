@@ -143,7 +143,7 @@ The ``sweep`` list ran at commit f82d3e5 on 2026-12-23. The chosen sizes are the
 
 VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of the 12 cases are a low of 0.30 V and a high of 1.31 V, in the LPAL chain at ff 125 °C with 5 fF. With 1 fF at that corner the low rises to 0.40 V against the 0.66 V threshold, and the chain draws most there (893 fJ per cycle, 776 fJ of it from VPC). The cases table gives the PAL and LPAL chains at 1 fF at every corner and at 2 and 3 fF at ff 125 °C, all without a wrong rail.
 
-On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF, the two cases in which the landed core failed, nor at ff 125 °C with 1 fF, where the three-device stack failed (303.1, 404.7 and 419.1 fJ per cycle, ``make bench-extracted`` at commit fc9d7c5). CI runs these three cases on every landing.
+On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF, the two cases in which the landed core failed, nor at ff 125 °C with 1 fF, where the three-device stack failed (300.1, 403.6 and 419.1 fJ per cycle, ``make bench-extracted`` on the compacted cells at commit a76e316). CI runs these three cases on every landing. The LPAL inverter is not yet run on its extracted netlists.
 
 Two-input cells
 ~~~~~~~~~~~~~~~
@@ -258,7 +258,7 @@ The hold bench (``bench/hold.sp``, run on the schematics by ``bench/hold.py``) l
      - 0
      - 1.277
 
-Note that the held high rail can stand above VDD, by up to 0.13 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stays at 1.324 V at ff -40 °C. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. The ``hold_errors`` row of the specification needs the LPAL inverter as a drawn library cell before ``signoff`` runs this deck, so it stays open on the pending list.
+Note that the held high rail can stand above VDD, by up to 0.13 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stays at 1.324 V at ff -40 °C. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. Now that the LPAL inverter is a drawn library cell, ``signoff`` runs this deck as the ``hold`` bench at -40 °C and 125 °C, as the ``hold_errors`` row of the specification asks, and the row passes.
 
 Cells of the first release
 --------------------------
@@ -280,7 +280,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
    * - ``drape_lpal_inv_vpc``, ``drape_lpal_inv_vpcb``
      - LPAL inverter, as PAL while MODE = 0, holds its outputs while MODE = 1
      - A A_N MODE MODE_N Y Y_N PC VDD VSS
-     - schematic
+     - drawn
    * - ``drape_lpal_and2_vpc``, ``drape_lpal_and2_vpcb``
      - LPAL dual-rail AND/NAND, Y = A & B, Y_N = A_N | B_N
      - A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
@@ -324,7 +324,7 @@ Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit fde4a7f on 2026-12-22, and for the PAL inverter at commit f82d3e5 on 2026-12-23, on 8 cores with the cells drawn in parallel.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit 8448ceb on 2026-12-23, on 8 cores with the cells drawn in parallel.
 
 .. list-table::
    :header-rows: 1
@@ -343,17 +343,29 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - fewest sites and least wiring proven (``route`` OPTIMAL)
    * - ``drape_pal_inv_vpc``
-     - 13
-     - 6.24
-     - 31.45
+     - 11
+     - 5.28
+     - 26.61
      - 0
-     - ``route`` FEASIBLE, width proven least (bound 13 sites)
+     - ``route`` FEASIBLE, bound 10 sites, so one site is not proven
    * - ``drape_pal_inv_vpcb``
-     - 13
-     - 6.24
-     - 31.45
+     - 10
+     - 4.80
+     - 24.19
      - 0
-     - ``route`` FEASIBLE, width proven least (bound 13 sites)
+     - ``route`` FEASIBLE, width proven least for its placement (bound 10 sites)
+   * - ``drape_lpal_inv_vpc``
+     - 12
+     - 5.76
+     - 29.03
+     - 0
+     - ``route`` FEASIBLE, width proven least for its placement (bound 12 sites)
+   * - ``drape_lpal_inv_vpcb``
+     - 12
+     - 5.76
+     - 29.03
+     - 0
+     - ``route`` FEASIBLE, width proven least for its placement (bound 12 sites)
    * - ``drape_tap``
      - 2
      - 0.96
@@ -373,6 +385,8 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices. Its two discharge stacks each fill a run of four gates in the NMOS row, which sets the width at 13 sites in both phases, proven least by the ``route`` stage's bound. The stacked discharge made the cell 5 sites (2.40 um) wider than the landed six-device cell of the earlier issue.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which ``drape_pal_inv_vpcb`` reaches. ``drape_pal_inv_vpc`` has the same placement but takes one site more. Negotiation routed none of its 24 placements in 10 sites, and the ``route`` stage, started from a routing in 11, keeps a bound of 10 sites without closing it within its work limit. The LPAL inverter adds the mode switch beside a pass device in the NMOS row and a third PMOS finger, and the count of its NMOS row gives 5.13 um, 11 sites, against 12 drawn. Its placements put the PMOS pair over two (``_vpc``) or three (``_vpcb``) of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
+
+The LPAL inverter with the paper's PMOS mode switch (``tests/cases/netlist/lpal_inv_pmos_head.spice``) is drawn as a Catch2 case in ``ctest``, 12 sites wide with no Metal2, though it is not a library cell.
 
 Pictures of the drawn cells will be added in a later issue.

@@ -121,7 +121,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - drape routes on GatPoly and Metal1 only. Its grid has Metal1 and GatPoly nodes on every column, so a net can cross another in poly.
      - ``metal2_shapes`` in each drape report and the drawing benchmark of the drape page, which show 0 for every cell.
-     - built. The Metal2 strip stage of the placement loop is not built, because no landed cell needs it
+     - built. The Metal2 strip stage of the placement loop is not built, because no library cell needs it
    * - T3
      - ``drape_pal_inv_vpcb`` pin A_N had no legal Via1 landing, because two Metal2 strips of other nets passed it 0.31 um apart where a Via1 with its Metal2 enclosure and spacing needs about 0.62 um.
      - high
@@ -145,7 +145,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - Every placement that is not routed gets a cut that only records that it was tried. The report keeps each attempt's status, and a Metal2 stage follows the Metal1 attempts.
      - The report of every drawn cell lists each attempt with its stages.
-     - built for Metal1: negotiation probes each placement (``UNROUTED`` proves nothing, like UNKNOWN), and where none is routed CP-SAT decides on the first placement with its full limit. The Metal2 stage comes with the LPAL inverter, whose issue also brings the unit case
+     - built for Metal1: negotiation probes each placement (``UNROUTED`` proves nothing, like UNKNOWN), and where none is routed CP-SAT decides on the first placement with its full limit. Catch2 cases drive the loop with a probe that never routes and check that each later placement is no twin of an earlier one. The Metal2 stage is not built, because no library cell has needed it (see the section on drawing the LPAL inverter below)
    * - 11
      - A no-good cut left the symmetric twins of a placement, so K attempts tested at most K/4 distinct placements of the PAL inverter.
      - medium
@@ -157,7 +157,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - Each discharge device became a stack of series NMOS gated by the same input (four after finding 14), which stays off until the new input is near full swing, so a gate's outputs hold through its recovery while the next gate reads them. The LPAL inverter's mode switch became a transmission gate (new port MODE_N), because the paper's PMOS switch leaves the core's clock node near its threshold after standby.
      - The sizing bench (``make sizing``, table on the Cells page with its run) runs the PAL and LPAL chains at 5 fF and 0.1 pF at every corner, and at the lighter loads of finding 14, with the landed core, the paper's core and the PMOS switch kept as listed misses. ``make bench`` in CI runs the chosen cells at the cases the landed core failed, and the PAL chain on the netlists that ``signoff extract`` writes at ff 25 °C and 125 °C with 5 fF.
-     - built. The chosen PAL and LPAL chains have no wrong rail in any of the 12 cases (``cases`` list at commit f82d3e5), and the PAL chain on extracted cells none of 356 at ff 25 °C and ff 125 °C with 5 fF and at ff 125 °C with 1 fF (``make bench-extracted`` at commit fc9d7c5)
+     - built. The chosen PAL and LPAL chains have no wrong rail in any of the 12 cases (``cases`` list at commit f82d3e5), and the PAL chain on extracted cells none of 356 at ff 25 °C and ff 125 °C with 5 fF and at ff 125 °C with 1 fF (``make bench-extracted`` at commit a76e316, on the compacted cells)
    * - 13
      - The OpenROAD platform's track script for this PDK puts Metal2 at 0.42 um, on which two landings 0.48 um apart are never both on a track.
      - medium
@@ -200,3 +200,50 @@ The stacked discharge, the transmission-gate mode switch and the two-input cells
      - reported, no gate. With four-device stacks the worst low at ff 125 °C is 0.27 V in the PAL chain and 0.30 V in the LPAL chain with 5 fF, and 0.40 V in the LPAL chain with 1 fF (``cases`` list at commit f82d3e5)
 
 The reviewer also ran, without a wrong rail, the PAL chain at 1 to 50 fF at ss -40 °C, ss 125 °C and ff -40 °C, a fanout of 2 at four corners, VPC skewed by 5 degrees either way, clocks at 95 % of VDD, strict alternation and runs of 7 equal bits. Device mismatch, all-ones and all-zeros data, a separate first evaluation after standby, and the hold rule for the two-input cells were not run.
+
+Drawing the LPAL inverter
+-------------------------
+
+The landed drape could not draw an LPAL cell. These findings come from probes of drape on the cells of the architecture's table and on the library's LPAL inverter, and from the logs of the drape runs that failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 20 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 17
+     - The probe of the PAL core (pass and pair 0.5 um, one discharge device per rail) behind a 1 um PMOS mode switch ended INFEASIBLE within 8 sites. No net was unreachable on its own. The gates of XNY and XNN, each between two gates of the other input in the NMOS row, kept a single grid node on track 4, because their in-line GatPoly nodes lie 40 nm from the neighbouring finger's Activ and that Activ was taken for a foreign one, although both fingers form one diffusion. A and A_N could then only leave straight up their own columns and blocked each other.
+     - high
+     - Poly in line with a neighbouring finger's gate, where the two fingers form one diffusion and the neighbour's Activ spans this one's height, is no longer forbidden next to that Activ.
+     - Catch2 case on the probe in the landed placement (``tests/cases/netlist/lpal_inv_pmos_head_05.spice``): every gate keeps at least three GatPoly nodes. It fails with the old rule, which leaves one node to the gates of XNY, XNN, XPY and XPN.
+     - built. The probe as a whole still does not route on GatPoly and Metal1 in that placement, nor with the placement loop in 8 sites. It stays as a listed miss with a row on the pending list. The library's LPAL inverter (transmission gate, 0.8 um pair and pass, four-device stacks) is drawn
+   * - 18
+     - Negotiation reported the LPAL inverter routed where CP-SAT's ``route.find`` stage, started from that routing, ended UNKNOWN after its full 150 units. The routing broke two rules of the CP-SAT model. A bridge added for one close pair brought shapes with close pairs of their own, which were never bridged, and a bridge could be a second pin place of the port, whose pin must be one shape.
+     - high
+     - Bridging reads the net's shapes as the list grows and repeats with the support of lone Metal1 nodes until the net stops growing, within 8 rounds. A pin place never serves as a bridge.
+     - Catch2 cases on small graphs: a bridge that brings an unbridgeable close pair leaves the net unrouted, a bridge that brings a close pair has that pair bridged, and a second pin place never bridges. The first two fail with the old bridging, and the third without the pin rule.
+     - built
+   * - 19
+     - With ``Cnt_a`` lowered to 0.145 um, a length of 29 grid steps, every contact was drawn off the 5 nm grid, because each shape was centred by halving its size.
+     - medium
+     - A shape of an odd number of grid steps keeps its size, and the extra step goes above or to the right of its centre. Distances from a centre are taken to the larger side.
+     - Catch2 case that draws ``drape_inv_1`` with ``Cnt_a`` at 0.145 um and runs the PDK's KLayout deck with that value, and a case on the centring of 0.145 and 0.16 um squares.
+     - built. Only the latch-up rules LU.a and LU.b may report, because a lone cell has no tie
+   * - 20
+     - The PAL inverter was 13 sites wide, although three of the four nodes of each discharge stack reach nothing else and need no contact. Every gate took the contacted pitch of 0.51 um.
+     - medium
+     - The gates on both sides of a bare series diffusion are moved together to ``Gat_b`` of poly space (0.31 um) where the other row has no finger at that column.
+     - Catch2 cases of the compaction: a bare node narrows, a contacted node, a finger of the other row beside it, unequal widths in both orders, or a third terminal keep the contacted pitch.
+     - built. See the drawing benchmark on the drape page for the widths
+   * - 21
+     - After the compaction, the first sign-off run of ``drape_pal_inv_vpcb`` failed ``drc``, ``abutment`` and ``routed`` on CntB.h1. Three poly contacts of net A on track 2, in neighbouring compacted columns 0.155 um apart, overlapped into one contact bar, because touching routing candidates were judged only by the union of their Metal1 and GatPoly.
+     - high
+     - Two candidates whose contacts overlap or come closer than ``Cnt_b`` are a forbidden pair.
+     - Catch2 case that routes the first placement of ``drape_pal_inv_vpcb`` and finds no two contacts closer than ``Cnt_b``. It finds 3 such pairs without the rule.
+     - built
+

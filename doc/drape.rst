@@ -148,6 +148,10 @@ Cell frame
 
 Before placement, drape derives the cell's frame from the template and the rule values. Devices sit in columns on one pitch, which alternate between diffusion columns and gate columns. Half the column pitch is the largest of three needs: a diffusion contact and its ``Cnt_f`` space on both sides of the gate, two Metal1 strips at ``M1_a`` and ``M1_b``, and two contacts at ``Cnt_a`` and ``Cnt_b``. A diffusion break takes as many empty gate columns as ``Act_b`` asks for. The first column is placed far enough from the cell side that every inner shape keeps a full rule space (``Act_b``, ``M1_b`` or ``Gat_b``) from it, so any two cells abut cleanly.
 
+The pitch is then tightened for each placement. A diffusion between two series devices of one width whose node reaches nothing else needs no contact, and its two gates are moved together until their poly is ``Gat_b`` apart, 0.31 um from gate to gate instead of 0.51 um. This is done only where the other row has no device within one slot of that column, because both rows share the columns. Each discharge stack of the PAL and LPAL cells is such a run of four gates, which makes these cells two or three sites narrower.
+
+A shape whose size is an odd number of grid steps, such as a 0.145 um contact, keeps its size and is placed with the extra step above or to the right of its centre, so that every edge stays on the 5 nm grid. Distances from a column or track centre are always taken to the larger side.
+
 The top of the NMOS Activ and the bottom of the PMOS Activ are set by ``Cnt_e`` from a gate contact on track 4 and track 8. The widest finger of each row follows from the rails and the implant band. drape then checks that the template and the rules agree (``NW_d``, ``NW_c``, ``pSD_i`` and ``pSD_j`` against the rows and the NWell band) and stops with a template error when they do not.
 
 Placement
@@ -157,7 +161,9 @@ Each device is split into its ``ng`` fingers, and a finger that is wider than it
 
 Placement and routing run in turn. The placement model proposes its best placement, routing probes it, and a cut then excludes that placement together with its twins before the next proposal. The twins are the mirrored row and, where the schematic is unchanged by exchanging every dual-rail port pair (A with A_N, Y with Y_N), the exchanged placement and its mirror. The cut only records that a placement was tried. It never claims that the placement cannot be routed.
 
-Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement of the narrowest row is routed at its narrowest width. The template's ``attempts`` caps the number of placements probed. When no probe routes, CP-SAT decides on the first placement with its full work limit, so an undecided cell still ends with a solver status.
+Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement is routed in as few sites as the least device extent of any placement routed so far. The extent differs between placements of one slot count, because of the compaction described under `Cell frame`_. The template's ``attempts`` caps the number of placements probed. When no probe routes, CP-SAT decides on the first placement with its full work limit, so an undecided cell still ends with a solver status. A probe that is not routed is reported as ``UNROUTED``, which proves nothing about the placement, and only a CP-SAT stage can report a placement ``INFEASIBLE``. An ``UNKNOWN`` stage is never reported as infeasible.
+
+The architecture allows one last stage with Metal2 strips on the block's Metal2 grid after every GatPoly and Metal1 attempt has failed. drape does not have this stage yet. No cell of the library has needed it, and a cell that would need it fails with the status of its last Metal1 stage.
 
 Routing
 -------
@@ -167,12 +173,13 @@ Routing runs on a grid of columns by Metal1 tracks, on GatPoly and Metal1 only. 
 Pairs of candidates are related by their drawn shapes:
 
 - Two candidates that touch must carry the same net, and a touching pair whose union breaks a rule is forbidden.
+- Two candidates whose contacts overlap or come closer than ``Cnt_b`` are forbidden, whatever their nets, because contacts never merge into a bar and no third shape mends their space.
 - Two candidates closer than their layer's space may only be used together when a third candidate bridges them into one clean shape.
-- Poly within ``Gat_d`` of Activ, and a poly contact within ``Cnt_e`` of Activ, are forbidden outright.
+- Poly within ``Gat_d`` of Activ, and a poly contact within ``Cnt_e`` of Activ, are forbidden outright. Poly in line with a gate and no wider than it only lengthens that gate and is allowed. This holds for a neighbouring finger's gate too, where both fingers form one diffusion and the neighbour's Activ spans this one's height, because the edge between the two fingers' Activ lies inside the merged diffusion.
 
 Each signal pin is a horizontal Metal1 bar on a signal track, as tall as the Metal1 enclosure of a Via1 (``V1_a`` and twice ``V1_c``). It spans two landings on the block's Metal2 grid (multiples of 0.48 um from the cell's origin) and reaches ``V1_c1`` beyond each, so a Via1 lands on either end inside the bar. A clock port's pin can only lie on the track of its phase, and no other pin lies on track 5 or 7. Because the bar is a candidate like any other, the relations keep both landings ``M1_b`` from every other net, and no other net's Metal1 crosses the bar.
 
-The router first negotiates a routing, as PathFinder does for FPGAs. Each net in turn is grown as a tree from its first terminal to the nearest terminal not yet reached, by a shortest-path search whose cost for a candidate rises with the other nets that claim it or a candidate in conflict with it, and with a history of past conflicts. A lone Metal1 node gets a wire of its own and two close shapes of one net get their bridge. The nets are routed again until no conflict is left or the template's ``rounds`` are spent, at each width in turn. Negotiation takes well under a second per placement.
+The router first negotiates a routing, as PathFinder does for FPGAs. Each net in turn is grown as a tree from its first terminal to the nearest terminal not yet reached, by a shortest-path search whose cost for a candidate rises with the other nets that claim it or a candidate in conflict with it, and with a history of past conflicts. A lone Metal1 node gets a wire of its own and two close shapes of one net get their bridge. A bridge can bring close shapes or lone nodes of its own, so both steps repeat until the net stops growing, at most 8 times. A pin place never serves as a bridge, because a port has exactly one pin shape. The nets are routed again until no conflict is left or the template's ``rounds`` are spent, at each width in turn. Negotiation takes well under a second per placement.
 
 The negotiated routing is then handed whole to a CP-SAT model as a hint, flows included. In that model each candidate carries at most one net, and each net is a single-commodity flow from its first terminal to the others, so every terminal is joined to the first through candidates of that net. A Metal1 node must be used with a wire or a pin unless it only lands on a fixed Metal1 shape that already meets ``M1_d``. The cell width is chosen inside the model, from the devices' own extent up to the number of extra sites given in the template. The model is solved twice:
 
@@ -259,7 +266,7 @@ The report also gives ``metal2_shapes``, the number of Metal2 shapes in the cell
 Benchmark
 ---------
 
-``make benchmark`` draws every cell one at a time into ``build/benchmark/`` and prints a table from the JSON reports. It is a measurement, not a test, so nothing fails on a slow run. The columns are the cell's sites and width, the ``route`` stage's bound in sites, the number of Metal2 shapes, the attempt that was drawn out of those probed, the status of each stage of that attempt, the deterministic units of every stage together, and the wall seconds of the whole run. The table below comes from ``make benchmark`` at commit b2be3bc on 2026-12-22, on a machine with 8 cores and no other load from this project's runs.
+``make benchmark`` draws every cell one at a time into ``build/benchmark/`` and prints a table from the JSON reports. It is a measurement, not a test, so nothing fails on a slow run. The columns are the cell's sites and width, the ``route`` stage's bound in sites, the number of Metal2 shapes, the attempt that was drawn out of those probed, the status of each stage of that attempt, the deterministic units of every stage together, and the wall seconds of the whole run. The table below comes from ``make benchmark`` at commit 8448ceb on 2026-12-23, on a machine with 8 cores while a sign-off run used some of the others.
 
 .. list-table::
    :header-rows: 1
@@ -275,32 +282,50 @@ Benchmark
      - units
      - wall (s)
    * - ``drape_pal_inv_vpc``
-     - 8
-     - 3.84
-     - 6
-     - 0
-     - 10 of 24
-     - OPTIMAL ROUTED OPTIMAL FEASIBLE
-     - 11.7
-     - 86.6
-   * - ``drape_pal_inv_vpcb``
-     - 7
-     - 3.36
-     - 6
+     - 11
+     - 5.28
+     - 10
      - 0
      - 1 of 24
      - OPTIMAL ROUTED OPTIMAL FEASIBLE
-     - 11.5
-     - 75.4
+     - 21.3
+     - 225.7
+   * - ``drape_pal_inv_vpcb``
+     - 10
+     - 4.80
+     - 10
+     - 0
+     - 1 of 1
+     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 19.6
+     - 67.3
+   * - ``drape_lpal_inv_vpc``
+     - 12
+     - 5.76
+     - 12
+     - 0
+     - 9 of 9
+     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 23.1
+     - 147.4
+   * - ``drape_lpal_inv_vpcb``
+     - 12
+     - 5.76
+     - 12
+     - 0
+     - 18 of 18
+     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 27.3
+     - 223.8
    * - ``drape_inv_1``
      - 3
      - 1.44
      - 3
      - 0
-     - 1 of 1
+     - 2 of 2
      - OPTIMAL ROUTED OPTIMAL OPTIMAL
-     - 1.6
-     - 4.0
+     - 1.9
+     - 5.6
    * - ``drape_tap``, ``drape_fill_1``, ``drape_fill_2``
      - 2, 1, 2
      - 0.96, 0.48, 0.96
@@ -311,7 +336,11 @@ Benchmark
      - 0.0
      - 0.0
 
-The six cells take 24.8 units and 166 s in all. The landed drape drew each PAL phase in about 100 units and 180 to 260 s, with 19 and 24 Metal2 wires, and 600 units gave the same objective as 60. With negotiation, the ``route`` stage gains little from more work. Three runs of drape on ``drape_pal_inv_vpcb`` with template copies whose ``route`` limits were 60, 10 and 5 units, made on 2026-12-22 while the limit was chosen, reached wiring costs of 17855, 17895 and 17909 at 7 sites, in 179, 74 and 52 s, so the template sets 10. Of the PAL inverter's wall time, about 25 s is the ``route`` stage and most of the rest is building the candidate grid and its relations once for each of the 24 placements probed. Negotiation itself takes well under a second for each placement.
+The eight cells take 93.2 units and 669.8 s in all, well inside the library's budget of 800 units. The sites bound is the ``route`` stage's bound for the placement drawn and covers no other placement. The placement stage proves the fewest gate slots, and the compaction of bare series diffusions comes after it, so a placement of the same slots with more bare joints narrowed could be narrower. Every cell but ``drape_pal_inv_vpc`` meets its bound. That phase has the placement of ``drape_pal_inv_vpcb``, whose NMOS row a count of its columns puts at 4.62 um, 10 sites, but negotiation routed none of its 24 placements in 10 sites (4 were not routed at all), and the ``route`` stage did not close the last site within its 10 units.
+
+The attempt column counts the placements probed. The LPAL inverter probed 9 and 18 placements, of which 7 and 11 were not routed (``UNROUTED``), before one was routed in as few sites as the least device extent seen. Most of a PAL or LPAL inverter's wall time is building the candidate grid and its relations once for each placement probed, and the negotiations that do not route. Before the compaction the PAL inverter was 13 sites wide and the LPAL inverter 14 (``make`` at commit 4c34f28).
+
+The ``route`` stage gains little from more work after negotiation. Three runs of drape on ``drape_pal_inv_vpcb`` with template copies whose ``route`` limits were 60, 10 and 5 units, made on 2026-12-22 while the limit was chosen, reached wiring costs of 17855, 17895 and 17909 at 7 sites, in 179, 74 and 52 s, so the template sets 10.
 
 Failure
 -------

@@ -81,9 +81,9 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - the LPAL inverter's schematic has A and A_N exchanged throughout, so layout and schematic agree and both disagree with the Verilog model
      - ``logic``, and ``spec:chain_errors`` through its per-stage probes
      - needs the LPAL inverter, listed on the pending list
-   * - not written yet
-     - drape leaves out the gate contact of one mode switch of the LPAL inverter
+   * - ``mode_gate_contact.patch``
+     - drape leaves out every contact of net MODE_N, the gate of the NMOS mode switch XHN, and ``drape_lpal_inv_vpc`` is redrawn
      - ``lvs``
-     - needs the LPAL inverter, listed on the pending list
+     - built
 
 The lowered rule must be one that the PDK's deck checks in the sign-off run and that binds in a central cell, so that ``drc`` catches the fault for the right reason. ``Cnt_c`` qualifies, because every diffusion column at the end of an Activ run keeps exactly ``Cnt_c`` between its contacts and the Activ edge, and the deck's main table runs ``Cnt.c``. ``Cnt_f``, which sets the column pitch, would bind as well, but only the deck's maximal table checks it. A design is never weakened to let a fault be caught.

@@ -2,7 +2,7 @@
 
 drape-solve is a cell library for the IHP SG13G2 PDK and the C++ tool, drape, that draws it. drape reads a cell's transistor netlist, takes every width, spacing, enclosure and extension value from the PDK's own KLayout rule deck, places and routes the cell by solving constraint models with the OR-Tools CP-SAT solver, and writes GDS, LEF and a JSON report. The library holds power-clocked adiabatic cells from the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" (PAL and LPAL), a domino buffer, and the static CMOS cells that a row needs. Every cell is judged by the installed `signoff` command.
 
-At present drape draws the PAL inverter in both clock phases (`drape_pal_inv_vpc` and `drape_pal_inv_vpcb`), the CMOS inverter `drape_inv_1`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`. Every cell is routed on GatPoly and Metal1 only, and every signal pin offers two Via1 landings on the block's 0.48 um Metal2 grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges. The LPAL inverter, AND2 and XOR2 have sized schematics in `cells/` that the circuit benches simulate, and drape does not draw them yet. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
+At present drape draws the PAL and LPAL inverters in both clock phases (`drape_pal_inv_vpc`, `drape_pal_inv_vpcb`, `drape_lpal_inv_vpc` and `drape_lpal_inv_vpcb`), the CMOS inverter `drape_inv_1`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`. Every cell is routed on GatPoly and Metal1 only, and every signal pin offers two Via1 landings on the block's 0.48 um Metal2 grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges. The LPAL AND2 and XOR2 have sized schematics in `cells/` that the circuit benches simulate, and drape does not draw them yet. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
 
 ## Requirements
 
@@ -32,7 +32,7 @@ make check
 
 `make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell). It then places and routes the `allcells` block with OpenROAD into `build/block/allcells/`, as `doc/blocks.rst` describes.
 
-`make check` runs the Catch2 unit tests through ctest and the Python unit tests of `tools/`, each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), then the circuit benches (`make bench`, described in `doc/cells.rst`), and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when any of them fails.
+`make check` runs the Catch2 unit tests through ctest, one test per core, and the Python unit tests of `tools/`, each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), then the circuit benches (`make bench`, described in `doc/cells.rst`), and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when any of them fails.
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list.
 
