@@ -4,6 +4,7 @@
 #include <string>
 
 #include "draw/access.h"
+#include "kit.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -12,11 +13,6 @@
 using namespace drape;
 
 namespace {
-
-std::string kitRoot() {
-  const char *root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
-}
 
 // A 3-site cell whose pin A spans the landings at 0.48 and 0.96 um on track 6
 Drawn pinCell() {

@@ -13,6 +13,7 @@
 
 #include "draw/draw.h"
 #include "template/template.h"
+#include "kit.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -25,11 +26,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const fs::path kSource = DRAPE_SOURCE_DIR;
-
-std::string kitRoot() {
-  const char *root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
-}
 
 // Run directory in the build tree, one per test case
 fs::path runDirectory(const std::string &name) {

@@ -5,6 +5,7 @@
 
 #include "cell.h"
 #include "template/template.h"
+#include "kit.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -15,11 +16,6 @@ using namespace drape;
 namespace {
 
 const std::string kSource = DRAPE_SOURCE_DIR;
-
-std::string kitRoot() {
-  const char *root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
-}
 
 Finger finger(DeviceType type, const std::string &source, const std::string &gate, const std::string &drain, int slot,
               int64_t width = 300) {

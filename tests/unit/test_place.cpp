@@ -7,6 +7,7 @@
 
 #include "place/place.h"
 #include "template/template.h"
+#include "kit.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -17,11 +18,6 @@ using namespace drape;
 namespace {
 
 const std::string kSource = DRAPE_SOURCE_DIR;
-
-std::string kitRoot() {
-  const char *root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
-}
 
 std::vector<std::pair<int, bool>> placementOf(const CellContext &cell) {
   std::vector<std::pair<int, bool>> placement;

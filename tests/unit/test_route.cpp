@@ -12,6 +12,7 @@
 #include "place/place.h"
 #include "route/route.h"
 #include "template/template.h"
+#include "kit.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -23,12 +24,7 @@ namespace {
 
 const std::string kSource = DRAPE_SOURCE_DIR;
 
-std::string kitRoot() {
-  const char *root = std::getenv("PDK_ROOT");
-  return std::string(root && *root ? root : "/opt/pdk") + "/ihp-sg13g2";
-}
-
-// The probe of the PAL core behind a PMOS mode switch, placed by hand as the landed drape placed it.
+// The probe of the PAL core behind a PMOS mode switch, in the placement that the landed drape chose.
 // In the NMOS row VSS|A|Y|A_N|PCI|A|Y_N|A_N|VSS the gates of XNY and XNN sit between gates of the
 // other input.
 struct LandedProbe {
