@@ -121,7 +121,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - drape routes on GatPoly and Metal1 only. Its grid has Metal1 and GatPoly nodes on every column, so a net can cross another in poly.
      - ``metal2_shapes`` in each drape report and the drawing benchmark of the drape page, which show 0 for every cell.
-     - built. The Metal2 strip stage of the placement loop is not built, because no library cell needs it
+     - built. The Metal2 strip stage of the placement loop exists as the last resort, and no library cell reaches it
    * - T3
      - ``drape_pal_inv_vpcb`` pin A_N had no legal Via1 landing, because two Metal2 strips of other nets passed it 0.31 um apart where a Via1 with its Metal2 enclosure and spacing needs about 0.62 um.
      - high
@@ -145,7 +145,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - Every placement that is not routed gets a cut that only records that it was tried. The report keeps each attempt's status, and a Metal2 stage follows the Metal1 attempts.
      - The report of every drawn cell lists each attempt with its stages.
-     - built for Metal1: negotiation probes each placement (``UNROUTED`` proves nothing, like UNKNOWN), and where none is routed CP-SAT decides on the first placement with its full limit. Catch2 cases drive the loop with a probe that never routes and check that each later placement is no twin of an earlier one. The Metal2 stage is not built, because no library cell has needed it (see the section on drawing the LPAL inverter below)
+     - built for Metal1: negotiation probes each placement (``UNROUTED`` proves nothing, like UNKNOWN), and where none is routed CP-SAT decides on the first placement with its full limit. Catch2 cases drive the loop with a probe that never routes and check that each later placement is no twin of an earlier one. A last stage with Metal2 strips follows when the Metal1 stages end undecided or infeasible. No library cell reaches it, and a Catch2 case routes the first LPAL probe with it (finding 17)
    * - 11
      - A no-good cut left the symmetric twins of a placement, so K attempts tested at most K/4 distinct placements of the PAL inverter.
      - medium
@@ -221,7 +221,7 @@ The landed drape could not draw an LPAL cell. These findings come from probes of
      - high
      - Poly in line with a neighbouring finger's gate, where the two fingers form one diffusion and the neighbour's Activ spans this one's height, is no longer forbidden next to that Activ.
      - Catch2 case on the probe in the landed placement (``tests/cases/netlist/lpal_inv_pmos_head_05.spice``): every gate keeps at least three GatPoly nodes. It fails with the old rule, which leaves one node to the gates of XNY, XNN, XPY and XPN.
-     - built. The probe as a whole still does not route on GatPoly and Metal1 in that placement, nor with the placement loop in 8 sites. It stays as a listed miss with a row on the pending list. The library's LPAL inverter (transmission gate, 0.8 um pair and pass, four-device stacks) is drawn
+     - built. The probe as a whole still does not route on GatPoly and Metal1 in that placement, nor with the placement loop in 8 sites. It stays as a listed miss with a row on the pending list. With the Metal2 stage it routes in 8 sites in that placement (Catch2 case). The library's LPAL inverter (transmission gate, 0.8 um pair and pass, four-device stacks) is drawn on GatPoly and Metal1
    * - 18
      - Negotiation reported the LPAL inverter routed where CP-SAT's ``route.find`` stage, started from that routing, ended UNKNOWN after its full 150 units. The routing broke two rules of the CP-SAT model. A bridge added for one close pair brought shapes with close pairs of their own, which were never bridged, and a bridge could be a second pin place of the port, whose pin must be one shape.
      - high

@@ -104,9 +104,16 @@ int runDrape(const Options &options) {
         });
         cell.fingers = loop.fingers;
         cell.slots = loop.slots;
-        int bestAttempt = loop.attempt;
+        int bestAttempt = loop.attempt > 0 ? loop.attempt : 1;
         stage = "route";
-        routed = routeCell(cell, bestAttempt, false);
+        try {
+          routed = routeCell(cell, bestAttempt, false);
+        } catch (const StageError &error) {
+          // the last stage may add Metal2 strips; its report keeps the Metal1 stage's status beside it
+          std::fprintf(stderr, "drape: %s: GatPoly and Metal1 ended %s, trying Metal2 strips\n", options.cell.c_str(),
+                       error.report.status.c_str());
+          routed = routeCell(cell, bestAttempt, false, true);
+        }
       }
     } catch (const StageError &) {
       history = cell.stages;

@@ -23,8 +23,8 @@ using grid::Terminal;
 
 class Router {
 public:
-  Router(CellContext &cell, int attempt, bool probe)
-      : cell_(cell), r_(cell.rules), t_(cell.tmpl), f_(cell.frame), attempt_(attempt), probe_(probe) {}
+  Router(CellContext &cell, int attempt, bool probe, bool metal2 = false)
+      : cell_(cell), r_(cell.rules), t_(cell.tmpl), f_(cell.frame), attempt_(attempt), probe_(probe), metal2_(metal2) {}
   Routed run();
   int gateNodes(int finger);
 
@@ -51,7 +51,9 @@ private:
   int64_t layerSpace(Lay lay) const;
 
   void prepare();
+  std::string stageName(const std::string &name) const { return metal2_ ? name + ".metal2" : name; }
   void buildDevices();
+  void buildMetal2();
   void buildGrid();
   void buildPins();
   void sizeOptions();
@@ -67,6 +69,7 @@ private:
   const Frame &f_;
   int attempt_ = 0;
   bool probe_ = false;
+  bool metal2_ = false;
   std::map<std::string, int> netIds_;
   std::vector<std::string> netNames_;
   std::vector<Element> elements_;
@@ -317,6 +320,76 @@ void Router::buildGrid() {
     }
 }
 
+// Vertical Metal2 strips on the block's Metal2 grid, for the last stage only, each landing by a Via1 on
+// the Metal1 node of the nearest column
+void Router::buildMetal2() {
+  int64_t grid = r_.grid();
+  int64_t width = r_.length("Mn_a");
+  int64_t tall = std::max(width, ceilTo((r_.area("Mn_d") + width - 1) / width, grid));
+  int64_t via = r_.length("V1_a");
+  int top = t_.topTrack();
+  int64_t widest = optionWidth_.back();
+  for (int64_t k = 0;; ++k) {
+    int64_t x = t_.metal2Offset + k * t_.metal2Pitch;
+    if (x + upperHalf(tall, grid) + r_.length("Mn_b") > widest)
+      break;
+    if (x - lowerHalf(width, grid) < r_.length("Mn_b"))
+      continue;
+
+    // nodes tall enough for the minimum area, joined upwards
+    std::vector<int> nodes;
+    for (int track = 0; track <= top; ++track) {
+      Element element;
+      element.kind = Kind::Node;
+      element.layer = Lay::Metal2;
+      element.column = int(k);
+      element.track = track;
+      element.shapes.push_back({Lay::Metal2, centred(x, y(track), width, tall, grid), ""});
+      nodes.push_back(add(element));
+    }
+    for (int track = 0; track < top; ++track) {
+      Element edge;
+      edge.kind = Kind::Edge;
+      edge.layer = Lay::Metal2;
+      edge.from = nodes[size_t(track)];
+      edge.to = nodes[size_t(track) + 1];
+      edge.column = int(k);
+      edge.track = track;
+      int64_t left = x - lowerHalf(width, grid);
+      edge.shapes.push_back({Lay::Metal2, {left, y(track), left + width, y(track + 1)}, ""});
+      edge.cost = 60;
+      add(edge);
+    }
+
+    // a Via1 with its Metal1 bar out to the nearest column's node
+    int nearest = 0;
+    for (int column = 0; column < columns_; ++column)
+      if (std::llabs(x - this->x(column)) < std::llabs(x - this->x(nearest)))
+        nearest = column;
+    for (int track = 1; track < top; ++track) {
+      auto metal = nodeAt_.find({int(Lay::Metal1), nearest, track});
+      if (metal == nodeAt_.end())
+        continue;
+      int64_t m1 = r_.length("M1_a"), column = this->x(nearest);
+      int64_t low = std::min(column - lowerHalf(m1, grid), x - lowerHalf(via, grid) - r_.length("V1_c1"));
+      int64_t high = std::max(column + upperHalf(m1, grid), x + upperHalf(via, grid) + r_.length("V1_c1"));
+      int64_t bar = std::max(m1, via + 2 * r_.length("V1_c"));
+      int64_t bottom = y(track) - lowerHalf(bar, grid);
+      Element link;
+      link.kind = Kind::Contact;
+      link.layer = Lay::Via1;
+      link.from = metal->second;
+      link.to = nodes[size_t(track)];
+      link.column = nearest;
+      link.track = track;
+      link.shapes = {{Lay::Via1, centred(x, y(track), via, via, grid), ""},
+                     {Lay::Metal1, {low, bottom, high, bottom + bar}, ""}};
+      link.cost = 40;
+      add(link);
+    }
+  }
+}
+
 void Router::buildPins() {
   int64_t tall = std::max(r_.length("M1_a"), r_.length("V1_a") + 2 * r_.length("V1_c"));
   int64_t reach = upperHalf(r_.length("V1_a"), r_.grid()) + r_.length("V1_c1");
@@ -432,8 +505,8 @@ void Router::relate() {
         for (const auto &sb : eb.shapes) {
           if (sa.lay == sb.lay) {
             int64_t space = layerSpace(sa.lay);
-            // contacts never merge into a bar, and no bridge mends their space
-            if (sa.lay == Lay::Cont && (overlaps(sa.rect, sb.rect) || gapSquared(sa.rect, sb.rect) < space * space))
+            // contacts and vias never merge into a bar, and no bridge mends their space
+            if ((sa.lay == Lay::Cont || sa.lay == Lay::Via1) && (overlaps(sa.rect, sb.rect) || gapSquared(sa.rect, sb.rect) < space * space))
               cross = true;
             else if (touches(sa.rect, sb.rect))
               touch = true;
@@ -654,7 +727,7 @@ Routed Router::solve() {
 
   // negotiate a routing first; a probe ends here with the width it reached
   StageReport negotiation;
-  negotiation.name = "route.negotiate";
+  negotiation.name = stageName("route.negotiate");
   negotiation.attempt = attempt_;
   auto start = std::chrono::steady_clock::now();
   grid::Graph graph{elements_, relations_, terminals_, pinChoices_, live, accessNodes};
@@ -948,7 +1021,7 @@ Routed Router::solve() {
   try {
     SolverSettings finding = cell_.solver;
     finding.deterministicTime = cell_.solver.findDeterministicTime;
-    found = solveStage(model, finding, "route.find", findReport, StageSearch{0, false});
+    found = solveStage(model, finding, stageName("route.find"), findReport, StageSearch{0, false});
   } catch (StageError &error) {
     error.report.attempt = attempt_;
     cell_.stages.push_back(error.report);
@@ -958,7 +1031,7 @@ Routed Router::solve() {
         if (var.index() == variable)
           blamed[net];
     std::string nets = blamed.empty() ? "nets " + netList(terminalsOf) : "nets that cannot all connect: " + netList(blamed);
-    throw StageError("stage route.find ended " + error.report.status + " within " +
+    throw StageError("stage " + stageName("route.find") + " ended " + error.report.status + " within " +
                          std::to_string(baseSites_ + int(optionWidth_.size()) - 1) + " sites; " + nets,
                      error.report);
   }
@@ -981,11 +1054,12 @@ Routed Router::solve() {
   StageReport report;
   CpSolverResponse response;
   try {
-    response = solveStage(model, cell_.solver, "route", report, StageSearch{-1, true});
+    response = solveStage(model, cell_.solver, stageName("route"), report, StageSearch{-1, true});
   } catch (StageError &error) {
     error.report.attempt = attempt_;
     cell_.stages.push_back(error.report);
-    throw StageError("stage route ended " + error.report.status + " from the routing that stage route.find had found",
+    throw StageError("stage " + stageName("route") + " ended " + error.report.status + " from the routing that stage " +
+                         stageName("route.find") + " had found",
                      error.report);
   }
   report.siteWeight = costBound;
@@ -1110,6 +1184,8 @@ void Router::prepare() {
   }
 
   buildGrid();
+  if (metal2_)
+    buildMetal2();
   buildPins();
   sizeOptions();
   relate();
@@ -1118,9 +1194,9 @@ void Router::prepare() {
 
 } // namespace
 
-Routed routeCell(CellContext &cell, int attempt, bool probe) {
+Routed routeCell(CellContext &cell, int attempt, bool probe, bool metal2) {
   cell.frame.compactedX = compactColumns(cell);
-  Router router(cell, attempt, probe);
+  Router router(cell, attempt, probe, metal2);
   return router.run();
 }
 

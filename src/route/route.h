@@ -30,7 +30,8 @@ struct Routed {
 
 // Place device shapes, then route every net on the grid: negotiation first, then one CP-SAT
 // model started from its routing. A probe stops with UnroutedError where negotiation fails.
-Routed routeCell(CellContext &cell, int attempt, bool probe);
+// The last stage of the loop also offers vertical Metal2 strips on the block's Metal2 grid.
+Routed routeCell(CellContext &cell, int attempt, bool probe, bool metal2 = false);
 
 // GatPoly grid nodes left to a finger's gate after the rule relations, for tests of the routing graph
 int gateExits(CellContext &cell, int finger);

@@ -126,3 +126,15 @@ TEST_CASE("no two contacts of the routed PAL inverter come closer than Cnt_b", "
   std::printf("route: %d contact pairs closer than Cnt_b\n", closer);
   CHECK(closer == 0);
 }
+
+TEST_CASE("the first LPAL probe routes with Metal2 strips in the landed placement", "[route]") {
+  LandedProbe probe;
+  std::printf("route: routing the probe placement with Metal2 strips, 30 unit find limit\n");
+  Routed routed;
+  REQUIRE_NOTHROW(routed = routeCell(probe.cell, 1, false, true));
+  int strips = 0;
+  for (const auto &shape : routed.shapes)
+    strips += shape.lay == Lay::Metal2;
+  std::printf("route: routed in %d sites with %d Metal2 shapes\n", routed.sites, strips);
+  CHECK(strips > 0);
+}
