@@ -331,7 +331,7 @@ void Router::buildMetal2() {
   int64_t widest = optionWidth_.back();
   for (int64_t k = 0;; ++k) {
     int64_t x = t_.metal2Offset + k * t_.metal2Pitch;
-    if (x + upperHalf(tall, grid) + r_.length("Mn_b") > widest)
+    if (x + upperHalf(width, grid) + r_.length("Mn_b") > widest)
       break;
     if (x - lowerHalf(width, grid) < r_.length("Mn_b"))
       continue;
