@@ -163,7 +163,7 @@ Placement and routing run in turn. The placement model proposes its best placeme
 
 Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement is routed in as few sites as the least device extent of any placement routed so far. The extent differs between placements of one slot count, because of the compaction described under `Cell frame`_. The template's ``attempts`` caps the number of placements probed. When no probe routes, CP-SAT decides on the first placement with its full work limit, so an undecided cell still ends with a solver status. A probe that is not routed is reported as ``UNROUTED``, which proves nothing about the placement, and only a CP-SAT stage can report a placement ``INFEASIBLE``. An ``UNKNOWN`` stage is never reported as infeasible.
 
-When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is ``Mn_a`` wide and tall enough for ``Mn_d``, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. A Metal2 step costs 60 and a Via1 40, against 2 to 6 for a GatPoly or Metal1 step, so the solver takes Metal2 only where it must. The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` counts the Metal2 in the cell. No library cell reaches this stage. A cell that does is kept on the pending list with a ``route:`` row for each strip, because every strip takes a Metal2 track from the block router.
+When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. A Metal2 step costs 60 and a Via1 40, against 2 to 6 for a GatPoly or Metal1 step, so the solver takes Metal2 only where it must. The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` counts the Metal2 in the cell. No library cell reaches this stage. A cell that does is kept on the pending list with a ``route:`` row for each strip, because every strip takes a Metal2 track from the block router.
 
 Routing
 -------

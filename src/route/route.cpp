@@ -324,9 +324,9 @@ void Router::buildGrid() {
 // the Metal1 node of the nearest column
 void Router::buildMetal2() {
   int64_t grid = r_.grid();
-  int64_t width = r_.length("Mn_a");
-  int64_t tall = std::max(width, ceilTo((r_.area("Mn_d") + width - 1) / width, grid));
   int64_t via = r_.length("V1_a");
+  int64_t width = std::max(r_.length("Mn_a"), via + 2 * r_.length("Mn_c"));
+  int64_t tall = std::max({width, via + 2 * r_.length("Vn_c1"), ceilTo((r_.area("Mn_d") + width - 1) / width, grid)});
   int top = t_.topTrack();
   int64_t widest = optionWidth_.back();
   for (int64_t k = 0;; ++k) {
