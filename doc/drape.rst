@@ -163,7 +163,7 @@ Placement and routing run in turn. The placement model proposes its best placeme
 
 Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement is routed in as few sites as the least device extent of any placement routed so far. The extent differs between placements of one slot count, because of the compaction described under `Cell frame`_. The template's ``attempts`` caps the number of placements probed. When no probe routes, CP-SAT decides on the first placement with its full work limit, so an undecided cell still ends with a solver status. A probe that is not routed is reported as ``UNROUTED``, which proves nothing about the placement, and only a CP-SAT stage can report a placement ``INFEASIBLE``. An ``UNKNOWN`` stage is never reported as infeasible.
 
-When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. A Metal2 step costs 60 and a Via1 40, against 2 to 6 for a GatPoly or Metal1 step, so the solver takes Metal2 only where it must. The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` counts the Metal2 in the cell. No library cell reaches this stage. A cell that does is kept on the pending list with a ``route:`` row for each strip, because every strip takes a Metal2 track from the block router.
+When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. The Metal2 and Via1 costs of the template's ``[costs]`` section (see `Routing costs`_) keep these candidates for where nothing else routes. The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` counts the Metal2 in the cell. No library cell reaches this stage. A cell that does is kept on the pending list with a ``route:`` row for each strip, because every strip takes a Metal2 track from the block router.
 
 Routing
 -------
@@ -179,7 +179,7 @@ Pairs of candidates are related by their drawn shapes:
 
 Each signal pin is a horizontal Metal1 bar on a signal track, as tall as the Metal1 enclosure of a Via1 (``V1_a`` and twice ``V1_c``). It spans two landings on the block's Metal2 grid (multiples of 0.48 um from the cell's origin) and reaches ``V1_c1`` beyond each, so a Via1 lands on either end inside the bar. A clock port's pin can only lie on the track of its phase, and no other pin lies on track 5 or 7. Because the bar is a candidate like any other, the relations keep both landings ``M1_b`` from every other net, and no other net's Metal1 crosses the bar.
 
-The router first negotiates a routing, as PathFinder does for FPGAs. Each net in turn is grown as a tree from its first terminal to the nearest terminal not yet reached, by a shortest-path search whose cost for a candidate rises with the other nets that claim it or a candidate in conflict with it, and with a history of past conflicts. A lone Metal1 node gets a wire of its own and two close shapes of one net get their bridge. A bridge can bring close shapes or lone nodes of its own, so both steps repeat until the net stops growing, at most 8 times. A pin place never serves as a bridge, because a port has exactly one pin shape. The nets are routed again until no conflict is left or the template's ``rounds`` are spent, at each width in turn. Negotiation takes well under a second per placement.
+The router first negotiates a routing, as PathFinder does for FPGAs. Each net in turn is grown as a tree from its first terminal to the nearest terminal not yet reached, by a shortest-path search whose cost for a candidate rises with the other nets that claim it or a candidate in conflict with it, and with a history of past conflicts. A lone Metal1 node gets a wire of its own and two close shapes of one net get their bridge. A bridge can bring close shapes or lone nodes of its own, so both steps repeat until the net stops growing, at most ``passes`` times (see `Routing costs`_). A pin place never serves as a bridge, because a port has exactly one pin shape. The nets are routed again until no conflict is left or the template's ``rounds`` are spent, at each width in turn. Negotiation takes well under a second per placement.
 
 The negotiated routing is then handed whole to a CP-SAT model as a hint, flows included. In that model each candidate carries at most one net, and each net is a single-commodity flow from its first terminal to the others, so every terminal is joined to the first through candidates of that net. A Metal1 node must be used with a wire or a pin unless it only lands on a fixed Metal1 shape that already meets ``M1_d``. The cell width is chosen inside the model, from the devices' own extent up to the number of extra sites given in the template. The model is solved twice:
 
@@ -223,6 +223,45 @@ Every CP-SAT model runs with one worker, a fixed seed and a limit on determinist
      - placements probed at most
 
 ``--deterministic-time`` overrides both limits.
+
+Routing costs
+~~~~~~~~~~~~~
+
+The template's ``[costs]`` section holds the cost of every routing candidate and the constants of the negotiation. Both the negotiation and the ``route`` stage read the same costs, so a change here moves the drawn wiring and must be followed by ``make views``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - key
+     - value
+     - meaning
+   * - ``metal1_across``, ``metal1_along``
+     - 2, 4
+     - a Metal1 step to the next column and to the next track
+   * - ``poly_across``, ``poly_along``
+     - 4, 6
+     - a GatPoly step to the next column and to the next track
+   * - ``poly_stub``
+     - 6
+     - GatPoly from a gate end out to the next track
+   * - ``poly_contact``
+     - 8
+     - a poly contact with its Metal1 pad
+   * - ``metal2``, ``via1``
+     - 60, 40
+     - a Metal2 strip step and a Via1 with its Metal1 bar, offered in the last stage only
+   * - ``passes``
+     - 8
+     - rounds of lone-node support and bridging for one net in one negotiation iteration
+   * - ``pressure``, ``growth``, ``pressure_limit``
+     - 0.5, 1.5, 1000
+     - weight of other nets' present claims in the first iteration, its factor after each iteration, and its cap
+   * - ``history``
+     - 1
+     - added to a candidate's history cost at each conflict on it
+
+Every cost must be a positive whole number and ``growth`` at least 1. The Metal2 and Via1 costs are an order above the rest, so that the solver takes Metal2 only where it must.
 
 Drawing
 -------

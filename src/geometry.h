@@ -61,6 +61,6 @@ inline int64_t ceilTo(int64_t value, int64_t step) {
 }
 
 // True when the union of the rectangles has no gap or notch narrower than space
-bool unionIsClean(const std::vector<Rect> &rects, int64_t space, int64_t grid);
+bool unionIsClean(const std::vector<Rect> &rects, int64_t space);
 
 } // namespace drape

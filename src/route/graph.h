@@ -1,7 +1,10 @@
 // Routing graph
 #pragma once
 
+#include <map>
 #include <set>
+#include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
@@ -50,6 +53,44 @@ struct Graph {
   const std::set<int> &standAlone;  // Metal1 nodes that need no wire of their own
 };
 
+// Candidate grid of one placement over its width window, with rule relations and terminals
+struct Grid {
+  std::vector<Element> elements;
+  std::vector<Relation> relations;
+  std::vector<Terminal> terminals;
+  std::vector<PinChoice> pinChoices;
+  std::vector<std::string> netNames;
+  std::map<std::string, int> netIds;
+  std::map<std::tuple<int, int, int>, int> nodeAt;  // (layer, column, track)
+  std::vector<std::pair<int, int>> gates;  // fixed gate element, column
+  std::vector<int> activs;                 // fixed Activ elements, one per finger
+  int columns = 0;
+  int baseSites = 0;
+  std::vector<int64_t> optionWidth;
+  std::vector<bool> live;
+  std::set<int> standAlone;
+
+  int netIndex(const std::string &net);
+  int add(Element element);
+  int find(Lay layer, int column, int track) const;
+  Graph view() const { return {elements, relations, terminals, pinChoices, live, standAlone}; }
+};
+
+// Space that a shape keeps from the cell sides and from other nets on its layer
+int64_t sideSpace(const Rules &rules, Lay lay);
+
+// Device shapes, rails, grid nodes and links, Metal2 strips on request, pin places and width options
+Grid buildCandidates(const CellContext &cell, bool metal2);
+
+// Relations between candidates by their drawn shapes; drops candidates that no routing may use
+void relateCandidates(const Rules &rules, Grid &grid);
+
+// Terminals of every routed net with the grid nodes that reach them
+void findTerminals(Grid &grid);
+
+// Candidates the model keeps, and the Metal1 nodes that may stand alone on a large fixed shape
+void markLive(const Rules &rules, Grid &grid);
+
 struct Negotiation {
   bool routed = false;
   int option = 0;
@@ -58,6 +99,6 @@ struct Negotiation {
 };
 
 // Route every net by negotiated congestion, trying each width option from the narrowest
-Negotiation negotiate(const Graph &graph, int options, int iterations);
+Negotiation negotiate(const Graph &graph, int options, int iterations, const Costs &costs);
 
 } // namespace drape::grid

@@ -11,7 +11,6 @@ namespace drape::grid {
 namespace {
 
 constexpr double kUnreached = std::numeric_limits<double>::infinity();
-constexpr int kFinishPasses = 8;  // rounds of support and bridging for one net
 
 struct Partner {
   int element;
@@ -21,7 +20,7 @@ struct Partner {
 
 class Negotiator {
 public:
-  explicit Negotiator(const Graph &graph);
+  Negotiator(const Graph &graph, const Costs &costs);
   bool run(int option, int iterations, int &spent);
   std::vector<int> assignment() const;
 
@@ -39,6 +38,7 @@ private:
   int conflicts();
 
   const Graph &g_;
+  const Costs &costs_;
   int option_ = 0;
   double pressure_ = 0;
   std::vector<double> history_;
@@ -52,7 +52,7 @@ private:
   int netCount_ = 0;
 };
 
-Negotiator::Negotiator(const Graph &graph) : g_(graph) {
+Negotiator::Negotiator(const Graph &graph, const Costs &costs) : g_(graph), costs_(costs) {
   size_t count = g_.elements.size();
   history_.assign(count, 0);
   users_.assign(count, {});
@@ -303,7 +303,7 @@ bool Negotiator::supportLoneNodes(int net) {
     }
     if (best < 0) {
       clean = false;
-      history_[node] += 1;
+      history_[node] += costs_.history;
       continue;
     }
     use(best, net);
@@ -359,7 +359,7 @@ bool Negotiator::bridgeCloseShapes(int net) {
         continue;
       if (!bridge(g_.relations[size_t(partner.relation)], net)) {
         clean = false;
-        history_[e] += 1;
+        history_[e] += costs_.history;
       }
     }
   }
@@ -372,7 +372,7 @@ int Negotiator::conflicts() {
     for (int net : users_[e])
       if (present(int(e), net) > 0) {
         ++count;
-        history_[e] += 1;
+        history_[e] += costs_.history;
       }
   return count;
 }
@@ -382,7 +382,7 @@ bool Negotiator::run(int option, int iterations, int &spent) {
   std::fill(history_.begin(), history_.end(), 0.0);
   for (int net = 0; net < netCount_; ++net)
     ripUp(net);
-  pressure_ = 0.5;
+  pressure_ = costs_.pressure;
   for (int iteration = 0; iteration < iterations; ++iteration) {
     ++spent;
     bool complete = true;
@@ -400,7 +400,7 @@ bool Negotiator::run(int option, int iterations, int &spent) {
     for (const auto &[net, list] : terminalsOf_) {
       bool supported = true, bridged = true;
       size_t before = 0;
-      for (int pass = 0; pass < kFinishPasses && usage_[net].size() != before; ++pass) {
+      for (int pass = 0; pass < costs_.passes && usage_[net].size() != before; ++pass) {
         before = usage_[net].size();
         supported = supportLoneNodes(net);
         bridged = bridgeCloseShapes(net);
@@ -409,7 +409,7 @@ bool Negotiator::run(int option, int iterations, int &spent) {
     }
     if (conflicts() == 0 && clean)
       return true;
-    pressure_ = std::min(pressure_ * 1.5, 1000.0);
+    pressure_ = std::min(pressure_ * costs_.growth, costs_.pressureLimit);
   }
   return false;
 }
@@ -424,9 +424,9 @@ std::vector<int> Negotiator::assignment() const {
 
 } // namespace
 
-Negotiation negotiate(const Graph &graph, int options, int iterations) {
+Negotiation negotiate(const Graph &graph, int options, int iterations, const Costs &costs) {
   Negotiation result;
-  Negotiator negotiator(graph);
+  Negotiator negotiator(graph, costs);
   for (int option = 0; option < options; ++option) {
     if (negotiator.run(option, iterations, result.iterations)) {
       result.routed = true;

@@ -18,6 +18,8 @@ const std::map<std::string, std::set<std::string>> kKeys = {
     {"rows", {"nmos_below_track", "pmos_above_track", "nwell_from"}},
     {"metal2", {"pitch", "offset"}},
     {"solver", {"seed", "deterministic_time", "find_deterministic_time", "extra_sites", "rounds", "attempts"}},
+    {"costs", {"metal1_across", "metal1_along", "poly_across", "poly_along", "poly_stub", "poly_contact", "metal2",
+               "via1", "passes", "pressure", "growth", "pressure_limit", "history"}},
 };
 
 } // namespace
@@ -59,6 +61,18 @@ Template readTemplate(const std::string &path) {
       throw TemplateError("template " + path + ": " + section + "." + key + " is not a whole number");
     return int(*value);
   };
+  auto positive = [&](const char *section, const char *key) {
+    auto value = table[section][key].value<double>();
+    if (!value || !std::isfinite(*value) || *value <= 0)
+      throw TemplateError("template " + path + ": " + section + "." + key + " must be a positive number");
+    return *value;
+  };
+  auto cost = [&](const char *key) {
+    int value = integer("costs", key);
+    if (value <= 0)
+      throw TemplateError("template " + path + ": costs." + key + " must be positive");
+    return value;
+  };
 
   Template result;
   result.siteName = table["site"]["name"].value_or(std::string());
@@ -86,6 +100,23 @@ Template readTemplate(const std::string &path) {
   result.extraSites = integer("solver", "extra_sites");
   result.routeRounds = integer("solver", "rounds");
   result.attempts = integer("solver", "attempts");
+
+  Costs &costs = result.costs;
+  costs.metal1Across = cost("metal1_across");
+  costs.metal1Along = cost("metal1_along");
+  costs.polyAcross = cost("poly_across");
+  costs.polyAlong = cost("poly_along");
+  costs.polyStub = cost("poly_stub");
+  costs.polyContact = cost("poly_contact");
+  costs.metal2 = cost("metal2");
+  costs.via1 = cost("via1");
+  costs.passes = cost("passes");
+  costs.pressure = positive("costs", "pressure");
+  costs.growth = positive("costs", "growth");
+  costs.pressureLimit = positive("costs", "pressure_limit");
+  costs.history = positive("costs", "history");
+  if (costs.growth < 1)
+    throw TemplateError("template " + path + ": costs.growth must be at least 1");
 
   // check the track roles
   if (result.siteHeight != result.trackPitch * (result.vddTrack - result.vssTrack) || result.vssTrack != 0)

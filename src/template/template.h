@@ -12,6 +12,18 @@ struct TemplateError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// Routing costs of each candidate step and the negotiation's constants
+struct Costs {
+  int metal1Across = 0, metal1Along = 0;  // Metal1 step to the next column and to the next track
+  int polyAcross = 0, polyAlong = 0;
+  int polyStub = 0;     // poly from a gate end out to the next track
+  int polyContact = 0;  // poly contact with its Metal1 pad
+  int metal2 = 0, via1 = 0;
+  int passes = 0;  // rounds of support and bridging for one net
+  double pressure = 0, growth = 0, pressureLimit = 0;  // present-congestion weight, its growth and cap
+  double history = 0;  // added to a candidate's history at each conflict
+};
+
 struct Template {
   std::string siteName;
   int64_t siteWidth = 0, siteHeight = 0;
@@ -28,6 +40,7 @@ struct Template {
   int extraSites = 0;
   int routeRounds = 0;  // negotiation iterations for each width
   int attempts = 0;     // placements tried before the solver alone decides
+  Costs costs;
 
   int64_t trackY(int track) const { return track * trackPitch; }
   int topTrack() const { return vddTrack; }

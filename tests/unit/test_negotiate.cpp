@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "route/graph.h"
+#include "template/template.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -50,7 +51,8 @@ struct Path {
   Negotiation run() {
     live.assign(elements.size(), true);
     Graph graph{elements, relations, terminals, pinChoices, live, standAlone};
-    Negotiation result = negotiate(graph, 1, 20);
+    Template tmpl = readTemplate(std::string(DRAPE_SOURCE_DIR) + "/template/drape.toml");
+    Negotiation result = negotiate(graph, 1, 20, tmpl.costs);
     std::printf("negotiate: %s after %d iterations\n", result.routed ? "routed" : "not routed", result.iterations);
     return result;
   }
