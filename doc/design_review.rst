@@ -247,3 +247,45 @@ The landed drape could not draw an LPAL cell. These findings come from probes of
      - Catch2 case that routes the first placement of ``drape_pal_inv_vpcb`` and finds no two contacts closer than ``Cnt_b``. It finds 3 such pairs without the rule.
      - built
 
+
+Review of the second release and the landed circuit changes
+-----------------------------------------------------------
+
+The plan was then brought in line with the landed circuits (four-device discharge stacks, and a transmission-gate mode switch with MODE_N), its budgets were restated, and a section for the second release was added. That section brings the sequential LPAL cells ``drape_lpal_latn`` and ``drape_lpal_lat`` with one CLK pin, the ``pipe4`` block, the pipeline study and OpenSTA on ``pipe4``. The changed plan went, with the specification, to a reviewer who had no part in it. The reviewer's 12-gate chain of sequential sections, built from the committed schematics with CLK on the first gate of each mode switch and an inverter on the second, had no wrong rail and lost no held output at tt 25 °C with 5 fF, at ff 125 °C with 1 and 5 fF, at ss -40 °C with 5 fF and 0.1 pF, and with CLK 5 ns early or late at ff 125 °C with 1 fF. The data advanced one stage per CLK period. The review found the four faults below, and the plan was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 20 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 22
+     - The landed AND2 and XOR2 mix their inputs in the discharge stacks. The XOR2 has one device on B above three on A, and the AND2's Y_N stack is A, B, A, B. With A held high, three devices are simply on and the stack acts as one device on B, which is the failure of finding 12. A chain of inverters alternating with the two-input cell, with A at VDD, at ff, 1.32 V, 125 °C and 2 fF, gets 91 of 178 evaluations wrong in the XOR2 and 48 of 178 in the AND2. The inverter-only chain and the XOR2 chain with A pulsed have none. A static input comes from a held operand of another section or from a constant.
+     - high
+     - A library rule instead of longer stacks, because a static level on a power-clocked input is a wiring fault in adiabatic logic, where every gate's inputs come from the gate level before it. A power-clocked data input is driven only by a power-clocked output of the phase before or by a block pin, never by a tie cell or a static net. A constant is made as the preceding phase's clock on the true rail and VSS on the false rail. The block flow checks the rule on every netlist. Four devices on every input of each path would also serve, but would take the XOR2 from 20 to about 40 devices.
+     - The block flow's netlist check, which must refuse a planted tie on an LPAL input, and the static-input case kept in the gate bench as a listed miss. Both come with the issue "Library rules and repairs: one cell list, dense blocks, the power-clocked input rule and LPAL standby at light load".
+     - not built yet. The block flow has no check of the rule, and ``bench/gates.py`` has no static-input case
+   * - 23
+     - Each sequential gate captures at its own PC peak, 25 to 75 ns before the CLK edge that ends its section, and at that edge its inputs are at 0 V on both rails. With a Liberty file made for the case, whose setup and hold are taken against CLK, two ``latn`` cells (VPC into VPCB) with a PC-to-output delay of 40 ns, longer than the 25 ns quarter period, get a setup slack of +9 ns from OpenSTA. The same file with its checks taken against PC reports -16 ns.
+     - high
+     - Setup and hold of the data inputs are taken against PC rising, and CLK is checked against PC as a window around the VPCB peak at which it must change. The STA test of ``pipe4`` gets a planted slow PC-to-output arc (a patch to a copy of the Liberty) that must make it fail.
+     - OpenSTA on ``pipe4`` with and without the planted slow arc, from the issue "The 4-stage pipeline pipe4: routed with one CLK tree and timed by OpenSTA". The checks against PC rising come with the issue "Liberty and Verilog for every drawn cell at three corners, with the swapped-rails fault".
+     - not built yet. The repository has no sequential cell, no ``pipe4`` block, no Liberty file and no STA run
+   * - 24
+     - The plan assumed 2 s per drawing unit, but the landed cells took 7.2 s per unit (670 s for 93 units) and the AND2 probe 4.6 s (1,184 s for about 260 units). At that rate 800 units take 61 CPU-minutes, or 31 minutes on 2 cores, and 20,000 characterisation points at 0.16 s take 53 CPU-minutes, or 27 minutes on 2 cores. With building, blocks and sign-off, CI would take 84 minutes. The AND2 alone in both phases takes about 520 units, and building the candidate grid once saves wall time but no units.
+     - high
+     - The budgets are restated from the measured rates. The library must stay under 300 units and each cell under 30, characterisation under 10,000 simulation points, and CI under 50 minutes on 2 cores. Units fall only with fewer or cheaper placements, or with a placement model that proves its bound sooner.
+     - The drawing benchmark on the drape page (units, wall time, width and bound of every cell, each cell under 30 units and the library under 300), from the issue "drape's cost per cell, decided stages and the routing code by phase". The point count that the characteriser prints, from the issue "Liberty and Verilog for every drawn cell at three corners, with the swapped-rails fault". The stage times that ``.ci/run`` prints on a clean clone.
+     - The drawing benchmark is built (``make benchmark``, ``tools/drawing_table.py``), and its last table has every cell under 30 units and 93.2 units in all. ``.ci/run`` prints each stage's time. The caps are not built yet, because the template still allows a cell more than 30 units (150 for the ``route.find`` stage alone). The characteriser and its point count are not built yet
+   * - 25
+     - Every flip-flop of the kit (the ``sg13g2_dfrbp``, ``dfrbpq``, ``sdfbbp``, ``sdfrbp`` and ``sdfrbpq`` cells) has ``clocked_on : "CLK"``, so the CMOS reference pipeline cannot be triggered on the falling CLK edge with kit cells as the plan wrote it. Its loads were not stated against the two rails of the LPAL pipeline.
+     - medium
+     - ``sg13g2_dfrbp_1`` is clocked through one ``sg13g2_inv_1`` with RESET_B tied high, and the flip-flops and the clock inverter are counted in its energy. Each single-rail main node carries 0.1 pF, and a second run uses 0.2 pF, the total of a dual-rail pair.
+     - The CMOS bench of the pipeline study, from the issue "Pipeline study: the LPAL, PAL and CMOS pipelines with Magic parasitics at three corners".
+     - not built yet. The repository has no pipeline study and no CMOS bench
+
+The review also corrected the plan's hold rule without a severity, because a section's third gate holds while its input, the second gate's held output, stays high, and the rule now reads that no input of a holding gate rises while it holds, a case that the hold bench is to cover (``bench/hold.sp`` holds only with every input low today).
