@@ -164,40 +164,82 @@ set row_dbu [$site getHeight]
 proc row_of {inst} {
   return [expr {round(double([lindex [$inst getLocation] 1] - [$::core_box yMin]) / $::row_dbu)}]
 }
-set by_master [dict create]
-foreach inst [$block getInsts] {
-  set name [[$inst getMaster] getName]
-  if {$name ne $tap_master && $name ni $fill_masters} {
-    dict lappend by_master $name $inst
+# Legalising after a move can push another instance of a master into a row of the same
+# orientation as its siblings, so the moves repeat, a fixed number of rounds at most.
+# Leftmost x from the given one at which a cell of this width meets no fixed cell in the row
+proc free_x {row x width} {
+  set moved 1
+  while {$moved} {
+    set moved 0
+    foreach other [$::block getInsts] {
+      if {[$other getPlacementStatus] ne "FIRM" || [row_of $other] != $row} {
+        continue
+      }
+      set left [lindex [$other getLocation] 0]
+      set right [expr {$left + [[$other getMaster] getWidth]}]
+      if {$x < $right && $x + $width > $left} {
+        set x $right
+        set moved 1
+      }
+    }
   }
+  if {$x + $width > [$::core_box xMax]} {
+    fail "no free place for a fixed cell in row $row"
+  }
+  return $x
 }
-set moved 0
-foreach name [lsort [dict keys $by_master]] {
-  set insts [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [dict get $by_master $name]]
-  set parities {}
-  foreach inst $insts {
-    lappend parities [expr {[row_of $inst] % 2}]
+
+proc orientation_moves {} {
+  set by_master [dict create]
+  foreach inst [$::block getInsts] {
+    set name [[$inst getMaster] getName]
+    if {$name ne $::tap_master && $name ni $::fill_masters} {
+      dict lappend by_master $name $inst
+    }
   }
-  if {[llength [lsort -unique $parities]] > 1} {
-    continue
+  set moved 0
+  foreach name [lsort [dict keys $by_master]] {
+    set insts [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [dict get $by_master $name]]
+    set parities {}
+    foreach inst $insts {
+      lappend parities [expr {[row_of $inst] % 2}]
+    }
+    if {[llength [lsort -unique $parities]] > 1} {
+      continue
+    }
+    if {[llength $insts] < 2} {
+      fail "$name is used once, so it cannot sit in both row orientations"
+    }
+    # move a sibling that is not fixed yet into the next row, on a site and in that row's orientation
+    set inst {}
+    foreach candidate [lreverse $insts] {
+      if {[$candidate getPlacementStatus] ne "FIRM"} {
+        set inst $candidate
+        break
+      }
+    }
+    if {$inst eq {}} {
+      fail "every $name is fixed in rows of one orientation"
+    }
+    set row [row_of $inst]
+    set target [expr {$row + 1 < [llength [$::block getRows]] ? $row + 1 : $row - 1}]
+    lassign [$inst getLocation] x y
+    set site_dbu [$::site getWidth]
+    set x [expr {[$::core_box xMin] + ($x - [$::core_box xMin]) / $site_dbu * $site_dbu}]
+    set x [free_x $target $x [[$inst getMaster] getWidth]]
+    $inst setOrient [[lindex [$::block getRows] $target] getOrient]
+    $inst setLocation $x [expr {[$::core_box yMin] + $target * $::row_dbu}]
+    $inst setPlacementStatus FIRM
+    puts "flow: [$inst getName] ($name) moved from row $row to row $target"
+    incr moved
   }
-  if {[llength $insts] < 2} {
-    fail "$name is used once, so it cannot sit in both row orientations"
-  }
-  set inst [lindex $insts end]
-  set row [row_of $inst]
-  set target [expr {$row + 1 < [llength [$block getRows]] ? $row + 1 : $row - 1}]
-  # fix it there, on a site and in the row's orientation, so that legalising moves the others
-  lassign [$inst getLocation] x y
-  set site_dbu [$site getWidth]
-  set x [expr {[$core_box xMin] + ($x - [$core_box xMin]) / $site_dbu * $site_dbu}]
-  $inst setOrient [[lindex [$block getRows] $target] getOrient]
-  $inst setLocation $x [expr {[$core_box yMin] + $target * $row_dbu}]
-  $inst setPlacementStatus FIRM
-  puts "flow: [$inst getName] ($name) moved from row $row to row $target"
-  incr moved
+  return $moved
 }
-if {$moved > 0} {
+set orientation_rounds 4
+for {set round 0} {$round < $orientation_rounds} {incr round} {
+  if {[orientation_moves] == 0} {
+    break
+  }
   detailed_placement
 }
 if {[catch {check_placement -verbose} message]} {

@@ -82,6 +82,9 @@ struct CellContext {
 
 Frame makeFrame(CellContext &cell);
 
+// Stage limits and the cell's cap from the template
+SolverSettings solverSettings(const Template &tmpl);
+
 // Times each net is reached by a port, a gate or a diffusion column; a net reached once needs no contact
 std::map<std::string, int> netAppearances(const CellContext &cell);
 

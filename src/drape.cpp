@@ -7,6 +7,8 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <memory>
+#include <optional>
 
 #include "cell.h"
 #include "draw/access.h"
@@ -33,6 +35,51 @@ void writeFile(const std::string &path, const std::string &content) {
   std::filesystem::rename(temporary, path);
 }
 
+// Probe placements best first by negotiation alone, keep the one routed in the fewest sites, and
+// give it to the solver; where none is routed the solver decides on the first
+Routed placeAndRoute(CellContext &cell, const Options &options, std::string &stage) {
+  Routed routed;
+  Placer placer(cell);
+  if (cell.fingers.empty()) {
+    // a tie row needs room for one contact inside its inset Activ
+    int64_t least = cell.tmpl.siteWidth * std::max(1, options.sites);
+    if (options.ties)
+      least = std::max(least, 2 * cell.frame.tieSide + cell.rules.length("Cnt_a") + 2 * cell.rules.length("Cnt_c"));
+    routed.sites = int((least + cell.tmpl.siteWidth - 1) / cell.tmpl.siteWidth);
+    routed.width = routed.sites * cell.tmpl.siteWidth;
+    return routed;
+  }
+
+  // placements stop where the routing stages could no longer get their full limits
+  double reserve = cell.solver.findTime + cell.solver.routeTime;
+  LoopResult loop = placementLoop(cell, placer, cell.tmpl.attempts, reserve, [&](int attempt) -> std::optional<Probe> {
+    stage = "route";
+    std::optional<Probe> result;
+    try {
+      Routed probed = routeCell(cell, attempt, true);
+      result = Probe{probed.sites, probed.option};
+    } catch (const RouteError &) {
+      // a placement that is not routed only moves the loop on
+    }
+    stage = "place";
+    return result;
+  });
+  cell.fingers = loop.fingers;
+  cell.slots = loop.slots;
+  int bestAttempt = loop.attempt > 0 ? loop.attempt : 1;
+  stage = "route";
+  try {
+    return routeCell(cell, bestAttempt, false);
+  } catch (const StageError &error) {
+    if (error.report.status == "MODEL_BUG")
+      throw;
+    // the last stage may add Metal2 strips; its report keeps the Metal1 stage's status beside it
+    std::fprintf(stderr, "drape: %s: GatPoly and Metal1 ended %s, trying Metal2 strips\n", options.cell.c_str(),
+                 error.report.status.c_str());
+    return routeCell(cell, bestAttempt, false, true);
+  }
+}
+
 // An objective exists only where a solution was found, so other stages print a dash
 void printStages(const std::vector<StageReport> &stages) {
   for (const auto &stage : stages) {
@@ -51,100 +98,87 @@ void printStages(const std::vector<StageReport> &stages) {
 
 } // namespace
 
+SolverSettings solverSettings(const Template &tmpl) {
+  SolverSettings settings;
+  settings.seed = tmpl.seed;
+  settings.placeTime = tmpl.placeTime;
+  settings.nextPlaceTime = tmpl.nextPlaceTime;
+  settings.findTime = tmpl.findTime;
+  settings.routeTime = tmpl.routeTime;
+  settings.cellTime = tmpl.cellTime;
+  return settings;
+}
+
 int runDrape(const Options &options) {
   auto start = std::chrono::steady_clock::now();
+  auto elapsed = [&]() { return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count(); };
   std::string stage = "rules";
-  std::vector<StageReport> history;  // solver stages of a failed run, for its message
 
-  // a failed run leaves none of its outputs behind
+  // a failed run leaves only its report behind
   for (const auto &path : {options.gdsPath, options.lefPath, options.reportPath})
     if (!path.empty())
       std::filesystem::remove(path);
 
+  std::optional<Rules> rules;
+  std::optional<Template> tmpl;
+  std::optional<Netlist> netlist;
+  std::unique_ptr<CellContext> cell;
+  std::string message;
+  std::optional<StageReport> failed;
   try {
-    Rules rules = Rules::fromKitRoot(options.kitRoot);
+    rules = Rules::fromKitRoot(options.kitRoot);
     stage = "template";
-    Template tmpl = readTemplate(options.templatePath);
+    tmpl = readTemplate(options.templatePath);
     stage = "netlist";
-    Netlist netlist = readNetlist(options.netlistPath, options.cell);
+    netlist = readNetlist(options.netlistPath, options.cell);
 
-    CellContext cell{rules, tmpl, netlist, {}, options.ties, {}, {}, 0, {}, {}};
-    cell.solver.seed = tmpl.seed;
-    cell.solver.deterministicTime = options.deterministicTime >= 0 ? options.deterministicTime : tmpl.deterministicTime;
-    cell.solver.findDeterministicTime =
-        options.deterministicTime >= 0 ? options.deterministicTime : tmpl.findDeterministicTime;
+    cell = std::make_unique<CellContext>(
+        CellContext{*rules, *tmpl, *netlist, solverSettings(*tmpl), options.ties, {}, {}, 0, {}, {}});
+    if (options.deterministicTime >= 0)
+      for (double *limit : {&cell->solver.placeTime, &cell->solver.nextPlaceTime, &cell->solver.findTime,
+                            &cell->solver.routeTime})
+        *limit = options.deterministicTime;
     stage = "template";
-    cell.frame = makeFrame(cell);
+    cell->frame = makeFrame(*cell);
 
-    Routed routed;
-    try {
-      stage = "place";
-      Placer placer(cell);
-      if (cell.fingers.empty()) {
-        // a tie row needs room for one contact inside its inset Activ
-        int64_t least = tmpl.siteWidth * std::max(1, options.sites);
-        if (options.ties)
-          least = std::max(least, 2 * cell.frame.tieSide + rules.length("Cnt_a") + 2 * rules.length("Cnt_c"));
-        routed.sites = int((least + tmpl.siteWidth - 1) / tmpl.siteWidth);
-        routed.width = routed.sites * tmpl.siteWidth;
-      } else {
-        // probe placements best first by negotiation alone, keep the one routed in the fewest
-        // sites, and give it to the solver; where none is routed the solver decides on the first
-        LoopResult loop = placementLoop(cell, placer, tmpl.attempts, [&](int attempt) -> std::optional<Probe> {
-          stage = "route";
-          std::optional<Probe> result;
-          try {
-            Routed probed = routeCell(cell, attempt, true);
-            result = Probe{probed.sites, probed.option};
-          } catch (const RouteError &) {
-            // a placement that is not routed only moves the loop on
-          }
-          stage = "place";
-          return result;
-        });
-        cell.fingers = loop.fingers;
-        cell.slots = loop.slots;
-        int bestAttempt = loop.attempt > 0 ? loop.attempt : 1;
-        stage = "route";
-        try {
-          routed = routeCell(cell, bestAttempt, false);
-        } catch (const StageError &error) {
-          // the last stage may add Metal2 strips; its report keeps the Metal1 stage's status beside it
-          std::fprintf(stderr, "drape: %s: GatPoly and Metal1 ended %s, trying Metal2 strips\n", options.cell.c_str(),
-                       error.report.status.c_str());
-          routed = routeCell(cell, bestAttempt, false, true);
-        }
-      }
-    } catch (const StageError &) {
-      history = cell.stages;
-      throw;
-    }
+    stage = "place";
+    Routed routed = placeAndRoute(*cell, options, stage);
+
     stage = "draw";
-    Drawn drawn = drawCell(cell, routed);
-    requireAccess(drawn, rules, tmpl.metal2Pitch, tmpl.metal2Offset);
+    Drawn drawn = drawCell(*cell, routed);
+    requireAccess(drawn, *rules, tmpl->metal2Pitch, tmpl->metal2Offset);
 
     stage = "write";
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::string gds = gdsBytes(drawn, rules);
-    std::string lef = lefText(drawn, tmpl);
-    std::string report = reportJson(cell, &drawn, "", seconds, routed.usage);
+    std::string gds = gdsBytes(drawn, *rules);
+    std::string lef = lefText(drawn, *tmpl);
+    std::string report = reportJson(*cell, &drawn, {}, elapsed(), routed.usage);
     writeFile(options.gdsPath, gds);
     writeFile(options.lefPath, lef);
     if (!options.reportPath.empty())
       writeFile(options.reportPath, report);
-    std::fprintf(stderr, "drape: %s drawn, %d sites (%.2f um), %.1f s\n", options.cell.c_str(), drawn.sites,
-                 double(drawn.width) / 1000.0, seconds);
-    printStages(cell.stages);
+    std::fprintf(stderr, "drape: %s drawn, %d sites (%.2f um), %.1f s, %.1f units\n", options.cell.c_str(),
+                 drawn.sites, double(drawn.width) / 1000.0, elapsed(), cell->solver.spent);
+    printStages(cell->stages);
     return 0;
   } catch (const StageError &error) {
-    std::fprintf(stderr, "drape: %s failed in stage %s: %s\n", options.cell.c_str(), stage.c_str(), error.what());
-    printStages(history.empty() ? std::vector<StageReport>{error.report} : history);
+    message = error.what();
+    failed = error.report;
   } catch (const std::exception &error) {
-    std::fprintf(stderr, "drape: %s failed in stage %s: %s\n", options.cell.c_str(), stage.c_str(), error.what());
+    message = error.what();
   }
-  for (const auto &path : {options.gdsPath, options.lefPath, options.reportPath})
+
+  // the report of a failed run names the stage, and the solver stage with its status
+  std::fprintf(stderr, "drape: %s failed in stage %s: %s\n", options.cell.c_str(), stage.c_str(), message.c_str());
+  if (cell)
+    printStages(cell->stages.empty() && failed ? std::vector<StageReport>{*failed} : cell->stages);
+  for (const auto &path : {options.gdsPath, options.lefPath})
     if (!path.empty())
       std::filesystem::remove(path);
+  if (!options.reportPath.empty()) {
+    Failure failure{stage, message, failed};
+    writeFile(options.reportPath, cell ? reportJson(*cell, nullptr, failure, elapsed(), {})
+                                       : failureJson(options.cell, failure, elapsed()));
+  }
   return 1;
 }
 

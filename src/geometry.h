@@ -60,7 +60,11 @@ inline int64_t ceilTo(int64_t value, int64_t step) {
   return ((value + step - 1) / step) * step;
 }
 
-// True when the union of the rectangles has no gap or notch narrower than space
-bool unionIsClean(const std::vector<Rect> &rects, int64_t space);
+// Area of the union of the rectangles
+int64_t unionArea(const std::vector<Rect> &rects);
+
+// True when the union of the rectangles keeps space between facing outsides and width across facing
+// insides, measured as the kit's deck measures them, corner to corner included
+bool unionIsClean(const std::vector<Rect> &rects, int64_t space, int64_t width);
 
 } // namespace drape

@@ -7,12 +7,18 @@ namespace drape {
 
 using namespace operations_research::sat;
 
-CpSolverResponse solveStage(const CpModelBuilder &model, const SolverSettings &settings, const std::string &name,
-                            StageReport &report, StageSearch search) {
+namespace {
+
+bool solved(const CpSolverResponse &response) {
+  return response.status() == CpSolverStatus::OPTIMAL || response.status() == CpSolverStatus::FEASIBLE;
+}
+
+CpSolverResponse solveProto(const CpModelProto &proto, const SolverSettings &settings, double limit,
+                            StageSearch search) {
   SatParameters parameters;
   parameters.set_num_workers(1);
   parameters.set_random_seed(settings.seed);
-  parameters.set_max_deterministic_time(settings.deterministicTime);
+  parameters.set_max_deterministic_time(std::max(0.0, limit));
   parameters.set_log_search_progress(false);
   if (search.linearization >= 0)
     parameters.set_linearization_level(search.linearization);
@@ -20,8 +26,11 @@ CpSolverResponse solveStage(const CpModelBuilder &model, const SolverSettings &s
 
   Model environment;
   environment.Add(NewSatParameters(parameters));
-  CpSolverResponse response = SolveCpModel(model.Build(), &environment);
+  return SolveCpModel(proto, &environment);
+}
 
+void record(const CpSolverResponse &response, const CpModelProto &proto, const std::string &name,
+            StageReport &report) {
   report.name = name;
   report.status = CpSolverStatus_Name(response.status());
   report.objective = response.objective_value();
@@ -30,13 +39,82 @@ CpSolverResponse solveStage(const CpModelBuilder &model, const SolverSettings &s
   report.wallTime = response.wall_time();
   report.branches = response.num_branches();
   report.conflicts = response.num_conflicts();
-  report.variables = model.Proto().variables_size();
-  report.constraints = model.Proto().constraints_size();
+  report.variables = proto.variables_size();
+  report.constraints = proto.constraints_size();
+  report.core.clear();
   for (int variable : response.sufficient_assumptions_for_infeasibility())
     report.core.push_back(variable);
-  if (response.status() != CpSolverStatus::OPTIMAL && response.status() != CpSolverStatus::FEASIBLE)
+}
+
+} // namespace
+
+CpSolverResponse solveStage(const CpModelBuilder &model, SolverSettings &settings, double limit,
+                            const std::string &name, StageReport &report, StageSearch search) {
+  CpSolverResponse response = solveProto(model.Proto(), settings, settings.allow(limit), search);
+  settings.spent += response.deterministic_time();
+  record(response, model.Proto(), name, report);
+  if (!solved(response))
     throw StageError("stage " + name + " ended " + report.status, report);
   return response;
+}
+
+CpSolverResponse checkAssignment(const CpModelBuilder &model, const std::vector<int64_t> &values,
+                                 SolverSettings &settings, double limit, StageReport &report) {
+  CpModelProto proto = model.Proto();
+  proto.clear_solution_hint();
+  if (int(values.size()) != proto.variables_size())
+    throw std::logic_error("an assignment of " + std::to_string(values.size()) + " values for a model of " +
+                           std::to_string(proto.variables_size()) + " variables");
+  for (int variable = 0; variable < proto.variables_size(); ++variable) {
+    auto *domain = proto.mutable_variables(variable)->mutable_domain();
+    domain->Clear();
+    domain->Add(values[size_t(variable)]);
+    domain->Add(values[size_t(variable)]);
+  }
+  CpSolverResponse response = solveProto(proto, settings, settings.allow(limit), StageSearch{});
+  settings.spent += response.deterministic_time();
+  record(response, proto, report.name, report);
+  return response;
+}
+
+CpSolverResponse solveHanded(CpModelBuilder &model, const std::vector<int64_t> &handed, SolverSettings &settings,
+                             double limit, double checkLimit, const std::string &name, StageReport &report,
+                             StageSearch search) {
+  model.ClearHints();
+  for (int variable = 0; variable < model.Proto().variables_size(); ++variable)
+    model.AddHint(model.GetIntVarFromProtoIndex(variable), handed.at(size_t(variable)));
+  CpSolverResponse response = solveProto(model.Proto(), settings, settings.allow(limit), search);
+  settings.spent += response.deterministic_time();
+  record(response, model.Proto(), name, report);
+  if (solved(response))
+    return response;
+
+  // keep the handed solution where CP-SAT found none; it must satisfy the model
+  StageReport searched = report;
+  StageReport checked;
+  checked.name = name;
+  CpSolverResponse check = checkAssignment(model, handed, settings, checkLimit, checked);
+  report.deterministicTime = searched.deterministicTime + checked.deterministicTime;
+  report.wallTime = searched.wallTime + checked.wallTime;
+  if (check.status() == CpSolverStatus::OPTIMAL && searched.status != "INFEASIBLE") {
+    report.status = "FEASIBLE";
+    report.objective = check.objective_value();
+    report.note = "kept the solution it was handed, checked with every variable fixed, after CP-SAT ended " +
+                  searched.status;
+    return check;
+  }
+  std::string found = check.status() == CpSolverStatus::OPTIMAL ? "satisfies" : "breaks";
+  if (check.status() == CpSolverStatus::OPTIMAL || check.status() == CpSolverStatus::INFEASIBLE) {
+    report.status = "MODEL_BUG";
+    report.note = "CP-SAT ended " + searched.status + " and the solution it was handed " + found + " its model";
+    throw StageError("model bug in stage " + name + ": CP-SAT ended " + searched.status +
+                         " and the solution handed to it " + found + " its model",
+                     report);
+  }
+  report.note = "the check of the solution it was handed ended " + checked.status;
+  throw StageError("stage " + name + " ended " + searched.status + ", and the check of the solution handed to it ended " +
+                       checked.status,
+                   report);
 }
 
 } // namespace drape

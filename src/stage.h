@@ -13,6 +13,7 @@ namespace drape {
 struct StageReport {
   std::string name;
   std::string status;
+  std::string note;  // how the stage ended where CP-SAT's status alone does not say
   double objective = 0, bound = 0;
   double deterministicTime = 0, wallTime = 0;
   int64_t branches = 0, conflicts = 0;
@@ -31,10 +32,18 @@ struct StageError : std::runtime_error {
   StageReport report;
 };
 
+// Work limits of each stage, in CP-SAT's deterministic seconds, and the cap of the whole cell
 struct SolverSettings {
   int seed = 0;
-  double deterministicTime = 0;
-  double findDeterministicTime = 0;  // the first search for any routing
+  double placeTime = 0;      // first placement
+  double nextPlaceTime = 0;  // each later placement, started from the one before
+  double findTime = 0;       // route.find where it must search
+  double routeTime = 0;      // route, started from the routing found
+  double cellTime = 0;       // every stage of one cell together
+  double spent = 0;
+
+  // Limit of a stage: its own, or what is left of the cell's cap where that is less
+  double allow(double limit) const { return std::min(limit, cellTime - spent); }
 };
 
 // Search settings of one stage; a linearization level of -1 keeps CP-SAT's own
@@ -43,9 +52,27 @@ struct StageSearch {
   bool interleave = false;  // CP-SAT's subsolvers, LNS among them, in turn on the one worker
 };
 
-// Solve on one worker with a fixed seed and a work limit; throw unless a solution is found
+// Solve on one worker with a fixed seed and a work limit, counting the work against the cell's cap;
+// throw unless a solution is found
 operations_research::sat::CpSolverResponse solveStage(const operations_research::sat::CpModelBuilder &model,
-                                                      const SolverSettings &settings, const std::string &name,
-                                                      StageReport &report, StageSearch search = {});
+                                                      SolverSettings &settings, double limit,
+                                                      const std::string &name, StageReport &report,
+                                                      StageSearch search = {});
+
+// Solve with every variable fixed to a complete assignment, which holds where the status is OPTIMAL
+operations_research::sat::CpSolverResponse checkAssignment(const operations_research::sat::CpModelBuilder &model,
+                                                           const std::vector<int64_t> &values,
+                                                           SolverSettings &settings, double limit,
+                                                           StageReport &report);
+
+// Solve a stage that is handed a complete solution of its model as its start. The stage ends at
+// least FEASIBLE: where CP-SAT finds nothing within the limit, the handed solution is kept after a
+// check with every variable fixed to it (within checkLimit), and a handed solution that fails that
+// check is a model bug named after the stage.
+operations_research::sat::CpSolverResponse solveHanded(operations_research::sat::CpModelBuilder &model,
+                                                       const std::vector<int64_t> &handed,
+                                                       SolverSettings &settings, double limit, double checkLimit,
+                                                       const std::string &name, StageReport &report,
+                                                       StageSearch search = {});
 
 } // namespace drape

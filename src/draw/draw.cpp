@@ -9,8 +9,8 @@ namespace drape {
 
 namespace {
 
-// Union area of touching groups on one layer, on the rule grid
-std::vector<std::pair<int64_t, std::string>> pieceAreas(const std::vector<Shape> &shapes, Lay lay, int64_t grid) {
+// Union area of touching groups on one layer
+std::vector<std::pair<int64_t, std::string>> pieceAreas(const std::vector<Shape> &shapes, Lay lay) {
   std::vector<const Shape *> layer;
   for (const auto &shape : shapes)
     if (shape.lay == lay)
@@ -29,21 +29,15 @@ std::vector<std::pair<int64_t, std::string>> pieceAreas(const std::vector<Shape>
     pieces[root(int(i))].push_back(layer[i]);
   std::vector<std::pair<int64_t, std::string>> areas;
   for (const auto &[id, members] : pieces) {
-    Rect box = members.front()->rect;
+    std::vector<Rect> rects;
     for (const auto *shape : members)
-      box = spanning(box, shape->rect);
-    int64_t columns = box.width() / grid, rows = box.height() / grid;
-    std::vector<char> filled(size_t(columns * rows), 0);
-    for (const auto *shape : members)
-      for (int64_t row = (shape->rect.y0 - box.y0) / grid; row < (shape->rect.y1 - box.y0) / grid; ++row)
-        for (int64_t column = (shape->rect.x0 - box.x0) / grid; column < (shape->rect.x1 - box.x0) / grid; ++column)
-          filled[size_t(row * columns + column)] = 1;
-    int64_t count = std::count(filled.begin(), filled.end(), 1);
+      rects.push_back(shape->rect);
+    int64_t area = unionArea(rects);
     std::string net;
     for (const auto *shape : members)
       if (!shape->net.empty())
         net = shape->net;
-    areas.push_back({count * grid * grid, net});
+    areas.push_back({area, net});
   }
   return areas;
 }
@@ -152,7 +146,7 @@ Drawn drawCell(CellContext &cell, const Routed &routed) {
   };
   for (const auto &check : {AreaRule{Lay::Metal1, "M1_d"}, AreaRule{Lay::Metal2, "Mn_d"}, AreaRule{Lay::Poly, "Gat_e"},
                             AreaRule{Lay::Activ, "Act_d"}, AreaRule{Lay::PSD, "pSD_k"}})
-    for (const auto &[area, net] : pieceAreas(drawn.shapes, check.lay, r.grid()))
+    for (const auto &[area, net] : pieceAreas(drawn.shapes, check.lay))
       if (area < r.area(check.rule))
         throw DrawError(std::string(layName(check.lay)) + " piece of net " + (net.empty() ? "-" : net) + " has area " +
                         std::to_string(area) + " nm2, under " + check.rule);

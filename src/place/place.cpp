@@ -85,6 +85,91 @@ std::vector<std::pair<int, bool>> dualRailExchange(const Netlist &netlist) {
   return map;
 }
 
+// Fingers of one row laid out as diffusion trails: each finger is an edge between its source and
+// drain nets, and a trail is a run of fingers that share every diffusion with the next. The fewest
+// trails that cover a connected part of the row is half its odd-degree nets, or one where it has
+// none, and each trail after the first costs a diffusion break.
+std::vector<std::vector<std::pair<int, bool>>> diffusionTrails(const std::vector<Finger> &fingers,
+                                                               const std::vector<int> &row) {
+  std::map<std::string, int> netIndex;
+  for (int f : row)
+    for (const std::string *net : {&fingers[f].source, &fingers[f].drain})
+      netIndex.emplace(*net, int(netIndex.size()));
+  int nets = int(netIndex.size());
+  int joint = nets;  // a vertex joined to every odd-degree net, so that each part has an Euler circuit
+
+  // edges: the fingers, then one to the joint from each odd-degree net
+  struct Edge {
+    int a, b, finger;
+  };
+  std::vector<Edge> edges;
+  std::vector<int> degree(size_t(nets), 0);
+  for (int f : row) {
+    int a = netIndex.at(fingers[f].source), b = netIndex.at(fingers[f].drain);
+    edges.push_back({a, b, f});
+    degree[size_t(a)]++;
+    degree[size_t(b)]++;
+  }
+  for (int net = 0; net < nets; ++net)
+    if (degree[size_t(net)] % 2)
+      edges.push_back({net, joint, -1});
+  std::vector<std::vector<int>> incident(size_t(nets) + 1);
+  for (size_t e = 0; e < edges.size(); ++e) {
+    incident[size_t(edges[e].a)].push_back(int(e));
+    incident[size_t(edges[e].b)].push_back(int(e));
+  }
+
+  // an Euler circuit of each part by Hierholzer's method, cut at every joint edge into trails
+  std::vector<bool> usedEdge(edges.size(), false);
+  std::vector<size_t> next(size_t(nets) + 1, 0);
+  std::vector<std::vector<std::pair<int, bool>>> trails;
+  auto circuit = [&](int from) {
+    std::vector<std::pair<int, int>> stack{{from, -1}};  // vertex, edge that reached it
+    std::vector<int> order;                             // edges of the circuit, last first
+    while (!stack.empty()) {
+      int vertex = stack.back().first;
+      auto &position = next[size_t(vertex)];
+      while (position < incident[size_t(vertex)].size() && usedEdge[size_t(incident[size_t(vertex)][position])])
+        ++position;
+      if (position == incident[size_t(vertex)].size()) {
+        if (stack.back().second >= 0)
+          order.push_back(stack.back().second);
+        stack.pop_back();
+        continue;
+      }
+      int e = incident[size_t(vertex)][position];
+      usedEdge[size_t(e)] = true;
+      stack.push_back({edges[size_t(e)].a == vertex ? edges[size_t(e)].b : edges[size_t(e)].a, e});
+    }
+
+    // walk the circuit from its start, splitting where it passes the joint
+    std::reverse(order.begin(), order.end());
+    int vertex = from;
+    std::vector<std::pair<int, bool>> trail;
+    for (int e : order) {
+      const Edge &edge = edges[size_t(e)];
+      int other = edge.a == vertex ? edge.b : edge.a;
+      if (edge.finger < 0) {
+        if (!trail.empty())
+          trails.push_back(trail);
+        trail.clear();
+      } else {
+        // a finger whose source faces the previous one is not flipped
+        trail.push_back({edge.finger, edge.a != vertex});
+      }
+      vertex = other;
+    }
+    if (!trail.empty())
+      trails.push_back(trail);
+  };
+  if (degree.size() > 0 && std::any_of(degree.begin(), degree.end(), [](int d) { return d % 2; }))
+    circuit(joint);
+  for (int net = 0; net < nets; ++net)
+    if (next[size_t(net)] < incident[size_t(net)].size())
+      circuit(net);
+  return trails;
+}
+
 } // namespace
 
 struct Placer::Model {
@@ -94,6 +179,9 @@ struct Placer::Model {
   std::map<std::pair<int, int>, BoolVar> at;  // (finger, slot) -> finger sits there
   std::vector<std::pair<int, bool>> exchange;  // finger -> twin finger, source and drain traded
   std::vector<std::pair<int, bool>> current;
+  std::vector<std::pair<int, bool>> start;  // the trail layout of both rows, hinted to the first proposal
+  IntVar used;                              // width in slots
+  int firstWidth = 0;
   int proposals = 0;
 };
 
@@ -152,12 +240,26 @@ Placer::Placer(CellContext &cell) : cell_(cell), model_(std::make_unique<Model>(
       }
   }
 
-  // width in slots
+  // width in slots, at least the trail layout of the wider row
   IntVar used = model.NewIntVar(Domain(1, slots));
+  model_->used = used;
   std::vector<LinearExpr> ends;
   for (auto &s : slot)
     ends.push_back(s + 1);
   model.AddMaxEquality(used, ends);
+  model_->start.assign(cell.fingers.size(), {0, false});
+  int least = 1;
+  for (const auto *row : {&nmos, &pmos}) {
+    int next = 0;
+    for (const auto &trail : diffusionTrails(cell.fingers, *row)) {
+      if (next > 0)
+        next += cell.frame.breakSlots;
+      for (auto [finger, flipped] : trail)
+        model_->start[size_t(finger)] = {next++, flipped};
+    }
+    least = std::max(least, next);
+  }
+  model.AddGreaterOrEqual(used, least);
 
   // gates of one net in one column
   LinearExpr unshared;
@@ -234,16 +336,44 @@ bool Placer::next() {
     return model_->proposals++ == 0;
   StageReport report;
   report.attempt = ++model_->proposals;
+
+  // the first proposal starts from the trail layout, each later one from the proposal before it
+  bool first = report.attempt == 1;
+  CpModelBuilder &model = model_->model;
+  model.ClearHints();
+  const auto &hint = first ? model_->start : model_->current;
+  for (size_t i = 0; i < hint.size(); ++i) {
+    model.AddHint(model_->slot[i], hint[i].first);
+    model.AddHint(model_->flip[i], hint[i].second);
+  }
+  // a later proposal is held near the first one's width, because a small limit alone tends to end
+  // on a much wider placement
   CpSolverResponse response;
   try {
-    response = solveStage(model_->model, cell_.solver, "place", report);
+    if (first) {
+      response = solveStage(model, cell_.solver, cell_.solver.placeTime, "place", report);
+    } else {
+      // the held width grows by a slot after each equal share of the attempts, up to the extra sites
+      int share = std::max(1, cell_.tmpl.attempts / (cell_.tmpl.extraSites + 1));
+      int width = model_->firstWidth + (report.attempt - 1) / share;
+      CpModelBuilder held = model;
+      held.AddLessOrEqual(model_->used, width);
+      try {
+        response = solveStage(held, cell_.solver, cell_.solver.nextPlaceTime, "place", report);
+        report.note = "width held at " + std::to_string(width) + " slots";
+      } catch (StageError &error) {
+        double spent = error.report.deterministicTime;
+        response = solveStage(model, cell_.solver, cell_.solver.nextPlaceTime, "place", report);
+        report.deterministicTime += spent;
+        report.note = "no placement of " + std::to_string(width) + " slots found, ended " + error.report.status;
+      }
+    }
   } catch (StageError &error) {
     // a later proposal that fails only ends the loop, since earlier ones may have routed
     error.report.attempt = report.attempt;
-    if (model_->proposals > 1) {
-      cell_.stages.push_back(error.report);
+    cell_.stages.push_back(error.report);
+    if (model_->proposals > 1)
       return false;
-    }
     throw;
   }
   cell_.stages.push_back(report);
@@ -257,6 +387,8 @@ bool Placer::next() {
     model_->current.push_back({cell_.fingers[i].slot, cell_.fingers[i].flipped});
   }
   cell_.slots = width;
+  if (first)
+    model_->firstWidth = width;
   return true;
 }
 
@@ -306,11 +438,14 @@ void Placer::exclude() {
   }
 }
 
-LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts,
+LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts, double reserve,
                          const std::function<std::optional<Probe>(int attempt)> &probe) {
   LoopResult first, best;
   int bestSites = 0, leastExtent = 0;
   for (int attempt = 1; attempt <= attempts; ++attempt) {
+    const SolverSettings &solver = cell.solver;
+    if (attempt > 1 && solver.cellTime - solver.spent - solver.nextPlaceTime < reserve)
+      break;
     if (!placer.next())
       break;
     ++best.probed;

@@ -45,8 +45,9 @@ struct LoopResult {
 };
 
 // Probe placements best first, each returning the sites it routed in or nothing, and keep the one
-// routed in the fewest sites. Every placement tried is excluded with its twins before the next.
-LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts,
+// routed in the fewest sites. Every placement tried is excluded with its twins before the next. A
+// later placement is proposed only while the cell's cap keeps the reserve for routing after it.
+LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts, double reserve,
                          const std::function<std::optional<Probe>(int attempt)> &probe);
 
 } // namespace drape

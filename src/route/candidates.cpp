@@ -43,6 +43,15 @@ int64_t sideSpace(const Rules &rules, Lay lay) {
   }
 }
 
+int64_t leastWidth(const Rules &rules, Lay lay) {
+  switch (lay) {
+  case Lay::Metal1: return rules.length("M1_a");
+  case Lay::Poly: return rules.length("Gat_a");
+  case Lay::Metal2: return rules.length("Mn_a");
+  default: return 0;
+  }
+}
+
 namespace {
 
 class Builder {

@@ -44,6 +44,15 @@ struct Relation {
 
 using PinChoice = std::pair<int, std::vector<int>>;  // net, candidate pin elements
 
+// A horizontal Metal1 run whose shapes alone fall under M1_d. Where its edges are used and neither
+// extension is, the Metal1 that its nodes' attachments bring must add at least need.
+struct ShortRun {
+  std::vector<int> edges;     // Metal1 edges of the run, left to right
+  int left = -1, right = -1;  // edges that would extend it, -1 where there is none
+  std::vector<std::pair<int, int64_t>> attachments;  // element and the area it adds, at most need
+  int64_t need = 0;
+};
+
 struct Graph {
   const std::vector<Element> &elements;
   const std::vector<Relation> &relations;
@@ -51,6 +60,7 @@ struct Graph {
   const std::vector<PinChoice> &pinChoices;
   const std::vector<bool> &live;  // routing elements the model keeps
   const std::set<int> &standAlone;  // Metal1 nodes that need no wire of their own
+  const std::vector<ShortRun> &shortRuns;
 };
 
 // Candidate grid of one placement over its width window, with rule relations and terminals
@@ -69,15 +79,19 @@ struct Grid {
   std::vector<int64_t> optionWidth;
   std::vector<bool> live;
   std::set<int> standAlone;
+  std::vector<ShortRun> shortRuns;
 
   int netIndex(const std::string &net);
   int add(Element element);
   int find(Lay layer, int column, int track) const;
-  Graph view() const { return {elements, relations, terminals, pinChoices, live, standAlone}; }
+  Graph view() const { return {elements, relations, terminals, pinChoices, live, standAlone, shortRuns}; }
 };
 
 // Space that a shape keeps from the cell sides and from other nets on its layer
 int64_t sideSpace(const Rules &rules, Lay lay);
+
+// Least width of a routing layer
+int64_t leastWidth(const Rules &rules, Lay lay);
 
 // Device shapes, rails, grid nodes and links, Metal2 strips on request, pin places and width options
 Grid buildCandidates(const CellContext &cell, bool metal2);
@@ -91,6 +105,9 @@ void findTerminals(Grid &grid);
 // Candidates the model keeps, and the Metal1 nodes that may stand alone on a large fixed shape
 void markLive(const Rules &rules, Grid &grid);
 
+// Horizontal Metal1 runs between the rails that are too small for M1_d on their own
+void findShortRuns(const Rules &rules, Grid &grid);
+
 struct Negotiation {
   bool routed = false;
   int option = 0;
@@ -98,7 +115,8 @@ struct Negotiation {
   std::vector<int> nets;  // net of each element, -1 where unused
 };
 
-// Route every net by negotiated congestion, trying each width option from the narrowest
-Negotiation negotiate(const Graph &graph, int options, int iterations, const Costs &costs);
+// Route every net by negotiated congestion, trying each width option from the narrowest. A width is
+// given up after its iterations, or after stall iterations in a row without fewer conflicts.
+Negotiation negotiate(const Graph &graph, int options, int iterations, int stall, const Costs &costs);
 
 } // namespace drape::grid

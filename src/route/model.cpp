@@ -18,6 +18,7 @@ RouteModel::RouteModel(const Grid &grid)
   joinLinks();
   keepSpaces();
   supportNodes();
+  keepAreas();
   connectNets();
 }
 
@@ -133,6 +134,22 @@ void RouteModel::supportNodes() {
   }
 }
 
+// A run too small for M1_d, with neither extension used, needs enough Metal1 from its nodes' attachments
+void RouteModel::keepAreas() {
+  for (const auto &run : g_.shortRuns) {
+    LinearExpr added, exact;
+    for (auto [element, area] : run.attachments)
+      added += area * used_[size_t(element)];
+    for (int edge : run.edges)
+      exact += used_[size_t(edge)];
+    for (int extension : {run.left, run.right})
+      if (extension >= 0)
+        exact -= used_[size_t(extension)];
+    int64_t others = int64_t(run.edges.size()) - 1;
+    model_.AddGreaterOrEqual(added - run.need * exact, -run.need * others);
+  }
+}
+
 void RouteModel::connectNets() {
   const auto &elements = g_.elements;
 
@@ -225,19 +242,31 @@ void RouteModel::connectNets() {
   }
 }
 
-void RouteModel::hint(const Negotiation &routing) {
+std::vector<int64_t> RouteModel::assignment(const Negotiation &routing) const {
   const auto &elements = g_.elements;
+  std::vector<int64_t> values(size_t(model_.Proto().variables_size()), 0);
+  auto set = [&](const IntVar &var, int64_t value) { values[size_t(var.index())] = value; };
+  auto setBool = [&](const BoolVar &var, bool value) {
+    int index = var.index();
+    values[size_t(index >= 0 ? index : -index - 1)] = index >= 0 ? value : !value;
+  };
+
+  // width, element nets and the connection of every net
+  for (size_t k = 0; k < pick_.size(); ++k)
+    setBool(pick_[k], int(k) == routing.option);
+  for (size_t e = 0; e < elements.size(); ++e)
+    for (auto &[net, var] : carries_[e])
+      setBool(var, routing.nets[e] == net);
+  for (auto &[net, var] : connected_)
+    setBool(var, true);
+
+  // each net's flow along a tree of its links from the first terminal's entry node
   std::vector<std::vector<int>> links(elements.size());
   for (size_t e = 0; e < elements.size(); ++e)
     if (g_.live[e] && elements[e].from >= 0) {
       links[elements[e].from].push_back(int(e));
       links[elements[e].to].push_back(int(e));
     }
-  for (size_t k = 0; k < pick_.size(); ++k)
-    model_.AddHint(pick_[k], int(k) == routing.option);
-  for (size_t e = 0; e < elements.size(); ++e)
-    for (auto &[net, var] : carries_[e])
-      model_.AddHint(var, routing.nets[e] == net);
   for (const auto &[net, list] : terminalsOf_) {
     std::vector<int> entry(list.size(), -1);
     for (size_t i = 0; i < list.size(); ++i) {
@@ -253,7 +282,7 @@ void RouteModel::hint(const Negotiation &routing) {
       }
     }
     if (std::count(entry.begin(), entry.end(), -1) > 0)
-      continue;
+      return {};
     std::map<int, std::pair<int, int>> parent;  // node -> (link, node nearer the root)
     std::vector<int> queue{entry[0]};
     parent[entry[0]] = {-1, -1};
@@ -275,24 +304,32 @@ void RouteModel::hint(const Negotiation &routing) {
       }
     for (auto &[key, flows] : linkFlows_)
       if (key.second == net) {
-        model_.AddHint(flows.first, forward.count(key.first) ? forward[key.first] : 0);
-        model_.AddHint(flows.second, backward.count(key.first) ? backward[key.first] : 0);
+        set(flows.first, forward.count(key.first) ? forward[key.first] : 0);
+        set(flows.second, backward.count(key.first) ? backward[key.first] : 0);
       }
     for (size_t i = 0; i < list.size(); ++i)
       for (auto &[key, access] : accessFlows_)
         if (key.first == list[i]) {
           bool entered = key.second == entry[i];
-          model_.AddHint(access.open, entered);
-          model_.AddHint(access.forward, entered && i == 0 ? int64_t(list.size()) - 1 : 0);
-          model_.AddHint(access.backward, entered && i > 0 ? 1 : 0);
+          setBool(access.open, entered);
+          set(access.forward, entered && i == 0 ? int64_t(list.size()) - 1 : 0);
+          set(access.backward, entered && i > 0 ? 1 : 0);
         }
   }
+  return values;
 }
 
-void RouteModel::hint(const CpSolverResponse &solution) {
+std::vector<int64_t> RouteModel::assignment(const CpSolverResponse &solution) const {
+  return {solution.solution().begin(), solution.solution().end()};
+}
+
+void RouteModel::hintNets(const Negotiation &routing) {
   model_.ClearHints();
-  for (int variable = 0; variable < model_.Proto().variables_size(); ++variable)
-    model_.AddHint(model_.GetIntVarFromProtoIndex(variable), solution.solution(variable));
+  for (size_t k = 0; k < pick_.size(); ++k)
+    model_.AddHint(pick_[k], int(k) == routing.option);
+  for (size_t e = 0; e < g_.elements.size(); ++e)
+    for (auto &[net, var] : carries_[e])
+      model_.AddHint(var, routing.nets[e] == net);
 }
 
 void RouteModel::minimizeCost() {

@@ -15,11 +15,15 @@ class RouteModel {
 public:
   explicit RouteModel(const Grid &grid);
 
-  // Hint a negotiated routing whole, each net's flow along a tree from its first terminal
-  void hint(const Negotiation &routing);
+  // Values of a negotiated routing, each net's flow along a tree from its first terminal; empty
+  // where a net of the routing has no way into one of its terminals
+  std::vector<int64_t> assignment(const Negotiation &routing) const;
 
-  // Hint every variable with its value in a solution of this model
-  void hint(const operations_research::sat::CpSolverResponse &solution);
+  // Values of a solution of this model
+  std::vector<int64_t> assignment(const operations_research::sat::CpSolverResponse &solution) const;
+
+  // Hint the element nets and width of a routing that is not complete
+  void hintNets(const Negotiation &routing);
 
   // Fewest sites first, then the least wiring cost
   void minimizeCost();
@@ -49,6 +53,7 @@ private:
   void joinLinks();
   void keepSpaces();
   void supportNodes();
+  void keepAreas();
   void connectNets();
   LinearExpr carry(int element, int net) const;
 

@@ -21,7 +21,7 @@ struct Partner {
 class Negotiator {
 public:
   Negotiator(const Graph &graph, const Costs &costs);
-  bool run(int option, int iterations, int &spent);
+  bool run(int option, int iterations, int stall, int &spent);
   std::vector<int> assignment() const;
 
 private:
@@ -32,6 +32,7 @@ private:
   void ripUp(int net);
   bool routeNet(int net);
   bool supportLoneNodes(int net);
+  bool growShortRuns(int net);
   bool bridgeCloseShapes(int net);
   bool bridge(const Relation &relation, int net);
   bool usedBy(int e, int net) const;
@@ -313,6 +314,55 @@ bool Negotiator::supportLoneNodes(int net) {
 }
 
 // Add a bridge between two shapes of one net that are closer than their space
+// A Metal1 run too small for M1_d grows by an extension or a wire to another track
+bool Negotiator::growShortRuns(int net) {
+  bool clean = true;
+  for (const ShortRun &run : g_.shortRuns) {
+    bool exact = std::all_of(run.edges.begin(), run.edges.end(), [&](int edge) { return usedBy(edge, net); });
+    for (int extension : {run.left, run.right})
+      exact = exact && (extension < 0 || !usedBy(extension, net));
+    if (!exact)
+      continue;
+    int64_t added = 0;
+    for (auto [element, area] : run.attachments)
+      added += usedBy(element, net) ? area : 0;
+    if (added >= run.need)
+      continue;
+
+    // the cheapest extension or attachment that ends in a link, with its far end
+    int best = -1;
+    double bestCost = kUnreached;
+    std::vector<int> options{run.left, run.right};
+    for (auto [element, area] : run.attachments)
+      if (area >= run.need)
+        options.push_back(element);
+    for (int option : options) {
+      if (option < 0 || !allowed(option, net) || g_.elements[option].from < 0)
+        continue;
+      const Element &link = g_.elements[option];
+      if (!allowed(link.from, net) || !allowed(link.to, net))
+        continue;
+      double total = cost(option, net);
+      for (int end : {link.from, link.to})
+        total += usedBy(end, net) ? 0.0 : cost(end, net);
+      if (total < bestCost) {
+        bestCost = total;
+        best = option;
+      }
+    }
+    if (best < 0) {
+      clean = false;
+      for (int edge : run.edges)
+        history_[edge] += costs_.history;
+      continue;
+    }
+    use(best, net);
+    use(g_.elements[best].from, net);
+    use(g_.elements[best].to, net);
+  }
+  return clean;
+}
+
 bool Negotiator::bridge(const Relation &relation, int net) {
   int best = -1;
   double bestCost = kUnreached;
@@ -377,12 +427,13 @@ int Negotiator::conflicts() {
   return count;
 }
 
-bool Negotiator::run(int option, int iterations, int &spent) {
+bool Negotiator::run(int option, int iterations, int stall, int &spent) {
   option_ = option;
   std::fill(history_.begin(), history_.end(), 0.0);
   for (int net = 0; net < netCount_; ++net)
     ripUp(net);
   pressure_ = costs_.pressure;
+  int fewest = std::numeric_limits<int>::max(), sinceFewer = 0;
   for (int iteration = 0; iteration < iterations; ++iteration) {
     ++spent;
     bool complete = true;
@@ -397,18 +448,31 @@ bool Negotiator::run(int option, int iterations, int &spent) {
       return false;
     // support and bridges each add shapes that may need the other, so repeat while the net grows
     bool clean = true;
+    int unfinished = 0;
     for (const auto &[net, list] : terminalsOf_) {
       bool supported = true, bridged = true;
       size_t before = 0;
       for (int pass = 0; pass < costs_.passes && usage_[net].size() != before; ++pass) {
         before = usage_[net].size();
         supported = supportLoneNodes(net);
+        supported = growShortRuns(net) && supported;
         bridged = bridgeCloseShapes(net);
       }
-      clean = clean && supported && bridged && usage_[net].size() == before;
+      bool finished = supported && bridged && usage_[net].size() == before;
+      clean = clean && finished;
+      unfinished += !finished;
     }
-    if (conflicts() == 0 && clean)
+    int count = conflicts();
+    if (count == 0 && clean)
       return true;
+
+    // give the width up once conflicts and unfinished nets have not fallen for a while
+    if (count + unfinished < fewest) {
+      fewest = count + unfinished;
+      sinceFewer = 0;
+    } else if (++sinceFewer >= stall) {
+      return false;
+    }
     pressure_ = std::min(pressure_ * costs_.growth, costs_.pressureLimit);
   }
   return false;
@@ -424,11 +488,11 @@ std::vector<int> Negotiator::assignment() const {
 
 } // namespace
 
-Negotiation negotiate(const Graph &graph, int options, int iterations, const Costs &costs) {
+Negotiation negotiate(const Graph &graph, int options, int iterations, int stall, const Costs &costs) {
   Negotiation result;
   Negotiator negotiator(graph, costs);
   for (int option = 0; option < options; ++option) {
-    if (negotiator.run(option, iterations, result.iterations)) {
+    if (negotiator.run(option, iterations, stall, result.iterations)) {
       result.routed = true;
       result.option = option;
       result.nets = negotiator.assignment();

@@ -125,7 +125,7 @@ void relateCandidates(const Rules &rules, Grid &grid) {
         touching[b].push_back(a);
         bool clean = true;
         for (Lay lay : {Lay::Metal1, Lay::Poly})
-          if (!unionIsClean(layerShapes({&ea, &eb}, lay), sideSpace(rules, lay)))
+          if (!unionIsClean(layerShapes({&ea, &eb}, lay), sideSpace(rules, lay), leastWidth(rules, lay)))
             clean = false;
         if (!clean)
           forbid(grid, a, b);
@@ -152,7 +152,8 @@ void relateCandidates(const Rules &rules, Grid &grid) {
         continue;
       bool clean = true;
       for (int lay : layers)
-        clean = clean && unionIsClean(layerShapes({&ea, &eb, &ec}, Lay(lay)), sideSpace(rules, Lay(lay)));
+        clean = clean && unionIsClean(layerShapes({&ea, &eb, &ec}, Lay(lay)), sideSpace(rules, Lay(lay)),
+                                      leastWidth(rules, Lay(lay)));
       if (clean)
         relation.bridges.push_back(c);
     }

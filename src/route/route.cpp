@@ -28,7 +28,7 @@ private:
   void prepare();
   grid::Negotiation negotiateStage();
   Routed probed(const grid::Negotiation &routing) const;
-  CpSolverResponse findStage(grid::RouteModel &model);
+  CpSolverResponse findStage(grid::RouteModel &model, const grid::Negotiation &routing);
   CpSolverResponse improveStage(grid::RouteModel &model, const CpSolverResponse &found);
 
   CellContext &cell_;
@@ -51,7 +51,8 @@ grid::Negotiation Router::negotiateStage() {
   negotiation.attempt = attempt_;
   auto start = std::chrono::steady_clock::now();
   grid::Negotiation routing =
-      grid::negotiate(grid_.view(), int(grid_.optionWidth.size()), cell_.tmpl.routeRounds, cell_.tmpl.costs);
+      grid::negotiate(grid_.view(), int(grid_.optionWidth.size()), cell_.tmpl.routeRounds, cell_.tmpl.stallRounds,
+                      cell_.tmpl.costs);
   negotiation.status = routing.routed ? "ROUTED" : "UNROUTED";
   negotiation.rounds = routing.iterations;
   negotiation.wallTime = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
@@ -69,19 +70,43 @@ Routed Router::probed(const grid::Negotiation &routing) const {
   return probe;
 }
 
-// Find any routing first, without the cost and with no LP, because the cost-driven search
-// rarely reaches the first solution of a crowded cell
-CpSolverResponse Router::findStage(grid::RouteModel &model) {
+// Check the negotiated routing against the model with every variable fixed to it. Without one, find
+// any routing with no cost and no LP, because the cost-driven search rarely reaches the first
+// solution of a crowded cell.
+CpSolverResponse Router::findStage(grid::RouteModel &model, const grid::Negotiation &routing) {
   StageReport report;
+  report.name = stageName("route.find");
+  report.attempt = attempt_;
+  std::vector<int64_t> handed = routing.routed ? model.assignment(routing) : std::vector<int64_t>{};
+  if (!handed.empty()) {
+    CpSolverResponse check = checkAssignment(model.builder(), handed, cell_.solver, cell_.solver.findTime, report);
+    report.attempt = attempt_;
+    if (check.status() == CpSolverStatus::OPTIMAL) {
+      report.note = "checked the negotiated routing with every variable fixed";
+      cell_.stages.push_back(report);
+      return check;
+    }
+    if (check.status() == CpSolverStatus::INFEASIBLE) {
+      report.status = "MODEL_BUG";
+      report.note = "the negotiated routing breaks the model";
+      cell_.stages.push_back(report);
+      throw StageError("model bug in stage " + report.name + ": the negotiated routing breaks its model", report);
+    }
+    cell_.stages.push_back(report);
+    throw StageError("stage " + report.name + " ended " + report.status + " in the check of the negotiated routing",
+                     report);
+  }
+
+  if (routing.routed)
+    model.hintNets(routing);
   CpSolverResponse found;
   try {
-    SolverSettings finding = cell_.solver;
-    finding.deterministicTime = cell_.solver.findDeterministicTime;
-    found = solveStage(model.builder(), finding, stageName("route.find"), report, StageSearch{0, false});
+    found = solveStage(model.builder(), cell_.solver, cell_.solver.findTime, report.name, report,
+                       StageSearch{0, false});
   } catch (StageError &error) {
     error.report.attempt = attempt_;
     cell_.stages.push_back(error.report);
-    throw StageError("stage " + stageName("route.find") + " ended " + error.report.status + " within " +
+    throw StageError("stage " + report.name + " ended " + error.report.status + " within " +
                          std::to_string(grid_.baseSites + int(grid_.optionWidth.size()) - 1) + " sites; " +
                          model.blamedNets(error.report.core),
                      error.report);
@@ -94,18 +119,17 @@ CpSolverResponse Router::findStage(grid::RouteModel &model) {
 // Then the fewest sites and, below that, the least wiring, starting from that routing;
 // interleaving lets large neighbourhood search rework the first routing on the one worker
 CpSolverResponse Router::improveStage(grid::RouteModel &model, const CpSolverResponse &found) {
-  model.hint(found);
+  std::vector<int64_t> handed = model.assignment(found);
   model.minimizeCost();
   StageReport report;
   CpSolverResponse response;
   try {
-    response = solveStage(model.builder(), cell_.solver, stageName("route"), report, StageSearch{-1, true});
+    response = solveHanded(model.builder(), handed, cell_.solver, cell_.solver.routeTime, cell_.solver.findTime,
+                           stageName("route"), report, StageSearch{-1, true});
   } catch (StageError &error) {
     error.report.attempt = attempt_;
     cell_.stages.push_back(error.report);
-    throw StageError("stage " + stageName("route") + " ended " + error.report.status + " from the routing that stage " +
-                         stageName("route.find") + " had found",
-                     error.report);
+    throw;
   }
   report.siteWeight = model.siteWeight();
   report.attempt = attempt_;
@@ -116,14 +140,13 @@ CpSolverResponse Router::improveStage(grid::RouteModel &model, const CpSolverRes
 Routed Router::run() {
   prepare();
   grid::markLive(cell_.rules, grid_);
+  grid::findShortRuns(cell_.rules, grid_);
   grid::Negotiation routing = negotiateStage();
   if (probe_)
     return probed(routing);
 
   grid::RouteModel model(grid_);
-  if (routing.routed)
-    model.hint(routing);
-  CpSolverResponse found = findStage(model);
+  CpSolverResponse found = findStage(model, routing);
   CpSolverResponse response = improveStage(model, found);
   return grid::readBack(grid_, model.chosen(response), model.option(response), cell_.tmpl.railWidth);
 }

@@ -17,7 +17,9 @@ const std::map<std::string, std::set<std::string>> kKeys = {
     {"clocks", {"VPC", "VPCB"}},
     {"rows", {"nmos_below_track", "pmos_above_track", "nwell_from"}},
     {"metal2", {"pitch", "offset"}},
-    {"solver", {"seed", "deterministic_time", "find_deterministic_time", "extra_sites", "rounds", "attempts"}},
+    {"solver",
+     {"seed", "place_deterministic_time", "next_place_deterministic_time", "find_deterministic_time",
+      "route_deterministic_time", "cell_deterministic_time", "extra_sites", "rounds", "stall_rounds", "attempts"}},
     {"costs", {"metal1_across", "metal1_along", "poly_across", "poly_along", "poly_stub", "poly_contact", "metal2",
                "via1", "passes", "pressure", "growth", "pressure_limit", "history"}},
 };
@@ -95,10 +97,14 @@ Template readTemplate(const std::string &path) {
   result.metal2Pitch = microns("metal2", "pitch");
   result.metal2Offset = microns("metal2", "offset");
   result.seed = integer("solver", "seed");
-  result.deterministicTime = table["solver"]["deterministic_time"].value_or(0.0);
-  result.findDeterministicTime = table["solver"]["find_deterministic_time"].value_or(0.0);
+  result.placeTime = positive("solver", "place_deterministic_time");
+  result.nextPlaceTime = positive("solver", "next_place_deterministic_time");
+  result.findTime = positive("solver", "find_deterministic_time");
+  result.routeTime = positive("solver", "route_deterministic_time");
+  result.cellTime = positive("solver", "cell_deterministic_time");
   result.extraSites = integer("solver", "extra_sites");
   result.routeRounds = integer("solver", "rounds");
+  result.stallRounds = integer("solver", "stall_rounds");
   result.attempts = integer("solver", "attempts");
 
   Costs &costs = result.costs;
@@ -132,14 +138,18 @@ Template readTemplate(const std::string &path) {
   }
   if (!(result.nmosBelowTrack < result.pmosAboveTrack))
     throw TemplateError("template " + path + ": the NMOS row must lie below the PMOS row");
-  if (result.deterministicTime <= 0)
-    throw TemplateError("template " + path + ": solver.deterministic_time must be positive");
   if (result.routeRounds <= 0)
     throw TemplateError("template " + path + ": solver.rounds must be positive");
+  if (result.stallRounds <= 0)
+    throw TemplateError("template " + path + ": solver.stall_rounds must be positive");
   if (result.attempts <= 0)
     throw TemplateError("template " + path + ": solver.attempts must be positive");
-  if (result.findDeterministicTime <= 0)
-    throw TemplateError("template " + path + ": solver.find_deterministic_time must be positive");
+
+  // the first placement and both routing stages must fit in the cell's cap together
+  double least = result.placeTime + result.findTime + result.routeTime;
+  if (least > result.cellTime)
+    throw TemplateError("template " + path + ": the first placement and the routing stages need " +
+                        std::to_string(least) + " units, over solver.cell_deterministic_time");
   return result;
 }
 

@@ -36,9 +36,11 @@ struct Template {
   int64_t nwellFrom = 0;
   int64_t metal2Pitch = 0, metal2Offset = 0;
   int seed = 0;
-  double deterministicTime = 0, findDeterministicTime = 0;
+  double placeTime = 0, nextPlaceTime = 0, findTime = 0, routeTime = 0;  // work limits of the stages
+  double cellTime = 0;  // work of every stage of one cell together
   int extraSites = 0;
   int routeRounds = 0;  // negotiation iterations for each width
+  int stallRounds = 0;  // iterations without fewer conflicts after which a width is given up
   int attempts = 0;     // placements tried before the solver alone decides
   Costs costs;
 

@@ -8,13 +8,39 @@
 
 namespace drape {
 
-std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::string &error, double seconds,
-                       const std::map<std::string, int> &usage) {
+namespace {
+
+nlohmann::ordered_json failureEntry(const Failure &failure) {
+  nlohmann::ordered_json entry = {{"stage", failure.stage}, {"message", failure.message}};
+  if (failure.solver) {
+    entry["solver_stage"] = failure.solver->name;
+    entry["status"] = failure.solver->status;
+    entry["attempt"] = failure.solver->attempt;
+    if (!failure.solver->note.empty())
+      entry["note"] = failure.solver->note;
+  }
+  return entry;
+}
+
+} // namespace
+
+std::string failureJson(const std::string &cell, const Failure &failure, double seconds) {
+  nlohmann::ordered_json report;
+  report["cell"] = cell;
+  report["result"] = "failed";
+  report["failure"] = failureEntry(failure);
+  report["seconds"] = seconds;
+  report["stages"] = nlohmann::ordered_json::array();
+  return report.dump(2) + "\n";
+}
+
+std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::optional<Failure> &failure,
+                       double seconds, const std::map<std::string, int> &usage) {
   nlohmann::ordered_json report;
   report["cell"] = cell.netlist.cell;
-  report["result"] = error.empty() ? "drawn" : "failed";
-  if (!error.empty())
-    report["error"] = error;
+  report["result"] = failure ? "failed" : "drawn";
+  if (failure)
+    report["failure"] = failureEntry(*failure);
   if (drawn) {
     report["sites"] = drawn->sites;
     report["metal2_shapes"] = std::count_if(drawn->shapes.begin(), drawn->shapes.end(),
@@ -24,10 +50,14 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
     report["area_um2"] = double(drawn->width) * double(drawn->height) / 1e6;
   }
   report["seconds"] = seconds;
+  report["units"] = cell.solver.spent;
   report["solver"] = {{"workers", 1},
                       {"seed", cell.solver.seed},
-                      {"deterministic_time", cell.solver.deterministicTime},
-                      {"find_deterministic_time", cell.solver.findDeterministicTime}};
+                      {"place_deterministic_time", cell.solver.placeTime},
+                      {"next_place_deterministic_time", cell.solver.nextPlaceTime},
+                      {"find_deterministic_time", cell.solver.findTime},
+                      {"route_deterministic_time", cell.solver.routeTime},
+                      {"cell_deterministic_time", cell.solver.cellTime}};
   nlohmann::ordered_json stages = nlohmann::ordered_json::array();
   for (const auto &stage : cell.stages) {
     double gap = 0;
@@ -46,6 +76,8 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::s
                       {"variables", stage.variables},
                       {"constraints", stage.constraints},
                       {"iterations", stage.rounds}});
+    if (!stage.note.empty())
+      stages.back()["note"] = stage.note;
     if (stage.siteWeight > 0) {
       stages.back()["site_weight"] = stage.siteWeight;
       stages.back()["sites_bound"] = stage.sitesBound();

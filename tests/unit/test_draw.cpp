@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <sstream>
 #include <set>
 #include <string>
@@ -117,6 +118,18 @@ std::set<std::string> bindingRules(const fs::path &report) {
   return rules;
 }
 
+// Phase variant of a power-clocked schematic, renamed as the build does
+fs::path phasedNetlist(const fs::path &directory, const std::string &cell, const std::string &clock) {
+  std::string text = readBytes(kSource / "cells" / (cell + ".spice"));
+  REQUIRE(!text.empty());
+  std::string name = cell + "_" + (clock == "VPC" ? "vpc" : "vpcb");
+  text = std::regex_replace(text, std::regex("\\bPC\\b"), clock);
+  text = std::regex_replace(text, std::regex("\\.subckt " + cell + " "), ".subckt " + name + " ");
+  fs::path path = directory / (name + ".spice");
+  std::ofstream(path) << text;
+  return path;
+}
+
 } // namespace
 
 TEST_CASE("drape_inv_1 is drawn the same twice", "[draw]") {
@@ -178,35 +191,53 @@ TEST_CASE("Cnt_e binds only where a row contact sits exactly Cnt_e from the Acti
   CHECK(rowBindings(rules.length("Cnt_e") + rules.grid()).count("Cnt_e") == 0);
 }
 
-TEST_CASE("a starved solver stage leaves no outputs", "[draw]") {
+TEST_CASE("a starved solver stage leaves its log and a report that names the failing stage", "[draw]") {
   fs::path directory = freshDirectory("starved");
 
   // leave stale outputs from an earlier run
   for (const char *name : {"starved.gds", "starved.lef", "starved.json"})
     std::ofstream(directory / name) << "stale\n";
 
-  std::printf("draw: drape_inv_1 with 0.0001 s of solver time\n");
-  Run run = drapeRun(directory, "starved", kitRoot(), kSource / "cells/drape_inv_1.spice", "drape_inv_1",
-                  "--report starved.json --deterministic-time 0.0001");
+  // the inverter's models are decided in presolve, so a starved run needs the PAL inverter
+  std::printf("draw: drape_pal_inv_vpcb with 0.0001 s of solver time\n");
+  fs::path netlist = phasedNetlist(directory, "drape_pal_inv", "VPCB");
+  Run run = drapeRun(directory, "starved", kitRoot(), netlist, "drape_pal_inv_vpcb",
+                     "--report starved.json --deterministic-time 0.0001");
   CHECK(run.status == 1);
   CHECK_THAT(run.log, ContainsSubstring("failed in stage"));
 
-  std::printf("draw: checking that only the log is left\n");
+  std::printf("draw: checking that only the log and the report are left\n");
   for (const auto &entry : fs::directory_iterator(directory)) {
     INFO(entry.path().filename().string());
-    CHECK(entry.path().filename() == "starved.log");
+    CHECK((entry.path().filename() == "starved.log" || entry.path().filename() == "starved.json" ||
+           entry.path().filename() == "drape_pal_inv_vpcb.spice"));
   }
+  std::ifstream in(directory / "starved.json");
+  REQUIRE(in);
+  auto report = nlohmann::json::parse(in);
+  std::printf("draw: report %s\n", report.at("failure").dump().c_str());
+  CHECK(report.at("result") == "failed");
+  CHECK(report.at("failure").at("stage") == "place");
+  CHECK(report.at("failure").at("solver_stage") == "place");
+  CHECK(report.at("failure").at("status") == "UNKNOWN");
+  CHECK(!report.at("stages").empty());
 }
 
-TEST_CASE("a kit root without the deck leaves no outputs", "[draw]") {
+TEST_CASE("a kit root without the deck leaves no layout and a report of the rule stage", "[draw]") {
   fs::path directory = freshDirectory("nokit");
 
   std::printf("draw: drape_inv_1 with kit root nokit\n");
-  Run run = drapeRun(directory, "nokit", "nokit", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+  Run run = drapeRun(directory, "nokit", "nokit", kSource / "cells/drape_inv_1.spice", "drape_inv_1",
+                     "--report nokit.json");
   CHECK(run.status == 1);
   CHECK_THAT(run.log, ContainsSubstring("no SG13G2 rule deck"));
   CHECK_FALSE(fs::exists(directory / "nokit.gds"));
   CHECK_FALSE(fs::exists(directory / "nokit.lef"));
+  std::ifstream in(directory / "nokit.json");
+  REQUIRE(in);
+  auto report = nlohmann::json::parse(in);
+  CHECK(report.at("failure").at("stage") == "rules");
+  CHECK_THAT(report.at("failure").at("message").get<std::string>(), ContainsSubstring("no SG13G2 rule deck"));
 }
 
 TEST_CASE("a length of an odd number of grid steps keeps its size on the grid", "[draw]") {
@@ -237,19 +268,21 @@ fs::path loweredKit(const fs::path &directory, const std::string &rule, double v
   return directory / "kit";
 }
 
-TEST_CASE("drape_inv_1 with Cnt_a lowered to 0.145 um passes the kit's deck at that value", "[draw]") {
-  fs::path directory = freshDirectory("cnt_a_145");
+// Draw a cell with Cnt_a at 0.145 um and run the kit's deck with that value; a lone cell has no
+// substrate tie, so only the latch-up rules may report
+void loweredContactIsClean(const std::string &label, const fs::path &netlist, const std::string &cell) {
+  fs::path directory = freshDirectory(label);
   fs::path kit = loweredKit(directory, "Cnt_a", 0.145);
 
-  std::printf("draw: drape_inv_1 with Cnt_a 0.145 um\n");
-  Run run = drapeRun(directory, "inv", kit.string(), kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+  std::printf("draw: %s with Cnt_a 0.145 um\n", cell.c_str());
+  Run run = drapeRun(directory, "cell", kit.string(), netlist, cell);
   REQUIRE(run.status == 0);
 
   // the deck reads its values from the lowered file, given as both of its rule files
   fs::path json = kit / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
   fs::path deck = fs::path(kitRoot()) / "libs.tech/klayout/tech/drc/ihp-sg13g2.drc";
   std::string command = "cd '" + directory.string() + "' && klayout -b -r '" + deck.string() +
-                        "' -rd input=inv.gds -rd topcell=drape_inv_1 -rd report=inv.lyrdb -rd drc_json='" +
+                        "' -rd input=cell.gds -rd topcell=" + cell + " -rd report=cell.lyrdb -rd drc_json='" +
                         json.string() + "' -rd drc_json_default='" + json.string() +
                         "' -rd no_density=true > drc.log 2>&1";
   std::printf("draw:   %s\n", command.c_str());
@@ -259,8 +292,7 @@ TEST_CASE("drape_inv_1 with Cnt_a lowered to 0.145 um passes the kit's deck at t
   std::string log = readBytes(directory / "drc.log");
   REQUIRE_THAT(log, ContainsSubstring("Loaded default DRC rules values from " + json.string()));
 
-  // a lone cell has no substrate tie, so only the latch-up rules may report
-  std::string report = readBytes(directory / "inv.lyrdb");
+  std::string report = readBytes(directory / "cell.lyrdb");
   REQUIRE_THAT(report, ContainsSubstring("<report-database>"));
   std::set<std::string> violated;
   for (size_t at = report.find("<item>"); at != std::string::npos; at = report.find("<item>", at + 1)) {
@@ -273,4 +305,15 @@ TEST_CASE("drape_inv_1 with Cnt_a lowered to 0.145 um passes the kit's deck at t
     std::printf("draw: deck reports %s\n", rule.c_str());
     CHECK((rule == "'LU.a'" || rule == "'LU.b'"));
   }
+}
+
+TEST_CASE("drape_inv_1 with Cnt_a lowered to 0.145 um passes the kit's deck at that value", "[draw]") {
+  loweredContactIsClean("cnt_a_145", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+}
+
+// The landed drape drew this cell with a poly contact pad that met a gate end along 55 nm, which the
+// deck reports as Gat.a
+TEST_CASE("drape_lpal_inv_vpc with Cnt_a lowered to 0.145 um passes the kit's deck at that value", "[draw]") {
+  fs::path directory = freshDirectory("cnt_a_145_lpal_netlist");
+  loweredContactIsClean("cnt_a_145_lpal", phasedNetlist(directory, "drape_lpal_inv", "VPC"), "drape_lpal_inv_vpc");
 }

@@ -50,9 +50,9 @@ struct Path {
   }
   Negotiation run() {
     live.assign(elements.size(), true);
-    Graph graph{elements, relations, terminals, pinChoices, live, standAlone};
+    Graph graph{elements, relations, terminals, pinChoices, live, standAlone, shortRuns};
     Template tmpl = readTemplate(std::string(DRAPE_SOURCE_DIR) + "/template/drape.toml");
-    Negotiation result = negotiate(graph, 1, 20, tmpl.costs);
+    Negotiation result = negotiate(graph, 1, 20, 20, tmpl.costs);
     std::printf("negotiate: %s after %d iterations\n", result.routed ? "routed" : "not routed", result.iterations);
     return result;
   }
@@ -62,6 +62,7 @@ struct Path {
   std::vector<PinChoice> pinChoices;
   std::vector<bool> live;
   std::set<int> standAlone;
+  std::vector<ShortRun> shortRuns;
   int bridge = -1;
 };
 

@@ -40,8 +40,7 @@ struct Setup {
       : rules(Rules::fromKitRoot(kitRoot())), tmpl(readTemplate(kSource + "/template/drape.toml")),
         netlist(readNetlist(kSource + "/cells/" + file, name)),
         cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}} {
-    cell.solver.seed = tmpl.seed;
-    cell.solver.deterministicTime = tmpl.deterministicTime;
+    cell.solver = solverSettings(tmpl);
     cell.frame = makeFrame(cell);
   }
   Rules rules;
@@ -108,7 +107,7 @@ TEST_CASE("an attempt that does not route is followed by a new placement, no twi
   Placer placer(cell);
 
   std::vector<std::vector<std::pair<int, bool>>> tried;
-  LoopResult loop = placementLoop(cell, placer, 3, [&](int attempt) -> std::optional<Probe> {
+  LoopResult loop = placementLoop(cell, placer, 3, 0.0, [&](int attempt) -> std::optional<Probe> {
     std::printf("place: attempt %d, not routed\n", attempt);
     print("proposed", cell);
     tried.push_back(placementOf(cell));
@@ -135,7 +134,7 @@ TEST_CASE("the loop keeps the placement routed in the fewest sites, in either or
     Setup setup("drape_pal_inv.spice", "drape_pal_inv");
     CellContext &cell = setup.cell;
     Placer placer(cell);
-    LoopResult loop = placementLoop(cell, placer, 2, [&](int attempt) -> std::optional<Probe> {
+    LoopResult loop = placementLoop(cell, placer, 2, 0.0, [&](int attempt) -> std::optional<Probe> {
       std::printf("place: attempt %d routed in %d sites with one extra\n", attempt, sites[size_t(attempt - 1)]);
       return Probe{sites[size_t(attempt - 1)], 1};
     });
@@ -151,7 +150,7 @@ TEST_CASE("a routing at the least device extent seen ends the loop, and a wider 
   CellContext &cell = setup.cell;
   Placer placer(cell);
   std::vector<Probe> probes = {{11, 1}, {11, 0}, {10, 0}, {10, 0}};
-  LoopResult loop = placementLoop(cell, placer, 4, [&](int attempt) -> std::optional<Probe> {
+  LoopResult loop = placementLoop(cell, placer, 4, 0.0, [&](int attempt) -> std::optional<Probe> {
     Probe probe = probes[size_t(attempt - 1)];
     std::printf("place: attempt %d routed in %d sites, %d extra\n", attempt, probe.sites, probe.option);
     return probe;
@@ -164,7 +163,7 @@ TEST_CASE("a placement routed without extra sites ends the loop", "[place]") {
   Setup setup("drape_pal_inv.spice", "drape_pal_inv");
   CellContext &cell = setup.cell;
   Placer placer(cell);
-  LoopResult loop = placementLoop(cell, placer, 5, [&](int attempt) -> std::optional<Probe> {
+  LoopResult loop = placementLoop(cell, placer, 5, 0.0, [&](int attempt) -> std::optional<Probe> {
     std::printf("place: attempt %d\n", attempt);
     if (attempt == 1)
       return std::nullopt;

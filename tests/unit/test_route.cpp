@@ -32,9 +32,9 @@ struct LandedProbe {
       : rules(Rules::fromKitRoot(kitRoot())), tmpl(readTemplate(kSource + "/template/drape.toml")),
         netlist(readNetlist(kSource + "/tests/cases/netlist/lpal_inv_pmos_head_05.spice", "lpal_inv_pmos_head_05")),
         cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}} {
-    cell.solver.seed = tmpl.seed;
-    cell.solver.deterministicTime = tmpl.deterministicTime;
-    cell.solver.findDeterministicTime = 30.0;
+    cell.solver = solverSettings(tmpl);
+    cell.solver.findTime = 30.0;
+    cell.solver.cellTime = 100.0;
     cell.frame = makeFrame(cell);
     placer = std::make_unique<Placer>(cell);
     std::map<std::string, std::pair<int, bool>> slots = {{"XDY", {0, false}}, {"XNY", {1, true}}, {"XNN", {2, false}},
@@ -76,8 +76,9 @@ TEST_CASE("an inner gate of a shared diffusion keeps its in-line grid nodes", "[
   }
 }
 
-// Listed miss: the probe does not route on GatPoly and Metal1 in this placement
-TEST_CASE("the first LPAL probe routes in the landed placement", "[route][!mayfail]") {
+// The probe did not route on GatPoly and Metal1 in this placement until negotiation grew short Metal1
+// runs and the route stages kept a handed routing
+TEST_CASE("the first LPAL probe routes in the landed placement", "[route]") {
   LandedProbe probe;
   std::printf("route: routing the probe placement with a 30 unit find limit\n");
   Routed routed;
@@ -103,9 +104,7 @@ TEST_CASE("no two contacts of the routed PAL inverter come closer than Cnt_b", "
   Template tmpl = readTemplate(kSource + "/template/drape.toml");
   Netlist netlist = readNetlist((directory / "drape_pal_inv_vpcb.spice").string(), "drape_pal_inv_vpcb");
   CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
-  cell.solver.seed = tmpl.seed;
-  cell.solver.deterministicTime = tmpl.deterministicTime;
-  cell.solver.findDeterministicTime = tmpl.findDeterministicTime;
+  cell.solver = solverSettings(tmpl);
   cell.frame = makeFrame(cell);
   Placer placer(cell);
   REQUIRE(placer.next());
@@ -137,4 +136,58 @@ TEST_CASE("the first LPAL probe routes with Metal2 strips in the landed placemen
     strips += shape.lay == Lay::Metal2;
   std::printf("route: routed in %d sites with %d Metal2 shapes\n", routed.sites, strips);
   CHECK(strips > 0);
+}
+
+namespace {
+
+// The VPCB phase of the PAL inverter, renamed from the schematic as the build does, with its frame
+struct PalInverter {
+  PalInverter(const std::string &run)
+      : directory(std::filesystem::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / run),
+        rules(Rules::fromKitRoot(kitRoot())), tmpl(readTemplate(kSource + "/template/drape.toml")),
+        netlist(phased()), cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}} {
+    cell.solver = solverSettings(tmpl);
+    cell.frame = makeFrame(cell);
+  }
+  Netlist phased() {
+    std::filesystem::create_directories(directory);
+    std::ifstream in(kSource + "/cells/drape_pal_inv.spice");
+    REQUIRE(in);
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string netlistText = std::regex_replace(text.str(), std::regex("\\bPC\\b"), "VPCB");
+    netlistText =
+        std::regex_replace(netlistText, std::regex("\\.subckt drape_pal_inv "), ".subckt drape_pal_inv_vpcb ");
+    std::ofstream(directory / "drape_pal_inv_vpcb.spice") << netlistText;
+    return readNetlist((directory / "drape_pal_inv_vpcb.spice").string(), "drape_pal_inv_vpcb");
+  }
+  const StageReport *stage(const std::string &name) const {
+    for (const auto &stage : cell.stages)
+      if (stage.name == name)
+        return &stage;
+    return nullptr;
+  }
+  std::filesystem::path directory;
+  Rules rules;
+  Template tmpl;
+  Netlist netlist;
+  CellContext cell;
+};
+
+} // namespace
+
+TEST_CASE("a route stage with no work left keeps the routing that route.find handed it", "[route]") {
+  PalInverter pal("handed_routing");
+  Placer placer(pal.cell);
+  REQUIRE(placer.next());
+  pal.cell.solver.routeTime = 0.0;
+  std::printf("route: first placement of drape_pal_inv_vpcb, route stage limited to 0 units\n");
+  Routed routed = routeCell(pal.cell, 1, false);
+  const StageReport *find = pal.stage("route.find"), *route = pal.stage("route");
+  REQUIRE(find);
+  REQUIRE(route);
+  std::printf("route: route.find %s, route %s (%s)\n", find->status.c_str(), route->status.c_str(), route->note.c_str());
+  CHECK(find->status == "OPTIMAL");
+  CHECK(route->status == "FEASIBLE");
+  CHECK(!routed.shapes.empty());
 }
