@@ -14,9 +14,30 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 0.735 2.545 0.945 ;
-        RECT 2.220 0.710 2.380 0.970 ;
-        RECT 2.220 0.760 2.380 0.920 ;
+        RECT 1.710 1.600 1.870 1.760 ;
+        RECT 1.710 1.600 1.870 2.180 ;
+        RECT 1.710 1.600 2.025 1.760 ;
+        RECT 1.710 1.970 1.870 2.230 ;
+        RECT 1.710 2.020 1.870 2.180 ;
+        RECT 1.775 1.575 2.545 1.785 ;
+        RECT 1.865 1.600 2.025 1.760 ;
+        RECT 1.865 1.600 2.180 1.760 ;
+        RECT 2.020 1.600 2.180 1.760 ;
+        RECT 2.020 1.600 2.335 1.760 ;
+        RECT 2.175 1.600 2.335 1.760 ;
+        RECT 2.175 1.600 2.490 1.760 ;
+        RECT 2.330 0.760 2.490 0.920 ;
+        RECT 2.330 0.760 2.490 1.340 ;
+        RECT 2.330 0.760 2.645 0.920 ;
+        RECT 2.330 1.180 2.490 1.340 ;
+        RECT 2.330 1.180 2.490 1.760 ;
+        RECT 2.330 1.600 2.490 1.760 ;
+        RECT 2.485 0.760 2.645 0.920 ;
+        RECT 2.485 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 3.155 0.920 ;
+        RECT 2.995 0.710 3.155 0.970 ;
+        RECT 2.995 0.760 3.155 0.920 ;
     END
   END A
   PIN A_N
@@ -24,32 +45,11 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 2.415 1.105 2.625 ;
-        RECT 0.535 1.970 0.695 2.230 ;
-        RECT 0.535 2.020 0.695 2.180 ;
-        RECT 0.535 2.020 0.695 2.600 ;
-        RECT 0.535 2.440 0.695 2.600 ;
-        RECT 0.535 2.440 0.950 2.600 ;
-        RECT 0.790 2.440 0.950 2.600 ;
-        RECT 0.790 2.440 1.205 2.600 ;
-        RECT 1.045 2.440 1.205 2.600 ;
-        RECT 1.045 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.715 2.600 ;
-        RECT 1.555 2.440 1.715 2.600 ;
-        RECT 1.555 2.440 1.970 2.600 ;
-        RECT 1.810 2.440 1.970 2.600 ;
-        RECT 1.810 2.440 2.225 2.600 ;
-        RECT 2.065 2.440 2.225 2.600 ;
-        RECT 2.065 2.440 2.380 2.600 ;
-        RECT 2.220 2.440 2.380 2.600 ;
-        RECT 2.220 2.440 2.535 2.600 ;
-        RECT 2.375 2.440 2.535 2.600 ;
-        RECT 2.375 2.440 2.790 2.600 ;
-        RECT 2.630 2.440 2.790 2.600 ;
-        RECT 2.630 2.440 3.045 2.600 ;
-        RECT 2.885 2.390 3.045 2.650 ;
-        RECT 2.885 2.440 3.045 2.600 ;
+        RECT 3.215 1.575 3.985 1.785 ;
+        RECT 3.250 1.600 3.410 1.760 ;
+        RECT 3.250 1.600 3.410 2.180 ;
+        RECT 3.250 1.970 3.410 2.230 ;
+        RECT 3.250 2.020 3.410 2.180 ;
     END
   END A_N
   PIN MODE
@@ -57,9 +57,9 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.695 3.255 4.465 3.465 ;
-        RECT 4.070 3.230 4.230 3.490 ;
-        RECT 4.070 3.280 4.230 3.440 ;
+        RECT 1.295 3.255 2.065 3.465 ;
+        RECT 1.300 3.230 1.460 3.490 ;
+        RECT 1.300 3.280 1.460 3.440 ;
     END
   END MODE
   PIN MODE_N
@@ -67,9 +67,9 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.175 2.415 4.945 2.625 ;
-        RECT 4.835 2.390 4.995 2.650 ;
-        RECT 4.835 2.440 4.995 2.600 ;
+        RECT 1.775 2.415 2.545 2.625 ;
+        RECT 2.175 2.390 2.335 2.650 ;
+        RECT 2.175 2.440 2.335 2.600 ;
     END
   END MODE_N
   PIN Y
@@ -77,27 +77,31 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 4.070 0.440 4.330 ;
-        RECT 0.280 4.120 0.440 4.280 ;
-        RECT 0.280 4.120 0.695 4.280 ;
-        RECT 0.535 4.120 0.695 4.280 ;
-        RECT 0.535 4.120 0.950 4.280 ;
-        RECT 0.790 1.180 0.950 1.340 ;
-        RECT 0.790 1.180 0.950 1.440 ;
-        RECT 0.790 1.180 0.950 1.760 ;
-        RECT 0.790 1.600 0.950 1.760 ;
-        RECT 0.790 1.600 1.205 1.760 ;
-        RECT 0.790 3.680 0.950 4.280 ;
-        RECT 0.790 4.120 0.950 4.280 ;
-        RECT 1.045 1.600 1.205 1.760 ;
-        RECT 1.045 1.600 1.460 1.760 ;
-        RECT 1.300 1.600 1.460 1.760 ;
-        RECT 1.300 1.600 1.460 2.180 ;
-        RECT 1.300 1.970 1.460 2.230 ;
-        RECT 1.300 2.020 1.460 2.180 ;
-        RECT 2.220 4.070 2.380 4.330 ;
-        RECT 2.220 4.120 2.380 4.280 ;
-        RECT 2.255 4.095 3.025 4.305 ;
+        RECT 3.760 2.860 3.920 3.020 ;
+        RECT 3.760 2.860 3.920 3.440 ;
+        RECT 3.760 2.860 4.175 3.020 ;
+        RECT 3.760 3.280 3.920 3.440 ;
+        RECT 3.760 3.280 3.920 3.860 ;
+        RECT 3.760 3.680 3.920 4.280 ;
+        RECT 3.760 3.700 3.920 3.860 ;
+        RECT 4.015 2.860 4.175 3.020 ;
+        RECT 4.015 2.860 4.430 3.020 ;
+        RECT 4.175 2.415 4.945 2.625 ;
+        RECT 4.270 2.440 4.430 2.600 ;
+        RECT 4.270 2.440 4.430 3.020 ;
+        RECT 4.270 2.440 4.685 2.600 ;
+        RECT 4.270 2.810 4.430 3.070 ;
+        RECT 4.270 2.860 4.430 3.020 ;
+        RECT 4.525 2.440 4.685 2.600 ;
+        RECT 4.525 2.440 4.940 2.600 ;
+        RECT 4.780 1.180 4.940 1.340 ;
+        RECT 4.780 1.180 4.940 1.440 ;
+        RECT 4.780 1.180 4.940 1.760 ;
+        RECT 4.780 1.600 4.940 1.760 ;
+        RECT 4.780 1.600 4.940 2.180 ;
+        RECT 4.780 2.020 4.940 2.180 ;
+        RECT 4.780 2.020 4.940 2.600 ;
+        RECT 4.780 2.440 4.940 2.600 ;
     END
   END Y
   PIN Y_N
@@ -105,65 +109,47 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 3.255 1.105 3.465 ;
-        RECT 0.790 2.810 0.950 3.070 ;
-        RECT 0.790 2.860 0.950 3.020 ;
-        RECT 0.790 2.860 0.950 3.440 ;
-        RECT 0.790 2.860 1.205 3.020 ;
-        RECT 0.790 3.280 0.950 3.440 ;
-        RECT 1.045 2.860 1.205 3.020 ;
-        RECT 1.045 2.860 1.460 3.020 ;
+        RECT 1.300 1.180 1.460 1.340 ;
+        RECT 1.300 1.180 1.460 1.440 ;
+        RECT 1.300 1.180 1.460 1.760 ;
+        RECT 1.300 1.600 1.460 1.760 ;
+        RECT 1.300 1.600 1.460 2.180 ;
+        RECT 1.300 2.020 1.460 2.180 ;
+        RECT 1.300 2.020 1.460 2.600 ;
+        RECT 1.300 2.440 1.460 2.600 ;
+        RECT 1.300 2.440 1.460 3.020 ;
         RECT 1.300 2.860 1.460 3.020 ;
         RECT 1.300 2.860 1.715 3.020 ;
         RECT 1.555 2.860 1.715 3.020 ;
-        RECT 1.555 2.860 1.970 3.020 ;
-        RECT 1.810 2.860 1.970 3.020 ;
-        RECT 1.810 2.860 2.225 3.020 ;
-        RECT 1.810 3.680 1.970 4.280 ;
-        RECT 1.810 3.700 1.970 3.860 ;
-        RECT 1.810 3.700 2.225 3.860 ;
-        RECT 2.065 2.860 2.225 3.020 ;
-        RECT 2.065 2.860 2.380 3.020 ;
-        RECT 2.065 3.700 2.225 3.860 ;
-        RECT 2.065 3.700 2.380 3.860 ;
-        RECT 2.220 2.860 2.380 3.020 ;
-        RECT 2.220 2.860 2.535 3.020 ;
-        RECT 2.220 3.700 2.380 3.860 ;
-        RECT 2.220 3.700 2.535 3.860 ;
-        RECT 2.375 2.860 2.535 3.020 ;
-        RECT 2.375 2.860 2.790 3.020 ;
-        RECT 2.375 3.700 2.535 3.860 ;
-        RECT 2.375 3.700 2.790 3.860 ;
-        RECT 2.630 2.860 2.790 3.020 ;
-        RECT 2.630 2.860 2.790 3.440 ;
-        RECT 2.630 2.860 3.045 3.020 ;
-        RECT 2.630 3.280 2.790 3.440 ;
-        RECT 2.630 3.280 2.790 3.860 ;
-        RECT 2.630 3.700 2.790 3.860 ;
-        RECT 2.885 2.860 3.045 3.020 ;
-        RECT 2.885 2.860 3.200 3.020 ;
-        RECT 3.040 2.860 3.200 3.020 ;
-        RECT 3.040 2.860 3.355 3.020 ;
-        RECT 3.195 2.860 3.355 3.020 ;
-        RECT 3.195 2.860 3.510 3.020 ;
-        RECT 3.350 2.860 3.510 3.020 ;
-        RECT 3.350 2.860 3.665 3.020 ;
-        RECT 3.505 2.860 3.665 3.020 ;
-        RECT 3.505 2.860 3.820 3.020 ;
-        RECT 3.660 2.440 3.820 2.600 ;
-        RECT 3.660 2.440 3.820 3.020 ;
-        RECT 3.660 2.440 3.975 2.600 ;
-        RECT 3.660 2.860 3.820 3.020 ;
-        RECT 3.815 1.600 3.975 1.760 ;
-        RECT 3.815 1.600 3.975 2.180 ;
-        RECT 3.815 1.600 4.230 1.760 ;
-        RECT 3.815 2.020 3.975 2.180 ;
-        RECT 3.815 2.020 3.975 2.600 ;
-        RECT 3.815 2.440 3.975 2.600 ;
-        RECT 4.070 1.180 4.230 1.340 ;
-        RECT 4.070 1.180 4.230 1.440 ;
-        RECT 4.070 1.180 4.230 1.760 ;
-        RECT 4.070 1.600 4.230 1.760 ;
+        RECT 1.555 2.860 1.870 3.020 ;
+        RECT 1.710 2.860 1.870 3.020 ;
+        RECT 1.710 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.490 3.020 ;
+        RECT 2.255 3.255 3.025 3.465 ;
+        RECT 2.330 2.860 2.490 3.020 ;
+        RECT 2.330 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 2.900 3.440 ;
+        RECT 2.740 3.230 2.900 3.490 ;
+        RECT 2.740 3.280 2.900 3.440 ;
+        RECT 4.270 3.280 4.430 3.440 ;
+        RECT 4.270 3.280 4.430 3.860 ;
+        RECT 4.270 3.280 4.685 3.440 ;
+        RECT 4.270 3.680 4.430 4.280 ;
+        RECT 4.270 3.700 4.430 3.860 ;
+        RECT 4.525 3.280 4.685 3.440 ;
+        RECT 4.525 3.280 4.940 3.440 ;
+        RECT 4.780 2.810 4.940 3.070 ;
+        RECT 4.780 2.860 4.940 3.020 ;
+        RECT 4.780 2.860 4.940 3.440 ;
+        RECT 4.780 3.280 4.940 3.440 ;
     END
   END Y_N
   PIN VPC
@@ -171,26 +157,27 @@ MACRO drape_lpal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.655 1.995 5.425 2.205 ;
-        RECT 5.090 0.490 5.250 1.430 ;
-        RECT 5.090 1.180 5.250 1.340 ;
-        RECT 5.090 1.180 5.250 1.760 ;
-        RECT 5.090 1.600 5.250 1.760 ;
-        RECT 5.090 1.600 5.250 2.180 ;
-        RECT 5.090 2.020 5.250 2.180 ;
-        RECT 5.090 2.020 5.505 2.180 ;
-        RECT 5.090 2.860 5.250 3.020 ;
-        RECT 5.090 2.860 5.250 3.440 ;
-        RECT 5.090 2.860 5.505 3.020 ;
-        RECT 5.090 3.280 5.250 3.440 ;
-        RECT 5.090 3.280 5.250 3.860 ;
-        RECT 5.090 3.610 5.250 4.550 ;
-        RECT 5.090 3.700 5.250 3.860 ;
-        RECT 5.345 2.020 5.505 2.180 ;
-        RECT 5.345 2.020 5.505 2.600 ;
-        RECT 5.345 2.440 5.505 2.600 ;
-        RECT 5.345 2.440 5.505 3.020 ;
-        RECT 5.345 2.860 5.505 3.020 ;
+        RECT 0.280 0.490 0.440 1.430 ;
+        RECT 0.280 1.180 0.440 1.340 ;
+        RECT 0.280 1.180 0.440 1.760 ;
+        RECT 0.280 1.600 0.440 1.760 ;
+        RECT 0.280 1.600 0.440 2.180 ;
+        RECT 0.280 2.020 0.440 2.180 ;
+        RECT 0.280 2.020 0.440 2.600 ;
+        RECT 0.280 2.440 0.440 2.600 ;
+        RECT 0.280 2.440 0.440 3.020 ;
+        RECT 0.280 2.810 0.440 3.070 ;
+        RECT 0.280 2.860 0.440 3.020 ;
+        RECT 0.280 2.860 0.440 3.440 ;
+        RECT 0.280 3.280 0.440 3.440 ;
+        RECT 0.280 3.280 0.440 3.860 ;
+        RECT 0.280 3.610 0.440 4.550 ;
+        RECT 0.280 3.700 0.440 3.860 ;
+        RECT 2.255 1.995 3.025 2.205 ;
+        RECT 2.740 2.020 2.900 2.180 ;
+        RECT 2.740 2.020 2.900 2.600 ;
+        RECT 2.740 2.390 2.900 2.650 ;
+        RECT 2.740 2.440 2.900 2.600 ;
     END
   END VPC
   PIN VDD
@@ -209,106 +196,114 @@ MACRO drape_lpal_inv_vpc
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 5.760 0.220 ;
-        RECT 2.630 1.180 2.790 1.340 ;
-        RECT 2.630 1.180 2.790 1.440 ;
-        RECT 2.630 1.180 3.045 1.340 ;
-        RECT 2.885 -0.080 3.045 0.080 ;
-        RECT 2.885 -0.080 3.045 0.500 ;
-        RECT 2.885 0.340 3.045 0.500 ;
-        RECT 2.885 0.340 3.045 0.920 ;
-        RECT 2.885 0.760 3.045 0.920 ;
-        RECT 2.885 0.760 3.045 1.340 ;
-        RECT 2.885 1.180 3.045 1.340 ;
+        RECT 2.740 1.180 2.900 1.340 ;
+        RECT 2.740 1.180 2.900 1.440 ;
+        RECT 2.740 1.180 3.155 1.340 ;
+        RECT 2.995 1.180 3.155 1.340 ;
+        RECT 2.995 1.180 3.410 1.340 ;
+        RECT 3.250 1.180 3.410 1.340 ;
+        RECT 3.250 1.180 3.665 1.340 ;
+        RECT 3.505 -0.080 3.665 0.080 ;
+        RECT 3.505 -0.080 3.665 0.500 ;
+        RECT 3.505 0.340 3.665 0.500 ;
+        RECT 3.505 0.340 3.665 0.920 ;
+        RECT 3.505 0.760 3.665 0.920 ;
+        RECT 3.505 0.760 3.665 1.340 ;
+        RECT 3.505 1.180 3.665 1.340 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.280 0.760 0.440 0.920 ;
-      RECT 0.280 0.760 0.440 1.360 ;
-      RECT 0.280 0.760 0.695 0.920 ;
-      RECT 0.535 0.760 0.695 0.920 ;
-      RECT 0.535 0.760 0.950 0.920 ;
-      RECT 0.790 0.760 0.950 0.920 ;
-      RECT 0.790 0.760 1.205 0.920 ;
-      RECT 1.045 0.760 1.205 0.920 ;
-      RECT 1.045 0.760 1.460 0.920 ;
-      RECT 1.300 0.760 1.460 0.920 ;
-      RECT 1.300 0.760 1.460 1.340 ;
-      RECT 1.300 1.180 1.460 1.340 ;
-      RECT 1.300 1.180 1.715 1.340 ;
-      RECT 1.300 3.280 1.460 3.440 ;
-      RECT 1.300 3.280 1.460 3.860 ;
-      RECT 1.300 3.280 1.715 3.440 ;
-      RECT 1.300 3.680 1.460 4.280 ;
+      RECT 0.790 0.760 0.950 1.360 ;
+      RECT 0.790 1.180 0.950 1.340 ;
+      RECT 0.790 1.180 0.950 1.760 ;
+      RECT 0.790 1.600 0.950 1.760 ;
+      RECT 0.790 1.600 0.950 2.180 ;
+      RECT 0.790 2.020 0.950 2.180 ;
+      RECT 0.790 2.020 0.950 2.600 ;
+      RECT 0.790 2.440 0.950 2.600 ;
+      RECT 0.790 2.440 0.950 3.020 ;
+      RECT 0.790 2.860 0.950 3.020 ;
+      RECT 0.790 2.860 0.950 3.440 ;
+      RECT 0.790 3.280 0.950 3.440 ;
+      RECT 0.790 3.280 0.950 3.860 ;
+      RECT 0.790 3.610 0.950 4.550 ;
+      RECT 0.790 3.700 0.950 3.860 ;
+      RECT 0.790 3.700 1.205 3.860 ;
+      RECT 1.045 3.700 1.205 3.860 ;
+      RECT 1.045 3.700 1.460 3.860 ;
       RECT 1.300 3.700 1.460 3.860 ;
-      RECT 1.555 1.180 1.715 1.340 ;
-      RECT 1.555 1.180 1.970 1.340 ;
-      RECT 1.555 3.280 1.715 3.440 ;
-      RECT 1.555 3.280 1.970 3.440 ;
-      RECT 1.810 1.180 1.970 1.340 ;
-      RECT 1.810 1.180 1.970 1.760 ;
-      RECT 1.810 1.600 1.970 1.760 ;
-      RECT 1.810 1.600 2.225 1.760 ;
-      RECT 1.810 3.280 1.970 3.440 ;
-      RECT 1.810 3.280 2.225 3.440 ;
-      RECT 2.065 1.600 2.225 1.760 ;
-      RECT 2.065 1.600 2.380 1.760 ;
-      RECT 2.065 3.230 2.225 3.490 ;
-      RECT 2.065 3.280 2.225 3.440 ;
-      RECT 2.220 1.600 2.380 1.760 ;
-      RECT 2.220 1.600 2.535 1.760 ;
-      RECT 2.375 1.600 2.535 1.760 ;
-      RECT 2.375 1.600 2.535 2.180 ;
-      RECT 2.375 2.020 2.535 2.180 ;
-      RECT 2.375 2.020 2.790 2.180 ;
-      RECT 2.630 2.020 2.790 2.180 ;
-      RECT 2.630 2.020 3.045 2.180 ;
-      RECT 2.885 1.600 3.045 1.760 ;
-      RECT 2.885 1.600 3.045 2.180 ;
-      RECT 2.885 1.600 3.200 1.760 ;
-      RECT 2.885 2.020 3.045 2.180 ;
-      RECT 3.040 1.600 3.200 1.760 ;
-      RECT 3.040 1.600 3.355 1.760 ;
-      RECT 3.195 1.600 3.355 1.760 ;
-      RECT 3.195 1.600 3.510 1.760 ;
-      RECT 3.350 1.180 3.510 1.340 ;
-      RECT 3.350 1.180 3.510 1.760 ;
-      RECT 3.350 1.180 3.665 1.340 ;
-      RECT 3.350 1.600 3.510 1.760 ;
-      RECT 3.350 1.600 3.510 2.180 ;
-      RECT 3.350 1.970 3.510 2.230 ;
-      RECT 3.350 2.020 3.510 2.180 ;
-      RECT 3.350 3.230 3.510 3.490 ;
-      RECT 3.350 3.280 3.510 3.440 ;
-      RECT 3.350 3.280 3.510 3.860 ;
-      RECT 3.350 3.700 3.510 3.860 ;
-      RECT 3.350 3.700 3.665 3.860 ;
-      RECT 3.505 1.180 3.665 1.340 ;
-      RECT 3.505 1.180 3.820 1.340 ;
-      RECT 3.505 3.700 3.665 3.860 ;
-      RECT 3.505 3.700 3.820 3.860 ;
-      RECT 3.660 0.760 3.820 0.920 ;
-      RECT 3.660 0.760 3.820 1.340 ;
-      RECT 3.660 0.760 3.975 0.920 ;
-      RECT 3.660 1.180 3.820 1.340 ;
-      RECT 3.660 3.700 3.820 3.860 ;
-      RECT 3.660 3.700 3.975 3.860 ;
-      RECT 3.815 0.760 3.975 0.920 ;
-      RECT 3.815 0.760 4.230 0.920 ;
-      RECT 3.815 3.700 3.975 3.860 ;
-      RECT 3.815 3.700 4.230 3.860 ;
-      RECT 4.070 0.760 4.230 0.920 ;
-      RECT 4.070 0.760 4.485 0.920 ;
-      RECT 4.070 3.700 4.230 3.860 ;
-      RECT 4.070 3.700 4.485 3.860 ;
-      RECT 4.325 0.760 4.485 0.920 ;
-      RECT 4.325 0.760 4.740 0.920 ;
-      RECT 4.325 3.700 4.485 3.860 ;
-      RECT 4.325 3.700 4.740 3.860 ;
-      RECT 4.580 0.760 4.740 0.920 ;
-      RECT 4.580 0.760 4.740 1.360 ;
-      RECT 4.580 3.610 4.740 4.550 ;
-      RECT 4.580 3.700 4.740 3.860 ;
+      RECT 1.300 3.700 1.715 3.860 ;
+      RECT 1.555 3.700 1.715 3.860 ;
+      RECT 1.555 3.700 1.870 3.860 ;
+      RECT 1.710 3.700 1.870 3.860 ;
+      RECT 1.710 3.700 2.025 3.860 ;
+      RECT 1.865 3.700 2.025 3.860 ;
+      RECT 1.865 3.700 2.180 3.860 ;
+      RECT 2.020 3.700 2.180 3.860 ;
+      RECT 2.020 3.700 2.335 3.860 ;
+      RECT 2.175 3.700 2.335 3.860 ;
+      RECT 2.175 3.700 2.490 3.860 ;
+      RECT 2.330 3.700 2.490 3.860 ;
+      RECT 2.330 3.700 2.645 3.860 ;
+      RECT 2.485 3.700 2.645 3.860 ;
+      RECT 2.485 3.700 2.900 3.860 ;
+      RECT 2.740 3.700 2.900 3.860 ;
+      RECT 2.740 3.700 3.155 3.860 ;
+      RECT 2.995 3.700 3.155 3.860 ;
+      RECT 2.995 3.700 3.410 3.860 ;
+      RECT 3.250 2.440 3.410 2.600 ;
+      RECT 3.250 2.440 3.410 3.020 ;
+      RECT 3.250 2.440 3.665 2.600 ;
+      RECT 3.250 2.860 3.410 3.020 ;
+      RECT 3.250 2.860 3.410 3.440 ;
+      RECT 3.250 3.280 3.410 3.440 ;
+      RECT 3.250 3.280 3.410 3.860 ;
+      RECT 3.250 3.680 3.410 4.280 ;
+      RECT 3.250 3.700 3.410 3.860 ;
+      RECT 3.505 2.440 3.665 2.600 ;
+      RECT 3.505 2.440 3.920 2.600 ;
+      RECT 3.760 2.020 3.920 2.180 ;
+      RECT 3.760 2.020 3.920 2.600 ;
+      RECT 3.760 2.020 4.175 2.180 ;
+      RECT 3.760 2.440 3.920 2.600 ;
+      RECT 4.015 2.020 4.175 2.180 ;
+      RECT 4.015 2.020 4.430 2.180 ;
+      RECT 4.270 0.760 4.430 0.920 ;
+      RECT 4.270 0.760 4.430 1.340 ;
+      RECT 4.270 0.760 4.685 0.920 ;
+      RECT 4.270 1.180 4.430 1.340 ;
+      RECT 4.270 1.180 4.430 1.760 ;
+      RECT 4.270 1.600 4.430 1.760 ;
+      RECT 4.270 1.600 4.430 2.180 ;
+      RECT 4.270 2.020 4.430 2.180 ;
+      RECT 4.525 0.760 4.685 0.920 ;
+      RECT 4.525 0.760 4.940 0.920 ;
+      RECT 4.780 0.760 4.940 0.920 ;
+      RECT 4.780 0.760 5.195 0.920 ;
+      RECT 4.780 3.680 4.940 4.280 ;
+      RECT 4.780 3.700 4.940 3.860 ;
+      RECT 4.780 3.700 5.195 3.860 ;
+      RECT 5.035 0.760 5.195 0.920 ;
+      RECT 5.035 0.760 5.450 0.920 ;
+      RECT 5.035 3.700 5.195 3.860 ;
+      RECT 5.035 3.700 5.450 3.860 ;
+      RECT 5.290 0.760 5.450 0.920 ;
+      RECT 5.290 0.760 5.450 1.340 ;
+      RECT 5.290 0.760 5.450 1.360 ;
+      RECT 5.290 1.180 5.450 1.340 ;
+      RECT 5.290 1.180 5.450 1.760 ;
+      RECT 5.290 1.600 5.450 1.760 ;
+      RECT 5.290 1.600 5.450 2.180 ;
+      RECT 5.290 2.020 5.450 2.180 ;
+      RECT 5.290 2.020 5.450 2.600 ;
+      RECT 5.290 2.440 5.450 2.600 ;
+      RECT 5.290 2.440 5.450 3.020 ;
+      RECT 5.290 2.860 5.450 3.020 ;
+      RECT 5.290 2.860 5.450 3.440 ;
+      RECT 5.290 3.280 5.450 3.440 ;
+      RECT 5.290 3.280 5.450 3.860 ;
+      RECT 5.290 3.700 5.450 3.860 ;
   END
 END drape_lpal_inv_vpc
 

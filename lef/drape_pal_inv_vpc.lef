@@ -6,7 +6,7 @@ MACRO drape_pal_inv_vpc
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN drape_pal_inv_vpc 0 0 ;
-  SIZE 5.280 BY 5.040 ;
+  SIZE 4.800 BY 5.040 ;
   SYMMETRY X Y ;
   SITE DrapeSite ;
   PIN A
@@ -14,9 +14,20 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.175 0.735 4.945 0.945 ;
-        RECT 4.435 0.710 4.595 0.970 ;
-        RECT 4.435 0.760 4.595 0.920 ;
+        RECT 1.465 1.970 1.625 2.230 ;
+        RECT 1.465 2.020 1.625 2.180 ;
+        RECT 1.465 2.020 1.880 2.180 ;
+        RECT 1.720 2.020 1.880 2.180 ;
+        RECT 1.720 2.020 2.135 2.180 ;
+        RECT 1.775 2.415 2.545 2.625 ;
+        RECT 1.975 2.020 2.135 2.180 ;
+        RECT 1.975 2.020 2.390 2.180 ;
+        RECT 2.230 2.020 2.390 2.180 ;
+        RECT 2.230 2.020 2.645 2.180 ;
+        RECT 2.485 1.970 2.645 2.230 ;
+        RECT 2.485 2.020 2.645 2.180 ;
+        RECT 2.485 2.020 2.645 2.600 ;
+        RECT 2.485 2.440 2.645 2.600 ;
     END
   END A
   PIN A_N
@@ -24,24 +35,9 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.775 2.415 2.545 2.625 ;
-        RECT 1.975 1.600 2.135 1.760 ;
-        RECT 1.975 1.600 2.135 2.180 ;
-        RECT 1.975 1.600 2.390 1.760 ;
-        RECT 1.975 1.970 2.135 2.230 ;
-        RECT 1.975 2.020 2.135 2.180 ;
-        RECT 1.975 2.020 2.135 2.600 ;
-        RECT 1.975 2.440 2.135 2.600 ;
-        RECT 2.230 1.600 2.390 1.760 ;
-        RECT 2.230 1.600 2.645 1.760 ;
-        RECT 2.485 1.600 2.645 1.760 ;
-        RECT 2.485 1.600 2.645 2.180 ;
-        RECT 2.485 2.020 2.645 2.180 ;
-        RECT 2.485 2.020 2.900 2.180 ;
-        RECT 2.740 2.020 2.900 2.180 ;
-        RECT 2.740 2.020 3.155 2.180 ;
-        RECT 2.995 1.970 3.155 2.230 ;
-        RECT 2.995 2.020 3.155 2.180 ;
+        RECT 0.690 3.230 0.850 3.490 ;
+        RECT 0.690 3.280 0.850 3.440 ;
+        RECT 0.815 3.255 1.585 3.465 ;
     END
   END A_N
   PIN Y
@@ -49,59 +45,55 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 2.440 0.440 2.600 ;
-        RECT 0.280 2.440 0.440 3.020 ;
-        RECT 0.280 2.440 0.695 2.600 ;
         RECT 0.280 2.860 0.440 3.020 ;
         RECT 0.280 2.860 0.440 3.440 ;
+        RECT 0.280 2.860 0.695 3.020 ;
         RECT 0.280 3.280 0.440 3.440 ;
         RECT 0.280 3.280 0.440 3.860 ;
         RECT 0.280 3.700 0.440 3.860 ;
-        RECT 0.280 3.700 0.695 3.860 ;
+        RECT 0.280 3.700 0.440 4.280 ;
+        RECT 0.280 4.120 0.440 4.280 ;
+        RECT 0.280 4.120 0.695 4.280 ;
+        RECT 0.335 4.095 1.105 4.305 ;
         RECT 0.535 2.440 0.695 2.600 ;
+        RECT 0.535 2.440 0.695 3.020 ;
         RECT 0.535 2.440 0.850 2.600 ;
-        RECT 0.535 3.700 0.695 3.860 ;
-        RECT 0.535 3.700 0.850 3.860 ;
+        RECT 0.535 2.860 0.695 3.020 ;
+        RECT 0.535 4.120 0.695 4.280 ;
+        RECT 0.535 4.120 0.850 4.280 ;
         RECT 0.690 2.440 0.850 2.600 ;
         RECT 0.690 2.440 1.005 2.600 ;
-        RECT 0.690 3.700 0.850 3.860 ;
-        RECT 0.690 3.700 1.005 3.860 ;
+        RECT 0.690 4.070 0.850 4.330 ;
+        RECT 0.690 4.120 0.850 4.280 ;
         RECT 0.845 2.440 1.005 2.600 ;
         RECT 0.845 2.440 1.160 2.600 ;
-        RECT 0.845 3.650 1.005 3.910 ;
-        RECT 0.845 3.700 1.005 3.860 ;
-        RECT 0.845 3.700 1.160 3.860 ;
+        RECT 1.000 1.180 1.160 1.340 ;
+        RECT 1.000 1.180 1.160 1.760 ;
+        RECT 1.000 1.180 1.315 1.340 ;
+        RECT 1.000 1.600 1.160 1.760 ;
+        RECT 1.000 1.600 1.160 2.180 ;
+        RECT 1.000 2.020 1.160 2.180 ;
+        RECT 1.000 2.020 1.160 2.600 ;
         RECT 1.000 2.440 1.160 2.600 ;
         RECT 1.000 2.440 1.315 2.600 ;
-        RECT 1.000 3.700 1.160 3.860 ;
-        RECT 1.000 3.700 1.315 3.860 ;
+        RECT 1.155 1.180 1.315 1.340 ;
+        RECT 1.155 1.180 1.470 1.340 ;
         RECT 1.155 2.440 1.315 2.600 ;
         RECT 1.155 2.440 1.470 2.600 ;
-        RECT 1.155 3.700 1.315 3.860 ;
-        RECT 1.155 3.700 1.470 3.860 ;
         RECT 1.310 1.180 1.470 1.340 ;
-        RECT 1.310 1.180 1.470 1.760 ;
         RECT 1.310 1.180 1.625 1.340 ;
-        RECT 1.310 1.600 1.470 1.760 ;
-        RECT 1.310 1.600 1.470 2.180 ;
-        RECT 1.310 2.020 1.470 2.180 ;
-        RECT 1.310 2.020 1.470 2.600 ;
         RECT 1.310 2.440 1.470 2.600 ;
-        RECT 1.310 3.700 1.470 3.860 ;
-        RECT 1.310 3.700 1.625 3.860 ;
+        RECT 1.310 2.440 1.470 3.020 ;
+        RECT 1.310 2.860 1.470 3.020 ;
+        RECT 1.310 2.860 1.625 3.020 ;
         RECT 1.465 1.180 1.625 1.340 ;
         RECT 1.465 1.180 1.880 1.340 ;
-        RECT 1.465 2.810 1.625 3.070 ;
         RECT 1.465 2.860 1.625 3.020 ;
         RECT 1.465 2.860 1.880 3.020 ;
-        RECT 1.465 3.700 1.625 3.860 ;
-        RECT 1.465 3.700 1.880 3.860 ;
         RECT 1.720 1.180 1.880 1.340 ;
         RECT 1.720 1.180 1.880 1.440 ;
         RECT 1.720 2.860 1.880 3.020 ;
         RECT 1.720 2.860 2.135 3.020 ;
-        RECT 1.720 3.680 1.880 4.280 ;
-        RECT 1.720 3.700 1.880 3.860 ;
         RECT 1.975 2.860 2.135 3.020 ;
         RECT 1.975 2.860 2.390 3.020 ;
         RECT 2.230 2.860 2.390 3.020 ;
@@ -109,24 +101,28 @@ MACRO drape_pal_inv_vpc
         RECT 2.485 2.860 2.645 3.020 ;
         RECT 2.485 2.860 2.900 3.020 ;
         RECT 2.740 2.860 2.900 3.020 ;
-        RECT 2.740 2.860 2.900 3.440 ;
-        RECT 2.740 3.280 2.900 3.440 ;
-        RECT 2.740 3.280 3.155 3.440 ;
-        RECT 2.995 3.280 3.155 3.440 ;
-        RECT 2.995 3.280 3.310 3.440 ;
-        RECT 3.150 3.280 3.310 3.440 ;
-        RECT 3.150 3.280 3.465 3.440 ;
-        RECT 3.215 4.095 3.985 4.305 ;
-        RECT 3.305 3.280 3.465 3.440 ;
-        RECT 3.305 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.775 3.440 ;
-        RECT 3.615 3.280 3.775 3.440 ;
-        RECT 3.615 3.280 3.775 3.860 ;
-        RECT 3.615 3.700 3.775 3.860 ;
-        RECT 3.615 3.700 3.775 4.280 ;
-        RECT 3.615 4.070 3.775 4.330 ;
+        RECT 2.740 2.860 3.155 3.020 ;
+        RECT 2.740 3.680 2.900 4.280 ;
+        RECT 2.740 4.120 2.900 4.280 ;
+        RECT 2.740 4.120 3.155 4.280 ;
+        RECT 2.995 2.810 3.155 3.070 ;
+        RECT 2.995 2.860 3.155 3.020 ;
+        RECT 2.995 4.120 3.155 4.280 ;
+        RECT 2.995 4.120 3.310 4.280 ;
+        RECT 3.150 4.120 3.310 4.280 ;
+        RECT 3.150 4.120 3.465 4.280 ;
+        RECT 3.305 4.120 3.465 4.280 ;
+        RECT 3.305 4.120 3.620 4.280 ;
+        RECT 3.460 4.120 3.620 4.280 ;
+        RECT 3.460 4.120 3.775 4.280 ;
         RECT 3.615 4.120 3.775 4.280 ;
+        RECT 3.615 4.120 3.930 4.280 ;
+        RECT 3.770 4.120 3.930 4.280 ;
+        RECT 3.770 4.120 4.085 4.280 ;
+        RECT 3.925 4.120 4.085 4.280 ;
+        RECT 3.925 4.120 4.340 4.280 ;
+        RECT 4.180 4.070 4.340 4.330 ;
+        RECT 4.180 4.120 4.340 4.280 ;
     END
   END Y
   PIN Y_N
@@ -134,41 +130,43 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 4.095 1.105 4.305 ;
-        RECT 1.000 4.120 1.160 4.280 ;
-        RECT 1.000 4.120 1.315 4.280 ;
-        RECT 1.155 4.120 1.315 4.280 ;
-        RECT 1.155 4.120 1.470 4.280 ;
         RECT 1.310 4.070 1.470 4.330 ;
         RECT 1.310 4.120 1.470 4.280 ;
+        RECT 1.310 4.120 1.625 4.280 ;
+        RECT 1.465 4.120 1.625 4.280 ;
+        RECT 1.465 4.120 1.880 4.280 ;
+        RECT 1.720 3.680 1.880 4.280 ;
+        RECT 1.720 4.120 1.880 4.280 ;
         RECT 2.740 1.180 2.900 1.340 ;
         RECT 2.740 1.180 2.900 1.440 ;
         RECT 2.740 1.180 3.155 1.340 ;
-        RECT 2.740 3.680 2.900 4.280 ;
-        RECT 2.740 3.700 2.900 3.860 ;
-        RECT 2.740 3.700 3.155 3.860 ;
         RECT 2.995 1.180 3.155 1.340 ;
         RECT 2.995 1.180 3.310 1.340 ;
-        RECT 2.995 3.700 3.155 3.860 ;
-        RECT 2.995 3.700 3.310 3.860 ;
         RECT 3.150 1.180 3.310 1.340 ;
         RECT 3.150 1.180 3.465 1.340 ;
-        RECT 3.150 3.650 3.310 3.910 ;
-        RECT 3.150 3.700 3.310 3.860 ;
+        RECT 3.215 2.415 3.985 2.625 ;
         RECT 3.305 1.180 3.465 1.340 ;
         RECT 3.305 1.180 3.465 1.760 ;
         RECT 3.305 1.600 3.465 1.760 ;
-        RECT 3.305 1.600 3.620 1.760 ;
+        RECT 3.305 1.600 3.465 2.180 ;
+        RECT 3.305 2.020 3.465 2.180 ;
+        RECT 3.305 2.020 3.465 2.600 ;
         RECT 3.305 2.440 3.465 2.600 ;
-        RECT 3.305 2.440 3.465 3.020 ;
         RECT 3.305 2.440 3.620 2.600 ;
-        RECT 3.305 2.810 3.465 3.070 ;
-        RECT 3.305 2.860 3.465 3.020 ;
-        RECT 3.460 1.600 3.620 1.760 ;
-        RECT 3.460 1.600 3.620 2.180 ;
-        RECT 3.460 2.020 3.620 2.180 ;
-        RECT 3.460 2.020 3.620 2.600 ;
         RECT 3.460 2.440 3.620 2.600 ;
+        RECT 3.460 2.440 3.620 3.020 ;
+        RECT 3.460 2.860 3.620 3.020 ;
+        RECT 3.460 2.860 3.775 3.020 ;
+        RECT 3.615 2.440 3.775 2.600 ;
+        RECT 3.615 2.440 3.775 3.020 ;
+        RECT 3.615 2.860 3.775 3.020 ;
+        RECT 3.615 2.860 3.930 3.020 ;
+        RECT 3.770 2.440 3.930 2.600 ;
+        RECT 3.770 2.440 3.930 3.020 ;
+        RECT 3.770 2.860 3.930 3.020 ;
+        RECT 3.770 2.860 3.930 3.440 ;
+        RECT 3.770 3.230 3.930 3.490 ;
+        RECT 3.770 3.280 3.930 3.440 ;
     END
   END Y_N
   PIN VPC
@@ -176,51 +174,68 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.995 1.105 2.205 ;
-        RECT 0.845 0.760 1.005 0.920 ;
-        RECT 0.845 0.760 1.005 1.340 ;
-        RECT 0.845 0.760 1.160 0.920 ;
-        RECT 0.845 1.180 1.005 1.340 ;
-        RECT 0.845 1.180 1.005 1.760 ;
-        RECT 0.845 1.600 1.005 1.760 ;
-        RECT 0.845 1.600 1.005 2.180 ;
-        RECT 0.845 1.970 1.005 2.230 ;
-        RECT 0.845 2.020 1.005 2.180 ;
-        RECT 0.845 2.810 1.005 3.070 ;
-        RECT 0.845 2.860 1.005 3.020 ;
-        RECT 0.845 2.860 1.160 3.020 ;
-        RECT 1.000 0.760 1.160 0.920 ;
-        RECT 1.000 0.760 1.315 0.920 ;
-        RECT 1.000 2.860 1.160 3.020 ;
-        RECT 1.000 2.860 1.160 3.440 ;
-        RECT 1.000 3.280 1.160 3.440 ;
-        RECT 1.000 3.280 1.315 3.440 ;
-        RECT 1.155 0.760 1.315 0.920 ;
-        RECT 1.155 0.760 1.470 0.920 ;
-        RECT 1.155 3.280 1.315 3.440 ;
-        RECT 1.155 3.280 1.470 3.440 ;
-        RECT 1.310 0.760 1.470 0.920 ;
-        RECT 1.310 0.760 1.625 0.920 ;
-        RECT 1.310 3.280 1.470 3.440 ;
-        RECT 1.310 3.280 1.625 3.440 ;
-        RECT 1.465 0.760 1.625 0.920 ;
-        RECT 1.465 0.760 1.880 0.920 ;
-        RECT 1.465 3.280 1.625 3.440 ;
-        RECT 1.465 3.280 1.880 3.440 ;
-        RECT 1.720 0.760 1.880 0.920 ;
-        RECT 1.720 0.760 2.135 0.920 ;
-        RECT 1.720 3.280 1.880 3.440 ;
-        RECT 1.720 3.280 2.135 3.440 ;
-        RECT 1.975 0.760 2.135 0.920 ;
-        RECT 1.975 0.760 2.390 0.920 ;
-        RECT 1.975 3.280 2.135 3.440 ;
-        RECT 1.975 3.280 2.390 3.440 ;
         RECT 2.230 0.760 2.390 0.920 ;
         RECT 2.230 0.760 2.390 1.360 ;
+        RECT 2.230 0.760 2.645 0.920 ;
         RECT 2.230 3.280 2.390 3.440 ;
         RECT 2.230 3.280 2.390 3.860 ;
+        RECT 2.230 3.280 2.645 3.440 ;
         RECT 2.230 3.680 2.390 4.280 ;
         RECT 2.230 3.700 2.390 3.860 ;
+        RECT 2.485 0.760 2.645 0.920 ;
+        RECT 2.485 0.760 2.900 0.920 ;
+        RECT 2.485 3.280 2.645 3.440 ;
+        RECT 2.485 3.280 2.900 3.440 ;
+        RECT 2.740 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 3.155 0.920 ;
+        RECT 2.740 3.280 2.900 3.440 ;
+        RECT 2.740 3.280 3.155 3.440 ;
+        RECT 2.995 0.760 3.155 0.920 ;
+        RECT 2.995 0.760 3.310 0.920 ;
+        RECT 2.995 3.280 3.155 3.440 ;
+        RECT 2.995 3.280 3.310 3.440 ;
+        RECT 3.150 0.760 3.310 0.920 ;
+        RECT 3.150 0.760 3.465 0.920 ;
+        RECT 3.150 3.280 3.310 3.440 ;
+        RECT 3.150 3.280 3.310 3.860 ;
+        RECT 3.150 3.700 3.310 3.860 ;
+        RECT 3.150 3.700 3.465 3.860 ;
+        RECT 3.305 0.760 3.465 0.920 ;
+        RECT 3.305 0.760 3.620 0.920 ;
+        RECT 3.305 3.700 3.465 3.860 ;
+        RECT 3.305 3.700 3.620 3.860 ;
+        RECT 3.460 0.760 3.620 0.920 ;
+        RECT 3.460 0.760 3.775 0.920 ;
+        RECT 3.460 3.700 3.620 3.860 ;
+        RECT 3.460 3.700 3.775 3.860 ;
+        RECT 3.615 0.760 3.775 0.920 ;
+        RECT 3.615 0.760 3.930 0.920 ;
+        RECT 3.615 3.700 3.775 3.860 ;
+        RECT 3.615 3.700 3.930 3.860 ;
+        RECT 3.695 1.995 4.465 2.205 ;
+        RECT 3.770 0.760 3.930 0.920 ;
+        RECT 3.770 0.760 3.930 1.340 ;
+        RECT 3.770 1.180 3.930 1.340 ;
+        RECT 3.770 1.180 3.930 1.760 ;
+        RECT 3.770 1.600 3.930 1.760 ;
+        RECT 3.770 1.600 3.930 2.180 ;
+        RECT 3.770 2.020 3.930 2.180 ;
+        RECT 3.770 2.020 4.085 2.180 ;
+        RECT 3.770 3.700 3.930 3.860 ;
+        RECT 3.770 3.700 4.085 3.860 ;
+        RECT 3.925 2.020 4.085 2.180 ;
+        RECT 3.925 2.020 4.340 2.180 ;
+        RECT 3.925 3.700 4.085 3.860 ;
+        RECT 3.925 3.700 4.340 3.860 ;
+        RECT 4.180 2.020 4.340 2.180 ;
+        RECT 4.180 2.020 4.340 2.600 ;
+        RECT 4.180 2.440 4.340 2.600 ;
+        RECT 4.180 2.440 4.340 3.020 ;
+        RECT 4.180 2.860 4.340 3.020 ;
+        RECT 4.180 2.860 4.340 3.440 ;
+        RECT 4.180 3.280 4.340 3.440 ;
+        RECT 4.180 3.280 4.340 3.860 ;
+        RECT 4.180 3.700 4.340 3.860 ;
     END
   END VPC
   PIN VDD
@@ -229,7 +244,7 @@ MACRO drape_pal_inv_vpc
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 5.280 5.260 ;
+        RECT 0.000 4.820 4.800 5.260 ;
     END
   END VDD
   PIN VSS
@@ -238,7 +253,7 @@ MACRO drape_pal_inv_vpc
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.280 0.220 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
         RECT 0.280 -0.080 0.440 0.080 ;
         RECT 0.280 -0.080 0.440 0.500 ;
         RECT 0.280 -0.080 0.695 0.080 ;
@@ -283,15 +298,15 @@ MACRO drape_pal_inv_vpc
         RECT 3.615 -0.080 3.775 0.080 ;
         RECT 3.615 -0.080 3.930 0.080 ;
         RECT 3.770 -0.080 3.930 0.080 ;
-        RECT 3.770 -0.080 3.930 0.500 ;
-        RECT 3.770 0.340 3.930 0.500 ;
-        RECT 3.770 0.340 3.930 0.920 ;
-        RECT 3.770 0.760 3.930 0.920 ;
-        RECT 3.770 0.760 3.930 1.340 ;
-        RECT 3.770 1.180 3.930 1.340 ;
-        RECT 3.770 1.180 4.085 1.340 ;
-        RECT 3.925 1.180 4.085 1.340 ;
-        RECT 3.925 1.180 4.340 1.340 ;
+        RECT 3.770 -0.080 4.085 0.080 ;
+        RECT 3.925 -0.080 4.085 0.080 ;
+        RECT 3.925 -0.080 4.340 0.080 ;
+        RECT 4.180 -0.080 4.340 0.080 ;
+        RECT 4.180 -0.080 4.340 0.500 ;
+        RECT 4.180 0.340 4.340 0.500 ;
+        RECT 4.180 0.340 4.340 0.920 ;
+        RECT 4.180 0.760 4.340 0.920 ;
+        RECT 4.180 0.760 4.340 1.340 ;
         RECT 4.180 1.180 4.340 1.340 ;
         RECT 4.180 1.180 4.340 1.440 ;
     END

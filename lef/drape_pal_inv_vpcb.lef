@@ -14,34 +14,28 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 2.390 0.440 2.650 ;
-        RECT 0.280 2.440 0.440 2.600 ;
-        RECT 0.280 2.440 0.695 2.600 ;
-        RECT 0.535 2.440 0.695 2.600 ;
-        RECT 0.535 2.440 0.850 2.600 ;
-        RECT 0.690 2.440 0.850 2.600 ;
-        RECT 0.690 2.440 1.005 2.600 ;
-        RECT 0.845 2.440 1.005 2.600 ;
-        RECT 0.845 2.440 1.160 2.600 ;
-        RECT 1.000 2.440 1.160 2.600 ;
-        RECT 1.000 2.440 1.315 2.600 ;
-        RECT 1.155 2.440 1.315 2.600 ;
-        RECT 1.155 2.440 1.470 2.600 ;
-        RECT 1.310 2.440 1.470 2.600 ;
-        RECT 1.310 2.440 1.625 2.600 ;
-        RECT 1.465 2.440 1.625 2.600 ;
-        RECT 1.465 2.440 1.880 2.600 ;
-        RECT 1.720 2.440 1.880 2.600 ;
-        RECT 1.720 2.440 2.135 2.600 ;
-        RECT 1.975 2.440 2.135 2.600 ;
-        RECT 1.975 2.440 2.390 2.600 ;
-        RECT 2.230 2.440 2.390 2.600 ;
-        RECT 2.230 2.440 2.645 2.600 ;
-        RECT 2.255 2.415 3.025 2.625 ;
-        RECT 2.485 1.970 2.645 2.230 ;
+        RECT 1.975 1.970 2.135 2.230 ;
+        RECT 1.975 2.020 2.135 2.180 ;
+        RECT 1.975 2.020 2.390 2.180 ;
+        RECT 2.230 2.020 2.390 2.180 ;
+        RECT 2.230 2.020 2.645 2.180 ;
         RECT 2.485 2.020 2.645 2.180 ;
-        RECT 2.485 2.020 2.645 2.600 ;
-        RECT 2.485 2.440 2.645 2.600 ;
+        RECT 2.485 2.020 2.900 2.180 ;
+        RECT 2.740 2.020 2.900 2.180 ;
+        RECT 2.740 2.020 3.155 2.180 ;
+        RECT 2.995 2.020 3.155 2.180 ;
+        RECT 2.995 2.020 3.310 2.180 ;
+        RECT 3.150 1.970 3.310 2.230 ;
+        RECT 3.150 2.020 3.310 2.180 ;
+        RECT 3.695 3.255 4.465 3.465 ;
+        RECT 4.180 1.970 4.340 2.230 ;
+        RECT 4.180 2.020 4.340 2.180 ;
+        RECT 4.180 2.020 4.340 2.600 ;
+        RECT 4.180 2.440 4.340 2.600 ;
+        RECT 4.180 2.440 4.340 3.020 ;
+        RECT 4.180 2.860 4.340 3.020 ;
+        RECT 4.180 2.860 4.340 3.440 ;
+        RECT 4.180 3.280 4.340 3.440 ;
     END
   END A
   PIN A_N
@@ -49,14 +43,69 @@ MACRO drape_pal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.155 3.985 1.365 ;
-        RECT 3.770 1.180 3.930 1.340 ;
-        RECT 3.770 1.180 3.930 1.760 ;
-        RECT 3.770 1.550 3.930 1.810 ;
-        RECT 3.770 1.600 3.930 1.760 ;
+        RECT 0.280 1.970 0.440 2.230 ;
+        RECT 0.280 2.020 0.440 2.180 ;
+        RECT 0.280 2.020 0.440 2.600 ;
+        RECT 0.280 2.440 0.440 2.600 ;
+        RECT 0.335 2.415 1.105 2.625 ;
     END
   END A_N
   PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.975 2.810 2.135 3.070 ;
+        RECT 1.975 2.860 2.135 3.020 ;
+        RECT 1.975 2.860 2.390 3.020 ;
+        RECT 2.230 2.860 2.390 3.020 ;
+        RECT 2.230 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.900 3.020 ;
+        RECT 2.740 1.180 2.900 1.340 ;
+        RECT 2.740 1.180 2.900 1.440 ;
+        RECT 2.740 1.180 2.900 1.760 ;
+        RECT 2.740 1.600 2.900 1.760 ;
+        RECT 2.740 1.600 3.155 1.760 ;
+        RECT 2.740 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 2.900 3.440 ;
+        RECT 2.740 3.280 2.900 3.440 ;
+        RECT 2.740 3.280 2.900 3.860 ;
+        RECT 2.740 3.680 2.900 4.280 ;
+        RECT 2.740 3.700 2.900 3.860 ;
+        RECT 2.740 3.700 2.900 4.280 ;
+        RECT 2.740 4.120 2.900 4.280 ;
+        RECT 2.740 4.120 3.155 4.280 ;
+        RECT 2.995 1.600 3.155 1.760 ;
+        RECT 2.995 1.600 3.310 1.760 ;
+        RECT 2.995 4.120 3.155 4.280 ;
+        RECT 2.995 4.120 3.310 4.280 ;
+        RECT 3.150 1.600 3.310 1.760 ;
+        RECT 3.150 1.600 3.465 1.760 ;
+        RECT 3.150 4.120 3.310 4.280 ;
+        RECT 3.150 4.120 3.465 4.280 ;
+        RECT 3.215 4.095 3.985 4.305 ;
+        RECT 3.305 1.600 3.465 1.760 ;
+        RECT 3.305 1.600 3.620 1.760 ;
+        RECT 3.305 4.120 3.465 4.280 ;
+        RECT 3.305 4.120 3.620 4.280 ;
+        RECT 3.460 1.600 3.620 1.760 ;
+        RECT 3.460 1.600 3.775 1.760 ;
+        RECT 3.460 4.120 3.620 4.280 ;
+        RECT 3.460 4.120 3.775 4.280 ;
+        RECT 3.615 1.600 3.775 1.760 ;
+        RECT 3.615 1.600 3.775 2.180 ;
+        RECT 3.615 2.020 3.775 2.180 ;
+        RECT 3.615 2.020 3.775 2.600 ;
+        RECT 3.615 2.440 3.775 2.600 ;
+        RECT 3.615 2.440 3.775 3.020 ;
+        RECT 3.615 2.810 3.775 3.070 ;
+        RECT 3.615 2.860 3.775 3.020 ;
+        RECT 3.615 4.070 3.775 4.330 ;
+        RECT 3.615 4.120 3.775 4.280 ;
+    END
+  END Y
+  PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -70,95 +119,41 @@ MACRO drape_pal_inv_vpcb
         RECT 1.465 1.600 1.625 1.760 ;
         RECT 1.465 1.600 1.625 2.180 ;
         RECT 1.465 1.600 1.880 1.760 ;
-        RECT 1.465 1.970 1.625 2.230 ;
         RECT 1.465 2.020 1.625 2.180 ;
+        RECT 1.465 2.020 1.625 2.600 ;
+        RECT 1.465 2.440 1.625 2.600 ;
+        RECT 1.465 2.440 1.625 3.020 ;
+        RECT 1.465 2.440 1.880 2.600 ;
         RECT 1.465 2.860 1.625 3.020 ;
-        RECT 1.465 2.860 1.880 3.020 ;
         RECT 1.465 3.700 1.625 3.860 ;
         RECT 1.465 3.700 1.880 3.860 ;
         RECT 1.720 1.180 1.880 1.340 ;
         RECT 1.720 1.180 1.880 1.440 ;
         RECT 1.720 1.180 1.880 1.760 ;
         RECT 1.720 1.600 1.880 1.760 ;
-        RECT 1.720 2.860 1.880 3.020 ;
-        RECT 1.720 2.860 2.135 3.020 ;
+        RECT 1.720 2.440 1.880 2.600 ;
+        RECT 1.720 2.440 2.135 2.600 ;
         RECT 1.720 3.680 1.880 4.280 ;
         RECT 1.720 3.700 1.880 3.860 ;
-        RECT 1.975 2.860 2.135 3.020 ;
-        RECT 1.975 2.860 2.390 3.020 ;
-        RECT 2.230 2.860 2.390 3.020 ;
-        RECT 2.230 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.900 3.020 ;
-        RECT 2.740 2.860 2.900 3.020 ;
-        RECT 2.740 2.860 3.155 3.020 ;
-        RECT 2.995 2.860 3.155 3.020 ;
-        RECT 2.995 2.860 3.310 3.020 ;
+        RECT 1.975 2.440 2.135 2.600 ;
+        RECT 1.975 2.440 2.390 2.600 ;
+        RECT 2.230 2.440 2.390 2.600 ;
+        RECT 2.230 2.440 2.645 2.600 ;
+        RECT 2.485 2.440 2.645 2.600 ;
+        RECT 2.485 2.440 2.900 2.600 ;
+        RECT 2.740 2.440 2.900 2.600 ;
+        RECT 2.740 2.440 3.155 2.600 ;
+        RECT 2.995 2.440 3.155 2.600 ;
+        RECT 2.995 2.440 3.310 2.600 ;
+        RECT 3.150 2.440 3.310 2.600 ;
+        RECT 3.150 2.440 3.310 3.020 ;
         RECT 3.150 2.860 3.310 3.020 ;
-        RECT 3.150 2.860 3.465 3.020 ;
-        RECT 3.215 4.095 3.985 4.305 ;
-        RECT 3.305 2.860 3.465 3.020 ;
-        RECT 3.305 2.860 3.620 3.020 ;
-        RECT 3.305 4.070 3.465 4.330 ;
-        RECT 3.305 4.120 3.465 4.280 ;
-        RECT 3.460 2.810 3.620 3.070 ;
-        RECT 3.460 2.860 3.620 3.020 ;
-    END
-  END Y
-  PIN Y_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.335 4.095 1.105 4.305 ;
-        RECT 0.845 4.070 1.005 4.330 ;
-        RECT 0.845 4.120 1.005 4.280 ;
-        RECT 2.740 1.180 2.900 1.340 ;
-        RECT 2.740 1.180 2.900 1.440 ;
-        RECT 2.740 1.180 2.900 1.760 ;
-        RECT 2.740 1.600 2.900 1.760 ;
-        RECT 2.740 1.600 3.155 1.760 ;
-        RECT 2.740 3.680 2.900 4.280 ;
-        RECT 2.740 3.700 2.900 3.860 ;
-        RECT 2.740 3.700 3.155 3.860 ;
-        RECT 2.995 1.600 3.155 1.760 ;
-        RECT 2.995 1.600 3.310 1.760 ;
-        RECT 2.995 3.230 3.155 3.490 ;
-        RECT 2.995 3.280 3.155 3.440 ;
-        RECT 2.995 3.280 3.310 3.440 ;
-        RECT 2.995 3.700 3.155 3.860 ;
-        RECT 2.995 3.700 3.310 3.860 ;
-        RECT 3.150 1.600 3.310 1.760 ;
-        RECT 3.150 1.600 3.310 2.180 ;
-        RECT 3.150 2.020 3.310 2.180 ;
-        RECT 3.150 2.020 3.465 2.180 ;
+        RECT 3.150 2.860 3.310 3.440 ;
+        RECT 3.150 3.230 3.310 3.490 ;
         RECT 3.150 3.280 3.310 3.440 ;
         RECT 3.150 3.280 3.310 3.860 ;
-        RECT 3.150 3.280 3.465 3.440 ;
         RECT 3.150 3.700 3.310 3.860 ;
-        RECT 3.305 2.020 3.465 2.180 ;
-        RECT 3.305 2.020 3.620 2.180 ;
-        RECT 3.305 3.280 3.465 3.440 ;
-        RECT 3.305 3.280 3.620 3.440 ;
-        RECT 3.460 2.020 3.620 2.180 ;
-        RECT 3.460 2.020 3.620 2.600 ;
-        RECT 3.460 2.440 3.620 2.600 ;
-        RECT 3.460 2.440 3.775 2.600 ;
-        RECT 3.460 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.775 3.440 ;
-        RECT 3.615 2.440 3.775 2.600 ;
-        RECT 3.615 2.440 3.930 2.600 ;
-        RECT 3.615 3.280 3.775 3.440 ;
-        RECT 3.615 3.280 3.930 3.440 ;
-        RECT 3.770 2.440 3.930 2.600 ;
-        RECT 3.770 2.440 4.085 2.600 ;
-        RECT 3.770 3.280 3.930 3.440 ;
-        RECT 3.770 3.280 4.085 3.440 ;
-        RECT 3.925 2.440 4.085 2.600 ;
-        RECT 3.925 2.440 4.085 3.020 ;
-        RECT 3.925 2.860 4.085 3.020 ;
-        RECT 3.925 2.860 4.085 3.440 ;
-        RECT 3.925 3.280 4.085 3.440 ;
+        RECT 3.215 3.675 3.985 3.885 ;
     END
   END Y_N
   PIN VPCB
@@ -167,12 +162,14 @@ MACRO drape_pal_inv_vpcb
     PORT
       LAYER Metal1 ;
         RECT 0.335 2.835 1.105 3.045 ;
+        RECT 0.690 2.810 0.850 3.070 ;
+        RECT 0.690 2.860 0.850 3.020 ;
+        RECT 0.690 2.860 0.850 3.440 ;
+        RECT 0.690 3.280 0.850 3.440 ;
+        RECT 0.690 3.280 1.005 3.440 ;
         RECT 0.845 1.970 1.005 2.230 ;
         RECT 0.845 2.020 1.005 2.180 ;
         RECT 0.845 2.020 1.160 2.180 ;
-        RECT 0.845 2.860 1.005 3.020 ;
-        RECT 0.845 2.860 1.005 3.440 ;
-        RECT 0.845 3.230 1.005 3.490 ;
         RECT 0.845 3.280 1.005 3.440 ;
         RECT 0.845 3.280 1.160 3.440 ;
         RECT 1.000 0.760 1.160 0.920 ;
