@@ -90,8 +90,10 @@ void printStages(const std::vector<StageReport> &stages) {
                  stage.deterministicTime, stage.variables, stage.constraints);
     if (stage.rounds > 0)
       std::fprintf(stderr, " iterations %d", stage.rounds);
-    if (stage.siteWeight > 0)
+    if (stage.siteWeight > 0 && stage.bound > 0)
       std::fprintf(stderr, " sites at least %lld", (long long)stage.sitesBound());
+    if (!stage.note.empty())
+      std::fprintf(stderr, " (%s)", stage.note.c_str());
     std::fprintf(stderr, "\n");
   }
 }

@@ -33,13 +33,18 @@ def row(report):
     units = sum(stage["deterministic_time"] for stage in stages)
     attempts = max((stage["attempt"] for stage in stages), default=0)
 
-    # the chosen placement is the one the route stage ran on
-    routes = [stage for stage in stages if stage["stage"] == "route"]
+    # the chosen placement is the one the last route stage ran on, on Metal1 or with Metal2 strips
+    routes = [stage for stage in stages if stage["stage"] in ("route", "route.metal2")]
     chosen = routes[-1]["attempt"] if routes else None
     status = []
     for name in STAGES:
         found = [stage for stage in stages if stage["stage"] == name and stage["attempt"] == chosen]
         status.append(found[-1]["status"] if found else "-")
+    if routes and routes[-1]["stage"] == "route.metal2":
+        status.append("| Metal2")
+        for name in STAGES[1:]:
+            found = [stage for stage in stages if stage["stage"] == name + ".metal2" and stage["attempt"] == chosen]
+            status.append(found[-1]["status"] if found else "-")
     bound = routes[-1].get("sites_bound", "-") if routes else "-"
     return [
         report["cell"],

@@ -78,7 +78,7 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::o
                       {"iterations", stage.rounds}});
     if (!stage.note.empty())
       stages.back()["note"] = stage.note;
-    if (stage.siteWeight > 0) {
+    if (stage.siteWeight > 0 && stage.bound > 0) {
       stages.back()["site_weight"] = stage.siteWeight;
       stages.back()["sites_bound"] = stage.sitesBound();
     }

@@ -49,6 +49,17 @@ class DrawingTable(unittest.TestCase):
         self.assertEqual(line[6], "OPTIMAL ROUTED OPTIMAL FEASIBLE")
         self.assertEqual(line[7], "12.0")
 
+    def test_row_of_a_metal2_stage(self):
+        print("table: Metal1 stages undecided, then the Metal2 stage")
+        stages = [stage(1, "place", "OPTIMAL", 3.0), stage(1, "route.negotiate", "UNROUTED", 0.0),
+                  stage(1, "route.find", "UNKNOWN", 8.0), stage(1, "route.negotiate.metal2", "ROUTED", 0.0),
+                  stage(1, "route.find.metal2", "OPTIMAL", 0.5), stage(1, "route.metal2", "FEASIBLE", 8.0)]
+        line = drawing_table.row(report(stages, metal2_shapes=12))
+        self.assertEqual(line[4], "12")
+        self.assertEqual(line[5], "1 of 1")
+        self.assertEqual(line[6], "OPTIMAL UNROUTED UNKNOWN - | Metal2 ROUTED OPTIMAL FEASIBLE")
+        self.assertEqual(line[7], "19.5")
+
     def test_attempt_count_in_either_order(self):
         for order in ([1, 3, 2], [3, 1, 2]):
             print(f"table: attempts in the order {order}")
