@@ -324,7 +324,7 @@ Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make`` at commit 8448ceb on 2026-12-23, on 8 cores with the cells drawn in parallel.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make benchmark`` at commit 28e24ad on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -343,11 +343,11 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - fewest sites and least wiring proven (``route`` OPTIMAL)
    * - ``drape_pal_inv_vpc``
-     - 11
-     - 5.28
-     - 26.61
+     - 10
+     - 4.80
+     - 24.19
      - 0
-     - ``route`` FEASIBLE, bound 10 sites, so one site is not proven
+     - ``route`` FEASIBLE, width proven least for its placement (bound 10 sites)
    * - ``drape_pal_inv_vpcb``
      - 10
      - 4.80
@@ -385,7 +385,7 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which ``drape_pal_inv_vpcb`` reaches. ``drape_pal_inv_vpc`` has the same placement but takes one site more. Negotiation routed none of its 24 placements in 10 sites, and the ``route`` stage, started from a routing in 11, keeps a bound of 10 sites without closing it within its work limit. The LPAL inverter adds the mode switch beside a pass device in the NMOS row and a third PMOS finger, and the count of its NMOS row gives 5.13 um, 11 sites, against 12 drawn. Its placements put the PMOS pair over two (``_vpc``) or three (``_vpcb``) of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which both phases reach. The LPAL inverter adds the mode switch beside a pass device in the NMOS row and a third PMOS finger, and the count of its NMOS row gives 5.13 um, 11 sites, against 12 drawn, which is the ``route`` stage's bound for the placement drawn. Its placements put the PMOS pair over some of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
 
 The LPAL inverter with the paper's PMOS mode switch (``tests/cases/netlist/lpal_inv_pmos_head.spice``) is drawn as a Catch2 case in ``ctest``, 12 sites wide with no Metal2, though it is not a library cell.
 

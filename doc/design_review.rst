@@ -221,7 +221,7 @@ The landed drape could not draw an LPAL cell. These findings come from probes of
      - high
      - Poly in line with a neighbouring finger's gate, where the two fingers form one diffusion and the neighbour's Activ spans this one's height, is no longer forbidden next to that Activ.
      - Catch2 case on the probe in the landed placement (``tests/cases/netlist/lpal_inv_pmos_head_05.spice``): every gate keeps at least three GatPoly nodes. It fails with the old rule, which leaves one node to the gates of XNY, XNN, XPY and XPN.
-     - built. The probe as a whole still does not route on GatPoly and Metal1 in that placement, nor with the placement loop in 8 sites. It stays as a listed miss with a row on the pending list. With the Metal2 stage it routes in 8 sites in that placement (Catch2 case). The library's LPAL inverter (transmission gate, 0.8 um pair and pass, four-device stacks) is drawn on GatPoly and Metal1
+     - built. The probe as a whole now routes on GatPoly and Metal1 in that placement, after negotiation learnt to grow short Metal1 runs and the route stages learnt to keep a handed routing (findings 27 and 29), so its Catch2 case is no longer a listed miss
    * - 18
      - Negotiation reported the LPAL inverter routed where CP-SAT's ``route.find`` stage, started from that routing, ended UNKNOWN after its full 150 units. The routing broke two rules of the CP-SAT model. A bridge added for one close pair brought shapes with close pairs of their own, which were never bridged, and a bridge could be a second pin place of the port, whose pin must be one shape.
      - high
@@ -280,7 +280,7 @@ The plan was then brought in line with the landed circuits (four-device discharg
      - high
      - The budgets are restated from the measured rates. The library must stay under 300 units and each cell under 30, characterisation under 10,000 simulation points, and CI under 50 minutes on 2 cores. Units fall only with fewer or cheaper placements, or with a placement model that proves its bound sooner.
      - The drawing benchmark on the drape page (units, wall time, width and bound of every cell, each cell under 30 units and the library under 300), from the issue "drape's cost per cell, decided stages and the routing code by phase". The point count that the characteriser prints, from the issue "Liberty and Verilog for every drawn cell at three corners, with the swapped-rails fault". The stage times that ``.ci/run`` prints on a clean clone.
-     - The drawing benchmark is built (``make benchmark``, ``tools/drawing_table.py``), and its last table has every cell under 30 units and 93.2 units in all. ``.ci/run`` prints each stage's time. The caps are not built yet, because the template still allows a cell more than 30 units (150 for the ``route.find`` stage alone). The characteriser and its point count are not built yet
+     - built for drawing. The template caps every cell at 30 units and every stage's limit within it, and the drawing benchmark on the drape page has every landed cell under 30 units (43.2 in all) and the AND2 and XOR2 probes at 11 to 26 units. ``.ci/run`` prints each stage's time. The characteriser and its point count are not built yet
    * - 25
      - Every flip-flop of the kit (the ``sg13g2_dfrbp``, ``dfrbpq``, ``sdfbbp``, ``sdfrbp`` and ``sdfrbpq`` cells) has ``clocked_on : "CLK"``, so the CMOS reference pipeline cannot be triggered on the falling CLK edge with kit cells as the plan wrote it. Its loads were not stated against the two rails of the LPAL pipeline.
      - medium
@@ -289,3 +289,44 @@ The plan was then brought in line with the landed circuits (four-device discharg
      - not built yet. The repository has no pipeline study and no CMOS bench
 
 The review also corrected the plan's hold rule without a severity, because a section's third gate holds while its input, the second gate's held output, stays high, and the rule now reads that no input of a holding gate rises while it holds, a case that the hold bench is to cover (``bench/hold.sp`` holds only with every input low today).
+
+drape's cost and decided stages
+-------------------------------
+
+These findings come from runs of drape on the LPAL AND2 and XOR2 schematics in both phases, from a random draw of lowered rule values, and from probes of the changed drape with smaller placement limits. Each was fixed in drape, and the drape page gives the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 20 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 26
+     - The AND2 (VPC phase) took 261 units and 580 s for 19 sites. Each of its 24 placements ran to its 10-unit limit with a bound near a fifth of its objective, and they were up to four slots wider than the AND2's least width. The candidate grid was rastered again for every placement, at about 3 s each for a PAL inverter.
+     - high
+     - The width of the diffusion-trail layout is the placement model's lower bound and the layout its first hint. Later placements start from the one before with 0.25 units, held near the first one's width. Every stage's limit is taken from a cap of 30 units per cell. The union check works on the shapes' own edges instead of a 5 nm raster.
+     - The drawing benchmark on the drape page, with every landed cell and the AND2 and XOR2 probes before and after, and the template check that refuses limits that do not fit in the cap.
+     - built. The AND2 draws in 18 sites in 11.1 and 12.1 units, and the landed cells in 43.2 units together
+   * - 27
+     - The XOR2 (VPC phase) ended UNKNOWN in ``route.metal2`` after 12 units, from a complete routing that ``route.find.metal2`` had found OPTIMAL, so the cell failed after 29 minutes although a legal routing was in hand.
+     - high
+     - A stage that is handed a complete routing ends at least FEASIBLE with it. ``route.find`` checks the negotiated routing with every variable fixed, and the ``route`` stage keeps the routing it was handed where CP-SAT ends without one. A handed routing that breaks the model is reported as a model bug that names the stage.
+     - Catch2 cases: the ``route`` stage of the PAL inverter with no work left keeps the routing of ``route.find``, a small model keeps a handed solution at a limit of 0 and reports a model bug for a broken one, and a handed solution of the wrong size is refused.
+     - built. Both XOR2 phases now draw in 21 sites, but only with Metal2 strips, because negotiation routes none of their placements on GatPoly and Metal1
+   * - 28
+     - With ``Cnt_a`` at 0.145 um, the landed drape drew ``drape_lpal_inv_vpc`` with a poly contact pad (1.12, 0.70; 1.405, 0.985) that met a gate end (1.35, 0.985; 1.48, 1.645) along 55 nm, and the kit's deck run with that value reported Gat.a. The union check of touching candidates looked for gaps under the layer's space but not for necks under its width.
+     - medium
+     - Two touching candidates are allowed together only where their union keeps the layer's width across facing insides as well as its space between facing outsides, corner to corner included.
+     - A Catch2 case on those two shapes, which the old check passed, with cases just past the width and the space in both orders, and a Catch2 case that draws ``drape_lpal_inv_vpc`` with ``Cnt_a`` at 0.145 um and runs the kit's deck with that value. The drape of commit 8bbc6e8 gives Gat.a in that deck run. The changed drape draws that cell with another placement, which is clean with or without the width check, so the shape case is the one that shows the check.
+     - built
+   * - 29
+     - With a later-placement limit of 0.5 units, drape routed ``drape_lpal_inv_vpcb`` with a Metal1 jumper of one wire and one poly contact between columns 0.155 um apart, 0.0664 um² against ``M1_d`` of 0.09 um², and the cell failed in drawing. The model asked only that a Metal1 node have a wire, which says nothing of a piece's area.
+     - high
+     - Every horizontal Metal1 run between the rails that is smaller than ``M1_d`` on its own must get the rest from its nodes' contacts, vias, pins or fixed shapes where neither extension is used. The model holds this as a linear constraint per run, and negotiation grows a run that breaks it.
+     - A Catch2 case that finds the one-wire runs at 0.155 um in the PAL inverter's grid and compares each run's missing area and each contact's share with a hand calculation from the rule values, and Catch2 cases of negotiation on small graphs: a short run grows by its extension, one that cannot grow is not routed, and one whose attachment adds enough stays as it is.
+     - built. The run of that failure was not kept as a test, because the held placement width no longer proposes that placement
+

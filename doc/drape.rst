@@ -159,11 +159,13 @@ Placement
 
 Each device is split into its ``ng`` fingers, and a finger that is wider than its row is rejected with a request to raise ``ng``. The placement model puts each finger in a gate slot of its row and chooses its orientation. Neighbouring fingers share a diffusion only when their facing terminals are on the same net, and otherwise they must be a diffusion break apart. The model minimises, in this order, the cell's width in slots, the number of NMOS and PMOS gates of one net that do not share a column, and the sum of every net's column span as an estimate of routing density.
 
-Placement and routing run in turn. The placement model proposes its best placement, routing probes it, and a cut then excludes that placement together with its twins before the next proposal. The twins are the mirrored row and, where the schematic is unchanged by exchanging every dual-rail port pair (A with A_N, Y with Y_N), the exchanged placement and its mirror. The cut only records that a placement was tried. It never claims that the placement cannot be routed.
+Each row is also laid out as diffusion trails. A finger is an edge between its source and drain nets, a trail is a run of fingers that share every diffusion with the next, and the fewest trails that cover a connected part of a row is half its nets of odd degree, or one where it has none. Each trail after the first costs a diffusion break, so the trail layout of the wider row is a lower bound on the width, which the model is given as a constraint, and the trail layout itself is the first proposal's hint. The width of the first placement is then proven at once. Before this bound, the AND2's placement model ended every proposal at its work limit with a bound near a fifth of its objective, up to four slots wider than the trail layout.
 
-Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement is routed in as few sites as the least device extent of any placement routed so far. The extent differs between placements of one slot count, because of the compaction described under `Cell frame`_. The template's ``attempts`` caps the number of placements probed. When no probe routes, CP-SAT decides on the first placement with its full work limit, so an undecided cell still ends with a solver status. A probe that is not routed is reported as ``UNROUTED``, which proves nothing about the placement, and only a CP-SAT stage can report a placement ``INFEASIBLE``. An ``UNKNOWN`` stage is never reported as infeasible.
+Placement and routing run in turn. The placement model proposes its best placement, routing probes it, and a cut then excludes that placement together with its twins before the next proposal. Each later proposal starts from the one before it and has the much smaller limit ``next_place_deterministic_time``. A small limit alone tends to end on a much wider placement, so a later proposal is held to the first one's width for an equal share of the attempts, then to one slot more, up to the template's ``extra_sites``. Where no placement of the held width is found within the limit, the proposal is solved again without the hold, and its report entry says so. The twins are the mirrored row and, where the schematic is unchanged by exchanging every dual-rail port pair (A with A_N, Y with Y_N), the exchanged placement and its mirror. The cut only records that a placement was tried. It never claims that the placement cannot be routed.
 
-When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. The Metal2 and Via1 costs of the template's ``[costs]`` section (see `Routing costs`_) keep these candidates for where nothing else routes. The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` counts the Metal2 in the cell. No library cell reaches this stage. A cell that does is kept on the pending list with a ``route:`` row for each strip, because every strip takes a Metal2 track from the block router.
+Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement is routed in as few sites as the least device extent of any placement routed so far. The extent differs between placements of one slot count, because of the compaction described under `Cell frame`_. The template's ``attempts`` caps the number of placements probed, and a later placement is proposed only while the cell's cap still holds the full limits of ``route.find`` and ``route`` after it. When no probe routes, CP-SAT decides on the first placement, so an undecided cell still ends with a solver status. A probe that is not routed is reported as ``UNROUTED``, which proves nothing about the placement, and only a CP-SAT stage can report a placement ``INFEASIBLE``. An ``UNKNOWN`` stage is never reported as infeasible.
+
+When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. The Metal2 and Via1 costs of the template's ``[costs]`` section (see `Routing costs`_) keep these candidates for where nothing else routes. The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` counts the Metal2 in the cell. No library cell reaches this stage, and of the probes only the XOR2 does (see `Benchmark`_). A cell that does is kept on the pending list with a ``route:`` row for each strip, because every strip takes a Metal2 track from the block router.
 
 Routing
 -------
@@ -172,16 +174,18 @@ Routing runs on a grid of columns by Metal1 tracks, on GatPoly and Metal1 only. 
 
 Pairs of candidates are related by their drawn shapes:
 
-- Two candidates that touch must carry the same net, and a touching pair whose union breaks a rule is forbidden.
 - Two candidates whose contacts overlap or come closer than ``Cnt_b`` are forbidden, whatever their nets, because contacts never merge into a bar and no third shape mends their space.
 - Two candidates closer than their layer's space may only be used together when a third candidate bridges them into one clean shape.
+- Two candidates that touch must carry the same net, and are allowed together only where their union keeps the layer's space (``M1_b``, ``Gat_b``) between facing outsides and its width (``M1_a``, ``Gat_a``) across facing insides, measured corner to corner as the kit's deck measures them. A poly contact pad that meets a gate end along 55 nm is a neck under ``Gat_a`` and is forbidden.
 - Poly within ``Gat_d`` of Activ, and a poly contact within ``Cnt_e`` of Activ, are forbidden outright. Poly in line with a gate and no wider than it only lengthens that gate and is allowed. This holds for a neighbouring finger's gate too, where both fingers form one diffusion and the neighbour's Activ spans this one's height, because the edge between the two fingers' Activ lies inside the merged diffusion.
 
 Each signal pin is a horizontal Metal1 bar on a signal track, as tall as the Metal1 enclosure of a Via1 (``V1_a`` and twice ``V1_c``). It spans two landings on the block's Metal2 grid (multiples of 0.48 um from the cell's origin) and reaches ``V1_c1`` beyond each, so a Via1 lands on either end inside the bar. A clock port's pin can only lie on the track of its phase, and no other pin lies on track 5 or 7. Because the bar is a candidate like any other, the relations keep both landings ``M1_b`` from every other net, and no other net's Metal1 crosses the bar.
 
-The router first negotiates a routing, as PathFinder does for FPGAs. Each net in turn is grown as a tree from its first terminal to the nearest terminal not yet reached, by a shortest-path search whose cost for a candidate rises with the other nets that claim it or a candidate in conflict with it, and with a history of past conflicts. A lone Metal1 node gets a wire of its own and two close shapes of one net get their bridge. A bridge can bring close shapes or lone nodes of its own, so both steps repeat until the net stops growing, at most ``passes`` times (see `Routing costs`_). A pin place never serves as a bridge, because a port has exactly one pin shape. The nets are routed again until no conflict is left or the template's ``rounds`` are spent, at each width in turn. Negotiation takes well under a second per placement.
+The router first negotiates a routing, as PathFinder does for FPGAs. Each net in turn is grown as a tree from its first terminal to the nearest terminal not yet reached, by a shortest-path search whose cost for a candidate rises with the other nets that claim it or a candidate in conflict with it, and with a history of past conflicts. A lone Metal1 node gets a wire of its own and two close shapes of one net get their bridge. A bridge can bring close shapes or lone nodes of its own, so both steps repeat until the net stops growing, at most ``passes`` times (see `Routing costs`_). A pin place never serves as a bridge, because a port has exactly one pin shape. A Metal1 run that is too small for ``M1_d`` grows the same way (see below). The nets are routed again until no conflict is left, at each width in turn. A width is given up after the template's ``rounds``, or sooner, after ``stall_rounds`` iterations in a row in which the conflicts and the unfinished nets have not fallen below their fewest. Negotiation takes a few seconds at most per placement.
 
-The negotiated routing is then handed whole to a CP-SAT model as a hint, flows included. In that model each candidate carries at most one net, and each net is a single-commodity flow from its first terminal to the others, so every terminal is joined to the first through candidates of that net. A Metal1 node must be used with a wire or a pin unless it only lands on a fixed Metal1 shape that already meets ``M1_d``. The cell width is chosen inside the model, from the devices' own extent up to the number of extra sites given in the template. The model is solved twice:
+A Metal1 piece that reaches no other track, no pin and no large fixed shape is a horizontal run on one track, and where the columns are close (0.155 um between the gates of a bare series diffusion) a run of one or two wires is smaller than ``M1_d``. Before drape knew this, a jumper of one wire and one poly contact was drawn at 0.0664 um² and the cell failed in drawing. drape therefore lists every run between the rails whose own shapes fall under ``M1_d``. Where such a run is used and neither wire that would extend it is, the Metal1 that its nodes' contacts, vias, pins and fixed shapes add outside the track must make up the rest. The model holds this as one linear constraint per run, and negotiation grows a run that breaks it by the cheaper extension or by a wire to another track, so that both see the same rule.
+
+The negotiated routing is then handed whole to a CP-SAT model, flows included. In that model each candidate carries at most one net, and each net is a single-commodity flow from its first terminal to the others, so every terminal is joined to the first through candidates of that net. A Metal1 node must be used with a wire or a pin unless it only lands on a fixed Metal1 shape that already meets ``M1_d``. The cell width is chosen inside the model, from the devices' own extent up to the number of extra sites given in the template. The model is solved twice:
 
 .. list-table::
    :header-rows: 1
@@ -190,39 +194,62 @@ The negotiated routing is then handed whole to a CP-SAT model as a hint, flows i
    * - stage
      - what it solves
    * - ``route.find``
-     - any routing at any allowed width, with no objective and no linear relaxation. It starts from the negotiated routing and checks it, and without one it searches on its own.
+     - any routing at any allowed width. Where negotiation routed the placement, the stage solves the model with every variable fixed to the negotiated routing, which takes a few hundredths of a unit and ends OPTIMAL where the routing keeps every rule of the model. Without a negotiated routing it searches on its own, with no objective and no linear relaxation.
    * - ``route``
      - the fewest sites first and then the least wiring cost, starting from the routing that ``route.find`` found. CP-SAT interleaves its subsolvers on the one worker, so that large neighbourhood search can rework that routing.
 
+A stage that is handed a complete routing always ends at least FEASIBLE. Where CP-SAT ends the ``route`` stage without a solution of its own, drape keeps the routing that ``route.find`` handed it, after the same check with every variable fixed, and the stage's report entry gives the reason in its ``note``. A handed routing that fails the check means that negotiation and the model disagree, so drape stops with a model bug that names the stage (status ``MODEL_BUG``) instead of searching past it. Before this, an XOR2 probe ended UNKNOWN in ``route.metal2`` after 12 units, from a routing that ``route.find.metal2`` had proven legal.
+
 The report gives the ``route`` stage's bound in sites (``sites_bound``), so you can see whether a narrower cell has been ruled out. Each net's connection holds under an assumption literal, and when ``route.find`` proves that no routing exists, the message names the nets of the solver's core.
+
+The routing code follows these steps, one source file each in ``src/route/``: the candidate grid of devices, rails, nodes, links, Metal2 strips and pin places (``candidates.cpp``), the rule relations and terminals (``relations.cpp``), the short Metal1 runs (``areas.cpp``), the negotiation (``negotiate.cpp``), the CP-SAT model with its assignments and hints (``model.cpp``) and the read back into shapes (``readback.cpp``). ``route.cpp`` runs them in turn as named stages.
 
 After drawing, drape checks every signal pin again on the drawn shapes. A pin needs at least two Via1 landings on the Metal2 grid whose Metal1 enclosure lies on the pin's own metal and keeps ``M1_b`` from every other net and from the cell sides. A cell that fails this check is not written.
 
 Solver settings
 ---------------
 
-Every CP-SAT model runs with one worker, a fixed seed and a limit on deterministic time, and the negotiation has no randomness at all. Deterministic time counts work rather than seconds, so the same input gives the same GDS and LEF with the same OR-Tools build, whatever the load of the machine. The template's ``[solver]`` section holds the settings:
+Every CP-SAT model runs with one worker, a fixed seed and a limit on deterministic time, and the negotiation has no randomness at all. Deterministic time counts work rather than seconds, so the same input gives the same GDS and LEF with the same OR-Tools build, whatever the load of the machine. The template's ``[solver]`` section holds the settings. Every limit is counted against the cell's cap, so that one cell never spends more than ``cell_deterministic_time`` in all. A stage gets its own limit or what is left of the cap, whichever is less, and the report gives the sum as ``units``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 34 10 56
 
    * - key
+     - value
      - meaning
    * - ``seed``
+     - 7
      - CP-SAT's random seed
-   * - ``deterministic_time``
-     - limit of the placement stage and of the ``route`` stage, in deterministic seconds
+   * - ``place_deterministic_time``
+     - 3
+     - limit of the first placement
+   * - ``next_place_deterministic_time``
+     - 0.25
+     - limit of each later placement, which starts from the one before
    * - ``find_deterministic_time``
-     - limit of the ``route.find`` stage, which stops as soon as it has a routing
+     - 8
+     - limit of ``route.find`` where it must search, and of every check of a handed routing
+   * - ``route_deterministic_time``
+     - 8
+     - limit of the ``route`` stage
+   * - ``cell_deterministic_time``
+     - 30
+     - cap of every stage of one cell together, the budget of each cell
    * - ``extra_sites``
+     - 2
      - sites beyond the devices' own extent that routing may add
    * - ``rounds``
+     - 400
      - negotiation iterations at each width
+   * - ``stall_rounds``
+     - 100
+     - negotiation iterations without fewer conflicts after which a width is given up
    * - ``attempts``
+     - 24
      - placements probed at most
 
-``--deterministic-time`` overrides both limits.
+The template is refused when the first placement and both routing stages do not fit in the cap together. ``--deterministic-time`` overrides every stage limit, but not the cap. CP-SAT stops at its next check of the limit, so a stage can overrun its limit by a few hundredths of a unit, and the ``route`` stage of ``drape_pal_inv_vpc`` overran by 2.3 units in the benchmark below. A later placement that is solved again without its hold spends up to twice its limit.
 
 Routing costs
 ~~~~~~~~~~~~~
@@ -305,83 +332,144 @@ The report also gives ``metal2_shapes``, the number of Metal2 shapes in the cell
 Benchmark
 ---------
 
-``make benchmark`` draws every cell one at a time into ``build/benchmark/`` and prints a table from the JSON reports. It is a measurement, not a test, so nothing fails on a slow run. The columns are the cell's sites and width, the ``route`` stage's bound in sites, the number of Metal2 shapes, the attempt that was drawn out of those probed, the status of each stage of that attempt, the deterministic units of every stage together, and the wall seconds of the whole run. The table below comes from ``make benchmark`` at commit 8448ceb on 2026-12-23, on a machine with 8 cores while a sign-off run used some of the others.
+``make benchmark`` draws every cell one at a time into ``build/benchmark/`` and prints a table from the JSON reports. It is a measurement, not a test, so nothing fails on a slow run. The columns are the cell's sites and width, the ``route`` stage's bound in sites, the number of Metal2 shapes, the attempt that was drawn out of those probed, the status of each stage of that attempt, the deterministic units of every stage together, and the wall seconds of the whole run. Where the Metal2 stage drew the cell, its three statuses follow the Metal1 ones. The units do not depend on the machine or its load, and the wall seconds do.
+
+The table below comes from ``make benchmark`` at commit 28e24ad on 2026-12-23, on a machine with 8 cores, while the four probes of the next table were drawn on other cores. The columns before the change are the same cells drawn one at a time by the drape of commit 8bbc6e8 with its own template on the same machine and day, also beside those probes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 7 9 9 8 10 19 8 8
+   :widths: 22 9 9 9 16 9 9 9 9
 
    * - cell
      - sites
-     - width (um)
      - sites bound
      - Metal2
      - attempt
-     - place, negotiate, find, route
      - units
      - wall (s)
+     - units before
+     - wall before (s)
    * - ``drape_pal_inv_vpc``
-     - 11
-     - 5.28
+     - 10
      - 10
      - 0
-     - 1 of 24
-     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 2 of 2
+     - 10.4
+     - 17.3
      - 21.3
-     - 225.7
+     - 119.6
    * - ``drape_pal_inv_vpcb``
      - 10
-     - 4.80
      - 10
      - 0
      - 1 of 1
-     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 10.1
+     - 14.2
      - 19.6
-     - 67.3
+     - 36.3
    * - ``drape_lpal_inv_vpc``
      - 12
-     - 5.76
      - 12
-     - 0
-     - 9 of 9
-     - OPTIMAL ROUTED OPTIMAL FEASIBLE
-     - 23.1
-     - 147.4
-   * - ``drape_lpal_inv_vpcb``
-     - 12
-     - 5.76
-     - 12
-     - 0
-     - 18 of 18
-     - OPTIMAL ROUTED OPTIMAL FEASIBLE
-     - 27.3
-     - 223.8
-   * - ``drape_inv_1``
-     - 3
-     - 1.44
-     - 3
      - 0
      - 2 of 2
-     - OPTIMAL ROUTED OPTIMAL OPTIMAL
+     - 9.3
+     - 11.2
+     - 23.1
+     - 85.4
+   * - ``drape_lpal_inv_vpcb``
+     - 12
+     - 12
+     - 0
+     - 2 of 2
+     - 9.3
+     - 11.3
+     - 27.3
+     - 148.2
+   * - ``drape_inv_1``
+     - 3
+     - 3
+     - 0
+     - 1 of 11
+     - 4.1
+     - 5.3
      - 1.9
-     - 5.6
+     - 2.9
    * - ``drape_tap``, ``drape_fill_1``, ``drape_fill_2``
      - 2, 1, 2
-     - 0.96, 0.48, 0.96
      - 
      - 0
      - 
-     - no solver stage
+     - 0.0
+     - 0.0
      - 0.0
      - 0.0
 
-The eight cells take 93.2 units and 669.8 s in all, well inside the library's budget of 800 units. The sites bound is the ``route`` stage's bound for the placement drawn and covers no other placement. The placement stage proves the fewest gate slots, and the compaction of bare series diffusions comes after it, so a placement of the same slots with more bare joints narrowed could be narrower. Every cell but ``drape_pal_inv_vpc`` meets its bound. That phase has the placement of ``drape_pal_inv_vpcb``, whose NMOS row a count of its columns puts at 4.62 um, 10 sites, but negotiation routed none of its 24 placements in 10 sites (4 were not routed at all), and the ``route`` stage did not close the last site within its 10 units.
+Every stage of the chosen attempt ended OPTIMAL or FEASIBLE, after a ``route.negotiate`` that ROUTED. The eight cells take 43.2 units and 59.3 s in all, against 93.2 units and 392.4 s before. Before the change ``drape_pal_inv_vpc`` took 11 sites, one over its bound, and every other cell had the width it has now. Every PAL and LPAL cell now meets the ``route`` stage's bound, which covers only the placement drawn. ``drape_inv_1`` probes eleven placements, because none of its routings reaches the least device extent until the ``route`` stage narrows the first one to 3 sites, and its cost rose from 1.9 to 4.1 units. Most of the units of every cell are now the ``route`` stage's 8 units and its overrun. Of the wall time before the change, most went to building the candidate grid and its relations once per placement (about 3 s for a PAL inverter), because the union check rastered every pair of touching candidates at 5 nm. It now works on the shapes' own edges and takes 0.06 s per placement, so the grid is built again for every placement instead of being kept between them.
 
-The attempt column counts the placements probed. The LPAL inverter probed 9 and 18 placements, of which 7 and 11 were not routed (``UNROUTED``), before one was routed in as few sites as the least device extent seen. Most of a PAL or LPAL inverter's wall time is building the candidate grid and its relations once for each placement probed, and the negotiations that do not route. Before the compaction the PAL inverter was 13 sites wide and the LPAL inverter 14 (``make`` at commit 4c34f28).
+The two-input cells are drawn as probes, outside the library and outside CI, from ``cells/drape_lpal_and2.spice`` and ``cells/drape_lpal_xor2.spice`` in both phases:
 
-The ``route`` stage gains little from more work after negotiation. Three runs of drape on ``drape_pal_inv_vpcb`` with template copies whose ``route`` limits were 60, 10 and 5 units, made on 2026-12-22 while the limit was chosen, reached wiring costs of 17855, 17895 and 17909 at 7 sites, in 179, 74 and 52 s, so the template sets 10.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 10 10 30 9 9
+
+   * - cell
+     - sites
+     - Metal2
+     - attempt
+     - stages of the attempt drawn
+     - units
+     - wall (s)
+   * - ``drape_lpal_and2_vpc``
+     - 18
+     - 0
+     - 1 of 1
+     - FEASIBLE ROUTED OPTIMAL FEASIBLE
+     - 11.1
+     - 14.2
+   * - ``drape_lpal_and2_vpcb``
+     - 18
+     - 0
+     - 3 of 3
+     - FEASIBLE ROUTED OPTIMAL FEASIBLE
+     - 12.1
+     - 17.7
+   * - ``drape_lpal_xor2_vpc``
+     - 21
+     - 47
+     - 1 of 24
+     - FEASIBLE UNROUTED UNKNOWN, Metal2: ROUTED OPTIMAL FEASIBLE
+     - 26.3
+     - 101.7
+   * - ``drape_lpal_xor2_vpcb``
+     - 21
+     - 42
+     - 1 of 24
+     - FEASIBLE UNROUTED UNKNOWN, Metal2: ROUTED OPTIMAL FEASIBLE
+     - 26.3
+     - 101.2
+
+The AND2's route bound is 18 sites in both phases. Before the change the AND2 took 19 sites, 261.3 units and 580 s in each phase, every one of its 24 placements ran to its 10-unit limit, and negotiation left 19 of them unrouted after 1,200 iterations. The XOR2 failed in both phases before, after 418 units and 784 s: no placement routed, ``route.find`` ended UNKNOWN after 150 units, and ``route.metal2`` ended UNKNOWN from the routing that ``route.find.metal2`` had proven. It now draws, but only with Metal2 strips, because negotiation routes none of its 24 placements on GatPoly and Metal1 and ``route.find`` ends UNKNOWN within its 8 units. The ``route.metal2`` stage kept the routing it was handed. Drawing it without Metal2 belongs to the two-input cells.
 
 Failure
 -------
 
-A CP-SAT stage that ends UNKNOWN, INFEASIBLE or MODEL_INVALID fails the cell. drape then prints the stage and its status, exits non-zero and writes no GDS, LEF or report, so a cell that the solver did not decide never reaches sign-off. A negotiation that ends ``UNROUTED`` only moves drape on to the next placement, and where no placement is routed, CP-SAT decides on the first. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
+A CP-SAT stage that ends UNKNOWN, INFEASIBLE, MODEL_INVALID or MODEL_BUG fails the cell, except the ``route`` stage, which keeps a handed routing as described under `Routing`_. drape then prints the stage and its status, exits non-zero and writes no GDS or LEF, so a cell that the solver did not decide never reaches sign-off. A negotiation that ends ``UNROUTED`` only moves drape on to the next placement, and where no placement is routed, CP-SAT decides on the first. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
+
+A failed run still writes its report, with ``result`` set to ``failed`` and a ``failure`` entry:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - field
+     - meaning
+   * - ``stage``
+     - drape's stage that failed (``rules``, ``template``, ``netlist``, ``place``, ``route``, ``draw`` or ``write``)
+   * - ``message``
+     - the error as drape printed it
+   * - ``solver_stage``, ``status``, ``attempt``
+     - the solver stage that ended the run and its status, where a solver stage did
+   * - ``note``
+     - how that stage ended, where its status alone does not say
+
+The report of a run that failed before its netlist was read holds only these and the seconds. A later report holds every stage that ran, with its work, so the cost of a failure can be read as well as that of a drawing.

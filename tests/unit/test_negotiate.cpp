@@ -18,6 +18,8 @@ namespace {
 // A poly path N0 - N1 - N2 between two terminals of net 0, with N0 and N2 closer than their
 // space. Their only bridge B reaches a spare node N3, which is itself close to N2.
 struct Path {
+  struct Empty {};
+  explicit Path(Empty) {}
   Path() {
     for (int i = 0; i < 4; ++i)
       node();
@@ -108,4 +110,50 @@ TEST_CASE("a second pin place of the port never bridges a close pair", "[negotia
   std::printf("negotiate: %d pin places used\n", pins);
   CHECK_FALSE(result.routed);
   CHECK(pins <= 1);
+}
+
+namespace {
+
+// Two terminals of net 0 on Metal1 nodes N0 and N1 joined by one wire, a run too small for its
+// minimum area, with a spare node N2 to the right
+struct ShortWire {
+  ShortWire() {
+    for (int i = 0; i < 3; ++i)
+      path.node();
+    for (auto &element : path.elements)
+      element.layer = Lay::Metal1;
+    wire = path.edge(0, 1);
+    extension = path.edge(1, 2);
+    for (int e : {wire, extension})
+      path.elements[size_t(e)].layer = Lay::Metal1;
+    path.terminals.push_back({0, {}, {0}, false});
+    path.terminals.push_back({0, {}, {1}, false});
+  }
+  Path path{Path::Empty{}};
+  int wire = -1, extension = -1;
+};
+
+} // namespace
+
+TEST_CASE("a Metal1 run under its minimum area grows by its extension", "[negotiate]") {
+  ShortWire line;
+  line.path.shortRuns.push_back({{line.wire}, -1, line.extension, {}, 1000});
+  Negotiation result = line.path.run();
+  REQUIRE(result.routed);
+  CHECK(result.nets[size_t(line.extension)] == 0);
+  CHECK(result.nets[2] == 0);
+}
+
+TEST_CASE("a Metal1 run under its minimum area with no way to grow is not routed", "[negotiate]") {
+  ShortWire line;
+  line.path.shortRuns.push_back({{line.wire}, -1, -1, {}, 1000});
+  CHECK_FALSE(line.path.run().routed);
+}
+
+TEST_CASE("a Metal1 run whose attachment adds the area it needs stays as it is", "[negotiate]") {
+  ShortWire line;
+  line.path.shortRuns.push_back({{line.wire}, -1, line.extension, {{0, 1000}}, 1000});
+  Negotiation result = line.path.run();
+  REQUIRE(result.routed);
+  CHECK(result.nets[size_t(line.extension)] == -1);
 }

@@ -10,6 +10,7 @@
 #include <string>
 
 #include "place/place.h"
+#include "route/graph.h"
 #include "route/route.h"
 #include "template/template.h"
 #include "kit.h"
@@ -190,4 +191,43 @@ TEST_CASE("a route stage with no work left keeps the routing that route.find han
   CHECK(find->status == "OPTIMAL");
   CHECK(route->status == "FEASIBLE");
   CHECK(!routed.shapes.empty());
+}
+
+// A run of one Metal1 wire between the gates of a bare series diffusion, 0.155 um apart, covers
+// (0.155 + M1_a) x M1_a, and each poly contact adds M1_a x (Cnt_a + 2 M1_c1 - M1_a) above and below
+TEST_CASE("a one-wire Metal1 run at the bare-joint pitch needs area from its attachments", "[route]") {
+  PalInverter pal("short_runs");
+  Placer placer(pal.cell);
+  REQUIRE(placer.next());
+  pal.cell.frame.compactedX = compactColumns(pal.cell);
+  grid::Grid grid = grid::buildCandidates(pal.cell, false);
+  grid::relateCandidates(pal.rules, grid);
+  grid::findTerminals(grid);
+  grid::markLive(pal.rules, grid);
+  grid::findShortRuns(pal.rules, grid);
+  std::printf("route: %zu short Metal1 runs in the first placement of drape_pal_inv_vpcb\n", grid.shortRuns.size());
+
+  int64_t wide = pal.rules.length("M1_a"), least = pal.rules.area("M1_d");
+  int64_t pad = wide * (pal.rules.length("Cnt_a") + 2 * pal.rules.length("M1_c1") - wide);
+  int checked = 0;
+  for (const auto &run : grid.shortRuns) {
+    if (run.edges.size() != 1)
+      continue;
+    const grid::Element &wire = grid.elements[size_t(run.edges.front())];
+    int64_t length = pal.cell.frame.columnX(wire.column + 1) - pal.cell.frame.columnX(wire.column);
+    if (length != 155)
+      continue;
+    int64_t base = (length + wide) * wide;
+    if (checked < 3)
+      std::printf("route: run at column %d track %d, need %lld nm2 against %lld by hand\n", wire.column, wire.track,
+                  (long long)run.need, (long long)(least - base));
+    CHECK(run.need == least - base);
+    for (auto [element, area] : run.attachments)
+      if (grid.elements[size_t(element)].kind == grid::Kind::Contact)
+        CHECK(area == pad);
+    ++checked;
+  }
+  std::printf("route: %d one-wire runs at 0.155 um checked, each contact adding %lld nm2\n", checked, (long long)pad);
+  CHECK(checked > 0);
+  CHECK(2 * pad < least - (155 + wide) * wide);
 }
