@@ -219,7 +219,7 @@ TEST_CASE("a one-wire Metal1 run at the bare-joint pitch needs area from its att
       continue;
     int64_t base = (length + wide) * wide;
     if (checked < 3)
-      std::printf("route: run at column %d track %d, need %lld nm2 against %lld by hand\n", wire.column, wire.track,
+      std::printf("route: run at column %d track %d, need %lld nm2 against %lld from the rule values\n", wire.column, wire.track,
                   (long long)run.need, (long long)(least - base));
     CHECK(run.need == least - base);
     for (auto [element, area] : run.attachments)

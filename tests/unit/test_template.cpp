@@ -70,3 +70,25 @@ TEST_CASE("missing, unknown and garbled costs are refused", "[template]") {
   CHECK_THROWS_AS(readTemplate(changedTemplate("cut_off", "\\[costs\\][\\s\\S]*", "[costs]\nmetal1_across = ")),
                   TemplateError);
 }
+
+TEST_CASE("a cell cap that just holds the first placement and the routing stages is read", "[template]") {
+  Template tmpl = readTemplate((kSource / "template/drape.toml").string());
+  double least = tmpl.placeTime + tmpl.findTime + tmpl.routeTime;
+  char exact[64], under[64];
+  std::snprintf(exact, sizeof exact, "cell_deterministic_time = %.2f", least);
+  std::snprintf(under, sizeof under, "cell_deterministic_time = %.2f", least - 0.01);
+  CHECK(readTemplate(changedTemplate("cap_exact", "cell_deterministic_time = [0-9.]+", exact)).cellTime == least);
+  CHECK_THROWS_WITH(readTemplate(changedTemplate("cap_under", "cell_deterministic_time = [0-9.]+", under)),
+                    ContainsSubstring("over solver.cell_deterministic_time"));
+}
+
+TEST_CASE("stage limits and negotiation counts must be positive", "[template]") {
+  CHECK(readTemplate(changedTemplate("stall_one", "stall_rounds = [0-9]+", "stall_rounds = 1")).stallRounds == 1);
+  CHECK_THROWS_WITH(readTemplate(changedTemplate("stall_zero", "stall_rounds = [0-9]+", "stall_rounds = 0")),
+                    ContainsSubstring("solver.stall_rounds must be positive"));
+  CHECK_THROWS_WITH(
+      readTemplate(changedTemplate("next_zero", "next_place_deterministic_time = [0-9.]+", "next_place_deterministic_time = 0")),
+      ContainsSubstring("solver.next_place_deterministic_time must be a positive number"));
+  CHECK_THROWS_WITH(readTemplate(changedTemplate("old_key", "route_deterministic_time", "deterministic_time")),
+                    ContainsSubstring("unknown key solver.deterministic_time"));
+}
