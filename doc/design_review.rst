@@ -221,7 +221,7 @@ The landed drape could not draw an LPAL cell. These findings come from probes of
      - high
      - Poly in line with a neighbouring finger's gate, where the two fingers form one diffusion and the neighbour's Activ spans this one's height, is no longer forbidden next to that Activ.
      - Catch2 case on the probe in the landed placement (``tests/cases/netlist/lpal_inv_pmos_head_05.spice``): every gate keeps at least three GatPoly nodes. It fails with the old rule, which leaves one node to the gates of XNY, XNN, XPY and XPN.
-     - built. The probe as a whole still does not route on GatPoly and Metal1 in that placement, nor with the placement loop in 8 sites. It stays as a listed miss with a row on the pending list. With the Metal2 stage it routes in 8 sites in that placement (Catch2 case). The library's LPAL inverter (transmission gate, 0.8 um pair and pass, four-device stacks) is drawn on GatPoly and Metal1
+     - built. The probe as a whole still does not route on GatPoly and Metal1 in that placement, nor with the placement loop of the drape of commit 5d41aa0, whose 24 placements negotiation left unrouted and whose ``route.find`` ended UNKNOWN after 8 units. That drape drew it in 7 sites with Metal2 strips in 18.0 units. It stays as a listed miss with a row on the pending list. With the Metal2 stage it routes in 8 sites in that placement (Catch2 case). The library's LPAL inverter (transmission gate, 0.8 um pair and pass, four-device stacks) is drawn on GatPoly and Metal1
    * - 18
      - Negotiation reported the LPAL inverter routed where CP-SAT's ``route.find`` stage, started from that routing, ended UNKNOWN after its full 150 units. The routing broke two rules of the CP-SAT model. A bridge added for one close pair brought shapes with close pairs of their own, which were never bridged, and a bridge could be a second pin place of the port, whose pin must be one shape.
      - high
