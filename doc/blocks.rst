@@ -53,7 +53,7 @@ The steps that follow are:
 
 #. ``tapcell`` inserts ``drape_tap`` at a distance derived from the PDK's latch-up rules (LU.a and LU.b, read from the rule deck's JSON values).
 #. ``pdngen`` connects VDD and VSS globally, lays Metal1 followpins on the rails and Metal4 straps with via stacks down to them, and makes the straps the block's supply pins.
-#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements, and ``detailed_placement`` follows. Where every instance of a logic cell has landed in rows of one orientation, the last of them by name is fixed in the next row of the other orientation and the rows are legalised again, so that each cell is routed in both orientations. ``check_placement`` then checks the result.
+#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements, and ``detailed_placement`` follows. Where every instance of a logic cell has landed in rows of one orientation, the last of them by name that is not fixed yet is fixed in the next row of the other orientation, at the first free place from its own x that meets no other fixed cell, and the rows are legalised again, so that each cell is routed in both orientations. Legalising can push another instance of a cell into a row of its siblings' orientation, so these moves repeat, four rounds at most. ``check_placement`` then checks the result.
 #. ``global_route`` and ``detailed_route`` route the signals on Metal2 to Metal5, with seed 42 and at most 64 iterations.
 #. ``filler_placement`` fills every gap with ``drape_fill_1`` and ``drape_fill_2``, because an empty gap between the NWell overhangs of two cells leaves an NW.b1 notch.
 
@@ -110,7 +110,7 @@ To judge the block, run:
 Results
 -------
 
-The block figures come from ``make block`` at commit 8448ceb on 2026-12-23, with the LEF and GDS views that drape had just drawn of the compacted PAL and LPAL inverters. The ``routed`` verdict comes from ``signoff run signoff/drape.toml`` on the same views after they were committed.
+The block figures come from the ``build`` stage of ``.ci/run`` on a clean clone of commit 5d41aa0 on 2026-12-23, with the views that drape had just drawn there, and the ``routed`` verdict from the ``signoff run`` of the same CI run. Two orientation moves were needed (``lpal4`` and then ``lpal3`` from row 0 to row 1).
 
 .. list-table::
    :header-rows: 1
@@ -123,22 +123,22 @@ The block figures come from ``make block`` at commit 8448ceb on 2026-12-23, with
    * - core
      - 36.96 x 20.16 um, 4 rows
    * - cells
-     - 18 logic, 12 taps, 71 fillers
+     - 18 logic, 12 taps, 73 fillers
    * - utilisation
-     - 56.5 % (logic 48.7 %, taps 7.8 %)
+     - 55.2 % (logic 47.4 %, taps 7.8 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 499.34 um
+     - 561.31 um
    * - signal vias
-     - 138
+     - 150
    * - detailed-route violations
      - 0
    * - flow time
-     - 2.7 s for the OpenROAD script on a loaded machine
+     - 2.9 s for the OpenROAD script, with CI's other builds on the machine
    * - ``routed``
      - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
    * - orientations
-     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 1 N and 3 FS, ``drape_pal_inv_vpcb`` 2 N and 2 FS, ``drape_lpal_inv_vpc`` 1 N and 1 FS, ``drape_lpal_inv_vpcb`` 1 N and 1 FS, ``drape_tap`` 6 and 6, ``drape_fill_1`` 2 and 6, ``drape_fill_2`` 41 and 22
+     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 2 N and 2 FS, ``drape_pal_inv_vpcb`` 2 N and 2 FS, ``drape_lpal_inv_vpc`` 1 N and 1 FS, ``drape_lpal_inv_vpcb`` 1 N and 1 FS, ``drape_tap`` 6 and 6, ``drape_fill_1`` 3 and 5, ``drape_fill_2`` 36 and 29
 
-No pin was hard to reach for the router (no DRT-0073 message). The first detailed-route iteration ended with one violation, and the second with none.
+No pin was hard to reach for the router (no DRT-0073 message), and detailed routing ended with no violation.
 
 The first landing's views did not route. The detailed router stopped at pin access (DRT-0073) for ``drape_inv_1`` A, ``drape_pal_inv_vpcb`` A and ``drape_pal_inv_vpc`` A_N, because the LEF listed each pin's own Metal1 again under OBS and the cells routed on Metal2. The review table of the Design review page lists these causes with their fixes.
