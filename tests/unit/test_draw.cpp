@@ -5,7 +5,6 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <regex>
 #include <sstream>
 #include <set>
 #include <string>
@@ -15,6 +14,7 @@
 #include "draw/draw.h"
 #include "template/template.h"
 #include "kit.h"
+#include "phased.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -116,18 +116,6 @@ std::set<std::string> bindingRules(const fs::path &report) {
   for (const auto &binding : json.at("binding_rules"))
     rules.insert(binding.at("rule").get<std::string>());
   return rules;
-}
-
-// Phase variant of a power-clocked schematic, renamed as the build does
-fs::path phasedNetlist(const fs::path &directory, const std::string &cell, const std::string &clock) {
-  std::string text = readBytes(kSource / "cells" / (cell + ".spice"));
-  REQUIRE(!text.empty());
-  std::string name = cell + "_" + (clock == "VPC" ? "vpc" : "vpcb");
-  text = std::regex_replace(text, std::regex("\\bPC\\b"), clock);
-  text = std::regex_replace(text, std::regex("\\.subckt " + cell + " "), ".subckt " + name + " ");
-  fs::path path = directory / (name + ".spice");
-  std::ofstream(path) << text;
-  return path;
 }
 
 } // namespace

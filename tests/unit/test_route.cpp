@@ -2,11 +2,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <map>
 #include <memory>
-#include <regex>
-#include <sstream>
 #include <string>
 
 #include "place/place.h"
@@ -14,6 +11,7 @@
 #include "route/route.h"
 #include "template/template.h"
 #include "kit.h"
+#include "phased.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
 #undef CHECK
@@ -85,38 +83,47 @@ TEST_CASE("the first LPAL probe routes in the landed placement", "[route][!mayfa
   CHECK_NOTHROW(routed = routeCell(probe.cell, 1, false));
 }
 
+namespace {
+
+// The VPCB phase of the PAL inverter, renamed from the schematic as the build does, with its frame
+struct PalInverter {
+  PalInverter(const std::string &run)
+      : directory(std::filesystem::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / run),
+        rules(Rules::fromKitRoot(kitRoot())), tmpl(readTemplate(kSource + "/template/drape.toml")),
+        netlist(readNetlist(phasedNetlist(directory, "drape_pal_inv", "VPCB").string(), "drape_pal_inv_vpcb")),
+        cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}} {
+    cell.solver = solverSettings(tmpl);
+    cell.frame = makeFrame(cell);
+  }
+  const StageReport *stage(const std::string &name) const {
+    for (const auto &stage : cell.stages)
+      if (stage.name == name)
+        return &stage;
+    return nullptr;
+  }
+  std::filesystem::path directory;
+  Rules rules;
+  Template tmpl;
+  Netlist netlist;
+  CellContext cell;
+};
+
+} // namespace
+
 // Poly contacts of neighbouring compacted columns overlapped into a contact bar, which CntB.h1 rejects
 TEST_CASE("no two contacts of the routed PAL inverter come closer than Cnt_b", "[route]") {
-  namespace fs = std::filesystem;
-  fs::path directory = fs::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / "contact_space";
-  fs::create_directories(directory);
-
-  // the VPCB phase, renamed from the schematic as the build does
-  std::ifstream in(kSource + "/cells/drape_pal_inv.spice");
-  REQUIRE(in);
-  std::stringstream text;
-  text << in.rdbuf();
-  std::string netlistText = std::regex_replace(text.str(), std::regex("\\bPC\\b"), "VPCB");
-  netlistText = std::regex_replace(netlistText, std::regex("\\.subckt drape_pal_inv "), ".subckt drape_pal_inv_vpcb ");
-  std::ofstream(directory / "drape_pal_inv_vpcb.spice") << netlistText;
-
-  Rules rules = Rules::fromKitRoot(kitRoot());
-  Template tmpl = readTemplate(kSource + "/template/drape.toml");
-  Netlist netlist = readNetlist((directory / "drape_pal_inv_vpcb.spice").string(), "drape_pal_inv_vpcb");
-  CellContext cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}};
-  cell.solver = solverSettings(tmpl);
-  cell.frame = makeFrame(cell);
-  Placer placer(cell);
+  PalInverter pal("contact_space");
+  Placer placer(pal.cell);
   REQUIRE(placer.next());
 
   std::printf("route: routing the first placement of drape_pal_inv_vpcb\n");
-  Routed routed = routeCell(cell, 1, false);
+  Routed routed = routeCell(pal.cell, 1, false);
   std::vector<Rect> contacts;
   for (const auto &shape : routed.shapes)
     if (shape.lay == Lay::Cont)
       contacts.push_back(shape.rect);
   std::printf("route: %zu contacts in %d sites\n", contacts.size(), routed.sites);
-  int64_t space = rules.length("Cnt_b");
+  int64_t space = pal.rules.length("Cnt_b");
   int closer = 0;
   for (size_t i = 0; i < contacts.size(); ++i)
     for (size_t j = i + 1; j < contacts.size(); ++j)
@@ -137,44 +144,6 @@ TEST_CASE("the first LPAL probe routes with Metal2 strips in the landed placemen
   std::printf("route: routed in %d sites with %d Metal2 shapes\n", routed.sites, strips);
   CHECK(strips > 0);
 }
-
-namespace {
-
-// The VPCB phase of the PAL inverter, renamed from the schematic as the build does, with its frame
-struct PalInverter {
-  PalInverter(const std::string &run)
-      : directory(std::filesystem::path(DRAPE_BINARY).parent_path().parent_path() / "unit_runs" / run),
-        rules(Rules::fromKitRoot(kitRoot())), tmpl(readTemplate(kSource + "/template/drape.toml")),
-        netlist(phased()), cell{rules, tmpl, netlist, {}, false, {}, {}, 0, {}, {}} {
-    cell.solver = solverSettings(tmpl);
-    cell.frame = makeFrame(cell);
-  }
-  Netlist phased() {
-    std::filesystem::create_directories(directory);
-    std::ifstream in(kSource + "/cells/drape_pal_inv.spice");
-    REQUIRE(in);
-    std::stringstream text;
-    text << in.rdbuf();
-    std::string netlistText = std::regex_replace(text.str(), std::regex("\\bPC\\b"), "VPCB");
-    netlistText =
-        std::regex_replace(netlistText, std::regex("\\.subckt drape_pal_inv "), ".subckt drape_pal_inv_vpcb ");
-    std::ofstream(directory / "drape_pal_inv_vpcb.spice") << netlistText;
-    return readNetlist((directory / "drape_pal_inv_vpcb.spice").string(), "drape_pal_inv_vpcb");
-  }
-  const StageReport *stage(const std::string &name) const {
-    for (const auto &stage : cell.stages)
-      if (stage.name == name)
-        return &stage;
-    return nullptr;
-  }
-  std::filesystem::path directory;
-  Rules rules;
-  Template tmpl;
-  Netlist netlist;
-  CellContext cell;
-};
-
-} // namespace
 
 TEST_CASE("a route stage with no work left keeps the routing that route.find handed it", "[route]") {
   PalInverter pal("handed_routing");
