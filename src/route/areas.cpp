@@ -46,7 +46,7 @@ void findShortRuns(const Rules &rules, Grid &grid) {
   for (const auto &[key, node] : grid.nodeAt)
     if (std::get<0>(key) == int(Lay::Metal1))
       top = std::max(top, std::get<2>(key));
-  std::map<int, int> rightEdge;
+  std::map<int, int> rightEdge, leftEdge;  // node -> horizontal edge on that side
   std::map<int, NodeArea> areas;
   auto attach = [&](int node, int element, bool fixed) {
     const Element &own = elements[size_t(node)];
@@ -77,8 +77,7 @@ void findShortRuns(const Rules &rules, Grid &grid) {
         continue;
       const Element &other = elements[size_t(end == element.from ? element.to : element.from)];
       if (element.kind == Kind::Edge && element.layer == Lay::Metal1 && other.track == node.track) {
-        if (end == element.from)
-          rightEdge[end] = int(e);
+        (end == element.from ? rightEdge : leftEdge)[end] = int(e);
         continue;
       }
       attach(end, int(e), false);
@@ -130,10 +129,7 @@ void findShortRuns(const Rules &rules, Grid &grid) {
       std::vector<Rect> shapes = metal1(elements[size_t(first)]);
       int64_t fixed = areas[first].fixed;
       bool large = areas[first].fixedLarge;
-      int left = -1;
-      for (const auto &[from, edge] : rightEdge)
-        if (elements[size_t(edge)].to == first)
-          left = edge;
+      int left = leftEdge.count(first) ? leftEdge.at(first) : -1;
       for (int node = first; !large && rightEdge.count(node);) {
         int edge = rightEdge.at(node);
         node = elements[size_t(edge)].to;
