@@ -8,13 +8,18 @@ CMAKE_TREE := build/cmake
 DRAPE := $(CMAKE_TREE)/bin/drape
 TEMPLATE := template/drape.toml
 
-CELLS := drape_pal_inv_vpc drape_pal_inv_vpcb drape_lpal_inv_vpc drape_lpal_inv_vpcb drape_inv_1 drape_tap drape_fill_1 drape_fill_2
-PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch python3 python3-numpy
+# Read the cell list that signoff/drape.toml includes
+LIBRARY := cells/library.toml
+CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(LIBRARY)", "rb"))["library"]["cells"])')
+ifeq ($(strip $(CELLS)),)
+  $(error no cell read from $(LIBRARY))
+endif
+PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch python3 python3-numpy tcl
 
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 
-.PHONY: all deps drape cells block pictures benchmark views check test review bench bench-extracted sizing signoff faultcell clean
+.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted sizing signoff signoff-dense faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -44,14 +49,17 @@ $(DRAPE): $(SOURCES) | deps
 # Draw every cell
 cells: $(foreach cell,$(CELLS),build/gds/$(cell).gds build/cells/$(cell).spice) build/lef/drape_site.lef
 
-# Phase variants of the power-clocked cells: PC renamed in the schematic, never from the layout
-PHASED := drape_pal_inv drape_lpal_inv drape_lpal_and2 drape_lpal_xor2
-PHASED_SCHEMATICS := $(foreach cell,$(PHASED),build/cells/$(cell)_vpc.spice build/cells/$(cell)_vpcb.spice)
-$(foreach cell,$(PHASED),build/cells/$(cell)_vpc.spice): build/cells/%_vpc.spice: cells/%.spice
+# Draw one cell
+cell: deps drape
+	@test -n "$(CELL)" || { echo "cell needs CELL=name"; exit 2; }
+	$(MAKE) build/gds/$(CELL).gds
+
+# Phase variants of a power-clocked schematic: PC renamed, never taken from the layout
+build/cells/%_vpc.spice: cells/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/\bPC\b/VPC/g' -e 's/^\.subckt $* /.subckt $*_vpc /' $< > $@
 
-$(foreach cell,$(PHASED),build/cells/$(cell)_vpcb.spice): build/cells/%_vpcb.spice: cells/%.spice
+build/cells/%_vpcb.spice: cells/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/\bPC\b/VPCB/g' -e 's/^\.subckt $* /.subckt $*_vpcb /' $< > $@
 
@@ -59,21 +67,24 @@ build/cells/%.spice: cells/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
-# Cells without devices: the tap's ties and the fillers' widths
-CELL_FLAGS_drape_tap := --ties
-CELL_FLAGS_drape_fill_2 := --sites 2
-
+# A schematic's "* drape:" line gives drape's own options, such as a tap's ties or a filler's width
 build/gds/%.gds: build/cells/%.spice $(DRAPE) $(TEMPLATE)
 	@mkdir -p build/gds build/lef build/drape
 	$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist $< --cell $* \
-	  --gds $@ --lef build/lef/$*.lef --report build/drape/$*.json $(CELL_FLAGS_$*)
+	  --gds $@ --lef build/lef/$*.lef --report build/drape/$*.json $$(sed -n 's/^\* drape: //p' $<)
 
 build/lef/drape_site.lef: lef/drape_site.lef
 	@mkdir -p $(@D)
 	cp $< $@
 
 # Place and route every block
-BLOCKS := allcells
+# Each block names its netlist and may set its rows and utilisation; the flow's defaults are 4 rows at 50 %.
+BLOCKS := allcells dense
+BLOCK_NETLIST_allcells := block/allcells.v
+BLOCK_EVERY_CELL_allcells := 1
+BLOCK_NETLIST_dense := tests/cases/dense/dense.v
+BLOCK_ROWS_dense := 15
+BLOCK_UTILISATION_dense := 0.8
 BLOCK_CELLS := $(CELLS)
 BLOCK_LEFS ?= $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/drape_site.lef \
   $(foreach cell,$(BLOCK_CELLS),build/lef/$(cell).lef)
@@ -89,10 +100,13 @@ block: $(BLOCK_LAYOUTS)
 
 # Static pattern rules make a missing cell view an error rather than a reason to
 # keep an old result. A cell's LEF is written with its GDS, so the GDS stands for both.
-$(BLOCK_ODB): build/block/%/final.odb: block/%.v block/flow.tcl $(BLOCK_GDS) $(filter-out build/lef/%,$(BLOCK_LEFS))
+.SECONDEXPANSION:
+$(BLOCK_ODB): build/block/%/final.odb: $$(BLOCK_NETLIST_$$*) block/flow.tcl block/inputs.tcl $(BLOCK_GDS) \
+  $(filter-out build/lef/%,$(BLOCK_LEFS))
 	@mkdir -p $(@D)
 	rm -f $(@D)/final.* $(@D)/failed.odb $(@D)/report.txt
 	DESIGN=$* VERILOG=$< OUT=$(@D) LEFS="$(BLOCK_LEFS)" RULES=$(RULE_VALUES) \
+	  ROWS=$(BLOCK_ROWS_$*) UTILISATION=$(BLOCK_UTILISATION_$*) EVERY_CELL=$(BLOCK_EVERY_CELL_$*) \
 	  openroad -exit -no_init -threads $(BLOCK_THREADS) -log $(@D)/flow.log block/flow.tcl
 
 $(BLOCK_LAYOUTS): build/block/%/final.gds: build/block/%/final.odb block/gds.py
@@ -110,7 +124,7 @@ benchmark: drape $(foreach cell,$(CELLS),build/cells/$(cell).spice)
 	mkdir -p build/benchmark
 	$(foreach cell,$(CELLS),$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist build/cells/$(cell).spice \
 	  --cell $(cell) --gds build/benchmark/$(cell).gds --lef build/benchmark/$(cell).lef \
-	  --report build/benchmark/$(cell).json $(CELL_FLAGS_$(cell)) &&) true
+	  --report build/benchmark/$(cell).json $$(sed -n 's/^\* drape: //p' build/cells/$(cell).spice) &&) true
 	python3 tools/drawing_table.py $(foreach cell,$(CELLS),build/benchmark/$(cell).json) > build/benchmark/table.txt
 	cat build/benchmark/table.txt
 
@@ -124,7 +138,7 @@ faultcell: deps drape
 	rm -f build/gds/$(CELL).gds
 	$(MAKE) build/gds/$(CELL).gds
 
-check: test review bench signoff
+check: test review bench signoff signoff-dense
 
 test: drape
 	ctest --test-dir $(CMAKE_TREE) --output-on-failure -j$$(nproc)
@@ -134,7 +148,7 @@ review:
 	bash bench/review/check.sh
 
 # Circuit benches on the schematics, reduced for CI; `make sizing` runs the whole sweep
-bench: $(PHASED_SCHEMATICS) bench-extracted
+bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted
 	python3 bench/sizing.py --list ci
 	python3 bench/hold.py
 	python3 bench/gates.py --jobs $$(nproc)
@@ -161,6 +175,10 @@ bench-extracted: $(EXTRACTED_PAL)
 
 signoff: cells
 	signoff run signoff/drape.toml
+
+# Judge the dense block, whose configuration names it as the routed block
+signoff-dense: build/block/dense/final.gds
+	signoff run signoff/dense.toml --only routed
 
 clean:
 	rm -rf build

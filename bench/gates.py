@@ -32,6 +32,13 @@ CASES = [(corner, temp, load)
          for corner, temp in (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
          for load in ("5f", "100f")] + [("ff", 125, "1f"), ("ff", 125, "3f")]
 
+# Listed misses, run with the gate's A held high (A at VDD, A_N at VSS) instead of pulsed.
+# A stack that mixes A and B then acts as one device on B and flips in mid-recovery. The
+# block flow refuses such wiring, and the case stays here so that the reason for the rule
+# stays visible. Its wrong rails never fail the run.
+MISSES = [("and2", ("ff", 125, "2f")), ("xor2", ("ff", 125, "2f"))]
+MISSES_ROW = "bench:gates_static_input"
+
 # Input pairs as a de Bruijn sequence, which holds every transition of (A, B) once in 16 evaluations
 ORDER = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3)
 
@@ -48,9 +55,14 @@ NODES = {
 GATE_NODE = "s2"
 LAST_NODE = "s4"
 
+# The same chain with the gate's A on a constant in place of s0a and s1a
+STATIC_NODES = {node: entry for node, entry in NODES.items() if node not in ("s0a", "s1a")}
+STATIC_NODES[GATE_NODE] = ("vpcb", "gate", ("high", "s1b"))
+CONSTANTS = {"high": 1}
+
 
 class GateBench:
-    def __init__(self, gate, corner, temp, load, netlist=None, inverter=None):
+    def __init__(self, gate, corner, temp, load, netlist=None, inverter=None, static_a=False):
         if gate not in GATES:
             raise BenchError(f"unknown gate {gate}")
         if corner not in CORNERS:
@@ -62,18 +74,24 @@ class GateBench:
         self.corner = corner
         self.temp = temp
         self.load = load
+        self.static_a = static_a
+        self.nodes = STATIC_NODES if static_a else NODES
         self.inner_load = capacitance(load)
         self.section, self.vdd = CORNERS[corner]
         self.stop = PERIODS * CLOCK_PERIOD
         self.pulses = int(round(self.stop / DATA_PERIOD)) + 1
         symbols = [ORDER[index % len(ORDER)] for index in range(self.pulses)]
-        self.bits = {"s0a": [symbol >> 1 for symbol in symbols], "s0b": [symbol & 1 for symbol in symbols]}
+        bits = {"s0a": [symbol >> 1 for symbol in symbols], "s0b": [symbol & 1 for symbol in symbols]}
+        self.bits = {node: row for node, row in bits.items() if node in self.nodes}
         self.ports = {INVERTER[1]: subckt_ports(self.inverter_netlist, INVERTER[1]),
                       self.cell: subckt_ports(self.netlist, self.cell)}
 
+        # Check that the data hold every transition of the gate's moving inputs at least twice
+        moving = [source for source in self.nodes[GATE_NODE][2] if source not in CONSTANTS]
+        needed = 4 ** len(moving)
         counts = self.transitions()
-        if len(counts) != 16 or min(counts.values()) < 2:
-            raise BenchError(f"the data holds {len(counts)} of 16 input transitions, some fewer than twice")
+        if len(counts) != needed or min(counts.values()) < 2:
+            raise BenchError(f"the data holds {len(counts)} of {needed} input transitions, some fewer than twice")
 
     @staticmethod
     def peak(phase, index):
@@ -82,7 +100,7 @@ class GateBench:
     # Work out every node's logic value at its peaks. A VPCB node reads the VPC peak before its own.
     def expected(self):
         values = {}
-        for node, (phase, cell, inputs) in NODES.items():
+        for node, (phase, cell, inputs) in self.nodes.items():
             if cell is None:
                 values[node] = list(self.bits[node])
                 continue
@@ -90,7 +108,8 @@ class GateBench:
             row = []
             for index in range(self.pulses):
                 read = index - shift
-                bits = [values[source][read] if read >= 0 else None for source in inputs]
+                bits = [CONSTANTS[source] if source in CONSTANTS else values[source][read] if read >= 0 else None
+                        for source in inputs]
                 if None in bits:
                     row.append(None)
                 elif cell == "inv":
@@ -103,25 +122,28 @@ class GateBench:
     # Count the gate's input transitions between judged evaluations
     def transitions(self):
         values = self.expected()
-        phase, _, inputs = NODES[GATE_NODE]
+        phase, _, inputs = self.nodes[GATE_NODE]
         shift = 0 if phase == "vpc" else 1
         pairs = []
         for index in range(shift, self.pulses):
             if JUDGE_FROM <= self.peak(phase, index) <= self.stop:
-                pairs.append(tuple(values[source][index - shift] for source in inputs))
+                pairs.append(tuple(CONSTANTS[source] if source in CONSTANTS else values[source][index - shift]
+                                   for source in inputs))
         counts = {}
         for before, after in zip(pairs, pairs[1:]):
             counts[(before, after)] = counts.get((before, after), 0) + 1
         return counts
 
     def cell_line(self, node):
-        phase, cell, inputs = NODES[node]
+        phase, cell, inputs = self.nodes[node]
         name = INVERTER[1] if cell == "inv" else self.cell
         nets = {"MODE": "mode", "MODE_N": "mode_n", "PC": phase, "VDD": "vdd", "VSS": "0",
                 "Y": f"{node}_y", "Y_N": f"{node}_yn"}
         for port, source in zip(("A", "B"), inputs):
-            nets[port] = f"{source}_y"
-            nets[f"{port}_N"] = f"{source}_yn"
+            if source == "high":
+                nets[port], nets[f"{port}_N"] = "static_high", "0"
+            else:
+                nets[port], nets[f"{port}_N"] = f"{source}_y", f"{source}_yn"
         try:
             connected = [nets[port.upper()] for port in self.ports[name]]
         except KeyError as error:
@@ -132,7 +154,8 @@ class GateBench:
     def deck(self, table):
         vdd = self.vdd
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-        lines = [f"lpal {self.gate} between inverters, {self.corner} {vdd} V {self.temp} C, load {self.load}",
+        held = ", A held high" if self.static_a else ""
+        lines = [f"lpal {self.gate} between inverters{held}, {self.corner} {vdd} V {self.temp} C, load {self.load}",
                  f".lib {os.path.join(kit, 'models', 'cornerMOSlv.lib')} {self.section}",
                  f".include {self.inverter_netlist}",
                  f".include {self.netlist}",
@@ -144,6 +167,10 @@ class GateBench:
                   f"Vvpcb vpcb 0 SIN({vdd / 2} {vdd / 2} {CLOCK_HZ} 0 0 90)",
                   "Vmode mode 0 0",
                   f"Vmode_n mode_n 0 {vdd}", ""]
+
+        # Hold the gate's A at VDD, its A_N being tied to VSS
+        if self.static_a:
+            lines += [f"Vstatic_high static_high 0 {vdd}", ""]
 
         # Drive the ideal dual-rail sources, bits changing at VPCB troughs
         for node, bits in self.bits.items():
@@ -160,7 +187,7 @@ class GateBench:
 
         # Place cells and loads
         probes = ["v(vpc)", "v(vpcb)", "v(vdd)", "i(vvpc)", "i(vvpcb)", "i(vvdd)"]
-        for node, (_, cell, _) in NODES.items():
+        for node, (_, cell, _) in self.nodes.items():
             if cell is None:
                 continue
             lines.append(self.cell_line(node))
@@ -185,7 +212,7 @@ class GateBench:
         time = data["time"]
         samples = []
         for node, row in self.expected().items():
-            phase, cell, _ = NODES[node]
+            phase, cell, _ = self.nodes[node]
             if cell is None:
                 continue
             for index, bit in enumerate(row):
@@ -217,15 +244,20 @@ class GateBench:
 
 # Run one gate at one case in its own folder
 def run_one(job):
-    gate, (corner, temp, load), netlist, inverter, folder = job
+    gate, (corner, temp, load), netlist, inverter, folder, static_a = job
     started = monotonic()
     try:
-        result = GateBench(gate, corner, temp, load, netlist, inverter).run(folder)
+        result = GateBench(gate, corner, temp, load, netlist, inverter, static_a).run(folder)
     except BenchError as error:
         result = {"failed": str(error)}
-    result.update(gate=gate, corner=corner, temp=temp, load=load, folder=folder,
-                  seconds=monotonic() - started)
+    result.update(gate=gate, corner=corner, temp=temp, load=load, folder=folder, static_a=static_a,
+                  role="miss" if static_a else "cell", seconds=monotonic() - started)
     return result
+
+
+def describe(result):
+    held = ", A held high" if result["static_a"] else ""
+    return f"{result['gate']} at {result['corner']} {result['temp']} C {result['load']}{held}"
 
 
 def case_of(text):
@@ -246,10 +278,54 @@ def netlist_of(text):
     return gate, path
 
 
+# List the runs, each in its own folder
+def job_list(gates, cases, misses, netlists, run):
+    jobs = []
+    if misses != "only":
+        for gate in gates:
+            for case in cases:
+                folder = os.path.join(run, f"{gate}_{case[0]}_{case[1]}_{case[2]}")
+                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, False))
+    if misses != "without":
+        for gate, case in MISSES:
+            if gate in gates:
+                folder = os.path.join(run, f"{gate}_{case[0]}_{case[1]}_{case[2]}_static_a")
+                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, True))
+    return jobs
+
+
+# Report the listed misses, which never fail the run, and fail on a crash or any other wrong rail
+def verdict(results):
+    for result in results:
+        if result["role"] != "miss" or "failed" in result:
+            continue
+        if result["errors"]:
+            print(f"gates: listed miss, {describe(result)} has {result['errors']} of {result['judged']} "
+                  f"wrong rails, which does not fail the run ({MISSES_ROW} in signoff/pending)")
+        else:
+            print("gates: " + "!" * 72)
+            print(f"gates: LISTED MISS PASSED, {describe(result)} has no wrong rail in {result['judged']}.")
+            print(f"gates: Remove it from {MISSES_ROW} in signoff/pending and from the bench's MISSES.")
+            print("gates: " + "!" * 72)
+
+    broken = [result for result in results if "failed" in result]
+    wrong = [result for result in results if "failed" not in result and result["errors"] and result["role"] == "cell"]
+    for result in broken:
+        print(f"gates: FAIL, {describe(result)} did not run: {result['failed']}")
+    for result in wrong:
+        print(f"gates: FAIL, {describe(result)} has {result['errors']} wrong rails, first at {result['wrong'][:4]}")
+    if broken or wrong:
+        return 1
+    print("gates: PASS")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--gate", action="append", choices=sorted(GATES))
     parser.add_argument("--case", action="append", type=case_of, help="CORNER,TEMP,LOAD, for example ff,25,5f")
+    parser.add_argument("--misses", choices=["with", "without", "only"], default="with",
+                        help="whether to run the listed misses, whose A is held high")
     parser.add_argument("--netlist", action="append", type=netlist_of, default=[],
                         help="GATE=PATH or inv=PATH, a schematic to bench in place of the one in cells/")
     parser.add_argument("--jobs", type=int, default=min(3, MAX_JOBS))
@@ -259,25 +335,22 @@ def main():
     if not 1 <= arguments.jobs <= MAX_JOBS:
         parser.error(f"--jobs must lie between 1 and {MAX_JOBS}")
 
-    # List the runs
-    netlists = dict(arguments.netlist)
-    jobs = []
-    for gate in arguments.gate or sorted(GATES):
-        for case in arguments.case or CASES:
-            folder = os.path.join(arguments.run, f"{gate}_{case[0]}_{case[1]}_{case[2]}")
-            jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder))
+    jobs = job_list(arguments.gate or sorted(GATES), arguments.case or CASES, arguments.misses,
+                    dict(arguments.netlist), arguments.run)
+    if not jobs:
+        parser.error("the options leave no run")
     print(f"gates: {len(jobs)} runs on {arguments.jobs} workers", flush=True)
 
     results = farm(run_one, jobs, arguments.jobs,
-                   lambda result: f"gates: {result['gate']} {result['corner']} {result['temp']} C {result['load']}, "
-                                  f"{result['seconds']:.0f} s", arguments.json)
+                   lambda result: f"gates: {describe(result)}, {result['seconds']:.0f} s", arguments.json)
 
     # Print the results table
     print()
-    print(f"{'gate':6} {'corner':6} {'temp':>5} {'load':>5} {'wrong':>6} {'judged':>6} "
+    print(f"{'gate':6} {'corner':6} {'temp':>5} {'load':>5} {'A':>6} {'wrong':>6} {'judged':>6} "
           f"{'VPC fJ':>8} {'VPCB fJ':>8} {'VDD fJ':>8} {'total fJ':>9} {'run s':>6}")
     for result in results:
-        head = f"{result['gate']:6} {result['corner']:6} {result['temp']:>5} {result['load']:>5}"
+        head = (f"{result['gate']:6} {result['corner']:6} {result['temp']:>5} {result['load']:>5} "
+                f"{'high' if result['static_a'] else 'pulsed':>6}")
         if "failed" in result:
             print(f"{head} {'crash':>6}")
             continue
@@ -286,19 +359,7 @@ def main():
               f"{drawn['vdd']:>8.2f} {result['energy_per_cycle_total_fj']:>9.1f} {result['seconds']:>6.0f}")
     print()
 
-    # Fail on a crash or a wrong rail
-    broken = [result for result in results if "failed" in result]
-    wrong = [result for result in results if "failed" not in result and result["errors"]]
-    for result in broken:
-        print(f"gates: FAIL, {result['gate']} at {result['corner']} {result['temp']} C {result['load']} "
-              f"did not run: {result['failed']}")
-    for result in wrong:
-        print(f"gates: FAIL, {result['gate']} at {result['corner']} {result['temp']} C {result['load']} "
-              f"has {result['errors']} wrong rails, first at {result['wrong'][:4]}")
-    if broken or wrong:
-        return 1
-    print("gates: PASS")
-    return 0
+    return verdict(results)
 
 
 if __name__ == "__main__":

@@ -16,8 +16,17 @@ set tap_master drape_tap
 set fill_masters {drape_fill_1 drape_fill_2}
 set seed 42
 set route_iterations 64
-set rows [expr {[info exists ::env(ROWS)] ? $::env(ROWS) : 4}]
-set utilisation [expr {[info exists ::env(UTILISATION)] ? $::env(UTILISATION) : 0.5}]
+
+# Read a setting, an empty one taking the default
+proc setting {name default} {
+  if {[info exists ::env($name)] && $::env($name) ne ""} {
+    return $::env($name)
+  }
+  return $default
+}
+set rows [setting ROWS 4]
+set utilisation [setting UTILISATION 0.5]
+set every_cell [setting EVERY_CELL 0]
 
 # Die, core and tracks share a 3.36 um grid, the least common multiple of the
 # 0.48 um site and Metal2 pitch and the 0.42 um Metal1 pitch. initialize_floorplan
@@ -25,6 +34,9 @@ set utilisation [expr {[info exists ::env(UTILISATION)] ? $::env(UTILISATION) : 
 set grid 3.36
 set core_margin_x 6.72
 set core_margin_y 10.08
+
+source [file join [file dirname [info script]] legalise.tcl]
+source [file join [file dirname [info script]] inputs.tcl]
 
 proc fail {message} {
   puts stderr "flow: $message"
@@ -49,6 +61,11 @@ foreach lef $::env(LEFS) {
 }
 read_verilog $::env(VERILOG)
 link_design $design
+
+# Check the power-clocked input rule
+if {[llength [check_power_clocked_inputs [ord::get_db_block]]] > 0} {
+  fail "power-clocked inputs break the input rule, listed above"
+}
 
 set db [ord::get_db]
 set block [ord::get_db_block]
@@ -94,6 +111,13 @@ if {$site eq "NULL"} {
 set row_height [expr {double([$site getHeight]) / $dbu}]
 set core_height [expr {$rows * $row_height}]
 set core_width [round_up [expr {$logic_area / $utilisation / $core_height}] $grid]
+set widest 0.0
+foreach inst [$block getInsts] {
+  set widest [expr {max($widest, double([[$inst getMaster] getWidth]) / $dbu)}]
+}
+if {$widest > $core_width} {
+  fail "a $rows-row core is $core_width um wide, narrower than a $widest um cell: use fewer rows"
+}
 set die_width [expr {$core_width + 2 * $core_margin_x}]
 set die_height [round_up [expr {$core_height + 2 * $core_margin_y}] $grid]
 initialize_floorplan -site DrapeSite \
@@ -147,20 +171,112 @@ add_pdn_stripe -grid core -layer Metal4 -width 0.84 -pitch 10.08 -offset 2.4 -sp
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 
+set core_box [$block getCoreArea]
+set row_dbu [$site getHeight]
+
+# Check that the cells pack between the taps
+# Taps split every row into segments, and a segment narrower than a cell cannot take it
+# at any density, so first-fit packing of the widths decides before placement starts.
+step "segment packing"
+set logic_widths {}
+set logic_sites 0
+foreach inst [$block getInsts] {
+  if {[$inst getPlacementStatus] ni {FIRM LOCKED COVER}} {
+    lappend logic_widths [[$inst getMaster] getWidth]
+    incr logic_sites [expr {[[$inst getMaster] getWidth] / [$site getWidth]}]
+  }
+}
+set segments [row_segments $block]
+set tap_count [llength [lsearch -all -exact [lmap inst [$block getInsts] {[$inst getMaster] getName}] $tap_master]]
+set free_sites 0
+set widest_segment 0
+foreach segment $segments {
+  set sites [expr {([lindex $segment 2] - [lindex $segment 1]) / [$site getWidth]}]
+  incr free_sites $sites
+  set widest_segment [expr {max($widest_segment, $sites)}]
+}
+puts "flow: $logic_sites sites of logic in $free_sites free sites, [llength $segments] segments of at most $widest_segment sites"
+if {[first_fit $logic_widths $segments] eq {}} {
+  set widest_cell [expr {[tcl::mathfunc::max {*}$logic_widths] / [$site getWidth]}]
+  if {$widest_cell > $widest_segment} {
+    fail "a $widest_cell-site cell is wider than every segment between taps ($widest_segment sites at most): use fewer rows"
+  }
+  fail "$logic_sites sites of logic do not pack into the [llength $segments] segments that $tap_count taps leave ($free_sites free sites): lower UTILISATION (now $utilisation) or change ROWS (now $rows)"
+}
+
+# Legalise by segments
+# detailed_placement can leave a wide cell out where the gaps between taps are fragmented,
+# and the cells it leaves out change from run to run. Each cell therefore goes first to
+# the nearest segment with room, widest cells first, and is packed there in the order of
+# its wanted place, and detailed_placement then only checks and keeps that placement.
+proc place_by_segments {} {
+  set segments [row_segments $::block]
+  set cells {}
+  set insts {}
+  foreach inst [$::block getInsts] {
+    if {[$inst getPlacementStatus] in {FIRM LOCKED COVER}} {
+      continue
+    }
+    set box [$inst getBBox]
+    lappend insts $inst
+    lappend cells [list [[$inst getMaster] getWidth] [expr {([$box xMin] + [$box xMax]) / 2}] [expr {([$box yMin] + [$box yMax]) / 2}]]
+  }
+  set rows [$::block getRows]
+  set row_ys {}
+  foreach row $rows {
+    lappend row_ys [[$row getBBox] yMin]
+  }
+  set chosen [nearest_fit $cells $segments $row_ys $::row_dbu]
+  if {$chosen eq {}} {
+    puts "flow: nearest segments leave a cell out, taking first fit"
+    set widths {}
+    foreach cell $cells {
+      lappend widths [lindex $cell 0]
+    }
+    set chosen [first_fit $widths $segments]
+  }
+  if {$chosen eq {}} {
+    fail "the cells no longer pack between the fixed cells: lower UTILISATION (now $::utilisation) or change ROWS (now $::rows)"
+  }
+  set by_segment [dict create]
+  foreach inst $insts cell $cells segment $chosen {
+    dict lappend by_segment $segment [list $inst [lindex $cell 0] [expr {[lindex $cell 1] - [lindex $cell 0] / 2}]]
+  }
+  dict for {segment members} $by_segment {
+    lassign [lindex $segments $segment] row low high
+    set row_box [[lindex $rows $row] getBBox]
+    foreach placed [pack_segment $members $low $high [$::site getWidth]] {
+      lassign $placed inst x
+      $inst setOrient [[lindex $rows $row] getOrient]
+      $inst setLocation $x [$row_box yMin]
+      $inst setPlacementStatus PLACED
+    }
+  }
+  puts "flow: [llength $insts] cells placed by segments"
+}
+
+proc legalise {} {
+  place_by_segments
+  if {[catch {detailed_placement} message]} {
+    fail "detailed_placement after placing by segments: $message"
+  }
+}
+
 # Place cells and pins
+# The density target stays a little above the cells' share of the free area, which
+# global placement would otherwise raise itself with a warning.
 step placement
 set_routing_layers -signal Metal2-Metal5
-global_placement -skip_io -density 0.7
+set density [format %.2f [expr {min(1.0, max(0.7, double($logic_sites) / $free_sites + 0.03))}]]
+puts "flow: global placement density $density"
+global_placement -skip_io -density $density
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density 0.7
-
-detailed_placement
+global_placement -density $density
+legalise
 
 # Put every logic master into both row orientations
 # Placement may leave all instances of a master in rows of one orientation, so one of them
 # is moved into the next row of the other orientation and the rows are legalised again.
-set core_box [$block getCoreArea]
-set row_dbu [$site getHeight]
 proc row_of {inst} {
   return [expr {round(double([lindex [$inst getLocation] 1] - [$::core_box yMin]) / $::row_dbu)}]
 }
@@ -240,13 +356,14 @@ for {set round 0} {$round < $orientation_rounds} {incr round} {
   if {[orientation_moves] == 0} {
     break
   }
-  detailed_placement
+  legalise
 }
 if {[catch {check_placement -verbose} message]} {
   fail "check_placement: $message"
 }
 
-# Check row orientations of every logic master, and after filling of every row cell
+# Check row orientations of every logic master used, and after filling of every row cell used
+# A block that must hold every cell of the LEFs read sets EVERY_CELL.
 proc check_orientations {with_fill} {
   set orientations [dict create]
   foreach inst [$::block getInsts] {
@@ -260,7 +377,10 @@ proc check_orientations {with_fill} {
         continue
       }
       if {![dict exists $orientations $name]} {
-        fail "$name is not used in $::design"
+        if {$::every_cell} {
+          fail "$name is not used in $::design"
+        }
+        continue
       }
       set seen [dict get $orientations $name]
       foreach {orient row} {R0 N MX FS} {
@@ -276,17 +396,6 @@ proc check_orientations {with_fill} {
 check_orientations 0
 
 # Check every row for a tie within the latch-up distance
-proc row_insts {block row} {
-  set box [$row getBBox]
-  set found {}
-  foreach inst [$block getInsts] {
-    set inst_box [$inst getBBox]
-    if {[$inst_box yMin] == [$box yMin] && [$inst_box xMin] >= [$box xMin] && [$inst_box xMax] <= [$box xMax]} {
-      lappend found $inst
-    }
-  }
-  return $found
-}
 
 set latchup_dbu [expr {round($latchup * $dbu)}]
 foreach row [$block getRows] {

@@ -1,3 +1,4 @@
+* drape: --ties
 * Well and substrate ties under the rails
 .subckt drape_tap VDD VSS
 .ends

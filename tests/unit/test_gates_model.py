@@ -1,6 +1,8 @@
 # Gate bench logic and judging
 
 import argparse
+import contextlib
+import io
 import os
 import sys
 import unittest
@@ -40,6 +42,51 @@ class Expected(unittest.TestCase):
             gates.GateBench("and2", "nokit", 25, "5f")
 
 
+class StaticInput(unittest.TestCase):
+    def test_deck_holds_a_high(self):
+        print("static input: the gate's A is a constant source at VDD and A_N is at VSS")
+        bench = gates.GateBench("xor2", "ff", 125, "2f", static_a=True)
+        deck, probes = bench.deck("gates.data")
+        lines = deck.splitlines()
+        self.assertIn("Vstatic_high static_high 0 1.32", lines)
+        gate = next(line.split() for line in lines if line.startswith("Xs2 "))
+        self.assertEqual(gate[1:5], ["static_high", "0", "s1b_y", "s1b_yn"])
+        self.assertFalse(any(line.startswith(("Vs0a_bit", "Bs0a_", "Xs1a ")) for line in lines))
+        self.assertNotIn("v(s1a_y)", probes)
+
+    def test_deck_pulses_a_otherwise(self):
+        print("static input: the normal deck drives A from the pulsed s1a inverter")
+        deck, _ = gates.GateBench("xor2", "ff", 125, "1f").deck("gates.data")
+        lines = deck.splitlines()
+        gate = next(line.split() for line in lines if line.startswith("Xs2 "))
+        self.assertEqual(gate[1:5], ["s1a_y", "s1a_yn", "s1b_y", "s1b_yn"])
+        self.assertTrue(any(line.startswith("Vs0a_bit s0a_bit 0 PWL(") for line in lines))
+        self.assertFalse(any("static_high" in line for line in lines))
+
+    def test_expected_with_a_high(self):
+        for gate, logic in (("and2", lambda b: b), ("xor2", lambda b: 1 - b)):
+            print(f"static input: {gate} with A high follows B alone, every B transition at least twice")
+            bench = gates.GateBench(gate, "ff", 125, "2f", static_a=True)
+            values = bench.expected()
+            self.assertNotIn("s1a", values)
+            for index in range(2, bench.pulses):
+                self.assertEqual(values["s2"][index], logic(values["s1b"][index - 1]))
+            counts = bench.transitions()
+            self.assertEqual(sorted(counts), [((1, b), (1, c)) for b in (0, 1) for c in (0, 1)])
+            self.assertGreaterEqual(min(counts.values()), 2)
+
+    def test_misses_run_apart(self):
+        print("static input: the listed misses are the two gates at ff 125 C 2 fF, run only when asked")
+        self.assertEqual(gates.MISSES, [("and2", ("ff", 125, "2f")), ("xor2", ("ff", 125, "2f"))])
+        jobs = gates.job_list(["and2"], [("ff", 125, "1f")], "with", {}, "run")
+        self.assertEqual([(job[0], job[1], job[5]) for job in jobs],
+                         [("and2", ("ff", 125, "1f"), False), ("and2", ("ff", 125, "2f"), True)])
+        self.assertEqual(len({job[4] for job in jobs}), 2)
+        self.assertEqual([job[5] for job in gates.job_list(["and2", "xor2"], gates.CASES, "only", {}, "run")],
+                         [True, True])
+        self.assertFalse(any(job[5] for job in gates.job_list(["xor2"], gates.CASES, "without", {}, "run")))
+
+
 class Measure(unittest.TestCase):
     def synthetic(self, bench, flip=None):
         vdd = bench.vdd
@@ -49,9 +96,9 @@ class Measure(unittest.TestCase):
             data[f"v({name})"] = numpy.full_like(time, vdd)
             data[f"i(v{name})"] = numpy.zeros_like(time)
         for node, row in bench.expected().items():
-            if gates.NODES[node][1] is None:
+            if bench.nodes[node][1] is None:
                 continue
-            phase = gates.NODES[node][0]
+            phase = bench.nodes[node][0]
             y = numpy.zeros_like(time)
             y_n = numpy.zeros_like(time)
             for index, bit in enumerate(row):
@@ -73,6 +120,12 @@ class Measure(unittest.TestCase):
         self.assertEqual(bench.measure(self.synthetic(bench))["errors"], 0)
         self.assertEqual(bench.measure(self.synthetic(bench, flip=("s2", 20)))["errors"], 1)
 
+    def test_one_wrong_rail_with_a_high(self):
+        print("measure: with A held high a clean run has no error, one flipped gate peak gives exactly one")
+        bench = gates.GateBench("xor2", "ff", 125, "2f", static_a=True)
+        self.assertEqual(bench.measure(self.synthetic(bench))["errors"], 0)
+        self.assertEqual(bench.measure(self.synthetic(bench, flip=("s2", 20)))["errors"], 1)
+
     def test_missing_probe(self):
         print("measure: a missing probe fails")
         bench = gates.GateBench("and2", "tt", 25, "5f")
@@ -80,6 +133,47 @@ class Measure(unittest.TestCase):
         del data["v(s3_yn)"]
         with self.assertRaises(KeyError):
             bench.measure(data)
+
+
+class Verdict(unittest.TestCase):
+    @staticmethod
+    def result(errors, static_a=False, failed=None):
+        result = {"gate": "and2", "corner": "ff", "temp": 125, "load": "2f" if static_a else "1f",
+                  "static_a": static_a, "role": "miss" if static_a else "cell"}
+        if failed:
+            result["failed"] = failed
+        else:
+            result.update(errors=errors, judged=136, wrong=[("s2", 100.0)] * errors)
+        return result
+
+    def verdict(self, results):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            status = gates.verdict(results)
+        return status, output.getvalue()
+
+    def test_miss_with_one_wrong_rail(self):
+        print("verdict: a listed miss with one wrong rail is reported and passes, a normal case with one fails")
+        status, output = self.verdict([self.result(0), self.result(1, static_a=True)])
+        self.assertEqual(status, 0)
+        self.assertIn("gates: listed miss, and2 at ff 125 C 2f, A held high has 1 of 136 wrong rails", output)
+        self.assertIn("gates: PASS", output)
+        status, output = self.verdict([self.result(1), self.result(1, static_a=True)])
+        self.assertEqual(status, 1)
+        self.assertIn("gates: FAIL, and2 at ff 125 C 1f has 1 wrong rails", output)
+
+    def test_miss_that_passes(self):
+        print("verdict: a listed miss without a wrong rail is reported loudly and passes")
+        status, output = self.verdict([self.result(0), self.result(0, static_a=True)])
+        self.assertEqual(status, 0)
+        self.assertIn("gates: LISTED MISS PASSED, and2 at ff 125 C 2f, A held high has no wrong rail in 136.", output)
+        self.assertIn("bench:gates_static_input", output)
+
+    def test_miss_that_crashes(self):
+        print("verdict: a listed miss that did not run fails")
+        status, output = self.verdict([self.result(0), self.result(0, static_a=True, failed="ngspice failed")])
+        self.assertEqual(status, 1)
+        self.assertIn("gates: FAIL, and2 at ff 125 C 2f, A held high did not run: ngspice failed", output)
 
 
 class Arguments(unittest.TestCase):

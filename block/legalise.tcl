@@ -1,0 +1,133 @@
+# Row segments and packing
+
+# Instances whose box sits in a row
+proc row_insts {block row} {
+  set box [$row getBBox]
+  set found {}
+  foreach inst [$block getInsts] {
+    set inst_box [$inst getBBox]
+    if {[$inst_box yMin] == [$box yMin] && [$inst_box xMin] >= [$box xMin] && [$inst_box xMax] <= [$box xMax]} {
+      lappend found $inst
+    }
+  }
+  return $found
+}
+
+# Free spans of every row between its fixed instances
+# Each segment is {row_index x_low x_high} in database units.
+proc row_segments {block} {
+  set segments {}
+  set index 0
+  foreach row [$block getRows] {
+    set box [$row getBBox]
+    set fixed {}
+    foreach inst [row_insts $block $row] {
+      if {[$inst getPlacementStatus] in {FIRM LOCKED COVER}} {
+        set inst_box [$inst getBBox]
+        lappend fixed [list [$inst_box xMin] [$inst_box xMax]]
+      }
+    }
+    set x [$box xMin]
+    foreach span [lsort -integer -index 0 $fixed] {
+      lassign $span low high
+      if {$low > $x} {
+        lappend segments [list $index $x $low]
+      }
+      set x [expr {max($x, $high)}]
+    }
+    if {[$box xMax] > $x} {
+      lappend segments [list $index $x [$box xMax]]
+    }
+    incr index
+  }
+  return $segments
+}
+
+# Segment for each width by first fit in decreasing width, or {} when one does not fit
+# Widths are in database units; the result follows the order of the widths given.
+proc first_fit {widths segments} {
+  set order [lsort -integer -decreasing -indices $widths]
+  set room {}
+  foreach segment $segments {
+    lappend room [expr {[lindex $segment 2] - [lindex $segment 1]}]
+  }
+  set chosen [lrepeat [llength $widths] {}]
+  foreach cell $order {
+    set width [lindex $widths $cell]
+    set found {}
+    for {set index 0} {$index < [llength $room]} {incr index} {
+      if {[lindex $room $index] >= $width} {
+        set found $index
+        break
+      }
+    }
+    if {$found eq {}} {
+      return {}
+    }
+    lset room $found [expr {[lindex $room $found] - $width}]
+    lset chosen $cell $found
+  }
+  return $chosen
+}
+
+# Segment for each cell nearest its place, widest cells first, or {} when one does not fit
+# Each cell is {width x y} in database units, x and y of its centre.
+proc nearest_fit {cells segments row_ys row_height} {
+  set widths {}
+  foreach cell $cells {
+    lappend widths [lindex $cell 0]
+  }
+  set room {}
+  foreach segment $segments {
+    lappend room [expr {[lindex $segment 2] - [lindex $segment 1]}]
+  }
+  set chosen [lrepeat [llength $cells] {}]
+  foreach index [lsort -integer -decreasing -indices $widths] {
+    lassign [lindex $cells $index] width x y
+    set best {}
+    set best_cost {}
+    for {set segment 0} {$segment < [llength $segments]} {incr segment} {
+      if {[lindex $room $segment] < $width} {
+        continue
+      }
+      lassign [lindex $segments $segment] row low high
+      set centre_y [expr {[lindex $row_ys $row] + $row_height / 2}]
+      set dx [expr {$x < $low + $width / 2 ? $low + $width / 2 - $x : ($x > $high - $width / 2 ? $x - $high + $width / 2 : 0)}]
+      set cost [expr {$dx + abs($y - $centre_y)}]
+      if {$best_cost eq {} || $cost < $best_cost} {
+        set best $segment
+        set best_cost $cost
+      }
+    }
+    if {$best eq {}} {
+      return {}
+    }
+    lset room $best [expr {[lindex $room $best] - $width}]
+    lset chosen $index $best
+  }
+  return $chosen
+}
+
+# Positions of cells packed into one segment in the order of their wanted x
+# Each cell is {name width x}, x of its left edge wanted; the result is a list of {name x}.
+proc pack_segment {cells low high site} {
+  set remaining 0
+  foreach cell $cells {
+    incr remaining [lindex $cell 1]
+  }
+  if {$remaining > $high - $low} {
+    error "cells of [expr {$remaining}] units do not fit in a segment of [expr {$high - $low}]"
+  }
+  set placed {}
+  set cursor $low
+  foreach cell [lsort -integer -index 2 $cells] {
+    lassign $cell name width wanted
+    set latest [expr {$high - $remaining}]
+    set x [expr {max($cursor, min($wanted, $latest))}]
+    set x [expr {$low + ($x - $low) / $site * $site}]
+    lappend placed [list $name $x]
+    set cursor [expr {$x + $width}]
+    incr remaining -$width
+  }
+  return $placed
+}
