@@ -151,13 +151,30 @@ foreach layer [$tech getLayers] {
 }
 
 # Insert taps
-# tapcell leaves at most two distances between the taps of a row and between a
-# row's end and its nearest tap, so the distance is kept under half the latch-up
-# rule less a tap's width. The row check after placement measures the result.
+# tapcell staggers its taps between rows and doubles them in the first and last rows,
+# while the latch-up check wants a tie in each cell's own row, so every row gets its
+# own evenly spread taps. The row check after placement measures the result.
 step taps
-set tap_width [expr {double([[$db findMaster $tap_master] getWidth]) / $dbu}]
-set tap_distance [expr {floor(($latchup - 2 * $tap_width) / 2 / $site_width) * $site_width}]
-tapcell -tapcell_master $tap_master -distance $tap_distance -tap_prefix TAP_
+set tap_cell [$db findMaster $tap_master]
+set tap_sites [expr {[$tap_cell getWidth] / [$site getWidth]}]
+set widest_sites [expr {round($widest / $site_width)}]
+set limit_sites [expr {int(floor($latchup / $site_width + 1e-9))}]
+set row_index 0
+foreach row [$block getRows] {
+  set box [$row getBBox]
+  set row_sites [expr {([$box xMax] - [$box xMin]) / [$site getWidth]}]
+  set positions [tap_positions $row_sites $tap_sites $widest_sites $limit_sites]
+  if {$positions eq {}} {
+    fail "no spread of taps keeps a $widest_sites-site cell within $latchup um of a tie in a row of $row_sites sites"
+  }
+  foreach x $positions {
+    set inst [odb::dbInst_create $block $tap_cell "TAP_${row_index}_$x"]
+    $inst setOrient [$row getOrient]
+    $inst setLocation [expr {[$box xMin] + $x * [$site getWidth]}] [$box yMin]
+    $inst setPlacementStatus LOCKED
+  }
+  incr row_index
+}
 
 # Build the supply grid
 step "power grid"

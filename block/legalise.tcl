@@ -131,3 +131,26 @@ proc pack_segment {cells low high site} {
   }
   return $placed
 }
+
+# Left edges of a row's taps in sites, the fewest evenly spread that keep every cell in reach
+# A cell is judged from the far side of its nearest tap to its own far side. At a row's
+# end that span is the gap plus a tap, and between two taps the widest cell is worst
+# placed midway, where the span is a tap plus half the gap and half the cell.
+proc tap_positions {row_sites tap_sites widest_sites limit_sites} {
+  for {set count 1} {$count * $tap_sites <= $row_sites} {incr count} {
+    set positions {}
+    for {set index 0} {$index < $count} {incr index} {
+      lappend positions [expr {int(floor(($index + 0.5) * $row_sites / $count - $tap_sites / 2.0))}]
+    }
+    set spans [list [expr {[lindex $positions 0] + $tap_sites}] [expr {$row_sites - [lindex $positions end]}]]
+    for {set index 1} {$index < $count} {incr index} {
+      set gap [expr {[lindex $positions $index] - [lindex $positions $index-1] - $tap_sites}]
+      set width [expr {min($widest_sites, $gap)}]
+      lappend spans [expr {$tap_sites + ($gap + $width + 1) / 2}]
+    }
+    if {[tcl::mathfunc::max {*}$spans] <= $limit_sites} {
+      return $positions
+    }
+  }
+  return {}
+}

@@ -220,6 +220,10 @@ The gate bench (``bench/gates.py``) places each cell between LPAL inverters on a
 
 No rail is wrong in any case. The worst levels are a low of 0.37 V (AND2, ff 125 °C, 1 fF) and 0.31 V (XOR2, ff 125 °C, 1 fF), and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it).
 
+Every data input of a power-clocked cell (A, A_N, B and B_N) must be driven by a block pin or by an output of a power-clocked cell of the phase before, so a VPC cell reads VPCB cells and a VPCB cell reads VPC cells. You cannot drive a data input from a tie cell, a static CMOS output, a constant or a cell of its own phase. A constant is made as the preceding phase's clock on the true rail and VSS on the false rail. The block flow checks every netlist against this rule after linking and stops on each offence, naming the pin and its driver (``block/inputs.tcl``).
+
+The reason is the discharge network of the two-input cells. A stack that mixes the inputs (three devices on A under one on B) acts as one device on B while A stays high, so the mid-recovery flip of the single-device core comes back. The gate bench therefore also runs each cell with A held at VDD and A_N at VSS, at ff 1.32 V 125 °C with 2 fF, as a listed miss that does not fail the run. The AND2 then gets 21 and the XOR2 65 of 178 evaluations wrong, against none with A pulsed (``python3 bench/gates.py`` on 2026-12-23, the schematics of commit 5b3b90e). The case has the row ``bench:gates_static_input`` on the pending list.
+
 Standby hold
 ~~~~~~~~~~~~
 
@@ -316,6 +320,19 @@ PC stands for VPC or VPCB, after the phase of the variant.
 
 Every cell that is not drawn yet has a row on the pending list, as described on the Sign-off page. A cell marked "schematic" has its sized schematic in ``cells/`` and is simulated by the benches, but drape does not draw it yet.
 
+Adding a cell
+~~~~~~~~~~~~~
+
+The library's cells are listed once, in ``cells/library.toml``, which the Makefile reads and ``signoff/drape.toml`` includes. To add a cell, you write its schematic as ``cells/NAME.spice`` and add its name to that list. A power-clocked cell is written once with its clock port named PC and listed as ``NAME_vpc`` and ``NAME_vpcb``, and the build writes both phases from ``cells/NAME.spice``. Options that drape needs for one cell go on a comment line of its schematic, such as ``* drape: --sites 2`` for the two-site filler and ``* drape: --ties`` for the tap.
+
+To draw the new cell alone, run:
+
+.. code-block:: sh
+
+   make cell CELL=NAME
+
+Then add an instance to ``block/allcells.v``, in both phases where it has them, because the ``allcells`` block must use every row cell, run ``make views`` and commit the new LEF, give the cell a row in the table above, and take its row off the pending list. A new cell therefore touches its schematic, one line of the list, the ``allcells`` netlist and the table above, and ``make views`` writes its LEF.
+
 Pins
 ----
 
@@ -388,5 +405,3 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
 ``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which both phases reach. The LPAL inverter adds the mode switch beside a pass device in the NMOS row and a third PMOS finger, and the count of its NMOS row gives 5.13 um, 11 sites, against 12 drawn, which is the ``route`` stage's bound for the placement drawn. Its placements put the PMOS pair over some of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
 
 The LPAL inverter with the paper's PMOS mode switch (``tests/cases/netlist/lpal_inv_pmos_head.spice``) is drawn as a Catch2 case in ``ctest``, 12 sites wide with no Metal2, though it is not a library cell.
-
-Pictures of the drawn cells will be added in a later issue.

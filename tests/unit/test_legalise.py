@@ -89,6 +89,27 @@ class PackSegment(unittest.TestCase):
             tcl("puts [pack_segment {{a 10 0} {b 11 0}} 0 20 1]")
 
 
+class TapPositions(unittest.TestCase):
+    def test_one_tap_reaches_both_ends(self):
+        print("legalise: one tap in the middle serves 80 sites at a 41-site reach, and 81 sites take two")
+        self.assertEqual(tcl("puts [tap_positions 80 2 12 41]"), "39")
+        self.assertEqual(tcl("puts [tap_positions 81 2 12 41]"), "19 59")
+
+    def test_wider_cell_needs_more_taps(self):
+        print("legalise: a wider cell between two taps needs a third tap where a narrower one does not")
+        self.assertEqual(tcl("puts [llength [tap_positions 147 2 3 41]]"), "2")
+        self.assertEqual(tcl("puts [llength [tap_positions 147 2 12 41]]"), "3")
+
+    def test_no_reach_returns_empty(self):
+        print("legalise: a reach shorter than a tap gives no spread of taps")
+        self.assertEqual(tcl("puts [llength [tap_positions 20 2 3 1]]"), "0")
+
+    def test_garbled_row_fails(self):
+        print("legalise: a row width that is not a number is an error")
+        with self.assertRaises(RuntimeError):
+            tcl("puts [tap_positions wide 2 12 41]")
+
+
 class FlowRefusals(unittest.TestCase):
     # Run the block flow on the dense block and return its exit status and output
     def flow(self, rows, utilisation):
@@ -110,12 +131,12 @@ class FlowRefusals(unittest.TestCase):
                                     env=environment, capture_output=True, text=True, timeout=300)
         return result.returncode, result.stdout + result.stderr
 
-    def test_two_rows_do_not_pack(self):
-        print("legalise: two rows at 80 % leave segments too fragmented, and the flow says what to change")
-        status, output = self.flow(2, 0.8)
+    def test_overfull_rows_do_not_pack(self):
+        print("legalise: 15 rows at 99 % leave fewer free sites than the cells take, and the flow says what to change")
+        status, output = self.flow(15, 0.99)
         self.assertEqual(status, 1)
-        self.assertIn("do not pack into the", output)
-        self.assertIn("lower UTILISATION (now 0.8) or change ROWS (now 2)", output)
+        self.assertIn("1750 sites of logic do not pack into the", output)
+        self.assertIn("lower UTILISATION (now 0.99) or change ROWS (now 15)", output)
 
     def test_core_narrower_than_a_cell(self):
         print("legalise: 400 rows make the core narrower than the LPAL inverter, and the flow says so")

@@ -30,9 +30,9 @@ make
 make check
 ```
 
-`make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell). It then places and routes the `allcells` block with OpenROAD into `build/block/allcells/`, as `doc/blocks.rst` describes.
+`make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell). It then places and routes the `allcells` block and the generated `dense` test block with OpenROAD into `build/block/`, as `doc/blocks.rst` describes.
 
-`make check` runs the Catch2 unit tests through ctest, one test per core, and the Python unit tests of `tools/`, each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), then the circuit benches (`make bench`, described in `doc/cells.rst`), and then `signoff run signoff/drape.toml` on what `make` has just built. It fails when any of them fails.
+`make check` runs the Catch2 unit tests through ctest, one test per core, and the Python unit tests in `tests/unit/` (benches, block flow and tools), each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), then the circuit benches (`make bench`, described in `doc/cells.rst`), then `signoff run signoff/drape.toml` on what `make` has just built, and `signoff run signoff/dense.toml --only routed` on the dense block. It fails when any of them fails.
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list.
 
@@ -50,7 +50,7 @@ make views
 
 which copies `build/lef/*.lef` into `lef/`. Commit the refreshed views on their own. The `rebuilt` check of `signoff` compares every committed view with the one just built, so a change to drape, the template or a schematic fails CI until its views are refreshed.
 
-To redraw a single cell, for example after editing its schematic, run `make faultcell CELL=drape_inv_1`.
+The library's cells are listed once, in `cells/library.toml`, which the Makefile reads and `signoff/drape.toml` includes. To draw a single cell, for example after editing its schematic, run `make cell CELL=drape_inv_1`, and `make faultcell CELL=drape_inv_1` redraws it even when it is up to date. `doc/cells.rst` says how to add a cell.
 
 ## Layout
 
