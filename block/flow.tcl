@@ -27,6 +27,10 @@ proc setting {name default} {
 set rows [setting ROWS 4]
 set utilisation [setting UTILISATION 0.5]
 set every_cell [setting EVERY_CELL 0]
+if {$rows < 2} {
+  puts stderr "flow: every cell must sit in rows of both orientations, which $rows row cannot give: use 2 rows or more"
+  exit 1
+}
 
 # Die, core and tracks share a 3.36 um grid, the least common multiple of the
 # 0.48 um site and Metal2 pitch and the 0.42 um Metal1 pitch. initialize_floorplan

@@ -45,21 +45,24 @@ The netlist is ``block/allcells.v``, structural Verilog kept as source, and it g
 Flow
 ----
 
-``block/flow.tcl`` is one OpenROAD script. It reads the PDK's technology LEF, ``lef/drape_site.lef`` and the LEF that drape has just written for every cell, and links the netlist. The core is sized for 50 % utilisation in four ``DrapeSite`` rows, which alternate between N and FS, so that neighbouring rows share their rails.
+``block/flow.tcl`` is one OpenROAD script. It reads the PDK's technology LEF, ``lef/drape_site.lef`` and the LEF that drape has just written for every cell, links the netlist and checks the power-clocked input rule of the Cells page (``block/inputs.tcl``). The core is sized from the logic area for a utilisation and a number of ``DrapeSite`` rows that each block sets in the Makefile, 50 % in four rows by default. The rows alternate between N and FS, so that neighbouring rows share their rails.
 
 The die, the core and the tracks share one grid. The Metal2 tracks run at the site width of 0.48 um from the die origin, because every pin offers its Via1 landings at multiples of 0.48 um from the cell origin. The Metal1 tracks run at 0.42 um, the pitch of the cell's own tracks. Every other layer takes its pitch from the technology LEF. The origins of die and core lie on multiples of 3.36 um, the least common multiple of the two pitches, and the core's bottom edge lies on a multiple of 10.08 um because ``initialize_floorplan`` snaps it to whole rows. Note that the track script of the OpenROAD platform for this PDK puts Metal2 at 0.42 um, where two landings 0.48 um apart are never both on a track, so the flow does not use it.
 
 The steps that follow are:
 
-#. ``tapcell`` inserts ``drape_tap`` at a distance derived from the PDK's latch-up rules (LU.a and LU.b, read from the rule deck's JSON values).
+#. ``drape_tap`` is inserted in every row, the fewest taps spread evenly that keep every cell within the PDK's latch-up distance of a tap in its own row (LU.a and LU.b, read from the rule deck's JSON values). The distance is measured as the row check below measures it, from the tap's far side to the cell's far side, for the widest cell of the block placed midway between two taps or against a row's end. ``tapcell`` is not used, because it staggers its taps between rows and doubles them in the first and last rows, which took 6 to 8 % of the dense block's core against 3 to 4 % now.
 #. ``pdngen`` connects VDD and VSS globally, lays Metal1 followpins on the rails and Metal4 straps with via stacks down to them, and makes the straps the block's supply pins.
-#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements, and ``detailed_placement`` follows. Where every instance of a logic cell has landed in rows of one orientation, the last of them by name that is not fixed yet is fixed in the next row of the other orientation, at the first free place from its own x that meets no other fixed cell, and the rows are legalised again, so that each cell is routed in both orientations. Legalising can push another instance of a cell into a row of its siblings' orientation, so these moves repeat, four rounds at most. ``check_placement`` then checks the result.
+#. The taps split every row into segments. Before placement the flow packs the logic cells' widths into those segments, widest first, each into the first segment with room, and stops when they do not fit, naming the count of sites and segments and asking for a lower utilisation or another row count. It also stops when the core is narrower than the widest cell, and for a single row, which cannot hold a cell in both orientations.
+#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements whose density target is the cells' share of the free area plus 0.03 (0.7 at least). The flow then legalises the cells itself (``block/legalise.tcl``). Each cell, widest first, goes to the segment nearest its global place that still has room, and the cells of a segment are packed in the order of their wanted places, each moved right only as far as the cells before it need. ``detailed_placement`` then checks that placement and keeps it. ``detailed_placement`` alone left two or three wide cells out at 80 % in 16 rows (DPL-0036), and the cells that it left out changed from run to run, so the flow no longer depends on it. Where every instance of a logic cell has landed in rows of one orientation, the last of them by name that is not fixed yet is fixed in the next row of the other orientation, at the first free place from its own x that meets no other fixed cell, and the rows are legalised again, so that each cell is routed in both orientations. Legalising can push another instance of a cell into a row of its siblings' orientation, so these moves repeat, four rounds at most. ``check_placement`` then checks the result.
 #. ``global_route`` and ``detailed_route`` route the signals on Metal2 to Metal5, with seed 42 and at most 64 iterations.
 #. ``filler_placement`` fills every gap with ``drape_fill_1`` and ``drape_fill_2``, because an empty gap between the NWell overhangs of two cells leaves an NW.b1 notch.
 
 The flow stops with a non-zero exit status when any of its own checks fails:
 
-* every logic cell of the LEFs read is placed at least once in an N row and once in an FS row, and after filling so is every tap and fill cell,
+* every power-clocked data input is driven by a block pin or a power-clocked output of the phase before,
+* the logic cells pack between the taps,
+* every logic cell that the block uses is placed at least once in an N row and once in an FS row, and after filling so is every tap and fill cell, and in ``allcells`` (``EVERY_CELL``) every cell of the LEFs read is used,
 * every row holds a tap, and no cell is further from its nearest tap in the same row than the latch-up distance (measured conservatively, from the tap's far side to the cell's far side),
 * every row is filled to its full width after filling,
 * the detailed router ends with no violation.
@@ -78,7 +81,7 @@ Running the flow
    export PDK=ihp-sg13g2
    make block
 
-The Makefile sets the paths through the environment (``DESIGN``, ``VERILOG``, ``OUT``, ``LEFS`` and ``RULES``) and runs ``openroad -exit -no_init -threads 3 block/flow.tcl``, then ``klayout -zz -r block/gds.py``. You can point the flow at other views with ``BLOCK_LEFS`` and ``BLOCK_GDS`` on the make command line, which is how the results below that name LEF copies were made. ``make pictures`` draws ``build/block/allcells/allcells.png`` with the PDK's layer colours.
+The Makefile sets the paths and settings through the environment (``DESIGN``, ``VERILOG``, ``OUT``, ``LEFS``, ``RULES``, ``ROWS``, ``UTILISATION`` and ``EVERY_CELL``) and runs ``openroad -exit -no_init -threads 3 block/flow.tcl``, then ``klayout -zz -r block/gds.py``. You can point the flow at other views with ``BLOCK_LEFS`` and ``BLOCK_GDS`` on the make command line, which is how the results below that name LEF copies were made. ``make pictures`` draws ``build/block/allcells/allcells.png`` with the PDK's layer colours.
 
 .. list-table::
    :header-rows: 1
@@ -101,43 +104,65 @@ The Makefile sets the paths through the environment (``DESIGN``, ``VERILOG``, ``
    * - ``flow.log``
      - the OpenROAD log
 
-To judge the block, run:
+To judge the blocks, run:
 
 .. code-block:: sh
 
    signoff run signoff/drape.toml --only routed -v
+   signoff run signoff/dense.toml --only routed -v
 
 Results
 -------
 
-The block figures come from the ``build`` stage of ``.ci/run`` on a clean clone of commit 5d41aa0 on 2026-12-23, with the views that drape had just drawn there, and the ``routed`` verdict from the ``signoff run`` of the same CI run. Two orientation moves were needed (``lpal4`` and then ``lpal3`` from row 0 to row 1).
+The block figures come from ``make block`` at commit 9185444 on 2026-12-23, with the views that drape had drawn at 51c2d83, and the ``routed`` verdicts from ``signoff run signoff/drape.toml --only routed`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock.
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 65
+   :widths: 30 35 35
 
    * - figure
-     - value
+     - ``allcells``
+     - ``dense``
    * - die
      - 50.40 x 40.32 um
+     - 84.00 x 97.44 um
    * - core
      - 36.96 x 20.16 um, 4 rows
+     - 70.56 x 75.60 um, 15 rows
    * - cells
-     - 18 logic, 12 taps, 73 fillers
+     - 18 logic, 4 taps, 81 fillers
+     - 200 logic, 45 taps, 205 fillers
    * - utilisation
-     - 55.2 % (logic 47.4 %, taps 7.8 %)
+     - 50.0 % (logic 47.4 %, taps 2.6 %)
+     - 83.4 % (logic 79.4 %, taps 4.1 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 561.31 um
+     - 429.58 um
+     - 5600.56 um
    * - signal vias
-     - 150
+     - 135
+     - 1708
    * - detailed-route violations
      - 0
+     - 0
    * - flow time
-     - 2.9 s for the OpenROAD script, with CI's other builds on the machine
+     - 1.3 s
+     - 10.9 s
    * - ``routed``
-     - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
-   * - orientations
-     - ``drape_inv_1`` 1 N and 5 FS, ``drape_pal_inv_vpc`` 2 N and 2 FS, ``drape_pal_inv_vpcb`` 2 N and 2 FS, ``drape_lpal_inv_vpc`` 1 N and 1 FS, ``drape_lpal_inv_vpcb`` 1 N and 1 FS, ``drape_tap`` 6 and 6, ``drape_fill_1`` 3 and 5, ``drape_fill_2`` 36 and 29
+     - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched (164 devices)
+     - passes: every cell of its configuration, KLayout DRC with no violation, LVS matched (2,000 devices)
+
+With ``tapcell`` and ``detailed_placement``, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias.
+
+Dense block
+-----------
+
+``dense`` is a test block of 200 logic cells at 80 % logic utilisation in 15 rows, which CI routes and judges with ``signoff/dense.toml``, a configuration of its own whose routed block it is. Its netlist, ``tests/cases/dense/dense.v``, is written by ``tests/cases/dense/make_dense.py`` with seed 21. It holds 100 PAL and 50 LPAL inverters in 14 levels of alternating phase, each gate reading a gate of the level before, so that every gate of a level is read once before any is read twice, and 50 ``drape_inv_1`` in chains of three to eight from block pins. The LPAL gates of levels 0 to 6 share one pair of mode lines and those of levels 7 to 13 another. Every unread output is a block pin. To write the netlist again, run:
+
+.. code-block:: sh
+
+   python3 tests/cases/dense/make_dense.py --out tests/cases/dense/dense.v
+
+The same netlist was placed and routed at 80 % in every row count from 2 to 20 and in 30, 40, 60 and 100 rows (``ROWS`` and ``UTILISATION`` set on the ``block/flow.tcl`` of commit 9185444, on 2026-12-23). Every run routed with no violation, at 78 to 83 % with the taps from 2 to 40 rows. In 60 and 100 rows the core's width is rounded up to the 3.36 um grid, so the logic took 69 % and 63 %. In one row the flow stopped on a script error in the orientation moves, and it now refuses one row before floorplanning, because no cell can then sit in both orientations. It refused 400 rows, because the core was narrower than the LPAL inverter. In 15 rows it routed at 92.6 % logic utilisation (``UTILISATION`` 0.96) and refused 0.99, where 1,750 sites of logic meet 1,725 free sites. Before the flow spread its own taps, ``tapcell`` left segments of 18 sites at most in one to three rows, which the same cells did not fit. Before it placed by segments, ``detailed_placement`` stopped with DPL-0036 in 16 rows, leaving out two or three wide cells that changed from run to run. Two runs of the 15-row block on the same inputs now write the same DEF.
 
 No pin was hard to reach for the router (no DRT-0073 message), and detailed routing ended with no violation.
 

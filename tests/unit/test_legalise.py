@@ -138,6 +138,12 @@ class FlowRefusals(unittest.TestCase):
         self.assertIn("1750 sites of logic do not pack into the", output)
         self.assertIn("lower UTILISATION (now 0.99) or change ROWS (now 15)", output)
 
+    def test_one_row_is_refused(self):
+        print("legalise: one row cannot hold a cell in both orientations, and the flow asks for two")
+        status, output = self.flow(1, 0.8)
+        self.assertEqual(status, 1)
+        self.assertIn("use 2 rows or more", output)
+
     def test_core_narrower_than_a_cell(self):
         print("legalise: 400 rows make the core narrower than the LPAL inverter, and the flow says so")
         status, output = self.flow(400, 0.8)
