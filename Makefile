@@ -54,7 +54,7 @@ cell: deps drape
 	@test -n "$(CELL)" || { echo "cell needs CELL=name"; exit 2; }
 	$(MAKE) build/gds/$(CELL).gds
 
-# Phase variants of a power-clocked schematic: PC renamed, never taken from the layout
+# Write both phases of a power-clocked schematic by renaming PC, never from the layout
 build/cells/%_vpc.spice: cells/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/\bPC\b/VPC/g' -e 's/^\.subckt $* /.subckt $*_vpc /' $< > $@
@@ -67,7 +67,7 @@ build/cells/%.spice: cells/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
-# A schematic's "* drape:" line gives drape's own options, such as a tap's ties or a filler's width
+# Draw a cell, with the drape options of its schematic's "* drape:" line
 build/gds/%.gds: build/cells/%.spice $(DRAPE) $(TEMPLATE)
 	@mkdir -p build/gds build/lef build/drape
 	$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist $< --cell $* \
@@ -78,7 +78,7 @@ build/lef/drape_site.lef: lef/drape_site.lef
 	cp $< $@
 
 # Place and route every block
-# Each block names its netlist and may set its rows and utilisation; the flow's defaults are 4 rows at 50 %.
+# Give each block its netlist, and its rows and utilisation where the flow's 4 rows at 50 % do not serve
 BLOCKS := allcells dense
 BLOCK_NETLIST_allcells := block/allcells.v
 BLOCK_EVERY_CELL_allcells := 1
@@ -147,7 +147,7 @@ test: drape
 review:
 	bash bench/review/check.sh
 
-# Circuit benches on the schematics, reduced for CI; `make sizing` runs the whole sweep
+# Run the circuit benches, reduced for CI (make sizing runs the whole sweep)
 bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted
 	python3 bench/sizing.py --list ci
 	python3 bench/hold.py
@@ -161,7 +161,7 @@ sizing:
 	  > build/bench/sizing_table.rst
 	cp build/bench/sizing_table.rst doc/sizing_table.rst
 
-# PAL chain on the netlists that signoff extracts, at the cases that the landed core and the three-device stack failed
+# Run the PAL chain on the extracted cells, at the cases that the landed core and the three-device stack failed
 EXTRACTED_PAL := build/extracted/drape_pal_inv_vpc.spice build/extracted/drape_pal_inv_vpcb.spice
 
 $(EXTRACTED_PAL) &: build/gds/drape_pal_inv_vpc.gds build/gds/drape_pal_inv_vpcb.gds build/cells/drape_pal_inv_vpc.spice build/cells/drape_pal_inv_vpcb.spice
@@ -176,7 +176,7 @@ bench-extracted: $(EXTRACTED_PAL)
 signoff: cells
 	signoff run signoff/drape.toml
 
-# Judge the dense block, whose configuration names it as the routed block
+# Judge the dense block with its own configuration
 signoff-dense: build/block/dense/final.gds
 	signoff run signoff/dense.toml --only routed
 

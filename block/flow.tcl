@@ -303,7 +303,7 @@ proc row_of {inst} {
 }
 # Legalising after a move can push another instance of a master into a row of the same
 # orientation as its siblings, so the moves repeat, a fixed number of rounds at most.
-# Leftmost x from the given one at which a cell of this width meets no fixed cell in the row
+# Find the leftmost x from the given one at which a cell of this width meets no fixed cell in the row
 proc free_x {row x width} {
   set moved 1
   while {$moved} {
@@ -347,7 +347,7 @@ proc orientation_moves {} {
     if {[llength $insts] < 2} {
       fail "$name is used once, so it cannot sit in both row orientations"
     }
-    # move a sibling that is not fixed yet into the next row, on a site and in that row's orientation
+    # Move a sibling that is not fixed yet into the next row, on a site and in that row's orientation
     set inst {}
     foreach candidate [lreverse $insts] {
       if {[$candidate getPlacementStatus] ne "FIRM"} {

@@ -1,6 +1,6 @@
 # Row segments and packing
 
-# Instances whose box sits in a row
+# Find the instances whose box sits in a row
 proc row_insts {block row} {
   set box [$row getBBox]
   set found {}
@@ -13,7 +13,7 @@ proc row_insts {block row} {
   return $found
 }
 
-# Free spans of every row between its fixed instances
+# List the free spans of every row between its fixed instances
 # Each segment is {row_index x_low x_high} in database units.
 proc row_segments {block} {
   set segments {}
@@ -43,7 +43,7 @@ proc row_segments {block} {
   return $segments
 }
 
-# Segment for each width by first fit in decreasing width, or {} when one does not fit
+# Choose a segment for each width by first fit, widest first, or {} when one does not fit
 # Widths are in database units; the result follows the order of the widths given.
 proc first_fit {widths segments} {
   set order [lsort -integer -decreasing -indices $widths]
@@ -70,7 +70,7 @@ proc first_fit {widths segments} {
   return $chosen
 }
 
-# Segment for each cell nearest its place, widest cells first, or {} when one does not fit
+# Choose the segment nearest each cell, widest cells first, or {} when one does not fit
 # Each cell is {width x y} in database units, x and y of its centre.
 proc nearest_fit {cells segments row_ys row_height} {
   set widths {}
@@ -108,7 +108,7 @@ proc nearest_fit {cells segments row_ys row_height} {
   return $chosen
 }
 
-# Positions of cells packed into one segment in the order of their wanted x
+# Pack cells into one segment in the order of their wanted x
 # Each cell is {name width x}, x of its left edge wanted; the result is a list of {name x}.
 proc pack_segment {cells low high site} {
   set remaining 0
@@ -132,7 +132,7 @@ proc pack_segment {cells low high site} {
   return $placed
 }
 
-# Left edges of a row's taps in sites, the fewest evenly spread that keep every cell in reach
+# Spread the fewest taps over a row that keep every cell in reach, as left edges in sites
 # A cell is judged from the far side of its nearest tap to its own far side. At a row's
 # end that span is the gap plus a tap, and between two taps the widest cell is worst
 # placed midway, where the span is a tap plus half the gap and half the cell.
