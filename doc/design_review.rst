@@ -330,3 +330,31 @@ These findings come from runs of drape on the LPAL AND2 and XOR2 schematics in b
      - A Catch2 case that finds the one-wire runs at 0.155 um in the PAL inverter's grid and compares each run's missing area and each contact's share with a hand calculation from the rule values, and Catch2 cases of negotiation on small graphs: a short run grows by its extension, one that cannot grow is not routed, and one whose attachment adds enough stays as it is.
      - built. The run of that failure was not kept as a test, because the held placement width no longer proposes that placement
 
+
+Library rules and repairs
+-------------------------
+
+These findings come from a held-out dense block routed by the block flow and from a held-out chain of extracted LPAL inverters, both run outside the project, and from the project's own row sweep of its dense test block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 20 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 30
+     - A held-out block of 200 logic cells at 80 % in 15 rows stopped in its first ``detailed_placement`` with DPL-0036, after global placement had raised its density target from 0.70 to 0.82 (GPL-0302), although first-fit packing of the same cells between the taps fits. The instance left out changed between runs (7 of 8 runs one instance, once another). The project's own dense block did the same in 16 rows, leaving out two or three PAL inverters that changed with the run.
+     - high
+     - The flow packs the cells' widths into the segments between the taps before placement and stops with the count of sites and segments and what to change where they do not fit. After global placement, at a density target just above the cells' share of the free area, it legalises the cells itself, each to the nearest segment with room, widest first, and ``detailed_placement`` only checks that placement.
+     - The ``dense`` test block (``tests/cases/dense/``, seed 21, 80 % in 15 rows), which CI routes and judges with ``signoff run signoff/dense.toml --only routed``, Python cases of the packing procedures just past each limit and in both orders, and flow cases that refuse 15 rows at 99 %, one row and 400 rows with their messages.
+     - built. The dense block routes with no violation from 2 to 100 rows at 80 %, two runs write the same DEF, and ``routed`` passes on it
+   * - 31
+     - In one to three rows the dense block at 80 % did not pack, because ``tapcell`` doubles its taps in the first and last rows and left segments of 18 sites at most. It staggers its taps between rows as well, which the flow's own check, a tie in each cell's own row, does not use, and the taps took 6 to 8 % of the core.
+     - medium
+     - Every row gets the fewest evenly spread taps that keep the widest cell of the block within the latch-up distance of a tap in its own row, by the same far-side measure as the row check.
+     - Python cases of the tap spread just past the reach (80 and 81 sites) and for a narrow and a wide cell, the row check of every block run, and the PDK's DRC deck in ``routed`` on both blocks.
+     - built. The taps take 3 to 4 % of the dense block's core, and both blocks pass ``routed``

@@ -65,7 +65,7 @@ def build(seed, pal, lpal, inv, levels):
                     wires.remove(net)
                     outputs.append(net)
 
-    # CMOS inverter chains from pins
+    # Chain CMOS inverters from pins
     chain = 0
     made = 0
     while made < inv:
