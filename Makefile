@@ -161,17 +161,27 @@ sizing:
 	  > build/bench/sizing_table.rst
 	cp build/bench/sizing_table.rst doc/sizing_table.rst
 
-# Run the PAL chain on the extracted cells, at the cases that the landed core and the three-device stack failed
+# Run the PAL chain on the extracted cells, at the cases that the landed core and the three-device stack failed,
+# and the LPAL chain in the energy-saving scheme at the light loads of the hot fast corner
 EXTRACTED_PAL := build/extracted/drape_pal_inv_vpc.spice build/extracted/drape_pal_inv_vpcb.spice
+EXTRACTED_LPAL := build/extracted/drape_lpal_inv_vpc.spice build/extracted/drape_lpal_inv_vpcb.spice
 
 $(EXTRACTED_PAL) &: build/gds/drape_pal_inv_vpc.gds build/gds/drape_pal_inv_vpcb.gds build/cells/drape_pal_inv_vpc.spice build/cells/drape_pal_inv_vpcb.spice
 	signoff extract signoff/drape.toml drape_pal_inv_vpc drape_pal_inv_vpcb
 
-bench-extracted: $(EXTRACTED_PAL)
+$(EXTRACTED_LPAL) &: build/gds/drape_lpal_inv_vpc.gds build/gds/drape_lpal_inv_vpcb.gds build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice
+	signoff extract signoff/drape.toml drape_lpal_inv_vpc drape_lpal_inv_vpcb
+
+bench-extracted: $(EXTRACTED_PAL) $(EXTRACTED_LPAL)
 	$(foreach case,ff:25:5f ff:125:5f ff:125:1f,python3 bench/chain.py --chain pal \
 	  $(foreach netlist,$(EXTRACTED_PAL),--netlist $(netlist)) --cell-vpc drape_pal_inv_vpc --cell-vpcb drape_pal_inv_vpcb \
 	  --corner $(word 1,$(subst :, ,$(case))) --temp $(word 2,$(subst :, ,$(case))) --load $(word 3,$(subst :, ,$(case))) \
-	  --run build/bench/extracted/$(subst :,_,$(case)) --require-pass &&) true
+	  --run build/bench/extracted/pal_$(subst :,_,$(case)) --require-pass &&) true
+	$(foreach case,ff:125:1f ff:125:5f tt:25:5f,python3 bench/chain.py --chain lpal \
+	  $(foreach netlist,$(EXTRACTED_LPAL),--netlist $(netlist)) --cell-vpc drape_lpal_inv_vpc --cell-vpcb drape_lpal_inv_vpcb \
+	  --corner $(word 1,$(subst :, ,$(case))) --temp $(word 2,$(subst :, ,$(case))) --load $(word 3,$(subst :, ,$(case))) \
+	  --run build/bench/extracted/lpal_$(subst :,_,$(case)) --json build/bench/extracted/lpal_$(subst :,_,$(case)).json \
+	  --require-pass &&) true
 
 signoff: cells
 	signoff run signoff/drape.toml

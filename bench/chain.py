@@ -11,7 +11,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import BenchError, energy, judge, read_table, value_at  # noqa: E402
+from measure import BenchError, energy, held_window, judge, judge_held, read_table, value_at  # noqa: E402
 
 CORNERS = {
     "tt": ("mos_tt", 1.2),
@@ -97,6 +97,33 @@ class Chain:
         if not times:
             return None
         return stage_values[max(times)][0]
+
+    # Standby windows of every stage and the rails held low and high in each. A stage that is cut off
+    # at its clock's trough holds both rails low.
+    def windows(self):
+        if self.kind == "pal":
+            return []
+        expected = self.expected()
+        half = CLOCK_PERIOD / 2
+        found = []
+        for stage in range(1, self.stages + 1):
+            true_rail, false_rail = self.rails(stage)
+            for index in range(self.periods):
+                start = index * CLOCK_PERIOD + (half if self.mode(stage) == "clk" else 0.0)
+                stop = start + half
+                if stop > self.stop + 1e-15:
+                    break
+                offset = (start - self.peak(stage, 0)) % DATA_PERIOD
+                if math.isclose(offset, DATA_PERIOD / 2, abs_tol=1e-15):
+                    found.append((stage, start, stop, [true_rail, false_rail], []))
+                    continue
+                if not (math.isclose(offset, 0.0, abs_tol=1e-15) or math.isclose(offset, DATA_PERIOD, abs_tol=1e-15)):
+                    raise BenchError(f"stage {stage} is cut off at {start:.4g} s, between its peak and trough")
+                bit = self.latest(expected[stage], start)
+                if bit is not None:
+                    found.append((stage, start, stop, [false_rail if bit else true_rail],
+                                  [true_rail if bit else false_rail]))
+        return found
 
     # Nets of a stage
     @staticmethod
@@ -187,6 +214,17 @@ class Chain:
         return self.measure(simulate(os.path.join(folder, "chain.sp"), deck_text, table, probes, self.stop))
 
     def measure(self, data):
+        # Refuse a run that lacks a probe
+        sources = ["vpc", "vpcb", "vdd"] + (list(MODE_LINES) if self.kind == "lpal" else [])
+        needed = ["time"] + [f"v({rail})" for stage in range(1, self.stages + 1) for rail in self.rails(stage)]
+        needed += [f"v({source})" for source in sources] + [f"i(v{source})" for source in sources]
+        missing = [name for name in needed if name not in data]
+        if missing:
+            raise BenchError(f"the run lacks {', '.join(missing)}")
+        uneven = [name for name in needed if len(data[name]) != len(data["time"])]
+        if uneven:
+            raise BenchError(f"{', '.join(uneven)} and the time axis differ in length")
+
         time = data["time"]
         samples = []
         expected = self.expected()
@@ -202,7 +240,18 @@ class Chain:
                 samples.append({"stage": stage, "at": at, "high": high, "low": low})
         if not samples:
             raise BenchError("no peak was judged")
-        errors, levels = judge(samples, self.vdd / 2)
+        wrong, levels = judge(samples, self.vdd / 2)
+
+        # Judge held rails through each standby window
+        held = []
+        for stage, opening, closing, lows, highs in self.windows():
+            if opening < start:
+                continue
+            window = held_window(time, [data[f"v({rail})"] for rail in lows], [data[f"v({rail})"] for rail in highs],
+                                 opening, closing, self.vdd / 2)
+            window.update(stage=stage, start=opening)
+            held.append(window)
+        lost, held_levels = judge_held(held)
 
         # Energy over the last periods, returned energy counted as negative
         stop = self.stop
@@ -217,9 +266,15 @@ class Chain:
                 mode += energy(time, data[f"v({line})"], data[f"i(v{line})"], begin, stop) / self.energy_periods
         return {
             "mode_energy_per_cycle_fj": mode * 1e15,
-            "errors": errors,
+            "errors": wrong + lost,
+            "wrong_rails": wrong,
             "judged": len(samples),
             "levels": {str(stage): value for stage, value in sorted(levels.items())},
+            "held_lost": lost,
+            "held_windows": len(held),
+            "held": {str(stage): value for stage, value in sorted(held_levels.items())},
+            "lost": [(window["stage"], round(window["start"] * 1e9, 3), round(window["wrong_s"] * 1e9, 3))
+                     for window in held if window["lost"]][:20],
             "energy_per_cycle_fj": {source: value * 1e15 for source, value in drawn.items()},
             "energy_per_cycle_total_fj": sum(drawn.values()) * 1e15,
             "wrong": [(sample["stage"], round(sample["at"] * 1e9, 3)) for sample in samples
@@ -271,8 +326,13 @@ def farm(worker, jobs, workers, describe, json_path=None):
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for result in pool.map(worker, jobs):
             results.append(result)
-            state = result.get("failed") or f"{result['errors']} of {result['judged']} wrong, " \
-                f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
+            if "failed" in result:
+                state = result["failed"]
+            else:
+                state = f"{result.get('wrong_rails', result['errors'])} of {result['judged']} wrong, "
+                if result.get("held_windows"):
+                    state += f"{result['held_lost']} of {result['held_windows']} standby windows lost, "
+                state += f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle"
             print(f"{describe(result)}: {state}", flush=True)
     if json_path:
         with open(json_path, "w") as handle:
@@ -325,7 +385,8 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--run", required=True)
     parser.add_argument("--json")
-    parser.add_argument("--require-pass", action="store_true", help="exit non-zero on any wrong rail")
+    parser.add_argument("--require-pass", action="store_true",
+                        help="exit non-zero on any wrong rail or held rail past VDD/2")
     arguments = parser.parse_args()
 
     try:
@@ -351,11 +412,25 @@ def main():
         with open(arguments.json, "w") as handle:
             json.dump(result, handle, indent=1)
     for stage, level in result["levels"].items():
-        print(f"chain: stage {stage}, highest low {level['highest_low']:.3f} V, lowest high {level['lowest_high']:.3f} V")
-    print(f"chain: {result['errors']} of {result['judged']} evaluations wrong, "
-          f"{result['energy_per_cycle_total_fj']:.1f} fJ per cycle")
+        line = f"chain: stage {stage}, highest low {level['highest_low']:.3f} V, lowest high {level['lowest_high']:.3f} V"
+        held = result["held"].get(stage)
+        if held:
+            line += f", held low {held['highest_low']:.3f} V"
+            line += f", held high {held['lowest_high']:.3f} V" if held["lowest_high"] is not None else ""
+            line += f", {held['lost']} of {held['windows']} windows lost"
+            line += f" (longest {held['longest_wrong_s'] * 1e9:.1f} ns)" if held["lost"] else ""
+        print(line)
+    for stage, start, length in result["lost"]:
+        print(f"chain: stage {stage} held a rail past VDD/2 for {length:.1f} ns in the window from {start:.0f} ns")
+    summary = f"chain: {result['wrong_rails']} of {result['judged']} evaluations wrong"
+    if result["held_windows"]:
+        summary += f", {result['held_lost']} of {result['held_windows']} standby windows lost"
+    print(summary)
+    drawn = result["energy_per_cycle_fj"]
+    print(f"chain: {result['energy_per_cycle_total_fj']:.1f} fJ per cycle (VPC {drawn['vpc']:.1f}, "
+          f"VPCB {drawn['vpcb']:.1f}, VDD {drawn['vdd']:.1f}), mode lines {result['mode_energy_per_cycle_fj']:.1f} fJ")
     if arguments.require_pass and result["errors"]:
-        print("chain: FAIL, wrong rails")
+        print("chain: FAIL, wrong rails or held rails past VDD/2")
         return 1
     return 0
 

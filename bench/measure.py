@@ -70,6 +70,58 @@ def judge(samples, threshold):
     return errors, levels
 
 
+# Judge held rails at every sample of one standby window and at its edges
+def held_window(time, lows, highs, start, stop, threshold):
+    if not start < stop:
+        raise BenchError(f"standby window {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise BenchError(f"standby window {start:.4g} to {stop:.4g} s lies outside the run")
+    if not lows and not highs:
+        raise BenchError("a standby window holds no rail")
+    if any(len(wave) != len(time) for wave in lows + highs):
+        raise BenchError("a held rail and the time axis differ in length")
+    inside = (time > start) & (time < stop)
+    grid = numpy.concatenate(([start], time[inside], [stop]))
+    low = [numpy.interp(grid, time, wave) for wave in lows]
+    high = [numpy.interp(grid, time, wave) for wave in highs]
+    if not all(numpy.all(numpy.isfinite(wave)) for wave in low + high):
+        raise BenchError(f"a held rail holds nan or inf between {start:.4g} and {stop:.4g} s")
+
+    # Keep the worst margin of any rail at each sample
+    margin = numpy.min([threshold - wave for wave in low] + [wave - threshold for wave in high], axis=0)
+
+    # Add up the time on the wrong side, crossings interpolated between samples
+    wrong = 0.0
+    for before, after, step in zip(margin[:-1], margin[1:], numpy.diff(grid)):
+        if before <= 0 and after <= 0:
+            wrong += step
+        elif before <= 0 or after <= 0:
+            wrong += step * -min(before, after) / abs(after - before)
+    return {
+        "highest_low": float(max(wave.max() for wave in low)) if low else None,
+        "lowest_high": float(min(wave.min() for wave in high)) if high else None,
+        "lost": bool(numpy.any(margin <= 0)),
+        "wrong_s": float(wrong),
+    }
+
+
+# Count lost windows and keep each stage's worst held levels
+def judge_held(windows):
+    lost = 0
+    levels = {}
+    for window in windows:
+        lost += window["lost"]
+        worst = levels.setdefault(window["stage"], {"highest_low": None, "lowest_high": None, "windows": 0,
+                                                    "lost": 0, "longest_wrong_s": 0.0})
+        for key, pick in (("highest_low", max), ("lowest_high", min)):
+            if window[key] is not None:
+                worst[key] = window[key] if worst[key] is None else pick(worst[key], window[key])
+        worst["windows"] += 1
+        worst["lost"] += window["lost"]
+        worst["longest_wrong_s"] = max(worst["longest_wrong_s"], window["wrong_s"])
+    return lost, levels
+
+
 # Energy delivered by a source between two times, as -integral of v*i
 def energy(time, volts, amps, start, stop):
     if not start < stop:
@@ -79,4 +131,7 @@ def energy(time, volts, amps, start, stop):
     inside = (time > start) & (time < stop)
     grid = numpy.concatenate(([start], time[inside], [stop]))
     power = -numpy.interp(grid, time, volts) * numpy.interp(grid, time, amps)
-    return float(numpy.sum((power[1:] + power[:-1]) * numpy.diff(grid)) / 2)
+    delivered = float(numpy.sum((power[1:] + power[:-1]) * numpy.diff(grid)) / 2)
+    if not math.isfinite(delivered):
+        raise BenchError(f"energy between {start:.4g} and {stop:.4g} s is not a number")
+    return delivered

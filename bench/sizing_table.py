@@ -42,6 +42,14 @@ def case_name(corner, temp, load):
     return f"{corner} {temp} C {load.replace('f', ' fF')}"
 
 
+# Wrong rails out of those judged, lost standby windows, energy per cycle
+def entry(result):
+    text = f"{result['wrong_rails']}/{result['judged']}"
+    if result["held_lost"]:
+        text += f" ({result['held_lost']} held)"
+    return text + f", {result['energy_per_cycle_total_fj']:.0f}"
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: sizing_table.py CASES.json SWEEP.json EXPLORED.json")
@@ -64,11 +72,12 @@ def main():
                 if len(match) != 1:
                     sys.exit(f"sizing_table: {chain} has {len(match)} results at {row[0]}")
                 result = match[0]
-                row.append(f"{result['errors']}/{result['judged']}, {result['energy_per_cycle_total_fj']:.0f}")
+                row.append(entry(result))
             rows.append(row)
     out += ["Cases", "-----", "",
             "Each entry gives wrong rails out of the evaluations judged, then the energy per cycle in fJ "
-            "from VPC, VPCB and VDD.", "", table(header, rows), ""]
+            "from VPC, VPCB and VDD. Where a held rail crossed VDD/2 in a standby window, the count of such "
+            "windows follows in parentheses.", "", table(header, rows), ""]
 
     # Cores tried on the way, at the cases that told them apart
     cores = list(dict.fromkeys(result["chain"] for result in explored))
@@ -80,7 +89,7 @@ def main():
             match = [r for r in explored if r["chain"] == core and (r["corner"], r["temp"], r["load"]) == (corner, temp, load_name)]
             if len(match) != 1:
                 sys.exit(f"sizing_table: {core} has {len(match)} results at {corner} {temp} C {load_name}")
-            row.append(f"{match[0]['errors']}/{match[0]['judged']}, {match[0]['energy_per_cycle_total_fj']:.0f}")
+            row.append(entry(match[0]))
         rows.append(row)
     out += ["Cores tried", "-----------", "",
             "The PAL chain with each core of ``bench/cores/explored.spice``, entries as above.", "",
@@ -88,8 +97,9 @@ def main():
 
     # Sweep points: worst case and typical energy
     out += ["Sweep", "-----", "",
-            "Widths are in um. A point passes when its chain has no wrong rail in any of the 13 cases, the 12 "
-            "of the cases table at 5 fF and 0.1 pF and ff 125 C at 1 fF. Energy is per cycle in fJ at tt, 25 C.", ""]
+            "Widths are in um. A point passes when its chain has no wrong rail and no lost standby window in any "
+            "of the 13 cases, the 12 of the cases table at 5 fF and 0.1 pF and ff 125 C at 1 fF. Errors count "
+            "both. Energy is per cycle in fJ at tt, 25 C.", ""]
     for chain in ("pal", "lpal"):
         points = []
         for result in sweep:
@@ -117,7 +127,7 @@ def main():
             sys.exit(f"sizing_table: {chain}: {error}")
         for row, point in zip(rows, points):
             row.append("chosen" if point == chosen else "")
-        out += [chain.upper() + " chain", "", table(groups + ["wrong rails", "5 fF", "0.1 pF", "drawable", ""], rows), ""]
+        out += [chain.upper() + " chain", "", table(groups + ["errors", "5 fF", "0.1 pF", "drawable", ""], rows), ""]
     print("\n".join(out))
 
 

@@ -24,6 +24,14 @@ LPAL_CELLS = {"vpc": ("lpal_inv", LPAL_PORTS), "vpcb": ("lpal_inv", LPAL_PORTS)}
 BITS = [1, 0, 1, 1, 0, 0, 1, 0, 1]
 
 
+def step_up(value):
+    return float(numpy.nextafter(value, math.inf))
+
+
+def step_down(value):
+    return float(numpy.nextafter(value, -math.inf))
+
+
 def chain(kind, cells, stages=8):
     built = Chain(kind, cells, stages=stages, periods=2, energy_periods=1)
     built.bits = list(BITS)
@@ -257,6 +265,7 @@ class Measure(unittest.TestCase):
         self.assertEqual(result["errors"], 0)
         self.assertEqual(result["judged"], 9)
         self.assertEqual(result["wrong"], [])
+        self.assertEqual((result["held_windows"], result["held"]), (0, {}))
 
     def test_one_wrong_peak(self):
         print("measure: stage 2 wrong at 300 ns")
@@ -282,6 +291,136 @@ class Measure(unittest.TestCase):
         self.assertAlmostEqual(drawn["vpcb"], -120.0, places=6)
         self.assertAlmostEqual(drawn["vpc"], 0.0, places=6)
         self.assertAlmostEqual(result["energy_per_cycle_total_fj"], 120.0, places=6)
+
+
+class Windows(unittest.TestCase):
+    def test_windows_by_hand(self):
+        print("windows: stages 4 and 8 hold the first input bit, stages 3 and 5 hold recovered rails")
+        windows = {(stage, round(start / NS)): (round(stop / NS), lows, highs)
+                   for stage, start, stop, lows, highs in chain("lpal", LPAL_CELLS).windows()}
+        self.assertEqual(windows[(4, 100)], (200, ["s4_yn"], ["s4_y"]))
+        self.assertEqual(windows[(3, 100)], (200, ["s3_y", "s3_yn"], []))
+        self.assertEqual(windows[(5, 200)], (300, ["s5_y", "s5_yn"], []))
+        self.assertEqual(windows[(8, 200)], (300, ["s8_yn"], ["s8_y"]))
+
+        # Stage 8 holds nothing defined before its first evaluation
+        self.assertNotIn((8, 0), windows)
+
+    def test_pal_has_none(self):
+        print("windows: a PAL chain never holds")
+        self.assertEqual(chain("pal", PAL_CELLS).windows(), [])
+
+
+class Held(unittest.TestCase):
+    vdd = 1.2
+    half = 0.6
+
+    def chain(self, periods=2):
+        return Chain("lpal", LPAL_CELLS, stages=2, periods=periods, energy_periods=1)
+
+    # Build rails that carry each stage's latest value and hold their windows' levels, then put each
+    # excursion (stage, window start in ns, rail kind, level, length in ns) 40 ns into its window
+    def data(self, lpal, excursions=()):
+        time = numpy.linspace(0.0, lpal.stop, int(round(lpal.stop / (0.5 * NS))) + 1)
+        expected = lpal.expected()
+        table = {"time": time}
+        for stage in (1, 2):
+            true_rail = numpy.zeros_like(time)
+            false_rail = numpy.zeros_like(time)
+            for row, moment in enumerate(time):
+                bit = lpal.latest(expected[stage], moment)
+                if bit is not None:
+                    true_rail[row], false_rail[row] = (self.vdd, 0.0) if bit else (0.0, self.vdd)
+            table[f"v(s{stage}_y)"] = true_rail
+            table[f"v(s{stage}_yn)"] = false_rail
+        for stage, start, stop, lows, highs in lpal.windows():
+            inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
+            for rails, level in ((lows, 0.0), (highs, self.vdd)):
+                for rail in rails:
+                    table[f"v({rail})"][inside] = level
+            for excursion_stage, nanoseconds, kind, level, length in excursions:
+                if excursion_stage == stage and math.isclose(start, nanoseconds * NS):
+                    stretch = (time >= start + 40 * NS - 1e-15) & (time <= start + (40 + length) * NS + 1e-15)
+                    table[f"v({(lows if kind == 'low' else highs)[0]})"][stretch] = level
+
+        # Hold the supplies and mode lines still
+        for source in ("vpc", "vpcb", "vdd", "mode1", "mode2", "mode1_n", "mode2_n"):
+            table[f"v({source})"] = numpy.full_like(time, 0.6)
+            table[f"i(v{source})"] = numpy.zeros_like(time)
+        return table
+
+    def test_all_held(self):
+        print("held: two-stage LPAL chain, every held rail on its side")
+        lpal = self.chain()
+        result = lpal.measure(self.data(lpal))
+        self.assertEqual((result["errors"], result["held_lost"], result["held_windows"]), (0, 0, 2))
+        self.assertEqual(result["held"]["1"]["lowest_high"], None)
+        self.assertEqual(result["held"]["2"]["lowest_high"], self.vdd)
+
+    def test_just_past_limit(self):
+        for label, excursion in (("held low at VDD/2", (2, 200, "low", self.half, 8)),
+                                 ("held low just above VDD/2", (2, 200, "low", step_up(self.half), 8)),
+                                 ("held high just below VDD/2", (2, 200, "high", step_down(self.half), 8)),
+                                 ("recovered rail just above VDD/2", (1, 300, "low", step_up(self.half), 8))):
+            with self.subTest(case=label):
+                print(f"held: {label} for 8 ns must fail the run")
+                lpal = self.chain()
+                result = lpal.measure(self.data(lpal, [excursion]))
+                self.assertEqual((result["errors"], result["wrong_rails"], result["held_lost"]), (1, 0, 1))
+                stage, start, length = result["lost"][0]
+                self.assertEqual((stage, start), excursion[:2])
+                self.assertAlmostEqual(length, 8.0, places=6)
+
+    def test_just_inside(self):
+        print("held: held low just below and held high just above VDD/2 pass")
+        lpal = self.chain()
+        result = lpal.measure(self.data(lpal, [(2, 200, "low", step_down(self.half), 8),
+                                               (2, 200, "high", step_up(self.half), 8)]))
+        self.assertEqual((result["errors"], result["held_lost"]), (0, 0))
+        self.assertEqual(result["held"]["2"]["highest_low"], step_down(self.half))
+        self.assertEqual(result["held"]["2"]["lowest_high"], step_up(self.half))
+
+    def test_worst_over_two_windows_in_either_order(self):
+        for (first_low, first_high), (second_low, second_high) in (((0.2, 1.0), (0.3, 0.9)),
+                                                                   ((0.3, 0.9), (0.2, 1.0))):
+            with self.subTest(lows=(first_low, second_low)):
+                print(f"held: stage 2 held lows {first_low} and {second_low} V, "
+                      f"highs {first_high} and {second_high} V")
+                lpal = self.chain(periods=3)
+                result = lpal.measure(self.data(lpal, [(2, 200, "low", first_low, 8), (2, 400, "low", second_low, 8),
+                                                       (2, 200, "high", first_high, 8),
+                                                       (2, 400, "high", second_high, 8)]))
+                self.assertEqual(result["held"]["2"]["highest_low"], 0.3)
+                self.assertEqual(result["held"]["2"]["lowest_high"], 0.9)
+                self.assertEqual(result["held"]["2"]["windows"], 2)
+
+    def test_longest_crossing_in_either_order(self):
+        for first, second in ((4, 8), (8, 4)):
+            with self.subTest(lengths=(first, second)):
+                print(f"held: stage 2 held low past VDD/2 for {first} and then {second} ns")
+                lpal = self.chain(periods=3)
+                result = lpal.measure(self.data(lpal, [(2, 200, "low", 0.7, first), (2, 400, "low", 0.7, second)]))
+                self.assertEqual(result["held"]["2"]["lost"], 2)
+                # The crossings between samples add 0.5 ns times 0.1 V / 0.7 V at each end
+                self.assertAlmostEqual(result["held"]["2"]["longest_wrong_s"] / NS, 8.0 + 0.1 / 0.7, places=6)
+
+    def test_missing_or_garbled(self):
+        lpal = self.chain()
+        for label in ("a missing rail probe", "a missing mode line probe", "nan on a held rail",
+                      "a held rail cut short"):
+            with self.subTest(case=label):
+                print(f"held: {label} must be refused")
+                data = self.data(lpal)
+                if label == "a missing rail probe":
+                    del data["v(s2_yn)"]
+                elif label == "a missing mode line probe":
+                    del data["i(vmode2_n)"]
+                elif label == "nan on a held rail":
+                    data["v(s1_y)"][int(round(350 * NS / (0.5 * NS)))] = math.nan
+                else:
+                    data["v(s2_y)"] = data["v(s2_y)"][:-10]
+                with self.assertRaises(BenchError):
+                    lpal.measure(data)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ import numpy
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "bench"))
 
-from measure import BenchError, energy, judge, pair_wrong, read_table, value_at  # noqa: E402
+from measure import BenchError, energy, held_window, judge, judge_held, pair_wrong, read_table, value_at  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cases", "bench")
 NAMES = ["v(a)", "i(va)"]
@@ -131,6 +131,55 @@ class Judge(unittest.TestCase):
                 self.assertEqual(sorted(levels), [1, 2])
                 self.assertEqual(levels[1], {"highest_low": -0.02, "lowest_high": 1.10, "judged": 2})
                 self.assertEqual(levels[2], {"highest_low": 0.7, "lowest_high": 0.5, "judged": 2})
+
+
+class HeldWindow(unittest.TestCase):
+    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    quiet = numpy.zeros(5)
+
+    def test_crossing_between_samples(self):
+        print("held_window: a held low peaks at 1.2 V between flat samples, 1 ns past 0.6 V")
+        window = held_window(self.time, [numpy.array([0.0, 0.0, 1.2, 0.0, 0.0])], [], 0.5e-9, 3.5e-9, 0.6)
+        self.assertTrue(window["lost"])
+        self.assertEqual(window["highest_low"], 1.2)
+        self.assertIsNone(window["lowest_high"])
+        self.assertAlmostEqual(window["wrong_s"], 1e-9, delta=1e-21)
+
+    def test_window_edge_judged(self):
+        print("held_window: a held high falls through 0.6 V after the last sample inside the window")
+        falling = numpy.array([1.2, 1.2, 1.2, 1.2, 0.0])
+        window = held_window(self.time, [self.quiet], [falling], 0.0, 3.75e-9, 0.6)
+        self.assertTrue(window["lost"])
+        self.assertAlmostEqual(window["lowest_high"], 0.3)
+        self.assertAlmostEqual(window["wrong_s"], 0.25e-9, delta=1e-21)
+        self.assertFalse(held_window(self.time, [self.quiet], [falling], 0.0, 3.25e-9, 0.6)["lost"])
+
+    def test_refused(self):
+        for label, lows, highs, start, stop in (
+                ("window past the run", [self.quiet], [], 0.0, step_up(4e-9)),
+                ("empty window", [self.quiet], [], 2e-9, 2e-9),
+                ("no rail", [], [], 0.0, 4e-9),
+                ("nan on a rail", [numpy.array([0.0, math.nan, 0.0, 0.0, 0.0])], [], 0.0, 4e-9),
+                ("rail shorter than the time axis", [self.quiet[:4]], [], 0.0, 3e-9)):
+            with self.subTest(case=label):
+                print(f"held_window: {label} must be refused")
+                with self.assertRaises(BenchError):
+                    held_window(self.time, lows, highs, start, stop, 0.6)
+
+
+class JudgeHeld(unittest.TestCase):
+    clean = {"stage": 4, "start": 100e-9, "highest_low": 0.2, "lowest_high": 1.0, "lost": False, "wrong_s": 0.0}
+    lost = {"stage": 4, "start": 300e-9, "highest_low": 0.7, "lowest_high": 0.9, "lost": True, "wrong_s": 3e-9}
+    recovered = {"stage": 4, "start": 500e-9, "highest_low": 0.1, "lowest_high": None, "lost": False, "wrong_s": 0.0}
+
+    def test_worst_in_either_order(self):
+        for windows in ([self.clean, self.lost, self.recovered], [self.recovered, self.lost, self.clean]):
+            with self.subTest(starts=[window["start"] for window in windows]):
+                print(f"judge_held: stage 4 windows from {[round(window['start'] * 1e9) for window in windows]} ns")
+                lost, levels = judge_held(windows)
+                self.assertEqual(lost, 1)
+                self.assertEqual(levels[4], {"highest_low": 0.7, "lowest_high": 0.9, "windows": 3, "lost": 1,
+                                             "longest_wrong_s": 3e-9})
 
 
 class EnergyWindow(unittest.TestCase):

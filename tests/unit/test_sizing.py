@@ -7,7 +7,7 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
 from measure import BenchError  # noqa: E402
 from sizing import resize  # noqa: E402
-from sizing_table import choose  # noqa: E402
+from sizing_table import choose, entry  # noqa: E402
 
 CELL = """* cell
 .subckt cell A A_N Y Y_N PC VDD VSS
@@ -42,6 +42,22 @@ class Choose(unittest.TestCase):
             choose([({"discharge": 0.3}, 2, 50.0)])
         with self.assertRaises(ValueError):
             choose([])
+
+
+class Entry(unittest.TestCase):
+    RESULT = {"wrong_rails": 0, "judged": 178, "held_lost": 0, "energy_per_cycle_total_fj": 104.2}
+
+    def test_held_windows_shown_only_when_lost(self):
+        print("entry: lost standby windows follow the wrong rails, and none are shown when none were lost")
+        self.assertEqual(entry(self.RESULT), "0/178, 104")
+        self.assertEqual(entry(dict(self.RESULT, held_lost=1)), "0/178 (1 held), 104")
+
+    def test_missing_count_fails(self):
+        print("entry: a result without its standby count is refused")
+        result = dict(self.RESULT)
+        del result["held_lost"]
+        with self.assertRaises(KeyError):
+            entry(result)
 
 
 class Resize(unittest.TestCase):
