@@ -6,7 +6,7 @@ MACRO drape_lpal_inv_vpcb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN drape_lpal_inv_vpcb 0 0 ;
-  SIZE 5.760 BY 5.040 ;
+  SIZE 8.160 BY 5.040 ;
   SYMMETRY X Y ;
   SITE DrapeSite ;
   PIN A
@@ -14,30 +14,9 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.710 1.600 1.870 1.760 ;
-        RECT 1.710 1.600 1.870 2.180 ;
-        RECT 1.710 1.600 2.025 1.760 ;
-        RECT 1.710 1.970 1.870 2.230 ;
-        RECT 1.710 2.020 1.870 2.180 ;
-        RECT 1.775 1.575 2.545 1.785 ;
-        RECT 1.865 1.600 2.025 1.760 ;
-        RECT 1.865 1.600 2.180 1.760 ;
-        RECT 2.020 1.600 2.180 1.760 ;
-        RECT 2.020 1.600 2.335 1.760 ;
-        RECT 2.175 1.600 2.335 1.760 ;
-        RECT 2.175 1.600 2.490 1.760 ;
-        RECT 2.330 0.760 2.490 0.920 ;
-        RECT 2.330 0.760 2.490 1.340 ;
-        RECT 2.330 0.760 2.645 0.920 ;
-        RECT 2.330 1.180 2.490 1.340 ;
-        RECT 2.330 1.180 2.490 1.760 ;
-        RECT 2.330 1.600 2.490 1.760 ;
-        RECT 2.485 0.760 2.645 0.920 ;
-        RECT 2.485 0.760 2.900 0.920 ;
-        RECT 2.740 0.760 2.900 0.920 ;
-        RECT 2.740 0.760 3.155 0.920 ;
-        RECT 2.995 0.710 3.155 0.970 ;
-        RECT 2.995 0.760 3.155 0.920 ;
+        RECT 2.255 2.415 3.025 2.625 ;
+        RECT 2.485 2.390 2.645 2.650 ;
+        RECT 2.485 2.440 2.645 2.600 ;
     END
   END A
   PIN A_N
@@ -45,11 +24,11 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.575 3.985 1.785 ;
-        RECT 3.250 1.600 3.410 1.760 ;
-        RECT 3.250 1.600 3.410 2.180 ;
-        RECT 3.250 1.970 3.410 2.230 ;
-        RECT 3.250 2.020 3.410 2.180 ;
+        RECT 0.815 2.415 1.585 2.625 ;
+        RECT 1.045 1.970 1.205 2.230 ;
+        RECT 1.045 2.020 1.205 2.180 ;
+        RECT 1.045 2.020 1.205 2.600 ;
+        RECT 1.045 2.440 1.205 2.600 ;
     END
   END A_N
   PIN MODE
@@ -57,9 +36,9 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 4.095 2.065 4.305 ;
-        RECT 1.300 4.070 1.460 4.330 ;
-        RECT 1.300 4.120 1.460 4.280 ;
+        RECT 6.095 0.735 6.865 0.945 ;
+        RECT 6.475 0.710 6.635 0.970 ;
+        RECT 6.475 0.760 6.635 0.920 ;
     END
   END MODE
   PIN MODE_N
@@ -67,44 +46,12 @@ MACRO drape_lpal_inv_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.175 2.390 2.335 2.650 ;
-        RECT 2.175 2.440 2.335 2.600 ;
-        RECT 2.255 2.415 3.025 2.625 ;
+        RECT 0.335 3.255 1.105 3.465 ;
+        RECT 0.535 3.230 0.695 3.490 ;
+        RECT 0.535 3.280 0.695 3.440 ;
     END
   END MODE_N
   PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.760 2.860 3.920 3.020 ;
-        RECT 3.760 2.860 3.920 3.440 ;
-        RECT 3.760 2.860 4.175 3.020 ;
-        RECT 3.760 3.280 3.920 3.440 ;
-        RECT 3.760 3.280 3.920 3.860 ;
-        RECT 3.760 3.680 3.920 4.280 ;
-        RECT 3.760 3.700 3.920 3.860 ;
-        RECT 4.015 2.860 4.175 3.020 ;
-        RECT 4.015 2.860 4.430 3.020 ;
-        RECT 4.175 2.415 4.945 2.625 ;
-        RECT 4.270 2.440 4.430 2.600 ;
-        RECT 4.270 2.440 4.430 3.020 ;
-        RECT 4.270 2.440 4.685 2.600 ;
-        RECT 4.270 2.810 4.430 3.070 ;
-        RECT 4.270 2.860 4.430 3.020 ;
-        RECT 4.525 2.440 4.685 2.600 ;
-        RECT 4.525 2.440 4.940 2.600 ;
-        RECT 4.780 1.180 4.940 1.340 ;
-        RECT 4.780 1.180 4.940 1.440 ;
-        RECT 4.780 1.180 4.940 1.760 ;
-        RECT 4.780 1.600 4.940 1.760 ;
-        RECT 4.780 1.600 4.940 2.180 ;
-        RECT 4.780 2.020 4.940 2.180 ;
-        RECT 4.780 2.020 4.940 2.600 ;
-        RECT 4.780 2.440 4.940 2.600 ;
-    END
-  END Y
-  PIN Y_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
@@ -113,39 +60,137 @@ MACRO drape_lpal_inv_vpcb
         RECT 1.300 1.180 1.460 1.440 ;
         RECT 1.300 1.180 1.460 1.760 ;
         RECT 1.300 1.600 1.460 1.760 ;
-        RECT 1.300 1.600 1.460 2.180 ;
-        RECT 1.300 2.020 1.460 2.180 ;
-        RECT 1.300 2.020 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 2.600 ;
-        RECT 1.300 2.440 1.460 3.020 ;
-        RECT 1.300 2.860 1.460 3.020 ;
-        RECT 1.300 2.860 1.460 3.440 ;
-        RECT 1.300 3.280 1.460 3.440 ;
-        RECT 1.300 3.280 1.715 3.440 ;
-        RECT 1.555 3.280 1.715 3.440 ;
-        RECT 1.555 3.280 1.870 3.440 ;
-        RECT 1.710 3.280 1.870 3.440 ;
-        RECT 1.710 3.280 2.025 3.440 ;
+        RECT 1.300 1.600 1.715 1.760 ;
+        RECT 1.555 1.600 1.715 1.760 ;
+        RECT 1.555 1.600 1.715 2.180 ;
+        RECT 1.555 2.020 1.715 2.180 ;
+        RECT 1.555 2.020 1.870 2.180 ;
+        RECT 1.710 2.020 1.870 2.180 ;
+        RECT 1.710 2.020 2.025 2.180 ;
+        RECT 1.865 2.020 2.025 2.180 ;
+        RECT 1.865 2.020 2.025 2.600 ;
+        RECT 1.865 2.390 2.025 2.650 ;
+        RECT 1.865 2.440 2.025 2.600 ;
+        RECT 1.865 3.230 2.025 3.490 ;
         RECT 1.865 3.280 2.025 3.440 ;
-        RECT 1.865 3.280 2.180 3.440 ;
-        RECT 2.020 3.280 2.180 3.440 ;
-        RECT 2.020 3.280 2.335 3.440 ;
-        RECT 2.175 3.230 2.335 3.490 ;
-        RECT 2.175 3.280 2.335 3.440 ;
-        RECT 2.255 4.095 3.025 4.305 ;
-        RECT 2.740 4.070 2.900 4.330 ;
+        RECT 1.865 3.280 2.025 3.860 ;
+        RECT 1.865 3.700 2.025 3.860 ;
+        RECT 1.865 3.700 2.025 4.280 ;
+        RECT 1.865 4.120 2.025 4.280 ;
+        RECT 1.865 4.120 2.180 4.280 ;
+        RECT 2.020 4.120 2.180 4.280 ;
+        RECT 2.020 4.120 2.335 4.280 ;
+        RECT 2.175 4.120 2.335 4.280 ;
+        RECT 2.175 4.120 2.490 4.280 ;
+        RECT 2.330 4.120 2.490 4.280 ;
+        RECT 2.330 4.120 2.645 4.280 ;
+        RECT 2.485 4.120 2.645 4.280 ;
+        RECT 2.485 4.120 2.900 4.280 ;
         RECT 2.740 4.120 2.900 4.280 ;
-        RECT 4.270 3.280 4.430 3.440 ;
-        RECT 4.270 3.280 4.430 3.860 ;
-        RECT 4.270 3.280 4.685 3.440 ;
-        RECT 4.270 3.680 4.430 4.280 ;
-        RECT 4.270 3.700 4.430 3.860 ;
-        RECT 4.525 3.280 4.685 3.440 ;
-        RECT 4.525 3.280 4.940 3.440 ;
-        RECT 4.780 2.810 4.940 3.070 ;
-        RECT 4.780 2.860 4.940 3.020 ;
-        RECT 4.780 2.860 4.940 3.440 ;
-        RECT 4.780 3.280 4.940 3.440 ;
+        RECT 2.740 4.120 3.155 4.280 ;
+        RECT 2.995 4.120 3.155 4.280 ;
+        RECT 2.995 4.120 3.310 4.280 ;
+        RECT 3.150 4.120 3.310 4.280 ;
+        RECT 3.150 4.120 3.465 4.280 ;
+        RECT 3.305 4.120 3.465 4.280 ;
+        RECT 3.305 4.120 3.620 4.280 ;
+        RECT 3.460 4.120 3.620 4.280 ;
+        RECT 3.460 4.120 3.775 4.280 ;
+        RECT 3.615 4.120 3.775 4.280 ;
+        RECT 3.615 4.120 3.930 4.280 ;
+        RECT 3.695 4.095 4.465 4.305 ;
+        RECT 3.770 4.120 3.930 4.280 ;
+        RECT 3.770 4.120 4.085 4.280 ;
+        RECT 3.925 4.120 4.085 4.280 ;
+        RECT 3.925 4.120 4.340 4.280 ;
+        RECT 4.180 4.120 4.340 4.280 ;
+        RECT 4.180 4.120 4.595 4.280 ;
+        RECT 4.435 4.070 4.595 4.330 ;
+        RECT 4.435 4.120 4.595 4.280 ;
+        RECT 7.240 1.180 7.400 1.340 ;
+        RECT 7.240 1.180 7.400 1.440 ;
+        RECT 7.240 1.180 7.400 1.760 ;
+        RECT 7.240 1.180 7.655 1.340 ;
+        RECT 7.240 1.600 7.400 1.760 ;
+        RECT 7.240 1.600 7.655 1.760 ;
+        RECT 7.240 3.280 7.400 3.440 ;
+        RECT 7.240 3.280 7.400 3.860 ;
+        RECT 7.240 3.280 7.655 3.440 ;
+        RECT 7.240 3.680 7.400 4.280 ;
+        RECT 7.240 3.700 7.400 3.860 ;
+        RECT 7.495 0.710 7.655 0.970 ;
+        RECT 7.495 0.760 7.655 0.920 ;
+        RECT 7.495 0.760 7.655 1.340 ;
+        RECT 7.495 1.180 7.655 1.340 ;
+        RECT 7.495 1.600 7.655 1.760 ;
+        RECT 7.495 1.600 7.655 2.180 ;
+        RECT 7.495 2.020 7.655 2.180 ;
+        RECT 7.495 2.020 7.655 2.600 ;
+        RECT 7.495 2.440 7.655 2.600 ;
+        RECT 7.495 2.440 7.655 3.020 ;
+        RECT 7.495 2.860 7.655 3.020 ;
+        RECT 7.495 2.860 7.655 3.440 ;
+        RECT 7.495 3.280 7.655 3.440 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.925 3.650 4.085 3.910 ;
+        RECT 3.925 3.700 4.085 3.860 ;
+        RECT 3.925 3.700 4.340 3.860 ;
+        RECT 4.180 1.180 4.340 1.340 ;
+        RECT 4.180 1.180 4.340 1.440 ;
+        RECT 4.180 1.180 4.340 1.760 ;
+        RECT 4.180 1.600 4.340 1.760 ;
+        RECT 4.180 1.600 4.340 2.180 ;
+        RECT 4.180 2.020 4.340 2.180 ;
+        RECT 4.180 2.020 4.595 2.180 ;
+        RECT 4.180 3.700 4.340 3.860 ;
+        RECT 4.180 3.700 4.595 3.860 ;
+        RECT 4.435 2.020 4.595 2.180 ;
+        RECT 4.435 2.020 4.850 2.180 ;
+        RECT 4.435 3.700 4.595 3.860 ;
+        RECT 4.435 3.700 4.850 3.860 ;
+        RECT 4.690 2.020 4.850 2.180 ;
+        RECT 4.690 2.020 5.105 2.180 ;
+        RECT 4.690 3.700 4.850 3.860 ;
+        RECT 4.690 3.700 5.105 3.860 ;
+        RECT 4.945 1.970 5.105 2.230 ;
+        RECT 4.945 2.020 5.105 2.180 ;
+        RECT 4.945 2.020 5.360 2.180 ;
+        RECT 4.945 3.700 5.105 3.860 ;
+        RECT 4.945 3.700 5.360 3.860 ;
+        RECT 5.135 1.575 5.905 1.785 ;
+        RECT 5.200 1.180 5.360 1.340 ;
+        RECT 5.200 1.180 5.360 1.440 ;
+        RECT 5.200 1.180 5.360 1.760 ;
+        RECT 5.200 1.600 5.360 1.760 ;
+        RECT 5.200 1.600 5.615 1.760 ;
+        RECT 5.200 2.020 5.360 2.180 ;
+        RECT 5.200 2.020 5.615 2.180 ;
+        RECT 5.200 3.680 5.360 4.280 ;
+        RECT 5.200 3.700 5.360 3.860 ;
+        RECT 5.455 1.600 5.615 1.760 ;
+        RECT 5.455 1.600 5.870 1.760 ;
+        RECT 5.455 2.020 5.615 2.180 ;
+        RECT 5.455 2.020 5.870 2.180 ;
+        RECT 5.710 1.600 5.870 1.760 ;
+        RECT 5.710 1.600 5.870 2.180 ;
+        RECT 5.710 2.020 5.870 2.180 ;
+        RECT 5.710 2.020 6.125 2.180 ;
+        RECT 5.965 2.020 6.125 2.180 ;
+        RECT 5.965 2.020 6.380 2.180 ;
+        RECT 6.220 2.020 6.380 2.180 ;
+        RECT 6.220 2.020 6.635 2.180 ;
+        RECT 6.475 2.020 6.635 2.180 ;
+        RECT 6.475 2.020 6.890 2.180 ;
+        RECT 6.730 2.020 6.890 2.180 ;
+        RECT 6.730 2.020 7.145 2.180 ;
+        RECT 6.985 1.970 7.145 2.230 ;
+        RECT 6.985 2.020 7.145 2.180 ;
     END
   END Y_N
   PIN VPCB
@@ -162,16 +207,69 @@ MACRO drape_lpal_inv_vpcb
         RECT 0.280 2.020 0.440 2.600 ;
         RECT 0.280 2.440 0.440 2.600 ;
         RECT 0.280 2.440 0.440 3.020 ;
-        RECT 0.280 2.810 0.440 3.070 ;
         RECT 0.280 2.860 0.440 3.020 ;
-        RECT 0.280 2.860 0.440 3.440 ;
-        RECT 0.280 3.280 0.440 3.440 ;
-        RECT 0.280 3.280 0.440 3.860 ;
-        RECT 0.280 3.610 0.440 4.550 ;
-        RECT 0.280 3.700 0.440 3.860 ;
-        RECT 1.710 2.810 1.870 3.070 ;
+        RECT 0.280 2.860 0.695 3.020 ;
+        RECT 0.335 2.835 1.105 3.045 ;
+        RECT 0.535 2.860 0.695 3.020 ;
+        RECT 0.535 2.860 0.950 3.020 ;
+        RECT 0.790 2.860 0.950 3.020 ;
+        RECT 0.790 2.860 1.205 3.020 ;
+        RECT 1.045 2.860 1.205 3.020 ;
+        RECT 1.045 2.860 1.460 3.020 ;
+        RECT 1.300 2.860 1.460 3.020 ;
+        RECT 1.300 2.860 1.715 3.020 ;
+        RECT 1.555 2.860 1.715 3.020 ;
+        RECT 1.555 2.860 1.870 3.020 ;
         RECT 1.710 2.860 1.870 3.020 ;
-        RECT 1.775 2.835 2.545 3.045 ;
+        RECT 1.710 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.490 3.020 ;
+        RECT 2.330 2.860 2.490 3.020 ;
+        RECT 2.330 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 3.155 3.020 ;
+        RECT 2.995 2.860 3.155 3.020 ;
+        RECT 2.995 2.860 3.310 3.020 ;
+        RECT 3.150 2.860 3.310 3.020 ;
+        RECT 3.150 2.860 3.465 3.020 ;
+        RECT 3.305 2.860 3.465 3.020 ;
+        RECT 3.305 2.860 3.620 3.020 ;
+        RECT 3.460 2.860 3.620 3.020 ;
+        RECT 3.460 2.860 3.775 3.020 ;
+        RECT 3.615 2.860 3.775 3.020 ;
+        RECT 3.615 2.860 3.930 3.020 ;
+        RECT 3.770 2.860 3.930 3.020 ;
+        RECT 3.770 2.860 4.085 3.020 ;
+        RECT 3.925 2.860 4.085 3.020 ;
+        RECT 3.925 2.860 4.340 3.020 ;
+        RECT 4.180 2.860 4.340 3.020 ;
+        RECT 4.180 2.860 4.595 3.020 ;
+        RECT 4.435 2.860 4.595 3.020 ;
+        RECT 4.435 2.860 4.850 3.020 ;
+        RECT 4.690 2.860 4.850 3.020 ;
+        RECT 4.690 2.860 5.105 3.020 ;
+        RECT 4.945 2.860 5.105 3.020 ;
+        RECT 4.945 2.860 5.360 3.020 ;
+        RECT 5.200 2.860 5.360 3.020 ;
+        RECT 5.200 2.860 5.615 3.020 ;
+        RECT 5.455 2.860 5.615 3.020 ;
+        RECT 5.455 2.860 5.870 3.020 ;
+        RECT 5.710 2.860 5.870 3.020 ;
+        RECT 5.710 2.860 6.125 3.020 ;
+        RECT 5.965 2.860 6.125 3.020 ;
+        RECT 5.965 2.860 6.380 3.020 ;
+        RECT 6.220 2.860 6.380 3.020 ;
+        RECT 6.220 2.860 6.380 3.440 ;
+        RECT 6.220 3.280 6.380 3.440 ;
+        RECT 6.220 3.280 6.380 3.860 ;
+        RECT 6.220 3.610 6.380 4.550 ;
+        RECT 6.220 3.700 6.380 3.860 ;
     END
   END VPCB
   PIN VDD
@@ -180,7 +278,7 @@ MACRO drape_lpal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 5.760 5.260 ;
+        RECT 0.000 4.820 8.160 5.260 ;
     END
   END VDD
   PIN VSS
@@ -189,115 +287,182 @@ MACRO drape_lpal_inv_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 5.760 0.220 ;
+        RECT 0.000 -0.220 8.160 0.220 ;
+        RECT 2.740 -0.080 2.900 0.080 ;
+        RECT 2.740 -0.080 2.900 0.500 ;
+        RECT 2.740 -0.080 3.155 0.080 ;
+        RECT 2.740 0.340 2.900 0.500 ;
+        RECT 2.740 0.340 2.900 0.920 ;
+        RECT 2.740 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 2.900 1.340 ;
         RECT 2.740 1.180 2.900 1.340 ;
         RECT 2.740 1.180 2.900 1.440 ;
-        RECT 2.740 1.180 3.155 1.340 ;
-        RECT 2.995 1.180 3.155 1.340 ;
-        RECT 2.995 1.180 3.410 1.340 ;
-        RECT 3.250 1.180 3.410 1.340 ;
-        RECT 3.250 1.180 3.665 1.340 ;
-        RECT 3.505 -0.080 3.665 0.080 ;
-        RECT 3.505 -0.080 3.665 0.500 ;
-        RECT 3.505 0.340 3.665 0.500 ;
-        RECT 3.505 0.340 3.665 0.920 ;
-        RECT 3.505 0.760 3.665 0.920 ;
-        RECT 3.505 0.760 3.665 1.340 ;
-        RECT 3.505 1.180 3.665 1.340 ;
+        RECT 2.995 -0.080 3.155 0.080 ;
+        RECT 2.995 -0.080 3.310 0.080 ;
+        RECT 3.150 -0.080 3.310 0.080 ;
+        RECT 3.150 -0.080 3.465 0.080 ;
+        RECT 3.305 -0.080 3.465 0.080 ;
+        RECT 3.305 -0.080 3.620 0.080 ;
+        RECT 3.460 -0.080 3.620 0.080 ;
+        RECT 3.460 -0.080 3.775 0.080 ;
+        RECT 3.615 -0.080 3.775 0.080 ;
+        RECT 3.615 -0.080 3.930 0.080 ;
+        RECT 3.770 -0.080 3.930 0.080 ;
+        RECT 3.770 -0.080 4.085 0.080 ;
+        RECT 3.925 -0.080 4.085 0.080 ;
+        RECT 3.925 -0.080 4.340 0.080 ;
+        RECT 4.180 -0.080 4.340 0.080 ;
+        RECT 4.180 -0.080 4.595 0.080 ;
+        RECT 4.435 -0.080 4.595 0.080 ;
+        RECT 4.435 -0.080 4.850 0.080 ;
+        RECT 4.690 -0.080 4.850 0.080 ;
+        RECT 4.690 -0.080 5.105 0.080 ;
+        RECT 4.945 -0.080 5.105 0.080 ;
+        RECT 4.945 -0.080 5.360 0.080 ;
+        RECT 5.200 -0.080 5.360 0.080 ;
+        RECT 5.200 -0.080 5.615 0.080 ;
+        RECT 5.455 -0.080 5.615 0.080 ;
+        RECT 5.455 -0.080 5.870 0.080 ;
+        RECT 5.710 -0.080 5.870 0.080 ;
+        RECT 5.710 -0.080 5.870 0.500 ;
+        RECT 5.710 0.340 5.870 0.500 ;
+        RECT 5.710 0.340 5.870 0.920 ;
+        RECT 5.710 0.760 5.870 0.920 ;
+        RECT 5.710 0.760 5.870 1.340 ;
+        RECT 5.710 1.180 5.870 1.340 ;
+        RECT 5.710 1.180 6.125 1.340 ;
+        RECT 5.965 1.180 6.125 1.340 ;
+        RECT 5.965 1.180 6.380 1.340 ;
+        RECT 6.220 1.180 6.380 1.340 ;
+        RECT 6.220 1.180 6.380 1.440 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 0.790 0.760 0.950 0.920 ;
       RECT 0.790 0.760 0.950 1.360 ;
-      RECT 0.790 1.180 0.950 1.340 ;
-      RECT 0.790 1.180 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 3.020 ;
-      RECT 0.790 2.860 0.950 3.020 ;
-      RECT 0.790 2.860 0.950 3.440 ;
-      RECT 0.790 3.280 0.950 3.440 ;
-      RECT 0.790 3.280 0.950 3.860 ;
-      RECT 0.790 3.610 0.950 4.550 ;
-      RECT 0.790 3.700 0.950 3.860 ;
-      RECT 0.790 3.700 1.205 3.860 ;
-      RECT 1.045 3.700 1.205 3.860 ;
-      RECT 1.045 3.700 1.460 3.860 ;
-      RECT 1.300 3.700 1.460 3.860 ;
-      RECT 1.300 3.700 1.715 3.860 ;
-      RECT 1.555 3.700 1.715 3.860 ;
-      RECT 1.555 3.700 1.870 3.860 ;
-      RECT 1.710 3.700 1.870 3.860 ;
-      RECT 1.710 3.700 2.025 3.860 ;
-      RECT 1.865 3.700 2.025 3.860 ;
-      RECT 1.865 3.700 2.180 3.860 ;
-      RECT 2.020 3.700 2.180 3.860 ;
-      RECT 2.020 3.700 2.335 3.860 ;
-      RECT 2.175 3.700 2.335 3.860 ;
-      RECT 2.175 3.700 2.490 3.860 ;
-      RECT 2.330 3.700 2.490 3.860 ;
-      RECT 2.330 3.700 2.645 3.860 ;
-      RECT 2.485 3.700 2.645 3.860 ;
-      RECT 2.485 3.700 2.900 3.860 ;
-      RECT 2.740 3.700 2.900 3.860 ;
-      RECT 2.740 3.700 3.155 3.860 ;
-      RECT 2.995 3.700 3.155 3.860 ;
-      RECT 2.995 3.700 3.410 3.860 ;
-      RECT 3.250 2.440 3.410 2.600 ;
-      RECT 3.250 2.440 3.410 3.020 ;
-      RECT 3.250 2.440 3.665 2.600 ;
-      RECT 3.250 2.860 3.410 3.020 ;
-      RECT 3.250 2.860 3.410 3.440 ;
-      RECT 3.250 3.280 3.410 3.440 ;
-      RECT 3.250 3.280 3.410 3.860 ;
-      RECT 3.250 3.680 3.410 4.280 ;
-      RECT 3.250 3.700 3.410 3.860 ;
-      RECT 3.505 2.440 3.665 2.600 ;
-      RECT 3.505 2.440 3.920 2.600 ;
-      RECT 3.760 2.020 3.920 2.180 ;
-      RECT 3.760 2.020 3.920 2.600 ;
-      RECT 3.760 2.020 4.175 2.180 ;
-      RECT 3.760 2.440 3.920 2.600 ;
-      RECT 4.015 2.020 4.175 2.180 ;
-      RECT 4.015 2.020 4.430 2.180 ;
-      RECT 4.270 0.760 4.430 0.920 ;
-      RECT 4.270 0.760 4.430 1.340 ;
-      RECT 4.270 0.760 4.685 0.920 ;
-      RECT 4.270 1.180 4.430 1.340 ;
-      RECT 4.270 1.180 4.430 1.760 ;
-      RECT 4.270 1.600 4.430 1.760 ;
-      RECT 4.270 1.600 4.430 2.180 ;
-      RECT 4.270 2.020 4.430 2.180 ;
-      RECT 4.525 0.760 4.685 0.920 ;
-      RECT 4.525 0.760 4.940 0.920 ;
-      RECT 4.780 0.760 4.940 0.920 ;
-      RECT 4.780 0.760 5.195 0.920 ;
-      RECT 4.780 3.680 4.940 4.280 ;
-      RECT 4.780 3.700 4.940 3.860 ;
-      RECT 4.780 3.700 5.195 3.860 ;
-      RECT 5.035 0.760 5.195 0.920 ;
-      RECT 5.035 0.760 5.450 0.920 ;
-      RECT 5.035 3.700 5.195 3.860 ;
-      RECT 5.035 3.700 5.450 3.860 ;
-      RECT 5.290 0.760 5.450 0.920 ;
-      RECT 5.290 0.760 5.450 1.340 ;
-      RECT 5.290 0.760 5.450 1.360 ;
-      RECT 5.290 1.180 5.450 1.340 ;
-      RECT 5.290 1.180 5.450 1.760 ;
-      RECT 5.290 1.600 5.450 1.760 ;
-      RECT 5.290 1.600 5.450 2.180 ;
-      RECT 5.290 2.020 5.450 2.180 ;
-      RECT 5.290 2.020 5.450 2.600 ;
-      RECT 5.290 2.440 5.450 2.600 ;
-      RECT 5.290 2.440 5.450 3.020 ;
-      RECT 5.290 2.860 5.450 3.020 ;
-      RECT 5.290 2.860 5.450 3.440 ;
-      RECT 5.290 3.280 5.450 3.440 ;
-      RECT 5.290 3.280 5.450 3.860 ;
-      RECT 5.290 3.700 5.450 3.860 ;
+      RECT 0.790 0.760 1.205 0.920 ;
+      RECT 1.045 0.760 1.205 0.920 ;
+      RECT 1.045 0.760 1.460 0.920 ;
+      RECT 1.300 0.760 1.460 0.920 ;
+      RECT 1.300 0.760 1.715 0.920 ;
+      RECT 1.555 0.760 1.715 0.920 ;
+      RECT 1.555 0.760 1.870 0.920 ;
+      RECT 1.710 0.760 1.870 0.920 ;
+      RECT 1.710 0.760 1.870 1.340 ;
+      RECT 1.710 1.180 1.870 1.340 ;
+      RECT 1.710 1.180 2.025 1.340 ;
+      RECT 1.865 1.180 2.025 1.340 ;
+      RECT 1.865 1.180 2.180 1.340 ;
+      RECT 2.020 1.180 2.180 1.340 ;
+      RECT 2.020 1.180 2.335 1.340 ;
+      RECT 2.175 1.180 2.335 1.340 ;
+      RECT 2.175 1.180 2.490 1.340 ;
+      RECT 2.330 1.180 2.490 1.340 ;
+      RECT 2.330 1.180 2.490 1.760 ;
+      RECT 2.330 1.600 2.490 1.760 ;
+      RECT 2.330 1.600 2.645 1.760 ;
+      RECT 2.485 1.600 2.645 1.760 ;
+      RECT 2.485 1.600 2.645 2.180 ;
+      RECT 2.485 2.020 2.645 2.180 ;
+      RECT 2.485 2.020 2.900 2.180 ;
+      RECT 2.740 2.020 2.900 2.180 ;
+      RECT 2.740 2.020 3.155 2.180 ;
+      RECT 2.995 2.020 3.155 2.180 ;
+      RECT 2.995 2.020 3.310 2.180 ;
+      RECT 3.150 2.020 3.310 2.180 ;
+      RECT 3.150 2.020 3.465 2.180 ;
+      RECT 3.305 1.600 3.465 1.760 ;
+      RECT 3.305 1.600 3.465 2.180 ;
+      RECT 3.305 1.600 3.620 1.760 ;
+      RECT 3.305 2.020 3.465 2.180 ;
+      RECT 3.305 2.020 3.620 2.180 ;
+      RECT 3.460 1.600 3.620 1.760 ;
+      RECT 3.460 1.600 3.775 1.760 ;
+      RECT 3.460 2.020 3.620 2.180 ;
+      RECT 3.460 2.390 3.620 2.650 ;
+      RECT 3.460 2.440 3.620 2.600 ;
+      RECT 3.460 2.440 3.775 2.600 ;
+      RECT 3.460 3.230 3.620 3.490 ;
+      RECT 3.460 3.280 3.620 3.440 ;
+      RECT 3.460 3.280 3.775 3.440 ;
+      RECT 3.615 1.600 3.775 1.760 ;
+      RECT 3.615 1.600 3.930 1.760 ;
+      RECT 3.615 2.020 3.775 2.180 ;
+      RECT 3.615 2.020 3.775 2.600 ;
+      RECT 3.615 2.440 3.775 2.600 ;
+      RECT 3.615 2.440 3.930 2.600 ;
+      RECT 3.615 3.280 3.775 3.440 ;
+      RECT 3.615 3.280 3.930 3.440 ;
+      RECT 3.770 0.760 3.930 0.920 ;
+      RECT 3.770 0.760 3.930 1.340 ;
+      RECT 3.770 0.760 4.085 0.920 ;
+      RECT 3.770 1.180 3.930 1.340 ;
+      RECT 3.770 1.180 3.930 1.760 ;
+      RECT 3.770 1.600 3.930 1.760 ;
+      RECT 3.770 1.600 3.930 2.180 ;
+      RECT 3.770 2.020 3.930 2.180 ;
+      RECT 3.770 2.020 3.930 2.600 ;
+      RECT 3.770 2.440 3.930 2.600 ;
+      RECT 3.770 2.440 4.085 2.600 ;
+      RECT 3.770 3.280 3.930 3.440 ;
+      RECT 3.770 3.280 4.085 3.440 ;
+      RECT 3.925 0.760 4.085 0.920 ;
+      RECT 3.925 0.760 4.340 0.920 ;
+      RECT 3.925 2.440 4.085 2.600 ;
+      RECT 3.925 2.440 4.340 2.600 ;
+      RECT 3.925 3.280 4.085 3.440 ;
+      RECT 3.925 3.280 4.340 3.440 ;
+      RECT 4.180 0.760 4.340 0.920 ;
+      RECT 4.180 0.760 4.595 0.920 ;
+      RECT 4.180 2.440 4.340 2.600 ;
+      RECT 4.180 2.440 4.595 2.600 ;
+      RECT 4.180 3.280 4.340 3.440 ;
+      RECT 4.180 3.280 4.595 3.440 ;
+      RECT 4.435 0.760 4.595 0.920 ;
+      RECT 4.435 0.760 4.850 0.920 ;
+      RECT 4.435 2.440 4.595 2.600 ;
+      RECT 4.435 2.440 4.850 2.600 ;
+      RECT 4.435 3.280 4.595 3.440 ;
+      RECT 4.435 3.280 4.850 3.440 ;
+      RECT 4.690 0.760 4.850 0.920 ;
+      RECT 4.690 0.760 4.850 1.360 ;
+      RECT 4.690 2.440 4.850 2.600 ;
+      RECT 4.690 2.440 5.105 2.600 ;
+      RECT 4.690 3.280 4.850 3.440 ;
+      RECT 4.690 3.280 5.105 3.440 ;
+      RECT 4.945 2.440 5.105 2.600 ;
+      RECT 4.945 2.440 5.360 2.600 ;
+      RECT 4.945 3.280 5.105 3.440 ;
+      RECT 4.945 3.280 5.360 3.440 ;
+      RECT 5.200 2.440 5.360 2.600 ;
+      RECT 5.200 2.440 5.615 2.600 ;
+      RECT 5.200 3.280 5.360 3.440 ;
+      RECT 5.200 3.280 5.615 3.440 ;
+      RECT 5.455 2.440 5.615 2.600 ;
+      RECT 5.455 2.440 5.870 2.600 ;
+      RECT 5.455 3.280 5.615 3.440 ;
+      RECT 5.455 3.280 5.870 3.440 ;
+      RECT 5.710 2.440 5.870 2.600 ;
+      RECT 5.710 2.440 6.125 2.600 ;
+      RECT 5.710 3.280 5.870 3.440 ;
+      RECT 5.710 3.280 5.870 3.860 ;
+      RECT 5.710 3.680 5.870 4.280 ;
+      RECT 5.710 3.700 5.870 3.860 ;
+      RECT 5.965 2.440 6.125 2.600 ;
+      RECT 5.965 2.440 6.380 2.600 ;
+      RECT 6.220 2.440 6.380 2.600 ;
+      RECT 6.220 2.440 6.635 2.600 ;
+      RECT 6.475 2.440 6.635 2.600 ;
+      RECT 6.475 2.440 6.890 2.600 ;
+      RECT 6.730 2.440 6.890 2.600 ;
+      RECT 6.730 2.440 6.890 3.020 ;
+      RECT 6.730 2.860 6.890 3.020 ;
+      RECT 6.730 2.860 6.890 3.440 ;
+      RECT 6.730 3.280 6.890 3.440 ;
+      RECT 6.730 3.280 6.890 3.860 ;
+      RECT 6.730 3.680 6.890 4.280 ;
+      RECT 6.730 3.700 6.890 3.860 ;
   END
 END drape_lpal_inv_vpcb
 
