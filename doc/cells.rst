@@ -35,12 +35,16 @@ Every device has L = 0.13 um. The four-device stack is what keeps a gate's outpu
 
 The LPAL inverter is the same core behind a mode switch between PC and the core's clock node PCI. The switch is a transmission gate, a 1.0 um sg13_lv_pmos on MODE and a 1.0 um sg13_lv_nmos on MODE_N, so the cell has the port MODE_N beside the paper's MODE. The cell runs while MODE = 0 (MODE_N = 1) and holds its outputs while MODE = 1. The paper's single PMOS switch passes the clock only above its threshold, so after a standby the core's clock node stays near that threshold at the trough, the held rail is not cleared, and the first evaluation goes wrong.
 
+Each rail of the LPAL inverter also has a standby clamp, two series 0.3 um sg13_lv_nmos to VSS, the upper gated by the other rail and the lower by MODE (XKY1, XKY2 and XKN1, XKN2). While the cell runs the clamp is off. When MODE rises, the held high rail turns on the clamp of the held low rail, which clears it within 0.5 ns. Without it a gate can enter standby with 0.3 to 0.4 V left on its low rail, as described under `Standby at light load`_. The clamp takes the cell from 12 to 17 sites.
+
 A holding cell must have all its inputs low while MODE = 1. A discharge stack whose input rises during standby pulls the floating high rail to VSS within about a nanosecond, so the held bit is lost (the third case of the second review of the plan, on the Design review page). In the paper's energy-saving scheme the sections hold only while their inputs are low, so the scheme meets this rule.
 
 Circuit study
 -------------
 
 The power-clocked circuits were settled with a chain bench on their schematics (``bench/chain.py``). Eight cells sit in a chain with phases alternating from VPC. VPC and VPCB are 0 to VDD sinusoids at 20 MHz, 180 degrees apart. The chain's input is an ideal dual-rail source that decays with VPCB, and its data come from a fixed pseudo-random sequence (seed 1) that changes at every VPCB trough. Each rail of the input and of the last stage carries 0.1 pF, and each inner rail carries either 5 fF (a gate in a block) or 0.1 pF (the paper's main nodes). In the LPAL chain, gates 1 to 4 run on MODE = CLK and gates 5 to 8 on MODE = CLKB, a 5 MHz clock whose edges fall on VPCB peaks, as in the paper's section 3.2. A run lasts 12 clock periods of 200 ns. Every stage is judged at each of its clock peaks after the first period, while it runs, and a rail pair is right when its high rail is above VDD/2 and its low rail below. The bench reports wrong rails, each stage's highest low and lowest high, and the energy per cycle drawn from VPC, VPCB and VDD over the last 8 periods, with returned energy counted as negative. The mode lines are ideal sources in this bench, so their share is reported apart.
+
+In the LPAL chain every stage is also judged through each standby window, at every time point from the MODE edge that cuts it off to the edge that reconnects it. A stage cut off at its clock's peak must keep its held high above VDD/2 and its held low below, and a stage cut off at its trough must keep both rails below VDD/2. A held rail past VDD/2 loses the window and fails the run as a wrong rail does.
 
 Every chain runs in 12 cases, the corners tt 1.2 V 25 °C, ss 1.08 V 125 °C, ff 1.32 V -40 °C, ff 1.32 V 25 °C, ff 1.32 V 125 °C and ss 1.08 V -40 °C, each with both inner loads. ``make sizing`` runs the whole study and writes the tables of ``doc/sizing_table.rst`` (included below). ``make bench`` runs a reduced list in CI.
 
@@ -143,7 +147,58 @@ The ``sweep`` list ran at commit f82d3e5 on 2026-12-23. The chosen sizes are the
 
 VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of the 12 cases are a low of 0.30 V and a high of 1.31 V, in the LPAL chain at ff 125 °C with 5 fF. With 1 fF at that corner the low rises to 0.40 V against the 0.66 V threshold, and the chain draws most there (893 fJ per cycle, 776 fJ of it from VPC). The cases table gives the PAL and LPAL chains at 1 fF at every corner and at 2 and 3 fF at ff 125 °C, all without a wrong rail.
 
-On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF, the two cases in which the landed core failed, nor at ff 125 °C with 1 fF, where the three-device stack failed (300.1, 403.6 and 419.1 fJ per cycle, ``make bench-extracted`` on the compacted cells at commit a76e316). CI runs these three cases on every landing. The LPAL inverter is not yet run on its extracted netlists.
+On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF, the two cases in which the landed core failed, nor at ff 125 °C with 1 fF, where the three-device stack failed (300.1, 403.6 and 419.1 fJ per cycle, ``make bench-extracted`` on the compacted cells at commit a76e316). CI runs these three cases on every landing.
+
+Standby at light load
+~~~~~~~~~~~~~~~~~~~~~
+
+The LPAL chain runs on the extracted cells in the energy-saving scheme at ff 1.32 V 125 °C with 1 fF and 5 fF inner loads and at tt 25 °C with 5 fF, every stage judged at its peaks and through each standby window (``make bench-extracted``). The table gives the inverter before and after its standby clamp, with stage 4 as the last gate of the first section. The runs before the clamp were made on 2026-12-23 with the bench of commit 2b30e94 on the cells drawn at 51c2d83, and the runs after it with the same bench on the cells of commit 280b3a1.
+
+.. list-table:: Extracted LPAL chain, seed 1, 178 evaluations and 88 standby windows judged
+   :header-rows: 1
+   :widths: 22 13 22 22 21
+
+   * - case
+     - cell
+     - stage 4 held low, highest (V)
+     - energy per cycle (fJ), VPC, VPCB, VDD
+     - wrong rails, lost windows
+   * - ff 125 °C, 1 fF
+     - without clamp
+     - 0.632
+     - 851.7 (737.1, 113.8, 0.8)
+     - 0, 0
+   * - ff 125 °C, 1 fF
+     - with clamp
+     - 0.400 at the MODE edge, under 0.01 within 0.5 ns
+     - 163.5 (41.2, 121.3, 1.0)
+     - 0, 0
+   * - ff 125 °C, 5 fF
+     - without clamp
+     - 0.455
+     - 428.9 (316.3, 111.7, 0.8)
+     - 0, 0
+   * - ff 125 °C, 5 fF
+     - with clamp
+     - 0.309 at the MODE edge
+     - 166.7 (44.2, 121.5, 1.0)
+     - 0, 0
+   * - tt 25 °C, 5 fF
+     - without clamp
+     - 0.193
+     - 107.2 (18.9, 88.4, -0.1)
+     - 0, 0
+   * - tt 25 °C, 5 fF
+     - with clamp
+     - 0.129 at the MODE edge
+     - 114.2 (20.9, 93.2, 0.1)
+     - 0, 0
+
+The mode lines take another 2.4 fJ per cycle without the clamp and 3.5 fJ with it at ff 125 °C.
+
+Without the clamp, the chain at ff 125 °C with 1 fF drew eight times its typical energy, and nearly all of it came from VPC through gate 5, the first gate of the second section (695.6 of 851.7 fJ, from 0 V sources placed in each cell). When the input changes during the first section's window, each gate of that section starts to take the next value while it recovers, because its next input rises as its own clock falls. The following gate reads part of that value, and gate 4 is cut off at the VPCB peak with 0.3 to 0.4 V on its low rail. Gate 5's clock then couples that held rail up to about 0.6 V through the gates of its pass and discharge devices. At that level gate 5's pass device on the held low rail conducts, while the discharge stack on the same rail is fully on from the held high rail, so up to 14 uA flow from VPC through the mode switch, the pass device and the stack to VSS in each evaluation of gate 5. Such a window cost 0.73 to 0.90 pJ, against 50 to 70 fJ for a window that started with a clean low rail, so the figure depended on the data (490 to 852 fJ over seeds 1 to 4). VDD drew under 1 fJ per cycle, so leakage was not the cause. A held-out routed chain with wire parasitics raised the same held low to 0.677 V, past VDD/2, in 2 of 44 windows. Moving the MODE edges 3 ns either side of the VPCB peak changed the held low by under 10 mV, and moving them further would cut gate 4 off with its high rail below 77 % of VDD, so the fix is in the cell. With the clamp the held low is cleared within 0.5 ns of the MODE edge, gate 5 reads clean rails, and the chain draws 163.5 fJ per cycle at this corner. At tt the clamp costs 7 fJ per cycle (6.5 %), from the charge of its gates and drains.
+
+The clamped inverter was also run on its schematic in the sizing chain at every case of the sizing bench and at ff 125 °C with 2 and 3 fF, and on its extracted cells at tt 25 °C and at ss and ff at -40 °C and 125 °C with 5 fF and 0.1 pF, with no wrong rail and no lost window. The LPAL AND2 and XOR2 do not have the clamp yet, as the pending list notes.
 
 Two-input cells
 ~~~~~~~~~~~~~~~

@@ -358,3 +358,9 @@ These findings come from a held-out dense block routed by the block flow and fro
      - Every row gets the fewest evenly spread taps that keep the widest cell of the block within the latch-up distance of a tap in its own row, by the same far-side measure as the row check.
      - Python cases of the tap spread just past the reach (80 and 81 sites) and for a narrow and a wide cell, the row check of every block run, and the PDK's DRC deck in ``routed`` on both blocks.
      - built. The taps take 3 to 4 % of the dense block's core, and both blocks pass ``routed``
+   * - 32
+     - A held-out chain of eight extracted LPAL inverters in the energy-saving scheme with 1 fF inner loads, at ff 1.32 V 125 °C, kept every evaluation right, but gate 4's held low rail rose to 0.677 V, above VDD/2, for about 8 ns in 2 of 44 standby windows, and the chain drew 651 fJ per cycle against 87 fJ at tt. On the project's own extracted cells with ideal wires the held low reached 0.632 V and the chain drew 851.7 fJ. A gate whose input changed in its section's window entered standby with 0.3 to 0.4 V on its low rail, and the next section's first gate then conducted from VPC through its pass device and discharge stack to VSS.
+     - high
+     - A standby clamp on each rail of the LPAL inverter, two series NMOS to VSS gated by the other rail and by MODE, which clears the held low rail within 0.5 ns of the MODE edge. Moving the MODE edge within the VPCB peak's window changed the held low by under 10 mV. The cell grows from 12 to 17 sites.
+     - The chain bench, which now judges every held rail through each standby window, on the extracted cells at ff 125 °C with 1 and 5 fF and at tt with 5 fF in ``make bench-extracted``, with unit cases just past VDD/2 in both senses and worst values in both orders.
+     - built for the inverter. The extracted chain at ff 125 °C with 1 fF draws 163.5 fJ per cycle with no lost window. The AND2 and XOR2 get the clamp when drape draws them (``review:two_input_clamp`` on the pending list)
