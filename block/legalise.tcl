@@ -43,60 +43,26 @@ proc row_segments {block} {
   return $segments
 }
 
-# Choose a segment for each width by first fit, widest first, or {} when one does not fit
-# Widths are in database units; the result follows the order of the widths given.
-proc first_fit {widths segments} {
-  set order [lsort -integer -decreasing -indices $widths]
+# Choose a segment for each width, widest first, the cheapest with room, or {} when one does not fit
+# Widths are in database units, and the cost command takes the width's index and the segment's.
+proc fit {widths segments cost} {
   set room {}
   foreach segment $segments {
     lappend room [expr {[lindex $segment 2] - [lindex $segment 1]}]
   }
   set chosen [lrepeat [llength $widths] {}]
-  foreach cell $order {
-    set width [lindex $widths $cell]
-    set found {}
-    for {set index 0} {$index < [llength $room]} {incr index} {
-      if {[lindex $room $index] >= $width} {
-        set found $index
-        break
-      }
-    }
-    if {$found eq {}} {
-      return {}
-    }
-    lset room $found [expr {[lindex $room $found] - $width}]
-    lset chosen $cell $found
-  }
-  return $chosen
-}
-
-# Choose the segment nearest each cell, widest cells first, or {} when one does not fit
-# Each cell is {width x y} in database units, x and y of its centre.
-proc nearest_fit {cells segments row_ys row_height} {
-  set widths {}
-  foreach cell $cells {
-    lappend widths [lindex $cell 0]
-  }
-  set room {}
-  foreach segment $segments {
-    lappend room [expr {[lindex $segment 2] - [lindex $segment 1]}]
-  }
-  set chosen [lrepeat [llength $cells] {}]
   foreach index [lsort -integer -decreasing -indices $widths] {
-    lassign [lindex $cells $index] width x y
+    set width [lindex $widths $index]
     set best {}
     set best_cost {}
     for {set segment 0} {$segment < [llength $segments]} {incr segment} {
       if {[lindex $room $segment] < $width} {
         continue
       }
-      lassign [lindex $segments $segment] row low high
-      set centre_y [expr {[lindex $row_ys $row] + $row_height / 2}]
-      set dx [expr {$x < $low + $width / 2 ? $low + $width / 2 - $x : ($x > $high - $width / 2 ? $x - $high + $width / 2 : 0)}]
-      set cost [expr {$dx + abs($y - $centre_y)}]
-      if {$best_cost eq {} || $cost < $best_cost} {
+      set value [{*}$cost $index $segment]
+      if {$best_cost eq {} || $value < $best_cost} {
         set best $segment
-        set best_cost $cost
+        set best_cost $value
       }
     }
     if {$best eq {}} {
@@ -106,6 +72,27 @@ proc nearest_fit {cells segments row_ys row_height} {
     lset chosen $index $best
   }
   return $chosen
+}
+
+# Choose the first segment with room for each width
+proc first_fit {widths segments} {
+  return [fit $widths $segments {apply {{index segment} {return $segment}}}]
+}
+
+# Choose the segment nearest each cell, given as {width x y} of its centre
+proc nearest_fit {cells segments row_ys row_height} {
+  set widths {}
+  foreach cell $cells {
+    lappend widths [lindex $cell 0]
+  }
+  set distance {{cells segments row_ys row_height index segment} {
+    lassign [lindex $cells $index] width x y
+    lassign [lindex $segments $segment] row low high
+    set centre_y [expr {[lindex $row_ys $row] + $row_height / 2}]
+    set dx [expr {$x < $low + $width / 2 ? $low + $width / 2 - $x : ($x > $high - $width / 2 ? $x - $high + $width / 2 : 0)}]
+    return [expr {$dx + abs($y - $centre_y)}]
+  }}
+  return [fit $widths $segments [list apply $distance $cells $segments $row_ys $row_height]]
 }
 
 # Pack cells into one segment in the order of their wanted x

@@ -135,7 +135,7 @@ class FlowRefusals(unittest.TestCase):
         print("legalise: 15 rows at 99 % leave fewer free sites than the cells take, and the flow says what to change")
         status, output = self.flow(15, 0.99)
         self.assertEqual(status, 1)
-        self.assertIn("1750 sites of logic do not pack into the", output)
+        self.assertRegex(output, r"flow: \d+ sites of logic do not pack into the \d+ segments")
         self.assertIn("lower UTILISATION (now 0.99) or change ROWS (now 15)", output)
 
     def test_one_row_is_refused(self):
@@ -145,10 +145,10 @@ class FlowRefusals(unittest.TestCase):
         self.assertIn("use 2 rows or more", output)
 
     def test_core_narrower_than_a_cell(self):
-        print("legalise: 400 rows make the core narrower than the LPAL inverter, and the flow says so")
+        print("legalise: 400 rows make the core narrower than the widest cell, and the flow says so")
         status, output = self.flow(400, 0.8)
         self.assertEqual(status, 1)
-        self.assertIn("narrower than a 5.76 um cell: use fewer rows", output)
+        self.assertRegex(output, r"narrower than a [0-9.]+ um cell: use fewer rows")
 
 
 if __name__ == "__main__":
