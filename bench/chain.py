@@ -55,14 +55,14 @@ class Chain:
         generator = random.Random(seed)
         self.bits = [generator.randint(0, 1) for _ in range(pulses)]
 
-    # Phase and peak times of a stage; stage 0 is the input
+    # Give a stage's phase and peak times, stage 0 being the input
     def phase(self, stage):
         return "vpcb" if stage % 2 == 0 else "vpc"
 
     def peak(self, stage, index):
         return index * DATA_PERIOD + (DATA_PERIOD / 2 if self.phase(stage) == "vpc" else 0.0)
 
-    # Mode line of a stage in the energy-saving scheme
+    # Pick a stage's mode line in the energy-saving scheme
     def mode(self, stage):
         return "clk" if stage <= self.stages // 2 else "clkb"
 
@@ -73,7 +73,7 @@ class Chain:
         clock_high = (at % CLOCK_PERIOD) >= CLOCK_PERIOD / 2
         return not clock_high if self.mode(stage) == "clk" else clock_high
 
-    # Logic value and activity at each peak; a value is None until defined
+    # Work out each stage's value and activity at its peaks, None until defined
     def expected(self):
         count = int(round(self.stop / DATA_PERIOD)) + 1
         values = {0: {self.peak(0, index): (bit, True) for index, bit in enumerate(self.bits)}}
@@ -98,8 +98,8 @@ class Chain:
             return None
         return stage_values[max(times)][0]
 
-    # Standby windows of every stage and the rails held low and high in each. A stage that is cut off
-    # at its clock's trough holds both rails low.
+    # List each stage's standby windows with the rails held low and high
+    # A stage cut off at its clock's trough holds both rails low.
     def windows(self):
         if self.kind == "pal":
             return []
@@ -125,7 +125,7 @@ class Chain:
                                   [true_rail if bit else false_rail]))
         return found
 
-    # Nets of a stage
+    # Name a stage's rails
     @staticmethod
     def rails(stage):
         return (f"s{stage}_y", f"s{stage}_yn")
@@ -164,33 +164,33 @@ class Chain:
         lines += [f".include {os.path.abspath(path)}" for path in self.netlists]
         lines += [f".temp {self.temp}", ""]
 
-        # Supply and power clocks, 180 degrees apart
+        # Drive the supply and the power clocks, 180 degrees apart
         lines += [f"Vvdd vdd 0 {vdd}",
                   f"Vvpc vpc 0 SIN({vdd / 2} {vdd / 2} {CLOCK_HZ} 0 0 -90)",
                   f"Vvpcb vpcb 0 SIN({vdd / 2} {vdd / 2} {CLOCK_HZ} 0 0 90)"]
 
-        # Mode lines, edges at VPCB peaks
+        # Drive the mode lines, edges at VPCB peaks
         half = CLOCK_PERIOD / 2
         lines += [f"Vmode1 mode1 0 PULSE(0 {vdd} {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})",
                   f"Vmode2 mode2 0 PULSE({vdd} 0 {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})",
                   f"Vmode1_n mode1_n 0 PULSE({vdd} 0 {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})",
                   f"Vmode2_n mode2_n 0 PULSE(0 {vdd} {half} {MODE_EDGE} {MODE_EDGE} {half - MODE_EDGE} {CLOCK_PERIOD})"]
 
-        # Input bits, changing at VPCB troughs
+        # Drive the input bits, changing at VPCB troughs
         points = [f"0 {self.bits[0]}"]
         for index in range(1, len(self.bits)):
             edge = index * DATA_PERIOD - DATA_PERIOD / 2
             points.append(f"{edge:.6e} {self.bits[index - 1]} {edge + 1e-12:.6e} {self.bits[index]}")
         lines += ["Vbit bit 0 PWL(" + " ".join(points) + ")"]
 
-        # Ideal dual-rail input that decays with VPCB
+        # Make the ideal dual-rail input that decays with VPCB
         true_in, false_in = self.rails(0)
         lines += [f"Bin_y {true_in} 0 V=v(vpcb)*v(bit)",
                   f"Bin_yn {false_in} 0 V=v(vpcb)*(1-v(bit))",
                   f"Cin_y {true_in} 0 {self.end_load}",
                   f"Cin_yn {false_in} 0 {self.end_load}", ""]
 
-        # Stages and loads
+        # Place the stages and loads
         for stage in range(1, self.stages + 1):
             lines.append(self.cell_line(stage))
             load = self.end_load if stage == self.stages else self.inner_load
@@ -253,7 +253,7 @@ class Chain:
             held.append(window)
         lost, held_levels = judge_held(held)
 
-        # Energy over the last periods, returned energy counted as negative
+        # Sum the energy over the last periods, returned energy negative
         stop = self.stop
         begin = stop - self.energy_periods * CLOCK_PERIOD
         drawn = {}
@@ -282,7 +282,7 @@ class Chain:
         }
 
 
-# Control block that writes every probe into one table
+# Write every probe into one table
 def control(osdi, table, probes):
     return [".control",
             f"pre_osdi {osdi}/psp103.osdi",
@@ -340,7 +340,7 @@ def farm(worker, jobs, workers, describe, json_path=None):
     return results
 
 
-# Ports of a subcircuit, continuation lines included
+# Read a subcircuit's ports, continuation lines included
 def subckt_ports(path, name):
     try:
         with open(path) as handle:

@@ -122,7 +122,7 @@ def judge_held(windows):
     return lost, levels
 
 
-# Energy delivered by a source between two times, as -integral of v*i
+# Integrate the energy that a source delivers between two times, as -v*i
 def energy(time, volts, amps, start, stop):
     if not start < stop:
         raise BenchError(f"energy window {start:.4g} to {stop:.4g} s is empty")

@@ -27,7 +27,7 @@ def load(path):
     return results
 
 
-# Least typical energy among points that pass every case and can be drawn
+# Choose the least typical energy among points that pass every case and can be drawn
 def choose(candidates):
     best = None
     for point, wrong, energy in candidates:
@@ -42,7 +42,7 @@ def case_name(corner, temp, load):
     return f"{corner} {temp} C {load.replace('f', ' fF')}"
 
 
-# Wrong rails out of those judged, lost standby windows, energy per cycle
+# Format wrong rails out of those judged, lost standby windows and energy per cycle
 def entry(result):
     text = f"{result['wrong_rails']}/{result['judged']}"
     if result["held_lost"]:
@@ -56,7 +56,7 @@ def main():
     cases, sweep, explored = load(sys.argv[1]), load(sys.argv[2]), load(sys.argv[3])
     out = [".. Written by bench/sizing_table.py from `make sizing`; do not edit.", ""]
 
-    # Wrong rails and energy of every chain at every case
+    # Tabulate every chain at every case
     chains = list(dict.fromkeys(result["chain"] for result in cases))
     header = ["case"] + chains
     rows = []
@@ -79,7 +79,7 @@ def main():
             "from VPC, VPCB and VDD. Where a held rail crossed VDD/2 in a standby window, the count of such "
             "windows follows in parentheses.", "", table(header, rows), ""]
 
-    # Cores tried on the way, at the cases that told them apart
+    # Tabulate the cores tried on the way, at the cases that told them apart
     cores = list(dict.fromkeys(result["chain"] for result in explored))
     screen = list(dict.fromkeys((r["corner"], r["temp"], r["load"]) for r in explored))
     rows = []
@@ -95,7 +95,7 @@ def main():
             "The PAL chain with each core of ``bench/cores/explored.spice``, entries as above.", "",
             table(["core"] + [case_name(*case) for case in screen], rows), ""]
 
-    # Sweep points: worst case and typical energy
+    # Tabulate the sweep points with their errors and typical energy
     out += ["Sweep", "-----", "",
             "Widths are in um. A point passes when its chain has no wrong rail and no lost standby window in any "
             "of the 13 cases, the 12 of the cases table at 5 fF and 0.1 pF and ff 125 C at 1 fF. Errors count "

@@ -114,7 +114,7 @@ To judge the blocks, run:
 Results
 -------
 
-The block figures come from ``make block`` at commit 9185444 on 2026-12-23, with the views that drape had drawn at 51c2d83, and the ``routed`` verdicts from ``signoff run signoff/drape.toml --only routed`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock.
+The block figures come from ``make block`` at commit 91c0352 on 2026-12-23, with the views that drape had drawn at 280b3a1 (the LPAL inverter with its standby clamp, 17 sites), and the ``routed`` verdicts from ``signoff run signoff/drape.toml --only routed`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock, with a sizing run on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -124,34 +124,34 @@ The block figures come from ``make block`` at commit 9185444 on 2026-12-23, with
      - ``allcells``
      - ``dense``
    * - die
-     - 50.40 x 40.32 um
-     - 84.00 x 97.44 um
+     - 53.76 x 40.32 um
+     - 94.08 x 97.44 um
    * - core
-     - 36.96 x 20.16 um, 4 rows
-     - 70.56 x 75.60 um, 15 rows
+     - 40.32 x 20.16 um, 4 rows
+     - 80.64 x 75.60 um, 15 rows
    * - cells
-     - 18 logic, 4 taps, 81 fillers
-     - 200 logic, 45 taps, 205 fillers
+     - 18 logic, 8 taps, 78 fillers
+     - 200 logic, 45 taps, 230 fillers
    * - utilisation
-     - 50.0 % (logic 47.4 %, taps 2.6 %)
-     - 83.4 % (logic 79.4 %, taps 4.1 %)
+     - 54.2 % (logic 49.4 %, taps 4.8 %)
+     - 82.9 % (logic 79.4 %, taps 3.6 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 429.58 um
-     - 5600.56 um
+     - 493.42 um
+     - 5568.15 um
    * - signal vias
      - 135
-     - 1708
+     - 1736
    * - detailed-route violations
      - 0
      - 0
    * - flow time
-     - 1.3 s
-     - 10.9 s
+     - 3.0 s
+     - 7.5 s
    * - ``routed``
-     - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched (164 devices)
-     - passes: every cell of its configuration, KLayout DRC with no violation, LVS matched (2,000 devices)
+     - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
+     - passes: every cell of its configuration, KLayout DRC with no violation, LVS matched
 
-With ``tapcell`` and ``detailed_placement``, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias.
+One orientation move was needed in ``allcells`` (``inv6`` from row 1 to row 2). With ``tapcell``, ``detailed_placement`` and the 12-site LPAL inverter, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias. With the flow's own taps and placement and the 12-site inverter, at 9185444, it had 4 taps, 429.58 um and 135 vias, and ``dense`` had 45 taps in a 70.56 um core, 5600.56 um and 1708 vias.
 
 Dense block
 -----------
