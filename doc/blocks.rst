@@ -162,7 +162,7 @@ Dense block
 
    python3 tests/cases/dense/make_dense.py --out tests/cases/dense/dense.v
 
-The same netlist was placed and routed at 80 % in every row count from 2 to 20 and in 30, 40, 60 and 100 rows (``ROWS`` and ``UTILISATION`` set on the ``block/flow.tcl`` of commit 9185444, on 2026-12-23). Every run routed with no violation, at 78 to 83 % with the taps from 2 to 40 rows. In 60 and 100 rows the core's width is rounded up to the 3.36 um grid, so the logic took 69 % and 63 %. In one row the flow stopped on a script error in the orientation moves, and it now refuses one row before floorplanning, because no cell can then sit in both orientations. It refused 400 rows, because the core was narrower than the LPAL inverter. In 15 rows it routed at 92.6 % logic utilisation (``UTILISATION`` 0.96) and refused 0.99, where 1,750 sites of logic meet 1,725 free sites. Before the flow spread its own taps, ``tapcell`` left segments of 18 sites at most in one to three rows, which the same cells did not fit. Before it placed by segments, ``detailed_placement`` stopped with DPL-0036 in 16 rows, leaving out two or three wide cells that changed from run to run. Two runs of the 15-row block on the same inputs now write the same DEF.
+The same netlist was placed and routed at 80 % in every row count from 1 to 20 and in 30, 40, 60, 100 and 400 rows (``ROWS`` and ``UTILISATION`` set on the ``block/flow.tcl`` of commit 91c0352, with the views of 280b3a1, on 2026-12-23). From 2 to 60 rows every run routed with no violation, at 80 to 84 % with the taps. The flow refused one row, because no cell can then sit in both orientations, 100 rows, because the taps left segments of 13 sites against the 17-site LPAL inverter, and 400 rows, because the core was narrower than that cell. In 15 rows it routed at 86.6 % logic utilisation (``UTILISATION`` 0.9) and refused 0.93, where 2,000 sites of logic do not pack into the 60 segments between 45 taps although 2,115 sites are free. Before the flow spread its own taps, ``tapcell`` left segments of 18 sites at most in one to three rows, which the same cells did not fit. Before it placed by segments, ``detailed_placement`` stopped with DPL-0036 in 16 rows, leaving out two or three wide cells that changed from run to run. Two runs of the 15-row block on the same inputs write the same DEF.
 
 No pin was hard to reach for the router (no DRT-0073 message), and detailed routing ended with no violation.
 

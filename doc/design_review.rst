@@ -351,7 +351,7 @@ These findings come from a held-out dense block routed by the block flow and fro
      - high
      - The flow packs the cells' widths into the segments between the taps before placement and stops with the count of sites and segments and what to change where they do not fit. After global placement, at a density target just above the cells' share of the free area, it legalises the cells itself, each to the nearest segment with room, widest first, and ``detailed_placement`` only checks that placement.
      - The ``dense`` test block (``tests/cases/dense/``, seed 21, 80 % in 15 rows), which CI routes and judges with ``signoff run signoff/dense.toml --only routed``, Python cases of the packing procedures just past each limit and in both orders, and flow cases that refuse 15 rows at 99 %, one row and 400 rows with their messages.
-     - built. The dense block routes with no violation from 2 to 100 rows at 80 %, two runs write the same DEF, and ``routed`` passes on it
+     - built. The dense block routes with no violation from 2 to 60 rows at 80 %, two runs write the same DEF, and ``routed`` passes on it
    * - 31
      - In one to three rows the dense block at 80 % did not pack, because ``tapcell`` doubles its taps in the first and last rows and left segments of 18 sites at most. It staggers its taps between rows as well, which the flow's own check, a tie in each cell's own row, does not use, and the taps took 6 to 8 % of the core.
      - medium
