@@ -284,7 +284,7 @@ Standby hold
 
 The hold bench (``bench/hold.sp``, run on the schematics by ``bench/hold.py``) lets two LPAL inverters evaluate once, one to each value, holds them from their clock peak with every input low, and reads them with running LPAL inverters on VPCB at 150 ns, after 125 ns of standby. Each inverter drives 5 fF. It prints ``errors`` (0 to 2) and the held high rail.
 
-.. list-table:: Standby hold (``make bench`` at commit 394ca33 on 2026-12-23)
+.. list-table:: Standby hold (``python3 bench/hold.py`` on the schematic of commit dd7a41a, 2026-12-23)
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -295,29 +295,29 @@ The hold bench (``bench/hold.sp``, run on the schematics by ``bench/hold.py``) l
    * - tt, 1.2 V
      - -40 °C
      - 0
-     - 1.316
+     - 1.293
    * - tt, 1.2 V
      - 125 °C
      - 0
-     - 1.244
+     - 1.230
    * - ss, 1.08 V
      - -40 °C
      - 0
-     - 1.177
+     - 1.157
    * - ss, 1.08 V
      - 125 °C
      - 0
-     - 1.163
+     - 1.149
    * - ff, 1.32 V
      - -40 °C
      - 0
-     - 1.450
+     - 1.428
    * - ff, 1.32 V
      - 125 °C
      - 0
-     - 1.277
+     - 1.230
 
-Note that the held high rail can stand above VDD, by up to 0.13 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stays at 1.324 V at ff -40 °C. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. Now that the LPAL inverter is a drawn library cell, ``signoff`` runs this deck as the ``hold`` bench at -40 °C and 125 °C, as the ``hold_errors`` row of the specification asks, and the row passes.
+Before the clamp the held high rail read 1.244 V at tt 125 °C and 1.277 V at ff 125 °C (commit 394ca33). The clamp adds an off device and a gate to the held high rail, and the rail is 14 to 47 mV lower with it. Note that the held high rail can stand above VDD, by up to 0.11 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stayed at 1.324 V at ff -40 °C before the clamp. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. Now that the LPAL inverter is a drawn library cell, ``signoff`` runs this deck as the ``hold`` bench at -40 °C and 125 °C, as the ``hold_errors`` row of the specification asks, and the row passes.
 
 Cells of the first release
 --------------------------
@@ -396,7 +396,7 @@ Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make benchmark`` at commit 28e24ad on 2026-12-23.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make benchmark`` at commit 280b3a1 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -427,17 +427,17 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - ``route`` FEASIBLE, width proven least for its placement (bound 10 sites)
    * - ``drape_lpal_inv_vpc``
-     - 12
-     - 5.76
-     - 29.03
+     - 17
+     - 8.16
+     - 41.13
      - 0
-     - ``route`` FEASIBLE, width proven least for its placement (bound 12 sites)
+     - ``route`` FEASIBLE, one site over the bound of 16 for its placement
    * - ``drape_lpal_inv_vpcb``
-     - 12
-     - 5.76
-     - 29.03
+     - 17
+     - 8.16
+     - 41.13
      - 0
-     - ``route`` FEASIBLE, width proven least for its placement (bound 12 sites)
+     - ``route`` FEASIBLE, one site over the bound of 16 for its placement
    * - ``drape_tap``
      - 2
      - 0.96
@@ -457,6 +457,6 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which both phases reach. The LPAL inverter adds the mode switch beside a pass device in the NMOS row and a third PMOS finger, and the count of its NMOS row gives 5.13 um, 11 sites, against 12 drawn, which is the ``route`` stage's bound for the placement drawn. Its placements put the PMOS pair over some of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which both phases reach. The LPAL inverter adds the mode switch and the four clamp devices in the NMOS row and a third PMOS finger. Before the clamp, the count of its NMOS row gave 5.13 um, 11 sites, against 12 drawn, which was the ``route`` stage's bound for the placement drawn. With the clamp it is drawn in 17 sites against a bound of 16 for its placement, in 17.3 units for each phase. Its placements put the PMOS pair over some of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
 
 The LPAL inverter with the paper's PMOS mode switch (``tests/cases/netlist/lpal_inv_pmos_head.spice``) is drawn as a Catch2 case in ``ctest``, 12 sites wide with no Metal2, though it is not a library cell.

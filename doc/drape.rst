@@ -406,6 +406,8 @@ The table below comes from ``make benchmark`` at commit 28e24ad on 2026-12-23, o
 
 Every stage of the chosen attempt ended OPTIMAL or FEASIBLE, after a ``route.negotiate`` that ROUTED. The eight cells take 43.2 units and 59.3 s in all, against 93.2 units and 392.4 s before. Before the change ``drape_pal_inv_vpc`` took 11 sites, one over its bound, and every other cell had the width it has now. Every PAL and LPAL cell now meets the ``route`` stage's bound, which covers only the placement drawn. ``drape_inv_1`` probes eleven placements, because none of its routings reaches the least device extent until the ``route`` stage narrows the first one to 3 sites, and its cost rose from 1.9 to 4.1 units. Most of the units of every cell are now the ``route`` stage's 8 units and its overrun. Of the wall time before the change, most went to building the candidate grid and its relations once per placement (about 3 s for a PAL inverter), because the union check rastered every pair of touching candidates at 5 nm. It now works on the shapes' own edges and takes 0.06 s per placement, so the grid is built again for every placement instead of being kept between them.
 
+With its standby clamp (commit 280b3a1, four more NMOS, 18 devices), the LPAL inverter draws in 17 sites against a bound of 16 for the placement drawn, in 17.3 units for each phase, its second of 24 placements, with 73.5 s and 67.0 s of wall time while a sizing run held every core (``make benchmark`` on 2026-12-23). The other cells are unchanged, and the eight cells take 59.2 units in all.
+
 The two-input cells are drawn as probes, outside the library and outside CI, from ``cells/drape_lpal_and2.spice`` and ``cells/drape_lpal_xor2.spice`` in both phases:
 
 .. list-table::
