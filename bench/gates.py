@@ -36,7 +36,7 @@ CASES = [(corner, temp, load)
 # A stack that mixes A and B then acts as one device on B and flips in mid-recovery. The
 # block flow refuses such wiring, and the case stays here so that the reason for the rule
 # stays visible. Its wrong rails never fail the run.
-MISSES = [("and2", ("ff", 125, "2f")), ("xor2", ("ff", 125, "2f"))]
+MISSES = [("xor2", ("ff", 125, "2f"))]
 MISSES_ROW = "bench:gates_static_input"
 
 # Input pairs as a de Bruijn sequence, which holds every transition of (A, B) once in 16 evaluations

@@ -223,7 +223,7 @@ Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair 
 
 The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The bench runs the 12 cases of the chain bench and ff 125 °C with 1 and 3 fF. The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
 
-.. list-table:: Gate bench (``make bench`` at commit 394ca33 on 2026-12-23), wrong rails out of those judged, then energy per cycle in fJ
+.. list-table:: Gate bench (``python3 bench/gates.py`` at commit dd7a41a on 2026-12-23, with the clamped LPAL inverters), wrong rails out of those judged, then energy per cycle in fJ
    :header-rows: 1
    :widths: 40 30 30
 
@@ -231,53 +231,53 @@ The gate bench (``bench/gates.py``) places each cell between LPAL inverters on a
      - AND2
      - XOR2
    * - tt, 1.2 V, 25 °C, 5 fF
-     - 0/222, 180
-     - 0/222, 197
-   * - tt, 1.2 V, 25 °C, 0.1 pF
-     - 0/222, 762
-     - 0/222, 796
-   * - ss, 1.08 V, 125 °C, 5 fF
      - 0/222, 184
-     - 0/222, 196
+     - 0/222, 201
+   * - tt, 1.2 V, 25 °C, 0.1 pF
+     - 0/222, 769
+     - 0/222, 803
+   * - ss, 1.08 V, 125 °C, 5 fF
+     - 0/222, 187
+     - 0/222, 199
    * - ss, 1.08 V, 125 °C, 0.1 pF
-     - 0/222, 799
-     - 0/222, 825
+     - 0/222, 806
+     - 0/222, 832
    * - ff, 1.32 V, -40 °C, 5 fF
-     - 0/222, 179
-     - 0/222, 204
+     - 0/222, 183
+     - 0/222, 208
    * - ff, 1.32 V, -40 °C, 0.1 pF
-     - 0/222, 704
-     - 0/222, 752
+     - 0/222, 711
+     - 0/222, 759
    * - ff, 1.32 V, 25 °C, 5 fF
-     - 0/222, 181
-     - 0/222, 211
+     - 0/222, 186
+     - 0/222, 215
    * - ff, 1.32 V, 25 °C, 0.1 pF
-     - 0/222, 683
-     - 0/222, 737
+     - 0/222, 689
+     - 0/222, 743
    * - ff, 1.32 V, 125 °C, 5 fF
-     - 0/222, 209
-     - 0/222, 248
+     - 0/222, 214
+     - 0/222, 253
    * - ff, 1.32 V, 125 °C, 0.1 pF
-     - 0/222, 687
-     - 0/222, 760
+     - 0/222, 692
+     - 0/222, 765
    * - ss, 1.08 V, -40 °C, 5 fF
-     - 0/222, 233
-     - 0/222, 242
+     - 0/222, 238
+     - 0/222, 247
    * - ss, 1.08 V, -40 °C, 0.1 pF
-     - 0/222, 996
-     - 0/222, 1016
+     - 0/222, 1004
+     - 0/222, 1024
    * - ff, 1.32 V, 125 °C, 1 fF
-     - 0/222, 207
-     - 0/222, 244
+     - 0/222, 210
+     - 0/222, 248
    * - ff, 1.32 V, 125 °C, 3 fF
-     - 0/222, 206
-     - 0/222, 245
+     - 0/222, 211
+     - 0/222, 249
 
-No rail is wrong in any case. The worst levels are a low of 0.37 V (AND2, ff 125 °C, 1 fF) and 0.31 V (XOR2, ff 125 °C, 1 fF), and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it).
+No rail is wrong in any case. The worst levels are a low of 0.38 V (AND2 bench, ff 125 °C, 1 fF) and 0.35 V (XOR2 bench, ff 125 °C, 1 fF), both on the inverter after the gate, and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it). With the inverters of before their clamp (commit 394ca33) it was 1 to 7 fJ lower in every case, for example 180 and 197 fJ at tt with 5 fF.
 
 Every data input of a power-clocked cell (A, A_N, B and B_N) must be driven by a block pin or by an output of a power-clocked cell of the phase before, so a VPC cell reads VPCB cells and a VPCB cell reads VPC cells. You cannot drive a data input from a tie cell, a static CMOS output, a constant or a cell of its own phase. A constant is made as the preceding phase's clock on the true rail and VSS on the false rail. The block flow checks every netlist against this rule after linking and stops on each offence, naming the pin and its driver (``block/inputs.tcl``).
 
-The reason is the discharge network of the two-input cells. A stack that mixes the inputs (three devices on A under one on B) acts as one device on B while A stays high, so the mid-recovery flip of the single-device core comes back. The gate bench therefore also runs each cell with A held at VDD and A_N at VSS, at ff 1.32 V 125 °C with 2 fF, as a listed miss that does not fail the run. The AND2 then gets 21 and the XOR2 65 of 178 evaluations wrong, against none with A pulsed (``python3 bench/gates.py`` on 2026-12-23, the schematics of commit 5b3b90e). The case has the row ``bench:gates_static_input`` on the pending list.
+The reason is the discharge network of the two-input cells. A stack that mixes the inputs (three devices on A under one on B) acts as one device on B while A stays high, so the mid-recovery flip of the single-device core comes back. The gate bench therefore also runs the XOR2 with A held at VDD and A_N at VSS, at ff 1.32 V 125 °C with 2 fF, as a listed miss that does not fail the run. It gets 43 of 178 evaluations wrong, against none with A pulsed (``python3 bench/gates.py`` at commit dd7a41a on 2026-12-23). The case has the row ``bench:gates_static_input`` on the pending list. The AND2 got 21 of 178 wrong in the same case with the inverters of before their clamp (commit 5b3b90e), all in the two inverters after it, and none with the clamped inverters, so it is no longer a listed miss. The XOR2 got 65 of 178 then.
 
 Standby hold
 ~~~~~~~~~~~~

@@ -268,7 +268,7 @@ The plan was then brought in line with the landed circuits (four-device discharg
      - high
      - A library rule instead of longer stacks, because a static level on a power-clocked input is a wiring fault in adiabatic logic, where every gate's inputs come from the gate level before it. A power-clocked data input is driven only by a power-clocked output of the phase before or by a block pin, never by a tie cell or a static net. A constant is made as the preceding phase's clock on the true rail and VSS on the false rail. The block flow checks the rule on every netlist. Four devices on every input of each path would also serve, but would take the XOR2 from 20 to about 40 devices.
      - The block flow's netlist check (``block/inputs.tcl``), whose cases in ``tests/unit/test_inputs.py`` pass a gate read from the phase before and a block pin and refuse one read from its own phase, a ``drape_inv_1`` output, a tie cell, a constant and an open input, naming the pin, and the static-input case kept in the gate bench as a listed miss.
-     - built. The flow refuses every planted case of the test, ``allcells`` and ``dense`` pass it, and the gate bench with A held high gets 21 of 178 wrong in the AND2 and 65 of 178 in the XOR2 at ff 125 °C with 2 fF, against none with A pulsed, in a chain with an inverter between the gate and the end load. The case has the row ``bench:gates_static_input`` on the pending list
+     - built. The flow refuses every planted case of the test, ``allcells`` and ``dense`` pass it, and the gate bench with A held high got 21 of 178 wrong in the AND2 and 65 of 178 in the XOR2 at ff 125 °C with 2 fF, against none with A pulsed. With the clamped LPAL inverters around them, the AND2 gets none and the XOR2 43 of 178, so only the XOR2 stays a listed miss. The case has the row ``bench:gates_static_input`` on the pending list
    * - 23
      - Each sequential gate captures at its own PC peak, 25 to 75 ns before the CLK edge that ends its section, and at that edge its inputs are at 0 V on both rails. With a Liberty file made for the case, whose setup and hold are taken against CLK, two ``latn`` cells (VPC into VPCB) with a PC-to-output delay of 40 ns, longer than the 25 ns quarter period, get a setup slack of +9 ns from OpenSTA. The same file with its checks taken against PC reports -16 ns.
      - high

@@ -76,14 +76,15 @@ class StaticInput(unittest.TestCase):
             self.assertGreaterEqual(min(counts.values()), 2)
 
     def test_misses_run_apart(self):
-        print("static input: the listed misses are the two gates at ff 125 C 2 fF, run only when asked")
-        self.assertEqual(gates.MISSES, [("and2", ("ff", 125, "2f")), ("xor2", ("ff", 125, "2f"))])
-        jobs = gates.job_list(["and2"], [("ff", 125, "1f")], "with", {}, "run")
+        print("static input: the listed miss is the XOR2 at ff 125 C 2 fF, run only when asked")
+        self.assertEqual(gates.MISSES, [("xor2", ("ff", 125, "2f"))])
+        jobs = gates.job_list(["xor2"], [("ff", 125, "1f")], "with", {}, "run")
         self.assertEqual([(job[0], job[1], job[5]) for job in jobs],
-                         [("and2", ("ff", 125, "1f"), False), ("and2", ("ff", 125, "2f"), True)])
+                         [("xor2", ("ff", 125, "1f"), False), ("xor2", ("ff", 125, "2f"), True)])
         self.assertEqual(len({job[4] for job in jobs}), 2)
         self.assertEqual([job[5] for job in gates.job_list(["and2", "xor2"], gates.CASES, "only", {}, "run")],
-                         [True, True])
+                         [True])
+        self.assertFalse(any(job[5] for job in gates.job_list(["and2"], gates.CASES, "with", {}, "run")))
         self.assertFalse(any(job[5] for job in gates.job_list(["xor2"], gates.CASES, "without", {}, "run")))
 
 
