@@ -99,7 +99,7 @@ A core with the other phase's clock in series with each discharge device needs a
 Mode switch
 ~~~~~~~~~~~
 
-The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``) gets 94 of 178 evaluations wrong at ss -40 °C with 5 fF or 0.1 pF and is right at the other corners. With the transmission gate it has no error in any case, and it draws less at tt (103.8 fJ against 114.0 fJ with 5 fF, 548.3 fJ against 661.1 fJ with 0.1 pF). At 1 fF the PMOS switch also gets 48 of 178 wrong at ss -40 °C. The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss.
+The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``, without the standby clamp) gets 94 of 178 evaluations wrong at ss -40 °C with 5 fF or 0.1 pF and loses 55 of 88 standby windows there. Its evaluations are right at the other corners, but it loses 3 to 6 windows at every fast case, where a held low rail crosses VDD/2. The library's cell, with the transmission gate and the clamp, has no error and no lost window in any case, and it draws less at tt (108.5 fJ against 114.0 fJ with 5 fF, 554.8 fJ against 661.1 fJ with 0.1 pF). At 1 fF the PMOS switch also gets 48 of 178 wrong at ss -40 °C. The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss. These figures come from the ``cases`` list at commit dd7a41a on 2026-12-23, and the transmission gate was chosen at commit f82d3e5, before the clamp, when the two chains drew 103.8 fJ and 114.0 fJ.
 
 Sizing
 ~~~~~~
@@ -110,7 +110,7 @@ The widths of the four-device circuit were swept over a fixed list, pass devices
 
 The ``sweep`` list ran at commit f82d3e5 on 2026-12-23. The chosen sizes are the ones in ``cells/`` and in the device table at the top of this page.
 
-.. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit f82d3e5)
+.. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit dd7a41a on 2026-12-23)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -134,18 +134,18 @@ The ``sweep`` list ran at commit f82d3e5 on 2026-12-23. The chosen sizes are the
      - low 0.006, high 1.199
    * - LPAL
      - 5 fF
-     - 17.2
-     - 86.7
-     - 103.8
-     - low 0.077, high 1.198
+     - 18.4
+     - 90.1
+     - 108.5
+     - low 0.106, high 1.198
    * - LPAL
      - 0.1 pF
-     - 263.9
-     - 284.4
-     - 548.3
-     - low 0.007, high 1.198
+     - 267.0
+     - 287.8
+     - 554.8
+     - low 0.012, high 1.198
 
-VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 1.6 fJ per cycle from their ideal sources. Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst levels of the 12 cases are a low of 0.30 V and a high of 1.31 V, in the LPAL chain at ff 125 °C with 5 fF. With 1 fF at that corner the low rises to 0.40 V against the 0.66 V threshold, and the chain draws most there (893 fJ per cycle, 776 fJ of it from VPC). The cases table gives the PAL and LPAL chains at 1 fF at every corner and at 2 and 3 fF at ff 125 °C, all without a wrong rail.
+VDD draws under 0.1 fJ per cycle in every case at tt. The LPAL chain's mode lines take another 2.6 fJ per cycle from their ideal sources (1.6 fJ before the clamp). Its last stage drives 0.1 pF on VPCB, which is why VPCB carries most of the energy with 5 fF inner loads. The worst low of the 12 cases is 0.31 V, in the LPAL chain at ff 125 °C with 5 fF, and the worst high 1.08 V, at ss 125 °C with 0.1 pF. With 1 fF at ff 125 °C the low rises to 0.40 V against the 0.66 V threshold, and the LPAL chain draws 170.1 fJ per cycle there, against 893 fJ before the clamp (see `Standby at light load`_). The cases table gives the PAL and LPAL chains at 1 fF at every corner and at 2 and 3 fF at ff 125 °C, all without a wrong rail or a lost window.
 
 On the netlists that ``signoff extract`` writes for both phases, the PAL chain has no wrong rail in 356 evaluations at ff 25 °C and ff 125 °C with 5 fF, the two cases in which the landed core failed, nor at ff 125 °C with 1 fF, where the three-device stack failed (300.1, 403.6 and 419.1 fJ per cycle, ``make bench-extracted`` on the compacted cells at commit a76e316). CI runs these three cases on every landing.
 
