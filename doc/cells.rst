@@ -104,11 +104,11 @@ The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_he
 Sizing
 ~~~~~~
 
-The widths of the four-device circuit were swept over a fixed list, pass devices and pair 0.3, 0.5 and 0.8 um, discharge 0.3 and 0.5 um and, for the LPAL cell, a mode switch of 0.5 and 1.0 um. A point is chosen when its chain has no wrong rail in any of 13 cases, the 12 above and ff 125 °C with 1 fF, and among those the least energy per cycle at tt, summed over both loads, wins. The lightest load decides most of the sweep. Every point with a 0.3 um pair fails there, as do most points with a 0.5 um discharge stack, whose stronger pull brings the mid-recovery flip back. The winner in both chains is pass devices and pair at 0.8 um, discharge 0.3 um and a 1.0 um mode switch, which are the widest pass devices and pair swept. Wider devices were not swept, because each output's pair and pass devices load the previous gate, and a PMOS finger is limited to about 1.0 um on this template, so a wider pair would need a second finger. drape draws no contacted device under 0.30 um, because a diffusion contact needs ``Cnt_a`` plus twice ``Cnt_c`` of Activ, so no narrower discharge device was swept.
+The widths of the four-device circuit were swept over a fixed list, pass devices and pair 0.3, 0.5 and 0.8 um, discharge 0.3 and 0.5 um and, for the LPAL cell, a mode switch of 0.5 and 1.0 um. A point is chosen when its chain has no wrong rail and no lost standby window in any of 13 cases, the 12 above and ff 125 °C with 1 fF, and among those the least energy per cycle at tt, summed over both loads, wins. The lightest load decides most of the sweep. In the PAL chain every point with a 0.3 um pair fails there, as do most points with a 0.5 um discharge stack, whose stronger pull brings the mid-recovery flip back. In the LPAL chain with its standby clamp every point with a 0.3 um stack passes, and 10 of the 18 points with a 0.5 um stack fail. The winner in both chains is pass devices and pair at 0.8 um, discharge 0.3 um and a 1.0 um mode switch, which are the widest pass devices and pair swept. Wider devices were not swept, because each output's pair and pass devices load the previous gate, and a PMOS finger is limited to about 1.0 um on this template, so a wider pair would need a second finger. drape draws no contacted device under 0.30 um, because a diffusion contact needs ``Cnt_a`` plus twice ``Cnt_c`` of Activ, so no narrower discharge device was swept.
 
 .. include:: sizing_table.rst
 
-The ``sweep`` list ran at commit f82d3e5 on 2026-12-23. The chosen sizes are the ones in ``cells/`` and in the device table at the top of this page.
+The three lists ran with ``make sizing`` at commit dd7a41a on 2026-12-23, the LPAL inverter with its standby clamp, whose four devices the sweep keeps at 0.3 um. The PAL figures equal those of the run at f82d3e5, before the clamp, and the chosen LPAL point is the same as then. The chosen sizes are the ones in ``cells/`` and in the device table at the top of this page.
 
 .. list-table:: Chosen chains at tt, 1.2 V, 25 °C (``cases`` list at commit dd7a41a on 2026-12-23)
    :header-rows: 1
