@@ -303,13 +303,13 @@ proc row_of {inst} {
 }
 # Legalising after a move can push another instance of a master into a row of the same
 # orientation as its siblings, so the moves repeat, a fixed number of rounds at most.
-# Find the leftmost x from the given one at which a cell of this width meets no fixed cell in the row
+# Find the leftmost x from the given one at which a cell of this width meets no fixed cell or tap in the row
 proc free_x {row x width} {
   set moved 1
   while {$moved} {
     set moved 0
     foreach other [$::block getInsts] {
-      if {[$other getPlacementStatus] ne "FIRM" || [row_of $other] != $row} {
+      if {[$other getPlacementStatus] ni {FIRM LOCKED} || [row_of $other] != $row} {
         continue
       }
       set left [lindex [$other getLocation] 0]
