@@ -101,7 +101,7 @@ block: $(BLOCK_LAYOUTS)
 # Static pattern rules make a missing cell view an error rather than a reason to
 # keep an old result. A cell's LEF is written with its GDS, so the GDS stands for both.
 .SECONDEXPANSION:
-$(BLOCK_ODB): build/block/%/final.odb: $$(BLOCK_NETLIST_$$*) block/flow.tcl block/inputs.tcl $(BLOCK_GDS) \
+$(BLOCK_ODB): build/block/%/final.odb: $$(BLOCK_NETLIST_$$*) $(wildcard block/*.tcl) $(BLOCK_GDS) \
   $(filter-out build/lef/%,$(BLOCK_LEFS))
 	@mkdir -p $(@D)
 	rm -f $(@D)/final.* $(@D)/failed.odb $(@D)/report.txt
@@ -172,16 +172,15 @@ $(EXTRACTED_PAL) &: build/gds/drape_pal_inv_vpc.gds build/gds/drape_pal_inv_vpcb
 $(EXTRACTED_LPAL) &: build/gds/drape_lpal_inv_vpc.gds build/gds/drape_lpal_inv_vpcb.gds build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice
 	signoff extract signoff/drape.toml drape_lpal_inv_vpc drape_lpal_inv_vpcb
 
+# Run one chain on its extracted cells: kind, netlists, corner:temperature:load
+extracted_chain = python3 bench/chain.py --chain $(1) $(foreach netlist,$(2),--netlist $(netlist)) \
+  --cell-vpc drape_$(1)_inv_vpc --cell-vpcb drape_$(1)_inv_vpcb --corner $(word 1,$(subst :, ,$(3))) \
+  --temp $(word 2,$(subst :, ,$(3))) --load $(word 3,$(subst :, ,$(3))) --run build/bench/extracted/$(1)_$(subst :,_,$(3)) \
+  --json build/bench/extracted/$(1)_$(subst :,_,$(3)).json --require-pass
+
 bench-extracted: $(EXTRACTED_PAL) $(EXTRACTED_LPAL)
-	$(foreach case,ff:25:5f ff:125:5f ff:125:1f,python3 bench/chain.py --chain pal \
-	  $(foreach netlist,$(EXTRACTED_PAL),--netlist $(netlist)) --cell-vpc drape_pal_inv_vpc --cell-vpcb drape_pal_inv_vpcb \
-	  --corner $(word 1,$(subst :, ,$(case))) --temp $(word 2,$(subst :, ,$(case))) --load $(word 3,$(subst :, ,$(case))) \
-	  --run build/bench/extracted/pal_$(subst :,_,$(case)) --require-pass &&) true
-	$(foreach case,ff:125:1f ff:125:5f tt:25:5f,python3 bench/chain.py --chain lpal \
-	  $(foreach netlist,$(EXTRACTED_LPAL),--netlist $(netlist)) --cell-vpc drape_lpal_inv_vpc --cell-vpcb drape_lpal_inv_vpcb \
-	  --corner $(word 1,$(subst :, ,$(case))) --temp $(word 2,$(subst :, ,$(case))) --load $(word 3,$(subst :, ,$(case))) \
-	  --run build/bench/extracted/lpal_$(subst :,_,$(case)) --json build/bench/extracted/lpal_$(subst :,_,$(case)).json \
-	  --require-pass &&) true
+	$(foreach case,ff:25:5f ff:125:5f ff:125:1f,$(call extracted_chain,pal,$(EXTRACTED_PAL),$(case)) &&) true
+	$(foreach case,ff:125:1f ff:125:5f tt:25:5f,$(call extracted_chain,lpal,$(EXTRACTED_LPAL),$(case)) &&) true
 
 signoff: cells
 	signoff run signoff/drape.toml

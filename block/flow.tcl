@@ -417,7 +417,6 @@ proc check_orientations {with_fill} {
 check_orientations 0
 
 # Check every row for a tie within the latch-up distance
-
 set latchup_dbu [expr {round($latchup * $dbu)}]
 foreach row [$block getRows] {
   set taps {}
