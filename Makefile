@@ -19,7 +19,7 @@ PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync p
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
 
-.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted sizing signoff signoff-dense faultcell clean
+.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing signoff signoff-dense faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -148,7 +148,7 @@ review:
 	bash bench/review/check.sh
 
 # Run the circuit benches, reduced for CI (make sizing runs the whole sweep)
-bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted
+bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted bench-gates-extracted
 	python3 bench/sizing.py --list ci
 	python3 bench/hold.py
 	python3 bench/gates.py --jobs $$(nproc)
@@ -165,12 +165,20 @@ sizing:
 # and the LPAL chain in the energy-saving scheme at the light loads of the hot fast corner
 EXTRACTED_PAL := build/extracted/drape_pal_inv_vpc.spice build/extracted/drape_pal_inv_vpcb.spice
 EXTRACTED_LPAL := build/extracted/drape_lpal_inv_vpc.spice build/extracted/drape_lpal_inv_vpcb.spice
+EXTRACTED_AND2 := build/extracted/drape_lpal_and2_vpc.spice build/extracted/drape_lpal_and2_vpcb.spice
+EXTRACTED_XOR2 := build/extracted/drape_lpal_xor2_vpc.spice build/extracted/drape_lpal_xor2_vpcb.spice
 
 $(EXTRACTED_PAL) &: build/gds/drape_pal_inv_vpc.gds build/gds/drape_pal_inv_vpcb.gds build/cells/drape_pal_inv_vpc.spice build/cells/drape_pal_inv_vpcb.spice
 	signoff extract signoff/drape.toml drape_pal_inv_vpc drape_pal_inv_vpcb
 
 $(EXTRACTED_LPAL) &: build/gds/drape_lpal_inv_vpc.gds build/gds/drape_lpal_inv_vpcb.gds build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice
 	signoff extract signoff/drape.toml drape_lpal_inv_vpc drape_lpal_inv_vpcb
+
+$(EXTRACTED_AND2) &: build/gds/drape_lpal_and2_vpc.gds build/gds/drape_lpal_and2_vpcb.gds build/cells/drape_lpal_and2_vpc.spice build/cells/drape_lpal_and2_vpcb.spice
+	signoff extract signoff/drape.toml drape_lpal_and2_vpc drape_lpal_and2_vpcb
+
+$(EXTRACTED_XOR2) &: build/gds/drape_lpal_xor2_vpc.gds build/gds/drape_lpal_xor2_vpcb.gds build/cells/drape_lpal_xor2_vpc.spice build/cells/drape_lpal_xor2_vpcb.spice
+	signoff extract signoff/drape.toml drape_lpal_xor2_vpc drape_lpal_xor2_vpcb
 
 # Run one chain on its extracted cells: kind, netlists, corner:temperature:load
 extracted_chain = python3 bench/chain.py --chain $(1) $(foreach netlist,$(2),--netlist $(netlist)) \
@@ -181,6 +189,11 @@ extracted_chain = python3 bench/chain.py --chain $(1) $(foreach netlist,$(2),--n
 bench-extracted: $(EXTRACTED_PAL) $(EXTRACTED_LPAL)
 	$(foreach case,ff:25:5f ff:125:5f ff:125:1f,$(call extracted_chain,pal,$(EXTRACTED_PAL),$(case)) &&) true
 	$(foreach case,ff:125:1f ff:125:5f tt:25:5f,$(call extracted_chain,lpal,$(EXTRACTED_LPAL),$(case)) &&) true
+
+# Run the gate bench on the extracted AND2 and XOR2 between extracted LPAL inverters
+bench-gates-extracted: $(EXTRACTED_LPAL) $(EXTRACTED_AND2) $(EXTRACTED_XOR2)
+	@mkdir -p build/bench
+	python3 bench/gates.py --extracted build/extracted --jobs $$(nproc) --json build/bench/gates_extracted.json
 
 signoff: cells
 	signoff run signoff/drape.toml

@@ -28,9 +28,19 @@ GATES = {
     "xor2": ("cells/drape_lpal_xor2.spice", "drape_lpal_xor2", lambda a, b: a ^ b),
 }
 
+# Cell kinds, phases and power-clock ports
+KINDS = ("inv", "gate")
+PHASES = ("vpc", "vpcb")
+CLOCK_PORTS = ("PC", "VPC", "VPCB")
+SOURCES = {"schematic": "the schematics", "extracted": "the extracted netlists"}
+
 CASES = [(corner, temp, load)
          for corner, temp in (("tt", 25), ("ss", 125), ("ff", -40), ("ff", 25), ("ff", 125), ("ss", -40))
          for load in ("5f", "100f")] + [("ff", 125, "1f"), ("ff", 125, "3f")]
+
+EXTRACTED_CASES = [(corner, temp, load)
+                   for corner, temp in (("tt", 25), ("ss", -40), ("ss", 125), ("ff", 125))
+                   for load in ("1f", "5f", "100f")]
 
 # Listed misses, run with the gate's A held high (A at VDD, A_N at VSS) instead of pulsed.
 # A stack that mixes A and B then acts as one device on B and flips in mid-recovery. The
@@ -62,15 +72,29 @@ CONSTANTS = {"high": 1}
 
 
 class GateBench:
-    def __init__(self, gate, corner, temp, load, netlist=None, inverter=None, static_a=False):
+    def __init__(self, gate, corner, temp, load, netlist=None, inverter=None, static_a=False, cells=None):
         if gate not in GATES:
             raise BenchError(f"unknown gate {gate}")
         if corner not in CORNERS:
             raise BenchError(f"unknown corner {corner}")
         self.gate = gate
-        default_netlist, self.cell, self.logic = GATES[gate]
-        self.netlist = os.path.abspath(netlist or os.path.join(ROOT, default_netlist))
-        self.inverter_netlist = os.path.abspath(inverter or os.path.join(ROOT, INVERTER[0]))
+        schematic, cell, self.logic = GATES[gate]
+
+        # Give every kind and phase its netlist and subcircuit, the schematic serving both phases by default
+        defaults = {"inv": (inverter or os.path.join(ROOT, INVERTER[0]), INVERTER[1]),
+                    "gate": (netlist or os.path.join(ROOT, schematic), cell)}
+        chosen = {(kind, phase): defaults[kind] for kind in KINDS for phase in PHASES}
+        for key, entry in (cells or {}).items():
+            if key not in chosen:
+                raise BenchError(f"no cell is placed as {key}, only as one of {sorted(chosen)}")
+            chosen[key] = entry
+        self.cells = {key: (os.path.abspath(path), name) for key, (path, name) in chosen.items()}
+        self.includes = list(dict.fromkeys(path for path, _ in self.cells.values()))
+        for path in self.includes:
+            if not os.path.isfile(path):
+                raise BenchError(f"netlist {path} does not exist")
+        self.ports = {key: clocked_ports(path, name, key[1]) for key, (path, name) in self.cells.items()}
+
         self.corner = corner
         self.temp = temp
         self.load = load
@@ -83,8 +107,6 @@ class GateBench:
         symbols = [ORDER[index % len(ORDER)] for index in range(self.pulses)]
         bits = {"s0a": [symbol >> 1 for symbol in symbols], "s0b": [symbol & 1 for symbol in symbols]}
         self.bits = {node: row for node, row in bits.items() if node in self.nodes}
-        self.ports = {INVERTER[1]: subckt_ports(self.inverter_netlist, INVERTER[1]),
-                      self.cell: subckt_ports(self.netlist, self.cell)}
 
         # Check that the data hold every transition of the gate's moving inputs at least twice
         moving = [source for source in self.nodes[GATE_NODE][2] if source not in CONSTANTS]
@@ -136,16 +158,16 @@ class GateBench:
 
     def cell_line(self, node):
         phase, cell, inputs = self.nodes[node]
-        name = INVERTER[1] if cell == "inv" else self.cell
-        nets = {"MODE": "mode", "MODE_N": "mode_n", "PC": phase, "VDD": "vdd", "VSS": "0",
-                "Y": f"{node}_y", "Y_N": f"{node}_yn"}
+        name = self.cells[(cell, phase)][1]
+        nets = {"MODE": "mode", "MODE_N": "mode_n", "PC": phase, "VPC": "vpc", "VPCB": "vpcb",
+                "VDD": "vdd", "VSS": "0", "Y": f"{node}_y", "Y_N": f"{node}_yn"}
         for port, source in zip(("A", "B"), inputs):
             if source == "high":
                 nets[port], nets[f"{port}_N"] = "static_high", "0"
             else:
                 nets[port], nets[f"{port}_N"] = f"{source}_y", f"{source}_yn"
         try:
-            connected = [nets[port.upper()] for port in self.ports[name]]
+            connected = [nets[port.upper()] for port in self.ports[(cell, phase)]]
         except KeyError as error:
             raise BenchError(f"cell {name} has a port the bench cannot drive: {error}") from error
         return f"X{node} {' '.join(connected)} {name}"
@@ -156,10 +178,12 @@ class GateBench:
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
         held = ", A held high" if self.static_a else ""
         lines = [f"lpal {self.gate} between inverters{held}, {self.corner} {vdd} V {self.temp} C, load {self.load}",
-                 f".lib {os.path.join(kit, 'models', 'cornerMOSlv.lib')} {self.section}",
-                 f".include {self.inverter_netlist}",
-                 f".include {self.netlist}",
-                 f".temp {self.temp}", ""]
+                 f".lib {os.path.join(kit, 'models', 'cornerMOSlv.lib')} {self.section}"]
+
+        # Include every netlist once
+        # The gate's VPC variant is included although only VPCB is placed, so that a broken file fails the run.
+        lines += [f".include {path}" for path in self.includes]
+        lines += [f".temp {self.temp}", ""]
 
         # Drive supply, clocks and mode lines, every cell running
         lines += [f"Vvdd vdd 0 {vdd}",
@@ -235,6 +259,8 @@ class GateBench:
             "errors": errors,
             "judged": len(samples),
             "levels": levels,
+            "highest_low": max(level["highest_low"] for level in levels.values()),
+            "lowest_high": min(level["lowest_high"] for level in levels.values()),
             "energy_per_cycle_fj": drawn,
             "energy_per_cycle_total_fj": sum(drawn.values()),
             "wrong": [(sample["stage"], round(sample["at"] * 1e9, 3)) for sample in samples
@@ -242,31 +268,56 @@ class GateBench:
         }
 
 
+# Read a cell's ports and check that its power-clock port suits the phase it is placed at
+def clocked_ports(path, name, phase):
+    ports = subckt_ports(path, name)
+    clocks = [port.upper() for port in ports if port.upper() in CLOCK_PORTS]
+    if len(clocks) != 1:
+        raise BenchError(f"cell {name} in {path} has {len(clocks)} power-clock ports, not one of PC, VPC and VPCB")
+    named = next((variant for variant in PHASES if name.lower().endswith(f"_{variant}")), None)
+    if named and named != phase:
+        raise BenchError(f"cell {name} is the {named} variant and cannot be placed at {phase}")
+    if clocks[0] != "PC" and clocks[0] != phase.upper():
+        raise BenchError(f"cell {name} has power-clock port {clocks[0]} and cannot be placed at {phase}")
+    return ports
+
+
+# Name the extracted netlist and subcircuit of every kind and phase
+def extracted_cells(gate, folder):
+    if gate not in GATES:
+        raise BenchError(f"unknown gate {gate}")
+    names = {"inv": INVERTER[1], "gate": GATES[gate][1]}
+    return {(kind, phase): (os.path.join(folder, f"{names[kind]}_{phase}.spice"), f"{names[kind]}_{phase}")
+            for kind in KINDS for phase in PHASES}
+
+
 # Run one gate at one case in its own folder
 def run_one(job):
-    gate, (corner, temp, load), netlist, inverter, folder, static_a = job
+    gate, (corner, temp, load), netlist, inverter, folder, static_a, extracted = job
     started = monotonic()
     try:
-        result = GateBench(gate, corner, temp, load, netlist, inverter, static_a).run(folder)
+        cells = extracted_cells(gate, extracted) if extracted else None
+        result = GateBench(gate, corner, temp, load, netlist, inverter, static_a, cells).run(folder)
     except BenchError as error:
         result = {"failed": str(error)}
     result.update(gate=gate, corner=corner, temp=temp, load=load, folder=folder, static_a=static_a,
-                  role="miss" if static_a else "cell", seconds=monotonic() - started)
+                  role="miss" if static_a else "cell", source="extracted" if extracted else "schematic",
+                  seconds=monotonic() - started)
     return result
 
 
 def describe(result):
     held = ", A held high" if result["static_a"] else ""
-    return f"{result['gate']} at {result['corner']} {result['temp']} C {result['load']}{held}"
+    return f"{result['source']} {result['gate']} at {result['corner']} {result['temp']} C {result['load']}{held}"
 
 
-def case_of(text):
+def case_of(text, cases=CASES):
     try:
         corner, temp, load = text.split(",")
         case = (corner, int(temp), load)
     except ValueError as error:
         raise argparse.ArgumentTypeError(f"'{text}' is not CORNER,TEMP,LOAD") from error
-    if case not in CASES:
+    if case not in cases:
         raise argparse.ArgumentTypeError(f"'{text}' is not one of the bench cases")
     return case
 
@@ -279,18 +330,19 @@ def netlist_of(text):
 
 
 # List the runs, each in its own folder
-def job_list(gates, cases, misses, netlists, run):
+def job_list(gates, cases, misses, netlists, run, extracted=None):
+    prefix = "extracted_" if extracted else ""
     jobs = []
     if misses != "only":
         for gate in gates:
             for case in cases:
-                folder = os.path.join(run, f"{gate}_{case[0]}_{case[1]}_{case[2]}")
-                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, False))
+                folder = os.path.join(run, f"{prefix}{gate}_{case[0]}_{case[1]}_{case[2]}")
+                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, False, extracted))
     if misses != "without":
         for gate, case in MISSES:
             if gate in gates:
-                folder = os.path.join(run, f"{gate}_{case[0]}_{case[1]}_{case[2]}_static_a")
-                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, True))
+                folder = os.path.join(run, f"{prefix}{gate}_{case[0]}_{case[1]}_{case[2]}_static_a")
+                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, True, extracted))
     return jobs
 
 
@@ -316,47 +368,81 @@ def verdict(results):
         print(f"gates: FAIL, {describe(result)} has {result['errors']} wrong rails, first at {result['wrong'][:4]}")
     if broken or wrong:
         return 1
-    print("gates: PASS")
+    sources = " and ".join(sorted({SOURCES[result["source"]] for result in results}))
+    print(f"gates: PASS on {sources}")
     return 0
 
 
-def main():
+# Read the options and list the runs
+def plan(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--gate", action="append", choices=sorted(GATES))
-    parser.add_argument("--case", action="append", type=case_of, help="CORNER,TEMP,LOAD, for example ff,25,5f")
-    parser.add_argument("--misses", choices=["with", "without", "only"], default="with",
-                        help="whether to run the listed misses, whose A is held high")
+    parser.add_argument("--case", action="append",
+                        help="CORNER,TEMP,LOAD, for example ff,25,5f, also from EXTRACTED_CASES with --extracted")
+    parser.add_argument("--misses", choices=["with", "without", "only"],
+                        help="whether to run the listed misses, whose A is held high (by default with, "
+                        "but without for --extracted)")
     parser.add_argument("--netlist", action="append", type=netlist_of, default=[],
                         help="GATE=PATH or inv=PATH, a schematic to bench in place of the one in cells/")
+    parser.add_argument("--extracted", metavar="DIR",
+                        help="bench the phase-specific extracted netlists in DIR in place of the schematics")
     parser.add_argument("--jobs", type=int, default=min(3, MAX_JOBS))
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "bench", "gates"))
     parser.add_argument("--json")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     if not 1 <= arguments.jobs <= MAX_JOBS:
         parser.error(f"--jobs must lie between 1 and {MAX_JOBS}")
+    if arguments.extracted and arguments.netlist:
+        parser.error("--netlist and --extracted cannot be combined")
 
-    jobs = job_list(arguments.gate or sorted(GATES), arguments.case or CASES, arguments.misses,
-                    dict(arguments.netlist), arguments.run)
+    # Take the extracted cases and leave out the listed misses unless asked for
+    allowed = CASES + EXTRACTED_CASES if arguments.extracted else CASES
+    try:
+        cases = [case_of(text, allowed) for text in arguments.case or []]
+    except argparse.ArgumentTypeError as error:
+        parser.error(f"argument --case: {error}")
+    if not cases:
+        cases = EXTRACTED_CASES if arguments.extracted else CASES
+    misses = arguments.misses or ("without" if arguments.extracted else "with")
+
+    # Check that the extracted netlists exist before any run starts
+    gates = arguments.gate or sorted(GATES)
+    extracted = None
+    if arguments.extracted:
+        extracted = os.path.abspath(arguments.extracted)
+        missing = sorted({path for gate in gates for path, _ in extracted_cells(gate, extracted).values()
+                          if not os.path.isfile(path)})
+        if missing:
+            parser.error(f"--extracted {arguments.extracted} lacks {', '.join(missing)}")
+
+    jobs = job_list(gates, cases, misses, dict(arguments.netlist), arguments.run, extracted)
     if not jobs:
         parser.error("the options leave no run")
-    print(f"gates: {len(jobs)} runs on {arguments.jobs} workers", flush=True)
+    return arguments, jobs
+
+
+def main():
+    arguments, jobs = plan()
+    source = f"the extracted netlists in {arguments.extracted}" if arguments.extracted else "the schematics"
+    print(f"gates: {len(jobs)} runs on {source}, {arguments.jobs} workers", flush=True)
 
     results = farm(run_one, jobs, arguments.jobs,
                    lambda result: f"gates: {describe(result)}, {result['seconds']:.0f} s", arguments.json)
 
-    # Print the results table
+    # Print the results table, worst levels in volts over the gate and the inverters
     print()
-    print(f"{'gate':6} {'corner':6} {'temp':>5} {'load':>5} {'A':>6} {'wrong':>6} {'judged':>6} "
-          f"{'VPC fJ':>8} {'VPCB fJ':>8} {'VDD fJ':>8} {'total fJ':>9} {'run s':>6}")
+    print(f"{'netlist':9} {'gate':6} {'corner':6} {'temp':>5} {'load':>5} {'A':>6} {'wrong':>6} {'judged':>6} "
+          f"{'max low':>7} {'min high':>8} {'VPC fJ':>8} {'VPCB fJ':>8} {'VDD fJ':>8} {'total fJ':>9} {'run s':>6}")
     for result in results:
-        head = (f"{result['gate']:6} {result['corner']:6} {result['temp']:>5} {result['load']:>5} "
+        head = (f"{result['source']:9} {result['gate']:6} {result['corner']:6} {result['temp']:>5} {result['load']:>5} "
                 f"{'high' if result['static_a'] else 'pulsed':>6}")
         if "failed" in result:
             print(f"{head} {'crash':>6}")
             continue
         drawn = result["energy_per_cycle_fj"]
-        print(f"{head} {result['errors']:>6} {result['judged']:>6} {drawn['vpc']:>8.1f} {drawn['vpcb']:>8.1f} "
-              f"{drawn['vdd']:>8.2f} {result['energy_per_cycle_total_fj']:>9.1f} {result['seconds']:>6.0f}")
+        print(f"{head} {result['errors']:>6} {result['judged']:>6} {result['highest_low']:>7.3f} "
+              f"{result['lowest_high']:>8.3f} {drawn['vpc']:>8.1f} {drawn['vpcb']:>8.1f} {drawn['vdd']:>8.2f} "
+              f"{result['energy_per_cycle_total_fj']:>9.1f} {result['seconds']:>6.0f}")
     print()
 
     return verdict(results)

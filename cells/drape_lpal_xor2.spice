@@ -1,4 +1,4 @@
-* LPAL dual-rail XOR2 with stacked discharge
+* LPAL dual-rail XOR2 with stacked discharge, standby clamp on each rail
 .subckt drape_lpal_xor2 A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
 XHP PCI MODE PC VDD sg13_lv_pmos w=1.0u l=0.13u
 XHN PCI MODE_N PC VSS sg13_lv_nmos w=1.0u l=0.13u
@@ -20,4 +20,9 @@ XDY1 Y B DA VSS sg13_lv_nmos w=0.3u l=0.13u
 XDY0 Y B_N DAN VSS sg13_lv_nmos w=0.3u l=0.13u
 XDN1 Y_N B_N DA VSS sg13_lv_nmos w=0.3u l=0.13u
 XDN0 Y_N B DAN VSS sg13_lv_nmos w=0.3u l=0.13u
+* Clear the low rail in standby, gated by the held high rail and MODE
+XKY1 Y Y_N KY VSS sg13_lv_nmos w=0.3u l=0.13u
+XKY2 KY MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XKN1 Y_N Y KN VSS sg13_lv_nmos w=0.3u l=0.13u
+XKN2 KN MODE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends

@@ -5,6 +5,7 @@ import contextlib
 import io
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy
@@ -62,6 +63,9 @@ class StaticInput(unittest.TestCase):
         self.assertEqual(gate[1:5], ["s1a_y", "s1a_yn", "s1b_y", "s1b_yn"])
         self.assertTrue(any(line.startswith("Vs0a_bit s0a_bit 0 PWL(") for line in lines))
         self.assertFalse(any("static_high" in line for line in lines))
+        included = [line.split()[1] for line in lines if line.startswith(".include ")]
+        self.assertEqual([os.path.basename(path) for path in included],
+                         ["drape_lpal_inv.spice", "drape_lpal_xor2.spice"])
 
     def test_expected_with_a_high(self):
         for gate, logic in (("and2", lambda b: b), ("xor2", lambda b: 1 - b)):
@@ -121,6 +125,16 @@ class Measure(unittest.TestCase):
         self.assertEqual(bench.measure(self.synthetic(bench))["errors"], 0)
         self.assertEqual(bench.measure(self.synthetic(bench, flip=("s2", 20)))["errors"], 1)
 
+    def test_worst_levels(self):
+        print("measure: the run carries the highest low and lowest high over every stage")
+        bench = gates.GateBench("and2", "tt", 25, "5f")
+        clean = bench.measure(self.synthetic(bench))
+        self.assertEqual((clean["highest_low"], clean["lowest_high"]), (0.0, bench.vdd))
+        flipped = bench.measure(self.synthetic(bench, flip=("s3", 20)))
+        self.assertEqual((flipped["highest_low"], flipped["lowest_high"]), (bench.vdd, 0.0))
+        self.assertEqual(flipped["levels"]["s3"]["highest_low"], bench.vdd)
+        self.assertEqual(flipped["levels"]["s2"]["highest_low"], 0.0)
+
     def test_one_wrong_rail_with_a_high(self):
         print("measure: with A held high a clean run has no error, one flipped gate peak gives exactly one")
         bench = gates.GateBench("xor2", "ff", 125, "2f", static_a=True)
@@ -138,9 +152,9 @@ class Measure(unittest.TestCase):
 
 class Verdict(unittest.TestCase):
     @staticmethod
-    def result(errors, static_a=False, failed=None):
+    def result(errors, static_a=False, failed=None, source="schematic"):
         result = {"gate": "and2", "corner": "ff", "temp": 125, "load": "2f" if static_a else "1f",
-                  "static_a": static_a, "role": "miss" if static_a else "cell"}
+                  "static_a": static_a, "role": "miss" if static_a else "cell", "source": source}
         if failed:
             result["failed"] = failed
         else:
@@ -157,33 +171,139 @@ class Verdict(unittest.TestCase):
         print("verdict: a listed miss with one wrong rail is reported and passes, a normal case with one fails")
         status, output = self.verdict([self.result(0), self.result(1, static_a=True)])
         self.assertEqual(status, 0)
-        self.assertIn("gates: listed miss, and2 at ff 125 C 2f, A held high has 1 of 136 wrong rails", output)
-        self.assertIn("gates: PASS", output)
+        self.assertIn("gates: listed miss, schematic and2 at ff 125 C 2f, A held high has 1 of 136 wrong rails", output)
+        self.assertIn("gates: PASS on the schematics", output)
         status, output = self.verdict([self.result(1), self.result(1, static_a=True)])
         self.assertEqual(status, 1)
-        self.assertIn("gates: FAIL, and2 at ff 125 C 1f has 1 wrong rails", output)
+        self.assertIn("gates: FAIL, schematic and2 at ff 125 C 1f has 1 wrong rails", output)
 
     def test_miss_that_passes(self):
         print("verdict: a listed miss without a wrong rail is reported loudly and passes")
         status, output = self.verdict([self.result(0), self.result(0, static_a=True)])
         self.assertEqual(status, 0)
-        self.assertIn("gates: LISTED MISS PASSED, and2 at ff 125 C 2f, A held high has no wrong rail in 136.", output)
+        self.assertIn("gates: LISTED MISS PASSED, schematic and2 at ff 125 C 2f, A held high "
+                      "has no wrong rail in 136.", output)
         self.assertIn("bench:gates_static_input", output)
 
     def test_miss_that_crashes(self):
         print("verdict: a listed miss that did not run fails")
         status, output = self.verdict([self.result(0), self.result(0, static_a=True, failed="ngspice failed")])
         self.assertEqual(status, 1)
-        self.assertIn("gates: FAIL, and2 at ff 125 C 2f, A held high did not run: ngspice failed", output)
+        self.assertIn("gates: FAIL, schematic and2 at ff 125 C 2f, A held high did not run: ngspice failed", output)
+
+
+INVERTER_PORTS = "A A_N MODE MODE_N Y Y_N {clock} VDD VSS"
+GATE_PORTS = "A A_N B B_N MODE MODE_N Y Y_N {clock} VDD VSS"
+
+
+# Write the six phase-specific netlists, each a subcircuit of the file's name with a VPC or VPCB port
+def write_extracted(folder, skip=(), clocks=None):
+    for cell, ports in (("drape_lpal_inv", INVERTER_PORTS), ("drape_lpal_and2", GATE_PORTS),
+                        ("drape_lpal_xor2", GATE_PORTS)):
+        for phase in gates.PHASES:
+            name = f"{cell}_{phase}"
+            if name in skip:
+                continue
+            clock = (clocks or {}).get(name, phase.upper())
+            with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
+                handle.write(f"* {name}\n.subckt {name} {ports.format(clock=clock)}\nR1 Y VSS 1k\n.ends\n")
+
+
+class Extracted(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def test_deck_places_each_phase(self):
+        print("extracted: vpc nodes place the _vpc cells, vpcb nodes the _vpcb cells, each file included once")
+        write_extracted(self.folder.name)
+        cells = gates.extracted_cells("and2", self.folder.name)
+        bench = gates.GateBench("and2", "tt", 25, "1f", cells=cells)
+        deck, _ = bench.deck("gates.data")
+        lines = deck.splitlines()
+        included = [line.split()[1] for line in lines if line.startswith(".include ")]
+        self.assertEqual(sorted(included), sorted(os.path.abspath(path) for path, _ in cells.values()))
+        self.assertEqual(len(included), 4)
+        placed = {line.split()[0][1:]: line.split() for line in lines if line.startswith("Xs")}
+        for node, (phase, cell, _) in gates.NODES.items():
+            if cell is None:
+                continue
+            name = f"drape_lpal_{'inv' if cell == 'inv' else 'and2'}_{phase}"
+            words = placed.pop(node)
+            self.assertEqual(words[-1], name)
+            ports = (INVERTER_PORTS if cell == "inv" else GATE_PORTS).format(clock=phase.upper()).split()
+            self.assertEqual(dict(zip(ports, words[1:-1]))[phase.upper()], phase)
+        self.assertEqual(placed, {})
+
+    def test_missing_file(self):
+        print("extracted: a missing netlist or subcircuit fails the run")
+        write_extracted(self.folder.name, skip=("drape_lpal_and2_vpcb",))
+        with self.assertRaises(BenchError):
+            gates.GateBench("and2", "tt", 25, "1f", cells=gates.extracted_cells("and2", self.folder.name))
+        job = gates.job_list(["and2"], [("tt", 25, "1f")], "without", {}, os.path.join(self.folder.name, "run"),
+                             self.folder.name)[0]
+        result = gates.run_one(job)
+        self.assertIn("does not exist", result["failed"])
+        with contextlib.redirect_stdout(io.StringIO()):
+            self.assertEqual(gates.verdict([result]), 1)
+        cells = gates.extracted_cells("xor2", self.folder.name)
+        cells[("inv", "vpc")] = (cells[("inv", "vpc")][0], "drape_lpal_inv_vpc_missing")
+        with self.assertRaises(BenchError):
+            gates.GateBench("xor2", "tt", 25, "1f", cells=cells)
+
+    def test_wrong_phase(self):
+        print("extracted: a VPCB port or a _vpcb cell placed at vpc is refused")
+        write_extracted(self.folder.name, clocks={"drape_lpal_inv_vpc": "VPCB"})
+        with self.assertRaisesRegex(BenchError, "power-clock port VPCB"):
+            gates.GateBench("and2", "tt", 25, "1f", cells=gates.extracted_cells("and2", self.folder.name))
+        write_extracted(self.folder.name)
+        cells = gates.extracted_cells("and2", self.folder.name)
+        cells[("inv", "vpc")] = cells[("inv", "vpcb")]
+        with self.assertRaisesRegex(BenchError, "vpcb variant"):
+            gates.GateBench("and2", "tt", 25, "1f", cells=cells)
+        write_extracted(self.folder.name, clocks={"drape_lpal_xor2_vpcb": "PC VPCB"})
+        with self.assertRaisesRegex(BenchError, "2 power-clock ports"):
+            gates.GateBench("xor2", "tt", 25, "1f", cells=gates.extracted_cells("xor2", self.folder.name))
+
+    def test_plan(self):
+        print("extracted: --extracted runs EXTRACTED_CASES without the listed misses, in folders of their own")
+        write_extracted(self.folder.name)
+        self.assertEqual(len(gates.EXTRACTED_CASES), 12)
+        _, jobs = gates.plan(["--extracted", self.folder.name, "--run", "run"])
+        self.assertEqual([(job[0], job[1]) for job in jobs],
+                         [(gate, case) for gate in ("and2", "xor2") for case in gates.EXTRACTED_CASES])
+        self.assertFalse(any(job[5] for job in jobs))
+        self.assertTrue(all(os.path.basename(job[4]).startswith("extracted_") for job in jobs))
+        self.assertTrue(all(job[6] == os.path.abspath(self.folder.name) for job in jobs))
+        _, jobs = gates.plan(["--extracted", self.folder.name, "--misses", "only"])
+        self.assertEqual([(job[0], job[1], job[5]) for job in jobs], [("xor2", ("ff", 125, "2f"), True)])
+        _, jobs = gates.plan(["--gate", "and2"])
+        self.assertEqual([job[1] for job in jobs], gates.CASES)
+        self.assertFalse(any(job[6] for job in jobs))
+        self.assertFalse(any(os.path.basename(job[4]).startswith("extracted_") for job in jobs))
+
+    def test_case(self):
+        print("extracted: --case takes the extracted cases only with --extracted, and a garbled case is refused")
+        write_extracted(self.folder.name)
+        _, jobs = gates.plan(["--extracted", self.folder.name, "--gate", "xor2", "--case", "tt,25,1f"])
+        self.assertEqual([job[1] for job in jobs], [("tt", 25, "1f")])
+        for argv in (["--case", "tt,25,1f"], ["--extracted", self.folder.name, "--case", "tt,25"],
+                     ["--extracted", self.folder.name, "--case", "nokit,25,1f"],
+                     ["--extracted", self.folder.name, "--case", "ss,cold,5f"],
+                     ["--extracted", os.path.join(self.folder.name, "absent")],
+                     ["--extracted", self.folder.name, "--netlist", "inv=x.spice"]):
+            with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+                gates.plan(argv)
 
 
 class Arguments(unittest.TestCase):
     def test_case_and_netlist(self):
         print("arguments: a garbled case or netlist is refused")
         self.assertEqual(gates.case_of("ff,125,5f"), ("ff", 125, "5f"))
-        for text in ("ff,125", "ff,hot,5f", "ff,100,5f"):
+        for text in ("ff,125", "ff,hot,5f", "ff,100,5f", "tt,25,1f"):
             with self.assertRaises(argparse.ArgumentTypeError):
                 gates.case_of(text)
+        self.assertEqual(gates.case_of("tt,25,1f", gates.CASES + gates.EXTRACTED_CASES), ("tt", 25, "1f"))
         with self.assertRaises(argparse.ArgumentTypeError):
             gates.netlist_of("nand3=x.spice")
         with self.assertRaises(argparse.ArgumentTypeError):
