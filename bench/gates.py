@@ -52,7 +52,7 @@ MISSES_ROW = "bench:gates_static_input"
 # Input pairs as a de Bruijn sequence, which holds every transition of (A, B) once in 16 evaluations
 ORDER = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3)
 
-# Sources, inverters and gate on alternating phases
+# Sources, inverters and gate on alternating phases, the gate on VPCB
 NODES = {
     "s0a": ("vpcb", None, ()),
     "s0b": ("vpcb", None, ()),
@@ -69,14 +69,27 @@ LAST_NODE = "s4"
 STATIC_NODES = {node: entry for node, entry in NODES.items() if node not in ("s0a", "s1a")}
 STATIC_NODES[GATE_NODE] = ("vpcb", "gate", ("high", "s1b"))
 CONSTANTS = {"high": 1}
+OTHER_PHASE = {"vpc": "vpcb", "vpcb": "vpc"}
+
+
+# Put the gate on the given phase, every other node following
+def arranged(nodes, gate_phase):
+    if gate_phase not in PHASES:
+        raise BenchError(f"unknown gate phase {gate_phase}, not one of {', '.join(PHASES)}")
+    if gate_phase == nodes[GATE_NODE][0]:
+        return nodes
+    return {node: (OTHER_PHASE[phase], cell, inputs) for node, (phase, cell, inputs) in nodes.items()}
 
 
 class GateBench:
-    def __init__(self, gate, corner, temp, load, netlist=None, inverter=None, static_a=False, cells=None):
+    def __init__(self, gate, corner, temp, load, netlist=None, inverter=None, static_a=False, cells=None,
+                 gate_phase="vpcb"):
         if gate not in GATES:
             raise BenchError(f"unknown gate {gate}")
         if corner not in CORNERS:
             raise BenchError(f"unknown corner {corner}")
+        if static_a and gate_phase != "vpcb":
+            raise BenchError("the gate's A is held high only with the gate on vpcb")
         self.gate = gate
         schematic, cell, self.logic = GATES[gate]
 
@@ -99,7 +112,8 @@ class GateBench:
         self.temp = temp
         self.load = load
         self.static_a = static_a
-        self.nodes = STATIC_NODES if static_a else NODES
+        self.gate_phase = gate_phase
+        self.nodes = arranged(STATIC_NODES if static_a else NODES, gate_phase)
         self.inner_load = capacitance(load)
         self.section, self.vdd = CORNERS[corner]
         self.stop = PERIODS * CLOCK_PERIOD
@@ -119,7 +133,8 @@ class GateBench:
     def peak(phase, index):
         return index * DATA_PERIOD + (DATA_PERIOD / 2 if phase == "vpc" else 0.0)
 
-    # Work out every node's logic value at its peaks. A VPCB node reads the VPC peak before its own.
+    # Work out every node's logic value at its peaks. A VPCB node reads the VPC peak before its own,
+    # a VPC node the VPCB peak of the same index, with the gate on either phase.
     def expected(self):
         values = {}
         for node, (phase, cell, inputs) in self.nodes.items():
@@ -149,8 +164,11 @@ class GateBench:
         pairs = []
         for index in range(shift, self.pulses):
             if JUDGE_FROM <= self.peak(phase, index) <= self.stop:
-                pairs.append(tuple(CONSTANTS[source] if source in CONSTANTS else values[source][index - shift]
-                                   for source in inputs))
+                pair = tuple(CONSTANTS[source] if source in CONSTANTS else values[source][index - shift]
+                             for source in inputs)
+                if None in pair:
+                    raise BenchError(f"the gate's inputs have no value at its judged peak {index}")
+                pairs.append(pair)
         counts = {}
         for before, after in zip(pairs, pairs[1:]):
             counts[(before, after)] = counts.get((before, after), 0) + 1
@@ -177,11 +195,14 @@ class GateBench:
         vdd = self.vdd
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
         held = ", A held high" if self.static_a else ""
-        lines = [f"lpal {self.gate} between inverters{held}, {self.corner} {vdd} V {self.temp} C, load {self.load}",
+        placed = "" if self.gate_phase == "vpcb" else f" on {self.gate_phase}"
+        lines = [f"lpal {self.gate}{placed} between inverters{held}, {self.corner} {vdd} V {self.temp} C, "
+                 f"load {self.load}",
                  f".lib {os.path.join(kit, 'models', 'cornerMOSlv.lib')} {self.section}"]
 
         # Include every netlist once
-        # The gate's VPC variant is included although only VPCB is placed, so that a broken file fails the run.
+        # Every phase variant is included, also those of a phase the cell is not placed at, so that a broken
+        # file fails the run.
         lines += [f".include {path}" for path in self.includes]
         lines += [f".temp {self.temp}", ""]
 
@@ -196,15 +217,16 @@ class GateBench:
         if self.static_a:
             lines += [f"Vstatic_high static_high 0 {vdd}", ""]
 
-        # Drive the ideal dual-rail sources, bits changing at VPCB troughs
+        # Drive the ideal dual-rail sources from their own clock, bits changing at its troughs
         for node, bits in self.bits.items():
+            phase = self.nodes[node][0]
             points = [f"0 {bits[0]}"]
             for index in range(1, len(bits)):
-                edge = index * DATA_PERIOD - DATA_PERIOD / 2
+                edge = self.peak(phase, index) - DATA_PERIOD / 2
                 points.append(f"{edge:.6e} {bits[index - 1]} {edge + 1e-12:.6e} {bits[index]}")
             lines += [f"V{node}_bit {node}_bit 0 PWL(" + " ".join(points) + ")",
-                      f"B{node}_y {node}_y 0 V=v(vpcb)*v({node}_bit)",
-                      f"B{node}_yn {node}_yn 0 V=v(vpcb)*(1-v({node}_bit))",
+                      f"B{node}_y {node}_y 0 V=v({phase})*v({node}_bit)",
+                      f"B{node}_yn {node}_yn 0 V=v({phase})*(1-v({node}_bit))",
                       f"C{node}_y {node}_y 0 {SOURCE_LOAD}",
                       f"C{node}_yn {node}_yn 0 {SOURCE_LOAD}"]
         lines.append("")
@@ -293,22 +315,23 @@ def extracted_cells(gate, folder):
 
 # Run one gate at one case in its own folder
 def run_one(job):
-    gate, (corner, temp, load), netlist, inverter, folder, static_a, extracted = job
+    gate, (corner, temp, load), netlist, inverter, folder, static_a, extracted, gate_phase = job
     started = monotonic()
     try:
         cells = extracted_cells(gate, extracted) if extracted else None
-        result = GateBench(gate, corner, temp, load, netlist, inverter, static_a, cells).run(folder)
+        result = GateBench(gate, corner, temp, load, netlist, inverter, static_a, cells, gate_phase).run(folder)
     except BenchError as error:
         result = {"failed": str(error)}
-    result.update(gate=gate, corner=corner, temp=temp, load=load, folder=folder, static_a=static_a,
-                  role="miss" if static_a else "cell", source="extracted" if extracted else "schematic",
-                  seconds=monotonic() - started)
+    result.update(gate=gate, gate_phase=gate_phase, corner=corner, temp=temp, load=load, folder=folder,
+                  static_a=static_a, role="miss" if static_a else "cell",
+                  source="extracted" if extracted else "schematic", seconds=monotonic() - started)
     return result
 
 
 def describe(result):
     held = ", A held high" if result["static_a"] else ""
-    return f"{result['source']} {result['gate']} at {result['corner']} {result['temp']} C {result['load']}{held}"
+    return (f"{result['source']} {result['gate']}_{result['gate_phase']} at {result['corner']} {result['temp']} C "
+            f"{result['load']}{held}")
 
 
 def case_of(text, cases=CASES):
@@ -329,20 +352,23 @@ def netlist_of(text):
     return gate, path
 
 
-# List the runs, each in its own folder
-def job_list(gates, cases, misses, netlists, run, extracted=None):
+# List the runs, each in its own folder, the listed misses only with the gate on vpcb
+def job_list(gates, cases, misses, netlists, run, extracted=None, gate_phases=("vpcb",)):
     prefix = "extracted_" if extracted else ""
     jobs = []
     if misses != "only":
         for gate in gates:
-            for case in cases:
-                folder = os.path.join(run, f"{prefix}{gate}_{case[0]}_{case[1]}_{case[2]}")
-                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, False, extracted))
-    if misses != "without":
+            for phase in gate_phases:
+                for case in cases:
+                    folder = os.path.join(run, f"{prefix}{gate}_{phase}_{case[0]}_{case[1]}_{case[2]}")
+                    jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, False, extracted,
+                                 phase))
+    if misses != "without" and "vpcb" in gate_phases:
         for gate, case in MISSES:
             if gate in gates:
-                folder = os.path.join(run, f"{prefix}{gate}_{case[0]}_{case[1]}_{case[2]}_static_a")
-                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, True, extracted))
+                folder = os.path.join(run, f"{prefix}{gate}_vpcb_{case[0]}_{case[1]}_{case[2]}_static_a")
+                jobs.append((gate, case, netlists.get(gate), netlists.get("inv"), folder, True, extracted,
+                             "vpcb"))
     return jobs
 
 
@@ -386,6 +412,9 @@ def plan(argv=None):
                         help="GATE=PATH or inv=PATH, a schematic to bench in place of the one in cells/")
     parser.add_argument("--extracted", metavar="DIR",
                         help="bench the phase-specific extracted netlists in DIR in place of the schematics")
+    parser.add_argument("--gate-phase", choices=["vpc", "vpcb", "both"],
+                        help="the power clock the gate is placed on, the chain around it following (by default "
+                        "vpcb, but both for --extracted)")
     parser.add_argument("--jobs", type=int, default=min(3, MAX_JOBS))
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "bench", "gates"))
     parser.add_argument("--json")
@@ -404,6 +433,8 @@ def plan(argv=None):
     if not cases:
         cases = EXTRACTED_CASES if arguments.extracted else CASES
     misses = arguments.misses or ("without" if arguments.extracted else "with")
+    gate_phase = arguments.gate_phase or ("both" if arguments.extracted else "vpcb")
+    gate_phases = PHASES if gate_phase == "both" else (gate_phase,)
 
     # Check that the extracted netlists exist before any run starts
     gates = arguments.gate or sorted(GATES)
@@ -415,7 +446,7 @@ def plan(argv=None):
         if missing:
             parser.error(f"--extracted {arguments.extracted} lacks {', '.join(missing)}")
 
-    jobs = job_list(gates, cases, misses, dict(arguments.netlist), arguments.run, extracted)
+    jobs = job_list(gates, cases, misses, dict(arguments.netlist), arguments.run, extracted, gate_phases)
     if not jobs:
         parser.error("the options leave no run")
     return arguments, jobs
@@ -424,18 +455,21 @@ def plan(argv=None):
 def main():
     arguments, jobs = plan()
     source = f"the extracted netlists in {arguments.extracted}" if arguments.extracted else "the schematics"
-    print(f"gates: {len(jobs)} runs on {source}, {arguments.jobs} workers", flush=True)
+    phases = sorted({job[7] for job in jobs})
+    print(f"gates: {len(jobs)} runs on {source}, gate on {' and '.join(phases)}, {arguments.jobs} workers",
+          flush=True)
 
     results = farm(run_one, jobs, arguments.jobs,
                    lambda result: f"gates: {describe(result)}, {result['seconds']:.0f} s", arguments.json)
 
     # Print the results table, worst levels in volts over the gate and the inverters
     print()
-    print(f"{'netlist':9} {'gate':6} {'corner':6} {'temp':>5} {'load':>5} {'A':>6} {'wrong':>6} {'judged':>6} "
-          f"{'max low':>7} {'min high':>8} {'VPC fJ':>8} {'VPCB fJ':>8} {'VDD fJ':>8} {'total fJ':>9} {'run s':>6}")
+    print(f"{'netlist':9} {'gate':6} {'phase':5} {'corner':6} {'temp':>5} {'load':>5} {'A':>6} {'wrong':>6} "
+          f"{'judged':>6} {'max low':>7} {'min high':>8} {'VPC fJ':>8} {'VPCB fJ':>8} {'VDD fJ':>8} {'total fJ':>9} "
+          f"{'run s':>6}")
     for result in results:
-        head = (f"{result['source']:9} {result['gate']:6} {result['corner']:6} {result['temp']:>5} {result['load']:>5} "
-                f"{'high' if result['static_a'] else 'pulsed':>6}")
+        head = (f"{result['source']:9} {result['gate']:6} {result['gate_phase']:5} {result['corner']:6} "
+                f"{result['temp']:>5} {result['load']:>5} {'high' if result['static_a'] else 'pulsed':>6}")
         if "failed" in result:
             print(f"{head} {'crash':>6}")
             continue

@@ -14,7 +14,9 @@ module allcells (
   output Y_N,
   output Z,
   output W,
-  output W_N
+  output W_N,
+  output G,
+  output G_N
 );
 
   wire [7:1] rail;
@@ -22,6 +24,8 @@ module allcells (
   wire [5:1] stage;
   wire [3:1] lrail;
   wire [3:1] lrail_n;
+  wire [3:1] gate;
+  wire [3:1] gate_n;
 
   // PAL chain, phases alternating from VPC
   drape_pal_inv_vpc  pal1 (.A(A),         .A_N(A_N),       .VPC(VPC),   .Y(rail[1]), .Y_N(rail_n[1]));
@@ -38,6 +42,16 @@ module allcells (
   drape_lpal_inv_vpcb lpal2 (.A(lrail[1]), .A_N(lrail_n[1]), .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(lrail[2]), .Y_N(lrail_n[2]));
   drape_lpal_inv_vpc  lpal3 (.A(lrail[2]), .A_N(lrail_n[2]), .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(lrail[3]), .Y_N(lrail_n[3]));
   drape_lpal_inv_vpcb lpal4 (.A(lrail[3]), .A_N(lrail_n[3]), .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(W),        .Y_N(W_N));
+
+  // LPAL AND2 chain, each gate reading the LPAL and PAL chains' rails of the phase before its own
+  drape_lpal_and2_vpcb and1 (.A(lrail[1]), .A_N(lrail_n[1]), .B(rail[1]),   .B_N(rail_n[1]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(gate[1]), .Y_N(gate_n[1]));
+  drape_lpal_and2_vpc  and2 (.A(gate[1]),  .A_N(gate_n[1]),  .B(lrail[2]),  .B_N(lrail_n[2]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(gate[2]), .Y_N(gate_n[2]));
+  drape_lpal_and2_vpcb and3 (.A(gate[2]),  .A_N(gate_n[2]),  .B(rail[3]),   .B_N(rail_n[3]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(gate[3]), .Y_N(gate_n[3]));
+  drape_lpal_and2_vpc  and4 (.A(gate[3]),  .A_N(gate_n[3]),  .B(rail[4]),   .B_N(rail_n[4]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(G),       .Y_N(G_N));
 
   // CMOS inverter chain
   drape_inv_1 inv1 (.A(B),        .Y(stage[1]));

@@ -1,4 +1,5 @@
 * LPAL dual-rail AND2 with stacked discharge, standby clamp on each rail
+* drape: --adjacent XKY1,XKY2,XKN2,XKN1
 .subckt drape_lpal_and2 A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
 XHP PCI MODE PC VDD sg13_lv_pmos w=1.0u l=0.13u
 XHN PCI MODE_N PC VSS sg13_lv_nmos w=1.0u l=0.13u

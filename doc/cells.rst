@@ -198,7 +198,7 @@ The mode lines take another 2.4 fJ per cycle without the clamp and 3.5 fJ with i
 
 Without the clamp, the chain at ff 125 °C with 1 fF drew eight times its typical energy, and nearly all of it came from VPC through gate 5, the first gate of the second section (695.6 of 851.7 fJ, from 0 V sources placed in each cell). When the input changes during the first section's window, each gate of that section starts to take the next value while it recovers, because its next input rises as its own clock falls. The following gate reads part of that value, and gate 4 is cut off at the VPCB peak with 0.3 to 0.4 V on its low rail. Gate 5's clock then couples that held rail up to about 0.6 V through the gates of its pass and discharge devices. At that level gate 5's pass device on the held low rail conducts, while the discharge stack on the same rail is fully on from the held high rail, so up to 14 uA flow from VPC through the mode switch, the pass device and the stack to VSS in each evaluation of gate 5. Such a window cost 0.73 to 0.90 pJ, against 50 to 70 fJ for a window that started with a clean low rail, so the figure depended on the data (490 to 852 fJ over seeds 1 to 4). VDD drew under 1 fJ per cycle, so leakage was not the cause. A held-out routed chain with wire parasitics raised the same held low to 0.677 V, past VDD/2, in 2 of 44 windows. Moving the MODE edges 3 ns either side of the VPCB peak changed the held low by under 10 mV, and moving them further would cut gate 4 off with its high rail below 77 % of VDD, so the fix is in the cell. With the clamp the held low is cleared within 0.5 ns of the MODE edge, gate 5 reads clean rails, and the chain draws 163.5 fJ per cycle at this corner. At tt the clamp costs 7 fJ per cycle (6.5 %), from the charge of its gates and drains.
 
-The clamped inverter was also run on its schematic in the sizing chain at every case of the sizing bench and at ff 125 °C with 2 and 3 fF, and on its extracted cells at tt 25 °C and at ss and ff at -40 °C and 125 °C with 5 fF and 0.1 pF, with no wrong rail and no lost window. The LPAL AND2 and XOR2 do not have the clamp yet, as the pending list notes.
+The clamped inverter was also run on its schematic in the sizing chain at every case of the sizing bench and at ff 125 °C with 2 and 3 fF, and on its extracted cells at tt 25 °C and at ss and ff at -40 °C and 125 °C with 5 fF and 0.1 pF, with no wrong rail and no lost window. The LPAL AND2 and XOR2 have the same clamp (see `Two-input cells`_).
 
 Two-input cells
 ~~~~~~~~~~~~~~~
@@ -213,13 +213,13 @@ The LPAL AND2 and XOR2 take the same pass networks as the paper's cells and a st
      - devices
      - discharge networks (0.3 um devices)
    * - ``drape_lpal_and2``
-     - 20
+     - 24
      - Y: A_N, A_N, A_N, A_N in series, beside B_N, B_N, B_N, A in series, so that exactly one branch conducts for any input. Y_N: A, B, A, B in series.
    * - ``drape_lpal_xor2``
-     - 20
+     - 24
      - a shared three-device stack on A to node DA and one on A_N to node DAN, and one device on B or B_N from each rail to DA or DAN, so that every path holds four devices and exactly one path per rail conducts
 
-Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair and pass devices are 0.5 um, because the sweep covered the inverter only. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split. With three devices per path both cells flipped at ff 125 °C with 1 fF (finding 15 on the Design review page), so every path now holds four.
+Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair and pass devices are 0.5 um, because the sweep covered the inverter only. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split. With three devices per path both cells flipped at ff 125 °C with 1 fF (finding 15 on the Design review page), so every path now holds four. Each cell also has the inverter's standby clamp (XKY1, XKY2, XKN1, XKN2), which brings it from 20 to 24 devices. With the clamp both cells ran the gate bench below on their schematics, with no wrong rail in any case and the static-input miss unchanged at 43 of 178 (``python3 bench/gates.py`` at commit 05fc44b on 2026-12-23). Their schematics name the clamp's devices for drape with ``* drape: --adjacent XKY1,XKY2,XKN2,XKN1``, so that the clamp is drawn in one run as in the inverter (see the drape page).
 
 The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The bench runs the 12 cases of the chain bench and ff 125 °C with 1 and 3 fF. The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
 
@@ -343,7 +343,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
    * - ``drape_lpal_and2_vpc``, ``drape_lpal_and2_vpcb``
      - LPAL dual-rail AND/NAND, Y = A & B, Y_N = A_N | B_N
      - A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
-     - schematic
+     - drawn
    * - ``drape_lpal_xor2_vpc``, ``drape_lpal_xor2_vpcb``
      - LPAL dual-rail XOR/XNOR
      - A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
@@ -396,7 +396,7 @@ Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make benchmark`` at commit 280b3a1 on 2026-12-23.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make benchmark`` at commit 280b3a1 on 2026-12-23, and those of the AND2 from ``make cells`` on the same day with the drape that first drew it, whose other cells are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +438,18 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 41.13
      - 0
      - ``route`` FEASIBLE, one site over the bound of 16 for its placement
+   * - ``drape_lpal_and2_vpc``
+     - 23
+     - 11.04
+     - 55.64
+     - 0
+     - ``route`` ended UNKNOWN and kept the negotiated routing, no bound
+   * - ``drape_lpal_and2_vpcb``
+     - 24
+     - 11.52
+     - 58.06
+     - 0
+     - ``route`` ended UNKNOWN and kept the negotiated routing, no bound
    * - ``drape_tap``
      - 2
      - 0.96

@@ -37,6 +37,8 @@ Running drape
      - the JSON report (optional)
    * - ``--deterministic-time SECONDS``
      - overrides the template's limit on each solver stage (optional)
+   * - ``--adjacent DEVICE,DEVICE,...``
+     - keeps the named devices side by side in their order or mirrored, repeatable (optional, see `Adjacent devices`_)
    * - ``--ties``
      - draws the well and substrate ties under the rails, used for ``drape_tap`` (optional)
 
@@ -406,51 +408,112 @@ The table below comes from ``make benchmark`` at commit 28e24ad on 2026-12-23, o
 
 Every stage of the chosen attempt ended OPTIMAL or FEASIBLE, after a ``route.negotiate`` that ROUTED. The eight cells take 43.2 units and 59.3 s in all, against 93.2 units and 392.4 s before. Before the change ``drape_pal_inv_vpc`` took 11 sites, one over its bound, and every other cell had the width it has now. Every PAL and LPAL cell now meets the ``route`` stage's bound, which covers only the placement drawn. ``drape_inv_1`` probes eleven placements, because none of its routings reaches the least device extent until the ``route`` stage narrows the first one to 3 sites, and its cost rose from 1.9 to 4.1 units. Most of the units of every cell are now the ``route`` stage's 8 units and its overrun. Of the wall time before the change, most went to building the candidate grid and its relations once per placement (about 3 s for a PAL inverter), because the union check rastered every pair of touching candidates at 5 nm. It now works on the shapes' own edges and takes 0.06 s per placement, so the grid is built again for every placement instead of being kept between them.
 
-With its standby clamp (commit 280b3a1, four more NMOS, 18 devices), the LPAL inverter draws in 17 sites against a bound of 16 for the placement drawn, in 17.3 units for each phase, its second of 24 placements, with 73.5 s and 67.0 s of wall time while a sizing run held every core (``make benchmark`` on 2026-12-23). The other cells are unchanged, and the eight cells take 59.2 units in all.
+With its standby clamp (commit 280b3a1, four more NMOS, 18 devices), the LPAL inverter draws in 17 sites against a bound of 16 for the placement drawn, in 17.3 units for each phase, its second of 24 placements.
 
-The two-input cells are drawn as probes, outside the library and outside CI, from ``cells/drape_lpal_and2.spice`` and ``cells/drape_lpal_xor2.spice`` in both phases:
+The library of the two-input cells' issue was drawn by ``make -j4 cells`` on 2026-12-23 with the drape of that issue, while four XOR2 probes ran on the other cores of the 8-core machine, so its wall times are high. The units do not depend on the load.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 10 10 30 9 9
+   :widths: 24 8 9 9 8 12 30 9 9
 
    * - cell
      - sites
+     - width (um)
+     - sites bound
      - Metal2
      - attempt
      - stages of the attempt drawn
      - units
      - wall (s)
-   * - ``drape_lpal_and2_vpc``
-     - 18
+   * - ``drape_pal_inv_vpc``
+     - 10
+     - 4.80
+     - 10
+     - 0
+     - 2 of 2
+     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 10.4
+     - 70.7
+   * - ``drape_pal_inv_vpcb``
+     - 10
+     - 4.80
+     - 10
      - 0
      - 1 of 1
-     - FEASIBLE ROUTED OPTIMAL FEASIBLE
-     - 11.1
-     - 14.2
-   * - ``drape_lpal_and2_vpcb``
-     - 18
+     - OPTIMAL ROUTED OPTIMAL FEASIBLE
+     - 10.1
+     - 64.7
+   * - ``drape_lpal_inv_vpc``
+     - 17
+     - 8.16
+     - 16
      - 0
-     - 3 of 3
+     - 2 of 24
      - FEASIBLE ROUTED OPTIMAL FEASIBLE
-     - 12.1
-     - 17.7
-   * - ``drape_lpal_xor2_vpc``
-     - 21
-     - 47
-     - 1 of 24
-     - FEASIBLE UNROUTED UNKNOWN, Metal2: ROUTED OPTIMAL FEASIBLE
-     - 26.3
-     - 101.7
-   * - ``drape_lpal_xor2_vpcb``
-     - 21
-     - 42
-     - 1 of 24
-     - FEASIBLE UNROUTED UNKNOWN, Metal2: ROUTED OPTIMAL FEASIBLE
-     - 26.3
-     - 101.2
+     - 17.3
+     - 216.1
+   * - ``drape_lpal_inv_vpcb``
+     - 17
+     - 8.16
+     - 16
+     - 0
+     - 2 of 24
+     - FEASIBLE ROUTED OPTIMAL FEASIBLE
+     - 17.3
+     - 209.9
+   * - ``drape_lpal_and2_vpc``
+     - 23
+     - 11.04
+     - none
+     - 0
+     - 8 of 24
+     - FEASIBLE ROUTED OPTIMAL FEASIBLE
+     - 18.2
+     - 372.2
+   * - ``drape_lpal_and2_vpcb``
+     - 24
+     - 11.52
+     - none
+     - 0
+     - 8 of 24
+     - FEASIBLE ROUTED OPTIMAL FEASIBLE
+     - 18.2
+     - 414.0
+   * - ``drape_inv_1``
+     - 3
+     - 1.44
+     - 3
+     - 0
+     - 1 of 11
+     - OPTIMAL ROUTED OPTIMAL OPTIMAL
+     - 4.1
+     - 18.1
+   * - ``drape_tap``, ``drape_fill_1``, ``drape_fill_2``
+     - 2, 1, 2
+     - 0.96, 0.48, 0.96
+     - 
+     - 0
+     - 
+     - 
+     - 0.0
+     - 0.0
 
-The AND2's route bound is 18 sites in both phases. Before the change the AND2 took 19 sites, 261.3 units and 580 s in each phase, every one of its 24 placements ran to its 10-unit limit, and negotiation left 19 of them unrouted after 1,200 iterations. The XOR2 failed in both phases before, after 418 units and 784 s: no placement routed, ``route.find`` ended UNKNOWN after 150 units, and ``route.metal2`` ended UNKNOWN from the routing that ``route.find.metal2`` had proven. It now draws, but only with Metal2 strips, because negotiation routes none of its 24 placements on GatPoly and Metal1 and ``route.find`` ends UNKNOWN within its 8 units. The ``route.metal2`` stage kept the routing it was handed. Drawing it without Metal2 belongs to the two-input cells.
+The ten cells take 95.6 units in all, against the library's budget of 300, and every cell stays under its 30. The AND2's ``route`` stage ended UNKNOWN in both phases within its 8 units and kept the routing that ``route.find`` had checked, so it reports no bound. Its width is then the width of the negotiated routing, one site over the narrowest option in the vpcb phase.
+
+Adjacent devices
+~~~~~~~~~~~~~~~~
+
+With the standby clamp the AND2 has 24 devices, 21 of them in the NMOS row, and drape did not draw it. Every one of its 24 placements stayed unrouted in negotiation with 100 to 200 conflicts left, ``route.find`` ended UNKNOWN, and the Metal2 stage did not route either. With a ``route.find`` limit of 150 units on the first placement, CP-SAT still ended UNKNOWN. Longer negotiation (3,000 rounds), slower growth of the present-congestion weight, a lower weight limit and a smaller history step each changed nothing, and neither did four more extra sites. The conflicts lay in the channel between the rows, around the clamp's devices, which the placements split into two pairs ten slots apart. The LPAL inverter, whose placements keep its clamp in one run (Y_N, Y, KN, MODE, VSS, MODE, KY, Y_N, Y along the diffusion, under the PMOS pair and the mode switch), draws.
+
+A schematic can therefore name devices that must sit side by side, in their order or mirrored, with ``--adjacent`` on its ``* drape:`` line:
+
+.. code-block:: text
+
+   * drape: --adjacent XKY1,XKY2,XKN2,XKN1
+
+Each pair of neighbours must be in one row and share a diffusion net, and each device must have one finger. drape refuses a group that names a device twice, a device that is not in the cell or a pair with no shared net, naming the devices. With the clamp held in one run, the AND2's eighth placement routes on GatPoly and Metal1 in both phases. The option only adds constraints to the placement model, so every other cell is drawn exactly as before.
+
+The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, alone or with its pass tree (XNN1, XNA, XNAN, XNN0) or its discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, negotiation routed none of the 24 placements on GatPoly and Metal1 and ``route.find`` ended UNKNOWN. The landed drape does not route it with the Metal2 strips either. A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it with Metal2 strips in 27 or 28 sites. That change was not kept, because a library cell holds no Metal2, and the XOR2 stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either.
 
 Failure
 -------

@@ -78,6 +78,7 @@ struct CellContext {
   int slots = 0;  // gate slots used by the placement
   std::vector<StageReport> stages;
   std::vector<Binding> bindings;
+  std::vector<std::vector<std::string>> adjacent;  // devices kept side by side, in order or mirrored
 };
 
 Frame makeFrame(CellContext &cell);

@@ -135,7 +135,7 @@ int runDrape(const Options &options) {
     netlist = readNetlist(options.netlistPath, options.cell);
 
     cell = std::make_unique<CellContext>(
-        CellContext{*rules, *tmpl, *netlist, solverSettings(*tmpl), options.ties, {}, {}, 0, {}, {}});
+        CellContext{*rules, *tmpl, *netlist, solverSettings(*tmpl), options.ties, {}, {}, 0, {}, {}, options.adjacent});
     if (options.deterministicTime >= 0)
       for (double *limit : {&cell->solver.placeTime, &cell->solver.nextPlaceTime, &cell->solver.findTime,
                             &cell->solver.routeTime})

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 namespace drape {
 
@@ -10,6 +11,7 @@ struct Options {
   double deterministicTime = -1;  // below zero: the template's
   bool ties = false;
   int sites = 0;  // width of a cell without devices; 0 for one site
+  std::vector<std::vector<std::string>> adjacent;  // devices kept side by side, in order or mirrored
 };
 
 // Draw one cell; returns the process exit code

@@ -1,8 +1,10 @@
 // drape command line
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
 #include <string>
+#include <vector>
 
 #include "drape.h"
 
@@ -11,7 +13,8 @@ namespace {
 void usage() {
   std::fprintf(stderr,
                "usage: drape --rules KIT_ROOT --template TOML --netlist SPICE --cell NAME --gds OUT.gds --lef OUT.lef\n"
-               "             [--report OUT.json] [--deterministic-time SECONDS] [--ties] [--sites N]\n");
+               "             [--report OUT.json] [--deterministic-time SECONDS] [--ties] [--sites N]\n"
+               "             [--adjacent DEVICE,DEVICE,...]...\n");
 }
 
 } // namespace
@@ -51,6 +54,22 @@ int main(int argc, char **argv) {
         return 2;
       }
       options.sites = int(sites);
+    } else if (flag == "--adjacent") {
+      std::vector<std::string> group;
+      std::string text = value(), name;
+      for (size_t at = 0; at <= text.size(); ++at) {
+        if (at == text.size() || text[at] == ',') {
+          group.push_back(name);
+          name.clear();
+        } else {
+          name += text[at];
+        }
+      }
+      if (group.size() < 2 || std::any_of(group.begin(), group.end(), [](const std::string &n) { return n.empty(); })) {
+        std::fprintf(stderr, "drape: --adjacent takes two or more device names separated by commas\n");
+        return 2;
+      }
+      options.adjacent.push_back(group);
     } else if (flag == "--ties") options.ties = true;
     else {
       usage();

@@ -240,6 +240,42 @@ Placer::Placer(CellContext &cell) : cell_(cell), model_(std::make_unique<Model>(
       }
   }
 
+  // devices named together sit in consecutive slots, in their order or mirrored
+  for (const auto &group : cell.adjacent) {
+    std::vector<int> members;
+    for (const std::string &name : group) {
+      auto device = std::find_if(cell.netlist.devices.begin(), cell.netlist.devices.end(),
+                                 [&](const Device &d) { return d.name == name; });
+      if (device == cell.netlist.devices.end())
+        throw NetlistError("adjacent device " + name + " is not in the cell");
+      if (device->fingers != 1)
+        throw NetlistError("adjacent device " + name + " has more than one finger");
+      int index = int(device - cell.netlist.devices.begin());
+      auto finger = std::find_if(cell.fingers.begin(), cell.fingers.end(), [&](const Finger &f) { return f.device == index; });
+      int member = int(finger - cell.fingers.begin());
+      if (std::find(members.begin(), members.end(), member) != members.end())
+        throw NetlistError("adjacent device " + name + " is named twice");
+      if (!members.empty()) {
+        const Finger &before = cell.fingers[size_t(members.back())];
+        if (before.type != finger->type)
+          throw NetlistError("adjacent devices " + group.front() + " and " + name + " lie in different rows");
+        bool shared = false;
+        for (const std::string *a : {&before.source, &before.drain})
+          for (const std::string *b : {&finger->source, &finger->drain})
+            shared = shared || *a == *b;
+        if (!shared)
+          throw NetlistError("adjacent devices " + cell.netlist.devices[size_t(before.device)].name + " and " + name +
+                             " share no diffusion net");
+      }
+      members.push_back(member);
+    }
+    BoolVar forward = model.NewBoolVar();
+    for (size_t k = 0; k + 1 < members.size(); ++k) {
+      model.AddEquality(slot[members[k + 1]], slot[members[k]] + 1).OnlyEnforceIf(forward);
+      model.AddEquality(slot[members[k + 1]], slot[members[k]] - 1).OnlyEnforceIf(forward.Not());
+    }
+  }
+
   // width in slots, at least the trail layout of the wider row
   IntVar used = model.NewIntVar(Domain(1, slots));
   model_->used = used;

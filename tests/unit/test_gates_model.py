@@ -141,6 +141,14 @@ class Measure(unittest.TestCase):
         self.assertEqual(bench.measure(self.synthetic(bench))["errors"], 0)
         self.assertEqual(bench.measure(self.synthetic(bench, flip=("s2", 20)))["errors"], 1)
 
+    def test_one_wrong_rail_with_the_gate_on_vpc(self):
+        for gate in gates.GATES:
+            print(f"measure: {gate} on vpc, a clean run has no error, one flipped peak gives exactly one")
+            bench = gates.GateBench(gate, "tt", 25, "5f", gate_phase="vpc")
+            self.assertEqual(bench.measure(self.synthetic(bench))["errors"], 0)
+            for node in ("s2", "s3"):
+                self.assertEqual(bench.measure(self.synthetic(bench, flip=(node, 20)))["errors"], 1)
+
     def test_missing_probe(self):
         print("measure: a missing probe fails")
         bench = gates.GateBench("and2", "tt", 25, "5f")
@@ -153,8 +161,9 @@ class Measure(unittest.TestCase):
 class Verdict(unittest.TestCase):
     @staticmethod
     def result(errors, static_a=False, failed=None, source="schematic"):
-        result = {"gate": "and2", "corner": "ff", "temp": 125, "load": "2f" if static_a else "1f",
-                  "static_a": static_a, "role": "miss" if static_a else "cell", "source": source}
+        result = {"gate": "and2", "gate_phase": "vpcb", "corner": "ff", "temp": 125,
+                  "load": "2f" if static_a else "1f", "static_a": static_a, "role": "miss" if static_a else "cell",
+                  "source": source}
         if failed:
             result["failed"] = failed
         else:
@@ -171,17 +180,18 @@ class Verdict(unittest.TestCase):
         print("verdict: a listed miss with one wrong rail is reported and passes, a normal case with one fails")
         status, output = self.verdict([self.result(0), self.result(1, static_a=True)])
         self.assertEqual(status, 0)
-        self.assertIn("gates: listed miss, schematic and2 at ff 125 C 2f, A held high has 1 of 136 wrong rails", output)
+        self.assertIn("gates: listed miss, schematic and2_vpcb at ff 125 C 2f, A held high has 1 of 136 wrong rails",
+                      output)
         self.assertIn("gates: PASS on the schematics", output)
         status, output = self.verdict([self.result(1), self.result(1, static_a=True)])
         self.assertEqual(status, 1)
-        self.assertIn("gates: FAIL, schematic and2 at ff 125 C 1f has 1 wrong rails", output)
+        self.assertIn("gates: FAIL, schematic and2_vpcb at ff 125 C 1f has 1 wrong rails", output)
 
     def test_miss_that_passes(self):
         print("verdict: a listed miss without a wrong rail is reported loudly and passes")
         status, output = self.verdict([self.result(0), self.result(0, static_a=True)])
         self.assertEqual(status, 0)
-        self.assertIn("gates: LISTED MISS PASSED, schematic and2 at ff 125 C 2f, A held high "
+        self.assertIn("gates: LISTED MISS PASSED, schematic and2_vpcb at ff 125 C 2f, A held high "
                       "has no wrong rail in 136.", output)
         self.assertIn("bench:gates_static_input", output)
 
@@ -189,7 +199,8 @@ class Verdict(unittest.TestCase):
         print("verdict: a listed miss that did not run fails")
         status, output = self.verdict([self.result(0), self.result(0, static_a=True, failed="ngspice failed")])
         self.assertEqual(status, 1)
-        self.assertIn("gates: FAIL, schematic and2 at ff 125 C 2f, A held high did not run: ngspice failed", output)
+        self.assertIn("gates: FAIL, schematic and2_vpcb at ff 125 C 2f, A held high did not run: ngspice failed",
+                      output)
 
 
 INVERTER_PORTS = "A A_N MODE MODE_N Y Y_N {clock} VDD VSS"
@@ -270,8 +281,9 @@ class Extracted(unittest.TestCase):
         write_extracted(self.folder.name)
         self.assertEqual(len(gates.EXTRACTED_CASES), 12)
         _, jobs = gates.plan(["--extracted", self.folder.name, "--run", "run"])
-        self.assertEqual([(job[0], job[1]) for job in jobs],
-                         [(gate, case) for gate in ("and2", "xor2") for case in gates.EXTRACTED_CASES])
+        self.assertEqual([(job[0], job[7], job[1]) for job in jobs],
+                         [(gate, phase, case) for gate in ("and2", "xor2") for phase in gates.PHASES
+                          for case in gates.EXTRACTED_CASES])
         self.assertFalse(any(job[5] for job in jobs))
         self.assertTrue(all(os.path.basename(job[4]).startswith("extracted_") for job in jobs))
         self.assertTrue(all(job[6] == os.path.abspath(self.folder.name) for job in jobs))
@@ -279,6 +291,7 @@ class Extracted(unittest.TestCase):
         self.assertEqual([(job[0], job[1], job[5]) for job in jobs], [("xor2", ("ff", 125, "2f"), True)])
         _, jobs = gates.plan(["--gate", "and2"])
         self.assertEqual([job[1] for job in jobs], gates.CASES)
+        self.assertEqual({job[7] for job in jobs}, {"vpcb"})
         self.assertFalse(any(job[6] for job in jobs))
         self.assertFalse(any(os.path.basename(job[4]).startswith("extracted_") for job in jobs))
 
@@ -286,7 +299,8 @@ class Extracted(unittest.TestCase):
         print("extracted: --case takes the extracted cases only with --extracted, and a garbled case is refused")
         write_extracted(self.folder.name)
         _, jobs = gates.plan(["--extracted", self.folder.name, "--gate", "xor2", "--case", "tt,25,1f"])
-        self.assertEqual([job[1] for job in jobs], [("tt", 25, "1f")])
+        self.assertEqual([(job[1], job[7]) for job in jobs],
+                         [(("tt", 25, "1f"), "vpc"), (("tt", 25, "1f"), "vpcb")])
         for argv in (["--case", "tt,25,1f"], ["--extracted", self.folder.name, "--case", "tt,25"],
                      ["--extracted", self.folder.name, "--case", "nokit,25,1f"],
                      ["--extracted", self.folder.name, "--case", "ss,cold,5f"],
@@ -294,6 +308,130 @@ class Extracted(unittest.TestCase):
                      ["--extracted", self.folder.name, "--netlist", "inv=x.spice"]):
             with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
                 gates.plan(argv)
+
+
+class GatePhase(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def test_deck_places_each_phase(self):
+        print("gate phase: on vpc the gate places its _vpc cell, s1a, s1b and s3 the inverter's _vpcb cell")
+        write_extracted(self.folder.name)
+        cells = gates.extracted_cells("xor2", self.folder.name)
+        deck, _ = gates.GateBench("xor2", "tt", 25, "1f", cells=cells, gate_phase="vpc").deck("gates.data")
+        placed = {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith("Xs")}
+        wanted = {"Xs1a": ("inv", "vpcb"), "Xs1b": ("inv", "vpcb"), "Xs2": ("xor2", "vpc"),
+                  "Xs3": ("inv", "vpcb"), "Xs4": ("inv", "vpc")}
+        self.assertEqual(sorted(placed), sorted(wanted))
+        for instance, (cell, phase) in wanted.items():
+            words = placed[instance]
+            self.assertEqual(words[-1], f"drape_lpal_{cell}_{phase}")
+            ports = (INVERTER_PORTS if cell == "inv" else GATE_PORTS).format(clock=phase.upper()).split()
+            self.assertEqual(dict(zip(ports, words[1:-1]))[phase.upper()], phase)
+        self.assertEqual(dict(zip(GATE_PORTS.split(), placed["Xs2"][1:5])),
+                         {"A": "s1a_y", "A_N": "s1a_yn", "B": "s1b_y", "B_N": "s1b_yn"})
+
+    def test_sources_follow_their_clock(self):
+        for gate_phase, clock, offset in (("vpc", "vpc", 0.0), ("vpcb", "vpcb", -0.5)):
+            print(f"gate phase: with the gate on {gate_phase} the sources run on {clock}, edges at its troughs")
+            deck, _ = gates.GateBench("and2", "tt", 25, "5f", gate_phase=gate_phase).deck("gates.data")
+            lines = deck.splitlines()
+            for node in ("s0a", "s0b"):
+                self.assertIn(f"B{node}_y {node}_y 0 V=v({clock})*v({node}_bit)", lines)
+                self.assertIn(f"B{node}_yn {node}_yn 0 V=v({clock})*(1-v({node}_bit))", lines)
+                pwl = next(line for line in lines if line.startswith(f"V{node}_bit "))
+                values = [float(word) for word in pwl[pwl.index("(") + 1:pwl.rindex(")")].split()]
+                edges = values[2::4]
+                self.assertEqual(len(edges), gates.GateBench("and2", "tt", 25, "5f").pulses - 1)
+                for index, edge in enumerate(edges, start=1):
+                    self.assertAlmostEqual(edge / gates.DATA_PERIOD, index + offset, places=9)
+
+    def test_expected_values(self):
+        for gate, logic in (("and2", lambda a, b: a & b), ("xor2", lambda a, b: a ^ b)):
+            for gate_phase in gates.PHASES:
+                print(f"gate phase: {gate} on {gate_phase} reads the inverted sources half a period earlier")
+                bench = gates.GateBench(gate, "tt", 25, "5f", gate_phase=gate_phase)
+                self.assertEqual(bench.nodes["s2"][0], gate_phase)
+                values = bench.expected()
+                a, b = bench.bits["s0a"], bench.bits["s0b"]
+                for index in range(2, bench.pulses):
+                    self.assertEqual(values["s2"][index], logic(1 - a[index - 1], 1 - b[index - 1]))
+
+                # Check every cell against its inputs' peak half a period before its own
+                for node, (phase, cell, inputs) in bench.nodes.items():
+                    if cell is None:
+                        continue
+                    for index, bit in enumerate(values[node]):
+                        at = bench.peak(phase, index) - gates.DATA_PERIOD / 2
+                        read = []
+                        for source in inputs:
+                            before = round((at - bench.peak(bench.nodes[source][0], 0)) / gates.DATA_PERIOD)
+                            self.assertAlmostEqual(bench.peak(bench.nodes[source][0], before), at, delta=1e-15)
+                            read.append(values[source][before] if before >= 0 else None)
+                        if None in read:
+                            self.assertIsNone(bit)
+                        elif cell == "inv":
+                            self.assertEqual(bit, 1 - read[0])
+                        else:
+                            self.assertEqual(bit, logic(*read))
+
+    def test_every_transition_twice(self):
+        for gate in gates.GATES:
+            for gate_phase in gates.PHASES:
+                print(f"gate phase: {gate} on {gate_phase} sees all 16 input transitions at least twice")
+                counts = gates.GateBench(gate, "tt", 25, "5f", gate_phase=gate_phase).transitions()
+                self.assertEqual(len(counts), 16)
+                self.assertGreaterEqual(min(counts.values()), 2)
+
+    def test_static_a_on_vpcb_only(self):
+        print("gate phase: the listed miss runs with the gate on vpcb only")
+        with self.assertRaises(BenchError):
+            gates.GateBench("xor2", "ff", 125, "2f", static_a=True, gate_phase="vpc")
+        self.assertEqual([job[5] for job in gates.job_list(["xor2"], [], "only", {}, "run", None, ("vpc",))], [])
+        jobs = gates.job_list(["xor2"], [("ff", 125, "1f")], "with", {}, "run", None, gates.PHASES)
+        self.assertEqual([(job[7], job[5]) for job in jobs], [("vpc", False), ("vpcb", False), ("vpcb", True)])
+
+    def test_extracted_runs_both(self):
+        print("gate phase: --extracted places both phases of every gate, 24 runs each in folders of their own")
+        write_extracted(self.folder.name)
+        _, jobs = gates.plan(["--extracted", self.folder.name, "--run", "run"])
+        self.assertEqual(len(jobs), 48)
+        for gate in gates.GATES:
+            self.assertEqual(sum(job[0] == gate for job in jobs), 24)
+            for gate_phase in gates.PHASES:
+                self.assertEqual(sum(job[0] == gate and job[7] == gate_phase for job in jobs), 12)
+        self.assertEqual(len({job[4] for job in jobs}), 48)
+        self.assertIn(os.path.join("run", "extracted_and2_vpc_tt_25_5f"), [job[4] for job in jobs])
+        _, jobs = gates.plan(["--extracted", self.folder.name, "--gate", "and2", "--gate-phase", "vpc"])
+        self.assertEqual({job[7] for job in jobs}, {"vpc"})
+        self.assertEqual(len(jobs), 12)
+        _, jobs = gates.plan(["--gate", "xor2", "--gate-phase", "both", "--run", "run"])
+        self.assertEqual(len(jobs), 2 * len(gates.CASES) + 1)
+        self.assertEqual(len({job[4] for job in jobs}), len(jobs))
+
+    def test_result_names_the_phase(self):
+        print("gate phase: the result carries the gate phase and its description names it")
+        write_extracted(self.folder.name, skip=("drape_lpal_and2_vpc",))
+        job = gates.job_list(["and2"], [("tt", 25, "5f")], "without", {}, os.path.join(self.folder.name, "run"),
+                             self.folder.name, ("vpc",))[0]
+        result = gates.run_one(job)
+        self.assertIn("does not exist", result["failed"])
+        self.assertEqual(result["gate_phase"], "vpc")
+        self.assertEqual(gates.describe(result), "extracted and2_vpc at tt 25 C 5f")
+        with contextlib.redirect_stdout(io.StringIO()):
+            self.assertEqual(gates.verdict([result]), 1)
+
+    def test_bad_phase(self):
+        print("gate phase: an unknown gate phase is refused")
+        for gate_phase in ("pc", "both", "VPC"):
+            with self.assertRaises(BenchError):
+                gates.GateBench("and2", "tt", 25, "5f", gate_phase=gate_phase)
+        for argv in (["--gate-phase", "pc"], ["--gate-phase", "VPC"], ["--gate-phase"]):
+            with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+                gates.plan(argv)
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            gates.plan(["--gate-phase", "vpc", "--misses", "only"])
 
 
 class Arguments(unittest.TestCase):

@@ -172,3 +172,44 @@ TEST_CASE("a placement routed without extra sites ends the loop", "[place]") {
   CHECK(loop.attempt == 2);
   CHECK(loop.probed == 2);
 }
+
+TEST_CASE("devices named adjacent sit side by side, in order or mirrored", "[place]") {
+  Setup setup("drape_lpal_and2.spice", "drape_lpal_and2");
+  CellContext &cell = setup.cell;
+  std::vector<std::string> group{"XKY1", "XKY2", "XKN2", "XKN1"};
+  cell.adjacent = {group};
+
+  Placer placer(cell);
+  REQUIRE(placer.next());
+  print("adjacent", cell);
+  std::vector<int> slots;
+  for (const std::string &name : group)
+    for (const auto &finger : cell.fingers)
+      if (setup.netlist.devices[size_t(finger.device)].name == name)
+        slots.push_back(finger.slot);
+  REQUIRE(slots.size() == group.size());
+  int step = slots[1] - slots[0];
+  CHECK((step == 1 || step == -1));
+  for (size_t k = 1; k < slots.size(); ++k)
+    CHECK(slots[k] - slots[k - 1] == step);
+}
+
+TEST_CASE("an adjacent group that cannot be placed is refused with its devices named", "[place]") {
+  std::vector<std::pair<std::vector<std::string>, std::string>> cases = {
+      {{"XKY1", "XNOPE"}, "adjacent device XNOPE is not in the cell"},
+      {{"XKY1", "XKY1"}, "adjacent device XKY1 is named twice"},
+      {{"XKY1", "XPY"}, "adjacent devices XKY1 and XPY lie in different rows"},
+      {{"XKY1", "XKN1"}, "adjacent devices XKY1 and XKN1 share no diffusion net"},
+  };
+  for (const auto &[group, message] : cases) {
+    Setup setup("drape_lpal_and2.spice", "drape_lpal_and2");
+    setup.cell.adjacent = {group};
+    std::printf("place: adjacent %s,%s is refused\n", group[0].c_str(), group[1].c_str());
+    try {
+      Placer placer(setup.cell);
+      FAIL("the group was accepted");
+    } catch (const NetlistError &error) {
+      CHECK(std::string(error.what()) == message);
+    }
+  }
+}
