@@ -280,7 +280,7 @@ The plan was then brought in line with the landed circuits (four-device discharg
      - high
      - The budgets are restated from the measured rates. The library must stay under 300 units and each cell under 30, characterisation under 10,000 simulation points, and CI under 50 minutes on 2 cores. Units fall only with fewer or cheaper placements, or with a placement model that proves its bound sooner.
      - The drawing benchmark on the drape page (units, wall time, width and bound of every cell, each cell under 30 units and the library under 300), from the issue "drape's cost per cell, decided stages and the routing code by phase". The point count that the characteriser prints, from the issue "Liberty and Verilog for every drawn cell at three corners, with the swapped-rails fault". The stage times that ``.ci/run`` prints on a clean clone.
-     - built for drawing. The template caps every cell at 30 units and every stage's limit within it, and the drawing benchmark on the drape page has every landed cell under 30 units (43.2 in all) and the AND2 and XOR2 probes at 11 to 26 units. ``.ci/run`` prints each stage's time. The characteriser and its point count are not built yet
+     - built for drawing. The template caps every cell at 30 units and every stage's limit within it. With the LPAL AND2 drawn in both phases (18.2 units each), the ten cells of the library take 95.6 units, every one under 30, as the drawing table on the drape page gives. The XOR2 is not drawn yet. ``.ci/run`` prints each stage's time. The characteriser and its point count are not built yet
    * - 25
      - Every flip-flop of the kit (the ``sg13g2_dfrbp``, ``dfrbpq``, ``sdfbbp``, ``sdfrbp`` and ``sdfrbpq`` cells) has ``clocked_on : "CLK"``, so the CMOS reference pipeline cannot be triggered on the falling CLK edge with kit cells as the plan wrote it. Its loads were not stated against the two rails of the LPAL pipeline.
      - medium
@@ -363,4 +363,4 @@ These findings come from a held-out dense block routed by the block flow and fro
      - high
      - A standby clamp on each rail of the LPAL inverter, two series NMOS to VSS gated by the other rail and by MODE, which clears the held low rail within 0.5 ns of the MODE edge. Moving the MODE edge within the VPCB peak's window changed the held low by under 10 mV. The cell grows from 12 to 17 sites.
      - The chain bench, which now judges every held rail through each standby window, on the extracted cells at ff 125 °C with 1 and 5 fF and at tt with 5 fF in ``make bench-extracted``, with unit cases just past VDD/2 in both senses and worst values in both orders.
-     - built for the inverter. The extracted chain at ff 125 °C with 1 fF draws 163.5 fJ per cycle with no lost window. The AND2 and XOR2 get the clamp when drape draws them (``review:two_input_clamp`` on the pending list)
+     - built. The extracted chain at ff 125 °C with 1 fF draws 163.5 fJ per cycle with no lost window. The AND2 and XOR2 schematics have the same clamp and pass the gate bench on their schematics, and the AND2 is drawn with it. The XOR2 is not drawn yet (``cell:drape_lpal_xor2_vpc`` and ``_vpcb`` on the pending list)

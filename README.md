@@ -36,7 +36,7 @@ make check
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list.
 
-The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the standby hold bench, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
+The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the standby hold bench, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
 
 To measure drape, run `make benchmark`. It draws every cell one at a time into `build/benchmark/` and prints a table of each cell's sites, bound, Metal2 shapes, stage statuses, deterministic units and wall seconds, which `doc/drape.rst` keeps with the run that made it.
 
