@@ -275,6 +275,80 @@ The gate bench (``bench/gates.py``) places each cell between LPAL inverters on a
 
 No rail is wrong in any case. The worst levels are a low of 0.38 V (AND2 bench, ff 125 °C, 1 fF) and 0.35 V (XOR2 bench, ff 125 °C, 1 fF), both on the inverter after the gate, and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it). With the inverters of before their clamp (commit 394ca33) it was 1 to 7 fJ lower in every case, for example 180 and 197 fJ at tt with 5 fF.
 
+The same bench runs on the netlists that ``signoff extract`` writes for the drawn AND2 and the LPAL inverter, with the gate in each phase (``make bench-gates-extracted``). With the gate on VPC every node's phase is exchanged, so the sources and the last inverter sit on VPC and the other inverters on VPCB. It runs at tt 25 °C, at ss -40 °C and 125 °C and at ff 1.32 V 125 °C, each with 1 fF, 5 fF and 0.1 pF inner loads. The table gives both phases of the gate, VPC first, from that target on 2026-12-23 on the cells drawn at commit 04e0389. The worst levels are taken over the gate and the inverters after it.
+
+.. list-table:: Gate bench on the extracted AND2, wrong rails out of those judged, worst levels in V and energy per cycle in fJ
+   :header-rows: 1
+   :widths: 24 22 12 12 20
+
+   * - case
+     - wrong
+     - highest low
+     - lowest high
+     - energy
+   * - tt 25 °C, 1 fF
+     - 0 of 223, 0 of 222
+     - 0.166
+     - 1.198
+     - 181.9, 182.4
+   * - tt 25 °C, 5 fF
+     - 0 of 223, 0 of 222
+     - 0.122
+     - 1.198
+     - 195.0, 195.5
+   * - tt 25 °C, 0.1 pF
+     - 0 of 223, 0 of 222
+     - 0.018
+     - 1.196
+     - 791.5, 792.0
+   * - ss -40 °C, 1 fF
+     - 0 of 223, 0 of 222
+     - 0.208
+     - 1.077
+     - 233.9, 234.4
+   * - ss -40 °C, 5 fF
+     - 0 of 223, 0 of 222
+     - 0.141
+     - 1.077
+     - 253.9, 254.4
+   * - ss -40 °C, 0.1 pF
+     - 0 of 223, 0 of 222
+     - 0.018
+     - 1.071
+     - 1032.9, 1033.5
+   * - ss 125 °C, 1 fF
+     - 0 of 223, 0 of 222
+     - 0.172
+     - 1.076
+     - 185.0, 185.4
+   * - ss 125 °C, 5 fF
+     - 0 of 223, 0 of 222
+     - 0.122
+     - 1.076
+     - 198.1, 198.5
+   * - ss 125 °C, 0.1 pF
+     - 0 of 223, 0 of 222
+     - 0.018
+     - 1.070
+     - 831.5, 832.0
+   * - ff 125 °C, 1 fF
+     - 0 of 223, 0 of 222
+     - 0.351
+     - 1.318
+     - 211.9, 212.6
+   * - ff 125 °C, 5 fF
+     - 0 of 223, 0 of 222
+     - 0.283
+     - 1.318
+     - 220.3, 221.0
+   * - ff 125 °C, 0.1 pF
+     - 0 of 223, 0 of 222
+     - 0.080
+     - 1.317
+     - 708.6, 709.0
+
+No rail is wrong in any of the 24 runs. The worst low is 0.351 V (gate on VPCB, ff 125 °C, 1 fF), against the 0.66 V threshold, and the worst high 1.070 V (ss 125 °C, 0.1 pF). With the gate on VPCB, the extracted bench draws 2.4 to 27.2 fJ per cycle (1 to 6 %) more than the schematic bench at the cases that both run, for example 195.5 fJ against 185.2 fJ at tt with 5 fF (schematic run at commit 05fc44b). The extracted XOR2 is not run, because drape does not draw it yet.
+
 Every data input of a power-clocked cell (A, A_N, B and B_N) must be driven by a block pin or by an output of a power-clocked cell of the phase before, so a VPC cell reads VPCB cells and a VPCB cell reads VPC cells. You cannot drive a data input from a tie cell, a static CMOS output, a constant or a cell of its own phase. A constant is made as the preceding phase's clock on the true rail and VSS on the false rail. The block flow checks every netlist against this rule after linking and stops on each offence, naming the pin and its driver (``block/inputs.tcl``).
 
 The reason is the discharge network of the two-input cells. A stack that mixes the inputs (three devices on A under one on B) acts as one device on B while A stays high, so the mid-recovery flip of the single-device core comes back. The gate bench therefore also runs the XOR2 with A held at VDD and A_N at VSS, at ff 1.32 V 125 °C with 2 fF, as a listed miss that does not fail the run. It gets 43 of 178 evaluations wrong, against none with A pulsed (``python3 bench/gates.py`` at commit dd7a41a on 2026-12-23). The case has the row ``bench:gates_static_input`` on the pending list. The AND2 got 21 of 178 wrong in the same case with the inverters of before their clamp (commit 5b3b90e), all in the two inverters after it, and none with the clamped inverters, so it is no longer a listed miss. The XOR2 got 65 of 178 then.
