@@ -257,15 +257,15 @@ Placer::Placer(CellContext &cell) : cell_(cell), model_(std::make_unique<Model>(
         throw NetlistError("adjacent device " + name + " is named twice");
       if (!members.empty()) {
         const Finger &before = cell.fingers[size_t(members.back())];
+        const std::string &previous = cell.netlist.devices[size_t(before.device)].name;
         if (before.type != finger->type)
-          throw NetlistError("adjacent devices " + group.front() + " and " + name + " lie in different rows");
+          throw NetlistError("adjacent devices " + previous + " and " + name + " lie in different rows");
         bool shared = false;
         for (const std::string *a : {&before.source, &before.drain})
           for (const std::string *b : {&finger->source, &finger->drain})
             shared = shared || *a == *b;
         if (!shared)
-          throw NetlistError("adjacent devices " + cell.netlist.devices[size_t(before.device)].name + " and " + name +
-                             " share no diffusion net");
+          throw NetlistError("adjacent devices " + previous + " and " + name + " share no diffusion net");
       }
       members.push_back(member);
     }
