@@ -3,7 +3,7 @@
 Blocks
 ======
 
-The ``allcells`` block is a small circuit that uses every row cell of the library in both row orientations, placed and routed by OpenROAD. It is the library's test of pin access, and ``signoff``'s ``routed`` check judges its GDS with the PDK's DRC deck and LVS. An eight-stage dual-rail PAL chain runs from the block pins A and A_N to Y and Y_N, with ``drape_pal_inv_vpc`` and ``drape_pal_inv_vpcb`` alternating from the first stage. A four-stage LPAL chain runs from C and C_N to W and W_N, also alternating from ``drape_lpal_inv_vpc``, with every stage on the mode lines MODE and MODE_N. A chain of six ``drape_inv_1`` runs from B to Z. The power clocks VPC and VPCB are block pins and are routed to the cells' clock pins as ordinary signal nets. There are no tie cells yet, so every input is driven from a block pin.
+The ``allcells`` block is a small circuit that uses every row cell of the library in both row orientations, placed and routed by OpenROAD. It is the library's test of pin access, and ``signoff``'s ``routed`` check judges its GDS with the PDK's DRC deck and LVS. An eight-stage dual-rail PAL chain runs from the block pins A and A_N to Y and Y_N, with ``drape_pal_inv_vpc`` and ``drape_pal_inv_vpcb`` alternating from the first stage. A four-stage LPAL chain runs from C and C_N to W and W_N, also alternating from ``drape_lpal_inv_vpc``, with every stage on the mode lines MODE and MODE_N. A chain of four ``drape_lpal_and2`` cells runs to G and G_N, alternating from ``drape_lpal_and2_vpcb``, each gate reading the previous AND2 or the LPAL chain's first stage on A and a stage of the PAL or LPAL chain of the phase before its own on B. A chain of six ``drape_inv_1`` runs from B to Z. The power clocks VPC and VPCB are block pins and are routed to the cells' clock pins as ordinary signal nets. There are no tie cells yet, so every input is driven from a block pin.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ To judge the blocks, run:
 Results
 -------
 
-The block figures come from ``make block`` at commit 91c0352 on 2026-12-23, with the views that drape had drawn at 280b3a1 (the LPAL inverter with its standby clamp, 17 sites), and the ``routed`` verdicts from ``signoff run signoff/drape.toml --only routed`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock, with a sizing run on the machine.
+The ``dense`` figures come from ``make block`` at commit 91c0352 on 2026-12-23, with the views that drape had drawn at 280b3a1 (the LPAL inverter with its standby clamp, 17 sites), and its ``routed`` verdict from ``signoff run signoff/dense.toml --only routed`` on that block. The ``allcells`` figures come from ``make block`` at commit 04e0389 on the same day, with the LPAL AND2 in both phases, and its ``routed`` verdict from ``signoff run signoff/drape.toml`` on that block. Flow time is the OpenROAD script's own clock, with a sizing run on the machine for ``dense`` and drape runs for ``allcells``.
 
 .. list-table::
    :header-rows: 1
@@ -124,34 +124,34 @@ The block figures come from ``make block`` at commit 91c0352 on 2026-12-23, with
      - ``allcells``
      - ``dense``
    * - die
-     - 53.76 x 40.32 um
+     - 77.28 x 40.32 um
      - 94.08 x 97.44 um
    * - core
-     - 40.32 x 20.16 um, 4 rows
+     - 63.84 x 20.16 um, 4 rows
      - 80.64 x 75.60 um, 15 rows
    * - cells
-     - 18 logic, 8 taps, 78 fillers
+     - 22 logic, 12 taps, 129 fillers
      - 200 logic, 45 taps, 230 fillers
    * - utilisation
-     - 54.2 % (logic 49.4 %, taps 4.8 %)
+     - 53.4 % (logic 48.9 %, taps 4.5 %)
      - 82.9 % (logic 79.4 %, taps 3.6 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 493.42 um
+     - 855.82 um
      - 5568.15 um
    * - signal vias
-     - 135
+     - 218
      - 1736
    * - detailed-route violations
      - 0
      - 0
    * - flow time
-     - 3.0 s
+     - 12.4 s
      - 7.5 s
    * - ``routed``
      - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
      - passes: every cell of its configuration, KLayout DRC with no violation, LVS matched
 
-One orientation move was needed in ``allcells`` (``inv6`` from row 1 to row 2). With ``tapcell``, ``detailed_placement`` and the 12-site LPAL inverter, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias. With the flow's own taps and placement and the 12-site inverter, at 9185444, it had 4 taps, 429.58 um and 135 vias, and ``dense`` had 45 taps in a 70.56 um core, 5600.56 um and 1708 vias.
+Three orientation moves were needed in ``allcells`` (``inv6`` and ``lpal4`` from row 3 to row 2, and ``and4`` from row 0 to row 1). Before the AND2, at 91c0352, it had 8 taps, 493.42 um of signal wire and 135 vias, and one orientation move. With ``tapcell``, ``detailed_placement`` and the 12-site LPAL inverter, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias. With the flow's own taps and placement and the 12-site inverter, at 9185444, it had 4 taps, 429.58 um and 135 vias, and ``dense`` had 45 taps in a 70.56 um core, 5600.56 um and 1708 vias.
 
 Dense block
 -----------

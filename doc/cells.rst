@@ -275,7 +275,7 @@ The gate bench (``bench/gates.py``) places each cell between LPAL inverters on a
 
 No rail is wrong in any case. The worst levels are a low of 0.38 V (AND2 bench, ff 125 °C, 1 fF) and 0.35 V (XOR2 bench, ff 125 °C, 1 fF), both on the inverter after the gate, and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it). With the inverters of before their clamp (commit 394ca33) it was 1 to 7 fJ lower in every case, for example 180 and 197 fJ at tt with 5 fF.
 
-The same bench runs on the netlists that ``signoff extract`` writes for the drawn AND2 and the LPAL inverter, with the gate in each phase (``make bench-gates-extracted``). With the gate on VPC every node's phase is exchanged, so the sources and the last inverter sit on VPC and the other inverters on VPCB. It runs at tt 25 °C, at ss -40 °C and 125 °C and at ff 1.32 V 125 °C, each with 1 fF, 5 fF and 0.1 pF inner loads. The table gives both phases of the gate, VPC first, from that target on 2026-12-23 on the cells drawn at commit 04e0389. The worst levels are taken over the gate and the inverters after it.
+The same bench runs on the netlists that ``signoff extract`` writes for the drawn AND2 and the LPAL inverter, with the gate in each phase (``make bench-gates-extracted``). With the gate on VPC every node's phase is exchanged, so the sources and the last inverter sit on VPC and the other inverters on VPCB. It runs at tt 25 °C, at ss -40 °C and 125 °C and at ff 1.32 V 125 °C, each with 1 fF, 5 fF and 0.1 pF inner loads. The table gives both phases of the gate, VPC first, from that target on 2026-12-23 on the cells drawn at commit 04e0389. The worst levels are taken over the gate and all four inverters.
 
 .. list-table:: Gate bench on the extracted AND2, wrong rails out of those judged, worst levels in V and energy per cycle in fJ
    :header-rows: 1
