@@ -513,7 +513,7 @@ A schematic can therefore name devices that must sit side by side, in their orde
 
 Each pair of neighbours must be in one row and share a diffusion net, and each device must have one finger. drape refuses a group that names a device twice, a device that is not in the cell or a pair with no shared net, naming the devices. With the clamp held in one run, the AND2's eighth placement routes on GatPoly and Metal1 in both phases. The option only adds constraints to the placement model, so every other cell is drawn exactly as before.
 
-The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, alone or with its pass tree (XNN1, XNA, XNAN, XNN0) or its discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, negotiation routed none of the 24 placements on GatPoly and Metal1 and ``route.find`` ended UNKNOWN. The landed drape does not route it with the Metal2 strips either. A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it with Metal2 strips in 27 or 28 sites. That change was not kept, because a library cell holds no Metal2, and the XOR2 stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either.
+The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, negotiation routed none of the 24 placements on GatPoly and Metal1, and ``route.find`` and the Metal2 stage ended UNKNOWN (26.4 units). With the pass tree (XNN1, XNA, XNAN, XNN0) and the discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, the seventh placement ended UNKNOWN, none of the six before it routed, and the Metal2 stage ended UNKNOWN (22.3 units). A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it only with Metal2 strips, in 27 sites with 81 Metal2 shapes in 22.1 units with all three groups held, and in 28 sites with the clamp alone. That change was not kept, because a library cell holds no Metal2. An XOR2 whose pass tree is not shared, eight pass devices in series pairs with no inner net to route, had no wrong rail in the schematic gate bench and drew 202.9 fJ per cycle at tt with 5 fF against 202.1 fJ, but it did not route either, with the clamp held alone (25.6 units) or with both pass groups held too (27.9 units), and it is not kept. The XOR2 therefore stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either. These runs were made on 2026-12-23.
 
 Failure
 -------
