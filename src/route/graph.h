@@ -44,6 +44,10 @@ struct Relation {
 
 using PinChoice = std::pair<int, std::vector<int>>;  // net, candidate pin elements
 
+// Whether a related pair may never be used together, by one net or by two: a Cross, or a Close
+// pair that no live candidate bridges. Negotiation and the CP-SAT model both ask this.
+bool excludes(const Relation &relation, const std::vector<bool> &live);
+
 // A horizontal Metal1 run whose shapes alone fall under M1_d. Where its edges are used and neither
 // extension is, the Metal1 that its nodes' attachments bring must add at least need.
 struct ShortRun {
@@ -112,7 +116,7 @@ struct Negotiation {
   bool routed = false;
   int option = 0;
   int iterations = 0;  // over every width tried
-  std::vector<int> nets;  // net of each element, -1 where unused
+  std::vector<int> nets;  // net of each element, -1 where unused; where not routed, the closest iteration's
 };
 
 // Route every net by negotiated congestion, trying each width option from the narrowest. A width is

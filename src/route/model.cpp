@@ -89,7 +89,7 @@ void RouteModel::keepSpaces() {
       continue;
     LinearExpr usedA = fixedA ? LinearExpr(1) : used_[a];
     LinearExpr usedB = fixedB ? LinearExpr(1) : used_[b];
-    if (relation.type == Relation::Cross) {
+    if (excludes(relation, g_.live)) {
       model_.AddLessOrEqual(usedA + usedB, 1);
     } else if (relation.type == Relation::Close) {
       LinearExpr bridges;

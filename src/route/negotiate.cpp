@@ -16,6 +16,7 @@ struct Partner {
   int element;
   Relation::Type type;
   int relation;
+  bool excluded;  // never used together, whatever the nets
 };
 
 class Negotiator {
@@ -23,6 +24,11 @@ public:
   Negotiator(const Graph &graph, const Costs &costs);
   bool run(int option, int iterations, int stall, int &spent);
   std::vector<int> assignment() const;
+
+  // the iteration with the fewest conflicts and unfinished nets over every width, for a hint
+  std::vector<int> closest;
+  int closestOption = 0;
+  int closestCount = std::numeric_limits<int>::max();
 
 private:
   bool allowed(int e, int net) const;
@@ -74,16 +80,18 @@ Negotiator::Negotiator(const Graph &graph, const Costs &costs) : g_(graph), cost
     if (fixedA || fixedB) {
       // a fixed neighbour closer than its space leaves only its own net, and that with a bridge
       int fixed = fixedA ? a : b, other = fixedA ? b : a;
+      bool excluded = excludes(relation, g_.live);
       if (relation.type == Relation::Close) {
         for (int net : g_.elements[other].nets)
-          if (net != g_.elements[fixed].fixedNet)
+          if (excluded || net != g_.elements[fixed].fixedNet)
             banned_[other].insert(net);
-        partners_[other].push_back({fixed, relation.type, int(index)});
+        partners_[other].push_back({fixed, relation.type, int(index), excluded});
       }
       continue;
     }
-    partners_[a].push_back({b, relation.type, int(index)});
-    partners_[b].push_back({a, relation.type, int(index)});
+    bool excluded = excludes(relation, g_.live);
+    partners_[a].push_back({b, relation.type, int(index), excluded});
+    partners_[b].push_back({a, relation.type, int(index), excluded});
     if (relation.type == Relation::Touch) {
       if (g_.elements[a].kind == Kind::Pin && g_.elements[b].kind == Kind::Node)
         covering_[b].push_back(a);
@@ -128,7 +136,7 @@ int Negotiator::present(int e, int net) const {
     if (g_.elements[partner.element].kind == Kind::Fixed)
       continue;
     for (int user : users_[partner.element])
-      if (partner.type == Relation::Cross || user != net)
+      if (partner.excluded || user != net)
         ++count;
   }
   return count;
@@ -465,6 +473,11 @@ bool Negotiator::run(int option, int iterations, int stall, int &spent) {
     int count = conflicts();
     if (count == 0 && clean)
       return true;
+    if (count + unfinished < closestCount) {
+      closestCount = count + unfinished;
+      closest = assignment();
+      closestOption = option;
+    }
 
     // give the width up once conflicts and unfinished nets have not fallen for a while
     if (count + unfinished < fewest) {
@@ -499,6 +512,8 @@ Negotiation negotiate(const Graph &graph, int options, int iterations, int stall
       return result;
     }
   }
+  result.nets = negotiator.closest;
+  result.option = negotiator.closestOption;
   return result;
 }
 

@@ -50,6 +50,15 @@ void forbid(Grid &grid, int a, int b) {
 
 } // namespace
 
+bool excludes(const Relation &relation, const std::vector<bool> &live) {
+  if (relation.type == Relation::Cross)
+    return true;
+  if (relation.type != Relation::Close)
+    return false;
+  return std::none_of(relation.bridges.begin(), relation.bridges.end(),
+                      [&](int bridge) { return size_t(bridge) < live.size() && live[size_t(bridge)]; });
+}
+
 void relateCandidates(const Rules &rules, Grid &grid) {
   auto &elements = grid.elements;
   grid.activs.clear();

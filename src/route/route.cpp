@@ -97,7 +97,8 @@ CpSolverResponse Router::findStage(grid::RouteModel &model, const grid::Negotiat
                      report);
   }
 
-  if (routing.routed)
+  // an unrouted negotiation still hints its closest iteration
+  if (!routing.nets.empty())
     model.hintNets(routing);
   CpSolverResponse found;
   try {

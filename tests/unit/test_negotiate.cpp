@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "route/graph.h"
+#include "route/model.h"
 #include "template/template.h"
 
 // OR-Tools brings absl's CHECK, which would abort instead of reporting
@@ -156,4 +157,98 @@ TEST_CASE("a Metal1 run whose attachment adds the area it needs stays as it is",
   Negotiation result = line.path.run();
   REQUIRE(result.routed);
   CHECK(result.nets[size_t(line.extension)] == -1);
+}
+
+namespace {
+
+// Poly nodes in a row N0 ... N4 with terminals of net 0 on N0 and N4. N1 and N3 face each other
+// closer than their space, as a turn back along one net does.
+struct Turn {
+  Turn() {
+    for (int i = 0; i < 5; ++i)
+      path.node();
+    for (int i = 0; i < 4; ++i)
+      path.edge(i, i + 1);
+    path.relations.push_back({1, 3, Relation::Close, {}});
+    path.terminals.push_back({0, {}, {0}, false});
+    path.terminals.push_back({0, {}, {4}, false});
+  }
+
+  // a longer way round from N0 to N4 that keeps clear of both
+  void detour() {
+    int previous = 0;
+    for (int i = 0; i < 5; ++i) {
+      int next = path.node();
+      path.edge(previous, next);
+      previous = next;
+    }
+    path.edge(previous, 4);
+  }
+
+  // whether CP-SAT finds any routing of the same graph
+  bool modelRoutes() {
+    Grid grid;
+    grid.elements = path.elements;
+    grid.relations = path.relations;
+    grid.terminals = path.terminals;
+    grid.live.assign(grid.elements.size(), true);
+    grid.baseSites = 1;
+    grid.optionWidth = {480};
+    RouteModel model(grid);
+    operations_research::sat::CpSolverResponse response = operations_research::sat::Solve(model.builder().Build());
+    std::printf("negotiate: the model ends %s\n",
+                operations_research::sat::CpSolverStatus_Name(response.status()).c_str());
+    REQUIRE((response.status() == operations_research::sat::OPTIMAL ||
+             response.status() == operations_research::sat::FEASIBLE ||
+             response.status() == operations_research::sat::INFEASIBLE));
+    return response.status() != operations_research::sat::INFEASIBLE;
+  }
+  Path path{Path::Empty{}};
+};
+
+} // namespace
+
+TEST_CASE("a close pair is excluded for every net exactly where no live candidate bridges it", "[negotiate]") {
+  std::printf("negotiate: the exclusion predicate on each kind of relation\n");
+  std::vector<bool> live{true, true, true, false};
+  CHECK(excludes({0, 1, Relation::Cross, {}}, live));
+  CHECK(excludes({0, 1, Relation::Close, {}}, live));
+  CHECK(excludes({0, 1, Relation::Close, {3}}, live));
+  CHECK_FALSE(excludes({0, 1, Relation::Close, {3, 2}}, live));
+  CHECK_FALSE(excludes({0, 1, Relation::Touch, {}}, live));
+}
+
+TEST_CASE("a bridgeless close pair of one net is refused by negotiation and by the model", "[negotiate]") {
+  Turn turn;
+  CHECK_FALSE(turn.path.run().routed);
+  CHECK_FALSE(turn.modelRoutes());
+}
+
+TEST_CASE("negotiation takes the way round a bridgeless close pair of its own net", "[negotiate]") {
+  Turn turn;
+  turn.detour();
+  Negotiation result = turn.path.run();
+  REQUIRE(result.routed);
+  CHECK_FALSE((result.nets[1] == 0 && result.nets[3] == 0));
+  CHECK(turn.modelRoutes());
+}
+
+TEST_CASE("a bridgeless close pair of two nets is refused by negotiation and by the model", "[negotiate]") {
+  // net 0 from N0 to N1 and net 1 from N2 to N3, with N1 and N2 too close
+  Turn turn;
+  Path &path = turn.path;
+  path = Path{Path::Empty{}};
+  for (int i = 0; i < 4; ++i)
+    path.node();
+  path.edge(0, 1);
+  path.edge(2, 3);
+  for (auto &element : path.elements)
+    element.nets = {0, 1};
+  path.relations.push_back({1, 2, Relation::Close, {}});
+  path.terminals.push_back({0, {}, {0}, false});
+  path.terminals.push_back({0, {}, {1}, false});
+  path.terminals.push_back({1, {}, {2}, false});
+  path.terminals.push_back({1, {}, {3}, false});
+  CHECK_FALSE(path.run().routed);
+  CHECK_FALSE(turn.modelRoutes());
 }
