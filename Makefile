@@ -128,6 +128,39 @@ benchmark: drape $(foreach cell,$(CELLS),build/cells/$(cell).spice)
 	python3 tools/drawing_table.py $(foreach cell,$(CELLS),build/benchmark/$(cell).json) > build/benchmark/table.txt
 	cat build/benchmark/table.txt
 
+# Draw the reach set, netlists beyond the library, judge what was drawn and tabulate it
+# A drape failure is a result of the set, so each run keeps drape's exit status beside its report and make
+# goes on. signoff/reach.toml includes build/reach/drawn.toml, written here with only the netlists whose GDS
+# exists, so that a netlist that drape could not draw is a failed row and never a missing layout in signoff.
+# The target never names $(DRAPE) as a prerequisite, because it must draw with the binary at hand.
+REACH := $(sort $(basename $(notdir $(wildcard tests/cases/reach/*.spice))))
+REACH_LAYERS := $(KIT)/libs.tech/klayout/tech/drc/rule_decks/layers_def.drc
+
+.PHONY: reach
+reach:
+	@test -x $(DRAPE) || { echo "reach needs $(DRAPE), which make drape builds"; exit 2; }
+	rm -rf build/reach build/signoff/reach
+	$(MAKE) --no-print-directory $(foreach name,$(REACH),build/reach/$(name)/drape.exit) build/reach/drape_tap/drape_tap.gds
+	{ echo "[library]"; echo "cells = ["; for name in $(REACH); do \
+	  if [ -f build/reach/$$name/$$name.gds ]; then echo "  \"$$name\","; fi; done; echo "]"; } > build/reach/drawn.toml
+	signoff run signoff/reach.toml --only drc,lvs || echo "signoff ended with exit status $$?, see the table"
+	python3 tools/reach_table.py --netlists tests/cases/reach --runs build/reach --signoff build/signoff/reach/report.json \
+	  --layers $(REACH_LAYERS) --tap drape_tap $(REACH) > build/reach/table.txt; status=$$?; \
+	  cat build/reach/table.txt; exit $$status
+
+# Draw one reach netlist, keeping drape's exit status
+build/reach/%/drape.exit: tests/cases/reach/%.spice
+	@mkdir -p $(@D)
+	$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist $< --cell $* --gds $(@D)/$*.gds --lef $(@D)/$*.lef \
+	  --report $(@D)/$*.json $$(sed -n 's/^\* drape: //p' $<) > $(@D)/drape.log 2>&1; echo $$? > $@
+	@summary=$$(grep "^drape: $* " $(@D)/drape.log | tail -n 1); echo "$${summary:-drape: $* exited $$(cat $@) with no summary}"
+
+# Draw the tap that the reach cells' DRC places them between
+build/reach/drape_tap/drape_tap.gds: cells/drape_tap.spice
+	@mkdir -p $(@D)
+	$(DRAPE) --rules $(KIT) --template $(TEMPLATE) --netlist $< --cell drape_tap --gds $@ --lef $(@D)/drape_tap.lef \
+	  --report $(@D)/drape_tap.json $$(sed -n 's/^\* drape: //p' $<)
+
 # Refresh the committed LEF
 views: cells
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
