@@ -9,6 +9,7 @@
 #include <iostream>
 #include <memory>
 #include <optional>
+#include <tuple>
 
 #include "cell.h"
 #include "draw/access.h"
@@ -76,8 +77,28 @@ Routed placeAndRoute(CellContext &cell, const Options &options, std::string &sta
     // the last stage may add Metal2 strips; its report keeps the Metal1 stage's status beside it
     std::fprintf(stderr, "drape: %s: GatPoly and Metal1 ended %s, trying Metal2 strips\n", options.cell.c_str(),
                  error.report.status.c_str());
-    return routeCell(cell, bestAttempt, false, true);
   }
+
+  // negotiate with strips on the placements tried, that stage's own first, and route the first that
+  // negotiates; where none does, CP-SAT decides on that stage's placement
+  std::vector<int> order{bestAttempt};
+  for (int attempt = 1; attempt <= int(loop.tried.size()); ++attempt)
+    if (attempt != bestAttempt)
+      order.push_back(attempt);
+  for (int attempt : order) {
+    if (attempt > int(loop.tried.size()))
+      continue;
+    std::tie(cell.fingers, cell.slots) = loop.tried[size_t(attempt - 1)];
+    try {
+      routeCell(cell, attempt, true, true);
+    } catch (const RouteError &) {
+      continue;
+    }
+    return routeCell(cell, attempt, false, true);
+  }
+  cell.fingers = loop.fingers;
+  cell.slots = loop.slots;
+  return routeCell(cell, bestAttempt, false, true);
 }
 
 // An objective exists only where a solution was found, so other stages print a dash
@@ -158,8 +179,9 @@ int runDrape(const Options &options) {
     writeFile(options.lefPath, lef);
     if (!options.reportPath.empty())
       writeFile(options.reportPath, report);
-    std::fprintf(stderr, "drape: %s drawn, %d sites (%.2f um), %.1f s, %.1f units\n", options.cell.c_str(),
-                 drawn.sites, double(drawn.width) / 1000.0, elapsed(), cell->solver.spent);
+    std::fprintf(stderr, "drape: %s drawn, %d sites (%.2f um), %d Metal2 strips, %.1f s, %.1f units\n",
+                 options.cell.c_str(), drawn.sites, double(drawn.width) / 1000.0, metal2Strips(drawn.shapes), elapsed(),
+                 cell->solver.spent);
     printStages(cell->stages);
     return 0;
   } catch (const StageError &error) {
@@ -167,6 +189,19 @@ int runDrape(const Options &options) {
     failed = error.report;
   } catch (const std::exception &error) {
     message = error.what();
+  }
+
+  // a routing failure names the busiest column boundary of the placement it was given
+  if (cell && stage == "route" && !cell->fingers.empty()) {
+    Boundary busiest = busiestBoundary(*cell);
+    if (busiest.column >= 0) {
+      std::string nets;
+      for (const auto &net : busiest.nets)
+        nets += (nets.empty() ? "" : " ") + net;
+      message += "; the busiest column, " + std::to_string(busiest.column) + ", is crossed by " +
+                 std::to_string(busiest.nets.size()) + " nets (" + nets + ") against " +
+                 std::to_string(boundaryLanes(*cell)) + " Metal1 lanes";
+    }
   }
 
   // the report of a failed run names the stage, and the solver stage with its status

@@ -425,6 +425,13 @@ bool Placer::next() {
   cell_.slots = width;
   if (first)
     model_->firstWidth = width;
+
+  // say how crowded the busiest boundary is
+  Boundary busiest = busiestBoundary(cell_);
+  StageReport &placed = cell_.stages.back();
+  placed.note += std::string(placed.note.empty() ? "" : ", ") + "busiest column crossed by " +
+                 std::to_string(busiest.nets.size()) + " nets against " + std::to_string(boundaryLanes(cell_)) +
+                 " lanes";
   return true;
 }
 
@@ -474,6 +481,50 @@ void Placer::exclude() {
   }
 }
 
+int boundaryLanes(const CellContext &cell) {
+  return cell.tmpl.pmosAboveTrack - cell.tmpl.nmosBelowTrack + 1;
+}
+
+std::vector<Boundary> crossings(const CellContext &cell) {
+  std::map<std::string, std::pair<int, int>> extent;
+  std::map<std::string, int> count;
+  int columns = 0;
+  for (const Finger &finger : cell.fingers) {
+    int left = 2 * finger.slot, gate = left + 1, right = left + 2;
+    columns = std::max(columns, right + 1);
+    for (auto [net, column] : {std::pair{&finger.gate, gate}, std::pair{&finger.left(), left},
+                               std::pair{&finger.right(), right}}) {
+      if (*net == "VDD" || *net == "VSS")
+        continue;
+      auto found = extent.find(*net);
+      if (found == extent.end())
+        extent[*net] = {column, column};
+      else
+        found->second = {std::min(found->second.first, column), std::max(found->second.second, column)};
+      ++count[*net];
+    }
+  }
+  std::vector<Boundary> boundaries;
+  for (int column = 2; column + 2 < columns; column += 2) {
+    Boundary boundary;
+    boundary.column = column;
+    for (const auto &[net, span] : extent)
+      if (count[net] >= 2 && span.first < column && span.second > column)
+        boundary.nets.push_back(net);
+    boundaries.push_back(boundary);
+  }
+  return boundaries;
+}
+
+Boundary busiestBoundary(const CellContext &cell) {
+  Boundary busiest;
+  busiest.column = -1;
+  for (const Boundary &boundary : crossings(cell))
+    if (boundary.nets.size() > busiest.nets.size())
+      busiest = boundary;
+  return busiest;
+}
+
 LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts, double reserve,
                          const std::function<std::optional<Probe>(int attempt)> &probe) {
   LoopResult first, best;
@@ -485,6 +536,7 @@ LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts, double
     if (!placer.next())
       break;
     ++best.probed;
+    best.tried.push_back({cell.fingers, cell.slots});
     if (first.fingers.empty()) {
       first.fingers = cell.fingers;
       first.slots = cell.slots;
@@ -508,6 +560,7 @@ LoopResult placementLoop(CellContext &cell, Placer &placer, int attempts, double
   }
   LoopResult result = best.fingers.empty() ? first : best;
   result.probed = best.probed;
+  result.tried = std::move(best.tried);
   return result;
 }
 

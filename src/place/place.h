@@ -30,6 +30,22 @@ private:
   std::unique_ptr<Model> model_;
 };
 
+// Nets that cross an inner diffusion column of a placement, their terminals lying on both sides of it
+struct Boundary {
+  int column = 0;
+  std::vector<std::string> nets;
+};
+
+// Metal1 lanes that a diffusion column leaves to nets along the cell: the tracks from the NMOS row's
+// gate-contact track to the PMOS row's, since the diffusion contacts take the tracks beyond them
+int boundaryLanes(const CellContext &cell);
+
+// Every inner diffusion column of the current placement with the nets that cross it, left to right
+std::vector<Boundary> crossings(const CellContext &cell);
+
+// The column that the most nets cross, the leftmost of equals; column -1 where no net crosses one
+Boundary busiestBoundary(const CellContext &cell);
+
 // A placement routed by a probe: its sites, and the extra sites beyond the devices' own extent
 struct Probe {
   int sites = 0;
@@ -42,6 +58,7 @@ struct LoopResult {
   int slots = 0;
   int attempt = 0;  // 0 where no probe routed and the first placement is given
   int probed = 0;
+  std::vector<std::pair<std::vector<Finger>, int>> tried;  // fingers and slots of each placement probed
 };
 
 // Probe placements best first, each returning the sites it routed in or nothing, and keep the one

@@ -67,6 +67,9 @@ public:
   void sizeOptions();
 
 private:
+  int blockedTracks(int64_t low, int64_t high) const;
+  std::pair<int, int64_t> diffusionContacts(bool nmos, int64_t y0, int64_t y1) const;
+  void viaLinks(int64_t x, int reached, const std::vector<int> &nodes);
   int64_t x(int column) const { return f_.columnX(column); }
   int64_t y(int track) const { return t_.trackY(track); }
 
@@ -77,6 +80,46 @@ private:
   const Costs &costs_;
   Grid &g_;
 };
+
+// Signal tracks whose Metal1 wire would come within M1_b of a diffusion strip from low to high
+int Builder::blockedTracks(int64_t low, int64_t high) const {
+  int64_t grid = r_.grid();
+  int64_t below = lowerHalf(r_.length("M1_a"), grid), above = upperHalf(r_.length("M1_a"), grid);
+  int blocked = 0;
+  for (int track = t_.firstSignalTrack; track <= t_.lastSignalTrack; ++track)
+    if (y(track) + above + r_.length("M1_b") > low && y(track) - below - r_.length("M1_b") < high)
+      ++blocked;
+  return blocked;
+}
+
+// Contacts of a diffusion: all that fit, centred, unless half of them or more, moved to the rail's
+// side, leave a signal track free for other nets. Returns the count and the lowest contact's bottom.
+std::pair<int, int64_t> Builder::diffusionContacts(bool nmos, int64_t y0, int64_t y1) const {
+  int64_t grid = r_.grid();
+  int64_t size = r_.length("Cnt_a"), space = r_.length("Cnt_b"), enclosure = r_.length("Cnt_c");
+  int64_t usable = (y1 - y0) - 2 * enclosure;
+  int most = int((usable + space) / (size + space));
+  if (most < 1)
+    throw RouteError("diffusion from " + std::to_string(y0) + " to " + std::to_string(y1) +
+                     " nm is too narrow for a contact");
+  auto strip = [&](int count, int64_t start) {
+    int64_t total = count * size + (count - 1) * space;
+    return blockedTracks(start - r_.length("M1_c1"), start + total + r_.length("M1_c1"));
+  };
+  int64_t fullTotal = most * size + (most - 1) * space;
+  std::pair<int, int64_t> best{most, y0 + lowerHalf((y1 - y0) - fullTotal, grid)};
+  int bestBlocked = strip(best.first, best.second);
+  for (int count = most; count >= (most + 1) / 2; --count) {
+    int64_t total = count * size + (count - 1) * space;
+    int64_t start = nmos ? y0 + enclosure : y1 - enclosure - total;
+    int blocked = strip(count, start);
+    if (blocked < bestBlocked) {
+      best = {count, start};
+      bestBlocked = blocked;
+    }
+  }
+  return best;
+}
 
 void Builder::devices() {
   int64_t grid = r_.grid();
@@ -144,12 +187,8 @@ void Builder::devices() {
     if (appearances[net] < 2)
       continue;
     auto [y0, y1] = diffusionSpan[key];
-    int64_t usable = (y1 - y0) - 2 * r_.length("Cnt_c");
-    int count = int((usable + r_.length("Cnt_b")) / contactStep);
-    if (count < 1)
-      throw RouteError("diffusion of net " + net + " is too narrow for a contact");
+    auto [count, start] = diffusionContacts(key.first == 0, y0, y1);
     int64_t total = count * contactSize + (count - 1) * r_.length("Cnt_b");
-    int64_t start = y0 + lowerHalf((y1 - y0) - total, grid);
     int64_t cx = x(key.second);
     Element element;
     element.kind = Kind::Fixed;
@@ -313,19 +352,22 @@ void Builder::nodesAndLinks() {
           link(Kind::Edge, layer.lay, here, up,
                {{layer.lay, {x(column) - below, y(track) - below, x(column) + above, y(track + 1) + above}, ""}}, layer.along);
       }
+  // each poly contact's Metal1 lies across the track or along it
   for (int column = 0; column < g_.columns; ++column)
     for (int track = 1; track < top; ++track) {
       int poly = g_.find(Lay::Poly, column, track), metal = g_.find(Lay::Metal1, column, track);
-      int64_t tall = contact + 2 * r_.length("M1_c1");
-      link(Kind::Contact, Lay::Cont, poly, metal,
-           {{Lay::Cont, centred(x(column), y(track), contact, contact, grid), ""},
-            {Lay::Poly, centred(x(column), y(track), pad, pad, grid), ""},
-            {Lay::Metal1, centred(x(column), y(track), std::max(m1, contact), tall, grid), ""}}, costs_.polyContact);
+      int64_t narrow = std::max(m1, contact), wide = contact + 2 * r_.length("M1_c1");
+      for (bool along : {false, true})
+        link(Kind::Contact, Lay::Cont, poly, metal,
+             {{Lay::Cont, centred(x(column), y(track), contact, contact, grid), ""},
+              {Lay::Poly, centred(x(column), y(track), pad, pad, grid), ""},
+              {Lay::Metal1, centred(x(column), y(track), along ? wide : narrow, along ? narrow : wide, grid), ""}},
+             costs_.polyContact);
     }
 }
 
 // Vertical Metal2 strips on the block's Metal2 grid, for the last stage only, each landing by a Via1 on
-// the Metal1 node of the nearest column
+// the Metal1 node of a column within a Metal2 pitch
 void Builder::metal2Strips() {
   int64_t grid = r_.grid();
   int64_t via = r_.length("V1_a");
@@ -365,32 +407,39 @@ void Builder::metal2Strips() {
       g_.add(edge);
     }
 
-    // a Via1 with its Metal1 bar out to the nearest column's node
-    int nearest = 0;
-    for (int column = 0; column < g_.columns; ++column)
-      if (std::llabs(x - this->x(column)) < std::llabs(x - this->x(nearest)))
-        nearest = column;
-    for (int track = 1; track < top; ++track) {
-      int metal = g_.find(Lay::Metal1, nearest, track);
-      if (metal < 0)
+    // a Via1 with its Metal1 bar out to the node of any column within a Metal2 pitch
+    for (int reached = 0; reached < g_.columns; ++reached) {
+      if (std::llabs(x - this->x(reached)) > t_.metal2Pitch)
         continue;
-      int64_t m1 = r_.length("M1_a"), column = this->x(nearest);
-      int64_t low = std::min(column - lowerHalf(m1, grid), x - lowerHalf(via, grid) - r_.length("V1_c1"));
-      int64_t high = std::max(column + upperHalf(m1, grid), x + upperHalf(via, grid) + r_.length("V1_c1"));
-      int64_t bar = std::max(m1, via + 2 * r_.length("V1_c"));
-      int64_t bottom = y(track) - lowerHalf(bar, grid);
-      Element link;
-      link.kind = Kind::Contact;
-      link.layer = Lay::Via1;
-      link.from = metal;
-      link.to = nodes[size_t(track)];
-      link.column = nearest;
-      link.track = track;
-      link.shapes = {{Lay::Via1, centred(x, y(track), via, via, grid), ""},
-                     {Lay::Metal1, {low, bottom, high, bottom + bar}, ""}};
-      link.cost = costs_.via1;
-      g_.add(link);
+      viaLinks(x, reached, nodes);
     }
+  }
+}
+
+// Via1 links from a strip at x to the Metal1 nodes of one column, each with its Metal1 bar
+void Builder::viaLinks(int64_t x, int reached, const std::vector<int> &nodes) {
+  int64_t grid = r_.grid();
+  int64_t via = r_.length("V1_a"), m1 = r_.length("M1_a");
+  int64_t column = this->x(reached);
+  int64_t low = std::min(column - lowerHalf(m1, grid), x - lowerHalf(via, grid) - r_.length("V1_c1"));
+  int64_t high = std::max(column + upperHalf(m1, grid), x + upperHalf(via, grid) + r_.length("V1_c1"));
+  int64_t bar = std::max(m1, via + 2 * r_.length("V1_c"));
+  for (int track = 1; track < t_.topTrack(); ++track) {
+    int metal = g_.find(Lay::Metal1, reached, track);
+    if (metal < 0)
+      continue;
+    int64_t bottom = y(track) - lowerHalf(bar, grid);
+    Element link;
+    link.kind = Kind::Contact;
+    link.layer = Lay::Via1;
+    link.from = metal;
+    link.to = nodes[size_t(track)];
+    link.column = reached;
+    link.track = track;
+    link.shapes = {{Lay::Via1, centred(x, y(track), via, via, grid), ""},
+                   {Lay::Metal1, {low, bottom, high, bottom + bar}, ""}};
+    link.cost = costs_.via1;
+    g_.add(link);
   }
 }
 

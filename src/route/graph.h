@@ -117,6 +117,7 @@ struct Negotiation {
   int option = 0;
   int iterations = 0;  // over every width tried
   std::vector<int> nets;  // net of each element, -1 where unused; where not routed, the closest iteration's
+  std::map<int, int> conflicts;  // where not routed, the closest iteration's elements in conflict by net
 };
 
 // Route every net by negotiated congestion, trying each width option from the narrowest. A width is

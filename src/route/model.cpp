@@ -320,7 +320,18 @@ std::vector<int64_t> RouteModel::assignment(const Negotiation &routing) const {
 }
 
 std::vector<int64_t> RouteModel::assignment(const CpSolverResponse &solution) const {
-  return {solution.solution().begin(), solution.solution().end()};
+  std::vector<int64_t> values(solution.solution().begin(), solution.solution().end());
+
+  // strips added by the objective after the solve are used where any of their nodes is
+  values.resize(size_t(model_.Proto().variables_size()), 0);
+  for (const auto &[strip, nodes] : strips_) {
+    bool used = false;
+    for (int node : nodes)
+      for (const auto &[net, var] : carries_[size_t(node)])
+        used = used || values[size_t(var.index())] != 0;
+    values[size_t(strip.index())] = used;
+  }
+  return values;
 }
 
 void RouteModel::hintNets(const Negotiation &routing) {
@@ -334,13 +345,30 @@ void RouteModel::hintNets(const Negotiation &routing) {
 
 void RouteModel::minimizeCost() {
   LinearExpr cost;
-  costBound_ = 1;
+  int64_t wiring = 1;
   for (size_t e = 0; e < g_.elements.size(); ++e)
     if (g_.live[e] && g_.elements[e].cost) {
       cost += g_.elements[e].cost * used_[e];
-      costBound_ += g_.elements[e].cost;
+      wiring += g_.elements[e].cost;
     }
-  model_.Minimize(costBound_ * sites_ + cost);
+
+  // a Metal2 strip is a column of the block's Metal2 grid that any node of it uses
+  std::map<int, std::vector<int>> columns;
+  for (size_t e = 0; e < g_.elements.size(); ++e)
+    if (g_.live[e] && g_.elements[e].kind == Kind::Node && g_.elements[e].layer == Lay::Metal2)
+      columns[g_.elements[e].column].push_back(int(e));
+  LinearExpr strips;
+  for (const auto &[column, nodes] : columns) {
+    BoolVar strip = model_.NewBoolVar();
+    for (int node : nodes)
+      model_.AddLessOrEqual(used_[size_t(node)], strip);
+    strips += strip;
+    strips_.push_back({strip, nodes});
+  }
+
+  // fewest sites, then fewest strips, then the least wiring
+  costBound_ = wiring * int64_t(columns.size() + 1);
+  model_.Minimize(costBound_ * sites_ + wiring * strips + cost);
 }
 
 int RouteModel::option(const CpSolverResponse &solution) const {

@@ -69,6 +69,7 @@ private:
   std::map<int, std::vector<int>> terminalsOf_;
   std::map<std::pair<int, int>, std::pair<IntVar, IntVar>> linkFlows_;  // (link, net)
   std::map<std::pair<int, int>, Access> accessFlows_;                   // (terminal, node)
+  std::vector<std::pair<BoolVar, std::vector<int>>> strips_;  // strip and its Metal2 nodes
   int64_t costBound_ = 1;
 };
 

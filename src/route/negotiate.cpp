@@ -29,6 +29,7 @@ public:
   std::vector<int> closest;
   int closestOption = 0;
   int closestCount = std::numeric_limits<int>::max();
+  std::map<int, int> closestConflicts;  // net -> elements in conflict
 
 private:
   bool allowed(int e, int net) const;
@@ -477,6 +478,11 @@ bool Negotiator::run(int option, int iterations, int stall, int &spent) {
       closestCount = count + unfinished;
       closest = assignment();
       closestOption = option;
+      closestConflicts.clear();
+      for (size_t e = 0; e < g_.elements.size(); ++e)
+        for (int net : users_[e])
+          if (present(int(e), net) > 0)
+            ++closestConflicts[net];
     }
 
     // give the width up once conflicts and unfinished nets have not fallen for a while
@@ -514,6 +520,7 @@ Negotiation negotiate(const Graph &graph, int options, int iterations, int stall
   }
   result.nets = negotiator.closest;
   result.option = negotiator.closestOption;
+  result.conflicts = negotiator.closestConflicts;
   return result;
 }
 

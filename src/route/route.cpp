@@ -55,6 +55,11 @@ grid::Negotiation Router::negotiateStage() {
                       cell_.tmpl.costs);
   negotiation.status = routing.routed ? "ROUTED" : "UNROUTED";
   negotiation.rounds = routing.iterations;
+
+  // name the nets left in conflict at the closest iteration
+  for (auto [net, count] : routing.conflicts)
+    negotiation.note += std::string(negotiation.note.empty() ? "closest iteration leaves " : ", ") +
+                        grid_.netNames[size_t(net)] + " " + std::to_string(count);
   negotiation.wallTime = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   cell_.stages.push_back(negotiation);
   return routing;
@@ -120,8 +125,8 @@ CpSolverResponse Router::findStage(grid::RouteModel &model, const grid::Negotiat
 // Then the fewest sites and, below that, the least wiring, starting from that routing;
 // interleaving lets large neighbourhood search rework the first routing on the one worker
 CpSolverResponse Router::improveStage(grid::RouteModel &model, const CpSolverResponse &found) {
-  std::vector<int64_t> handed = model.assignment(found);
   model.minimizeCost();
+  std::vector<int64_t> handed = model.assignment(found);
   StageReport report;
   CpSolverResponse response;
   try {

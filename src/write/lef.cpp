@@ -32,7 +32,8 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
   out << "  SYMMETRY X Y ;\n";
   out << "  SITE " << tmpl.siteName << " ;\n";
 
-  // each port holds every Metal1 shape of its net; inner nets and any Metal2 are obstructions
+  // each port holds every Metal1 and Metal2 shape of its net, since the block router reads an
+  // obstruction over a pin as a short; only inner nets are obstructions
   std::set<std::string> ports(drawn.ports.begin(), drawn.ports.end());
   for (const auto &port : drawn.ports) {
     const std::string &direction = drawn.directions.at(port);
@@ -44,10 +45,15 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
       out << "    USE GROUND ;\n    SHAPE ABUTMENT ;\n";
     else
       out << "    USE SIGNAL ;\n";
-    out << "    PORT\n      LAYER Metal1 ;\n";
-    for (const auto &shape : drawn.shapes)
-      if (shape.lay == Lay::Metal1 && shape.net == port)
-        out << "        " << rect(shape.rect) << "\n";
+    out << "    PORT\n";
+    for (Lay lay : {Lay::Metal1, Lay::Metal2}) {
+      std::ostringstream rects;
+      for (const auto &shape : drawn.shapes)
+        if (shape.lay == lay && shape.net == port)
+          rects << "        " << rect(shape.rect) << "\n";
+      if (lay == Lay::Metal1 || !rects.str().empty())
+        out << "      LAYER " << layName(lay) << " ;\n" << rects.str();
+    }
     out << "    END\n  END " << port << "\n";
   }
 
@@ -55,7 +61,7 @@ std::string lefText(const Drawn &drawn, const Template &tmpl) {
   for (Lay lay : {Lay::Metal1, Lay::Metal2}) {
     std::ostringstream rects;
     for (const auto &shape : drawn.shapes)
-      if (shape.lay == lay && (lay == Lay::Metal2 || !ports.count(shape.net)))
+      if (shape.lay == lay && !ports.count(shape.net))
         rects << "      " << rect(shape.rect) << "\n";
     if (!rects.str().empty())
       obstructions << "    LAYER " << layName(lay) << " ;\n" << rects.str();

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 
 #include <nlohmann/json.hpp>
 
@@ -23,6 +24,24 @@ nlohmann::ordered_json failureEntry(const Failure &failure) {
 }
 
 } // namespace
+
+int metal2Strips(const std::vector<Shape> &shapes) {
+  std::map<std::pair<int64_t, int64_t>, std::vector<std::pair<int64_t, int64_t>>> columns;
+  for (const auto &shape : shapes)
+    if (shape.lay == Lay::Metal2)
+      columns[{shape.rect.x0, shape.rect.x1}].push_back({shape.rect.y0, shape.rect.y1});
+  int strips = 0;
+  for (auto &[extent, spans] : columns) {
+    std::sort(spans.begin(), spans.end());
+    int64_t reach = 0;
+    for (size_t i = 0; i < spans.size(); ++i) {
+      if (i == 0 || spans[i].first > reach)
+        ++strips;
+      reach = i == 0 ? spans[i].second : std::max(reach, spans[i].second);
+    }
+  }
+  return strips;
+}
 
 std::string failureJson(const std::string &cell, const Failure &failure, double seconds) {
   nlohmann::ordered_json report;
@@ -45,6 +64,7 @@ std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::o
     report["sites"] = drawn->sites;
     report["metal2_shapes"] = std::count_if(drawn->shapes.begin(), drawn->shapes.end(),
                                             [](const Shape &shape) { return shape.lay == Lay::Metal2; });
+    report["metal2_strips"] = metal2Strips(drawn->shapes);
     report["width_um"] = double(drawn->width) / 1000.0;
     report["height_um"] = double(drawn->height) / 1000.0;
     report["area_um2"] = double(drawn->width) * double(drawn->height) / 1e6;

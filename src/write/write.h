@@ -21,6 +21,9 @@ struct Failure {
 std::string reportJson(const CellContext &cell, const Drawn *drawn, const std::optional<Failure> &failure,
                        double seconds, const std::map<std::string, int> &usage);
 
+// Vertical Metal2 runs of a cell: shapes of one x extent that overlap or touch in y form one strip
+int metal2Strips(const std::vector<Shape> &shapes);
+
 // Report of a run that failed before its cell was read
 std::string failureJson(const std::string &cell, const Failure &failure, double seconds);
 
