@@ -213,3 +213,90 @@ TEST_CASE("an adjacent group that cannot be placed is refused with its devices n
     }
   }
 }
+
+namespace {
+
+// Fingers of one row at the given slots, each gate on its own net and every diffusion on VSS
+void placeGates(CellContext &cell, DeviceType type, const std::vector<std::pair<int, std::string>> &gates) {
+  for (auto [slot, gate] : gates) {
+    Finger finger;
+    finger.type = type;
+    finger.gate = gate;
+    finger.source = finger.drain = type == DeviceType::Nmos ? "VSS" : "VDD";
+    finger.slot = slot;
+    cell.fingers.push_back(finger);
+  }
+}
+
+// Nets N1 to N3 on NMOS gates and P1 to P3 on PMOS gates in slots 0 to 2, each again in slots 4 to 6,
+// so that all six cross diffusion column 6; the net left out has one gate only
+void crossed(Setup &setup, const std::string &without) {
+  setup.cell.fingers.clear();
+  std::vector<std::pair<int, std::string>> nmos, pmos;
+  for (int k = 0; k < 3; ++k) {
+    std::string n = "N" + std::to_string(k + 1), p = "P" + std::to_string(k + 1);
+    nmos.push_back({k, n});
+    pmos.push_back({k, p});
+    if (n != without)
+      nmos.push_back({k + 4, n});
+    if (p != without)
+      pmos.push_back({k + 4, p});
+  }
+  placeGates(setup.cell, DeviceType::Nmos, nmos);
+  placeGates(setup.cell, DeviceType::Pmos, pmos);
+}
+
+} // namespace
+
+TEST_CASE("a column boundary offers the Metal1 lanes from track 4 to track 8", "[place]") {
+  Setup setup("drape_inv_1.spice", "drape_inv_1");
+  std::printf("place: %d lanes\n", boundaryLanes(setup.cell));
+  CHECK(boundaryLanes(setup.cell) == 5);
+}
+
+TEST_CASE("the busiest column is counted at the lane count and one net past it", "[place]") {
+  Setup past("drape_inv_1.spice", "drape_inv_1");
+  crossed(past, "");
+  Boundary busiest = busiestBoundary(past.cell);
+  std::printf("place: six crossing nets, busiest column %d with %zu\n", busiest.column, busiest.nets.size());
+  CHECK(busiest.column == 6);
+  CHECK(int(busiest.nets.size()) == boundaryLanes(past.cell) + 1);
+
+  Setup at("drape_inv_1.spice", "drape_inv_1");
+  crossed(at, "P3");
+  busiest = busiestBoundary(at.cell);
+  std::printf("place: five crossing nets, busiest column %d with %zu\n", busiest.column, busiest.nets.size());
+  CHECK(busiest.column == 6);
+  CHECK(int(busiest.nets.size()) == boundaryLanes(at.cell));
+}
+
+TEST_CASE("the busiest column is the one most nets cross, on either side", "[place]") {
+  // N1 spans columns 1 to 9 and N2 columns 3 to 11, so columns 4 to 8 each see both; a third net
+  // across column 8 alone, or across column 4 alone, decides
+  struct Case {
+    std::vector<std::pair<int, std::string>> third;
+    int column;
+    size_t nets;
+  };
+  for (const Case &test : {Case{{}, 4, 2}, Case{{{3, "N3"}, {6, "N3"}}, 8, 3}, Case{{{0, "N3"}, {2, "N3"}}, 4, 3}}) {
+    Setup setup("drape_inv_1.spice", "drape_inv_1");
+    setup.cell.fingers.clear();
+    std::vector<std::pair<int, std::string>> gates{{0, "N1"}, {4, "N1"}, {1, "N2"}, {5, "N2"}};
+    gates.insert(gates.end(), test.third.begin(), test.third.end());
+    placeGates(setup.cell, DeviceType::Nmos, gates);
+    Boundary busiest = busiestBoundary(setup.cell);
+    std::printf("place: busiest column %d with %zu nets\n", busiest.column, busiest.nets.size());
+    CHECK(busiest.column == test.column);
+    CHECK(busiest.nets.size() == test.nets);
+  }
+}
+
+TEST_CASE("rails and nets of a single terminal cross no column", "[place]") {
+  Setup setup("drape_inv_1.spice", "drape_inv_1");
+  setup.cell.fingers.clear();
+  placeGates(setup.cell, DeviceType::Nmos, {{0, "N1"}, {5, "N2"}});
+  std::printf("place: two lone gates between VSS diffusions\n");
+  CHECK(busiestBoundary(setup.cell).column == -1);
+  for (const Boundary &boundary : crossings(setup.cell))
+    CHECK(boundary.nets.empty());
+}

@@ -1,4 +1,5 @@
 // Routing graph tests on the first LPAL probe
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -10,6 +11,7 @@
 #include "route/graph.h"
 #include "route/route.h"
 #include "template/template.h"
+#include "write/write.h"
 #include "kit.h"
 #include "phased.h"
 
@@ -198,4 +200,75 @@ TEST_CASE("a one-wire Metal1 run at the bare-joint pitch needs area from its att
   std::printf("route: %d one-wire runs at 0.155 um checked, each contact adding %lld nm2\n", checked, (long long)pad);
   CHECK(checked > 0);
   CHECK(2 * pad < least - (155 + wide) * wide);
+}
+
+// A 0.8 um finger fits two contacts, and one contact on the rail's side leaves track 3 (NMOS) or
+// track 9 (PMOS) to other nets; a 0.3 um finger has room for one contact only
+TEST_CASE("a wide diffusion keeps the contacts that leave its inner track free", "[route]") {
+  PalInverter pal("contacts_by_need");
+  Placer placer(pal.cell);
+  REQUIRE(placer.next());
+  pal.cell.frame.compactedX = compactColumns(pal.cell);
+  grid::Grid grid = grid::buildCandidates(pal.cell, false);
+
+  int64_t half = lowerHalf(pal.rules.length("M1_a"), pal.rules.grid()), space = pal.rules.length("M1_b");
+  int64_t track3 = pal.tmpl.trackY(3) - half, track9 = pal.tmpl.trackY(9) + half;
+  int wide = 0, narrow = 0;
+  for (const auto &strip : grid.elements) {
+    if (strip.kind != grid::Kind::Fixed || strip.layer != Lay::Metal1 || strip.fixedNet < 0 || strip.shapes.size() < 2)
+      continue;
+    const Rect &metal = strip.shapes.front().rect;
+    int64_t activHeight = 0;
+    for (const auto &activ : grid.elements)
+      if (activ.kind == grid::Kind::Fixed && activ.layer == Lay::Activ && overlaps(activ.box, strip.shapes[1].rect))
+        activHeight = activ.box.height();
+    int contacts = int(strip.shapes.size()) - 1;
+    bool nmos = metal.y1 < pal.tmpl.trackY(6);
+    std::printf("route: %s strip of %s over %lld nm of Activ, %d contacts, from %lld to %lld nm\n",
+                nmos ? "NMOS" : "PMOS", grid.netNames[size_t(strip.fixedNet)].c_str(), (long long)activHeight,
+                contacts, (long long)metal.y0, (long long)metal.y1);
+    CHECK(contacts == 1);
+    if (activHeight >= 800) {
+      ++wide;
+      CHECK((nmos ? metal.y1 + space <= track3 : metal.y0 - space >= track9));
+    } else {
+      ++narrow;
+    }
+  }
+  CHECK(wide > 0);
+  CHECK(narrow > 0);
+}
+
+TEST_CASE("Metal2 strips are counted as vertical runs, in any order", "[route]") {
+  auto metal2 = [](int64_t x, int64_t y0, int64_t y1) { return Shape{Lay::Metal2, {x, y0, x + 200, y1}, "A"}; };
+  std::vector<Shape> shapes{metal2(480, 0, 400), metal2(480, 400, 900), metal2(480, 905, 1200), metal2(960, 0, 300),
+                            Shape{Lay::Metal1, {0, 0, 100, 100}, "A"}};
+  std::printf("route: one column in two runs, another column in one\n");
+  CHECK(metal2Strips(shapes) == 3);
+  std::reverse(shapes.begin(), shapes.end());
+  CHECK(metal2Strips(shapes) == 3);
+  CHECK(metal2Strips({}) == 0);
+}
+
+TEST_CASE("a pin net's Metal2 lies in its PORT and an inner net's under OBS", "[route]") {
+  Drawn drawn;
+  drawn.cell = "strips";
+  drawn.width = 960;
+  drawn.height = 5040;
+  drawn.ports = {"A", "VDD", "VSS"};
+  drawn.directions = {{"A", "INPUT"}, {"VDD", "INOUT"}, {"VSS", "INOUT"}};
+  drawn.shapes = {{Lay::Metal1, {100, 800, 860, 960}, "A"},
+                  {Lay::Metal2, {380, 500, 580, 1500}, "A"},
+                  {Lay::Metal2, {860, 2000, 1060, 3000}, "M"}};
+  Template tmpl = readTemplate(kSource + "/template/drape.toml");
+  std::string lef = lefText(drawn, tmpl);
+  std::printf("%s", lef.c_str());
+  size_t pin = lef.find("PIN A"), end = lef.find("END A"), obs = lef.find("OBS");
+  REQUIRE(pin != std::string::npos);
+  REQUIRE(obs != std::string::npos);
+  size_t inPort = lef.find("RECT 0.380 0.500 0.580 1.500", pin);
+  CHECK(inPort < end);
+  CHECK(lef.find("LAYER Metal2", pin) < end);
+  CHECK(lef.find("RECT 0.380 0.500 0.580 1.500", obs) == std::string::npos);
+  CHECK(lef.find("RECT 0.860 2.000 1.060 3.000", obs) != std::string::npos);
 }
