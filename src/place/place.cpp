@@ -235,8 +235,29 @@ Placer::Placer(CellContext &cell) : cell_(cell), model_(std::make_unique<Model>(
             model.AddBoolOr({adjacent.Not(), flipA ? flip[a].Not() : BoolVar(flip[a]),
                              flipB ? flip[b].Not() : BoolVar(flip[b])});
           }
-        for (int gap = 2; gap <= cell.frame.breakSlots; ++gap)
-          model.AddNotEqual(slot[b], slot[a] + gap);
+      }
+
+    // a gap between two fingers of the row is no gap or a whole diffusion break; fingers in between
+    // are a run, so the gap is judged on the row's occupied slots
+    if (cell.frame.breakSlots < 2)
+      continue;
+    std::vector<BoolVar> occupied;
+    for (int s = 0; s < slots; ++s) {
+      BoolVar taken = model.NewBoolVar();
+      std::vector<BoolVar> here;
+      for (int f : *row) {
+        here.push_back(model_->at[{f, s}]);
+        model.AddImplication(model_->at[{f, s}], taken);
+      }
+      model.AddBoolOr(here).OnlyEnforceIf(taken);
+      occupied.push_back(taken);
+    }
+    for (int s = 0; s < slots; ++s)
+      for (int gap = 1; gap < cell.frame.breakSlots && s + gap + 1 < slots; ++gap) {
+        std::vector<BoolVar> clause{occupied[size_t(s)].Not(), occupied[size_t(s + gap + 1)].Not()};
+        for (int between = s + 1; between <= s + gap; ++between)
+          clause.push_back(occupied[size_t(between)]);
+        model.AddBoolOr(clause);
       }
   }
 

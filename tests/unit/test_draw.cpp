@@ -256,14 +256,22 @@ fs::path loweredKit(const fs::path &directory, const std::string &rule, double v
   return directory / "kit";
 }
 
-// Draw a cell with Cnt_a at 0.145 um and run the kit's deck with that value; a lone cell has no
+// Draw a cell with one rule lowered and run the kit's deck with that value; a lone cell has no
 // substrate tie, so only the latch-up rules may report
-void loweredContactIsClean(const std::string &label, const fs::path &netlist, const std::string &cell) {
+void loweredRuleIsClean(const std::string &label, const fs::path &netlist, const std::string &cell,
+                        const std::string &rule, double value) {
   fs::path directory = freshDirectory(label);
-  fs::path kit = loweredKit(directory, "Cnt_a", 0.145);
+  fs::path kit = loweredKit(directory, rule, value);
 
-  std::printf("draw: %s with Cnt_a 0.145 um\n", cell.c_str());
-  Run run = drapeRun(directory, "cell", kit.string(), netlist, cell);
+  // take the drape options of the schematic's "* drape:" line, as the build does
+  std::string options, line;
+  std::ifstream schematic(netlist);
+  while (std::getline(schematic, line))
+    if (line.rfind("* drape: ", 0) == 0)
+      options = line.substr(9);
+
+  std::printf("draw: %s with %s %.3f um\n", cell.c_str(), rule.c_str(), value);
+  Run run = drapeRun(directory, "cell", kit.string(), netlist, cell, options);
   REQUIRE(run.status == 0);
 
   // the deck reads its values from the lowered file, given as both of its rule files
@@ -296,12 +304,41 @@ void loweredContactIsClean(const std::string &label, const fs::path &netlist, co
 }
 
 TEST_CASE("drape_inv_1 with Cnt_a lowered to 0.145 um passes the kit's deck at that value", "[draw]") {
-  loweredContactIsClean("cnt_a_145", kSource / "cells/drape_inv_1.spice", "drape_inv_1");
+  loweredRuleIsClean("cnt_a_145", kSource / "cells/drape_inv_1.spice", "drape_inv_1", "Cnt_a", 0.145);
 }
 
 // The landed drape drew this cell with a poly contact pad that met a gate end along 55 nm, which the
 // deck reports as Gat.a
 TEST_CASE("drape_lpal_inv_vpc with Cnt_a lowered to 0.145 um passes the kit's deck at that value", "[draw]") {
   fs::path directory = freshDirectory("cnt_a_145_lpal_netlist");
-  loweredContactIsClean("cnt_a_145_lpal", phasedNetlist(directory, "drape_lpal_inv", "VPC"), "drape_lpal_inv_vpc");
+  loweredRuleIsClean("cnt_a_145_lpal", phasedNetlist(directory, "drape_lpal_inv", "VPC"), "drape_lpal_inv_vpc", "Cnt_a",
+                     0.145);
+}
+
+// A random draw of lowered rules broke the AND2 at these two values, one rule each
+TEST_CASE("drape_lpal_and2_vpc with M1_c1 lowered to 0.045 um passes the kit's deck at that value", "[draw]") {
+  fs::path directory = freshDirectory("m1_c1_045_and2_netlist");
+  loweredRuleIsClean("m1_c1_045_and2", phasedNetlist(directory, "drape_lpal_and2", "VPC"), "drape_lpal_and2_vpc",
+                     "M1_c1", 0.045);
+}
+
+TEST_CASE("drape_lpal_and2_vpc with Cnt_f lowered to 0.10 um passes the kit's deck at that value", "[draw]") {
+  fs::path directory = freshDirectory("cnt_f_010_and2_netlist");
+  loweredRuleIsClean("cnt_f_010_and2", phasedNetlist(directory, "drape_lpal_and2", "VPC"), "drape_lpal_and2_vpc",
+                     "Cnt_f", 0.10);
+}
+
+// The smallest sequential netlist of the reach set, which the library does not hold
+TEST_CASE("the transmission-gate latch of the reach set is drawn within the cell cap", "[draw]") {
+  fs::path directory = freshDirectory("reach_tg_latch");
+  std::printf("draw: reach_tg_latch\n");
+  Run run = drapeRun(directory, "latch", kitRoot(), kSource / "tests/cases/reach/reach_tg_latch.spice", "reach_tg_latch",
+                     "--report latch.json");
+  INFO(run.log);
+  REQUIRE(run.status == 0);
+  auto report = nlohmann::json::parse(readBytes(directory / "latch.json"));
+  std::printf("draw: %d sites, %d Metal2 strips, %.1f units\n", report.at("sites").get<int>(),
+              report.at("metal2_strips").get<int>(), report.at("units").get<double>());
+  CHECK(report.at("result") == "drawn");
+  CHECK(report.at("units").get<double>() <= 30.0);
 }

@@ -300,3 +300,24 @@ TEST_CASE("rails and nets of a single terminal cross no column", "[place]") {
   for (const Boundary &boundary : crossings(setup.cell))
     CHECK(boundary.nets.empty());
 }
+
+// A looser Cnt_f narrows the column pitch until a diffusion break needs two empty slots. Forbidding
+// every pair of fingers two slots apart also forbade three fingers in one run.
+TEST_CASE("with two-slot diffusion breaks, runs of fingers still share and a one-slot gap is refused", "[place]") {
+  Setup setup("drape_pal_inv.spice", "drape_pal_inv");
+  setup.cell.frame.breakSlots = 2;
+  Placer placer(setup.cell);
+  REQUIRE(placer.next());
+  print("two-slot breaks", setup.cell);
+  std::printf("place: %d slots\n", setup.cell.slots);
+  CHECK(setup.cell.slots <= 10);
+  for (DeviceType type : {DeviceType::Nmos, DeviceType::Pmos}) {
+    std::vector<int> taken;
+    for (const auto &finger : setup.cell.fingers)
+      if (finger.type == type)
+        taken.push_back(finger.slot);
+    std::sort(taken.begin(), taken.end());
+    for (size_t i = 1; i < taken.size(); ++i)
+      CHECK(taken[i] - taken[i - 1] != 2);
+  }
+}
