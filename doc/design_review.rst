@@ -364,3 +364,44 @@ These findings come from a held-out dense block routed by the block flow and fro
      - A standby clamp on each rail of the LPAL inverter, two series NMOS to VSS gated by the other rail and by MODE, which clears the held low rail within 0.5 ns of the MODE edge. Moving the MODE edge within the VPCB peak's window changed the held low by under 10 mV. The cell grows from 12 to 17 sites.
      - The chain bench, which now judges every held rail through each standby window, on the extracted cells at ff 125 °C with 1 and 5 fF and at tt with 5 fF in ``make bench-extracted``, with unit cases just past VDD/2 in both senses and worst values in both orders.
      - built. The extracted chain at ff 125 °C with 1 fF draws 163.5 fJ per cycle with no lost window. The AND2 and XOR2 schematics have the same clamp and pass the gate bench on their schematics, and the AND2 is drawn with it. The XOR2 is not drawn yet (``cell:drape_lpal_xor2_vpc`` and ``_vpcb`` on the pending list)
+
+
+Metal2 strips, the reach set and the budgets
+--------------------------------------------
+
+The plan was changed after the LPAL AND2 was drawn: Metal2 strips on the block's grid in any cell that GatPoly and Metal1 cannot route, a reach set of cells beyond the library, and budgets restated from a CI run on two cores. These findings come from the review of that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 20 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 33
+     - CI took 46.7 minutes on two cores at 56dbd80, and the rest of the first release (the XOR2 with its extracted gate bench, characterisation, ``chain8`` and the energy benches) adds about 30 minutes. Dropping every schematic case that an extracted case repeats still leaves 61.7 minutes.
+     - high
+     - Every corner, load and fault that a limit names keeps its CI run, and the runs get cheaper: schematic repeats of extracted cases leave CI, a bench's data covers every input transition a fixed number of times, ngspice runs share the cores, fault builds reuse the main build's objects through a compiler cache, and characterisation stays under 5,000 points.
+     - ``.ci/run`` pinned to two cores on a clean clone at each landing, with the time of each step.
+     - open, with the row ``budget:ci_two_cores``. The changes come with the issue on the CI budget
+   * - 34
+     - 10,000 characterisation points at 0.16 s are 13.3 minutes on two cores against a row of 10, and 300 drawing units at 7.2 s a unit are 18 minutes against a row of 12.
+     - medium
+     - Characterisation under 5,000 points, the library under 250 units, and the table summed again to 51 minutes.
+     - The drawing benchmark's table in the drape user guide, and the two-core CI run.
+     - built for drawing: the library's ten layouts take 84.7 units. The budget test and the point count come with the CI budget and characterisation
+   * - 35
+     - The swapped-rails patch changes the LPAL inverter's schematic, and its fault build redraws only that cell. ``spec:chain_errors`` reads the extracted netlist of the routed ``chain8``, which that build never remakes, so the bench runs on the unpatched chain, or fails on a missing input, which is a catch for the wrong reason.
+     - medium
+     - Each fault's build remakes whatever its catching check reads from the patched cell, so the swapped-rails build re-routes ``chain8`` before signoff extracts it.
+     - The swapped-rails ``[[fault]]`` with ``fails = "spec:chain_errors"``, whose log must show the re-routed chain and the wrong stages.
+     - open, with the rows ``fault:swapped_rails:*`` until ``chain8`` and its bench are built
+   * - 36
+     - The nets left in conflict in the AND2 were A, A_N, B and Y, so strips will often carry pin nets. A strip of A written under OBS is an obstruction of no net, and the router refuses the landing where it meets A's bar. A strip left out of the LEF looks like a free track, and a short over it shows neither in the router's report nor in DRC, because overlapping Metal2 merges.
+     - medium
+     - A strip of a pin's net is part of that pin's PORT, and only inner nets' strips go under OBS. A cell with strips becomes a library cell once the dense block holds at least ten instances of it in both row orientations and passes ``routed``, whose LVS of the merged GDS sees a short.
+     - A Catch2 case that writes a LEF with a pin net's strip and an inner net's strip and finds each in its place, signoff's ``lef`` check on every drawn cell, and ``routed`` on the dense block.
+     - built in the LEF writer. No library cell holds a strip at present, so the dense block with strips comes with the XOR2

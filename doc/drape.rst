@@ -167,12 +167,12 @@ Placement and routing run in turn. The placement model proposes its best placeme
 
 Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement is routed in as few sites as the least device extent of any placement routed so far. The extent differs between placements of one slot count, because of the compaction described under `Cell frame`_. The template's ``attempts`` caps the number of placements probed, and a later placement is proposed only while the cell's cap still holds the full limits of ``route.find`` and ``route`` after it. When no probe routes, CP-SAT decides on the first placement, so an undecided cell still ends with a solver status. A probe that is not routed is reported as ``UNROUTED``, which proves nothing about the placement, and only a CP-SAT stage can report a placement ``INFEASIBLE``. An ``UNKNOWN`` stage is never reported as infeasible.
 
-When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. The Metal2 and Via1 costs of the template's ``[costs]`` section (see `Routing costs`_) keep these candidates for where nothing else routes. The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` counts the Metal2 in the cell. No library cell reaches this stage, and of the probes only the XOR2 does (see `Benchmark`_). A cell that does is kept on the pending list with a ``route:`` row for each strip, because every strip takes a Metal2 track from the block router.
+When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. The Metal2 and Via1 costs of the template's ``[costs]`` section (see `Routing costs`_) keep these candidates for where nothing else routes, and the ``route`` stage counts the strips right after the width (see `Metal2 strips`_). The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` and ``metal2_strips`` count the Metal2 in the cell.
 
 Routing
 -------
 
-Routing runs on a grid of columns by Metal1 tracks, on GatPoly and Metal1 only. A cell holds no Metal2, as the PDK's own cells hold none, because every Metal2 shape in a cell takes tracks from the block router. The grid has a Metal1 node and a GatPoly node at every column and track, wires between neighbouring nodes on both layers, and a poly contact at every node. A net can therefore cross another net's Metal1 in poly, over the channel between the rows or under the rails. Every candidate is drawn with exact rule values before any model is built, so neither the negotiation nor the solver meets a shape that has not been measured.
+Routing runs on a grid of columns by Metal1 tracks, on GatPoly and Metal1 first. Every Metal2 shape in a cell takes tracks from the block router, so Metal2 is offered only in the last stage, as vertical strips on the block's Metal2 grid. The grid has a Metal1 node and a GatPoly node at every column and track, wires between neighbouring nodes on both layers, and two poly contacts at every node, one whose Metal1 pad lies across the track and one whose pad lies along it, so that a net that goes on along the track is not widened into the next column. A net can therefore cross another net's Metal1 in poly, over the channel between the rows or under the rails. Every candidate is drawn with exact rule values before any model is built, so neither the negotiation nor the solver meets a shape that has not been measured.
 
 Pairs of candidates are related by their drawn shapes:
 
@@ -207,6 +207,37 @@ The report gives the ``route`` stage's bound in sites (``sites_bound``), so you 
 The routing code follows these steps, one source file each in ``src/route/``: the candidate grid of devices, rails, nodes, links, Metal2 strips and pin places (``candidates.cpp``), the rule relations and terminals (``relations.cpp``), the short Metal1 runs (``areas.cpp``), the negotiation (``negotiate.cpp``), the CP-SAT model with its assignments and hints (``model.cpp``) and the read back into shapes (``readback.cpp``). ``route.cpp`` runs them in turn as named stages.
 
 After drawing, drape checks every signal pin again on the drawn shapes. A pin needs at least two Via1 landings on the Metal2 grid whose Metal1 enclosure lies on the pin's own metal and keeps ``M1_b`` from every other net and from the cell sides. A cell that fails this check is not written.
+
+Routing reach
+-------------
+
+Neighbouring columns are 0.255 um apart, against ``M1_b`` and ``Gat_b`` of 0.18 um, so Metal1 or poly on one column excludes the same layer on the next, and a poly contact pad blocks both neighbours. The nets that run along a cell therefore share a few horizontal lanes, and the changes below give them more and let both routers see the same limits.
+
+Forbidden pairs
+~~~~~~~~~~~~~~~
+
+A pair of candidates that may never be used together, by one net or by two, is decided by one predicate that the negotiation and the CP-SAT model both call: a ``Cross`` relation, or a ``Close`` pair that no live candidate bridges. Before, negotiation counted a bridgeless close pair only against other nets, kept choosing it for its own net, and then failed to bridge it. It now prices such a pair as a conflict for every net, and bans a candidate outright where it is close to a fixed shape with no live bridge. An unrouted negotiation also hands the CP-SAT stage of the same grid its closest iteration (the fewest conflicts and unfinished nets over every width) as a hint, and its report note names the nets left in conflict there.
+
+Diffusion contacts
+~~~~~~~~~~~~~~~~~~
+
+A diffusion with two or more terminals takes every contact that fits, centred, unless fewer contacts moved to the rail's side of the diffusion leave one more signal track free for other nets. Then it takes the most contacts that still free that track, and never fewer than half the contacts that fit. A 0.8 um finger fits two contacts, and one contact next to the rail frees track 3 in the NMOS row and track 9 in the PMOS row. A 0.3 um finger has room for one contact and is left as it was, and so is a 0.74 um finger, whose single contact would still block track 3.
+
+The cost is the resistance of the contacts removed. The PDK's Magic extraction file gives 17 ohm per diffusion contact (22 ohm at its high corner), so one contact in place of two adds 8.5 ohm. ``bench/contact_resistance.sp`` gives 932 ohm for a fully on 0.8 um ``sg13_lv_nmos`` finger at tt 25 C with 50 mV across it, and 2.44 kohm for an ``sg13_lv_pmos`` finger, so the added resistance is 0.9 % and 0.35 % of theirs.
+
+Lanes
+~~~~~
+
+A net crosses a diffusion column where its terminal columns lie on both sides of it. The diffusion contacts take the tracks beyond the rows' gate-contact tracks, so a diffusion column offers the Metal1 lanes from track 4 to track 8 (``nmos_below_track`` to ``pmos_above_track``), five with the template. Every placement's report note gives its busiest column with the number of nets that cross it against these lanes, and a failed cell names that column and its nets.
+
+The placement model does not price the nets beyond the lanes. A model that did, with two Boolean variables for each net and diffusion column, had 4,153 variables for the AND2 where the landed one has 1,530, and its later proposals ended UNKNOWN within their 0.25 units. The LPAL inverter was drawn in 16 sites with it and without it, in 13.4 units against 11.1. The transmission-gate latch of the reach set fails in negotiation with 3 or 4 nets across its busiest column, under its 5 lanes, so the crossings do not explain that failure. These runs were made on 2026-12-24 with the drape of this section, and the AND2 runs among them were drawn without the schematic's ``--adjacent`` line, so they say nothing about the AND2's routing.
+
+Metal2 strips
+~~~~~~~~~~~~~
+
+Where no CP-SAT stage routes a placement on GatPoly and Metal1, drape negotiates with vertical Metal2 strips on the block's Metal2 grid, first on the placement of the Metal1 stages and then on every other placement that the loop probed, in order, and routes the first one that negotiates. Only where none does is CP-SAT left to decide on the first. A strip's Via1 lands on the Metal1 node of any column within one Metal2 pitch (0.48 um) of the strip, with a Metal1 bar from the node to the via. The ``route`` stage then minimises the sites first, the strips second (a column of the Metal2 grid that any node of the cell uses) and the wiring cost third.
+
+A strip of a pin's net is part of that pin's PORT in the LEF, and an inner net's strip lies under OBS. A cell with strips is a library cell like any other once the dense test block holds at least ten instances of it in both row orientations and passes the ``routed`` check of signoff, whose LVS of the merged GDS sees a short that neither the block router nor DRC reports.
 
 Solver settings
 ---------------
@@ -306,7 +337,7 @@ A port is an input when it reaches only gates or is a clock, an output when it r
 Outputs
 -------
 
-The GDS and LEF writers are part of drape. The LEF macro has its class (CORE, CORE WELLTAP for the tap and CORE SPACER for the fillers), its SIZE, SITE ``DrapeSite`` and SYMMETRY X Y. Each pin's PORT holds every Metal1 shape of its net, so the block router sees the whole net as the pin. The rails are ABUTMENT shapes with USE POWER or USE GROUND, and every other pin, the clock pin included, has USE SIGNAL. OBS holds the Metal1 of inner nets and any Metal2, of which no landed cell has any. A pin's own Metal1 is never under OBS, because the block router reads that as a short to the pin.
+The GDS and LEF writers are part of drape. The LEF macro has its class (CORE, CORE WELLTAP for the tap and CORE SPACER for the fillers), its SIZE, SITE ``DrapeSite`` and SYMMETRY X Y. Each pin's PORT holds every Metal1 shape of its net, so the block router sees the whole net as the pin. The rails are ABUTMENT shapes with USE POWER or USE GROUND, and every other pin, the clock pin included, has USE SIGNAL. A pin's PORT also holds the Metal2 strips of its net, on LAYER Metal2. OBS holds the Metal1 and Metal2 of inner nets only. A pin's own metal is never under OBS, because the block router reads that as a short to the pin, and a strip left out of the LEF would look like a free track.
 
 The JSON report contains the cell's sites, width and area, the solver settings, and one entry for each solver stage:
 
@@ -322,6 +353,8 @@ The JSON report contains the cell's sites, width and area, the solver settings, 
      - CP-SAT's status, ``OPTIMAL`` or ``FEASIBLE`` in a written report, and ``ROUTED`` or ``UNROUTED`` for a negotiation
    * - ``iterations``
      - the negotiation's iterations over every width it tried
+   * - ``note``
+     - for a placement, the busiest column with the nets that cross it against the lanes (see `Lanes`_); for an unrouted negotiation, the nets left in conflict at its closest iteration with their count of conflicting candidates
    * - ``objective``, ``bound``, ``gap``
      - the objective reached, the best proven bound and the relative gap between them
    * - ``deterministic_time``
@@ -329,7 +362,7 @@ The JSON report contains the cell's sites, width and area, the solver settings, 
    * - ``branches``, ``conflicts``, ``variables``, ``constraints``
      - the size of the model and of the search
 
-The report also gives ``metal2_shapes``, the number of Metal2 shapes in the cell, and lists the binding rules, the rules whose values set a distance of the drawn cell exactly, each with its value in nanometres and where it binds, and every rule value that was read. A stage that ends ``FEASIBLE`` is written like an optimal one, and its gap is reported.
+The report also gives ``metal2_shapes``, the number of Metal2 shapes in the cell, and ``metal2_strips``, the number of vertical Metal2 runs (shapes of one x extent that overlap or touch), and lists the binding rules, the rules whose values set a distance of the drawn cell exactly, each with its value in nanometres and where it binds, and every rule value that was read. A stage that ends ``FEASIBLE`` is written like an optimal one, and its gap is reported.
 
 Benchmark
 ---------
@@ -518,7 +551,7 @@ The XOR2 with its clamp is still not drawn. It has four inner nets of its own be
 Failure
 -------
 
-A CP-SAT stage that ends UNKNOWN, INFEASIBLE, MODEL_INVALID or MODEL_BUG fails the cell, except the ``route`` stage, which keeps a handed routing as described under `Routing`_. drape then prints the stage and its status, exits non-zero and writes no GDS or LEF, so a cell that the solver did not decide never reaches sign-off. A negotiation that ends ``UNROUTED`` only moves drape on to the next placement, and where no placement is routed, CP-SAT decides on the first. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
+A CP-SAT stage that ends UNKNOWN, INFEASIBLE, MODEL_INVALID or MODEL_BUG fails the cell, except the ``route`` stage, which keeps a handed routing as described under `Routing`_. drape then prints the stage and its status, the nets that the stage names, and the busiest column of the placement that it was given with the nets that cross it against its lanes, exits non-zero and writes no GDS or LEF, so a cell that the solver did not decide never reaches sign-off. A negotiation that ends ``UNROUTED`` only moves drape on to the next placement, and where no placement is routed, CP-SAT decides on the first. Any other error (from the rule reader, the template, the netlist or the drawing) ends drape in the same way, and the outputs of an earlier run of the same cell are removed first.
 
 A failed run still writes its report, with ``result`` set to ``failed`` and a ``failure`` entry:
 

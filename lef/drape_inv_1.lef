@@ -14,12 +14,9 @@ MACRO drape_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 2.440 0.440 2.600 ;
         RECT 0.335 2.415 1.105 2.625 ;
-        RECT 0.535 2.440 0.695 2.600 ;
-        RECT 0.790 2.390 0.950 2.650 ;
+        RECT 0.740 2.440 1.000 2.600 ;
         RECT 0.790 2.440 0.950 2.600 ;
-        RECT 1.045 2.440 1.205 2.600 ;
     END
   END A
   PIN Y
@@ -27,8 +24,9 @@ MACRO drape_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 0.280 0.740 0.440 1.000 ;
         RECT 0.280 0.760 0.440 0.920 ;
-        RECT 0.280 0.790 0.440 1.390 ;
+        RECT 0.280 0.760 0.440 1.340 ;
         RECT 0.280 1.180 0.440 1.340 ;
         RECT 0.280 1.180 0.440 1.760 ;
         RECT 0.280 1.600 0.440 1.760 ;
@@ -41,11 +39,13 @@ MACRO drape_inv_1
         RECT 0.280 3.280 0.440 3.440 ;
         RECT 0.280 3.280 0.440 3.860 ;
         RECT 0.280 3.700 0.440 3.860 ;
-        RECT 0.280 3.760 0.440 4.360 ;
+        RECT 0.280 3.700 0.440 4.280 ;
         RECT 0.280 4.120 0.440 4.280 ;
-        RECT 0.335 1.575 1.105 1.785 ;
-        RECT 0.535 1.600 0.695 1.760 ;
-        RECT 0.790 1.600 0.950 1.760 ;
+        RECT 0.280 4.260 0.440 4.520 ;
+        RECT 0.335 3.255 1.105 3.465 ;
+        RECT 0.535 3.280 0.695 3.440 ;
+        RECT 0.790 3.280 0.950 3.440 ;
+        RECT 1.045 3.280 1.205 3.440 ;
     END
   END Y
   PIN VDD
@@ -55,10 +55,9 @@ MACRO drape_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 4.820 1.440 5.260 ;
-        RECT 0.790 3.700 0.950 3.860 ;
-        RECT 0.790 3.760 0.950 4.360 ;
         RECT 0.790 4.120 0.950 4.280 ;
         RECT 0.790 4.120 0.950 4.700 ;
+        RECT 0.790 4.260 0.950 4.520 ;
         RECT 0.790 4.540 0.950 4.700 ;
         RECT 0.790 4.540 0.950 5.120 ;
         RECT 0.790 4.960 0.950 5.120 ;
@@ -71,14 +70,12 @@ MACRO drape_inv_1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 1.440 0.220 ;
-        RECT 0.280 -0.080 0.440 0.080 ;
         RECT 0.790 -0.080 0.950 0.080 ;
         RECT 0.790 -0.080 0.950 0.500 ;
         RECT 0.790 0.340 0.950 0.500 ;
         RECT 0.790 0.340 0.950 0.920 ;
+        RECT 0.790 0.740 0.950 1.000 ;
         RECT 0.790 0.760 0.950 0.920 ;
-        RECT 0.790 0.790 0.950 1.390 ;
-        RECT 0.790 1.180 0.950 1.340 ;
     END
   END VSS
 END drape_inv_1

@@ -6,7 +6,7 @@ MACRO drape_lpal_and2_vpcb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN drape_lpal_and2_vpcb 0 0 ;
-  SIZE 11.520 BY 5.040 ;
+  SIZE 11.040 BY 5.040 ;
   SYMMETRY X Y ;
   SITE DrapeSite ;
   PIN A
@@ -14,9 +14,9 @@ MACRO drape_lpal_and2_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 4.070 0.440 4.330 ;
-        RECT 0.280 4.120 0.440 4.280 ;
-        RECT 0.335 4.095 1.105 4.305 ;
+        RECT 0.335 3.675 1.105 3.885 ;
+        RECT 1.045 3.650 1.205 3.910 ;
+        RECT 1.045 3.700 1.205 3.860 ;
     END
   END A
   PIN A_N
@@ -24,11 +24,26 @@ MACRO drape_lpal_and2_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 2.415 2.065 2.625 ;
-        RECT 1.865 1.970 2.025 2.230 ;
-        RECT 1.865 2.020 2.025 2.180 ;
-        RECT 1.865 2.020 2.025 2.600 ;
-        RECT 1.865 2.440 2.025 2.600 ;
+        RECT 4.745 2.440 4.905 2.600 ;
+        RECT 4.745 2.440 4.905 3.020 ;
+        RECT 4.745 2.440 5.160 2.600 ;
+        RECT 4.745 2.810 4.905 3.070 ;
+        RECT 4.745 2.860 4.905 3.020 ;
+        RECT 5.000 2.440 5.160 2.600 ;
+        RECT 5.000 2.440 5.415 2.600 ;
+        RECT 5.255 2.440 5.415 2.600 ;
+        RECT 5.255 2.440 5.670 2.600 ;
+        RECT 5.510 2.440 5.670 2.600 ;
+        RECT 5.510 2.440 5.925 2.600 ;
+        RECT 5.615 2.415 6.385 2.625 ;
+        RECT 5.765 2.440 5.925 2.600 ;
+        RECT 5.765 2.440 6.080 2.600 ;
+        RECT 5.920 2.440 6.080 2.600 ;
+        RECT 5.920 2.440 6.235 2.600 ;
+        RECT 6.075 2.440 6.235 2.600 ;
+        RECT 6.075 2.440 6.390 2.600 ;
+        RECT 6.230 2.390 6.390 2.650 ;
+        RECT 6.230 2.440 6.390 2.600 ;
     END
   END A_N
   PIN B
@@ -36,56 +51,17 @@ MACRO drape_lpal_and2_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 3.255 1.585 3.465 ;
-        RECT 1.355 2.810 1.515 3.070 ;
-        RECT 1.355 2.860 1.515 3.020 ;
-        RECT 1.355 2.860 1.515 3.440 ;
-        RECT 1.355 2.860 1.770 3.020 ;
-        RECT 1.355 3.280 1.515 3.440 ;
-        RECT 1.610 2.860 1.770 3.020 ;
-        RECT 1.610 2.860 2.025 3.020 ;
-        RECT 1.865 2.860 2.025 3.020 ;
-        RECT 1.865 2.860 2.180 3.020 ;
-        RECT 2.020 2.860 2.180 3.020 ;
-        RECT 2.020 2.860 2.335 3.020 ;
-        RECT 2.175 2.860 2.335 3.020 ;
-        RECT 2.175 2.860 2.490 3.020 ;
-        RECT 2.330 2.860 2.490 3.020 ;
-        RECT 2.330 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.800 3.020 ;
-        RECT 2.640 2.860 2.800 3.020 ;
-        RECT 2.640 2.860 2.955 3.020 ;
-        RECT 2.795 2.860 2.955 3.020 ;
-        RECT 2.795 2.860 3.210 3.020 ;
-        RECT 3.050 2.860 3.210 3.020 ;
-        RECT 3.050 2.860 3.465 3.020 ;
-        RECT 3.305 2.860 3.465 3.020 ;
-        RECT 3.305 2.860 3.620 3.020 ;
-        RECT 3.460 2.860 3.620 3.020 ;
-        RECT 3.460 2.860 3.775 3.020 ;
-        RECT 3.615 2.860 3.775 3.020 ;
-        RECT 3.615 2.860 3.930 3.020 ;
-        RECT 3.770 2.860 3.930 3.020 ;
-        RECT 3.770 2.860 4.085 3.020 ;
-        RECT 3.925 2.860 4.085 3.020 ;
-        RECT 3.925 2.860 4.240 3.020 ;
-        RECT 4.080 2.860 4.240 3.020 ;
-        RECT 4.080 2.860 4.395 3.020 ;
-        RECT 4.235 2.860 4.395 3.020 ;
-        RECT 4.235 2.860 4.650 3.020 ;
-        RECT 4.490 2.860 4.650 3.020 ;
-        RECT 4.490 2.860 4.905 3.020 ;
-        RECT 4.745 2.860 4.905 3.020 ;
-        RECT 4.745 2.860 5.160 3.020 ;
-        RECT 5.000 2.860 5.160 3.020 ;
-        RECT 5.000 2.860 5.415 3.020 ;
-        RECT 5.255 1.970 5.415 2.230 ;
-        RECT 5.255 2.020 5.415 2.180 ;
-        RECT 5.255 2.020 5.415 2.600 ;
-        RECT 5.255 2.440 5.415 2.600 ;
-        RECT 5.255 2.440 5.415 3.020 ;
-        RECT 5.255 2.860 5.415 3.020 ;
+        RECT 2.255 0.735 3.025 0.945 ;
+        RECT 2.530 1.600 2.690 1.760 ;
+        RECT 2.530 1.600 2.690 2.180 ;
+        RECT 2.530 1.600 2.845 1.760 ;
+        RECT 2.530 1.970 2.690 2.230 ;
+        RECT 2.530 2.020 2.690 2.180 ;
+        RECT 2.685 0.760 2.845 0.920 ;
+        RECT 2.685 0.760 2.845 1.340 ;
+        RECT 2.685 1.180 2.845 1.340 ;
+        RECT 2.685 1.180 2.845 1.760 ;
+        RECT 2.685 1.600 2.845 1.760 ;
     END
   END B
   PIN B_N
@@ -93,9 +69,22 @@ MACRO drape_lpal_and2_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.175 2.415 4.945 2.625 ;
-        RECT 4.745 2.390 4.905 2.650 ;
-        RECT 4.745 2.440 4.905 2.600 ;
+        RECT 5.205 2.860 5.465 3.020 ;
+        RECT 5.255 2.860 5.415 3.020 ;
+        RECT 5.255 2.860 5.670 3.020 ;
+        RECT 5.510 2.860 5.670 3.020 ;
+        RECT 5.510 2.860 5.925 3.020 ;
+        RECT 5.615 3.255 6.385 3.465 ;
+        RECT 5.765 2.860 5.925 3.020 ;
+        RECT 5.765 2.860 6.080 3.020 ;
+        RECT 5.920 2.860 6.080 3.020 ;
+        RECT 5.920 2.860 6.235 3.020 ;
+        RECT 6.075 2.860 6.235 3.020 ;
+        RECT 6.075 2.860 6.390 3.020 ;
+        RECT 6.180 3.280 6.440 3.440 ;
+        RECT 6.230 2.860 6.390 3.020 ;
+        RECT 6.230 2.860 6.390 3.440 ;
+        RECT 6.230 3.280 6.390 3.440 ;
     END
   END B_N
   PIN MODE
@@ -113,11 +102,9 @@ MACRO drape_lpal_and2_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.575 2.415 7.345 2.625 ;
-        RECT 7.205 1.970 7.365 2.230 ;
-        RECT 7.205 2.020 7.365 2.180 ;
-        RECT 7.205 2.020 7.365 2.600 ;
-        RECT 7.205 2.440 7.365 2.600 ;
+        RECT 0.335 3.255 1.105 3.465 ;
+        RECT 0.535 3.230 0.695 3.490 ;
+        RECT 0.535 3.280 0.695 3.440 ;
     END
   END MODE_N
   PIN Y
@@ -125,89 +112,125 @@ MACRO drape_lpal_and2_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.610 1.180 1.770 1.340 ;
-        RECT 1.610 1.180 1.770 1.440 ;
-        RECT 1.610 1.180 1.770 1.760 ;
-        RECT 1.610 1.600 1.770 1.760 ;
-        RECT 1.610 1.600 2.025 1.760 ;
-        RECT 1.865 1.600 2.025 1.760 ;
-        RECT 1.865 1.600 2.180 1.760 ;
-        RECT 2.020 1.600 2.180 1.760 ;
-        RECT 2.020 1.600 2.335 1.760 ;
-        RECT 2.175 1.600 2.335 1.760 ;
-        RECT 2.175 1.600 2.490 1.760 ;
-        RECT 2.330 1.600 2.490 1.760 ;
-        RECT 2.330 1.600 2.645 1.760 ;
-        RECT 2.485 1.600 2.645 1.760 ;
-        RECT 2.485 1.600 2.800 1.760 ;
-        RECT 2.640 1.600 2.800 1.760 ;
-        RECT 2.640 1.600 2.955 1.760 ;
-        RECT 2.795 1.600 2.955 1.760 ;
-        RECT 2.795 1.600 2.955 2.180 ;
-        RECT 2.795 2.020 2.955 2.180 ;
-        RECT 2.795 2.020 3.210 2.180 ;
-        RECT 3.050 2.020 3.210 2.180 ;
-        RECT 3.050 2.020 3.465 2.180 ;
-        RECT 3.305 1.600 3.465 1.760 ;
-        RECT 3.305 1.600 3.465 2.180 ;
-        RECT 3.305 1.600 3.620 1.760 ;
-        RECT 3.305 2.020 3.465 2.180 ;
-        RECT 3.460 1.600 3.620 1.760 ;
-        RECT 3.460 1.600 3.775 1.760 ;
-        RECT 3.615 1.600 3.775 1.760 ;
-        RECT 3.615 1.600 3.930 1.760 ;
-        RECT 3.770 1.600 3.930 1.760 ;
-        RECT 3.770 1.600 3.930 2.180 ;
-        RECT 3.770 1.600 4.085 1.760 ;
-        RECT 3.770 1.970 3.930 2.230 ;
-        RECT 3.770 2.020 3.930 2.180 ;
-        RECT 3.770 3.650 3.930 3.910 ;
-        RECT 3.770 3.700 3.930 3.860 ;
-        RECT 3.770 3.700 4.085 3.860 ;
-        RECT 3.925 1.600 4.085 1.760 ;
-        RECT 3.925 1.600 4.240 1.760 ;
-        RECT 3.925 3.700 4.085 3.860 ;
-        RECT 3.925 3.700 4.240 3.860 ;
-        RECT 4.080 1.600 4.240 1.760 ;
-        RECT 4.080 1.600 4.395 1.760 ;
-        RECT 4.080 3.700 4.240 3.860 ;
-        RECT 4.080 3.700 4.395 3.860 ;
-        RECT 4.235 1.600 4.395 1.760 ;
-        RECT 4.235 1.600 4.650 1.760 ;
-        RECT 4.235 3.700 4.395 3.860 ;
-        RECT 4.235 3.700 4.650 3.860 ;
-        RECT 4.490 1.180 4.650 1.340 ;
-        RECT 4.490 1.180 4.650 1.440 ;
-        RECT 4.490 1.180 4.650 1.760 ;
-        RECT 4.490 1.600 4.650 1.760 ;
-        RECT 4.490 3.700 4.650 3.860 ;
-        RECT 4.490 3.700 4.905 3.860 ;
-        RECT 4.745 3.700 4.905 3.860 ;
-        RECT 4.745 3.700 5.160 3.860 ;
-        RECT 5.000 3.700 5.160 3.860 ;
-        RECT 5.000 3.700 5.415 3.860 ;
-        RECT 5.255 3.700 5.415 3.860 ;
-        RECT 5.255 3.700 5.570 3.860 ;
-        RECT 5.410 3.700 5.570 3.860 ;
-        RECT 5.410 3.700 5.725 3.860 ;
-        RECT 5.565 3.700 5.725 3.860 ;
-        RECT 5.565 3.700 5.880 3.860 ;
-        RECT 5.720 3.700 5.880 3.860 ;
-        RECT 5.720 3.700 6.035 3.860 ;
-        RECT 5.875 3.700 6.035 3.860 ;
-        RECT 5.875 3.700 6.190 3.860 ;
-        RECT 6.030 3.700 6.190 3.860 ;
-        RECT 6.030 3.700 6.345 3.860 ;
-        RECT 6.095 3.675 6.865 3.885 ;
-        RECT 6.185 3.700 6.345 3.860 ;
-        RECT 6.185 3.700 6.600 3.860 ;
-        RECT 6.440 3.700 6.600 3.860 ;
-        RECT 6.440 3.700 6.855 3.860 ;
-        RECT 6.695 3.650 6.855 3.910 ;
+        RECT 2.120 1.180 2.280 1.340 ;
+        RECT 2.120 1.180 2.280 1.440 ;
+        RECT 2.120 1.180 2.280 1.760 ;
+        RECT 2.120 1.600 2.280 1.760 ;
+        RECT 2.120 1.600 2.280 2.180 ;
+        RECT 2.120 2.020 2.280 2.180 ;
+        RECT 2.120 2.020 2.280 2.600 ;
+        RECT 2.120 2.440 2.280 2.600 ;
+        RECT 2.120 2.440 2.535 2.600 ;
+        RECT 2.375 2.440 2.535 2.600 ;
+        RECT 2.375 2.440 2.690 2.600 ;
+        RECT 2.530 2.440 2.690 2.600 ;
+        RECT 2.530 2.440 2.845 2.600 ;
+        RECT 2.685 2.440 2.845 2.600 ;
+        RECT 2.685 2.440 3.000 2.600 ;
+        RECT 2.840 2.440 3.000 2.600 ;
+        RECT 2.840 2.440 3.155 2.600 ;
+        RECT 2.995 2.440 3.155 2.600 ;
+        RECT 2.995 2.440 3.155 3.020 ;
+        RECT 2.995 2.860 3.155 3.020 ;
+        RECT 2.995 2.860 3.310 3.020 ;
+        RECT 3.150 2.440 3.310 2.600 ;
+        RECT 3.150 2.440 3.310 3.020 ;
+        RECT 3.150 2.860 3.310 3.020 ;
+        RECT 3.150 2.860 3.465 3.020 ;
+        RECT 3.305 2.810 3.465 3.070 ;
+        RECT 3.305 2.860 3.465 3.020 ;
+        RECT 3.305 2.860 3.720 3.020 ;
+        RECT 3.560 2.860 3.720 3.020 ;
+        RECT 3.560 2.860 3.975 3.020 ;
+        RECT 3.815 1.600 3.975 1.760 ;
+        RECT 3.815 1.600 3.975 2.180 ;
+        RECT 3.815 1.600 4.130 1.760 ;
+        RECT 3.815 2.020 3.975 2.180 ;
+        RECT 3.815 2.020 3.975 2.600 ;
+        RECT 3.815 2.440 3.975 2.600 ;
+        RECT 3.815 2.440 3.975 3.020 ;
+        RECT 3.815 2.860 3.975 3.020 ;
+        RECT 3.970 1.180 4.130 1.340 ;
+        RECT 3.970 1.180 4.130 1.760 ;
+        RECT 3.970 1.180 4.285 1.340 ;
+        RECT 3.970 1.600 4.130 1.760 ;
+        RECT 4.125 1.180 4.285 1.340 ;
+        RECT 4.125 1.180 4.440 1.340 ;
+        RECT 4.280 1.180 4.440 1.340 ;
+        RECT 4.280 1.180 4.595 1.340 ;
+        RECT 4.435 1.180 4.595 1.340 ;
+        RECT 4.435 1.180 4.750 1.340 ;
+        RECT 4.590 1.180 4.750 1.340 ;
+        RECT 4.590 1.180 4.905 1.340 ;
+        RECT 4.745 1.180 4.905 1.340 ;
+        RECT 4.745 1.180 5.160 1.340 ;
+        RECT 5.000 1.180 5.160 1.340 ;
+        RECT 5.000 1.180 5.160 1.440 ;
+        RECT 9.935 1.155 10.705 1.365 ;
+        RECT 10.010 1.180 10.170 1.340 ;
+        RECT 10.010 1.180 10.170 1.440 ;
+        RECT 10.010 1.180 10.425 1.340 ;
+        RECT 10.010 3.700 10.170 3.860 ;
+        RECT 10.010 3.700 10.170 3.960 ;
+        RECT 10.010 3.700 10.425 3.860 ;
+        RECT 10.265 1.180 10.425 1.340 ;
+        RECT 10.265 1.180 10.680 1.340 ;
+        RECT 10.265 3.700 10.425 3.860 ;
+        RECT 10.265 3.700 10.680 3.860 ;
+        RECT 10.470 1.180 10.730 1.340 ;
+        RECT 10.520 1.180 10.680 1.340 ;
+        RECT 10.520 3.650 10.680 3.910 ;
+        RECT 10.520 3.700 10.680 3.860 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.695 1.600 6.855 1.760 ;
+        RECT 6.695 1.600 6.855 2.180 ;
+        RECT 6.695 1.600 7.110 1.760 ;
+        RECT 6.695 2.020 6.855 2.180 ;
+        RECT 6.695 2.020 6.855 2.600 ;
+        RECT 6.695 2.440 6.855 2.600 ;
+        RECT 6.695 2.440 6.855 3.020 ;
+        RECT 6.695 2.860 6.855 3.020 ;
+        RECT 6.695 2.860 6.855 3.440 ;
+        RECT 6.695 3.280 6.855 3.440 ;
+        RECT 6.695 3.280 6.855 3.860 ;
         RECT 6.695 3.700 6.855 3.860 ;
+        RECT 6.695 3.700 6.855 4.280 ;
+        RECT 6.695 4.120 6.855 4.280 ;
+        RECT 6.695 4.120 7.110 4.280 ;
+        RECT 6.950 1.180 7.110 1.340 ;
+        RECT 6.950 1.180 7.110 1.440 ;
+        RECT 6.950 1.180 7.110 1.760 ;
+        RECT 6.950 1.600 7.110 1.760 ;
+        RECT 6.950 1.600 7.365 1.760 ;
+        RECT 6.950 4.120 7.110 4.280 ;
+        RECT 6.950 4.120 7.365 4.280 ;
+        RECT 7.205 1.600 7.365 1.760 ;
+        RECT 7.205 1.600 7.620 1.760 ;
+        RECT 7.205 4.120 7.365 4.280 ;
+        RECT 7.205 4.120 7.620 4.280 ;
+        RECT 7.460 1.600 7.620 1.760 ;
+        RECT 7.460 1.600 7.875 1.760 ;
+        RECT 7.460 4.120 7.620 4.280 ;
+        RECT 7.460 4.120 7.875 4.280 ;
+        RECT 7.715 1.600 7.875 1.760 ;
+        RECT 7.715 1.600 8.130 1.760 ;
+        RECT 7.715 4.120 7.875 4.280 ;
+        RECT 7.715 4.120 8.130 4.280 ;
         RECT 7.970 1.180 8.130 1.340 ;
         RECT 7.970 1.180 8.130 1.440 ;
+        RECT 7.970 1.180 8.130 1.760 ;
         RECT 7.970 1.180 8.385 1.340 ;
+        RECT 7.970 1.600 8.130 1.760 ;
+        RECT 7.970 3.700 8.130 3.860 ;
+        RECT 7.970 3.700 8.130 3.960 ;
+        RECT 7.970 3.700 8.130 4.280 ;
+        RECT 7.970 4.120 8.130 4.280 ;
         RECT 8.225 1.180 8.385 1.340 ;
         RECT 8.225 1.180 8.640 1.340 ;
         RECT 8.480 1.180 8.640 1.340 ;
@@ -216,7 +239,6 @@ MACRO drape_lpal_and2_vpcb
         RECT 8.480 1.600 8.895 1.760 ;
         RECT 8.735 1.600 8.895 1.760 ;
         RECT 8.735 1.600 8.895 2.180 ;
-        RECT 8.735 1.970 8.895 2.230 ;
         RECT 8.735 2.020 8.895 2.180 ;
         RECT 8.735 2.020 9.150 2.180 ;
         RECT 8.990 2.020 9.150 2.180 ;
@@ -225,162 +247,13 @@ MACRO drape_lpal_and2_vpcb
         RECT 9.245 2.020 9.660 2.180 ;
         RECT 9.500 2.020 9.660 2.180 ;
         RECT 9.500 2.020 9.915 2.180 ;
+        RECT 9.705 0.760 9.965 0.920 ;
+        RECT 9.755 0.760 9.915 0.920 ;
+        RECT 9.755 0.760 10.170 0.920 ;
+        RECT 9.755 1.970 9.915 2.230 ;
         RECT 9.755 2.020 9.915 2.180 ;
-        RECT 9.755 2.020 10.170 2.180 ;
-        RECT 10.010 1.970 10.170 2.230 ;
-        RECT 10.010 2.020 10.170 2.180 ;
-        RECT 10.010 2.020 10.170 2.600 ;
-        RECT 10.010 2.440 10.170 2.600 ;
-        RECT 10.010 2.440 10.170 3.020 ;
-        RECT 10.010 2.860 10.170 3.020 ;
-        RECT 10.010 2.860 10.170 3.440 ;
-        RECT 10.010 3.280 10.170 3.440 ;
-        RECT 10.010 3.280 10.170 3.860 ;
-        RECT 10.010 3.700 10.170 3.860 ;
-        RECT 10.010 3.700 10.170 3.960 ;
-    END
-  END Y
-  PIN Y_N
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.280 1.080 0.440 1.340 ;
-        RECT 0.280 1.180 0.440 1.340 ;
-        RECT 0.280 1.180 0.440 1.760 ;
-        RECT 0.280 1.600 0.440 1.760 ;
-        RECT 0.280 1.600 0.440 2.180 ;
-        RECT 0.280 2.020 0.440 2.180 ;
-        RECT 0.280 2.020 0.440 2.600 ;
-        RECT 0.280 2.440 0.440 2.600 ;
-        RECT 0.280 2.440 0.440 3.020 ;
-        RECT 0.280 2.860 0.440 3.020 ;
-        RECT 0.280 2.860 0.440 3.440 ;
-        RECT 0.280 3.280 0.440 3.440 ;
-        RECT 0.280 3.280 0.440 3.860 ;
-        RECT 0.280 3.700 0.440 3.860 ;
-        RECT 0.280 3.700 0.695 3.860 ;
-        RECT 0.535 3.700 0.695 3.860 ;
-        RECT 0.535 3.700 0.950 3.860 ;
-        RECT 0.790 3.700 0.950 3.860 ;
-        RECT 0.790 3.700 1.205 3.860 ;
-        RECT 1.045 3.700 1.205 3.860 ;
-        RECT 1.045 3.700 1.360 3.860 ;
-        RECT 1.200 3.700 1.360 3.860 ;
-        RECT 1.200 3.700 1.515 3.860 ;
-        RECT 1.355 3.700 1.515 3.860 ;
-        RECT 1.355 3.700 1.770 3.860 ;
-        RECT 1.610 3.700 1.770 3.860 ;
-        RECT 1.610 3.700 2.025 3.860 ;
-        RECT 1.865 3.280 2.025 3.440 ;
-        RECT 1.865 3.280 2.025 3.860 ;
-        RECT 1.865 3.280 2.180 3.440 ;
-        RECT 1.865 3.700 2.025 3.860 ;
-        RECT 2.020 3.280 2.180 3.440 ;
-        RECT 2.020 3.280 2.335 3.440 ;
-        RECT 2.175 3.280 2.335 3.440 ;
-        RECT 2.175 3.280 2.490 3.440 ;
-        RECT 2.330 3.280 2.490 3.440 ;
-        RECT 2.330 3.280 2.645 3.440 ;
-        RECT 2.485 3.280 2.645 3.440 ;
-        RECT 2.485 3.280 2.800 3.440 ;
-        RECT 2.640 3.280 2.800 3.440 ;
-        RECT 2.640 3.280 2.955 3.440 ;
-        RECT 2.795 3.280 2.955 3.440 ;
-        RECT 2.795 3.280 3.210 3.440 ;
-        RECT 3.050 3.280 3.210 3.440 ;
-        RECT 3.050 3.280 3.465 3.440 ;
-        RECT 3.305 3.280 3.465 3.440 ;
-        RECT 3.305 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.775 3.440 ;
-        RECT 3.615 3.280 3.775 3.440 ;
-        RECT 3.615 3.280 3.930 3.440 ;
-        RECT 3.770 3.280 3.930 3.440 ;
-        RECT 3.770 3.280 4.085 3.440 ;
-        RECT 3.925 3.280 4.085 3.440 ;
-        RECT 3.925 3.280 4.240 3.440 ;
-        RECT 4.080 3.280 4.240 3.440 ;
-        RECT 4.080 3.280 4.395 3.440 ;
-        RECT 4.235 3.280 4.395 3.440 ;
-        RECT 4.235 3.280 4.650 3.440 ;
-        RECT 4.490 3.280 4.650 3.440 ;
-        RECT 4.490 3.280 4.905 3.440 ;
-        RECT 4.745 3.280 4.905 3.440 ;
-        RECT 4.745 3.280 5.160 3.440 ;
-        RECT 5.000 3.280 5.160 3.440 ;
-        RECT 5.000 3.280 5.415 3.440 ;
-        RECT 5.255 3.280 5.415 3.440 ;
-        RECT 5.255 3.280 5.570 3.440 ;
-        RECT 5.410 3.280 5.570 3.440 ;
-        RECT 5.410 3.280 5.725 3.440 ;
-        RECT 5.565 3.280 5.725 3.440 ;
-        RECT 5.565 3.280 5.880 3.440 ;
-        RECT 5.720 3.280 5.880 3.440 ;
-        RECT 5.720 3.280 6.035 3.440 ;
-        RECT 5.875 3.280 6.035 3.440 ;
-        RECT 5.875 3.280 6.190 3.440 ;
-        RECT 6.030 3.280 6.190 3.440 ;
-        RECT 6.030 3.280 6.345 3.440 ;
-        RECT 6.185 2.020 6.345 2.180 ;
-        RECT 6.185 2.020 6.345 2.600 ;
-        RECT 6.185 2.020 6.600 2.180 ;
-        RECT 6.185 2.440 6.345 2.600 ;
-        RECT 6.185 2.440 6.345 3.020 ;
-        RECT 6.185 2.860 6.345 3.020 ;
-        RECT 6.185 2.860 6.345 3.440 ;
-        RECT 6.185 3.230 6.345 3.490 ;
-        RECT 6.185 3.280 6.345 3.440 ;
-        RECT 6.185 3.280 6.600 3.440 ;
-        RECT 6.440 1.180 6.600 1.340 ;
-        RECT 6.440 1.180 6.600 1.440 ;
-        RECT 6.440 1.180 6.600 1.760 ;
-        RECT 6.440 1.600 6.600 1.760 ;
-        RECT 6.440 1.600 6.600 2.180 ;
-        RECT 6.440 2.020 6.600 2.180 ;
-        RECT 6.440 3.280 6.600 3.440 ;
-        RECT 6.440 3.280 6.855 3.440 ;
-        RECT 6.695 3.280 6.855 3.440 ;
-        RECT 6.695 3.280 7.110 3.440 ;
-        RECT 6.950 3.280 7.110 3.440 ;
-        RECT 6.950 3.280 7.365 3.440 ;
-        RECT 7.205 3.280 7.365 3.440 ;
-        RECT 7.205 3.280 7.620 3.440 ;
-        RECT 7.460 3.280 7.620 3.440 ;
-        RECT 7.460 3.280 7.875 3.440 ;
-        RECT 7.715 3.280 7.875 3.440 ;
-        RECT 7.715 3.280 8.130 3.440 ;
-        RECT 7.970 3.280 8.130 3.440 ;
-        RECT 7.970 3.280 8.385 3.440 ;
-        RECT 8.225 3.280 8.385 3.440 ;
-        RECT 8.225 3.280 8.640 3.440 ;
-        RECT 8.480 3.280 8.640 3.440 ;
-        RECT 8.480 3.280 8.640 3.860 ;
-        RECT 8.480 3.700 8.640 3.860 ;
-        RECT 8.480 3.700 8.640 3.960 ;
-        RECT 10.010 1.180 10.170 1.340 ;
-        RECT 10.010 1.180 10.170 1.440 ;
-        RECT 10.010 1.180 10.170 1.760 ;
-        RECT 10.010 1.180 10.425 1.340 ;
-        RECT 10.010 1.600 10.170 1.760 ;
-        RECT 10.010 1.600 10.425 1.760 ;
-        RECT 10.265 0.710 10.425 0.970 ;
-        RECT 10.265 0.760 10.425 0.920 ;
-        RECT 10.265 0.760 10.425 1.340 ;
-        RECT 10.265 1.180 10.425 1.340 ;
-        RECT 10.265 1.600 10.425 1.760 ;
-        RECT 10.265 1.600 10.680 1.760 ;
-        RECT 10.415 3.255 11.185 3.465 ;
-        RECT 10.520 1.600 10.680 1.760 ;
-        RECT 10.520 1.600 10.680 2.180 ;
-        RECT 10.520 2.020 10.680 2.180 ;
-        RECT 10.520 2.020 10.680 2.600 ;
-        RECT 10.520 2.440 10.680 2.600 ;
-        RECT 10.520 2.440 10.680 3.020 ;
-        RECT 10.520 2.860 10.680 3.020 ;
-        RECT 10.520 2.860 10.680 3.440 ;
-        RECT 10.520 3.230 10.680 3.490 ;
-        RECT 10.520 3.280 10.680 3.440 ;
+        RECT 9.935 0.735 10.705 0.945 ;
+        RECT 10.010 0.760 10.170 0.920 ;
     END
   END Y_N
   PIN VPCB
@@ -388,18 +261,72 @@ MACRO drape_lpal_and2_vpcb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.055 2.835 7.825 3.045 ;
-        RECT 7.460 0.490 7.620 1.430 ;
-        RECT 7.460 1.180 7.620 1.340 ;
-        RECT 7.460 1.180 7.620 1.760 ;
-        RECT 7.460 1.600 7.620 1.760 ;
-        RECT 7.460 1.600 7.875 1.760 ;
-        RECT 7.715 1.600 7.875 1.760 ;
-        RECT 7.715 1.600 7.875 2.180 ;
-        RECT 7.715 2.020 7.875 2.180 ;
-        RECT 7.715 2.020 7.875 2.600 ;
-        RECT 7.715 2.440 7.875 2.600 ;
-        RECT 7.715 2.440 7.875 3.020 ;
+        RECT 0.335 2.835 1.105 3.045 ;
+        RECT 0.790 0.480 0.950 1.420 ;
+        RECT 0.790 1.180 0.950 1.340 ;
+        RECT 0.790 1.180 0.950 1.760 ;
+        RECT 0.790 1.600 0.950 1.760 ;
+        RECT 0.790 1.600 0.950 2.180 ;
+        RECT 0.790 2.020 0.950 2.180 ;
+        RECT 0.790 2.020 0.950 2.600 ;
+        RECT 0.790 2.440 0.950 2.600 ;
+        RECT 0.790 2.440 0.950 3.020 ;
+        RECT 0.790 2.860 0.950 3.020 ;
+        RECT 0.790 2.860 1.205 3.020 ;
+        RECT 1.045 2.860 1.205 3.020 ;
+        RECT 1.045 2.860 1.460 3.020 ;
+        RECT 1.300 2.860 1.460 3.020 ;
+        RECT 1.300 2.860 1.715 3.020 ;
+        RECT 1.555 2.860 1.715 3.020 ;
+        RECT 1.555 2.860 1.870 3.020 ;
+        RECT 1.710 2.860 1.870 3.020 ;
+        RECT 1.710 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.280 3.020 ;
+        RECT 2.120 2.860 2.280 3.020 ;
+        RECT 2.120 2.860 2.535 3.020 ;
+        RECT 2.375 2.860 2.535 3.020 ;
+        RECT 2.375 2.860 2.690 3.020 ;
+        RECT 2.530 2.860 2.690 3.020 ;
+        RECT 2.530 2.860 2.690 3.440 ;
+        RECT 2.530 3.280 2.690 3.440 ;
+        RECT 2.530 3.280 2.845 3.440 ;
+        RECT 2.685 3.230 2.845 3.490 ;
+        RECT 2.685 3.280 2.845 3.440 ;
+        RECT 2.685 4.070 2.845 4.330 ;
+        RECT 2.685 4.120 2.845 4.280 ;
+        RECT 2.685 4.120 3.000 4.280 ;
+        RECT 2.840 4.120 3.000 4.280 ;
+        RECT 2.840 4.120 3.155 4.280 ;
+        RECT 2.995 4.120 3.155 4.280 ;
+        RECT 2.995 4.120 3.310 4.280 ;
+        RECT 3.150 4.120 3.310 4.280 ;
+        RECT 3.150 4.120 3.465 4.280 ;
+        RECT 3.305 4.120 3.465 4.280 ;
+        RECT 3.305 4.120 3.720 4.280 ;
+        RECT 3.560 4.120 3.720 4.280 ;
+        RECT 3.560 4.120 3.975 4.280 ;
+        RECT 3.815 4.120 3.975 4.280 ;
+        RECT 3.815 4.120 4.130 4.280 ;
+        RECT 3.970 4.120 4.130 4.280 ;
+        RECT 3.970 4.120 4.285 4.280 ;
+        RECT 4.125 4.120 4.285 4.280 ;
+        RECT 4.125 4.120 4.440 4.280 ;
+        RECT 4.280 4.120 4.440 4.280 ;
+        RECT 4.280 4.120 4.595 4.280 ;
+        RECT 4.435 4.120 4.595 4.280 ;
+        RECT 4.435 4.120 4.750 4.280 ;
+        RECT 4.590 4.120 4.750 4.280 ;
+        RECT 4.590 4.120 4.905 4.280 ;
+        RECT 4.745 4.120 4.905 4.280 ;
+        RECT 4.745 4.120 5.160 4.280 ;
+        RECT 5.000 4.120 5.160 4.280 ;
+        RECT 5.000 4.120 5.415 4.280 ;
+        RECT 5.255 4.120 5.415 4.280 ;
+        RECT 5.255 4.120 5.670 4.280 ;
+        RECT 5.510 4.070 5.670 4.330 ;
+        RECT 5.510 4.120 5.670 4.280 ;
+        RECT 7.715 2.810 7.875 3.070 ;
         RECT 7.715 2.860 7.875 3.020 ;
         RECT 7.715 2.860 8.130 3.020 ;
         RECT 7.970 2.860 8.130 3.020 ;
@@ -414,7 +341,7 @@ MACRO drape_lpal_and2_vpcb
         RECT 8.990 2.860 9.150 3.440 ;
         RECT 8.990 3.280 9.150 3.440 ;
         RECT 8.990 3.280 9.150 3.860 ;
-        RECT 8.990 3.610 9.150 4.550 ;
+        RECT 8.990 3.620 9.150 4.560 ;
         RECT 8.990 3.700 9.150 3.860 ;
     END
   END VPCB
@@ -424,7 +351,7 @@ MACRO drape_lpal_and2_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.820 11.520 5.260 ;
+        RECT 0.000 4.820 11.040 5.260 ;
     END
   END VDD
   PIN VSS
@@ -433,63 +360,55 @@ MACRO drape_lpal_and2_vpcb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 11.520 0.220 ;
-        RECT 2.795 -0.080 2.955 0.080 ;
-        RECT 2.795 -0.080 2.955 0.500 ;
-        RECT 2.795 0.340 2.955 0.500 ;
-        RECT 2.795 0.340 2.955 0.920 ;
-        RECT 2.795 0.760 2.955 0.920 ;
-        RECT 2.795 0.760 2.955 1.340 ;
-        RECT 2.795 1.180 2.955 1.340 ;
-        RECT 2.795 1.180 3.210 1.340 ;
-        RECT 3.050 1.180 3.210 1.340 ;
-        RECT 3.050 1.180 3.210 1.440 ;
-        RECT 3.050 1.180 3.465 1.340 ;
-        RECT 3.305 0.760 3.465 0.920 ;
-        RECT 3.305 0.760 3.465 1.340 ;
-        RECT 3.305 0.760 3.620 0.920 ;
-        RECT 3.305 1.180 3.465 1.340 ;
-        RECT 3.460 0.760 3.620 0.920 ;
-        RECT 3.460 0.760 3.775 0.920 ;
-        RECT 3.615 0.760 3.775 0.920 ;
-        RECT 3.615 0.760 3.930 0.920 ;
-        RECT 3.770 0.760 3.930 0.920 ;
-        RECT 3.770 0.760 4.085 0.920 ;
-        RECT 3.925 0.760 4.085 0.920 ;
-        RECT 3.925 0.760 4.240 0.920 ;
-        RECT 4.080 0.760 4.240 0.920 ;
-        RECT 4.080 0.760 4.395 0.920 ;
-        RECT 4.235 0.760 4.395 0.920 ;
-        RECT 4.235 0.760 4.650 0.920 ;
-        RECT 4.490 0.760 4.650 0.920 ;
-        RECT 4.490 0.760 4.905 0.920 ;
-        RECT 4.745 0.760 4.905 0.920 ;
-        RECT 4.745 0.760 5.160 0.920 ;
+        RECT 0.000 -0.220 11.040 0.220 ;
+        RECT 3.560 -0.080 3.720 0.080 ;
+        RECT 3.560 -0.080 3.720 0.500 ;
+        RECT 3.560 -0.080 3.975 0.080 ;
+        RECT 3.560 0.340 3.720 0.500 ;
+        RECT 3.560 0.340 3.720 0.920 ;
+        RECT 3.560 0.760 3.720 0.920 ;
+        RECT 3.560 0.760 3.720 1.340 ;
+        RECT 3.560 1.180 3.720 1.340 ;
+        RECT 3.560 1.180 3.720 1.440 ;
+        RECT 3.815 -0.080 3.975 0.080 ;
+        RECT 3.815 -0.080 4.130 0.080 ;
+        RECT 3.970 -0.080 4.130 0.080 ;
+        RECT 3.970 -0.080 4.285 0.080 ;
+        RECT 4.125 -0.080 4.285 0.080 ;
+        RECT 4.125 -0.080 4.440 0.080 ;
+        RECT 4.280 -0.080 4.440 0.080 ;
+        RECT 4.280 -0.080 4.595 0.080 ;
+        RECT 4.435 -0.080 4.595 0.080 ;
+        RECT 4.435 -0.080 4.750 0.080 ;
+        RECT 4.590 -0.080 4.750 0.080 ;
+        RECT 4.590 -0.080 4.905 0.080 ;
+        RECT 4.745 -0.080 4.905 0.080 ;
+        RECT 4.745 -0.080 5.160 0.080 ;
         RECT 5.000 -0.080 5.160 0.080 ;
-        RECT 5.000 -0.080 5.160 0.500 ;
         RECT 5.000 -0.080 5.415 0.080 ;
-        RECT 5.000 0.340 5.160 0.500 ;
-        RECT 5.000 0.340 5.160 0.920 ;
-        RECT 5.000 0.760 5.160 0.920 ;
-        RECT 5.000 0.760 5.160 1.340 ;
-        RECT 5.000 1.180 5.160 1.340 ;
-        RECT 5.000 1.180 5.160 1.440 ;
         RECT 5.255 -0.080 5.415 0.080 ;
-        RECT 5.255 -0.080 5.570 0.080 ;
-        RECT 5.410 -0.080 5.570 0.080 ;
-        RECT 5.410 -0.080 5.725 0.080 ;
-        RECT 5.565 -0.080 5.725 0.080 ;
-        RECT 5.565 -0.080 5.880 0.080 ;
-        RECT 5.720 -0.080 5.880 0.080 ;
-        RECT 5.720 -0.080 6.035 0.080 ;
-        RECT 5.875 -0.080 6.035 0.080 ;
-        RECT 5.875 -0.080 6.190 0.080 ;
-        RECT 6.030 -0.080 6.190 0.080 ;
-        RECT 6.030 -0.080 6.345 0.080 ;
-        RECT 6.185 -0.080 6.345 0.080 ;
-        RECT 6.185 -0.080 6.600 0.080 ;
-        RECT 6.440 -0.080 6.600 0.080 ;
-        RECT 6.440 -0.080 6.855 0.080 ;
+        RECT 5.255 -0.080 5.670 0.080 ;
+        RECT 5.510 -0.080 5.670 0.080 ;
+        RECT 5.510 -0.080 5.670 0.500 ;
+        RECT 5.510 -0.080 5.925 0.080 ;
+        RECT 5.510 0.340 5.670 0.500 ;
+        RECT 5.510 0.340 5.670 0.920 ;
+        RECT 5.510 0.760 5.670 0.920 ;
+        RECT 5.510 0.760 5.670 1.340 ;
+        RECT 5.510 1.180 5.670 1.340 ;
+        RECT 5.510 1.180 5.670 1.440 ;
+        RECT 5.765 -0.080 5.925 0.080 ;
+        RECT 5.765 -0.080 6.080 0.080 ;
+        RECT 5.920 -0.080 6.080 0.080 ;
+        RECT 5.920 -0.080 6.235 0.080 ;
+        RECT 6.075 -0.080 6.235 0.080 ;
+        RECT 6.075 -0.080 6.390 0.080 ;
+        RECT 6.230 -0.080 6.390 0.080 ;
+        RECT 6.230 -0.080 6.545 0.080 ;
+        RECT 6.385 -0.080 6.545 0.080 ;
+        RECT 6.385 -0.080 6.700 0.080 ;
+        RECT 6.540 -0.080 6.700 0.080 ;
+        RECT 6.540 -0.080 6.855 0.080 ;
         RECT 6.695 -0.080 6.855 0.080 ;
         RECT 6.695 -0.080 7.110 0.080 ;
         RECT 6.950 -0.080 7.110 0.080 ;
@@ -524,122 +443,165 @@ MACRO drape_lpal_and2_vpcb
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.790 1.080 0.950 1.340 ;
-      RECT 0.790 1.180 0.950 1.340 ;
-      RECT 0.790 1.180 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 3.020 ;
-      RECT 0.790 2.810 0.950 3.070 ;
-      RECT 0.790 2.860 0.950 3.020 ;
-      RECT 1.355 4.070 1.515 4.330 ;
-      RECT 1.355 4.120 1.515 4.280 ;
-      RECT 1.355 4.120 1.770 4.280 ;
-      RECT 1.610 4.120 1.770 4.280 ;
-      RECT 1.610 4.120 2.025 4.280 ;
-      RECT 1.865 4.120 2.025 4.280 ;
-      RECT 1.865 4.120 2.180 4.280 ;
-      RECT 2.020 4.120 2.180 4.280 ;
-      RECT 2.020 4.120 2.335 4.280 ;
-      RECT 2.175 4.120 2.335 4.280 ;
-      RECT 2.175 4.120 2.490 4.280 ;
-      RECT 2.330 4.120 2.490 4.280 ;
-      RECT 2.330 4.120 2.645 4.280 ;
-      RECT 2.485 4.120 2.645 4.280 ;
-      RECT 2.485 4.120 2.800 4.280 ;
-      RECT 2.640 4.120 2.800 4.280 ;
-      RECT 2.640 4.120 2.955 4.280 ;
-      RECT 2.795 4.120 2.955 4.280 ;
-      RECT 2.795 4.120 3.210 4.280 ;
-      RECT 3.050 4.120 3.210 4.280 ;
-      RECT 3.050 4.120 3.465 4.280 ;
-      RECT 3.305 4.120 3.465 4.280 ;
-      RECT 3.305 4.120 3.620 4.280 ;
-      RECT 3.460 4.120 3.620 4.280 ;
-      RECT 3.460 4.120 3.775 4.280 ;
-      RECT 3.615 4.120 3.775 4.280 ;
-      RECT 3.615 4.120 3.930 4.280 ;
-      RECT 3.770 4.120 3.930 4.280 ;
-      RECT 3.770 4.120 4.085 4.280 ;
-      RECT 3.925 4.120 4.085 4.280 ;
-      RECT 3.925 4.120 4.240 4.280 ;
-      RECT 4.080 4.120 4.240 4.280 ;
-      RECT 4.080 4.120 4.395 4.280 ;
-      RECT 4.235 4.120 4.395 4.280 ;
-      RECT 4.235 4.120 4.650 4.280 ;
-      RECT 4.490 4.120 4.650 4.280 ;
-      RECT 4.490 4.120 4.905 4.280 ;
-      RECT 4.745 4.120 4.905 4.280 ;
-      RECT 4.745 4.120 5.160 4.280 ;
-      RECT 5.000 4.120 5.160 4.280 ;
-      RECT 5.000 4.120 5.415 4.280 ;
-      RECT 5.255 4.120 5.415 4.280 ;
-      RECT 5.255 4.120 5.570 4.280 ;
-      RECT 5.410 4.120 5.570 4.280 ;
-      RECT 5.410 4.120 5.725 4.280 ;
-      RECT 5.565 4.120 5.725 4.280 ;
-      RECT 5.565 4.120 5.880 4.280 ;
-      RECT 5.720 1.600 5.880 1.760 ;
-      RECT 5.720 1.600 5.880 2.180 ;
-      RECT 5.720 1.600 6.035 1.760 ;
-      RECT 5.720 2.020 5.880 2.180 ;
-      RECT 5.720 2.020 5.880 2.600 ;
-      RECT 5.720 2.440 5.880 2.600 ;
-      RECT 5.720 2.440 5.880 3.020 ;
-      RECT 5.720 2.810 5.880 3.070 ;
-      RECT 5.720 2.860 5.880 3.020 ;
-      RECT 5.720 4.070 5.880 4.330 ;
-      RECT 5.720 4.120 5.880 4.280 ;
-      RECT 5.720 4.120 6.035 4.280 ;
-      RECT 5.875 1.600 6.035 1.760 ;
-      RECT 5.875 1.600 6.190 1.760 ;
-      RECT 5.875 4.120 6.035 4.280 ;
-      RECT 5.875 4.120 6.190 4.280 ;
-      RECT 6.030 0.760 6.190 0.920 ;
-      RECT 6.030 0.760 6.190 1.340 ;
-      RECT 6.030 0.760 6.345 0.920 ;
-      RECT 6.030 1.180 6.190 1.340 ;
-      RECT 6.030 1.180 6.190 1.760 ;
-      RECT 6.030 1.600 6.190 1.760 ;
-      RECT 6.030 4.120 6.190 4.280 ;
-      RECT 6.030 4.120 6.345 4.280 ;
-      RECT 6.185 0.760 6.345 0.920 ;
-      RECT 6.185 0.760 6.600 0.920 ;
-      RECT 6.185 4.120 6.345 4.280 ;
-      RECT 6.185 4.120 6.600 4.280 ;
-      RECT 6.440 0.760 6.600 0.920 ;
-      RECT 6.440 0.760 6.855 0.920 ;
-      RECT 6.440 4.120 6.600 4.280 ;
-      RECT 6.440 4.120 6.855 4.280 ;
+      RECT 1.300 1.080 1.460 1.340 ;
+      RECT 1.300 1.180 1.460 1.340 ;
+      RECT 1.300 1.180 1.715 1.340 ;
+      RECT 1.555 1.180 1.715 1.340 ;
+      RECT 1.555 1.180 1.870 1.340 ;
+      RECT 1.710 1.180 1.870 1.340 ;
+      RECT 1.710 1.180 1.870 1.760 ;
+      RECT 1.710 1.600 1.870 1.760 ;
+      RECT 1.710 1.600 1.870 2.180 ;
+      RECT 1.710 2.020 1.870 2.180 ;
+      RECT 1.710 2.020 1.870 2.600 ;
+      RECT 1.710 2.390 1.870 2.650 ;
+      RECT 1.710 2.440 1.870 2.600 ;
+      RECT 1.710 3.230 1.870 3.490 ;
+      RECT 1.710 3.280 1.870 3.440 ;
+      RECT 1.710 3.280 2.025 3.440 ;
+      RECT 1.865 3.280 2.025 3.440 ;
+      RECT 1.865 3.280 2.280 3.440 ;
+      RECT 2.120 3.280 2.280 3.440 ;
+      RECT 2.120 3.280 2.280 3.860 ;
+      RECT 2.120 3.700 2.280 3.860 ;
+      RECT 2.120 3.700 2.535 3.860 ;
+      RECT 2.375 3.700 2.535 3.860 ;
+      RECT 2.375 3.700 2.690 3.860 ;
+      RECT 2.530 3.700 2.690 3.860 ;
+      RECT 2.530 3.700 2.845 3.860 ;
+      RECT 2.685 3.700 2.845 3.860 ;
+      RECT 2.685 3.700 3.000 3.860 ;
+      RECT 2.840 3.700 3.000 3.860 ;
+      RECT 2.840 3.700 3.155 3.860 ;
+      RECT 2.995 3.700 3.155 3.860 ;
+      RECT 2.995 3.700 3.310 3.860 ;
+      RECT 3.150 3.280 3.310 3.440 ;
+      RECT 3.150 3.280 3.310 3.860 ;
+      RECT 3.150 3.280 3.465 3.440 ;
+      RECT 3.150 3.700 3.310 3.860 ;
+      RECT 3.305 3.280 3.465 3.440 ;
+      RECT 3.305 3.280 3.720 3.440 ;
+      RECT 3.560 3.280 3.720 3.440 ;
+      RECT 3.560 3.280 3.975 3.440 ;
+      RECT 3.815 3.280 3.975 3.440 ;
+      RECT 3.815 3.280 4.130 3.440 ;
+      RECT 3.970 3.280 4.130 3.440 ;
+      RECT 3.970 3.280 4.285 3.440 ;
+      RECT 4.125 3.280 4.285 3.440 ;
+      RECT 4.125 3.280 4.440 3.440 ;
+      RECT 4.280 2.020 4.440 2.180 ;
+      RECT 4.280 2.020 4.440 2.600 ;
+      RECT 4.280 2.020 4.595 2.180 ;
+      RECT 4.280 2.440 4.440 2.600 ;
+      RECT 4.280 2.440 4.440 3.020 ;
+      RECT 4.280 2.860 4.440 3.020 ;
+      RECT 4.280 2.860 4.440 3.440 ;
+      RECT 4.280 3.280 4.440 3.440 ;
+      RECT 4.280 3.280 4.595 3.440 ;
+      RECT 4.435 1.600 4.595 1.760 ;
+      RECT 4.435 1.600 4.595 2.180 ;
+      RECT 4.435 1.600 4.750 1.760 ;
+      RECT 4.435 2.020 4.595 2.180 ;
+      RECT 4.435 3.280 4.595 3.440 ;
+      RECT 4.435 3.280 4.750 3.440 ;
+      RECT 4.590 1.600 4.750 1.760 ;
+      RECT 4.590 1.600 4.750 2.180 ;
+      RECT 4.590 1.600 4.905 1.760 ;
+      RECT 4.590 2.020 4.750 2.180 ;
+      RECT 4.590 3.280 4.750 3.440 ;
+      RECT 4.590 3.280 4.750 3.860 ;
+      RECT 4.590 3.700 4.750 3.860 ;
+      RECT 4.590 3.700 4.905 3.860 ;
+      RECT 4.745 1.600 4.905 1.760 ;
+      RECT 4.745 1.600 4.905 2.180 ;
+      RECT 4.745 2.020 4.905 2.180 ;
+      RECT 4.745 2.020 5.160 2.180 ;
+      RECT 4.745 3.700 4.905 3.860 ;
+      RECT 4.745 3.700 5.160 3.860 ;
+      RECT 5.000 2.020 5.160 2.180 ;
+      RECT 5.000 2.020 5.415 2.180 ;
+      RECT 5.000 3.700 5.160 3.860 ;
+      RECT 5.000 3.700 5.415 3.860 ;
+      RECT 5.255 2.020 5.415 2.180 ;
+      RECT 5.255 2.020 5.670 2.180 ;
+      RECT 5.255 3.700 5.415 3.860 ;
+      RECT 5.255 3.700 5.670 3.860 ;
+      RECT 5.510 2.020 5.670 2.180 ;
+      RECT 5.510 2.020 5.925 2.180 ;
+      RECT 5.510 3.700 5.670 3.860 ;
+      RECT 5.510 3.700 5.925 3.860 ;
+      RECT 5.765 1.600 5.925 1.760 ;
+      RECT 5.765 1.600 5.925 2.180 ;
+      RECT 5.765 1.600 6.080 1.760 ;
+      RECT 5.765 2.020 5.925 2.180 ;
+      RECT 5.765 3.700 5.925 3.860 ;
+      RECT 5.765 3.700 6.080 3.860 ;
+      RECT 5.920 1.600 6.080 1.760 ;
+      RECT 5.920 1.600 6.235 1.760 ;
+      RECT 5.920 3.700 6.080 3.860 ;
+      RECT 5.920 3.700 6.080 4.280 ;
+      RECT 5.920 4.120 6.080 4.280 ;
+      RECT 5.920 4.120 6.235 4.280 ;
+      RECT 6.075 1.180 6.235 1.340 ;
+      RECT 6.075 1.180 6.235 1.760 ;
+      RECT 6.075 1.180 6.390 1.340 ;
+      RECT 6.075 1.600 6.235 1.760 ;
+      RECT 6.075 4.120 6.235 4.280 ;
+      RECT 6.075 4.120 6.390 4.280 ;
+      RECT 6.180 4.120 6.440 4.280 ;
+      RECT 6.230 1.180 6.390 1.340 ;
+      RECT 6.230 1.180 6.545 1.340 ;
+      RECT 6.230 4.120 6.390 4.280 ;
+      RECT 6.385 1.180 6.545 1.340 ;
+      RECT 6.385 1.180 6.700 1.340 ;
+      RECT 6.540 0.760 6.700 0.920 ;
+      RECT 6.540 0.760 6.700 1.340 ;
+      RECT 6.540 0.760 6.855 0.920 ;
+      RECT 6.540 1.180 6.700 1.340 ;
       RECT 6.695 0.760 6.855 0.920 ;
       RECT 6.695 0.760 7.110 0.920 ;
-      RECT 6.695 4.120 6.855 4.280 ;
-      RECT 6.695 4.120 7.110 4.280 ;
       RECT 6.950 0.760 7.110 0.920 ;
-      RECT 6.950 0.760 7.110 1.340 ;
-      RECT 6.950 1.080 7.110 1.340 ;
-      RECT 6.950 1.180 7.110 1.340 ;
-      RECT 6.950 4.120 7.110 4.280 ;
-      RECT 6.950 4.120 7.365 4.280 ;
-      RECT 7.205 4.120 7.365 4.280 ;
-      RECT 7.205 4.120 7.620 4.280 ;
-      RECT 7.460 4.070 7.620 4.330 ;
-      RECT 7.460 4.120 7.620 4.280 ;
-      RECT 7.460 4.120 7.875 4.280 ;
-      RECT 7.715 4.120 7.875 4.280 ;
-      RECT 7.715 4.120 8.130 4.280 ;
-      RECT 7.970 3.700 8.130 3.860 ;
-      RECT 7.970 3.700 8.130 3.960 ;
-      RECT 7.970 3.700 8.130 4.280 ;
-      RECT 7.970 4.120 8.130 4.280 ;
-      RECT 8.225 2.390 8.385 2.650 ;
+      RECT 6.950 0.760 7.365 0.920 ;
+      RECT 7.155 3.700 7.415 3.860 ;
+      RECT 7.205 0.760 7.365 0.920 ;
+      RECT 7.205 0.760 7.620 0.920 ;
+      RECT 7.205 2.440 7.365 2.600 ;
+      RECT 7.205 2.440 7.365 3.020 ;
+      RECT 7.205 2.440 7.620 2.600 ;
+      RECT 7.205 2.860 7.365 3.020 ;
+      RECT 7.205 2.860 7.365 3.440 ;
+      RECT 7.205 3.280 7.365 3.440 ;
+      RECT 7.205 3.280 7.620 3.440 ;
+      RECT 7.205 3.700 7.365 3.860 ;
+      RECT 7.205 3.700 7.620 3.860 ;
+      RECT 7.460 0.760 7.620 0.920 ;
+      RECT 7.460 0.760 7.620 1.340 ;
+      RECT 7.460 1.080 7.620 1.340 ;
+      RECT 7.460 1.180 7.620 1.340 ;
+      RECT 7.460 2.440 7.620 2.600 ;
+      RECT 7.460 2.440 7.875 2.600 ;
+      RECT 7.460 3.280 7.620 3.440 ;
+      RECT 7.460 3.280 7.620 3.860 ;
+      RECT 7.460 3.280 7.875 3.440 ;
+      RECT 7.460 3.700 7.620 3.860 ;
+      RECT 7.715 2.440 7.875 2.600 ;
+      RECT 7.715 2.440 8.130 2.600 ;
+      RECT 7.715 3.280 7.875 3.440 ;
+      RECT 7.715 3.280 8.130 3.440 ;
+      RECT 7.970 2.440 8.130 2.600 ;
+      RECT 7.970 2.440 8.385 2.600 ;
+      RECT 7.970 3.280 8.130 3.440 ;
+      RECT 7.970 3.280 8.385 3.440 ;
       RECT 8.225 2.440 8.385 2.600 ;
       RECT 8.225 2.440 8.640 2.600 ;
+      RECT 8.225 3.280 8.385 3.440 ;
+      RECT 8.225 3.280 8.640 3.440 ;
       RECT 8.480 2.440 8.640 2.600 ;
       RECT 8.480 2.440 8.895 2.600 ;
+      RECT 8.480 3.280 8.640 3.440 ;
+      RECT 8.480 3.280 8.640 3.860 ;
+      RECT 8.480 3.700 8.640 3.860 ;
+      RECT 8.480 3.700 8.640 3.960 ;
       RECT 8.735 2.440 8.895 2.600 ;
       RECT 8.735 2.440 9.150 2.600 ;
       RECT 8.990 2.440 9.150 2.600 ;

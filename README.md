@@ -2,7 +2,7 @@
 
 drape-solve is a cell library for the IHP SG13G2 PDK and the C++ tool, drape, that draws it. drape reads a cell's transistor netlist, takes every width, spacing, enclosure and extension value from the PDK's own KLayout rule deck, places and routes the cell by solving constraint models with the OR-Tools CP-SAT solver, and writes GDS, LEF and a JSON report. The library holds power-clocked adiabatic cells from the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" (PAL and LPAL), a domino buffer, and the static CMOS cells that a row needs. Every cell is judged by the installed `signoff` command.
 
-At present drape draws the PAL and LPAL inverters in both clock phases (`drape_pal_inv_vpc`, `drape_pal_inv_vpcb`, `drape_lpal_inv_vpc` and `drape_lpal_inv_vpcb`), the CMOS inverter `drape_inv_1`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`. Every cell is routed on GatPoly and Metal1 only, and every signal pin offers two Via1 landings on the block's 0.48 um Metal2 grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges. The LPAL AND2 and XOR2 have sized schematics in `cells/` that the circuit benches simulate, and drape does not draw them yet. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
+At present drape draws the PAL and LPAL inverters and the LPAL AND2 in both clock phases (`drape_pal_inv_vpc`, `drape_pal_inv_vpcb`, `drape_lpal_inv_vpc`, `drape_lpal_inv_vpcb`, `drape_lpal_and2_vpc` and `drape_lpal_and2_vpcb`), the CMOS inverter `drape_inv_1`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`, the cells of `cells/library.toml`. Every one of them is routed on GatPoly and Metal1. Where those layers cannot route a cell, drape adds vertical Metal2 strips on the block's 0.48 um Metal2 grid. Every signal pin offers two Via1 landings on that grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges. The LPAL XOR2 has a sized schematic in `cells/` that the circuit benches simulate, and drape does not draw it yet. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
 
 ## Requirements
 
@@ -37,6 +37,8 @@ make check
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list.
 
 The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the standby hold bench, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
+
+To measure how far drape reaches beyond the library, run `make reach`. It draws every netlist of `tests/cases/reach/` (cells of 12 to 30 devices that the library does not hold) into `build/reach/`, judges the drawn ones with `signoff run signoff/reach.toml --only drc,lvs`, and prints a table of devices, sites, bound, Metal2 strips, units, wall time and result. A netlist that drape fails stays in the set with its row in `signoff/pending`.
 
 To measure drape, run `make benchmark`. It draws every cell one at a time into `build/benchmark/` and prints a table of each cell's sites, bound, Metal2 shapes, stage statuses, deterministic units and wall seconds, which `doc/drape.rst` keeps with the run that made it.
 
