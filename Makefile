@@ -130,7 +130,7 @@ benchmark: drape $(foreach cell,$(CELLS),build/cells/$(cell).spice)
 
 # Draw the reach set, netlists beyond the library, judge what was drawn and tabulate it
 # A drape failure is a result of the set, so each run keeps drape's exit status beside its report and make
-# goes on. signoff/reach.toml includes build/reach/drawn.toml, written here with only the netlists whose GDS
+# goes on. signoff/drape_reach.toml includes build/reach/drawn.toml, written here with only the netlists whose GDS
 # exists, so that a netlist that drape could not draw is a failed row and never a missing layout in signoff.
 # The target never names $(DRAPE) as a prerequisite, because it must draw with the binary at hand.
 REACH := $(sort $(basename $(notdir $(wildcard tests/cases/reach/*.spice))))
@@ -139,12 +139,12 @@ REACH_LAYERS := $(KIT)/libs.tech/klayout/tech/drc/rule_decks/layers_def.drc
 .PHONY: reach
 reach:
 	@test -x $(DRAPE) || { echo "reach needs $(DRAPE), which make drape builds"; exit 2; }
-	rm -rf build/reach build/signoff/reach
+	rm -rf build/reach build/signoff/drape_reach
 	$(MAKE) --no-print-directory $(foreach name,$(REACH),build/reach/$(name)/drape.exit) build/reach/drape_tap/drape_tap.gds
 	{ echo "[library]"; echo "cells = ["; for name in $(REACH); do \
 	  if [ -f build/reach/$$name/$$name.gds ]; then echo "  \"$$name\","; fi; done; echo "]"; } > build/reach/drawn.toml
-	signoff run signoff/reach.toml --only drc,lvs || echo "signoff ended with exit status $$?, see the table"
-	python3 tools/reach_table.py --netlists tests/cases/reach --runs build/reach --signoff build/signoff/reach/report.json \
+	signoff run signoff/drape_reach.toml --only drc,lvs || echo "signoff ended with exit status $$?, see the table"
+	python3 tools/reach_table.py --netlists tests/cases/reach --runs build/reach --signoff build/signoff/drape_reach/report.json \
 	  --layers $(REACH_LAYERS) --tap drape_tap $(REACH) > build/reach/table.txt; status=$$?; \
 	  cat build/reach/table.txt; exit $$status
 

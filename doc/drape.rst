@@ -239,6 +239,135 @@ Where no CP-SAT stage routes a placement on GatPoly and Metal1, drape negotiates
 
 A strip of a pin's net is part of that pin's PORT in the LEF, and an inner net's strip lies under OBS. A cell with strips is a library cell like any other once the dense test block holds at least ten instances of it in both row orientations and passes the ``routed`` check of signoff, whose LVS of the merged GDS sees a short that neither the block router nor DRC reports.
 
+Reach set
+~~~~~~~~~
+
+``tests/cases/reach/`` holds netlists of 12 to 30 devices that the library does not hold, CMOS and power-clocked. ``make reach`` draws each within the cell cap into ``build/reach/``, judges the drawn ones with ``signoff run signoff/drape_reach.toml --only drc,lvs`` (as row cells beside ``drape_tap``, since they hold no well ties), and prints a table. A netlist that drape fails stays in the set with a ``reach:`` row on the pending list. The table below is ``make -j5 reach`` with the drape of commit fc11e66 on 2026-12-24, beside a ``make test`` run. Every drawn netlist passed drc and lvs. An empty bound means that the ``route`` stage kept the routing it was handed and proved none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 7 6 6 6 7 8 22
+
+   * - netlist
+     - circuit
+     - devices
+     - sites
+     - sites bound
+     - Metal2 strips
+     - units
+     - wall (s)
+     - result
+   * - ``reach_tg_latch``
+     - transmission-gate D latch with feedback
+     - 14
+     - 10
+     - 10
+     - 5
+     - 20.5
+     - 64.9
+     - drawn with strips
+   * - ``reach_tg_dff``
+     - transmission-gate master-slave flip-flop
+     - 24
+     - 
+     - 
+     - 
+     - 25.1
+     - 242.5
+     - failed, ``route.find.metal2`` UNKNOWN within 18 sites, 6 nets across the busiest column
+   * - ``reach_fa_mirror``
+     - mirror full adder with output inverters
+     - 28
+     - 
+     - 
+     - 
+     - 25.9
+     - 312.1
+     - failed, ``route.find.metal2`` UNKNOWN within 19 sites, 6 nets across the busiest column
+   * - ``reach_tg_mux2``
+     - transmission-gate 2:1 multiplexer with inverters
+     - 12
+     - 10
+     - 9
+     - 0
+     - 9.4
+     - 42.9
+     - drawn
+   * - ``reach_ao22_2``
+     - AND-OR 22 with output inverter
+     - 12
+     - 10
+     - 8
+     - 0
+     - 11.9
+     - 45.3
+     - drawn
+   * - ``reach_oa22_2``
+     - OR-AND 22 with output inverter
+     - 12
+     - 10
+     - 8
+     - 0
+     - 12.1
+     - 40.8
+     - drawn
+   * - ``reach_xor2``
+     - static CMOS XOR2 with input inverters
+     - 12
+     - 9
+     - 9
+     - 0
+     - 10.7
+     - 36.8
+     - drawn
+   * - ``reach_maj3``
+     - majority of three
+     - 12
+     - 8
+     - 8
+     - 0
+     - 10.7
+     - 24.9
+     - drawn
+   * - ``reach_nand3_nor3``
+     - NAND3 and NOR3
+     - 12
+     - 8
+     - 8
+     - 0
+     - 8.1
+     - 27.0
+     - drawn
+   * - ``reach_pal_and2``
+     - PAL AND2, the LPAL AND2 without mode switch and clamp
+     - 18
+     - 16
+     - 16
+     - 0
+     - 11.8
+     - 38.5
+     - drawn
+   * - ``reach_lpal_xor2_split``
+     - LPAL XOR2 whose four discharge stacks share no inner node
+     - 30
+     - 34
+     - 
+     - 5
+     - 27.6
+     - 998.0
+     - drawn with strips
+   * - ``reach_lpal_and3``
+     - LPAL AND3 with mode switch and clamp
+     - 30
+     - 26
+     - 
+     - 10
+     - 28.1
+     - 412.5
+     - drawn with strips
+
+The set takes 201.9 units and 2,286 s of drawing. The drape of commit 7d1abb2, before the changes of this section, drew 5 of the 12 (the two AND-OR gates with Metal2 strips) in 239.1 units, and the LPAL AND3 overran the cap at 30.9 units. The latch, the smallest sequential netlist, is drawn in a Catch2 case in CI.
+
 Solver settings
 ---------------
 
@@ -532,6 +661,87 @@ The library of the two-input cells' issue was drawn by ``make -j4 cells`` on 202
      - 0.0
 
 The ten cells take 95.6 units in all, against the library's budget of 300, and every cell stays under its 30. The AND2's ``route`` stage ended UNKNOWN in both phases within its 8 units and kept the routing that ``route.find`` had checked, so it reports no bound. Its width is then the width of the negotiated routing, one site over the narrowest option in the vpcb phase.
+
+With the changes of `Routing reach`_, the library was drawn again by ``make -j8`` at commit fc11e66 on 2026-12-24, while two XOR2 probes ran on other cores of the 8-core machine. The columns before it are those of the run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 9 9 8 12 9 9 12
+
+   * - cell
+     - sites
+     - sites bound
+     - Metal2 strips
+     - attempt
+     - placements routed
+     - units
+     - wall (s)
+     - sites and units before
+   * - ``drape_pal_inv_vpc``
+     - 10
+     - 10
+     - 0
+     - 1 of 1
+     - 1
+     - 10.6
+     - 27.1
+     - 10, 10.4
+   * - ``drape_pal_inv_vpcb``
+     - 10
+     - 10
+     - 0
+     - 1 of 1
+     - 1
+     - 10.5
+     - 28.6
+     - 10, 10.1
+   * - ``drape_lpal_inv_vpc``
+     - 16
+     - 16
+     - 0
+     - 1 of 1
+     - 1
+     - 11.1
+     - 25.5
+     - 17, 17.3
+   * - ``drape_lpal_inv_vpcb``
+     - 16
+     - 16
+     - 0
+     - 2 of 2
+     - 1
+     - 11.4
+     - 28.5
+     - 17, 17.3
+   * - ``drape_lpal_and2_vpc``
+     - 23
+     - none
+     - 0
+     - 8 of 24
+     - 7
+     - 17.3
+     - 191.5
+     - 23, 18.2
+   * - ``drape_lpal_and2_vpcb``
+     - 23
+     - none
+     - 0
+     - 1 of 24
+     - 6
+     - 17.3
+     - 191.2
+     - 24, 18.2
+   * - ``drape_inv_1``
+     - 3
+     - 3
+     - 0
+     - 1 of 1
+     - 1
+     - 6.5
+     - 13.9
+     - 3, 4.1
+
+The ten cells take 84.7 units in all, against the library's budget of 250, and every cell stays under its 30. Every cell is drawn on GatPoly and Metal1. The LPAL inverter is one site narrower and now meets its bound, and the AND2's vpcb phase is one site narrower. Of the AND2's 24 placements, 7 (vpc) and 6 (vpcb) now route in negotiation, against 2 before. ``drape_inv_1`` costs 2.4 units more, all in its ``route`` stage, whose model grew from 4,009 to 4,687 variables with the second poly contact at every node. Its first placement now routes in 3 sites, so it probes one placement where it probed eleven.
 
 Adjacent devices
 ~~~~~~~~~~~~~~~~

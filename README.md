@@ -38,7 +38,7 @@ CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the
 
 The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the standby hold bench, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
 
-To measure how far drape reaches beyond the library, run `make reach`. It draws every netlist of `tests/cases/reach/` (cells of 12 to 30 devices that the library does not hold) into `build/reach/`, judges the drawn ones with `signoff run signoff/reach.toml --only drc,lvs`, and prints a table of devices, sites, bound, Metal2 strips, units, wall time and result. A netlist that drape fails stays in the set with its row in `signoff/pending`.
+To measure how far drape reaches beyond the library, run `make reach`. It draws every netlist of `tests/cases/reach/` (cells of 12 to 30 devices that the library does not hold) into `build/reach/`, judges the drawn ones with `signoff run signoff/drape_reach.toml --only drc,lvs`, and prints a table of devices, sites, bound, Metal2 strips, units, wall time and result. A netlist that drape fails stays in the set with its row in `signoff/pending`.
 
 To measure drape, run `make benchmark`. It draws every cell one at a time into `build/benchmark/` and prints a table of each cell's sites, bound, Metal2 shapes, stage statuses, deterministic units and wall seconds, which `doc/drape.rst` keeps with the run that made it.
 
