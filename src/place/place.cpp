@@ -174,6 +174,7 @@ std::vector<std::vector<std::pair<int, bool>>> diffusionTrails(const std::vector
 
 struct Placer::Model {
   CpModelBuilder model;
+  CpModelBuilder priced;  // the model with the nets beyond the lanes priced, for the first proposal
   std::vector<IntVar> slot;
   std::vector<BoolVar> flip;
   std::map<std::pair<int, int>, BoolVar> at;  // (finger, slot) -> finger sits there
@@ -353,6 +354,7 @@ Placer::Placer(CellContext &cell) : cell_(cell), model_(std::make_unique<Model>(
   }
   LinearExpr spans;
   int spanMax = 0;
+  std::vector<std::pair<IntVar, IntVar>> extents;
   for (auto &[net, xs] : terminals) {
     if (net == "VDD" || net == "VSS" || xs.size() < 2)
       continue;
@@ -362,12 +364,58 @@ Placer::Placer(CellContext &cell) : cell_(cell), model_(std::make_unique<Model>(
     model.AddMinEquality(low, xs);
     spans += high - low;
     spanMax += 2 * slots;
+    extents.push_back({low, high});
   }
 
   // lexicographic: width, then shared gate columns, then spans
   int64_t unsharedWeight = spanMax + 1;
   int64_t widthWeight = unsharedWeight * (unsharedMax + 1);
   model.Minimize(widthWeight * used + unsharedWeight * unshared + spans);
+
+  // the first proposal also prices the nets beyond the lanes of each column, ahead of the shared gate
+  // columns; later proposals do without, because the larger model ends UNKNOWN within their limit
+  model_->priced = model;
+  {
+    CpModelBuilder &model = model_->priced;
+
+    // nets across each inner diffusion column beyond its lanes, by an order encoding of every net's
+    // extent: a net crosses column d where it starts left of d and ends right of it
+    LinearExpr excess;
+    int excessMax = 0;
+    int lanes = boundaryLanes(cell);
+    if (int(extents.size()) > lanes) {
+      std::vector<std::vector<BoolVar>> startsBefore(extents.size()), endsAfter(extents.size());
+      for (size_t n = 0; n < extents.size(); ++n)
+        for (int column = 2; column < 2 * slots; column += 2) {
+          // only the lower bounds are needed, since the objective keeps these low
+          BoolVar before = model.NewBoolVar(), after = model.NewBoolVar();
+          model.AddGreaterOrEqual(extents[n].first, column).OnlyEnforceIf(before.Not());
+          model.AddLessOrEqual(extents[n].second, column).OnlyEnforceIf(after.Not());
+          if (column > 2) {
+            model.AddImplication(startsBefore[n].back(), before);
+            model.AddImplication(after, endsAfter[n].back());
+          }
+          startsBefore[n].push_back(before);
+          endsAfter[n].push_back(after);
+        }
+      for (int column = 2; column < 2 * slots; column += 2) {
+        LinearExpr across;
+        for (size_t n = 0; n < extents.size(); ++n) {
+          BoolVar crosses = model.NewBoolVar();
+          size_t at = size_t(column / 2 - 1);
+          model.AddBoolOr({startsBefore[n][at].Not(), endsAfter[n][at].Not(), crosses});
+          across += crosses;
+        }
+        IntVar over = model.NewIntVar(Domain(0, int64_t(extents.size()) - lanes));
+        model.AddGreaterOrEqual(over, across - lanes);
+        excess += over;
+        excessMax += int(extents.size()) - lanes;
+      }
+    }
+    int64_t excessWeight = unsharedWeight * (unsharedMax + 1);
+    int64_t pricedWidthWeight = excessWeight * (excessMax + 1);
+    model.Minimize(pricedWidthWeight * used + excessWeight * excess + unsharedWeight * unshared + spans);
+  }
 
 
   // finger twins under the dual-rail exchange
@@ -396,7 +444,7 @@ bool Placer::next() {
 
   // the first proposal starts from the trail layout, each later one from the proposal before it
   bool first = report.attempt == 1;
-  CpModelBuilder &model = model_->model;
+  CpModelBuilder &model = first ? model_->priced : model_->model;
   model.ClearHints();
   const auto &hint = first ? model_->start : model_->current;
   for (size_t i = 0; i < hint.size(); ++i) {

@@ -321,3 +321,23 @@ TEST_CASE("with two-slot diffusion breaks, runs of fingers still share and a one
       CHECK(taken[i] - taken[i - 1] != 2);
   }
 }
+
+// The PAL inverter's unpriced placement has four nets across its busiest column (Y, Y_N, A and A_N
+// between the pass devices). With the lanes narrowed to three, and then to four, the first proposal
+// must keep within them at the same width.
+TEST_CASE("the first proposal keeps within the lanes just under and at the busiest unpriced column", "[place]") {
+  for (int lanes : {3, 4}) {
+    Setup setup("drape_pal_inv.spice", "drape_pal_inv");
+    setup.tmpl.nmosBelowTrack = 6 - lanes / 2;
+    setup.tmpl.pmosAboveTrack = setup.tmpl.nmosBelowTrack + lanes - 1;
+    REQUIRE(boundaryLanes(setup.cell) == lanes);
+    Placer placer(setup.cell);
+    REQUIRE(placer.next());
+    Boundary busiest = busiestBoundary(setup.cell);
+    print("priced", setup.cell);
+    std::printf("place: %d lanes, %d slots, busiest column %d with %zu nets\n", lanes, setup.cell.slots, busiest.column,
+                busiest.nets.size());
+    CHECK(setup.cell.slots == 10);
+    CHECK(int(busiest.nets.size()) <= lanes);
+  }
+}
