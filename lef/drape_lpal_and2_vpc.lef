@@ -14,9 +14,55 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 4.070 0.440 4.330 ;
-        RECT 0.280 4.120 0.440 4.280 ;
-        RECT 0.335 4.095 1.105 4.305 ;
+        RECT 0.335 3.255 1.105 3.465 ;
+        RECT 0.790 3.230 0.950 3.490 ;
+        RECT 0.790 3.280 0.950 3.440 ;
+        RECT 3.255 0.760 3.515 0.920 ;
+        RECT 3.305 0.760 3.465 0.920 ;
+        RECT 3.305 0.760 3.720 0.920 ;
+        RECT 3.560 0.760 3.720 0.920 ;
+        RECT 3.560 0.760 3.975 0.920 ;
+        RECT 3.815 0.760 3.975 0.920 ;
+        RECT 3.815 0.760 4.230 0.920 ;
+        RECT 4.070 0.760 4.230 0.920 ;
+        RECT 4.070 0.760 4.485 0.920 ;
+        RECT 4.325 0.760 4.485 0.920 ;
+        RECT 4.325 0.760 4.640 0.920 ;
+        RECT 4.480 0.760 4.640 0.920 ;
+        RECT 4.480 0.760 4.795 0.920 ;
+        RECT 4.635 0.760 4.795 0.920 ;
+        RECT 4.635 0.760 5.050 0.920 ;
+        RECT 4.890 0.760 5.050 0.920 ;
+        RECT 4.890 0.760 5.305 0.920 ;
+        RECT 5.145 0.760 5.305 0.920 ;
+        RECT 5.145 0.760 5.560 0.920 ;
+        RECT 5.400 0.760 5.560 0.920 ;
+        RECT 5.400 0.760 5.560 1.340 ;
+        RECT 5.400 1.180 5.560 1.340 ;
+        RECT 5.400 1.180 5.560 1.760 ;
+        RECT 5.400 1.600 5.560 1.760 ;
+        RECT 5.400 1.600 5.815 1.760 ;
+        RECT 5.655 1.600 5.815 1.760 ;
+        RECT 5.655 1.600 5.815 2.180 ;
+        RECT 5.655 2.020 5.815 2.180 ;
+        RECT 5.655 2.020 6.070 2.180 ;
+        RECT 5.910 2.020 6.070 2.180 ;
+        RECT 5.910 2.020 6.325 2.180 ;
+        RECT 6.165 2.020 6.325 2.180 ;
+        RECT 6.165 2.020 6.480 2.180 ;
+        RECT 6.320 1.970 6.480 2.230 ;
+        RECT 6.320 2.020 6.480 2.180 ;
+        RECT 6.320 2.020 6.635 2.180 ;
+        RECT 6.475 2.020 6.635 2.180 ;
+        RECT 6.475 2.020 6.790 2.180 ;
+        RECT 6.630 2.020 6.790 2.180 ;
+        RECT 6.630 2.020 6.945 2.180 ;
+        RECT 6.785 2.020 6.945 2.180 ;
+        RECT 6.785 2.020 7.200 2.180 ;
+        RECT 7.040 2.020 7.200 2.180 ;
+        RECT 7.040 2.020 7.455 2.180 ;
+        RECT 7.295 1.970 7.455 2.230 ;
+        RECT 7.295 2.020 7.455 2.180 ;
     END
   END A
   PIN A_N
@@ -24,11 +70,40 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.295 2.415 2.065 2.625 ;
-        RECT 1.865 1.970 2.025 2.230 ;
-        RECT 1.865 2.020 2.025 2.180 ;
-        RECT 1.865 2.020 2.025 2.600 ;
-        RECT 1.865 2.440 2.025 2.600 ;
+        RECT 4.890 1.970 5.050 2.230 ;
+        RECT 4.890 2.020 5.050 2.180 ;
+        RECT 4.890 2.020 5.050 2.600 ;
+        RECT 4.890 2.440 5.050 2.600 ;
+        RECT 4.890 2.440 5.305 2.600 ;
+        RECT 5.145 2.440 5.305 2.600 ;
+        RECT 5.145 2.440 5.560 2.600 ;
+        RECT 5.400 2.440 5.560 2.600 ;
+        RECT 5.400 2.440 5.815 2.600 ;
+        RECT 5.655 2.440 5.815 2.600 ;
+        RECT 5.655 2.440 6.070 2.600 ;
+        RECT 5.910 2.440 6.070 2.600 ;
+        RECT 5.910 2.440 6.325 2.600 ;
+        RECT 6.165 2.440 6.325 2.600 ;
+        RECT 6.165 2.440 6.480 2.600 ;
+        RECT 6.320 2.440 6.480 2.600 ;
+        RECT 6.320 2.440 6.635 2.600 ;
+        RECT 6.475 2.440 6.635 2.600 ;
+        RECT 6.475 2.440 6.790 2.600 ;
+        RECT 6.630 2.440 6.790 2.600 ;
+        RECT 6.630 2.440 6.945 2.600 ;
+        RECT 6.785 2.440 6.945 2.600 ;
+        RECT 6.785 2.440 7.200 2.600 ;
+        RECT 7.040 2.440 7.200 2.600 ;
+        RECT 7.040 2.440 7.455 2.600 ;
+        RECT 7.295 2.440 7.455 2.600 ;
+        RECT 7.295 2.440 7.710 2.600 ;
+        RECT 7.535 2.415 8.305 2.625 ;
+        RECT 7.550 2.440 7.710 2.600 ;
+        RECT 7.550 2.440 7.965 2.600 ;
+        RECT 7.755 2.020 8.015 2.180 ;
+        RECT 7.805 2.020 7.965 2.180 ;
+        RECT 7.805 2.020 7.965 2.600 ;
+        RECT 7.805 2.440 7.965 2.600 ;
     END
   END A_N
   PIN B
@@ -36,46 +111,28 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 3.255 1.585 3.465 ;
-        RECT 1.355 2.810 1.515 3.070 ;
-        RECT 1.355 2.860 1.515 3.020 ;
-        RECT 1.355 2.860 1.515 3.440 ;
-        RECT 1.355 2.860 1.770 3.020 ;
-        RECT 1.355 3.280 1.515 3.440 ;
-        RECT 1.610 2.860 1.770 3.020 ;
-        RECT 1.610 2.860 2.025 3.020 ;
-        RECT 1.865 2.860 2.025 3.020 ;
-        RECT 1.865 2.860 2.180 3.020 ;
-        RECT 2.020 2.860 2.180 3.020 ;
-        RECT 2.020 2.860 2.335 3.020 ;
-        RECT 2.175 2.860 2.335 3.020 ;
-        RECT 2.175 2.860 2.490 3.020 ;
-        RECT 2.330 2.860 2.490 3.020 ;
-        RECT 2.330 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.800 3.020 ;
-        RECT 2.640 2.860 2.800 3.020 ;
-        RECT 2.640 2.860 2.955 3.020 ;
-        RECT 2.795 2.860 2.955 3.020 ;
-        RECT 2.795 2.860 3.210 3.020 ;
-        RECT 3.050 2.860 3.210 3.020 ;
-        RECT 3.050 2.860 3.465 3.020 ;
-        RECT 3.305 2.860 3.465 3.020 ;
-        RECT 3.305 2.860 3.620 3.020 ;
-        RECT 3.460 2.860 3.620 3.020 ;
-        RECT 3.460 2.860 3.775 3.020 ;
-        RECT 3.615 2.860 3.775 3.020 ;
-        RECT 3.615 2.860 3.930 3.020 ;
-        RECT 3.770 2.860 3.930 3.020 ;
-        RECT 3.770 2.860 4.085 3.020 ;
-        RECT 3.925 2.860 4.085 3.020 ;
-        RECT 3.925 2.860 4.240 3.020 ;
-        RECT 4.080 2.860 4.240 3.020 ;
-        RECT 4.080 2.860 4.395 3.020 ;
-        RECT 4.235 2.860 4.395 3.020 ;
-        RECT 4.235 2.860 4.650 3.020 ;
-        RECT 4.440 2.860 4.700 3.020 ;
-        RECT 4.490 2.860 4.650 3.020 ;
+        RECT 1.775 2.415 2.545 2.625 ;
+        RECT 1.865 1.970 2.025 2.230 ;
+        RECT 1.865 2.020 2.025 2.180 ;
+        RECT 1.865 2.020 2.025 2.600 ;
+        RECT 1.865 2.440 2.025 2.600 ;
+        RECT 1.865 2.440 2.180 2.600 ;
+        RECT 2.020 2.440 2.180 2.600 ;
+        RECT 2.020 2.440 2.335 2.600 ;
+        RECT 2.175 2.440 2.335 2.600 ;
+        RECT 2.175 2.440 2.490 2.600 ;
+        RECT 2.330 2.440 2.490 2.600 ;
+        RECT 2.330 2.440 2.645 2.600 ;
+        RECT 2.485 2.440 2.645 2.600 ;
+        RECT 2.485 2.440 2.800 2.600 ;
+        RECT 2.640 2.440 2.800 2.600 ;
+        RECT 2.640 2.440 2.955 2.600 ;
+        RECT 2.795 2.440 2.955 2.600 ;
+        RECT 2.795 2.440 3.210 2.600 ;
+        RECT 3.050 2.440 3.210 2.600 ;
+        RECT 3.050 2.440 3.465 2.600 ;
+        RECT 3.305 2.390 3.465 2.650 ;
+        RECT 3.305 2.440 3.465 2.600 ;
     END
   END B
   PIN B_N
@@ -83,38 +140,11 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.080 1.970 4.240 2.230 ;
-        RECT 4.080 2.020 4.240 2.180 ;
-        RECT 4.080 2.020 4.395 2.180 ;
-        RECT 4.235 2.020 4.395 2.180 ;
-        RECT 4.235 2.020 4.650 2.180 ;
-        RECT 4.490 2.020 4.650 2.180 ;
-        RECT 4.490 2.020 4.905 2.180 ;
-        RECT 4.745 2.020 4.905 2.180 ;
-        RECT 4.745 2.020 5.160 2.180 ;
-        RECT 5.000 2.020 5.160 2.180 ;
-        RECT 5.000 2.020 5.415 2.180 ;
-        RECT 5.255 2.020 5.415 2.180 ;
-        RECT 5.255 2.020 5.570 2.180 ;
-        RECT 5.410 2.020 5.570 2.180 ;
-        RECT 5.410 2.020 5.725 2.180 ;
-        RECT 5.565 2.020 5.725 2.180 ;
-        RECT 5.565 2.020 5.880 2.180 ;
-        RECT 5.615 0.735 6.385 0.945 ;
-        RECT 5.720 2.020 5.880 2.180 ;
-        RECT 5.720 2.020 6.035 2.180 ;
-        RECT 5.875 2.020 6.035 2.180 ;
-        RECT 5.875 2.020 6.190 2.180 ;
-        RECT 5.980 2.440 6.240 2.600 ;
-        RECT 6.030 0.760 6.190 0.920 ;
-        RECT 6.030 0.760 6.190 1.340 ;
-        RECT 6.030 1.180 6.190 1.340 ;
-        RECT 6.030 1.180 6.190 1.760 ;
-        RECT 6.030 1.600 6.190 1.760 ;
-        RECT 6.030 1.600 6.190 2.180 ;
-        RECT 6.030 2.020 6.190 2.180 ;
-        RECT 6.030 2.020 6.190 2.600 ;
-        RECT 6.030 2.440 6.190 2.600 ;
+        RECT 3.695 1.155 4.465 1.365 ;
+        RECT 3.765 1.600 4.025 1.760 ;
+        RECT 3.815 1.180 3.975 1.340 ;
+        RECT 3.815 1.180 3.975 1.760 ;
+        RECT 3.815 1.600 3.975 1.760 ;
     END
   END B_N
   PIN MODE
@@ -122,9 +152,56 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.015 0.735 8.785 0.945 ;
-        RECT 8.735 0.710 8.895 0.970 ;
-        RECT 8.735 0.760 8.895 0.920 ;
+        RECT 4.585 3.280 4.845 3.440 ;
+        RECT 4.635 2.860 4.795 3.020 ;
+        RECT 4.635 2.860 4.795 3.440 ;
+        RECT 4.635 2.860 5.050 3.020 ;
+        RECT 4.635 3.280 4.795 3.440 ;
+        RECT 4.655 3.255 5.425 3.465 ;
+        RECT 4.890 2.860 5.050 3.020 ;
+        RECT 4.890 2.860 5.305 3.020 ;
+        RECT 5.145 2.860 5.305 3.020 ;
+        RECT 5.145 2.860 5.560 3.020 ;
+        RECT 5.400 2.860 5.560 3.020 ;
+        RECT 5.400 2.860 5.815 3.020 ;
+        RECT 5.655 2.860 5.815 3.020 ;
+        RECT 5.655 2.860 6.070 3.020 ;
+        RECT 5.910 2.860 6.070 3.020 ;
+        RECT 5.910 2.860 6.325 3.020 ;
+        RECT 6.165 2.860 6.325 3.020 ;
+        RECT 6.165 2.860 6.480 3.020 ;
+        RECT 6.320 2.860 6.480 3.020 ;
+        RECT 6.320 2.860 6.635 3.020 ;
+        RECT 6.475 2.860 6.635 3.020 ;
+        RECT 6.475 2.860 6.790 3.020 ;
+        RECT 6.630 2.860 6.790 3.020 ;
+        RECT 6.630 2.860 6.945 3.020 ;
+        RECT 6.785 2.860 6.945 3.020 ;
+        RECT 6.785 2.860 7.200 3.020 ;
+        RECT 7.040 2.860 7.200 3.020 ;
+        RECT 7.040 2.860 7.455 3.020 ;
+        RECT 7.295 2.860 7.455 3.020 ;
+        RECT 7.295 2.860 7.710 3.020 ;
+        RECT 7.550 2.860 7.710 3.020 ;
+        RECT 7.550 2.860 7.965 3.020 ;
+        RECT 7.805 2.860 7.965 3.020 ;
+        RECT 7.805 2.860 8.220 3.020 ;
+        RECT 8.060 2.860 8.220 3.020 ;
+        RECT 8.060 2.860 8.475 3.020 ;
+        RECT 8.315 2.860 8.475 3.020 ;
+        RECT 8.315 2.860 8.730 3.020 ;
+        RECT 8.570 2.860 8.730 3.020 ;
+        RECT 8.570 2.860 8.985 3.020 ;
+        RECT 8.825 2.860 8.985 3.020 ;
+        RECT 8.825 2.860 9.240 3.020 ;
+        RECT 9.080 2.860 9.240 3.020 ;
+        RECT 9.080 2.860 9.495 3.020 ;
+        RECT 9.335 2.860 9.495 3.020 ;
+        RECT 9.335 2.860 9.750 3.020 ;
+        RECT 9.540 2.440 9.800 2.600 ;
+        RECT 9.590 2.440 9.750 2.600 ;
+        RECT 9.590 2.440 9.750 3.020 ;
+        RECT 9.590 2.860 9.750 3.020 ;
     END
   END MODE
   PIN MODE_N
@@ -132,11 +209,9 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.655 2.415 5.425 2.625 ;
-        RECT 5.410 2.440 5.570 2.600 ;
-        RECT 5.410 2.440 5.570 3.020 ;
-        RECT 5.410 2.810 5.570 3.070 ;
-        RECT 5.410 2.860 5.570 3.020 ;
+        RECT 0.280 3.650 0.440 3.910 ;
+        RECT 0.280 3.700 0.440 3.860 ;
+        RECT 0.335 3.675 1.105 3.885 ;
     END
   END MODE_N
   PIN Y
@@ -146,11 +221,11 @@ MACRO drape_lpal_and2_vpc
       LAYER Metal1 ;
         RECT 1.610 1.180 1.770 1.340 ;
         RECT 1.610 1.180 1.770 1.440 ;
-        RECT 1.610 1.180 1.770 1.760 ;
-        RECT 1.610 1.600 1.770 1.760 ;
-        RECT 1.610 1.600 2.025 1.760 ;
-        RECT 1.865 1.600 2.025 1.760 ;
-        RECT 1.865 1.600 2.180 1.760 ;
+        RECT 1.610 1.180 2.025 1.340 ;
+        RECT 1.865 1.180 2.025 1.340 ;
+        RECT 1.865 1.180 2.180 1.340 ;
+        RECT 2.020 1.180 2.180 1.340 ;
+        RECT 2.020 1.180 2.180 1.760 ;
         RECT 2.020 1.600 2.180 1.760 ;
         RECT 2.020 1.600 2.335 1.760 ;
         RECT 2.175 1.600 2.335 1.760 ;
@@ -158,119 +233,75 @@ MACRO drape_lpal_and2_vpc
         RECT 2.330 1.600 2.490 1.760 ;
         RECT 2.330 1.600 2.490 2.180 ;
         RECT 2.330 2.020 2.490 2.180 ;
-        RECT 2.330 2.020 2.490 2.600 ;
-        RECT 2.330 2.390 2.490 2.650 ;
-        RECT 2.330 2.440 2.490 2.600 ;
-        RECT 2.330 2.440 2.645 2.600 ;
-        RECT 2.330 3.650 2.490 3.910 ;
-        RECT 2.330 3.700 2.490 3.860 ;
-        RECT 2.330 3.700 2.645 3.860 ;
-        RECT 2.485 2.440 2.645 2.600 ;
-        RECT 2.485 2.440 2.800 2.600 ;
-        RECT 2.485 3.700 2.645 3.860 ;
-        RECT 2.485 3.700 2.800 3.860 ;
-        RECT 2.640 2.440 2.800 2.600 ;
-        RECT 2.640 2.440 2.955 2.600 ;
-        RECT 2.640 3.700 2.800 3.860 ;
-        RECT 2.640 3.700 2.955 3.860 ;
-        RECT 2.795 2.440 2.955 2.600 ;
-        RECT 2.795 2.440 3.210 2.600 ;
-        RECT 2.795 3.700 2.955 3.860 ;
-        RECT 2.795 3.700 3.210 3.860 ;
-        RECT 3.050 2.440 3.210 2.600 ;
-        RECT 3.050 2.440 3.465 2.600 ;
-        RECT 3.050 3.700 3.210 3.860 ;
-        RECT 3.050 3.700 3.465 3.860 ;
-        RECT 3.305 1.600 3.465 1.760 ;
-        RECT 3.305 1.600 3.465 2.180 ;
-        RECT 3.305 1.600 3.620 1.760 ;
+        RECT 2.330 2.020 2.645 2.180 ;
+        RECT 2.485 2.020 2.645 2.180 ;
+        RECT 2.485 2.020 2.800 2.180 ;
+        RECT 2.640 2.020 2.800 2.180 ;
+        RECT 2.640 2.020 2.955 2.180 ;
+        RECT 2.795 2.020 2.955 2.180 ;
+        RECT 2.795 2.020 3.210 2.180 ;
+        RECT 3.050 2.020 3.210 2.180 ;
+        RECT 3.050 2.020 3.465 2.180 ;
         RECT 3.305 2.020 3.465 2.180 ;
-        RECT 3.305 2.020 3.465 2.600 ;
-        RECT 3.305 2.440 3.465 2.600 ;
-        RECT 3.305 3.700 3.465 3.860 ;
-        RECT 3.305 3.700 3.620 3.860 ;
-        RECT 3.460 1.600 3.620 1.760 ;
-        RECT 3.460 1.600 3.775 1.760 ;
-        RECT 3.460 3.700 3.620 3.860 ;
-        RECT 3.460 3.700 3.775 3.860 ;
-        RECT 3.615 1.600 3.775 1.760 ;
-        RECT 3.615 1.600 3.930 1.760 ;
-        RECT 3.615 3.700 3.775 3.860 ;
-        RECT 3.615 3.700 3.930 3.860 ;
-        RECT 3.770 1.600 3.930 1.760 ;
-        RECT 3.770 1.600 4.085 1.760 ;
-        RECT 3.770 3.700 3.930 3.860 ;
-        RECT 3.770 3.700 4.085 3.860 ;
-        RECT 3.925 1.600 4.085 1.760 ;
-        RECT 3.925 1.600 4.240 1.760 ;
-        RECT 3.925 3.700 4.085 3.860 ;
-        RECT 3.925 3.700 4.240 3.860 ;
-        RECT 4.080 1.600 4.240 1.760 ;
-        RECT 4.080 1.600 4.395 1.760 ;
-        RECT 4.080 3.700 4.240 3.860 ;
-        RECT 4.080 3.700 4.395 3.860 ;
-        RECT 4.235 1.600 4.395 1.760 ;
-        RECT 4.235 1.600 4.650 1.760 ;
-        RECT 4.235 3.700 4.395 3.860 ;
-        RECT 4.235 3.700 4.650 3.860 ;
-        RECT 4.490 1.180 4.650 1.340 ;
-        RECT 4.490 1.180 4.650 1.440 ;
-        RECT 4.490 1.180 4.650 1.760 ;
-        RECT 4.490 1.600 4.650 1.760 ;
-        RECT 4.490 3.700 4.650 3.860 ;
-        RECT 4.490 3.700 4.905 3.860 ;
-        RECT 4.745 3.700 4.905 3.860 ;
-        RECT 4.745 3.700 5.160 3.860 ;
-        RECT 5.000 3.700 5.160 3.860 ;
-        RECT 5.000 3.700 5.415 3.860 ;
-        RECT 5.255 3.700 5.415 3.860 ;
-        RECT 5.255 3.700 5.570 3.860 ;
-        RECT 5.410 3.700 5.570 3.860 ;
-        RECT 5.410 3.700 5.725 3.860 ;
-        RECT 5.565 3.700 5.725 3.860 ;
-        RECT 5.565 3.700 5.880 3.860 ;
-        RECT 5.720 3.700 5.880 3.860 ;
-        RECT 5.720 3.700 6.035 3.860 ;
-        RECT 5.875 3.700 6.035 3.860 ;
-        RECT 5.875 3.700 6.190 3.860 ;
-        RECT 6.030 3.700 6.190 3.860 ;
-        RECT 6.030 3.700 6.345 3.860 ;
-        RECT 6.095 3.675 6.865 3.885 ;
-        RECT 6.185 3.700 6.345 3.860 ;
-        RECT 6.185 3.700 6.600 3.860 ;
-        RECT 6.440 3.700 6.600 3.860 ;
-        RECT 6.440 3.700 6.855 3.860 ;
-        RECT 6.695 3.650 6.855 3.910 ;
-        RECT 6.695 3.700 6.855 3.860 ;
-        RECT 7.970 1.180 8.130 1.340 ;
-        RECT 7.970 1.180 8.130 1.440 ;
-        RECT 7.970 1.180 8.385 1.340 ;
-        RECT 8.225 1.180 8.385 1.340 ;
-        RECT 8.225 1.180 8.640 1.340 ;
-        RECT 8.480 1.180 8.640 1.340 ;
-        RECT 8.480 1.180 8.640 1.760 ;
-        RECT 8.480 1.600 8.640 1.760 ;
-        RECT 8.480 1.600 8.895 1.760 ;
-        RECT 8.735 1.600 8.895 1.760 ;
-        RECT 8.735 1.600 8.895 2.180 ;
-        RECT 8.735 1.970 8.895 2.230 ;
-        RECT 8.735 2.020 8.895 2.180 ;
-        RECT 8.735 2.020 9.150 2.180 ;
-        RECT 8.990 2.020 9.150 2.180 ;
-        RECT 8.990 2.020 9.405 2.180 ;
-        RECT 9.245 2.020 9.405 2.180 ;
-        RECT 9.245 2.020 9.660 2.180 ;
-        RECT 9.500 2.020 9.660 2.180 ;
-        RECT 9.500 2.020 9.915 2.180 ;
-        RECT 9.705 2.020 9.965 2.180 ;
-        RECT 9.755 2.020 9.915 2.180 ;
-        RECT 10.010 3.700 10.170 3.860 ;
-        RECT 10.010 3.700 10.170 3.960 ;
-        RECT 10.010 3.700 10.425 3.860 ;
-        RECT 10.265 3.700 10.425 3.860 ;
-        RECT 10.265 3.700 10.680 3.860 ;
-        RECT 10.520 3.650 10.680 3.910 ;
-        RECT 10.520 3.700 10.680 3.860 ;
+        RECT 3.305 2.020 3.720 2.180 ;
+        RECT 3.560 2.020 3.720 2.180 ;
+        RECT 3.560 2.020 3.975 2.180 ;
+        RECT 3.815 2.020 3.975 2.180 ;
+        RECT 3.815 2.020 4.230 2.180 ;
+        RECT 4.070 2.020 4.230 2.180 ;
+        RECT 4.070 2.020 4.485 2.180 ;
+        RECT 4.070 2.440 4.230 2.600 ;
+        RECT 4.070 2.440 4.230 3.020 ;
+        RECT 4.070 2.440 4.485 2.600 ;
+        RECT 4.070 2.810 4.230 3.070 ;
+        RECT 4.070 2.860 4.230 3.020 ;
+        RECT 4.325 2.020 4.485 2.180 ;
+        RECT 4.325 2.020 4.485 2.600 ;
+        RECT 4.325 2.020 4.640 2.180 ;
+        RECT 4.325 2.440 4.485 2.600 ;
+        RECT 4.480 1.600 4.640 1.760 ;
+        RECT 4.480 1.600 4.640 2.180 ;
+        RECT 4.480 1.600 4.795 1.760 ;
+        RECT 4.480 2.020 4.640 2.180 ;
+        RECT 4.635 1.600 4.795 1.760 ;
+        RECT 4.635 1.600 5.050 1.760 ;
+        RECT 4.890 1.180 5.050 1.340 ;
+        RECT 4.890 1.180 5.050 1.440 ;
+        RECT 4.890 1.180 5.050 1.760 ;
+        RECT 4.890 1.600 5.050 1.760 ;
+        RECT 7.550 3.700 7.710 3.860 ;
+        RECT 7.550 3.700 7.710 3.960 ;
+        RECT 7.550 3.700 7.710 4.280 ;
+        RECT 7.550 4.120 7.710 4.280 ;
+        RECT 7.550 4.120 7.965 4.280 ;
+        RECT 7.805 4.120 7.965 4.280 ;
+        RECT 7.805 4.120 8.220 4.280 ;
+        RECT 8.060 4.070 8.220 4.330 ;
+        RECT 8.060 4.120 8.220 4.280 ;
+        RECT 9.455 3.675 10.225 3.885 ;
+        RECT 9.590 3.650 9.750 3.910 ;
+        RECT 9.590 3.700 9.750 3.860 ;
+        RECT 9.590 3.700 10.005 3.860 ;
+        RECT 9.845 3.700 10.005 3.860 ;
+        RECT 9.845 3.700 10.160 3.860 ;
+        RECT 10.000 3.700 10.160 3.860 ;
+        RECT 10.000 3.700 10.315 3.860 ;
+        RECT 10.155 3.700 10.315 3.860 ;
+        RECT 10.155 3.700 10.570 3.860 ;
+        RECT 10.410 1.180 10.570 1.340 ;
+        RECT 10.410 1.180 10.570 1.440 ;
+        RECT 10.410 1.180 10.570 1.760 ;
+        RECT 10.410 1.600 10.570 1.760 ;
+        RECT 10.410 1.600 10.570 2.180 ;
+        RECT 10.410 2.020 10.570 2.180 ;
+        RECT 10.410 2.020 10.570 2.600 ;
+        RECT 10.410 2.440 10.570 2.600 ;
+        RECT 10.410 2.440 10.570 3.020 ;
+        RECT 10.410 2.860 10.570 3.020 ;
+        RECT 10.410 2.860 10.570 3.440 ;
+        RECT 10.410 3.280 10.570 3.440 ;
+        RECT 10.410 3.280 10.570 3.860 ;
+        RECT 10.410 3.700 10.570 3.860 ;
     END
   END Y
   PIN Y_N
@@ -278,132 +309,46 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 1.080 0.440 1.340 ;
-        RECT 0.280 1.180 0.440 1.340 ;
-        RECT 0.280 1.180 0.440 1.760 ;
-        RECT 0.280 1.600 0.440 1.760 ;
-        RECT 0.280 1.600 0.440 2.180 ;
-        RECT 0.280 2.020 0.440 2.180 ;
-        RECT 0.280 2.020 0.440 2.600 ;
-        RECT 0.280 2.440 0.440 2.600 ;
-        RECT 0.280 2.440 0.440 3.020 ;
-        RECT 0.280 2.860 0.440 3.020 ;
-        RECT 0.280 2.860 0.440 3.440 ;
-        RECT 0.280 3.280 0.440 3.440 ;
-        RECT 0.280 3.280 0.440 3.860 ;
-        RECT 0.280 3.700 0.440 3.860 ;
-        RECT 0.280 3.700 0.695 3.860 ;
-        RECT 0.535 3.700 0.695 3.860 ;
-        RECT 0.535 3.700 0.950 3.860 ;
-        RECT 0.790 3.700 0.950 3.860 ;
-        RECT 0.790 3.700 1.205 3.860 ;
-        RECT 1.045 3.700 1.205 3.860 ;
-        RECT 1.045 3.700 1.360 3.860 ;
-        RECT 1.200 3.700 1.360 3.860 ;
-        RECT 1.200 3.700 1.515 3.860 ;
-        RECT 1.355 3.700 1.515 3.860 ;
-        RECT 1.355 3.700 1.770 3.860 ;
-        RECT 1.610 3.700 1.770 3.860 ;
-        RECT 1.610 3.700 2.025 3.860 ;
-        RECT 1.865 3.280 2.025 3.440 ;
-        RECT 1.865 3.280 2.025 3.860 ;
-        RECT 1.865 3.280 2.180 3.440 ;
-        RECT 1.865 3.700 2.025 3.860 ;
-        RECT 2.020 3.280 2.180 3.440 ;
-        RECT 2.020 3.280 2.335 3.440 ;
-        RECT 2.175 3.280 2.335 3.440 ;
-        RECT 2.175 3.280 2.490 3.440 ;
-        RECT 2.330 3.280 2.490 3.440 ;
-        RECT 2.330 3.280 2.645 3.440 ;
-        RECT 2.485 3.280 2.645 3.440 ;
-        RECT 2.485 3.280 2.800 3.440 ;
-        RECT 2.640 3.280 2.800 3.440 ;
-        RECT 2.640 3.280 2.955 3.440 ;
-        RECT 2.795 3.280 2.955 3.440 ;
-        RECT 2.795 3.280 3.210 3.440 ;
-        RECT 3.050 3.280 3.210 3.440 ;
-        RECT 3.050 3.280 3.465 3.440 ;
-        RECT 3.305 3.280 3.465 3.440 ;
-        RECT 3.305 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.775 3.440 ;
-        RECT 3.615 3.280 3.775 3.440 ;
-        RECT 3.615 3.280 3.930 3.440 ;
-        RECT 3.770 3.280 3.930 3.440 ;
-        RECT 3.770 3.280 4.085 3.440 ;
-        RECT 3.925 3.280 4.085 3.440 ;
-        RECT 3.925 3.280 4.240 3.440 ;
-        RECT 4.080 3.280 4.240 3.440 ;
-        RECT 4.080 3.280 4.395 3.440 ;
-        RECT 4.235 3.280 4.395 3.440 ;
-        RECT 4.235 3.280 4.650 3.440 ;
-        RECT 4.490 3.280 4.650 3.440 ;
-        RECT 4.490 3.280 4.905 3.440 ;
-        RECT 4.745 3.280 4.905 3.440 ;
-        RECT 4.745 3.280 5.160 3.440 ;
-        RECT 5.000 3.280 5.160 3.440 ;
-        RECT 5.000 3.280 5.415 3.440 ;
-        RECT 5.255 3.280 5.415 3.440 ;
-        RECT 5.255 3.280 5.570 3.440 ;
-        RECT 5.410 3.280 5.570 3.440 ;
-        RECT 5.410 3.280 5.725 3.440 ;
-        RECT 5.565 3.280 5.725 3.440 ;
-        RECT 5.565 3.280 5.880 3.440 ;
-        RECT 5.720 3.280 5.880 3.440 ;
-        RECT 5.720 3.280 6.035 3.440 ;
-        RECT 5.875 3.280 6.035 3.440 ;
-        RECT 5.875 3.280 6.190 3.440 ;
-        RECT 6.030 3.280 6.190 3.440 ;
-        RECT 6.030 3.280 6.345 3.440 ;
-        RECT 6.185 2.860 6.345 3.020 ;
-        RECT 6.185 2.860 6.345 3.440 ;
-        RECT 6.185 2.860 6.600 3.020 ;
-        RECT 6.185 3.230 6.345 3.490 ;
-        RECT 6.185 3.280 6.345 3.440 ;
-        RECT 6.440 1.180 6.600 1.340 ;
-        RECT 6.440 1.180 6.600 1.440 ;
-        RECT 6.440 1.180 6.600 1.760 ;
-        RECT 6.440 1.600 6.600 1.760 ;
-        RECT 6.440 1.600 6.600 2.180 ;
-        RECT 6.440 2.020 6.600 2.180 ;
-        RECT 6.440 2.020 6.600 2.600 ;
-        RECT 6.440 2.440 6.600 2.600 ;
-        RECT 6.440 2.440 6.600 3.020 ;
-        RECT 6.440 2.860 6.600 3.020 ;
-        RECT 7.715 3.230 7.875 3.490 ;
-        RECT 7.715 3.280 7.875 3.440 ;
-        RECT 7.715 3.280 8.130 3.440 ;
-        RECT 7.970 3.280 8.130 3.440 ;
-        RECT 7.970 3.280 8.385 3.440 ;
-        RECT 8.225 3.280 8.385 3.440 ;
-        RECT 8.225 3.280 8.640 3.440 ;
-        RECT 8.480 3.280 8.640 3.440 ;
-        RECT 8.480 3.280 8.640 3.860 ;
-        RECT 8.480 3.700 8.640 3.860 ;
-        RECT 8.480 3.700 8.640 3.960 ;
-        RECT 9.935 3.255 10.705 3.465 ;
-        RECT 9.960 2.860 10.220 3.020 ;
-        RECT 10.010 1.180 10.170 1.340 ;
-        RECT 10.010 1.180 10.170 1.440 ;
-        RECT 10.010 1.180 10.170 1.760 ;
-        RECT 10.010 1.180 10.425 1.340 ;
-        RECT 10.010 1.600 10.170 1.760 ;
-        RECT 10.010 1.600 10.425 1.760 ;
-        RECT 10.010 2.440 10.170 2.600 ;
-        RECT 10.010 2.440 10.170 3.020 ;
-        RECT 10.010 2.440 10.425 2.600 ;
-        RECT 10.010 2.860 10.170 3.020 ;
-        RECT 10.010 2.860 10.170 3.440 ;
-        RECT 10.010 3.280 10.170 3.440 ;
-        RECT 10.265 0.710 10.425 0.970 ;
-        RECT 10.265 0.760 10.425 0.920 ;
-        RECT 10.265 0.760 10.425 1.340 ;
-        RECT 10.265 1.180 10.425 1.340 ;
-        RECT 10.265 1.600 10.425 1.760 ;
-        RECT 10.265 1.600 10.425 2.180 ;
-        RECT 10.265 2.020 10.425 2.180 ;
-        RECT 10.265 2.020 10.425 2.600 ;
-        RECT 10.265 2.440 10.425 2.600 ;
+        RECT 5.615 3.255 6.385 3.465 ;
+        RECT 6.320 3.230 6.480 3.490 ;
+        RECT 6.320 3.280 6.480 3.440 ;
+        RECT 7.550 1.180 7.710 1.340 ;
+        RECT 7.550 1.180 7.710 1.440 ;
+        RECT 7.550 1.180 7.710 1.760 ;
+        RECT 7.550 1.600 7.710 1.760 ;
+        RECT 7.550 1.600 7.965 1.760 ;
+        RECT 7.805 1.600 7.965 1.760 ;
+        RECT 7.805 1.600 8.220 1.760 ;
+        RECT 8.060 1.600 8.220 1.760 ;
+        RECT 8.060 1.600 8.475 1.760 ;
+        RECT 8.315 1.600 8.475 1.760 ;
+        RECT 8.315 1.600 8.730 1.760 ;
+        RECT 8.570 1.180 8.730 1.340 ;
+        RECT 8.570 1.180 8.730 1.440 ;
+        RECT 8.570 1.180 8.730 1.760 ;
+        RECT 8.570 1.600 8.730 1.760 ;
+        RECT 8.570 1.600 8.730 2.180 ;
+        RECT 8.570 2.020 8.730 2.180 ;
+        RECT 8.570 2.020 8.730 2.600 ;
+        RECT 8.570 2.440 8.730 2.600 ;
+        RECT 8.570 2.440 8.985 2.600 ;
+        RECT 8.775 2.440 9.035 2.600 ;
+        RECT 8.825 2.440 8.985 2.600 ;
+        RECT 9.080 3.700 9.240 3.860 ;
+        RECT 9.080 3.700 9.240 3.960 ;
+        RECT 9.080 3.700 9.240 4.280 ;
+        RECT 9.080 4.120 9.240 4.280 ;
+        RECT 9.080 4.120 9.495 4.280 ;
+        RECT 9.335 4.120 9.495 4.280 ;
+        RECT 9.335 4.120 9.750 4.280 ;
+        RECT 9.590 4.120 9.750 4.280 ;
+        RECT 9.590 4.120 10.005 4.280 ;
+        RECT 9.845 4.120 10.005 4.280 ;
+        RECT 9.845 4.120 10.160 4.280 ;
+        RECT 10.000 4.120 10.160 4.280 ;
+        RECT 10.000 4.120 10.315 4.280 ;
+        RECT 10.155 4.070 10.315 4.330 ;
+        RECT 10.155 4.120 10.315 4.280 ;
     END
   END Y_N
   PIN VPC
@@ -411,33 +356,54 @@ MACRO drape_lpal_and2_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.460 0.480 7.620 1.420 ;
-        RECT 7.460 1.180 7.620 1.340 ;
-        RECT 7.460 1.180 7.620 1.760 ;
-        RECT 7.460 1.600 7.620 1.760 ;
-        RECT 7.460 1.600 7.620 2.180 ;
-        RECT 7.460 2.020 7.620 2.180 ;
-        RECT 7.460 2.020 7.875 2.180 ;
-        RECT 7.535 1.995 8.305 2.205 ;
-        RECT 7.715 2.020 7.875 2.180 ;
-        RECT 7.715 2.020 8.130 2.180 ;
-        RECT 7.970 2.020 8.130 2.180 ;
-        RECT 7.970 2.020 8.385 2.180 ;
-        RECT 8.175 2.860 8.435 3.020 ;
-        RECT 8.225 1.970 8.385 2.230 ;
-        RECT 8.225 2.020 8.385 2.180 ;
-        RECT 8.225 2.860 8.385 3.020 ;
-        RECT 8.225 2.860 8.640 3.020 ;
-        RECT 8.480 2.860 8.640 3.020 ;
-        RECT 8.480 2.860 8.895 3.020 ;
-        RECT 8.735 2.860 8.895 3.020 ;
-        RECT 8.735 2.860 9.150 3.020 ;
-        RECT 8.990 2.860 9.150 3.020 ;
-        RECT 8.990 2.860 9.150 3.440 ;
-        RECT 8.990 3.280 9.150 3.440 ;
-        RECT 8.990 3.280 9.150 3.860 ;
-        RECT 8.990 3.620 9.150 4.560 ;
-        RECT 8.990 3.700 9.150 3.860 ;
+        RECT 0.280 0.480 0.440 1.420 ;
+        RECT 0.280 1.180 0.440 1.340 ;
+        RECT 0.280 1.180 0.440 1.760 ;
+        RECT 0.280 1.600 0.440 1.760 ;
+        RECT 0.280 1.600 0.440 2.180 ;
+        RECT 0.280 2.020 0.440 2.180 ;
+        RECT 0.280 2.020 0.695 2.180 ;
+        RECT 0.335 1.995 1.105 2.205 ;
+        RECT 0.535 2.020 0.695 2.180 ;
+        RECT 0.535 2.020 0.695 2.600 ;
+        RECT 0.535 2.440 0.695 2.600 ;
+        RECT 0.535 2.440 0.695 3.020 ;
+        RECT 0.535 2.860 0.695 3.020 ;
+        RECT 0.535 2.860 0.950 3.020 ;
+        RECT 0.790 2.860 0.950 3.020 ;
+        RECT 0.790 2.860 1.205 3.020 ;
+        RECT 1.045 2.860 1.205 3.020 ;
+        RECT 1.045 2.860 1.360 3.020 ;
+        RECT 1.200 2.860 1.360 3.020 ;
+        RECT 1.200 2.860 1.515 3.020 ;
+        RECT 1.355 2.860 1.515 3.020 ;
+        RECT 1.355 2.860 1.770 3.020 ;
+        RECT 1.610 2.860 1.770 3.020 ;
+        RECT 1.610 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.025 3.020 ;
+        RECT 1.865 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.180 3.020 ;
+        RECT 2.020 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.335 3.020 ;
+        RECT 2.175 2.860 2.335 3.440 ;
+        RECT 2.175 3.280 2.335 3.440 ;
+        RECT 2.175 3.280 2.335 3.860 ;
+        RECT 2.175 3.700 2.335 3.860 ;
+        RECT 2.175 3.700 2.490 3.860 ;
+        RECT 2.330 3.700 2.490 3.860 ;
+        RECT 2.330 3.700 2.645 3.860 ;
+        RECT 2.485 3.700 2.645 3.860 ;
+        RECT 2.485 3.700 2.800 3.860 ;
+        RECT 2.640 3.700 2.800 3.860 ;
+        RECT 2.640 3.700 2.955 3.860 ;
+        RECT 2.795 3.700 2.955 3.860 ;
+        RECT 2.795 3.700 3.210 3.860 ;
+        RECT 3.050 3.700 3.210 3.860 ;
+        RECT 3.050 3.700 3.465 3.860 ;
+        RECT 3.305 3.700 3.465 3.860 ;
+        RECT 3.305 3.700 3.720 3.860 ;
+        RECT 3.560 3.620 3.720 4.560 ;
+        RECT 3.560 3.700 3.720 3.860 ;
     END
   END VPC
   PIN VDD
@@ -458,220 +424,217 @@ MACRO drape_lpal_and2_vpc
         RECT 0.000 -0.220 11.040 0.220 ;
         RECT 2.795 -0.080 2.955 0.080 ;
         RECT 2.795 -0.080 2.955 0.500 ;
+        RECT 2.795 -0.080 3.210 0.080 ;
         RECT 2.795 0.340 2.955 0.500 ;
         RECT 2.795 0.340 2.955 0.920 ;
         RECT 2.795 0.760 2.955 0.920 ;
         RECT 2.795 0.760 2.955 1.340 ;
         RECT 2.795 1.180 2.955 1.340 ;
         RECT 2.795 1.180 3.210 1.340 ;
+        RECT 3.050 -0.080 3.210 0.080 ;
+        RECT 3.050 -0.080 3.465 0.080 ;
         RECT 3.050 1.180 3.210 1.340 ;
         RECT 3.050 1.180 3.210 1.440 ;
-        RECT 3.050 1.180 3.465 1.340 ;
-        RECT 3.305 0.760 3.465 0.920 ;
-        RECT 3.305 0.760 3.465 1.340 ;
-        RECT 3.305 0.760 3.620 0.920 ;
-        RECT 3.305 1.180 3.465 1.340 ;
-        RECT 3.460 0.760 3.620 0.920 ;
-        RECT 3.460 0.760 3.775 0.920 ;
-        RECT 3.615 0.760 3.775 0.920 ;
-        RECT 3.615 0.760 3.930 0.920 ;
-        RECT 3.770 0.760 3.930 0.920 ;
-        RECT 3.770 0.760 4.085 0.920 ;
-        RECT 3.925 0.760 4.085 0.920 ;
-        RECT 3.925 0.760 4.240 0.920 ;
-        RECT 4.080 0.760 4.240 0.920 ;
-        RECT 4.080 0.760 4.395 0.920 ;
-        RECT 4.235 0.760 4.395 0.920 ;
-        RECT 4.235 0.760 4.650 0.920 ;
-        RECT 4.490 0.760 4.650 0.920 ;
-        RECT 4.490 0.760 4.905 0.920 ;
-        RECT 4.745 0.760 4.905 0.920 ;
-        RECT 4.745 0.760 5.160 0.920 ;
-        RECT 5.000 -0.080 5.160 0.080 ;
-        RECT 5.000 -0.080 5.160 0.500 ;
-        RECT 5.000 -0.080 5.415 0.080 ;
-        RECT 5.000 0.340 5.160 0.500 ;
-        RECT 5.000 0.340 5.160 0.920 ;
-        RECT 5.000 0.760 5.160 0.920 ;
-        RECT 5.000 0.760 5.160 1.340 ;
-        RECT 5.000 1.180 5.160 1.340 ;
-        RECT 5.000 1.180 5.160 1.440 ;
-        RECT 5.255 -0.080 5.415 0.080 ;
-        RECT 5.255 -0.080 5.570 0.080 ;
-        RECT 5.410 -0.080 5.570 0.080 ;
-        RECT 5.410 -0.080 5.725 0.080 ;
-        RECT 5.565 -0.080 5.725 0.080 ;
-        RECT 5.565 -0.080 5.880 0.080 ;
-        RECT 5.720 -0.080 5.880 0.080 ;
-        RECT 5.720 -0.080 6.035 0.080 ;
-        RECT 5.875 -0.080 6.035 0.080 ;
-        RECT 5.875 -0.080 6.190 0.080 ;
-        RECT 6.030 -0.080 6.190 0.080 ;
-        RECT 6.030 -0.080 6.345 0.080 ;
-        RECT 6.185 -0.080 6.345 0.080 ;
-        RECT 6.185 -0.080 6.600 0.080 ;
-        RECT 6.440 -0.080 6.600 0.080 ;
-        RECT 6.440 -0.080 6.855 0.080 ;
-        RECT 6.695 -0.080 6.855 0.080 ;
-        RECT 6.695 -0.080 7.110 0.080 ;
-        RECT 6.950 -0.080 7.110 0.080 ;
-        RECT 6.950 -0.080 7.365 0.080 ;
-        RECT 7.205 -0.080 7.365 0.080 ;
-        RECT 7.205 -0.080 7.620 0.080 ;
-        RECT 7.460 -0.080 7.620 0.080 ;
-        RECT 7.460 -0.080 7.875 0.080 ;
-        RECT 7.715 -0.080 7.875 0.080 ;
-        RECT 7.715 -0.080 8.130 0.080 ;
-        RECT 7.970 -0.080 8.130 0.080 ;
-        RECT 7.970 -0.080 8.385 0.080 ;
-        RECT 8.225 -0.080 8.385 0.080 ;
-        RECT 8.225 -0.080 8.640 0.080 ;
-        RECT 8.480 -0.080 8.640 0.080 ;
-        RECT 8.480 -0.080 8.895 0.080 ;
-        RECT 8.735 -0.080 8.895 0.080 ;
-        RECT 8.735 -0.080 9.150 0.080 ;
-        RECT 8.990 -0.080 9.150 0.080 ;
-        RECT 8.990 -0.080 9.405 0.080 ;
-        RECT 8.990 1.180 9.150 1.340 ;
-        RECT 8.990 1.180 9.150 1.440 ;
-        RECT 8.990 1.180 9.405 1.340 ;
-        RECT 9.245 -0.080 9.405 0.080 ;
-        RECT 9.245 -0.080 9.405 0.500 ;
-        RECT 9.245 0.340 9.405 0.500 ;
-        RECT 9.245 0.340 9.405 0.920 ;
-        RECT 9.245 0.760 9.405 0.920 ;
-        RECT 9.245 0.760 9.405 1.340 ;
-        RECT 9.245 1.180 9.405 1.340 ;
+        RECT 3.305 -0.080 3.465 0.080 ;
+        RECT 3.305 -0.080 3.720 0.080 ;
+        RECT 3.560 -0.080 3.720 0.080 ;
+        RECT 3.560 -0.080 3.975 0.080 ;
+        RECT 3.815 -0.080 3.975 0.080 ;
+        RECT 3.815 -0.080 4.230 0.080 ;
+        RECT 4.070 -0.080 4.230 0.080 ;
+        RECT 4.070 -0.080 4.485 0.080 ;
+        RECT 4.325 -0.080 4.485 0.080 ;
+        RECT 4.325 -0.080 4.640 0.080 ;
+        RECT 4.480 -0.080 4.640 0.080 ;
+        RECT 4.480 -0.080 4.795 0.080 ;
+        RECT 4.635 -0.080 4.795 0.080 ;
+        RECT 4.635 -0.080 5.050 0.080 ;
+        RECT 4.890 -0.080 5.050 0.080 ;
+        RECT 4.890 -0.080 5.305 0.080 ;
+        RECT 5.145 -0.080 5.305 0.080 ;
+        RECT 5.145 -0.080 5.560 0.080 ;
+        RECT 5.400 -0.080 5.560 0.080 ;
+        RECT 5.400 -0.080 5.815 0.080 ;
+        RECT 5.655 -0.080 5.815 0.080 ;
+        RECT 5.655 -0.080 6.070 0.080 ;
+        RECT 5.910 -0.080 6.070 0.080 ;
+        RECT 5.910 -0.080 6.070 0.500 ;
+        RECT 5.910 -0.080 6.325 0.080 ;
+        RECT 5.910 0.340 6.070 0.500 ;
+        RECT 5.910 0.340 6.070 0.920 ;
+        RECT 5.910 0.760 6.070 0.920 ;
+        RECT 5.910 0.760 6.070 1.340 ;
+        RECT 5.910 1.180 6.070 1.340 ;
+        RECT 5.910 1.180 6.070 1.440 ;
+        RECT 6.165 -0.080 6.325 0.080 ;
+        RECT 6.165 -0.080 6.480 0.080 ;
+        RECT 6.320 -0.080 6.480 0.080 ;
+        RECT 6.320 -0.080 6.635 0.080 ;
+        RECT 6.475 -0.080 6.635 0.080 ;
+        RECT 6.475 -0.080 6.790 0.080 ;
+        RECT 6.630 -0.080 6.790 0.080 ;
+        RECT 6.630 -0.080 6.945 0.080 ;
+        RECT 6.785 -0.080 6.945 0.080 ;
+        RECT 6.785 -0.080 7.200 0.080 ;
+        RECT 7.040 -0.080 7.200 0.080 ;
+        RECT 7.040 -0.080 7.455 0.080 ;
+        RECT 7.295 -0.080 7.455 0.080 ;
+        RECT 7.295 -0.080 7.710 0.080 ;
+        RECT 7.550 -0.080 7.710 0.080 ;
+        RECT 7.550 -0.080 7.965 0.080 ;
+        RECT 7.805 -0.080 7.965 0.080 ;
+        RECT 7.805 -0.080 8.220 0.080 ;
+        RECT 8.060 -0.080 8.220 0.080 ;
+        RECT 8.060 -0.080 8.475 0.080 ;
+        RECT 8.315 -0.080 8.475 0.080 ;
+        RECT 8.315 -0.080 8.730 0.080 ;
+        RECT 8.570 -0.080 8.730 0.080 ;
+        RECT 8.570 -0.080 8.985 0.080 ;
+        RECT 8.825 -0.080 8.985 0.080 ;
+        RECT 8.825 -0.080 9.240 0.080 ;
+        RECT 9.080 -0.080 9.240 0.080 ;
+        RECT 9.080 -0.080 9.495 0.080 ;
+        RECT 9.335 -0.080 9.495 0.080 ;
+        RECT 9.335 -0.080 9.750 0.080 ;
+        RECT 9.590 -0.080 9.750 0.080 ;
+        RECT 9.590 -0.080 9.750 0.500 ;
+        RECT 9.590 0.340 9.750 0.500 ;
+        RECT 9.590 0.340 9.750 0.920 ;
+        RECT 9.590 0.760 9.750 0.920 ;
+        RECT 9.590 0.760 9.750 1.340 ;
+        RECT 9.590 1.180 9.750 1.340 ;
+        RECT 9.590 1.180 9.750 1.440 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.790 1.080 0.950 1.340 ;
       RECT 0.790 1.180 0.950 1.340 ;
-      RECT 0.790 1.180 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 1.760 ;
-      RECT 0.790 1.600 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.180 ;
-      RECT 0.790 2.020 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 2.600 ;
-      RECT 0.790 2.440 0.950 3.020 ;
-      RECT 0.790 2.810 0.950 3.070 ;
-      RECT 0.790 2.860 0.950 3.020 ;
-      RECT 1.355 4.070 1.515 4.330 ;
-      RECT 1.355 4.120 1.515 4.280 ;
-      RECT 1.355 4.120 1.770 4.280 ;
-      RECT 1.610 4.120 1.770 4.280 ;
-      RECT 1.610 4.120 2.025 4.280 ;
-      RECT 1.865 4.120 2.025 4.280 ;
-      RECT 1.865 4.120 2.180 4.280 ;
-      RECT 2.020 4.120 2.180 4.280 ;
-      RECT 2.020 4.120 2.335 4.280 ;
-      RECT 2.175 4.120 2.335 4.280 ;
-      RECT 2.175 4.120 2.490 4.280 ;
-      RECT 2.330 4.120 2.490 4.280 ;
-      RECT 2.330 4.120 2.645 4.280 ;
-      RECT 2.485 4.120 2.645 4.280 ;
-      RECT 2.485 4.120 2.800 4.280 ;
-      RECT 2.640 4.120 2.800 4.280 ;
-      RECT 2.640 4.120 2.955 4.280 ;
-      RECT 2.795 4.120 2.955 4.280 ;
-      RECT 2.795 4.120 3.210 4.280 ;
-      RECT 3.050 4.120 3.210 4.280 ;
-      RECT 3.050 4.120 3.465 4.280 ;
-      RECT 3.305 4.120 3.465 4.280 ;
-      RECT 3.305 4.120 3.620 4.280 ;
-      RECT 3.460 4.120 3.620 4.280 ;
-      RECT 3.460 4.120 3.775 4.280 ;
-      RECT 3.615 4.120 3.775 4.280 ;
-      RECT 3.615 4.120 3.930 4.280 ;
-      RECT 3.770 4.120 3.930 4.280 ;
-      RECT 3.770 4.120 4.085 4.280 ;
-      RECT 3.925 4.120 4.085 4.280 ;
-      RECT 3.925 4.120 4.240 4.280 ;
-      RECT 4.080 4.120 4.240 4.280 ;
-      RECT 4.080 4.120 4.395 4.280 ;
-      RECT 4.235 4.120 4.395 4.280 ;
-      RECT 4.235 4.120 4.650 4.280 ;
-      RECT 4.490 4.120 4.650 4.280 ;
-      RECT 4.490 4.120 4.905 4.280 ;
-      RECT 4.745 4.120 4.905 4.280 ;
-      RECT 4.745 4.120 5.160 4.280 ;
-      RECT 5.000 4.120 5.160 4.280 ;
-      RECT 5.000 4.120 5.415 4.280 ;
-      RECT 5.255 4.120 5.415 4.280 ;
-      RECT 5.255 4.120 5.570 4.280 ;
-      RECT 5.410 4.120 5.570 4.280 ;
-      RECT 5.410 4.120 5.725 4.280 ;
-      RECT 5.565 4.120 5.725 4.280 ;
-      RECT 5.565 4.120 5.880 4.280 ;
-      RECT 5.720 4.120 5.880 4.280 ;
-      RECT 5.720 4.120 6.035 4.280 ;
-      RECT 5.875 4.120 6.035 4.280 ;
-      RECT 5.875 4.120 6.190 4.280 ;
-      RECT 6.030 4.120 6.190 4.280 ;
-      RECT 6.030 4.120 6.345 4.280 ;
-      RECT 6.185 4.120 6.345 4.280 ;
-      RECT 6.185 4.120 6.600 4.280 ;
-      RECT 6.440 4.120 6.600 4.280 ;
-      RECT 6.440 4.120 6.855 4.280 ;
-      RECT 6.695 4.120 6.855 4.280 ;
-      RECT 6.695 4.120 7.110 4.280 ;
-      RECT 6.950 1.080 7.110 1.340 ;
-      RECT 6.950 1.180 7.110 1.340 ;
-      RECT 6.950 1.180 7.110 1.760 ;
-      RECT 6.950 1.600 7.110 1.760 ;
-      RECT 6.950 1.600 7.110 2.180 ;
-      RECT 6.950 2.020 7.110 2.180 ;
-      RECT 6.950 2.020 7.110 2.600 ;
-      RECT 6.950 2.440 7.110 2.600 ;
-      RECT 6.950 2.440 7.110 3.020 ;
-      RECT 6.950 2.440 7.365 2.600 ;
-      RECT 6.950 2.860 7.110 3.020 ;
-      RECT 6.950 2.860 7.110 3.440 ;
-      RECT 6.950 3.280 7.110 3.440 ;
-      RECT 6.950 3.280 7.365 3.440 ;
-      RECT 6.950 4.120 7.110 4.280 ;
-      RECT 6.950 4.120 7.365 4.280 ;
-      RECT 7.205 2.440 7.365 2.600 ;
-      RECT 7.205 2.440 7.620 2.600 ;
-      RECT 7.205 3.280 7.365 3.440 ;
-      RECT 7.205 3.280 7.365 3.860 ;
-      RECT 7.205 3.700 7.365 3.860 ;
-      RECT 7.205 3.700 7.365 4.280 ;
-      RECT 7.205 4.120 7.365 4.280 ;
-      RECT 7.205 4.120 7.620 4.280 ;
-      RECT 7.460 2.440 7.620 2.600 ;
-      RECT 7.460 2.440 7.875 2.600 ;
-      RECT 7.460 4.120 7.620 4.280 ;
-      RECT 7.460 4.120 7.875 4.280 ;
-      RECT 7.715 2.440 7.875 2.600 ;
-      RECT 7.715 2.440 8.130 2.600 ;
-      RECT 7.715 4.120 7.875 4.280 ;
-      RECT 7.715 4.120 8.130 4.280 ;
-      RECT 7.970 2.440 8.130 2.600 ;
-      RECT 7.970 2.440 8.385 2.600 ;
-      RECT 7.970 3.700 8.130 3.860 ;
-      RECT 7.970 3.700 8.130 3.960 ;
-      RECT 7.970 3.700 8.130 4.280 ;
-      RECT 7.970 4.120 8.130 4.280 ;
-      RECT 8.225 2.440 8.385 2.600 ;
-      RECT 8.225 2.440 8.640 2.600 ;
-      RECT 8.480 2.440 8.640 2.600 ;
-      RECT 8.480 2.440 8.895 2.600 ;
-      RECT 8.735 2.440 8.895 2.600 ;
-      RECT 8.735 2.440 9.150 2.600 ;
-      RECT 8.990 2.440 9.150 2.600 ;
-      RECT 8.990 2.440 9.405 2.600 ;
-      RECT 9.245 2.440 9.405 2.600 ;
-      RECT 9.245 2.440 9.660 2.600 ;
-      RECT 9.500 2.440 9.660 2.600 ;
-      RECT 9.500 2.440 9.660 3.020 ;
-      RECT 9.500 2.860 9.660 3.020 ;
-      RECT 9.500 2.860 9.660 3.440 ;
-      RECT 9.500 3.280 9.660 3.440 ;
-      RECT 9.500 3.280 9.660 3.860 ;
-      RECT 9.500 3.700 9.660 3.860 ;
-      RECT 9.500 3.700 9.660 3.960 ;
+      RECT 0.790 1.180 1.205 1.340 ;
+      RECT 1.045 1.180 1.205 1.340 ;
+      RECT 1.045 1.180 1.360 1.340 ;
+      RECT 1.200 1.180 1.360 1.340 ;
+      RECT 1.200 1.180 1.360 1.760 ;
+      RECT 1.200 1.600 1.360 1.760 ;
+      RECT 1.200 1.600 1.515 1.760 ;
+      RECT 1.355 1.600 1.515 1.760 ;
+      RECT 1.355 1.600 1.515 2.180 ;
+      RECT 1.355 2.020 1.515 2.180 ;
+      RECT 1.355 2.020 1.515 2.600 ;
+      RECT 1.355 2.390 1.515 2.650 ;
+      RECT 1.355 2.440 1.515 2.600 ;
+      RECT 2.640 2.810 2.800 3.070 ;
+      RECT 2.640 2.860 2.800 3.020 ;
+      RECT 2.640 2.860 2.955 3.020 ;
+      RECT 2.795 2.860 2.955 3.020 ;
+      RECT 2.795 2.860 3.210 3.020 ;
+      RECT 3.050 2.860 3.210 3.020 ;
+      RECT 3.050 2.860 3.465 3.020 ;
+      RECT 3.305 2.860 3.465 3.020 ;
+      RECT 3.305 2.860 3.720 3.020 ;
+      RECT 3.560 2.860 3.720 3.020 ;
+      RECT 3.560 2.860 3.720 3.440 ;
+      RECT 3.560 3.280 3.720 3.440 ;
+      RECT 3.560 3.280 3.975 3.440 ;
+      RECT 3.815 3.280 3.975 3.440 ;
+      RECT 3.815 3.280 4.230 3.440 ;
+      RECT 4.070 3.280 4.230 3.440 ;
+      RECT 4.070 3.280 4.230 3.860 ;
+      RECT 4.070 3.620 4.230 4.560 ;
+      RECT 4.070 3.700 4.230 3.860 ;
+      RECT 4.070 3.700 4.485 3.860 ;
+      RECT 4.325 3.700 4.485 3.860 ;
+      RECT 4.325 3.700 4.640 3.860 ;
+      RECT 4.480 3.700 4.640 3.860 ;
+      RECT 4.480 3.700 4.795 3.860 ;
+      RECT 4.635 3.700 4.795 3.860 ;
+      RECT 4.635 3.700 5.050 3.860 ;
+      RECT 4.890 3.700 5.050 3.860 ;
+      RECT 4.890 3.700 5.305 3.860 ;
+      RECT 5.145 3.700 5.305 3.860 ;
+      RECT 5.145 3.700 5.560 3.860 ;
+      RECT 5.400 3.700 5.560 3.860 ;
+      RECT 5.400 3.700 5.815 3.860 ;
+      RECT 5.655 3.700 5.815 3.860 ;
+      RECT 5.655 3.700 6.070 3.860 ;
+      RECT 5.910 3.700 6.070 3.860 ;
+      RECT 5.910 3.700 6.325 3.860 ;
+      RECT 6.165 3.700 6.325 3.860 ;
+      RECT 6.165 3.700 6.480 3.860 ;
+      RECT 6.320 3.700 6.480 3.860 ;
+      RECT 6.320 3.700 6.635 3.860 ;
+      RECT 6.475 3.700 6.635 3.860 ;
+      RECT 6.475 3.700 6.790 3.860 ;
+      RECT 6.630 3.700 6.790 3.860 ;
+      RECT 6.630 3.700 6.945 3.860 ;
+      RECT 6.785 3.280 6.945 3.440 ;
+      RECT 6.785 3.280 6.945 3.860 ;
+      RECT 6.785 3.280 7.200 3.440 ;
+      RECT 6.785 3.700 6.945 3.860 ;
+      RECT 6.785 3.700 7.200 3.860 ;
+      RECT 7.040 3.280 7.200 3.440 ;
+      RECT 7.040 3.280 7.455 3.440 ;
+      RECT 7.040 3.700 7.200 3.860 ;
+      RECT 7.040 3.700 7.200 3.960 ;
+      RECT 7.295 3.280 7.455 3.440 ;
+      RECT 7.295 3.280 7.710 3.440 ;
+      RECT 7.550 3.280 7.710 3.440 ;
+      RECT 7.550 3.280 7.965 3.440 ;
+      RECT 7.805 3.280 7.965 3.440 ;
+      RECT 7.805 3.280 8.220 3.440 ;
+      RECT 8.060 0.760 8.220 0.920 ;
+      RECT 8.060 0.760 8.220 1.340 ;
+      RECT 8.060 0.760 8.475 0.920 ;
+      RECT 8.060 1.080 8.220 1.340 ;
+      RECT 8.060 1.180 8.220 1.340 ;
+      RECT 8.060 3.280 8.220 3.440 ;
+      RECT 8.060 3.280 8.220 3.860 ;
+      RECT 8.060 3.700 8.220 3.860 ;
+      RECT 8.060 3.700 8.475 3.860 ;
+      RECT 8.315 0.760 8.475 0.920 ;
+      RECT 8.315 0.760 8.730 0.920 ;
+      RECT 8.315 3.700 8.475 3.860 ;
+      RECT 8.315 3.700 8.730 3.860 ;
+      RECT 8.570 0.760 8.730 0.920 ;
+      RECT 8.570 0.760 8.985 0.920 ;
+      RECT 8.570 3.280 8.730 3.440 ;
+      RECT 8.570 3.280 8.730 3.860 ;
+      RECT 8.570 3.280 8.985 3.440 ;
+      RECT 8.570 3.700 8.730 3.860 ;
+      RECT 8.570 3.700 8.730 3.960 ;
+      RECT 8.825 0.760 8.985 0.920 ;
+      RECT 8.825 0.760 9.240 0.920 ;
+      RECT 8.825 3.280 8.985 3.440 ;
+      RECT 8.825 3.280 9.240 3.440 ;
+      RECT 9.080 0.760 9.240 0.920 ;
+      RECT 9.080 0.760 9.240 1.340 ;
+      RECT 9.080 1.180 9.240 1.340 ;
+      RECT 9.080 1.180 9.240 1.760 ;
+      RECT 9.080 1.600 9.240 1.760 ;
+      RECT 9.080 1.600 9.240 2.180 ;
+      RECT 9.080 2.020 9.240 2.180 ;
+      RECT 9.080 2.020 9.495 2.180 ;
+      RECT 9.080 3.280 9.240 3.440 ;
+      RECT 9.080 3.280 9.495 3.440 ;
+      RECT 9.335 2.020 9.495 2.180 ;
+      RECT 9.335 2.020 9.750 2.180 ;
+      RECT 9.335 3.280 9.495 3.440 ;
+      RECT 9.335 3.280 9.750 3.440 ;
+      RECT 9.590 2.020 9.750 2.180 ;
+      RECT 9.590 2.020 10.005 2.180 ;
+      RECT 9.590 3.280 9.750 3.440 ;
+      RECT 9.590 3.280 10.005 3.440 ;
+      RECT 9.845 2.020 10.005 2.180 ;
+      RECT 9.845 2.020 10.160 2.180 ;
+      RECT 9.845 3.280 10.005 3.440 ;
+      RECT 9.845 3.280 10.160 3.440 ;
+      RECT 10.000 2.020 10.160 2.180 ;
+      RECT 10.000 2.020 10.160 2.600 ;
+      RECT 10.000 2.440 10.160 2.600 ;
+      RECT 10.000 2.440 10.160 3.020 ;
+      RECT 10.000 2.860 10.160 3.020 ;
+      RECT 10.000 2.860 10.160 3.440 ;
+      RECT 10.000 3.280 10.160 3.440 ;
   END
 END drape_lpal_and2_vpc
 

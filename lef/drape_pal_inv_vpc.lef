@@ -18,16 +18,16 @@ MACRO drape_pal_inv_vpc
         RECT 1.975 2.020 2.135 2.180 ;
         RECT 1.975 2.020 2.390 2.180 ;
         RECT 2.230 2.020 2.390 2.180 ;
-        RECT 2.230 2.020 2.645 2.180 ;
+        RECT 2.230 2.020 2.390 2.600 ;
+        RECT 2.230 2.440 2.390 2.600 ;
+        RECT 2.230 2.440 2.645 2.600 ;
         RECT 2.255 2.415 3.025 2.625 ;
-        RECT 2.485 2.020 2.645 2.180 ;
-        RECT 2.485 2.020 2.900 2.180 ;
-        RECT 2.740 2.020 2.900 2.180 ;
-        RECT 2.740 2.020 2.900 2.600 ;
-        RECT 2.740 2.020 3.155 2.180 ;
+        RECT 2.485 2.440 2.645 2.600 ;
+        RECT 2.485 2.440 2.900 2.600 ;
         RECT 2.740 2.440 2.900 2.600 ;
-        RECT 2.945 2.020 3.205 2.180 ;
-        RECT 2.995 2.020 3.155 2.180 ;
+        RECT 2.740 2.440 3.155 2.600 ;
+        RECT 2.945 2.440 3.205 2.600 ;
+        RECT 2.995 2.440 3.155 2.600 ;
     END
   END A
   PIN A_N
@@ -35,9 +35,9 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.280 2.390 0.440 2.650 ;
-        RECT 0.280 2.440 0.440 2.600 ;
         RECT 0.335 2.415 1.105 2.625 ;
+        RECT 0.535 2.390 0.695 2.650 ;
+        RECT 0.535 2.440 0.695 2.600 ;
     END
   END A_N
   PIN Y
@@ -45,53 +45,35 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.485 2.810 2.645 3.070 ;
-        RECT 2.485 2.860 2.645 3.020 ;
-        RECT 2.485 2.860 2.900 3.020 ;
+        RECT 1.720 3.280 1.880 3.440 ;
+        RECT 1.720 3.280 1.880 3.860 ;
+        RECT 1.720 3.280 2.135 3.440 ;
+        RECT 1.720 3.700 1.880 3.860 ;
+        RECT 1.720 3.700 1.880 4.280 ;
+        RECT 1.720 4.100 1.880 4.360 ;
+        RECT 1.720 4.120 1.880 4.280 ;
+        RECT 1.775 3.255 2.545 3.465 ;
+        RECT 1.975 3.280 2.135 3.440 ;
+        RECT 1.975 3.280 2.390 3.440 ;
+        RECT 2.230 3.280 2.390 3.440 ;
+        RECT 2.230 3.280 2.645 3.440 ;
+        RECT 2.485 3.230 2.645 3.490 ;
+        RECT 2.485 3.280 2.645 3.440 ;
         RECT 2.740 1.180 2.900 1.340 ;
         RECT 2.740 1.180 2.900 1.440 ;
         RECT 2.740 1.180 2.900 1.760 ;
         RECT 2.740 1.600 2.900 1.760 ;
         RECT 2.740 1.600 3.155 1.760 ;
-        RECT 2.740 2.860 2.900 3.020 ;
-        RECT 2.740 2.860 3.155 3.020 ;
-        RECT 2.740 4.100 2.900 4.360 ;
-        RECT 2.740 4.120 2.900 4.280 ;
-        RECT 2.740 4.120 3.155 4.280 ;
         RECT 2.995 1.600 3.155 1.760 ;
         RECT 2.995 1.600 3.310 1.760 ;
-        RECT 2.995 2.860 3.155 3.020 ;
-        RECT 2.995 2.860 3.310 3.020 ;
-        RECT 2.995 4.120 3.155 4.280 ;
-        RECT 2.995 4.120 3.310 4.280 ;
         RECT 3.150 1.600 3.310 1.760 ;
-        RECT 3.150 1.600 3.465 1.760 ;
-        RECT 3.150 2.860 3.310 3.020 ;
-        RECT 3.150 2.860 3.465 3.020 ;
-        RECT 3.150 3.700 3.310 3.860 ;
-        RECT 3.150 3.700 3.310 4.280 ;
-        RECT 3.150 3.700 3.465 3.860 ;
-        RECT 3.150 4.120 3.310 4.280 ;
-        RECT 3.215 2.415 3.985 2.625 ;
-        RECT 3.305 1.600 3.465 1.760 ;
-        RECT 3.305 1.600 3.620 1.760 ;
-        RECT 3.305 2.440 3.465 2.600 ;
-        RECT 3.305 2.440 3.465 3.020 ;
-        RECT 3.305 2.440 3.620 2.600 ;
-        RECT 3.305 2.860 3.465 3.020 ;
-        RECT 3.305 2.860 3.620 3.020 ;
-        RECT 3.305 3.700 3.465 3.860 ;
-        RECT 3.305 3.700 3.620 3.860 ;
-        RECT 3.460 1.600 3.620 1.760 ;
-        RECT 3.460 1.600 3.620 2.180 ;
+        RECT 3.150 1.600 3.310 2.180 ;
+        RECT 3.150 2.020 3.310 2.180 ;
+        RECT 3.150 2.020 3.465 2.180 ;
+        RECT 3.305 2.020 3.465 2.180 ;
+        RECT 3.305 2.020 3.620 2.180 ;
+        RECT 3.410 2.020 3.670 2.180 ;
         RECT 3.460 2.020 3.620 2.180 ;
-        RECT 3.460 2.020 3.620 2.600 ;
-        RECT 3.460 2.440 3.620 2.600 ;
-        RECT 3.460 2.860 3.620 3.020 ;
-        RECT 3.460 2.860 3.620 3.440 ;
-        RECT 3.460 3.280 3.620 3.440 ;
-        RECT 3.460 3.280 3.620 3.860 ;
-        RECT 3.460 3.700 3.620 3.860 ;
     END
   END Y
   PIN Y_N
@@ -99,12 +81,16 @@ MACRO drape_pal_inv_vpc
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.260 4.120 1.520 4.280 ;
+        RECT 0.335 3.255 1.105 3.465 ;
+        RECT 1.000 3.280 1.160 3.440 ;
+        RECT 1.000 3.280 1.315 3.440 ;
+        RECT 1.155 3.280 1.315 3.440 ;
+        RECT 1.155 3.280 1.470 3.440 ;
+        RECT 1.310 2.860 1.470 3.020 ;
+        RECT 1.310 2.860 1.470 3.440 ;
+        RECT 1.310 2.860 1.625 3.020 ;
         RECT 1.310 3.230 1.470 3.490 ;
         RECT 1.310 3.280 1.470 3.440 ;
-        RECT 1.310 3.280 1.625 3.440 ;
-        RECT 1.310 4.120 1.470 4.280 ;
-        RECT 1.310 4.120 1.625 4.280 ;
         RECT 1.465 1.600 1.625 1.760 ;
         RECT 1.465 1.600 1.625 2.180 ;
         RECT 1.465 1.600 1.880 1.760 ;
@@ -114,31 +100,31 @@ MACRO drape_pal_inv_vpc
         RECT 1.465 2.440 1.625 3.020 ;
         RECT 1.465 2.860 1.625 3.020 ;
         RECT 1.465 2.860 1.880 3.020 ;
-        RECT 1.465 3.280 1.625 3.440 ;
-        RECT 1.465 3.280 1.880 3.440 ;
-        RECT 1.465 4.120 1.625 4.280 ;
-        RECT 1.465 4.120 1.880 4.280 ;
         RECT 1.720 1.180 1.880 1.340 ;
         RECT 1.720 1.180 1.880 1.440 ;
         RECT 1.720 1.180 1.880 1.760 ;
         RECT 1.720 1.600 1.880 1.760 ;
         RECT 1.720 2.860 1.880 3.020 ;
-        RECT 1.720 2.860 1.880 3.440 ;
-        RECT 1.720 3.280 1.880 3.440 ;
-        RECT 1.720 3.280 2.135 3.440 ;
-        RECT 1.720 4.100 1.880 4.360 ;
-        RECT 1.720 4.120 1.880 4.280 ;
-        RECT 1.975 3.280 2.135 3.440 ;
-        RECT 1.975 3.280 2.390 3.440 ;
-        RECT 2.230 3.280 2.390 3.440 ;
-        RECT 2.230 3.280 2.645 3.440 ;
-        RECT 2.255 3.255 3.025 3.465 ;
-        RECT 2.485 3.280 2.645 3.440 ;
-        RECT 2.485 3.280 2.900 3.440 ;
-        RECT 2.740 3.280 2.900 3.440 ;
-        RECT 2.740 3.280 3.155 3.440 ;
+        RECT 1.720 2.860 2.135 3.020 ;
+        RECT 1.975 2.860 2.135 3.020 ;
+        RECT 1.975 2.860 2.390 3.020 ;
+        RECT 2.230 2.860 2.390 3.020 ;
+        RECT 2.230 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.645 3.020 ;
+        RECT 2.485 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 2.900 3.020 ;
+        RECT 2.740 2.860 3.155 3.020 ;
+        RECT 2.740 4.100 2.900 4.360 ;
+        RECT 2.740 4.120 2.900 4.280 ;
+        RECT 2.740 4.120 3.155 4.280 ;
         RECT 2.945 3.280 3.205 3.440 ;
+        RECT 2.995 2.860 3.155 3.020 ;
+        RECT 2.995 2.860 3.155 3.440 ;
         RECT 2.995 3.280 3.155 3.440 ;
+        RECT 2.995 4.120 3.155 4.280 ;
+        RECT 2.995 4.120 3.310 4.280 ;
+        RECT 3.150 4.070 3.310 4.330 ;
+        RECT 3.150 4.120 3.310 4.280 ;
     END
   END Y_N
   PIN VPC
@@ -147,16 +133,6 @@ MACRO drape_pal_inv_vpc
     PORT
       LAYER Metal1 ;
         RECT 0.335 1.995 1.105 2.205 ;
-        RECT 0.795 2.860 1.055 3.020 ;
-        RECT 0.845 1.970 1.005 2.230 ;
-        RECT 0.845 2.020 1.005 2.180 ;
-        RECT 0.845 2.020 1.160 2.180 ;
-        RECT 0.845 2.860 1.005 3.020 ;
-        RECT 0.845 2.860 1.005 3.440 ;
-        RECT 0.845 3.280 1.005 3.440 ;
-        RECT 0.845 3.280 1.005 3.860 ;
-        RECT 0.845 3.700 1.005 3.860 ;
-        RECT 0.845 3.700 1.160 3.860 ;
         RECT 1.000 0.760 1.160 0.920 ;
         RECT 1.000 0.760 1.160 1.340 ;
         RECT 1.000 0.760 1.315 0.920 ;
@@ -165,34 +141,71 @@ MACRO drape_pal_inv_vpc
         RECT 1.000 1.600 1.160 1.760 ;
         RECT 1.000 1.600 1.160 2.180 ;
         RECT 1.000 2.020 1.160 2.180 ;
-        RECT 1.000 3.700 1.160 3.860 ;
-        RECT 1.000 3.700 1.315 3.860 ;
         RECT 1.155 0.760 1.315 0.920 ;
         RECT 1.155 0.760 1.470 0.920 ;
-        RECT 1.155 3.700 1.315 3.860 ;
-        RECT 1.155 3.700 1.470 3.860 ;
         RECT 1.310 0.760 1.470 0.920 ;
         RECT 1.310 0.760 1.625 0.920 ;
-        RECT 1.310 3.700 1.470 3.860 ;
-        RECT 1.310 3.700 1.625 3.860 ;
         RECT 1.465 0.760 1.625 0.920 ;
         RECT 1.465 0.760 1.880 0.920 ;
-        RECT 1.465 3.700 1.625 3.860 ;
-        RECT 1.465 3.700 1.880 3.860 ;
         RECT 1.720 0.760 1.880 0.920 ;
         RECT 1.720 0.760 2.135 0.920 ;
-        RECT 1.720 3.700 1.880 3.860 ;
-        RECT 1.720 3.700 2.135 3.860 ;
         RECT 1.975 0.760 2.135 0.920 ;
         RECT 1.975 0.760 2.390 0.920 ;
-        RECT 1.975 3.700 2.135 3.860 ;
-        RECT 1.975 3.700 2.390 3.860 ;
         RECT 2.230 0.680 2.390 0.940 ;
         RECT 2.230 0.760 2.390 0.920 ;
+        RECT 2.230 0.760 2.645 0.920 ;
         RECT 2.230 3.700 2.390 3.860 ;
         RECT 2.230 3.700 2.390 4.280 ;
+        RECT 2.230 3.700 2.645 3.860 ;
         RECT 2.230 4.100 2.390 4.360 ;
         RECT 2.230 4.120 2.390 4.280 ;
+        RECT 2.485 0.760 2.645 0.920 ;
+        RECT 2.485 0.760 2.900 0.920 ;
+        RECT 2.485 3.700 2.645 3.860 ;
+        RECT 2.485 3.700 2.900 3.860 ;
+        RECT 2.740 0.760 2.900 0.920 ;
+        RECT 2.740 0.760 3.155 0.920 ;
+        RECT 2.740 3.700 2.900 3.860 ;
+        RECT 2.740 3.700 3.155 3.860 ;
+        RECT 2.995 0.760 3.155 0.920 ;
+        RECT 2.995 0.760 3.310 0.920 ;
+        RECT 2.995 3.700 3.155 3.860 ;
+        RECT 2.995 3.700 3.310 3.860 ;
+        RECT 3.150 0.760 3.310 0.920 ;
+        RECT 3.150 0.760 3.465 0.920 ;
+        RECT 3.150 3.700 3.310 3.860 ;
+        RECT 3.150 3.700 3.465 3.860 ;
+        RECT 3.305 0.760 3.465 0.920 ;
+        RECT 3.305 0.760 3.620 0.920 ;
+        RECT 3.305 3.700 3.465 3.860 ;
+        RECT 3.305 3.700 3.620 3.860 ;
+        RECT 3.460 0.760 3.620 0.920 ;
+        RECT 3.460 0.760 3.775 0.920 ;
+        RECT 3.460 2.440 3.620 2.600 ;
+        RECT 3.460 2.440 3.620 3.020 ;
+        RECT 3.460 2.440 3.775 2.600 ;
+        RECT 3.460 2.860 3.620 3.020 ;
+        RECT 3.460 2.860 3.620 3.440 ;
+        RECT 3.460 3.280 3.620 3.440 ;
+        RECT 3.460 3.280 3.620 3.860 ;
+        RECT 3.460 3.700 3.620 3.860 ;
+        RECT 3.615 0.760 3.775 0.920 ;
+        RECT 3.615 0.760 3.775 1.340 ;
+        RECT 3.615 1.180 3.775 1.340 ;
+        RECT 3.615 1.180 3.775 1.760 ;
+        RECT 3.615 1.600 3.775 1.760 ;
+        RECT 3.615 1.600 3.930 1.760 ;
+        RECT 3.615 2.440 3.775 2.600 ;
+        RECT 3.615 2.440 3.930 2.600 ;
+        RECT 3.770 1.600 3.930 1.760 ;
+        RECT 3.770 1.600 4.085 1.760 ;
+        RECT 3.770 2.440 3.930 2.600 ;
+        RECT 3.770 2.440 4.085 2.600 ;
+        RECT 3.925 1.600 4.085 1.760 ;
+        RECT 3.925 1.600 4.085 2.180 ;
+        RECT 3.925 2.020 4.085 2.180 ;
+        RECT 3.925 2.020 4.085 2.600 ;
+        RECT 3.925 2.440 4.085 2.600 ;
     END
   END VPC
   PIN VDD
