@@ -392,7 +392,7 @@ The plan was changed after the LPAL AND2 was drawn: Metal2 strips on the block's
      - medium
      - Characterisation under 5,000 points, the library under 250 units, and the table summed again to 51 minutes.
      - The drawing benchmark's table in the drape user guide, and the two-core CI run.
-     - built for drawing: the library's ten layouts take 84.7 units. The budget test and the point count come with the CI budget and characterisation
+     - built for drawing: the library's ten layouts take 77.7 units. The budget test and the point count come with the CI budget and characterisation
    * - 35
      - The swapped-rails patch changes the LPAL inverter's schematic, and its fault build redraws only that cell. ``spec:chain_errors`` reads the extracted netlist of the routed ``chain8``, which that build never remakes, so the bench runs on the unpatched chain, or fails on a missing input, which is a catch for the wrong reason.
      - medium

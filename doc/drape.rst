@@ -159,7 +159,7 @@ The top of the NMOS Activ and the bottom of the PMOS Activ are set by ``Cnt_e`` 
 Placement
 ---------
 
-Each device is split into its ``ng`` fingers, and a finger that is wider than its row is rejected with a request to raise ``ng``. The placement model puts each finger in a gate slot of its row and chooses its orientation. Neighbouring fingers share a diffusion only when their facing terminals are on the same net, and otherwise they must be a diffusion break apart. The model minimises, in this order, the cell's width in slots, the number of NMOS and PMOS gates of one net that do not share a column, and the sum of every net's column span as an estimate of routing density.
+Each device is split into its ``ng`` fingers, and a finger that is wider than its row is rejected with a request to raise ``ng``. The placement model puts each finger in a gate slot of its row and chooses its orientation. Neighbouring fingers share a diffusion only when their facing terminals are on the same net, and otherwise they must be a diffusion break apart. A gap between two fingers of a row is judged on the row's occupied slots, so that a run of three or more fingers stays legal where a break takes two empty slots. With ``Cnt_f`` lowered to 0.10 um the column pitch narrows until it does, and a constraint on every pair of fingers two slots apart had made the AND2's placement INFEASIBLE and the PAL inverter 19 sites wide in place of 10. The model minimises, in this order, the cell's width in slots, the number of NMOS and PMOS gates of one net that do not share a column, and the sum of every net's column span as an estimate of routing density. The first proposal also counts the nets beyond the lanes of each column, right after the width (see `Lanes`_).
 
 Each row is also laid out as diffusion trails. A finger is an edge between its source and drain nets, a trail is a run of fingers that share every diffusion with the next, and the fewest trails that cover a connected part of a row is half its nets of odd degree, or one where it has none. Each trail after the first costs a diffusion break, so the trail layout of the wider row is a lower bound on the width, which the model is given as a constraint, and the trail layout itself is the first proposal's hint. The width of the first placement is then proven at once. Before this bound, the AND2's placement model ended every proposal at its work limit with a bound near a fifth of its objective, up to four slots wider than the trail layout.
 
@@ -230,7 +230,7 @@ Lanes
 
 A net crosses a diffusion column where its terminal columns lie on both sides of it. The diffusion contacts take the tracks beyond the rows' gate-contact tracks, so a diffusion column offers the Metal1 lanes from track 4 to track 8 (``nmos_below_track`` to ``pmos_above_track``), five with the template. Every placement's report note gives its busiest column with the number of nets that cross it against these lanes, and a failed cell names that column and its nets.
 
-The placement model does not price the nets beyond the lanes. A model that did, with two Boolean variables for each net and diffusion column, had 4,153 variables for the AND2 where the landed one has 1,530, and its later proposals ended UNKNOWN within their 0.25 units. The LPAL inverter was drawn in 16 sites with it and without it, in 13.4 units against 11.1. The transmission-gate latch of the reach set fails in negotiation with 3 or 4 nets across its busiest column, under its 5 lanes, so the crossings do not explain that failure. These runs were made on 2026-12-24 with the drape of this section, and the AND2 runs among them were drawn without the schematic's ``--adjacent`` line, so they say nothing about the AND2's routing.
+The first placement proposal also prices the nets beyond the lanes. For every net and inner diffusion column, one Boolean variable says that the net starts left of the column and one that it ends right of it, each forced only where it must hold, and a third marks a crossing. The excess over the lanes at each column is counted in the objective after the width and ahead of the shared gate columns. The later proposals are solved without these variables, because with them the model nearly triples (4,154 variables for the AND2 against 1,530) and its later proposals ended UNKNOWN within their 0.25 units, which ends the loop. Where the priced model finds no placement within ``place_deterministic_time``, the first proposal is solved again unpriced, and its report note says so. This happens to the AND2 with ``Cnt_f`` lowered to 0.10 um, whose model then has 63 slots and 6,128 variables. With the PAL inverter's lanes narrowed to three in a Catch2 case, its first proposal keeps three nets across its busiest column where the unpriced one has four.
 
 Metal2 strips
 ~~~~~~~~~~~~~
@@ -662,7 +662,7 @@ The library of the two-input cells' issue was drawn by ``make -j4 cells`` on 202
 
 The ten cells take 95.6 units in all, against the library's budget of 300, and every cell stays under its 30. The AND2's ``route`` stage ended UNKNOWN in both phases within its 8 units and kept the routing that ``route.find`` had checked, so it reports no bound. Its width is then the width of the negotiated routing, one site over the narrowest option in the vpcb phase.
 
-With the changes of `Routing reach`_, the library was drawn again by ``make -j8`` at commit fc11e66 on 2026-12-24, while two XOR2 probes ran on other cores of the 8-core machine. The columns before it are those of the run above.
+With the changes of `Routing reach`_, the library was drawn again by ``make -j8`` at commit b27c0b2 on 2026-12-24, with nothing else running on the 8-core machine. The columns before it are those of the run above.
 
 .. list-table::
    :header-rows: 1
@@ -681,10 +681,10 @@ With the changes of `Routing reach`_, the library was drawn again by ``make -j8`
      - 10
      - 10
      - 0
-     - 1 of 1
-     - 1
-     - 10.6
-     - 27.1
+     - 2 of 2
+     - 2
+     - 8.5
+     - 26.1
      - 10, 10.4
    * - ``drape_pal_inv_vpcb``
      - 10
@@ -692,44 +692,44 @@ With the changes of `Routing reach`_, the library was drawn again by ``make -j8`
      - 0
      - 1 of 1
      - 1
-     - 10.5
-     - 28.6
+     - 8.3
+     - 23.8
      - 10, 10.1
    * - ``drape_lpal_inv_vpc``
      - 16
      - 16
      - 0
-     - 1 of 1
-     - 1
-     - 11.1
-     - 25.5
+     - 19 of 19
+     - 7
+     - 16.2
+     - 80.5
      - 17, 17.3
    * - ``drape_lpal_inv_vpcb``
      - 16
      - 16
      - 0
-     - 2 of 2
-     - 1
-     - 11.4
-     - 28.5
+     - 19 of 19
+     - 7
+     - 16.2
+     - 82.8
      - 17, 17.3
    * - ``drape_lpal_and2_vpc``
      - 23
      - none
      - 0
-     - 8 of 24
-     - 7
-     - 17.3
-     - 191.5
+     - 1 of 1
+     - 1
+     - 11.1
+     - 27.3
      - 23, 18.2
    * - ``drape_lpal_and2_vpcb``
      - 23
      - none
      - 0
-     - 1 of 24
-     - 6
-     - 17.3
-     - 191.2
+     - 1 of 1
+     - 1
+     - 11.1
+     - 26.3
      - 24, 18.2
    * - ``drape_inv_1``
      - 3
@@ -738,10 +738,10 @@ With the changes of `Routing reach`_, the library was drawn again by ``make -j8`
      - 1 of 1
      - 1
      - 6.5
-     - 13.9
+     - 13.3
      - 3, 4.1
 
-The ten cells take 84.7 units in all, against the library's budget of 250, and every cell stays under its 30. Every cell is drawn on GatPoly and Metal1. The LPAL inverter is one site narrower and now meets its bound, and the AND2's vpcb phase is one site narrower. Of the AND2's 24 placements, 7 (vpc) and 6 (vpcb) now route in negotiation, against 2 before. ``drape_inv_1`` costs 2.4 units more, all in its ``route`` stage, whose model grew from 4,009 to 4,687 variables with the second poly contact at every node. Its first placement now routes in 3 sites, so it probes one placement where it probed eleven.
+The ten cells take 77.7 units in all, against the library's budget of 250, and every cell stays under its 30. Every cell is drawn on GatPoly and Metal1, and the whole library with both blocks took 1 min 57 s. The LPAL inverter is one site narrower and meets its bound, and the AND2's vpcb phase is one site narrower. The AND2's first placement, priced for its lanes, routes in negotiation in both phases and ends the loop, so the AND2 costs 11.1 units and 27 s where it cost 18.2 units and about 175 s. The LPAL inverter's first placement does not route, and its nineteenth does, so it costs 16.2 units against 11.1 with an unpriced first placement of the same drape. ``drape_inv_1`` costs 2.4 units more, all in its ``route`` stage, whose model grew from 4,009 to 4,687 variables with the second poly contact at every node. Its first placement now routes in 3 sites, so it probes one placement where it probed eleven.
 
 Adjacent devices
 ~~~~~~~~~~~~~~~~

@@ -444,19 +444,29 @@ bool Placer::next() {
 
   // the first proposal starts from the trail layout, each later one from the proposal before it
   bool first = report.attempt == 1;
-  CpModelBuilder &model = first ? model_->priced : model_->model;
-  model.ClearHints();
+  CpModelBuilder &model = model_->model;
   const auto &hint = first ? model_->start : model_->current;
-  for (size_t i = 0; i < hint.size(); ++i) {
-    model.AddHint(model_->slot[i], hint[i].first);
-    model.AddHint(model_->flip[i], hint[i].second);
+  for (CpModelBuilder *hinted : {&model_->model, &model_->priced}) {
+    hinted->ClearHints();
+    for (size_t i = 0; i < hint.size(); ++i) {
+      hinted->AddHint(model_->slot[i], hint[i].first);
+      hinted->AddHint(model_->flip[i], hint[i].second);
+    }
   }
   // a later proposal is held near the first one's width, because a small limit alone tends to end
   // on a much wider placement
   CpSolverResponse response;
   try {
     if (first) {
-      response = solveStage(model, cell_.solver, cell_.solver.placeTime, "place", report);
+      // a priced model that finds nothing within its limit gives way to the unpriced one
+      try {
+        response = solveStage(model_->priced, cell_.solver, cell_.solver.placeTime, "place", report);
+      } catch (StageError &error) {
+        double spent = error.report.deterministicTime;
+        response = solveStage(model, cell_.solver, cell_.solver.placeTime, "place", report);
+        report.deterministicTime += spent;
+        report.note = "lanes unpriced, since the priced model ended " + error.report.status;
+      }
     } else {
       // the held width grows by a slot after each equal share of the attempts, up to the extra sites
       int share = std::max(1, cell_.tmpl.attempts / (cell_.tmpl.extraSites + 1));
