@@ -200,7 +200,7 @@ The negotiated routing is then handed whole to a CP-SAT model, flows included. I
    * - ``route``
      - the fewest sites first and then the least wiring cost, starting from the routing that ``route.find`` found. CP-SAT interleaves its subsolvers on the one worker, so that large neighbourhood search can rework that routing.
 
-A stage that is handed a complete routing always ends at least FEASIBLE. Where CP-SAT ends the ``route`` stage without a solution of its own, drape keeps the routing that ``route.find`` handed it, after the same check with every variable fixed, and the stage's report entry gives the reason in its ``note``. A handed routing that fails the check means that negotiation and the model disagree, so drape stops with a model bug that names the stage (status ``MODEL_BUG``) instead of searching past it. Before this, an XOR2 probe ended UNKNOWN in ``route.metal2`` after 12 units, from a routing that ``route.find.metal2`` had proven legal.
+A stage that is handed a complete routing always ends at least FEASIBLE. The ``route`` stage first checks the routing that ``route.find`` handed it with every variable fixed, and then searches. Where CP-SAT ends that search without a solution of its own, drape keeps the checked routing, and the stage's report entry gives the reason in its ``note``. The check comes first because a search that spends the rest of the cell's cap would leave none for it, as the LPAL AND3 of the reach set showed (31.1 units, and its ``route.metal2`` ended UNKNOWN). A handed routing that fails the check means that negotiation and the model disagree, so drape stops with a model bug that names the stage (status ``MODEL_BUG``) instead of searching past it. Before this, an XOR2 probe ended UNKNOWN in ``route.metal2`` after 12 units, from a routing that ``route.find.metal2`` had proven legal.
 
 The report gives the ``route`` stage's bound in sites (``sites_bound``), so you can see whether a narrower cell has been ruled out. Each net's connection holds under an assumption literal, and when ``route.find`` proves that no routing exists, the message names the nets of the solver's core.
 

@@ -83,38 +83,45 @@ CpSolverResponse solveHanded(CpModelBuilder &model, const std::vector<int64_t> &
   model.ClearHints();
   for (int variable = 0; variable < model.Proto().variables_size(); ++variable)
     model.AddHint(model.GetIntVarFromProtoIndex(variable), handed.at(size_t(variable)));
-  CpSolverResponse response = solveProto(model.Proto(), settings, settings.allow(limit), search);
-  settings.spent += response.deterministic_time();
-  record(response, model.Proto(), name, report);
-  if (solved(response))
-    return response;
 
-  // keep the handed solution where CP-SAT found none; it must satisfy the model
-  StageReport searched = report;
+  // check the handed solution before the search, so that a search that spends the cell's cap leaves
+  // a checked solution behind
   StageReport checked;
   checked.name = name;
   CpSolverResponse check = checkAssignment(model, handed, settings, checkLimit, checked);
-  report.deterministicTime = searched.deterministicTime + checked.deterministicTime;
-  report.wallTime = searched.wallTime + checked.wallTime;
-  if (check.status() == CpSolverStatus::OPTIMAL && searched.status != "INFEASIBLE") {
-    report.status = "FEASIBLE";
-    report.objective = check.objective_value();
-    report.note = "kept the solution it was handed, checked with every variable fixed, after CP-SAT ended " +
-                  searched.status;
-    return check;
-  }
-  std::string found = check.status() == CpSolverStatus::OPTIMAL ? "satisfies" : "breaks";
-  if (check.status() == CpSolverStatus::OPTIMAL || check.status() == CpSolverStatus::INFEASIBLE) {
+  if (check.status() == CpSolverStatus::INFEASIBLE) {
+    report = checked;
     report.status = "MODEL_BUG";
-    report.note = "CP-SAT ended " + searched.status + " and the solution it was handed " + found + " its model";
-    throw StageError("model bug in stage " + name + ": CP-SAT ended " + searched.status +
-                         " and the solution handed to it " + found + " its model",
+    report.note = "the solution it was handed breaks its model";
+    throw StageError("model bug in stage " + name + ": the solution handed to it breaks its model", report);
+  }
+  if (check.status() != CpSolverStatus::OPTIMAL) {
+    report = checked;
+    report.note = "the check of the solution it was handed ended " + checked.status;
+    throw StageError("stage " + name + ": the check of the solution handed to it ended " + checked.status, report);
+  }
+
+  CpSolverResponse response = solveProto(model.Proto(), settings, settings.allow(limit), search);
+  settings.spent += response.deterministic_time();
+  record(response, model.Proto(), name, report);
+  report.deterministicTime += checked.deterministicTime;
+  report.wallTime += checked.wallTime;
+  if (solved(response))
+    return response;
+
+  // keep the handed solution where CP-SAT found none
+  std::string searched = report.status;
+  if (searched == "INFEASIBLE") {
+    report.status = "MODEL_BUG";
+    report.note = "CP-SAT ended INFEASIBLE and the solution it was handed satisfies its model";
+    throw StageError("model bug in stage " + name + ": CP-SAT ended INFEASIBLE and the solution handed to it "
+                     "satisfies its model",
                      report);
   }
-  report.note = "the check of the solution it was handed ended " + checked.status;
-  throw StageError("stage " + name + " ended " + searched.status + ", and the check of the solution handed to it ended " +
-                       checked.status,
-                   report);
+  report.status = "FEASIBLE";
+  report.objective = check.objective_value();
+  report.note = "kept the solution it was handed, checked with every variable fixed, after CP-SAT ended " + searched;
+  return check;
 }
 
 } // namespace drape

@@ -65,10 +65,10 @@ operations_research::sat::CpSolverResponse checkAssignment(const operations_rese
                                                            SolverSettings &settings, double limit,
                                                            StageReport &report);
 
-// Solve a stage that is handed a complete solution of its model as its start. The stage ends at
-// least FEASIBLE: where CP-SAT finds nothing within the limit, the handed solution is kept after a
-// check with every variable fixed to it (within checkLimit), and a handed solution that fails that
-// check is a model bug named after the stage.
+// Solve a stage that is handed a complete solution of its model as its start. The handed solution
+// is first checked with every variable fixed to it (within checkLimit), and one that fails the check
+// is a model bug named after the stage. The stage ends at least FEASIBLE: where CP-SAT then finds
+// nothing within the limit, the checked solution is kept.
 operations_research::sat::CpSolverResponse solveHanded(operations_research::sat::CpModelBuilder &model,
                                                        const std::vector<int64_t> &handed,
                                                        SolverSettings &settings, double limit, double checkLimit,
