@@ -112,6 +112,14 @@ struct PalInverter {
 
 } // namespace
 
+// Candidate grid of the first placement, on GatPoly and Metal1
+grid::Grid firstPlacementGrid(PalInverter &pal) {
+  Placer placer(pal.cell);
+  REQUIRE(placer.next());
+  pal.cell.frame.compactedX = compactColumns(pal.cell);
+  return grid::buildCandidates(pal.cell, false);
+}
+
 // Poly contacts of neighbouring compacted columns overlapped into a contact bar, which CntB.h1 rejects
 TEST_CASE("no two contacts of the routed PAL inverter come closer than Cnt_b", "[route]") {
   PalInverter pal("contact_space");
@@ -167,10 +175,7 @@ TEST_CASE("a route stage with no work left keeps the routing that route.find han
 // (0.155 + M1_a) x M1_a, and each poly contact adds M1_a x (Cnt_a + 2 M1_c1 - M1_a) above and below
 TEST_CASE("a one-wire Metal1 run at the bare-joint pitch needs area from its attachments", "[route]") {
   PalInverter pal("short_runs");
-  Placer placer(pal.cell);
-  REQUIRE(placer.next());
-  pal.cell.frame.compactedX = compactColumns(pal.cell);
-  grid::Grid grid = grid::buildCandidates(pal.cell, false);
+  grid::Grid grid = firstPlacementGrid(pal);
   grid::relateCandidates(pal.rules, grid);
   grid::findTerminals(grid);
   grid::markLive(pal.rules, grid);
@@ -206,10 +211,7 @@ TEST_CASE("a one-wire Metal1 run at the bare-joint pitch needs area from its att
 // track 9 (PMOS) to other nets; a 0.3 um finger has room for one contact only
 TEST_CASE("a wide diffusion keeps the contacts that leave its inner track free", "[route]") {
   PalInverter pal("contacts_by_need");
-  Placer placer(pal.cell);
-  REQUIRE(placer.next());
-  pal.cell.frame.compactedX = compactColumns(pal.cell);
-  grid::Grid grid = grid::buildCandidates(pal.cell, false);
+  grid::Grid grid = firstPlacementGrid(pal);
 
   int64_t half = lowerHalf(pal.rules.length("M1_a"), pal.rules.grid()), space = pal.rules.length("M1_b");
   int64_t track3 = pal.tmpl.trackY(3) - half, track9 = pal.tmpl.trackY(9) + half;
