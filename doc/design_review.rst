@@ -121,7 +121,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - drape routes on GatPoly and Metal1 only. Its grid has Metal1 and GatPoly nodes on every column, so a net can cross another in poly.
      - ``metal2_shapes`` in each drape report and the drawing benchmark of the drape page, which show 0 for every cell.
-     - built. The Metal2 strip stage of the placement loop exists as the last resort, and no library cell reaches it
+     - built. No library cell holds Metal2. The Metal2 strip stage serves cells that GatPoly and Metal1 cannot route, the XOR2 and three netlists of the reach set among them, with strips on the block's grid only
    * - T3
      - ``drape_pal_inv_vpcb`` pin A_N had no legal Via1 landing, because two Metal2 strips of other nets passed it 0.31 um apart where a Via1 with its Metal2 enclosure and spacing needs about 0.62 um.
      - high

@@ -167,7 +167,7 @@ Placement and routing run in turn. The placement model proposes its best placeme
 
 Each probe is a negotiation of the routing (see below) at every width of the placement's window, narrowest first. drape keeps the placement that was routed in the fewest sites, the earliest on a tie, and stops probing when a placement is routed in as few sites as the least device extent of any placement routed so far. The extent differs between placements of one slot count, because of the compaction described under `Cell frame`_. The template's ``attempts`` caps the number of placements probed, and a later placement is proposed only while the cell's cap still holds the full limits of ``route.find`` and ``route`` after it. When no probe routes, CP-SAT decides on the first placement, so an undecided cell still ends with a solver status. A probe that is not routed is reported as ``UNROUTED``, which proves nothing about the placement, and only a CP-SAT stage can report a placement ``INFEASIBLE``. An ``UNKNOWN`` stage is never reported as infeasible.
 
-When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, one last stage routes the same placement again with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of the nearest column. The Metal2 and Via1 costs of the template's ``[costs]`` section (see `Routing costs`_) keep these candidates for where nothing else routes, and the ``route`` stage counts the strips right after the width (see `Metal2 strips`_). The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` and ``metal2_strips`` count the Metal2 in the cell.
+When the CP-SAT stages on GatPoly and Metal1 end undecided or infeasible, a last stage routes with vertical Metal2 strips on the block's Metal2 grid (multiples of 0.48 um from the cell's origin), on the placements that the loop probed (see `Metal2 strips`_). Each strip node is at least ``Mn_a`` wide and encloses a Via1 by ``Mn_c``, and it is tall enough for ``Mn_d`` and the ``Vn_c1`` endcap, neighbouring nodes of a column join upwards, and a Via1 with its Metal1 bar lands on the Metal1 node of any column within a Metal2 pitch. The Metal2 and Via1 costs of the template's ``[costs]`` section (see `Routing costs`_) keep these candidates for where nothing else routes, and the ``route`` stage counts the strips right after the width (see `Metal2 strips`_). The report lists the Metal1 stages with their status, then the stages ``route.negotiate.metal2``, ``route.find.metal2`` and ``route.metal2``, and ``metal2_shapes`` and ``metal2_strips`` count the Metal2 in the cell.
 
 Routing
 -------
@@ -496,7 +496,7 @@ The report also gives ``metal2_shapes``, the number of Metal2 shapes in the cell
 Benchmark
 ---------
 
-``make benchmark`` draws every cell one at a time into ``build/benchmark/`` and prints a table from the JSON reports. It is a measurement, not a test, so nothing fails on a slow run. The columns are the cell's sites and width, the ``route`` stage's bound in sites, the number of Metal2 shapes, the attempt that was drawn out of those probed, the status of each stage of that attempt, the deterministic units of every stage together, and the wall seconds of the whole run. Where the Metal2 stage drew the cell, its three statuses follow the Metal1 ones. The units do not depend on the machine or its load, and the wall seconds do.
+``make benchmark`` draws every cell one at a time into ``build/benchmark/`` and prints a table from the JSON reports. It is a measurement, not a test, so nothing fails on a slow run. The columns are the cell's sites and width, the ``route`` stage's bound in sites, the number of Metal2 shapes and of Metal2 strips, the attempt that was drawn out of those probed, the status of each stage of that attempt, the deterministic units of every stage together, and the wall seconds of the whole run. Where the Metal2 stage drew the cell, its three statuses follow the Metal1 ones. The units do not depend on the machine or its load, and the wall seconds do.
 
 The table below comes from ``make benchmark`` at commit 28e24ad on 2026-12-23, on a machine with 8 cores, while the four probes of the next table were drawn on other cores. The columns before the change are the same cells drawn one at a time by the drape of commit 8bbc6e8 with its own template on the same machine and day, also beside those probes.
 
@@ -756,7 +756,7 @@ A schematic can therefore name devices that must sit side by side, in their orde
 
 Each pair of neighbours must be in one row and share a diffusion net, and each device must have one finger. drape refuses a group that names a device twice, a device that is not in the cell or a pair with no shared net, naming the devices. With the clamp held in one run, the AND2's eighth placement routes on GatPoly and Metal1 in both phases. The option only adds constraints to the placement model, so every other cell is drawn exactly as before.
 
-The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, negotiation routed none of the 24 placements on GatPoly and Metal1, and ``route.find`` and the Metal2 stage ended UNKNOWN (26.4 units). With the pass tree (XNN1, XNA, XNAN, XNN0) and the discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, the seventh placement ended UNKNOWN, none of the six before it routed, and the Metal2 stage ended UNKNOWN (22.3 units). A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it only with Metal2 strips, in 27 sites with 81 Metal2 shapes in 22.1 units with all three groups held, and in 28 sites with the clamp alone. That change was not kept, because a library cell holds no Metal2. An XOR2 whose pass tree is not shared, eight pass devices in series pairs with no inner net to route, had no wrong rail in the schematic gate bench and drew 202.9 fJ per cycle at tt with 5 fF against 202.1 fJ, but it did not route either, with the clamp held alone (25.6 units) or with both pass groups held too (27.9 units), and it is not kept. The XOR2 therefore stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either. These runs were made on 2026-12-23.
+The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, negotiation routed none of the 24 placements on GatPoly and Metal1, and ``route.find`` and the Metal2 stage ended UNKNOWN (26.4 units). With the pass tree (XNN1, XNA, XNAN, XNN0) and the discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, the seventh placement ended UNKNOWN, none of the six before it routed, and the Metal2 stage ended UNKNOWN (22.3 units). A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it only with Metal2 strips, in 27 sites with 81 Metal2 shapes in 22.1 units with all three groups held, and in 28 sites with the clamp alone. That change was not kept, because a library cell holds no Metal2. An XOR2 whose pass tree is not shared, eight pass devices in series pairs with no inner net to route, had no wrong rail in the schematic gate bench and drew 202.9 fJ per cycle at tt with 5 fF against 202.1 fJ, but it did not route either, with the clamp held alone (25.6 units) or with both pass groups held too (27.9 units), and it is not kept. The XOR2 therefore stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either. These runs were made on 2026-12-23. With the drape of commit 55f85dc (see `Routing reach`_), the XOR2 with the clamp held together was drawn in both phases only by the Metal2 stage, in 26 sites (vpc) and 27 sites (vpcb), each with 13 strips in 26.5 units and about 300 s, beside other runs on 2026-12-24. It joins the library with the dense block of two-input cells.
 
 Failure
 -------

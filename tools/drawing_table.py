@@ -5,7 +5,7 @@ import json
 import sys
 
 STAGES = ("place", "route.negotiate", "route.find", "route")
-FIELDS = ("cell", "sites", "width_um", "seconds", "stages")
+FIELDS = ("cell", "sites", "width_um", "seconds", "stages", "metal2_shapes", "metal2_strips")
 
 
 class ReportError(Exception):
@@ -51,7 +51,8 @@ def row(report):
         str(report["sites"]),
         f"{report['width_um']:.2f}",
         str(bound),
-        str(report.get("metal2_shapes", 0)),
+        str(report["metal2_shapes"]),
+        str(report["metal2_strips"]),
         f"{chosen} of {attempts}" if chosen is not None else "-",
         " ".join(status),
         f"{units:.1f}",
@@ -60,13 +61,13 @@ def row(report):
 
 
 def table(reports):
-    header = ["cell", "sites", "width um", "sites bound", "Metal2", "attempt", "place negotiate find route",
+    header = ["cell", "sites", "width um", "sites bound", "Metal2", "strips", "attempt", "place negotiate find route",
               "units", "wall s"]
     rows = [header] + [row(report) for report in reports]
     widths = [max(len(line[column]) for line in rows) for column in range(len(header))]
     lines = ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in rows]
-    total_units = sum(float(line[7]) for line in rows[1:])
-    total_seconds = sum(float(line[8]) for line in rows[1:])
+    total_units = sum(float(line[8]) for line in rows[1:])
+    total_seconds = sum(float(line[9]) for line in rows[1:])
     lines.append(f"total: {total_units:.1f} units, {total_seconds:.1f} s of drawing, {len(reports)} cells")
     return "\n".join(lines)
 

@@ -19,7 +19,7 @@ def stage(attempt, name, status, units, **extra):
 
 def report(stages, **extra):
     base = {"cell": "probe", "result": "drawn", "sites": 7, "width_um": 3.36, "seconds": 12.5,
-            "metal2_shapes": 0, "stages": stages}
+            "metal2_shapes": 0, "metal2_strips": 0, "stages": stages}
     base.update(extra)
     return base
 
@@ -45,27 +45,28 @@ class DrawingTable(unittest.TestCase):
                   stage(2, "route", "FEASIBLE", 10.0, sites_bound=6)]
         line = drawing_table.row(report(stages))
         self.assertEqual(line[3], "6")
-        self.assertEqual(line[5], "2 of 2")
-        self.assertEqual(line[6], "OPTIMAL ROUTED OPTIMAL FEASIBLE")
-        self.assertEqual(line[7], "12.0")
+        self.assertEqual(line[6], "2 of 2")
+        self.assertEqual(line[7], "OPTIMAL ROUTED OPTIMAL FEASIBLE")
+        self.assertEqual(line[8], "12.0")
 
     def test_row_of_a_metal2_stage(self):
         print("table: Metal1 stages undecided, then the Metal2 stage")
         stages = [stage(1, "place", "OPTIMAL", 3.0), stage(1, "route.negotiate", "UNROUTED", 0.0),
                   stage(1, "route.find", "UNKNOWN", 8.0), stage(1, "route.negotiate.metal2", "ROUTED", 0.0),
                   stage(1, "route.find.metal2", "OPTIMAL", 0.5), stage(1, "route.metal2", "FEASIBLE", 8.0)]
-        line = drawing_table.row(report(stages, metal2_shapes=12))
+        line = drawing_table.row(report(stages, metal2_shapes=12, metal2_strips=3))
         self.assertEqual(line[4], "12")
-        self.assertEqual(line[5], "1 of 1")
-        self.assertEqual(line[6], "OPTIMAL UNROUTED UNKNOWN - | Metal2 ROUTED OPTIMAL FEASIBLE")
-        self.assertEqual(line[7], "19.5")
+        self.assertEqual(line[5], "3")
+        self.assertEqual(line[6], "1 of 1")
+        self.assertEqual(line[7], "OPTIMAL UNROUTED UNKNOWN - | Metal2 ROUTED OPTIMAL FEASIBLE")
+        self.assertEqual(line[8], "19.5")
 
     def test_attempt_count_in_either_order(self):
         for order in ([1, 3, 2], [3, 1, 2]):
             print(f"table: attempts in the order {order}")
             stages = [stage(attempt, "place", "OPTIMAL", 0.0) for attempt in order]
             stages.append(stage(2, "route", "OPTIMAL", 1.0, sites_bound=7))
-            self.assertEqual(drawing_table.row(report(stages))[5], "2 of 3")
+            self.assertEqual(drawing_table.row(report(stages))[6], "2 of 3")
 
     def test_total(self):
         print("table: total over two cells")
@@ -91,6 +92,13 @@ class DrawingTable(unittest.TestCase):
         del content["stages"]
         with self.assertRaises(drawing_table.ReportError):
             drawing_table.load(self.write("bare.json", content))
+
+    def test_report_without_strip_count_fails(self):
+        print("table: a report with no Metal2 strip count")
+        content = report([])
+        del content["metal2_strips"]
+        with self.assertRaises(drawing_table.ReportError):
+            drawing_table.load(self.write("no_strips.json", content))
 
     def test_failed_cell_fails(self):
         print("table: a report of a cell that was not drawn")
