@@ -242,7 +242,7 @@ A strip of a pin's net is part of that pin's PORT in the LEF, and an inner net's
 Reach set
 ~~~~~~~~~
 
-``tests/cases/reach/`` holds netlists of 12 to 30 devices that the library does not hold, CMOS and power-clocked. ``make reach`` draws each within the cell cap into ``build/reach/``, judges the drawn ones with ``signoff run signoff/drape_reach.toml --only drc,lvs`` (as row cells beside ``drape_tap``, since they hold no well ties), and prints a table. A netlist that drape fails stays in the set with a ``reach:`` row on the pending list. The table below is ``make -j5 reach`` with the drape of commit fc11e66 on 2026-12-24, beside a ``make test`` run. Every drawn netlist passed drc and lvs. An empty bound means that the ``route`` stage kept the routing it was handed and proved none.
+``tests/cases/reach/`` holds netlists of 12 to 30 devices that the library does not hold, CMOS and power-clocked. ``make reach`` draws each within the cell cap into ``build/reach/``, judges the drawn ones with ``signoff run signoff/drape_reach.toml --only drc,lvs`` (as row cells beside ``drape_tap``, since they hold no well ties), and prints a table. A netlist that drape fails, or draws over the cap, stays in the set with a ``reach:`` row on the pending list. The table below is ``make -j5 reach`` with the drape of commit 568af1c on 2026-12-24, on six of the eight cores while a CI run used the other two. Every drawn netlist passed drc and lvs, and ``signoff run signoff/drape_reach.toml --only lef`` on the same build passed ``lef`` for all of them, the three with strips included. An empty bound means that the ``route`` stage kept the routing it was handed and proved none.
 
 .. list-table::
    :header-rows: 1
@@ -262,9 +262,9 @@ Reach set
      - 14
      - 10
      - 10
-     - 5
-     - 20.5
-     - 64.9
+     - 4
+     - 20.7
+     - 76.5
      - drawn with strips
    * - ``reach_tg_dff``
      - transmission-gate master-slave flip-flop
@@ -272,17 +272,17 @@ Reach set
      - 
      - 
      - 
-     - 25.1
-     - 242.5
-     - failed, ``route.find.metal2`` UNKNOWN within 18 sites, 6 nets across the busiest column
+     - 24.8
+     - 286.0
+     - failed, ``route.find.metal2`` UNKNOWN within 18 sites, 5 nets across the busiest column
    * - ``reach_fa_mirror``
      - mirror full adder with output inverters
      - 28
      - 
      - 
      - 
-     - 25.9
-     - 312.1
+     - 25.8
+     - 357.0
      - failed, ``route.find.metal2`` UNKNOWN within 19 sites, 6 nets across the busiest column
    * - ``reach_tg_mux2``
      - transmission-gate 2:1 multiplexer with inverters
@@ -291,7 +291,7 @@ Reach set
      - 9
      - 0
      - 9.4
-     - 42.9
+     - 54.5
      - drawn
    * - ``reach_ao22_2``
      - AND-OR 22 with output inverter
@@ -300,7 +300,7 @@ Reach set
      - 8
      - 0
      - 11.9
-     - 45.3
+     - 45.9
      - drawn
    * - ``reach_oa22_2``
      - OR-AND 22 with output inverter
@@ -308,8 +308,8 @@ Reach set
      - 10
      - 8
      - 0
-     - 12.1
-     - 40.8
+     - 12.4
+     - 43.6
      - drawn
    * - ``reach_xor2``
      - static CMOS XOR2 with input inverters
@@ -317,8 +317,8 @@ Reach set
      - 9
      - 9
      - 0
-     - 10.7
-     - 36.8
+     - 12.2
+     - 49.5
      - drawn
    * - ``reach_maj3``
      - majority of three
@@ -327,7 +327,7 @@ Reach set
      - 8
      - 0
      - 10.7
-     - 24.9
+     - 26.3
      - drawn
    * - ``reach_nand3_nor3``
      - NAND3 and NOR3
@@ -336,16 +336,16 @@ Reach set
      - 8
      - 0
      - 8.1
-     - 27.0
+     - 34.4
      - drawn
    * - ``reach_pal_and2``
      - PAL AND2, the LPAL AND2 without mode switch and clamp
      - 18
-     - 16
-     - 16
+     - 17
+     - 17
      - 0
-     - 11.8
-     - 38.5
+     - 11.0
+     - 29.8
      - drawn
    * - ``reach_lpal_xor2_split``
      - LPAL XOR2 whose four discharge stacks share no inner node
@@ -353,20 +353,20 @@ Reach set
      - 34
      - 
      - 5
-     - 27.6
-     - 998.0
-     - drawn with strips
+     - 30.6
+     - 1002.0
+     - drawn with strips, over the cap
    * - ``reach_lpal_and3``
      - LPAL AND3 with mode switch and clamp
      - 30
      - 26
      - 
      - 10
-     - 28.1
-     - 412.5
-     - drawn with strips
+     - 31.1
+     - 456.7
+     - drawn with strips, over the cap
 
-The set takes 201.9 units and 2,286 s of drawing. The drape of commit 7d1abb2, before the changes of this section, drew 5 of the 12 (the two AND-OR gates with Metal2 strips) in 239.1 units, and the LPAL AND3 overran the cap at 30.9 units. The latch, the smallest sequential netlist, is drawn in a Catch2 case in CI.
+The set takes 208.7 units and 2,462 s of drawing. The two LPAL netlists of 30 devices pass the cap of 30 units by the overrun of their ``route.metal2`` stage, whose model has about 190,000 variables, so CP-SAT stops more than a unit after its limit. The drape of commit 7d1abb2, before the changes of this section, drew 5 of the 12 (the two AND-OR gates with Metal2 strips) in 239.1 units, and the LPAL AND3 overran the cap at 30.9 units. The latch, the smallest sequential netlist, is drawn in a Catch2 case in CI.
 
 Solver settings
 ---------------
@@ -756,7 +756,7 @@ A schematic can therefore name devices that must sit side by side, in their orde
 
 Each pair of neighbours must be in one row and share a diffusion net, and each device must have one finger. drape refuses a group that names a device twice, a device that is not in the cell or a pair with no shared net, naming the devices. With the clamp held in one run, the AND2's eighth placement routes on GatPoly and Metal1 in both phases. The option only adds constraints to the placement model, so every other cell is drawn exactly as before.
 
-The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, negotiation routed none of the 24 placements on GatPoly and Metal1, and ``route.find`` and the Metal2 stage ended UNKNOWN (26.4 units). With the pass tree (XNN1, XNA, XNAN, XNN0) and the discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, the seventh placement ended UNKNOWN, none of the six before it routed, and the Metal2 stage ended UNKNOWN (22.3 units). A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it only with Metal2 strips, in 27 sites with 81 Metal2 shapes in 22.1 units with all three groups held, and in 28 sites with the clamp alone. That change was not kept, because a library cell holds no Metal2. An XOR2 whose pass tree is not shared, eight pass devices in series pairs with no inner net to route, had no wrong rail in the schematic gate bench and drew 202.9 fJ per cycle at tt with 5 fF against 202.1 fJ, but it did not route either, with the clamp held alone (25.6 units) or with both pass groups held too (27.9 units), and it is not kept. The XOR2 therefore stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either. These runs were made on 2026-12-23. With the drape of commit 55f85dc (see `Routing reach`_), the XOR2 with the clamp held together was drawn in both phases only by the Metal2 stage, in 26 sites (vpc) and 27 sites (vpcb), each with 13 strips in 26.5 units and about 300 s, beside other runs on 2026-12-24. It joins the library with the dense block of two-input cells.
+The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, negotiation routed none of the 24 placements on GatPoly and Metal1, and ``route.find`` and the Metal2 stage ended UNKNOWN (26.4 units). With the pass tree (XNN1, XNA, XNAN, XNN0) and the discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, the seventh placement ended UNKNOWN, none of the six before it routed, and the Metal2 stage ended UNKNOWN (22.3 units). A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it only with Metal2 strips, in 27 sites with 81 Metal2 shapes in 22.1 units with all three groups held, and in 28 sites with the clamp alone. That change was not kept, because a library cell holds no Metal2. An XOR2 whose pass tree is not shared, eight pass devices in series pairs with no inner net to route, had no wrong rail in the schematic gate bench and drew 202.9 fJ per cycle at tt with 5 fF against 202.1 fJ, but it did not route either, with the clamp held alone (25.6 units) or with both pass groups held too (27.9 units), and it is not kept. The XOR2 therefore stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either. These runs were made on 2026-12-23. With the drape of commit 568af1c (see `Routing reach`_), the XOR2 with the clamp held together was drawn in both phases only by the Metal2 stage, in 26 sites with 12 strips (vpc) and 11 strips (vpcb), each in 27.5 units and about 560 s beside other runs on 2026-12-24. It joins the library with the dense block of two-input cells.
 
 Failure
 -------
