@@ -191,7 +191,7 @@ int runDrape(const Options &options) {
     message = error.what();
   }
 
-  // a routing failure names the busiest column boundary of the placement it was given
+  // a routing failure names the busiest column of the placement it was given
   if (cell && stage == "route" && !cell->fingers.empty()) {
     Boundary busiest = busiestBoundary(*cell);
     if (busiest.column >= 0) {

@@ -505,7 +505,7 @@ bool Placer::next() {
   if (first)
     model_->firstWidth = width;
 
-  // say how crowded the busiest boundary is
+  // say how crowded the busiest column is
   Boundary busiest = busiestBoundary(cell_);
   StageReport &placed = cell_.stages.back();
   placed.note += std::string(placed.note.empty() ? "" : ", ") + "busiest column crossed by " +
