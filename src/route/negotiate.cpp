@@ -37,6 +37,7 @@ private:
   double cost(int e, int net) const;
   void use(int e, int net);
   void ripUp(int net);
+  void claim(int e, int net, int change);
   bool routeNet(int net);
   bool supportLoneNodes(int net);
   bool growShortRuns(int net);
@@ -58,6 +59,19 @@ private:
   std::vector<std::set<int>> banned_;       // nets an element may not carry beside a fixed shape
   std::map<int, std::vector<int>> terminalsOf_;
   int netCount_ = 0;
+
+  // Kept as nets are used and ripped up, so that allowed() and present() need no walk over partners
+  std::vector<char> carries_;          // element * netCount_ + net: live, one of its nets and not banned
+  std::vector<int> partnerClaims_;     // element -> nets using its partners that are not fixed
+  std::vector<int> ownPartnerClaims_;  // element * netCount_ + net: partners of a pair that is not excluded,
+                                       // used by that net
+
+  // Buffers of the path search, one entry per element and one for the pin vertex, kept between searches;
+  // each search resets only the entries that it wrote
+  std::vector<double> distance_;
+  std::vector<int> viaLink_, previous_;
+  std::vector<char> target_;
+  std::vector<int> written_, targeted_;
 };
 
 Negotiator::Negotiator(const Graph &graph, const Costs &costs) : g_(graph), costs_(costs) {
@@ -115,11 +129,29 @@ Negotiator::Negotiator(const Graph &graph, const Costs &costs) : g_(graph), cost
   for (const auto &choice : g_.pinChoices)
     netCount_ = std::max(netCount_, choice.first + 1);
   usage_.assign(size_t(netCount_), {});
+
+  size_t width = size_t(netCount_);
+  carries_.assign(count * width, 0);
+  for (size_t e = 0; e < count; ++e) {
+    if (!g_.live[e])
+      continue;
+    for (int net : g_.elements[e].nets)
+      if (net >= 0 && net < netCount_ && !banned_[e].count(net))
+        carries_[e * width + size_t(net)] = 1;
+  }
+  partnerClaims_.assign(count, 0);
+  ownPartnerClaims_.assign(count * width, 0);
+
+  distance_.assign(count + 1, kUnreached);
+  viaLink_.assign(count + 1, -1);
+  previous_.assign(count + 1, -1);
+  target_.assign(count + 1, 0);
 }
 
 bool Negotiator::allowed(int e, int net) const {
-  const Element &element = g_.elements[e];
-  return g_.live[e] && element.minOption <= option_ && element.nets.count(net) && !banned_[e].count(net);
+  if (net < 0 || net >= netCount_)
+    return false;
+  return carries_[size_t(e) * size_t(netCount_) + size_t(net)] && g_.elements[e].minOption <= option_;
 }
 
 bool Negotiator::usedBy(int e, int net) const {
@@ -128,18 +160,15 @@ bool Negotiator::usedBy(int e, int net) const {
   return std::find(users_[e].begin(), users_[e].end(), net) != users_[e].end();
 }
 
-// Other nets' claims on an element and on the shapes it may not meet
+// Other nets' claims on an element and on the shapes it may not meet: every net on a partner that is not
+// fixed, except this net on a partner of a pair that is not excluded
 int Negotiator::present(int e, int net) const {
   int count = 0;
   for (int user : users_[e])
     count += user != net;
-  for (const Partner &partner : partners_[e]) {
-    if (g_.elements[partner.element].kind == Kind::Fixed)
-      continue;
-    for (int user : users_[partner.element])
-      if (partner.excluded || user != net)
-        ++count;
-  }
+  count += partnerClaims_[size_t(e)];
+  if (net >= 0 && net < netCount_)
+    count -= ownPartnerClaims_[size_t(e) * size_t(netCount_) + size_t(net)];
   return count;
 }
 
@@ -153,14 +182,32 @@ void Negotiator::use(int e, int net) {
     return;
   users_[e].push_back(net);
   usage_[net].push_back(e);
+  claim(e, net, 1);
 }
 
 void Negotiator::ripUp(int net) {
   for (int e : usage_[net]) {
     auto &list = users_[e];
     list.erase(std::find(list.begin(), list.end(), net));
+    claim(e, net, -1);
   }
   usage_[net].clear();
+}
+
+// Count a net's use of an element on the elements that have it as a partner. A pair of two elements that
+// are not fixed is listed both ways with one flag, and a fixed partner never counts, so the used element's
+// own list names every element whose counts change.
+void Negotiator::claim(int e, int net, int change) {
+  if (g_.elements[e].kind == Kind::Fixed)
+    return;
+  for (const Partner &partner : partners_[e]) {
+    if (g_.elements[partner.element].kind == Kind::Fixed)
+      continue;
+    size_t other = size_t(partner.element);
+    partnerClaims_[other] += change;
+    if (!partner.excluded && net >= 0 && net < netCount_)
+      ownPartnerClaims_[other * size_t(netCount_) + size_t(net)] += change;
+  }
 }
 
 // Grow a tree from the first terminal, each time to the nearest terminal not yet reached
@@ -201,24 +248,41 @@ bool Negotiator::routeNet(int net) {
       return true;
 
     // targets: access nodes of terminals not yet reached, and nodes under a pin place
-    std::vector<char> target(count, 0);
+    std::vector<char> &target = target_;
     for (size_t i = 0; i < list.size(); ++i) {
       const Terminal &terminal = g_.terminals[list[i]];
       if (reached[i] || terminal.pin || (first && i == 0))
         continue;
-      for (int node : terminal.access)
+      for (int node : terminal.access) {
         target[node] = 1;
+        targeted_.push_back(node);
+      }
     }
 
-    std::vector<double> distance(count + 1, kUnreached);
-    std::vector<int> viaLink(count + 1, -1), previous(count + 1, -1);
+    std::vector<double> &distance = distance_;
+    std::vector<int> &viaLink = viaLink_, &previous = previous_;
+    auto reach = [&](int vertex, double value) {
+      distance[vertex] = value;
+      written_.push_back(vertex);
+    };
+    auto reset = [&]() {
+      for (int vertex : written_) {
+        distance[vertex] = kUnreached;
+        viaLink[vertex] = -1;
+        previous[vertex] = -1;
+      }
+      for (int node : targeted_)
+        target[node] = 0;
+      written_.clear();
+      targeted_.clear();
+    };
     int pinChoice = -1;
     using Item = std::pair<double, int>;
     std::priority_queue<Item, std::vector<Item>, std::greater<Item>> queue;
     for (int node : sources) {
       double start = inTree[node] ? 0.0 : cost(node, net);
       if (start < distance[node]) {
-        distance[node] = start;
+        reach(node, start);
         queue.push({start, node});
       }
     }
@@ -237,7 +301,7 @@ bool Negotiator::routeNet(int net) {
           continue;
         double next = d + cost(link, net) + (inTree[other] ? 0.0 : cost(other, net));
         if (next < distance[other]) {
-          distance[other] = next;
+          reach(other, next);
           viaLink[other] = link;
           previous[other] = v;
           queue.push({next, other});
@@ -249,15 +313,17 @@ bool Negotiator::routeNet(int net) {
             continue;
           double next = d + cost(candidate, net);
           if (next < distance[pinVertex]) {
-            distance[pinVertex] = next;
+            reach(pinVertex, next);
             previous[pinVertex] = v;
             pinChoice = candidate;
             queue.push({next, pinVertex});
           }
         }
     }
-    if (goal < 0)
+    if (goal < 0) {
+      reset();
       return false;
+    }
 
     // take the path into the tree
     int v = goal;
@@ -273,6 +339,7 @@ bool Negotiator::routeNet(int net) {
         use(viaLink[v], net);
       v = previous[v];
     }
+    reset();
     if (first) {
       reached[0] = true;
       first = false;
