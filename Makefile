@@ -223,10 +223,10 @@ bench-extracted: $(EXTRACTED_PAL) $(EXTRACTED_LPAL)
 	$(foreach case,ff:25:5f ff:125:5f ff:125:1f,$(call extracted_chain,pal,$(EXTRACTED_PAL),$(case)) &&) true
 	$(foreach case,ff:125:1f ff:125:5f tt:25:5f,$(call extracted_chain,lpal,$(EXTRACTED_LPAL),$(case)) &&) true
 
-# Run the gate bench on the extracted AND2 between extracted LPAL inverters; the XOR2 joins when drape draws it
-bench-gates-extracted: $(EXTRACTED_LPAL) $(EXTRACTED_AND2)
+# Run the gate bench on the extracted AND2 and XOR2 between extracted LPAL inverters
+bench-gates-extracted: $(EXTRACTED_LPAL) $(EXTRACTED_AND2) $(EXTRACTED_XOR2)
 	@mkdir -p build/bench
-	python3 bench/gates.py --extracted build/extracted --gate and2 --jobs $$(nproc) --json build/bench/gates_extracted.json
+	python3 bench/gates.py --extracted build/extracted --gate and2 --gate xor2 --jobs $$(nproc) --json build/bench/gates_extracted.json
 
 signoff: cells
 	signoff run signoff/drape.toml

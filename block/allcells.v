@@ -16,7 +16,9 @@ module allcells (
   output W,
   output W_N,
   output G,
-  output G_N
+  output G_N,
+  output X,
+  output X_N
 );
 
   wire [7:1] rail;
@@ -26,6 +28,8 @@ module allcells (
   wire [3:1] lrail_n;
   wire [3:1] gate;
   wire [3:1] gate_n;
+  wire [3:1] parity;
+  wire [3:1] parity_n;
 
   // PAL chain, phases alternating from VPC
   drape_pal_inv_vpc  pal1 (.A(A),         .A_N(A_N),       .VPC(VPC),   .Y(rail[1]), .Y_N(rail_n[1]));
@@ -52,6 +56,16 @@ module allcells (
                              .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(gate[3]), .Y_N(gate_n[3]));
   drape_lpal_and2_vpc  and4 (.A(gate[3]),  .A_N(gate_n[3]),  .B(rail[4]),   .B_N(rail_n[4]),
                              .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(G),       .Y_N(G_N));
+
+  // LPAL XOR2 chain, each gate reading rails of the phase before its own, from the chains above
+  drape_lpal_xor2_vpcb xor1 (.A(rail[1]),   .A_N(rail_n[1]),   .B(lrail[1]), .B_N(lrail_n[1]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(parity[1]), .Y_N(parity_n[1]));
+  drape_lpal_xor2_vpc  xor2 (.A(parity[1]), .A_N(parity_n[1]), .B(gate[1]),   .B_N(gate_n[1]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(parity[2]), .Y_N(parity_n[2]));
+  drape_lpal_xor2_vpcb xor3 (.A(parity[2]), .A_N(parity_n[2]), .B(lrail[3]), .B_N(lrail_n[3]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPCB(VPCB), .Y(parity[3]), .Y_N(parity_n[3]));
+  drape_lpal_xor2_vpc  xor4 (.A(parity[3]), .A_N(parity_n[3]), .B(gate[3]),   .B_N(gate_n[3]),
+                             .MODE(MODE), .MODE_N(MODE_N), .VPC(VPC),   .Y(X),         .Y_N(X_N));
 
   // CMOS inverter chain
   drape_inv_1 inv1 (.A(B),        .Y(stage[1]));

@@ -303,8 +303,9 @@ proc row_of {inst} {
 }
 # Legalising after a move can push another instance of a master into a row of the same
 # orientation as its siblings, so the moves repeat, a fixed number of rounds at most.
-# Find the leftmost x from the given one at which a cell of this width meets no fixed cell or tap in the row
-proc free_x {row x width} {
+# Find the leftmost x from the given one at which a cell of this width meets no fixed cell or tap in the row,
+# and where none is left before the row's end, the leftmost such x from the row's start, or -1 for none
+proc free_x_from {row x width} {
   set moved 1
   while {$moved} {
     set moved 0
@@ -320,10 +321,17 @@ proc free_x {row x width} {
       }
     }
   }
-  if {$x + $width > [$::core_box xMax]} {
-    fail "no free place for a fixed cell in row $row"
-  }
   return $x
+}
+proc free_x {row x width} {
+  set found [free_x_from $row $x $width]
+  if {$found + $width > [$::core_box xMax]} {
+    set found [free_x_from $row [$::core_box xMin] $width]
+  }
+  if {$found + $width > [$::core_box xMax]} {
+    return -1
+  }
+  return $found
 }
 
 proc orientation_moves {} {
@@ -347,7 +355,7 @@ proc orientation_moves {} {
     if {[llength $insts] < 2} {
       fail "$name is used once, so it cannot sit in both row orientations"
     }
-    # Move a sibling that is not fixed yet into the next row, on a site and in that row's orientation
+    # Move a sibling that is not fixed yet into a row of the other orientation, on a site and in that row's orientation
     set inst {}
     foreach candidate [lreverse $insts] {
       if {[$candidate getPlacementStatus] ne "FIRM"} {
@@ -358,12 +366,29 @@ proc orientation_moves {} {
     if {$inst eq {}} {
       fail "every $name is fixed in rows of one orientation"
     }
+    # Take the nearest row of the other orientation with room, the one above first
     set row [row_of $inst]
-    set target [expr {$row + 1 < [llength [$::block getRows]] ? $row + 1 : $row - 1}]
+    set row_count [llength [$::block getRows]]
     lassign [$inst getLocation] x y
     set site_dbu [$::site getWidth]
     set x [expr {[$::core_box xMin] + ($x - [$::core_box xMin]) / $site_dbu * $site_dbu}]
-    set x [free_x $target $x [[$inst getMaster] getWidth]]
+    set target -1
+    for {set step 1} {$step < $row_count && $target < 0} {incr step 2} {
+      foreach candidate [list [expr {$row + $step}] [expr {$row - $step}]] {
+        if {$candidate < 0 || $candidate >= $row_count} {
+          continue
+        }
+        set found [free_x $candidate $x [[$inst getMaster] getWidth]]
+        if {$found >= 0} {
+          set target $candidate
+          set x $found
+          break
+        }
+      }
+    }
+    if {$target < 0} {
+      fail "no row of the other orientation has room for [$inst getName] ($name) as a fixed cell"
+    }
     $inst setOrient [[lindex [$::block getRows] $target] getOrient]
     $inst setLocation $x [expr {[$::core_box yMin] + $target * $::row_dbu}]
     $inst setPlacementStatus FIRM

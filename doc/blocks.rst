@@ -54,7 +54,7 @@ The steps that follow are:
 #. ``drape_tap`` is inserted in every row, the fewest taps spread evenly that keep every cell within the PDK's latch-up distance of a tap in its own row (LU.a and LU.b, read from the rule deck's JSON values). The distance is measured as the row check below measures it, from the tap's far side to the cell's far side, for the widest cell of the block placed midway between two taps or against a row's end. ``tapcell`` is not used, because it staggers its taps between rows and doubles them in the first and last rows, which took 6 to 8 % of the dense block's core against 3 to 4 % now.
 #. ``pdngen`` connects VDD and VSS globally, lays Metal1 followpins on the rails and Metal4 straps with via stacks down to them, and makes the straps the block's supply pins.
 #. The taps split every row into segments. Before placement the flow packs the logic cells' widths into those segments, widest first, each into the first segment with room, and stops when they do not fit, naming the count of sites and segments and asking for a lower utilisation or another row count. It also stops when the core is narrower than the widest cell, and for a single row, which cannot hold a cell in both orientations.
-#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements whose density target is the cells' share of the free area plus 0.03 (0.7 at least). The flow then legalises the cells itself (``block/legalise.tcl``). Each cell, widest first, goes to the segment nearest its global place that still has room, and the cells of a segment are packed in the order of their wanted places, each moved right only as far as the cells before it need. ``detailed_placement`` then checks that placement and keeps it. ``detailed_placement`` alone left two or three wide cells out at 80 % in 16 rows (DPL-0036), and the cells that it left out changed from run to run, so the flow no longer depends on it. Where every instance of a logic cell has landed in rows of one orientation, the last of them by name that is not fixed yet is fixed in the next row of the other orientation, at the first free place from its own x that meets no other fixed cell, and the rows are legalised again, so that each cell is routed in both orientations. Legalising can push another instance of a cell into a row of its siblings' orientation, so these moves repeat, four rounds at most. ``check_placement`` then checks the result.
+#. ``place_pins`` puts the signal pins on Metal2 and Metal3, between two global placements whose density target is the cells' share of the free area plus 0.03 (0.7 at least). The flow then legalises the cells itself (``block/legalise.tcl``). Each cell, widest first, goes to the segment nearest its global place that still has room, and the cells of a segment are packed in the order of their wanted places, each moved right only as far as the cells before it need. ``detailed_placement`` then checks that placement and keeps it. ``detailed_placement`` alone left two or three wide cells out at 80 % in 16 rows (DPL-0036), and the cells that it left out changed from run to run, so the flow no longer depends on it. Where every instance of a logic cell has landed in rows of one orientation, the last of them by name that is not fixed yet is fixed in the nearest row of the other orientation that has room, the row above first, at the first free place from its own x that meets no other fixed cell or, where none is left before the row's end, the first from the row's start, and the rows are legalised again, so that each cell is routed in both orientations. Legalising can push another instance of a cell into a row of its siblings' orientation, so these moves repeat, four rounds at most. ``check_placement`` then checks the result.
 #. ``global_route`` and ``detailed_route`` route the signals on Metal2 to Metal5, with seed 42 and at most 64 iterations.
 #. ``filler_placement`` fills every gap with ``drape_fill_1`` and ``drape_fill_2``, because an empty gap between the NWell overhangs of two cells leaves an NW.b1 notch.
 
@@ -114,7 +114,7 @@ To judge the blocks, run:
 Results
 -------
 
-The ``dense`` figures come from ``make block`` at commit 91c0352 on 2026-12-23, with the views that drape had drawn at 280b3a1 (the LPAL inverter with its standby clamp, 17 sites), and its ``routed`` verdict from ``signoff run signoff/dense.toml --only routed`` on that block. The ``allcells`` figures come from ``make block`` at commit 04e0389 on the same day, with the LPAL AND2 in both phases, and its ``routed`` verdict from ``signoff run signoff/drape.toml`` on that block. Flow time is the OpenROAD script's own clock, with a sizing run on the machine for ``dense`` and drape runs for ``allcells``.
+The figures come from ``make`` on 2026-12-24 with the cells drawn by the drape of commit d1cbb08 and the flow and netlists of the commit after it, and the ``routed`` verdicts from ``signoff run signoff/drape.toml`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock, with other flows and benches running on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -124,39 +124,39 @@ The ``dense`` figures come from ``make block`` at commit 91c0352 on 2026-12-23, 
      - ``allcells``
      - ``dense``
    * - die
-     - 77.28 x 40.32 um
-     - 94.08 x 97.44 um
+     - 100.80 x 40.32 um
+     - 100.80 x 97.44 um
    * - core
-     - 63.84 x 20.16 um, 4 rows
-     - 80.64 x 75.60 um, 15 rows
+     - 87.36 x 20.16 um, 4 rows
+     - 87.36 x 75.60 um, 15 rows
    * - cells
-     - 22 logic, 12 taps, 129 fillers
-     - 200 logic, 45 taps, 230 fillers
+     - 26 logic, 16 taps, 176 fillers
+     - 190 logic, 60 taps, 272 fillers
    * - utilisation
-     - 53.4 % (logic 48.9 %, taps 4.5 %)
-     - 82.9 % (logic 79.4 %, taps 3.6 %)
+     - 53.6 % (logic 49.2 %, taps 4.4 %)
+     - 81.8 % (logic 77.4 %, taps 4.4 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 855.82 um
-     - 5568.15 um
+     - 1271.23 um
+     - 6352.80 um
    * - signal vias
-     - 218
-     - 1736
+     - 282
+     - 1728
    * - detailed-route violations
      - 0
      - 0
    * - flow time
-     - 12.4 s
-     - 7.5 s
+     - 41.0 s
+     - 89.1 s
    * - ``routed``
      - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
-     - passes: every cell of its configuration, KLayout DRC with no violation, LVS matched
+     - passes: every cell of its configuration as now drawn, KLayout DRC with no violation, LVS matched with 2,284 devices
 
-Three orientation moves were needed in ``allcells`` (``inv6`` and ``lpal4`` from row 3 to row 2, and ``and4`` from row 0 to row 1). Before the AND2, at 91c0352, it had 8 taps, 493.42 um of signal wire and 135 vias, and one orientation move. With ``tapcell``, ``detailed_placement`` and the 12-site LPAL inverter, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias. With the flow's own taps and placement and the 12-site inverter, at 9185444, it had 4 taps, 429.58 um and 135 vias, and ``dense`` had 45 taps in a 70.56 um core, 5600.56 um and 1708 vias.
+Twelve orientation moves in three rounds were needed in ``allcells``. In the third round row 2 had no room left for the XOR2 ``xor2`` from row 3, so the flow took row 0, the next row of the other orientation. Before the XOR2 joined, the flow looked only at the next row and only to the right of the cell's own place, and it stopped with "no free place for a fixed cell in row 2" when ``lpal1`` was moved in the second round. ``dense`` needed no move. Before the XOR2, at 04e0389, ``allcells`` had 22 logic cells and 12 taps in a 63.84 um core, 855.82 um of signal wire and 218 vias after three orientation moves, and ``dense``, at 91c0352 with 100 PAL and 50 LPAL inverters and 50 ``drape_inv_1``, had 45 taps in an 80.64 um core, 5568.15 um and 1736 vias. Before the AND2, at 91c0352, ``allcells`` had 8 taps, 493.42 um of signal wire and 135 vias, and one orientation move. With ``tapcell``, ``detailed_placement`` and the 12-site LPAL inverter, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias. With the flow's own taps and placement and the 12-site inverter, at 9185444, it had 4 taps, 429.58 um and 135 vias, and ``dense`` had 45 taps in a 70.56 um core, 5600.56 um and 1708 vias.
 
 Dense block
 -----------
 
-``dense`` is a test block of 200 logic cells at 80 % logic utilisation in 15 rows, which CI routes and judges with ``signoff/dense.toml``, a configuration of its own whose routed block it is. Its netlist, ``tests/cases/dense/dense.v``, is written by ``tests/cases/dense/make_dense.py`` with seed 21. It holds 100 PAL and 50 LPAL inverters in 14 levels of alternating phase, each gate reading a gate of the level before, so that every gate of a level is read once before any is read twice, and 50 ``drape_inv_1`` in chains of three to eight from block pins. The LPAL gates of levels 0 to 6 share one pair of mode lines and those of levels 7 to 13 another. Every unread output is a block pin. To write the netlist again, run:
+``dense`` is a test block of 190 logic cells at 80 % logic utilisation in 15 rows, which CI routes and judges with ``signoff/dense.toml``, a configuration of its own whose routed block it is. Its netlist, ``tests/cases/dense/dense.v``, is written by ``tests/cases/dense/make_dense.py`` with seed 21. It holds 80 PAL and 36 LPAL inverters, 12 LPAL AND2 and 12 LPAL XOR2, half of each kind on each phase, in 14 levels of alternating phase, and 50 ``drape_inv_1`` in chains of three to eight from block pins. Each gate's first input reads a gate of the level before, in turn, so that no gate of a level is read twice before every one is read once, and the second input of a two-input cell reads the gate next in that turn, so that it never reads the same gate as its first. The two-input cells serve the architecture's rule that a cell with Metal2 strips, the XOR2, is a library cell once the dense block holds at least ten instances of it in both row orientations and passes ``routed``. The flow found each phase of both cells in rows of both orientations (the AND2 in 2 and 4, and 4 and 2, the XOR2 in 4 and 2, and 1 and 5, N then FS), and ``tests/unit/test_dense.py`` checks that the committed netlist is the generator's and holds at least ten of each. The LPAL gates of levels 0 to 6 share one pair of mode lines and those of levels 7 to 13 another. Every unread output is a block pin. To write the netlist again, run:
 
 .. code-block:: sh
 

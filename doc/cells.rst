@@ -275,79 +275,11 @@ The gate bench (``bench/gates.py``) places each cell between LPAL inverters on a
 
 No rail is wrong in any case. The worst levels are a low of 0.38 V (AND2 bench, ff 125 °C, 1 fF) and 0.35 V (XOR2 bench, ff 125 °C, 1 fF), both on the inverter after the gate, and a high of 1.07 V at ss. The energy counts the whole bench (two source inverters, the gate and two inverters after it). With the inverters of before their clamp (commit 394ca33) it was 1 to 7 fJ lower in every case, for example 180 and 197 fJ at tt with 5 fF.
 
-The same bench runs on the netlists that ``signoff extract`` writes for the drawn AND2 and the LPAL inverter, with the gate in each phase (``make bench-gates-extracted``). With the gate on VPC every node's phase is exchanged, so the sources and the last inverter sit on VPC and the other inverters on VPCB. It runs at tt 25 °C, at ss -40 °C and 125 °C and at ff 1.32 V 125 °C, each with 1 fF, 5 fF and 0.1 pF inner loads. The table gives both phases of the gate, VPC first, from that target on 2026-12-23 on the cells drawn at commit 04e0389. The worst levels are taken over the gate and all four inverters.
+The same bench runs on the netlists that ``signoff extract`` writes for the drawn AND2, XOR2 and LPAL inverter, with the gate in each phase (``make bench-gates-extracted``). With the gate on VPC every node's phase is exchanged, so the sources and the last inverter sit on VPC and the other inverters on VPCB. It runs at tt 25 °C, at ss -40 °C and 125 °C and at ff 1.32 V 125 °C, each with 1 fF, 5 fF and 0.1 pF inner loads. The tables below are written by ``bench/gates_table.py`` from the JSON of that target (``doc/gates_extracted_table.rst``). The worst levels are taken over the gate and all four inverters, in both phases.
 
-.. list-table:: Gate bench on the extracted AND2, wrong rails out of those judged, worst levels in V and energy per cycle in fJ
-   :header-rows: 1
-   :widths: 24 22 12 12 20
+.. include:: gates_extracted_table.rst
 
-   * - case
-     - wrong
-     - highest low
-     - lowest high
-     - energy
-   * - tt 25 °C, 1 fF
-     - 0 of 223, 0 of 222
-     - 0.166
-     - 1.198
-     - 181.9, 182.4
-   * - tt 25 °C, 5 fF
-     - 0 of 223, 0 of 222
-     - 0.122
-     - 1.198
-     - 195.0, 195.5
-   * - tt 25 °C, 0.1 pF
-     - 0 of 223, 0 of 222
-     - 0.018
-     - 1.196
-     - 791.5, 792.0
-   * - ss -40 °C, 1 fF
-     - 0 of 223, 0 of 222
-     - 0.208
-     - 1.077
-     - 233.9, 234.4
-   * - ss -40 °C, 5 fF
-     - 0 of 223, 0 of 222
-     - 0.141
-     - 1.077
-     - 253.9, 254.4
-   * - ss -40 °C, 0.1 pF
-     - 0 of 223, 0 of 222
-     - 0.018
-     - 1.071
-     - 1032.9, 1033.5
-   * - ss 125 °C, 1 fF
-     - 0 of 223, 0 of 222
-     - 0.172
-     - 1.076
-     - 185.0, 185.4
-   * - ss 125 °C, 5 fF
-     - 0 of 223, 0 of 222
-     - 0.122
-     - 1.076
-     - 198.1, 198.5
-   * - ss 125 °C, 0.1 pF
-     - 0 of 223, 0 of 222
-     - 0.018
-     - 1.070
-     - 831.5, 832.0
-   * - ff 125 °C, 1 fF
-     - 0 of 223, 0 of 222
-     - 0.351
-     - 1.318
-     - 211.9, 212.6
-   * - ff 125 °C, 5 fF
-     - 0 of 223, 0 of 222
-     - 0.283
-     - 1.318
-     - 220.3, 221.0
-   * - ff 125 °C, 0.1 pF
-     - 0 of 223, 0 of 222
-     - 0.080
-     - 1.317
-     - 708.6, 709.0
-
-No rail is wrong in any of the 24 runs. The worst low is 0.351 V (gate on VPCB, ff 125 °C, 1 fF), against the 0.66 V threshold, and the worst high 1.070 V (ss 125 °C, 0.1 pF). With the gate on VPCB, the extracted bench draws 2.4 to 27.2 fJ per cycle (1 to 6 %) more than the schematic bench at the cases that both run, for example 195.5 fJ against 185.2 fJ at tt with 5 fF (schematic run at commit 05fc44b). The extracted XOR2 is not run, because drape does not draw it yet.
+No rail is wrong in any of the 48 runs. The worst low is 0.358 V for the AND2 and 0.325 V for the XOR2, both with the gate on VPCB at ff 125 °C with 1 fF, against the 0.66 V threshold, and the worst high 1.069 V (XOR2 on VPCB, ss 125 °C, 0.1 pF). The XOR2 draws 3 to 19 % more than the AND2 in the same case and phase, for example 219.2 and 217.9 fJ per cycle at tt with 5 fF against 196.8 and 196.7 fJ. The extracted bench draws more than the schematic bench at every case that both run, for example 217.9 fJ against 201 fJ for the XOR2 on VPCB at tt with 5 fF (schematic run at commit dd7a41a). With the LPAL inverter of 17 sites, before the changes of the drape page's section "Routing reach", the extracted AND2 bench on VPCB drew up to 2.1 fJ less in 11 of its 12 cases and 0.5 fJ more at ff 125 °C with 0.1 pF, for example 195.5 fJ against 196.7 fJ at tt with 5 fF, and its worst low was 0.351 V.
 
 Every data input of a power-clocked cell (A, A_N, B and B_N) must be driven by a block pin or by an output of a power-clocked cell of the phase before, so a VPC cell reads VPCB cells and a VPCB cell reads VPC cells. You cannot drive a data input from a tie cell, a static CMOS output, a constant or a cell of its own phase. A constant is made as the preceding phase's clock on the true rail and VSS on the false rail. The block flow checks every netlist against this rule after linking and stops on each offence, naming the pin and its driver (``block/inputs.tcl``).
 
@@ -419,9 +351,9 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
      - drawn
    * - ``drape_lpal_xor2_vpc``, ``drape_lpal_xor2_vpcb``
-     - LPAL dual-rail XOR/XNOR
+     - LPAL dual-rail XOR/XNOR, Y = A ^ B, Y_N = !(A ^ B)
      - A A_N B B_N MODE MODE_N Y Y_N PC VDD VSS
-     - schematic
+     - drawn, with Metal2 strips
    * - ``drape_domino_buf``
      - footed domino buffer, Y = CLK & A, reset while CLK = 0
      - A CLK Y VDD VSS
@@ -447,7 +379,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - VDD VSS
      - drawn
 
-Every cell that is not drawn yet has a row on the pending list, as described on the Sign-off page. A cell marked "schematic" has its sized schematic in ``cells/`` and is simulated by the benches, but drape does not draw it yet.
+Every cell that is not drawn yet has a row on the pending list, as described on the Sign-off page.
 
 Adding a cell
 ~~~~~~~~~~~~~
@@ -465,27 +397,29 @@ Then add an instance to ``block/allcells.v``, in both phases where it has them, 
 Pins
 ----
 
-Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 0.77 um long. It holds two Via1 landings on the block's Metal2 grid, at multiples of 0.48 um from the cell's origin, and each landing keeps ``M1_b`` from every other net, so a block router can reach the pin from either Metal2 track. No other net's Metal1 crosses a pin bar. The clock pin of a power-clocked cell lies on the track of its phase, and no other pin lies on track 5 or 7. In the LEF view each pin holds every Metal1 and Metal2 shape of its net, and the obstructions hold only the metal of the cell's inner nets. No library cell holds Metal2 at present.
+Every signal pin is a horizontal Metal1 bar on a signal track, 0.21 um tall and 0.77 um long. It holds two Via1 landings on the block's Metal2 grid, at multiples of 0.48 um from the cell's origin, and each landing keeps ``M1_b`` from every other net, so a block router can reach the pin from either Metal2 track. No other net's Metal1 crosses a pin bar. The clock pin of a power-clocked cell lies on the track of its phase, and no other pin lies on track 5 or 7. In the LEF view each pin holds every Metal1 and Metal2 shape of its net, and the obstructions hold only the metal of the cell's inner nets. Only the XOR2 holds Metal2: vertical strips on the block's 0.48 um Metal2 grid, 12 in ``drape_lpal_xor2_vpc`` and 11 in ``drape_lpal_xor2_vpcb`` (see `Cell sizes`_). The Metal2 of B, VPC, Y and Y_N in ``drape_lpal_xor2_vpc``, and of Y and Y_N in ``drape_lpal_xor2_vpcb``, lies in those pins' PORTs, and that of the inner nets under OBS.
 
 Cell sizes
 ----------
 
-The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make benchmark`` at commit 280b3a1 on 2026-12-23, and those of the AND2 from ``make cells`` on the same day with the drape that first drew it, whose other cells are unchanged.
+The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 um2) as follows. The figures come from the JSON reports of ``make -j8`` on 2026-12-24 with the drape of commit d1cbb08 (``python3 tools/drawing_table.py build/drape/*.json``). The area is the width by the template's 5.04 um.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 8 12 12 10 32
+   :widths: 24 8 10 10 9 9 30
 
    * - cell
      - sites
      - width (um)
      - area (um2)
      - Metal2 shapes
+     - Metal2 strips
      - routing
    * - ``drape_inv_1``
      - 3
      - 1.44
      - 7.26
+     - 0
      - 0
      - fewest sites and least wiring proven (``route`` OPTIMAL)
    * - ``drape_pal_inv_vpc``
@@ -493,41 +427,62 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 4.80
      - 24.19
      - 0
+     - 0
      - ``route`` FEASIBLE, width proven least for its placement (bound 10 sites)
    * - ``drape_pal_inv_vpcb``
      - 10
      - 4.80
      - 24.19
      - 0
+     - 0
      - ``route`` FEASIBLE, width proven least for its placement (bound 10 sites)
    * - ``drape_lpal_inv_vpc``
-     - 17
-     - 8.16
-     - 41.13
+     - 16
+     - 7.68
+     - 38.71
      - 0
-     - ``route`` FEASIBLE, one site over the bound of 16 for its placement
+     - 0
+     - ``route`` FEASIBLE, width proven least for its placement (bound 16 sites)
    * - ``drape_lpal_inv_vpcb``
-     - 17
-     - 8.16
-     - 41.13
+     - 16
+     - 7.68
+     - 38.71
      - 0
-     - ``route`` FEASIBLE, one site over the bound of 16 for its placement
+     - 0
+     - ``route`` FEASIBLE, width proven least for its placement (bound 16 sites)
    * - ``drape_lpal_and2_vpc``
      - 23
      - 11.04
      - 55.64
      - 0
-     - ``route`` ended UNKNOWN and kept the negotiated routing, no bound
-   * - ``drape_lpal_and2_vpcb``
-     - 24
-     - 11.52
-     - 58.06
      - 0
      - ``route`` ended UNKNOWN and kept the negotiated routing, no bound
+   * - ``drape_lpal_and2_vpcb``
+     - 23
+     - 11.04
+     - 55.64
+     - 0
+     - 0
+     - ``route`` ended UNKNOWN and kept the negotiated routing, no bound
+   * - ``drape_lpal_xor2_vpc``
+     - 26
+     - 12.48
+     - 62.90
+     - 88
+     - 12
+     - Metal2 stage, ``route.metal2`` ended UNKNOWN and kept the negotiated routing, no bound
+   * - ``drape_lpal_xor2_vpcb``
+     - 26
+     - 12.48
+     - 62.90
+     - 65
+     - 11
+     - Metal2 stage, ``route.metal2`` ended UNKNOWN and kept the negotiated routing, no bound
    * - ``drape_tap``
      - 2
      - 0.96
      - 4.84
+     - 0
      - 0
      - no routing
    * - ``drape_fill_1``
@@ -535,14 +490,18 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0.48
      - 2.42
      - 0
+     - 0
      - no routing
    * - ``drape_fill_2``
      - 2
      - 0.96
      - 4.84
      - 0
+     - 0
      - no routing
 
-``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which both phases reach. The LPAL inverter adds the mode switch and the four clamp devices in the NMOS row and a third PMOS finger. Before the clamp, the count of its NMOS row gave 5.13 um, 11 sites, against 12 drawn, which was the ``route`` stage's bound for the placement drawn. With the clamp it is drawn in 17 sites against a bound of 16 for its placement, in 17.3 units for each phase. Its placements put the PMOS pair over some of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
+``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which both phases reach. The LPAL inverter adds the mode switch and the four clamp devices in the NMOS row and a third PMOS finger. Before the clamp, the count of its NMOS row gave 5.13 um, 11 sites, against 12 drawn, which was the ``route`` stage's bound for the placement drawn. With the clamp it was drawn in 17 sites against a bound of 16 for its placement, in 17.3 units for each phase, and since the changes of the drape page's section "Routing reach" it is drawn in 16 sites, meeting that bound, in 16.2 units. Its placements put the PMOS pair over some of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
+
+The XOR2 has 24 devices, 21 of them in the NMOS row: the mode switch's NMOS, the pass tree of six devices with its inner nets NA and NAN, the discharge tree of ten devices with DA, DAN and the stacks' inner nodes, and the clamp's four devices, which ``--adjacent`` holds in one run. Its first placement has 9 nets across its busiest diffusion column against the 5 Metal1 lanes that a column offers, and none of its 24 placements routed in negotiation on GatPoly and Metal1, while ``route.find`` ended UNKNOWN on the first. The Metal2 stage negotiated the placements again, best first, with vertical strips on the block's Metal2 grid, and the sixth routed. ``route.find.metal2`` checked that routing with every variable fixed, and ``route.metal2`` kept it after CP-SAT ended UNKNOWN within its limit, so no width bound is proven. Both phases take 26 sites (12.48 um, 62.90 um2) in 27.5 units, with 12 strips and 88 Metal2 shapes in the vpc phase and 11 strips and 65 shapes in the vpcb phase. The placement drawn holds 24 gate slots, and the compaction of its routing gives 26 sites. With the drape of commit d1cbb08 each phase took 158 to 174 s in ``make -j8`` beside the other cells, against 508 to 561 s with the drape of commit 9e53247 beside one other run, because negotiation no longer walks every partner of an element to price it (see the drape page). Both drapes draw the same GDS and LEF. For scale, the kit's single-rail static ``sg13g2_xor2_1`` is 3.84 by 3.78 um. The XOR2 is three sites wider than the AND2, whose pass and discharge networks need no shared inner net.
 
 The LPAL inverter with the paper's PMOS mode switch (``tests/cases/netlist/lpal_inv_pmos_head.spice``) is drawn as a Catch2 case in ``ctest``, 12 sites wide with no Metal2, though it is not a library cell.

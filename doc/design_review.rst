@@ -87,8 +87,8 @@ A second review of the plan, made by reading the plan and the specification, fou
    * - 2
      - The LPAL AND2 and XOR2 are never tested with decaying inputs, although their series NMOS stacks have half the drive of the inverter's.
      - A bench places the extracted AND2 and XOR2 between LPAL inverters on alternating phases, applies every input transition, and allows no wrong rail at any corner.
-     - none yet, because neither cell has a schematic
-     - not built yet (pending row ``review:and2_xor2_decay_bench``)
+     - ``make bench-gates-extracted``: the gate bench on the netlists that ``signoff extract`` writes for the AND2, the XOR2 and the LPAL inverter, with the gate in each phase, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C, each with 1 fF, 5 fF and 0.1 pF, every one of the 16 transitions of (A, B) at least twice, no wrong rail allowed
+     - built. No rail is wrong in the 48 runs, and the worst low is 0.325 V (XOR2 on VPCB, ff 125 °C, 1 fF), on the Cells page. The static-input case stays a listed miss (``bench:gates_static_input``)
    * - 3
      - An LPAL cell treated as a latch loses its held data when an input moves while MODE = 1, because the discharge device pulls the floating output low.
      - A holding cell needs all its inputs low while MODE = 1. Its Verilog output goes to X when that is broken, and each block netlist is checked for this section rule.
@@ -121,7 +121,7 @@ The first landing was tried as a library user would try it, and the plan was cha
      - high
      - drape routes on GatPoly and Metal1 only. Its grid has Metal1 and GatPoly nodes on every column, so a net can cross another in poly.
      - ``metal2_shapes`` in each drape report and the drawing benchmark of the drape page, which show 0 for every cell.
-     - built. No library cell holds Metal2. The Metal2 strip stage serves cells that GatPoly and Metal1 cannot route, the XOR2 and three netlists of the reach set among them, with strips on the block's grid only
+     - built. Only the XOR2 holds Metal2, as strips on the block's grid (12 in vpc, 11 in vpcb), because GatPoly and Metal1 route none of its placements. The Metal2 strip stage serves such cells, the XOR2 and three netlists of the reach set among them, with strips on the block's grid only
    * - T3
      - ``drape_pal_inv_vpcb`` pin A_N had no legal Via1 landing, because two Metal2 strips of other nets passed it 0.31 um apart where a Via1 with its Metal2 enclosure and spacing needs about 0.62 um.
      - high
@@ -280,7 +280,7 @@ The plan was then brought in line with the landed circuits (four-device discharg
      - high
      - The budgets are restated from the measured rates. The library must stay under 300 units and each cell under 30, characterisation under 10,000 simulation points, and CI under 50 minutes on 2 cores. Units fall only with fewer or cheaper placements, or with a placement model that proves its bound sooner.
      - The drawing benchmark on the drape page (units, wall time, width and bound of every cell, each cell under 30 units and the library under 300), from the issue "drape's cost per cell, decided stages and the routing code by phase". The point count that the characteriser prints, from the issue "Liberty and Verilog for every drawn cell at three corners, with the swapped-rails fault". The stage times that ``.ci/run`` prints on a clean clone.
-     - built for drawing. The template caps every cell at 30 units and every stage's limit within it. With the LPAL AND2 drawn in both phases (18.2 units each), the ten cells of the library take 95.6 units, every one under 30, as the drawing table on the drape page gives. The XOR2 is not drawn yet. ``.ci/run`` prints each stage's time. The characteriser and its point count are not built yet
+     - built for drawing. The template caps every cell at 30 units and every stage's limit within it. With the LPAL AND2 drawn in both phases (18.2 units each), the ten cells of the library took 95.6 units, every one under 30, as the drawing table on the drape page gives. With the XOR2 (27.5 units in each phase) the twelve take 132.9 units, on the Cells page. ``.ci/run`` prints each stage's time. The characteriser and its point count are not built yet
    * - 25
      - Every flip-flop of the kit (the ``sg13g2_dfrbp``, ``dfrbpq``, ``sdfbbp``, ``sdfrbp`` and ``sdfrbpq`` cells) has ``clocked_on : "CLK"``, so the CMOS reference pipeline cannot be triggered on the falling CLK edge with kit cells as the plan wrote it. Its loads were not stated against the two rails of the LPAL pipeline.
      - medium
@@ -363,7 +363,7 @@ These findings come from a held-out dense block routed by the block flow and fro
      - high
      - A standby clamp on each rail of the LPAL inverter, two series NMOS to VSS gated by the other rail and by MODE, which clears the held low rail within 0.5 ns of the MODE edge. Moving the MODE edge within the VPCB peak's window changed the held low by under 10 mV. The cell grows from 12 to 17 sites.
      - The chain bench, which now judges every held rail through each standby window, on the extracted cells at ff 125 °C with 1 and 5 fF and at tt with 5 fF in ``make bench-extracted``, with unit cases just past VDD/2 in both senses and worst values in both orders.
-     - built. The extracted chain at ff 125 °C with 1 fF draws 163.5 fJ per cycle with no lost window. The AND2 and XOR2 schematics have the same clamp and pass the gate bench on their schematics, and the AND2 is drawn with it. The XOR2 is not drawn yet (``cell:drape_lpal_xor2_vpc`` and ``_vpcb`` on the pending list)
+     - built. The extracted chain at ff 125 °C with 1 fF draws 163.5 fJ per cycle with no lost window. The AND2 and XOR2 schematics have the same clamp and pass the gate bench on their schematics, and both are drawn with it. The extracted AND2 and XOR2 pass the gate bench in both phases
 
 
 Metal2 strips, the reach set and the budgets
@@ -392,7 +392,7 @@ The plan was changed after the LPAL AND2 was drawn: Metal2 strips on the block's
      - medium
      - Characterisation under 5,000 points, the library under 250 units, and the table summed again to 51 minutes.
      - The drawing benchmark's table in the drape user guide, and the two-core CI run.
-     - built for drawing: the library's ten layouts take 77.7 units. The budget test and the point count come with the CI budget and characterisation
+     - built for drawing: the library's twelve layouts take 132.9 units with the XOR2. The budget test and the point count come with the CI budget and characterisation
    * - 35
      - The swapped-rails patch changes the LPAL inverter's schematic, and its fault build redraws only that cell. ``spec:chain_errors`` reads the extracted netlist of the routed ``chain8``, which that build never remakes, so the bench runs on the unpatched chain, or fails on a missing input, which is a catch for the wrong reason.
      - medium
@@ -404,4 +404,4 @@ The plan was changed after the LPAL AND2 was drawn: Metal2 strips on the block's
      - medium
      - A strip of a pin's net is part of that pin's PORT, and only inner nets' strips go under OBS. A cell with strips becomes a library cell once the dense block holds at least ten instances of it in both row orientations and passes ``routed``, whose LVS of the merged GDS sees a short.
      - A Catch2 case that writes a LEF with a pin net's strip and an inner net's strip and finds each in its place, signoff's ``lef`` check on every drawn cell, and ``routed`` on the dense block.
-     - built in the LEF writer. No library cell holds a strip at present, so the dense block with strips comes with the XOR2
+     - built. The XOR2's strips of B, VPC, Y and Y_N lie in those pins' PORTs. The dense block holds 12 AND2 and 12 XOR2, six of each phase, each phase in both row orientations, at 80 % in 15 rows, and passes ``routed`` (2,284 devices match in its LVS, no DRC violation), in CI

@@ -743,6 +743,11 @@ With the changes of `Routing reach`_, the library was drawn again by ``make -j8`
 
 The ten cells take 77.7 units in all, against the library's budget of 250, and every cell stays under its 30. Every cell is drawn on GatPoly and Metal1, and the whole library with both blocks took 1 min 57 s. The LPAL inverter is one site narrower and meets its bound, and the AND2's vpcb phase is one site narrower. The AND2's first placement, priced for its lanes, routes in negotiation in both phases and ends the loop, so the AND2 costs 11.1 units and 27 s where it cost 18.2 units and about 175 s. The LPAL inverter's first placement does not route, and its nineteenth does, so it costs 16.2 units against 11.1 with an unpriced first placement of the same drape. ``drape_inv_1`` costs 2.4 units more, all in its ``route`` stage, whose model grew from 4,009 to 4,687 variables with the second poly contact at every node. Its first placement now routes in 3 sites, so it probes one placement where it probed eleven.
 
+Negotiation time
+~~~~~~~~~~~~~~~~
+
+Negotiation costs no deterministic units, but it took most of the wall time of a cell that it cannot route. A ``perf record`` of ``drape_lpal_xor2_vpc`` at commit 9e53247 over its first 100 s put 35 % of the samples in the cost of other nets' claims on an element and its partners, which walked every partner of the element at each look-up, and 32 % in the test of whether a net may use an element, which searched two sets. Both are now read from counts that the negotiator keeps as each net is used and ripped up. The counts give the same prices, so every library cell, both XOR2 phases included, draws the same GDS and LEF, compared byte by byte, and the reports the same units. With the counts alone the XOR2's vpc phase took 170.5 s against 560.7 s (both beside one to three other drape runs on 8 cores), and its 32 negotiations on GatPoly and Metal1 and with strips took 73 s against about 445 s. The path search now also keeps its buffers between searches and resets only what it wrote, in place of filling three arrays of the grid's size for every search; in ``make -j8`` beside the other cells the vpc phase then took 174.2 s, so that part gave no gain that this run could show. The drape of commit d1cbb08 has both changes.
+
 Adjacent devices
 ~~~~~~~~~~~~~~~~
 
@@ -756,7 +761,7 @@ A schematic can therefore name devices that must sit side by side, in their orde
 
 Each pair of neighbours must be in one row and share a diffusion net, and each device must have one finger. drape refuses a group that names a device twice, a device that is not in the cell or a pair with no shared net, naming the devices. With the clamp held in one run, the AND2's eighth placement routes on GatPoly and Metal1 in both phases. The option only adds constraints to the placement model, so every other cell is drawn exactly as before.
 
-The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, negotiation routed none of the 24 placements on GatPoly and Metal1, and ``route.find`` and the Metal2 stage ended UNKNOWN (26.4 units). With the pass tree (XNN1, XNA, XNAN, XNN0) and the discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, the seventh placement ended UNKNOWN, none of the six before it routed, and the Metal2 stage ended UNKNOWN (22.3 units). A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it only with Metal2 strips, in 27 sites with 81 Metal2 shapes in 22.1 units with all three groups held, and in 28 sites with the clamp alone. That change was not kept, because a library cell holds no Metal2. An XOR2 whose pass tree is not shared, eight pass devices in series pairs with no inner net to route, had no wrong rail in the schematic gate bench and drew 202.9 fJ per cycle at tt with 5 fF against 202.1 fJ, but it did not route either, with the clamp held alone (25.6 units) or with both pass groups held too (27.9 units), and it is not kept. The XOR2 therefore stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either. These runs were made on 2026-12-23. With the drape of commit 568af1c (see `Routing reach`_), the XOR2 with the clamp held together was drawn in both phases only by the Metal2 stage, in 26 sites with 12 strips (vpc) and 11 strips (vpcb), each in 27.5 units and about 560 s beside other runs on 2026-12-24. It joins the library with the dense block of two-input cells.
+The XOR2 with its clamp is still not drawn. It has four inner nets of its own besides those of the AND2 (NA and NAN of the pass tree, DA and DAN of the discharge tree), each on three devices, so its NMOS row needs at least three diffusion breaks and routes those four nets along the row. With the clamp held together, negotiation routed none of the 24 placements on GatPoly and Metal1, and ``route.find`` and the Metal2 stage ended UNKNOWN (26.4 units). With the pass tree (XNN1, XNA, XNAN, XNN0) and the discharge tree (XDA3 to XDA1, XDY1, XDY0, XDAN1 to XDAN3) held as well, the seventh placement ended UNKNOWN, none of the six before it routed, and the Metal2 stage ended UNKNOWN (22.3 units). A trial negotiation that also priced a turn between two shapes of one net that no bridge can join routed it only with Metal2 strips, in 27 sites with 81 Metal2 shapes in 22.1 units with all three groups held, and in 28 sites with the clamp alone. That change was not kept, because a library cell holds no Metal2. An XOR2 whose pass tree is not shared, eight pass devices in series pairs with no inner net to route, had no wrong rail in the schematic gate bench and drew 202.9 fJ per cycle at tt with 5 fF against 202.1 fJ, but it did not route either, with the clamp held alone (25.6 units) or with both pass groups held too (27.9 units), and it is not kept. The XOR2 therefore stays on the pending list. The counts of conflicts above come from a build of drape that printed them, which is not kept either. These runs were made on 2026-12-23. With the drape of commit 568af1c (see `Routing reach`_), the XOR2 with the clamp held together was drawn in both phases only by the Metal2 stage, in 26 sites with 12 strips (vpc) and 11 strips (vpcb), each in 27.5 units and about 560 s beside other runs on 2026-12-24. It is a library cell since the dense block holds twelve XOR2 and passes ``routed`` (see the Cells and Blocks pages).
 
 Failure
 -------

@@ -2,7 +2,7 @@
 
 drape-solve is a cell library for the IHP SG13G2 PDK and the C++ tool, drape, that draws it. drape reads a cell's transistor netlist, takes every width, spacing, enclosure and extension value from the PDK's own KLayout rule deck, places and routes the cell by solving constraint models with the OR-Tools CP-SAT solver, and writes GDS, LEF and a JSON report. The library holds power-clocked adiabatic cells from the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" (PAL and LPAL), a domino buffer, and the static CMOS cells that a row needs. Every cell is judged by the installed `signoff` command.
 
-At present drape draws the PAL and LPAL inverters and the LPAL AND2 in both clock phases (`drape_pal_inv_vpc`, `drape_pal_inv_vpcb`, `drape_lpal_inv_vpc`, `drape_lpal_inv_vpcb`, `drape_lpal_and2_vpc` and `drape_lpal_and2_vpcb`), the CMOS inverter `drape_inv_1`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`, the cells of `cells/library.toml`. Every one of them is routed on GatPoly and Metal1. Where those layers cannot route a cell, drape adds vertical Metal2 strips on the block's 0.48 um Metal2 grid. Every signal pin offers two Via1 landings on that grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges. The LPAL XOR2 has a sized schematic in `cells/` that the circuit benches simulate, and drape does not draw it yet. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
+At present drape draws the PAL and LPAL inverters, the LPAL AND2 and the LPAL XOR2 in both clock phases (`drape_pal_inv_vpc`, `drape_pal_inv_vpcb`, `drape_lpal_inv_vpc`, `drape_lpal_inv_vpcb`, `drape_lpal_and2_vpc`, `drape_lpal_and2_vpcb`, `drape_lpal_xor2_vpc` and `drape_lpal_xor2_vpcb`), the CMOS inverter `drape_inv_1`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`, the cells of `cells/library.toml`. Every one of them but the XOR2 is routed on GatPoly and Metal1. Where those layers cannot route a cell, as in both XOR2 phases, drape adds vertical Metal2 strips on the block's 0.48 um Metal2 grid. Every signal pin offers two Via1 landings on that grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges, and in the `dense` test block, which holds at least ten of each two-input cell. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
 
 ## Requirements
 
