@@ -114,7 +114,7 @@ To judge the blocks, run:
 Results
 -------
 
-The figures come from ``make`` on 2026-12-24 with the cells drawn by the drape of commit d1cbb08 and the flow and netlists of the commit after it, and the ``routed`` verdicts from ``signoff run signoff/drape.toml`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock, with other flows and benches running on the machine.
+The figures come from ``make`` on 2026-12-24 with the cells drawn by the drape of commit d1cbb08 and the flow and netlists of commit 184b7a5, and the ``routed`` verdicts from ``signoff run signoff/drape.toml`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock, with other flows and benches running on the machine.
 
 .. list-table::
    :header-rows: 1
