@@ -6,6 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/$(PDK)
 CMAKE_TREE := build/cmake
 DRAPE := $(CMAKE_TREE)/bin/drape
+DRAPE_TESTS := $(CMAKE_TREE)/drape_tests
 TEMPLATE := template/drape.toml
 
 # Read the cell list that signoff/drape.toml includes
@@ -14,12 +15,19 @@ CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(LIBRARY
 ifeq ($(strip $(CELLS)),)
   $(error no cell read from $(LIBRARY))
 endif
-PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ make rsync patch python3 python3-numpy tcl
+PACKAGES := nlohmann-json3-dev libtomlplusplus-dev catch2 cmake g++ ccache make rsync patch python3 python3-numpy tcl
+
+# Compile through ccache, with each tree's root as its base, so that a copy of the tree, such as those that
+# signoff makes for its faults, finds the objects of this build in the one cache and compiles only what its
+# patch changes
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_DIR ?= $(HOME)/.cache/ccache
 
 SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo -n)
-SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt $(wildcard tests/unit/*.cpp)
+SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
+TEST_SOURCES := $(wildcard tests/unit/*.cpp tests/unit/*.h)
 
-.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing signoff signoff-dense faultcell clean
+.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing budget signoff signoff-dense faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -35,15 +43,19 @@ deps:
 	  $(SUDO) apt-get update -q && $(SUDO) apt-get install -y -q --no-install-recommends $$missing; \
 	else echo "packages present"; fi
 
-# Build drape
+# Build drape, and its Catch2 cases for make test
 # A copied tree keeps the cache of its origin, which CMake refuses, so start that cache afresh.
 drape: $(DRAPE)
 
 $(DRAPE): $(SOURCES) | deps
 	@if [ -f $(CMAKE_TREE)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_TREE)/CMakeCache.txt; then \
 	  echo "cmake cache from another tree, starting afresh"; rm -rf $(CMAKE_TREE); fi
-	cmake -S . -B $(CMAKE_TREE) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(CMAKE_TREE) -j$$(nproc)
+	cmake -S . -B $(CMAKE_TREE) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
+	cmake --build $(CMAKE_TREE) --target drape -j$$(nproc)
+	@touch $@
+
+$(DRAPE_TESTS): $(DRAPE) $(TEST_SOURCES)
+	cmake --build $(CMAKE_TREE) --target drape_tests -j$$(nproc)
 	@touch $@
 
 # Draw every cell
@@ -171,20 +183,28 @@ faultcell: deps drape
 	rm -f build/gds/$(CELL).gds
 	$(MAKE) build/gds/$(CELL).gds
 
-check: test review bench signoff signoff-dense
+# Check everything, each step printing its wall time (tools/step.sh)
+STEP := tools/step.sh
 
-test: drape
-	ctest --test-dir $(CMAKE_TREE) --output-on-failure -j$$(nproc)
-	python3 -m unittest discover -v -s tests/unit -p 'test_*.py'
+check: test review bench budget signoff signoff-dense
+
+test: $(DRAPE_TESTS)
+	$(STEP) ctest ctest --test-dir $(CMAKE_TREE) --output-on-failure -j$$(nproc)
+	$(STEP) unittest python3 -m unittest discover -v -s tests/unit -p 'test_*.py'
 
 review:
-	bash bench/review/check.sh
+	$(STEP) review bash bench/review/check.sh
 
-# Run the circuit benches, reduced for CI (make sizing runs the whole sweep)
+# Run the circuit benches, reduced for CI (make sizing runs the whole sweep). A schematic case that an
+# extracted bench runs at the same corner, load and phase is left to that bench (the Cells page lists them).
 bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted bench-gates-extracted
-	python3 bench/sizing.py --list ci
-	python3 bench/hold.py
-	python3 bench/gates.py --jobs $$(nproc)
+	$(STEP) sizing-ci python3 bench/sizing.py --list ci
+	$(STEP) hold python3 bench/hold.py
+	$(STEP) gates python3 bench/gates.py --list ci --jobs $$(nproc)
+
+# Check the drawing budget of the architecture on the reports of the cells just drawn
+budget: cells
+	$(STEP) budget python3 tools/budget.py --limit 250 $(foreach cell,$(CELLS),build/drape/$(cell).json)
 
 sizing:
 	python3 bench/sizing.py --list cases --json build/bench/cases.json
@@ -213,27 +233,43 @@ $(EXTRACTED_AND2) &: build/gds/drape_lpal_and2_vpc.gds build/gds/drape_lpal_and2
 $(EXTRACTED_XOR2) &: build/gds/drape_lpal_xor2_vpc.gds build/gds/drape_lpal_xor2_vpcb.gds build/cells/drape_lpal_xor2_vpc.spice build/cells/drape_lpal_xor2_vpcb.spice
 	signoff extract signoff/drape.toml drape_lpal_xor2_vpc drape_lpal_xor2_vpcb
 
-# Run one chain on its extracted cells: kind, netlists, corner:temperature:load
-extracted_chain = python3 bench/chain.py --chain $(1) $(foreach netlist,$(2),--netlist $(netlist)) \
-  --cell-vpc drape_$(1)_inv_vpc --cell-vpcb drape_$(1)_inv_vpcb --corner $(word 1,$(subst :, ,$(3))) \
-  --temp $(word 2,$(subst :, ,$(3))) --load $(word 3,$(subst :, ,$(3))) --run build/bench/extracted/$(1)_$(subst :,_,$(3)) \
-  --json build/bench/extracted/$(1)_$(subst :,_,$(3)).json --require-pass
+# Run the chains on their extracted cells side by side, one ngspice thread each, a case being
+# kind_corner_temperature_load
+EXTRACTED_CHAINS := $(shell python3 bench/sizing.py --extracted-names)
+ifeq ($(strip $(EXTRACTED_CHAINS)),)
+  $(error no extracted chain read from bench/sizing.py)
+endif
+case_word = $(word $(2),$(subst _, ,$(1)))
 
 bench-extracted: $(EXTRACTED_PAL) $(EXTRACTED_LPAL)
-	$(foreach case,ff:25:5f ff:125:5f ff:125:1f,$(call extracted_chain,pal,$(EXTRACTED_PAL),$(case)) &&) true
-	$(foreach case,ff:125:1f ff:125:5f tt:25:5f,$(call extracted_chain,lpal,$(EXTRACTED_LPAL),$(case)) &&) true
+	@mkdir -p build/bench/extracted
+	$(STEP) chains-extracted $(MAKE) --no-print-directory -j$$(nproc) \
+	  $(foreach case,$(EXTRACTED_CHAINS),build/bench/extracted/$(case).json)
+
+build/bench/extracted/%.json: FORCE
+	$(STEP) chain-$* python3 bench/chain.py --chain $(call case_word,$*,1) \
+	  $(foreach netlist,$(if $(filter pal,$(call case_word,$*,1)),$(EXTRACTED_PAL),$(EXTRACTED_LPAL)),--netlist $(netlist)) \
+	  --cell-vpc drape_$(call case_word,$*,1)_inv_vpc --cell-vpcb drape_$(call case_word,$*,1)_inv_vpcb \
+	  --corner $(call case_word,$*,2) --temp $(call case_word,$*,3) --load $(call case_word,$*,4) \
+	  --run build/bench/extracted/$* --json $@ --require-pass > build/bench/extracted/$*.txt 2>&1 \
+	  || { cat build/bench/extracted/$*.txt; exit 1; }
+	@cat build/bench/extracted/$*.txt
+
+.PHONY: FORCE
+FORCE:
 
 # Run the gate bench on the extracted AND2 and XOR2 between extracted LPAL inverters
 bench-gates-extracted: $(EXTRACTED_LPAL) $(EXTRACTED_AND2) $(EXTRACTED_XOR2)
 	@mkdir -p build/bench
-	python3 bench/gates.py --extracted build/extracted --gate and2 --gate xor2 --jobs $$(nproc) --json build/bench/gates_extracted.json
+	$(STEP) gates-extracted python3 bench/gates.py --extracted build/extracted --gate and2 --gate xor2 --jobs $$(nproc) \
+	  --json build/bench/gates_extracted.json
 
 signoff: cells
-	signoff run signoff/drape.toml
+	$(STEP) signoff signoff run signoff/drape.toml
 
 # Judge the dense block with its own configuration
 signoff-dense: build/block/dense/final.gds
-	signoff run signoff/dense.toml --only routed
+	$(STEP) signoff-dense signoff run signoff/dense.toml --only routed
 
 clean:
 	rm -rf build

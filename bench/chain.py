@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import random
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -25,21 +24,35 @@ CLOCK_PERIOD = 4 * DATA_PERIOD
 MODE_EDGE = 0.2e-9
 MODE_LINES = ("mode1", "mode2", "mode1_n", "mode2_n")
 
+# Input data. A PAL chain's input runs through 0011, which holds each of the four transitions once. An LPAL
+# chain's first section runs for two evaluations in each clock period, and its windows run through 00, 11,
+# 01 and 10, so that every transition comes once at each place in the window, the first evaluation after a
+# standby included. While the section holds, its input rail changes and changes back. The energy study's
+# workload alternates each clock period instead.
+DATA = ("transitions", "alternating")
+PAL_CYCLE = (0, 0, 1, 1)
+LPAL_WINDOWS = ((0, 0), (1, 1), (0, 1), (1, 0))
+PERIODS = {"transitions": (6, 4), "alternating": (12, 8)}
+
 
 class Chain:
-    def __init__(self, kind, cells, stages=8, periods=12, seed=1, inner_load=5e-15,
-                 end_load=100e-15, corner="tt", temp=25, netlists=(), judge_from=1, energy_periods=8):
+    def __init__(self, kind, cells, stages=8, periods=None, data="transitions", inner_load=5e-15,
+                 end_load=100e-15, corner="tt", temp=25, netlists=(), judge_from=1, energy_periods=None):
         if kind not in ("pal", "lpal"):
             raise BenchError(f"unknown chain {kind}")
         if corner not in CORNERS:
             raise BenchError(f"unknown corner {corner}")
+        if data not in DATA:
+            raise BenchError(f"unknown data {data}, not one of {', '.join(DATA)}")
+        periods = PERIODS[data][0] if periods is None else periods
+        energy_periods = PERIODS[data][1] if energy_periods is None else energy_periods
         if stages < 2 or periods <= energy_periods or energy_periods < 1:
             raise BenchError("a chain needs two stages and more periods than it measures")
         self.kind = kind
         self.cells = cells
         self.stages = stages
         self.periods = periods
-        self.seed = seed
+        self.data = data
         self.inner_load = inner_load
         self.end_load = end_load
         self.corner = corner
@@ -50,10 +63,17 @@ class Chain:
         self.section, self.vdd = CORNERS[corner]
         self.stop = periods * CLOCK_PERIOD
 
-        # Draw one bit for every VPCB pulse, including the one at time zero
+        # Give one bit to every VPCB pulse, including the one at time zero
         pulses = int(round(self.stop / DATA_PERIOD)) + 1
-        generator = random.Random(seed)
-        self.bits = [generator.randint(0, 1) for _ in range(pulses)]
+        self.bits = [self.bit(index) for index in range(pulses)]
+
+    def bit(self, index):
+        if self.data == "alternating":
+            return (index // 4) % 2
+        if self.kind == "pal":
+            return PAL_CYCLE[index % len(PAL_CYCLE)]
+        window = LPAL_WINDOWS[(index // 4) % len(LPAL_WINDOWS)]
+        return (window[0], window[1], 1 - window[1], window[1])[index % 4]
 
     # Give a stage's phase and peak times, stage 0 being the input
     def phase(self, stage):
@@ -90,6 +110,39 @@ class Chain:
                     value = None if source is None else 1 - source
                 values[stage][at] = (value, live)
         return values
+
+    # Count the first stage's input transitions from each judged evaluation's last one, by its place in its
+    # run of evaluations: 0 for the first after a standby (and every evaluation of a PAL chain), 1 for the next
+    def transitions(self):
+        expected = self.expected()
+        start = self.judge_from * CLOCK_PERIOD
+        counts = {}
+        previous, place = None, 0
+        for at, (_, live) in sorted(expected[1].items()):
+            if not live:
+                place = 0
+                continue
+            value = self.latest(expected[0], at - DATA_PERIOD / 2)
+            if at >= start and previous is not None and value is not None:
+                key = (place, previous, value)
+                counts[key] = counts.get(key, 0) + 1
+            previous = value
+            place = place + 1 if self.kind == "lpal" else 0
+        return counts
+
+    # Refuse data that misses a transition at a place of the window
+    def check_coverage(self):
+        if self.data != "transitions":
+            return
+        places = (0, 1) if self.kind == "lpal" else (0,)
+        counts = self.transitions()
+        missing = [(place, before, after) for place in places for before in (0, 1) for after in (0, 1)
+                   if counts.get((place, before, after), 0) < 1]
+        extra = sorted({place for place, _, _ in counts} - set(places))
+        if missing or extra:
+            described = ", ".join(f"{before} to {after} at place {place}" for place, before, after in missing)
+            raise BenchError(f"the chain's input data misses {described or 'no transition'}"
+                             + (f" and has places {extra}" if extra else ""))
 
     @staticmethod
     def latest(stage_values, before):
@@ -208,6 +261,7 @@ class Chain:
 
     # Simulate and measure
     def run(self, folder):
+        self.check_coverage()
         os.makedirs(folder, exist_ok=True)
         table = os.path.join(folder, "chain.data")
         deck_text, probes = self.deck(table)
@@ -381,8 +435,11 @@ def main():
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--temp", type=float, default=25)
     parser.add_argument("--load", default="5f")
-    parser.add_argument("--periods", type=int, default=12)
-    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--data", choices=DATA, default="transitions",
+                        help="every input transition at each place of the window, or the energy study's "
+                        "alternating input")
+    parser.add_argument("--periods", type=int, help="clock periods, by default 6 for transitions and 12 for "
+                        "alternating data")
     parser.add_argument("--run", required=True)
     parser.add_argument("--json")
     parser.add_argument("--require-pass", action="store_true",
@@ -400,7 +457,7 @@ def main():
             if path is None:
                 raise BenchError(f"no netlist holds {name}")
             cells[phase] = (name, subckt_ports(path, name))
-        chain = Chain(arguments.chain, cells, periods=arguments.periods, seed=arguments.seed,
+        chain = Chain(arguments.chain, cells, periods=arguments.periods, data=arguments.data,
                       inner_load=load(arguments.load), corner=arguments.corner, temp=arguments.temp,
                       netlists=arguments.netlist)
         print(f"chain: {arguments.chain} at {arguments.corner} {arguments.temp} C, inner load {arguments.load}")

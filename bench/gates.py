@@ -15,8 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 DATA_PERIOD = 1 / CLOCK_HZ
 CLOCK_PERIOD = 4 * DATA_PERIOD
-PERIODS = 12
-ENERGY_PERIODS = 8
+PERIODS = 6
+ENERGY_PERIODS = 4
 JUDGE_FROM = CLOCK_PERIOD
 SOURCE_LOAD = 100e-15
 END_LOAD = 100e-15
@@ -42,6 +42,10 @@ EXTRACTED_CASES = [(corner, temp, load)
                    for corner, temp in (("tt", 25), ("ss", -40), ("ss", 125), ("ff", 125))
                    for load in ("1f", "5f", "100f")]
 
+# The schematic cases that CI runs: those that the extracted bench, which places the gate on both phases,
+# does not run at the same corner and load
+CI_CASES = [case for case in CASES if case not in EXTRACTED_CASES]
+
 # Listed misses, run with the gate's A held high (A at VDD, A_N at VSS) instead of pulsed.
 # A stack that mixes A and B then acts as one device on B and flips in mid-recovery. The
 # block flow refuses such wiring, and the case stays here so that the reason for the rule
@@ -49,7 +53,8 @@ EXTRACTED_CASES = [(corner, temp, load)
 MISSES = [("xor2", ("ff", 125, "2f"))]
 MISSES_ROW = "bench:gates_static_input"
 
-# Input pairs as a de Bruijn sequence, which holds every transition of (A, B) once in 16 evaluations
+# Input pairs as a de Bruijn sequence, which holds every transition of (A, B) once in 16 evaluations, so
+# that the judged evaluations hold each at least once and the measured periods the whole sequence
 ORDER = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3)
 
 # Sources, inverters and gate on alternating phases, the gate on VPCB
@@ -122,12 +127,12 @@ class GateBench:
         bits = {"s0a": [symbol >> 1 for symbol in symbols], "s0b": [symbol & 1 for symbol in symbols]}
         self.bits = {node: row for node, row in bits.items() if node in self.nodes}
 
-        # Check that the data hold every transition of the gate's moving inputs at least twice
+        # Check that the data hold every transition of the gate's moving inputs
         moving = [source for source in self.nodes[GATE_NODE][2] if source not in CONSTANTS]
         needed = 4 ** len(moving)
         counts = self.transitions()
-        if len(counts) != needed or min(counts.values()) < 2:
-            raise BenchError(f"the data holds {len(counts)} of {needed} input transitions, some fewer than twice")
+        if len(counts) != needed:
+            raise BenchError(f"the data holds {len(counts)} of {needed} input transitions")
 
     @staticmethod
     def peak(phase, index):
@@ -405,6 +410,8 @@ def plan(argv=None):
     parser.add_argument("--gate", action="append", choices=sorted(GATES))
     parser.add_argument("--case", action="append",
                         help="CORNER,TEMP,LOAD, for example ff,25,5f, also from EXTRACTED_CASES with --extracted")
+    parser.add_argument("--list", choices=["all", "ci"], default="all",
+                        help="on the schematics, every case or only those that the extracted bench does not run")
     parser.add_argument("--misses", choices=["with", "without", "only"],
                         help="whether to run the listed misses, whose A is held high (by default with, "
                         "but without for --extracted)")
@@ -430,8 +437,10 @@ def plan(argv=None):
         cases = [case_of(text, allowed) for text in arguments.case or []]
     except argparse.ArgumentTypeError as error:
         parser.error(f"argument --case: {error}")
+    if arguments.list == "ci" and (arguments.extracted or cases):
+        parser.error("--list ci takes the schematic cases, without --extracted or --case")
     if not cases:
-        cases = EXTRACTED_CASES if arguments.extracted else CASES
+        cases = EXTRACTED_CASES if arguments.extracted else CI_CASES if arguments.list == "ci" else CASES
     misses = arguments.misses or ("without" if arguments.extracted else "with")
     gate_phase = arguments.gate_phase or ("both" if arguments.extracted else "vpcb")
     gate_phases = PHASES if gate_phase == "both" else (gate_phase,)

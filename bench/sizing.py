@@ -49,12 +49,24 @@ LISTS = {
     # Sweep of the chosen circuit, with the lightest load at the fast hot corner
     "sweep": lambda: [(chain, point, case) for chain in ("pal", "lpal")
                       for point in points(chain) for case in CASES + [("ff", 125, "1f")]],
-    # Reduced list for CI: the chosen cells at the hardest cases of each kind, and one miss each
-    "ci": lambda: [(chain, None, case) for chain in ("pal", "lpal")
-                   for case in (("ff", 25, "5f"), ("ff", 125, "5f"), ("ss", -40, "100f"), ("tt", 25, "100f"),
-                                ("ff", 125, "1f"))]
+    # Reduced list for CI: the chosen cells at the hardest cases of each kind that the chains on the extracted
+    # cells do not run, and one miss each
+    "ci": lambda: [(chain, None, case) for chain in ("pal", "lpal") for case in HARDEST
+                   if (chain, *case) not in EXTRACTED_CHAINS]
                   + [("pal_landed", None, ("ff", 125, "5f")), ("lpal_pmos_head", None, ("ss", -40, "100f"))],
 }
+
+# The hardest cases of each kind, and the chains that make bench-extracted runs on the extracted cells, as kind,
+# corner, temperature and load: the PAL chain where the landed core and the three-device stack failed, and the
+# LPAL chain in the energy-saving scheme at the light loads of the hot fast corner
+HARDEST = (("ff", 25, "5f"), ("ff", 125, "5f"), ("ss", -40, "100f"), ("tt", 25, "100f"), ("ff", 125, "1f"))
+EXTRACTED_CHAINS = (("pal", "ff", 25, "5f"), ("pal", "ff", 125, "5f"), ("pal", "ff", 125, "1f"),
+                    ("lpal", "ff", 125, "1f"), ("lpal", "ff", 125, "5f"), ("lpal", "tt", 25, "5f"))
+
+
+# Name each extracted chain as the Makefile's targets do
+def extracted_names():
+    return [f"{kind}_{corner}_{temp}_{load}" for kind, corner, temp, load in EXTRACTED_CHAINS]
 
 
 # Sweep points of a chain, as width per group
@@ -108,10 +120,15 @@ def run_one(job):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--list", choices=sorted(LISTS), default="ci")
+    parser.add_argument("--extracted-names", action="store_true",
+                        help="print the extracted chains that make bench-extracted runs, and run nothing")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "bench", "sizing"))
     parser.add_argument("--json")
     arguments = parser.parse_args()
+    if arguments.extracted_names:
+        print(" ".join(extracted_names()))
+        return 0
 
     jobs = []
     for chain, point, case in LISTS[arguments.list]():

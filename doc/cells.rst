@@ -42,11 +42,32 @@ A holding cell must have all its inputs low while MODE = 1. A discharge stack wh
 Circuit study
 -------------
 
-The power-clocked circuits were settled with a chain bench on their schematics (``bench/chain.py``). Eight cells sit in a chain with phases alternating from VPC. VPC and VPCB are 0 to VDD sinusoids at 20 MHz, 180 degrees apart. The chain's input is an ideal dual-rail source that decays with VPCB, and its data come from a fixed pseudo-random sequence (seed 1) that changes at every VPCB trough. Each rail of the input and of the last stage carries 0.1 pF, and each inner rail carries either 5 fF (a gate in a block) or 0.1 pF (the paper's main nodes). In the LPAL chain, gates 1 to 4 run on MODE = CLK and gates 5 to 8 on MODE = CLKB, a 5 MHz clock whose edges fall on VPCB peaks, as in the paper's section 3.2. A run lasts 12 clock periods of 200 ns. Every stage is judged at each of its clock peaks after the first period, while it runs, and a rail pair is right when its high rail is above VDD/2 and its low rail below. The bench reports wrong rails, each stage's highest low and lowest high, and the energy per cycle drawn from VPC, VPCB and VDD over the last 8 periods, with returned energy counted as negative. The mode lines are ideal sources in this bench, so their share is reported apart.
+The power-clocked circuits were settled with a chain bench on their schematics (``bench/chain.py``). Eight cells sit in a chain with phases alternating from VPC. VPC and VPCB are 0 to VDD sinusoids at 20 MHz, 180 degrees apart. The chain's input is an ideal dual-rail source that decays with VPCB, and its data change at VPCB troughs. The data cover every transition of the input, so that a short run tries every case a gate can meet. The PAL chain's input runs through 0, 0, 1, 1, which holds each of the four transitions once in a clock period. The LPAL chain's first section runs for two evaluations in each clock period, and its windows run through 00, 11, 01 and 10, so that each transition comes once at each place of the window in four clock periods, the first evaluation after a standby included. While the section holds, its input rail changes and changes back. The bench refuses data that misses a transition at a place of the window, before it simulates. Until commit 1e79166 the data came from a pseudo-random sequence (seed 1) over 12 clock periods, and the tables below that name an earlier run were made with it. Each rail of the input and of the last stage carries 0.1 pF, and each inner rail carries either 5 fF (a gate in a block) or 0.1 pF (the paper's main nodes). In the LPAL chain, gates 1 to 4 run on MODE = CLK and gates 5 to 8 on MODE = CLKB, a 5 MHz clock whose edges fall on VPCB peaks, as in the paper's section 3.2. A run lasts 6 clock periods of 200 ns. Every stage is judged at each of its clock peaks after the first period, while it runs, and a rail pair is right when its high rail is above VDD/2 and its low rail below. The bench reports wrong rails, each stage's highest low and lowest high, and the energy per cycle drawn from VPC, VPCB and VDD over the last 4 periods, which hold the whole LPAL sequence once, with returned energy counted as negative. With ``--data alternating`` the input alternates each clock period over 12 periods and the energy is taken over the last 8, the workload of the energy study. The mode lines are ideal sources in this bench, so their share is reported apart.
 
 In the LPAL chain every stage is also judged through each standby window, at every time point from the MODE edge that cuts it off to the edge that reconnects it. A stage cut off at its clock's peak must keep its held high above VDD/2 and its held low below, and a stage cut off at its trough must keep both rails below VDD/2. A held rail past VDD/2 loses the window and fails the run as a wrong rail does.
 
 Every chain runs in 12 cases, the corners tt 1.2 V 25 °C, ss 1.08 V 125 °C, ff 1.32 V -40 °C, ff 1.32 V 25 °C, ff 1.32 V 125 °C and ss 1.08 V -40 °C, each with both inner loads. ``make sizing`` runs the whole study and writes the tables of ``doc/sizing_table.rst`` (included below). ``make bench`` runs a reduced list in CI.
+
+A schematic case that a bench on the extracted netlists runs at the same corner, load and phase is not run again on the schematic in CI. The table lists each case that left, with the case that covers it. The extracted gate bench places the gate on both phases, and the schematic bench places it on VPCB. The listed misses stay, each in one case.
+
+.. list-table:: Schematic cases left to the extracted benches in CI
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - schematic case
+     - left
+     - covered by
+   * - PAL chain, ff 25 °C and ff 125 °C with 5 fF, ff 125 °C with 1 fF
+     - ``sizing.py --list ci``
+     - the PAL chain on the extracted cells at the same cases (``make bench-extracted``)
+   * - LPAL chain, ff 125 °C with 5 fF and with 1 fF
+     - ``sizing.py --list ci``
+     - the LPAL chain on the extracted cells at the same cases (``make bench-extracted``)
+   * - AND2 and XOR2 on VPCB, tt 25 °C, ss 125 °C, ff 125 °C and ss -40 °C, each with 5 fF and 0.1 pF, and ff 125 °C with 1 fF
+     - ``gates.py --list ci``, 9 of 14 cases of each gate
+     - the gate bench on the extracted cells at the same cases, gate on VPCB (``make bench-gates-extracted``)
+
+The schematic runs that stay in CI are the PAL and LPAL chains at ss -40 °C and tt 25 °C with 0.1 pF, the LPAL chain at ff 25 °C with 5 fF, the gates at ff -40 °C and ff 25 °C with 5 fF and 0.1 pF and at ff 125 °C with 3 fF, and the three listed misses.
 
 What was tried
 ~~~~~~~~~~~~~~
@@ -221,7 +242,7 @@ The LPAL AND2 and XOR2 take the same pass networks as the paper's cells and a st
 
 Both cells have the transmission-gate mode switch (1.0 um), and their PMOS pair and pass devices are 0.5 um, because the sweep covered the inverter only. In the AND2, two parallel three-device stacks on Y (on A_N and on B_N) pulled at double strength when both new inputs arrived and flipped the gate in mid-recovery, 9 wrong at ff 125 °C with 5 fF, so the branches were split. With three devices per path both cells flipped at ff 125 °C with 1 fF (finding 15 on the Design review page), so every path now holds four. Each cell also has the inverter's standby clamp (XKY1, XKY2, XKN1, XKN2), which brings it from 20 to 24 devices. With the clamp both cells ran the gate bench below on their schematics, with no wrong rail in any case and the static-input miss unchanged at 43 of 178 (``python3 bench/gates.py`` at commit 05fc44b on 2026-12-23). Their schematics name the clamp's devices for drape with ``* drape: --adjacent XKY1,XKY2,XKN2,XKN1``, so that the clamp is drawn in one run as in the inverter (see the drape page).
 
-The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0). The bench runs the 12 cases of the chain bench and ff 125 °C with 1 and 3 fF. The data run through every one of the 16 transitions of (A, B) at least twice, and every stage is judged at its peaks as in the chain bench. 
+The gate bench (``bench/gates.py``) places each cell between LPAL inverters on alternating phases. Two ideal sources on VPCB drive two inverters on VPC, which drive the gate on VPCB, which drives an inverter on VPC and that one an inverter on VPCB with 0.1 pF on its rails. Every cell runs (MODE = 0), so the cells have no standby window. The bench runs the 12 cases of the chain bench and ff 125 °C with 1 and 3 fF. The data follow a de Bruijn sequence of the four values of (A, B), which holds each of the 16 transitions once in 16 evaluations. A run lasts 6 clock periods, the judged evaluations hold every transition at least once, and the energy is taken over the last 4 periods, the whole sequence. The bench refuses data that misses a transition. Every stage is judged at its peaks as in the chain bench. Until commit 1e79166 a run lasted 12 periods and measured the last 8, and the tables below that name an earlier run were made so.
 
 .. list-table:: Gate bench (``python3 bench/gates.py`` at commit dd7a41a on 2026-12-23, with the clamped LPAL inverters), wrong rails out of those judged, then energy per cycle in fJ
    :header-rows: 1

@@ -182,6 +182,49 @@ class CellLine(unittest.TestCase):
                     Chain(**settings)
 
 
+class Data(unittest.TestCase):
+    def test_pal_covers_every_transition(self):
+        print("data: the PAL chain's input holds each of the four transitions five times in its judged periods")
+        counts = Chain("pal", PAL_CELLS).transitions()
+        self.assertEqual(counts, {(0, before, after): 5 for before in (0, 1) for after in (0, 1)})
+        Chain("pal", PAL_CELLS).check_coverage()
+
+    def test_lpal_covers_every_place_of_the_window(self):
+        print("data: the LPAL chain's input holds every transition at both places of its window, "
+              "the first evaluation after a standby included")
+        counts = Chain("lpal", LPAL_CELLS).transitions()
+        for place in (0, 1):
+            for before in (0, 1):
+                for after in (0, 1):
+                    self.assertGreaterEqual(counts.get((place, before, after), 0), 1, (place, before, after))
+        self.assertEqual(sum(counts.values()), 10)
+        Chain("lpal", LPAL_CELLS).check_coverage()
+
+    def test_missing_transition_is_refused(self):
+        for kind, cells, index in (("pal", PAL_CELLS, 6), ("lpal", LPAL_CELLS, 12)):
+            print(f"data: a {kind} input with one transition taken out is refused")
+            built = Chain(kind, cells)
+            built.bits[index:] = [built.bits[index - 1]] * (len(built.bits) - index)
+            with self.assertRaisesRegex(BenchError, "misses"):
+                built.check_coverage()
+
+    def test_held_input_moves(self):
+        print("data: while the LPAL chain's first section holds, its input changes and changes back")
+        bits = Chain("lpal", LPAL_CELLS).bits
+        for period in range(4):
+            held = bits[4 * period + 1]
+            self.assertEqual(bits[4 * period + 2:4 * period + 4], [1 - held, held])
+
+    def test_alternating_data(self):
+        print("data: the energy study's input alternates each clock period, over 12 periods measuring the last 8")
+        built = Chain("lpal", LPAL_CELLS, data="alternating")
+        self.assertEqual((built.periods, built.energy_periods), (12, 8))
+        self.assertEqual(built.bits[:12], [0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0])
+        built.check_coverage()
+        with self.assertRaises(BenchError):
+            Chain("lpal", LPAL_CELLS, data="random")
+
+
 class Ports(unittest.TestCase):
     netlist = os.path.join(CASES, "cells.spice")
 

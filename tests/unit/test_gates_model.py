@@ -29,11 +29,24 @@ class Expected(unittest.TestCase):
                 self.assertEqual(values["s4"][index], 1 - values["s3"][index - 1])
             self.assertIsNone(values["s2"][0])
 
-    def test_every_transition_twice(self):
-        print("expected: the data holds all 16 input transitions at least twice")
+    def test_every_transition_once(self):
+        print("expected: the judged evaluations hold all 16 input transitions")
         counts = gates.GateBench("xor2", "tt", 25, "5f").transitions()
         self.assertEqual(len(counts), 16)
-        self.assertGreaterEqual(min(counts.values()), 2)
+        self.assertGreaterEqual(min(counts.values()), 1)
+
+    def test_missing_transition_is_refused(self):
+        print("expected: data that misses one of the 16 input transitions is refused")
+        order = gates.ORDER
+        self.addCleanup(setattr, gates, "ORDER", order)
+        gates.ORDER = order[:-1]
+        with self.assertRaisesRegex(BenchError, "of 16 input transitions"):
+            gates.GateBench("xor2", "tt", 25, "5f")
+
+    def test_energy_over_the_whole_sequence(self):
+        print("expected: the measured periods hold the whole input sequence, a whole number of times")
+        evaluations = round(gates.ENERGY_PERIODS * gates.CLOCK_PERIOD / gates.DATA_PERIOD)
+        self.assertEqual(evaluations % len(gates.ORDER), 0)
 
     def test_unknown_gate_and_corner(self):
         print("bench: an unknown gate or corner is refused")
@@ -295,6 +308,21 @@ class Extracted(unittest.TestCase):
         self.assertFalse(any(job[6] for job in jobs))
         self.assertFalse(any(os.path.basename(job[4]).startswith("extracted_") for job in jobs))
 
+    def test_ci_list(self):
+        print("extracted: --list ci leaves out every schematic case that the extracted bench runs")
+        _, jobs = gates.plan(["--list", "ci", "--gate", "and2", "--misses", "without"])
+        self.assertEqual([job[1] for job in jobs], gates.CI_CASES)
+        self.assertEqual(len(gates.CI_CASES), 5)
+        self.assertFalse(set(gates.CI_CASES) & set(gates.EXTRACTED_CASES))
+        self.assertTrue(set(gates.CASES) - set(gates.CI_CASES) <= set(gates.EXTRACTED_CASES))
+        _, jobs = gates.plan(["--list", "ci"])
+        self.assertEqual([(job[0], job[1]) for job in jobs if job[5]], [("xor2", ("ff", 125, "2f"))])
+        write_extracted(self.folder.name)
+        for argv in (["--list", "ci", "--extracted", self.folder.name], ["--list", "ci", "--case", "ff,25,5f"],
+                     ["--list", "some"]):
+            with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+                gates.plan(argv)
+
     def test_case(self):
         print("extracted: --case takes the extracted cases only with --extracted, and a garbled case is refused")
         write_extracted(self.folder.name)
@@ -376,13 +404,13 @@ class GatePhase(unittest.TestCase):
                         else:
                             self.assertEqual(bit, logic(*read))
 
-    def test_every_transition_twice(self):
+    def test_every_transition_once(self):
         for gate in gates.GATES:
             for gate_phase in gates.PHASES:
-                print(f"gate phase: {gate} on {gate_phase} sees all 16 input transitions at least twice")
+                print(f"gate phase: {gate} on {gate_phase} sees all 16 input transitions")
                 counts = gates.GateBench(gate, "tt", 25, "5f", gate_phase=gate_phase).transitions()
                 self.assertEqual(len(counts), 16)
-                self.assertGreaterEqual(min(counts.values()), 2)
+                self.assertGreaterEqual(min(counts.values()), 1)
 
     def test_static_a_on_vpcb_only(self):
         print("gate phase: the listed miss runs with the gate on vpcb only")

@@ -6,6 +6,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "bench"))
 from measure import BenchError  # noqa: E402
+import sizing  # noqa: E402
 from sizing import resize  # noqa: E402
 from sizing_table import choose, entry  # noqa: E402
 
@@ -73,6 +74,22 @@ class Resize(unittest.TestCase):
         with self.assertRaises(BenchError):
             resize(CELL.replace("w=0.5u l=0.13u\nXNY", "l=0.13u\nXNY").replace(
                 "XNY Y A_N PC VSS sg13_lv_nmos w=0.5u", "XNY Y A_N PC VSS sg13_lv_nmos"), {"pass": 0.8})
+
+
+class CiList(unittest.TestCase):
+    def test_extracted_cases_leave_the_ci_list(self):
+        print("sizing: the CI list leaves out the chains that run on the extracted cells, and keeps one miss each")
+        jobs = sizing.LISTS["ci"]()
+        cells = [(chain, *case) for chain, _, case in jobs if sizing.CHAINS[chain][3] == "cell"]
+        self.assertFalse(set(cells) & set(sizing.EXTRACTED_CHAINS))
+        self.assertEqual(len(cells), 2 * len(sizing.HARDEST) - 5)
+        self.assertEqual(sorted(chain for chain, _, _ in jobs if sizing.CHAINS[chain][3] == "miss"),
+                         ["lpal_pmos_head", "pal_landed"])
+
+    def test_extracted_names(self):
+        print("sizing: the extracted chains are named kind_corner_temperature_load for the Makefile")
+        self.assertEqual(sizing.extracted_names()[0], "pal_ff_25_5f")
+        self.assertEqual(len(sizing.extracted_names()), len(sizing.EXTRACTED_CHAINS))
 
 
 if __name__ == "__main__":
