@@ -138,8 +138,8 @@ class NewCells(RuleCase):
 
 class Blocks(RuleCase):
     def test_allcells_passes(self):
-        print("inputs: the allcells block passes with its 40 data inputs")
-        self.passes("allcells", 40, os.path.join(ROOT, "block", "allcells.v"))
+        print("inputs: the allcells block passes with its 56 data inputs")
+        self.passes("allcells", 56, os.path.join(ROOT, "block", "allcells.v"))
 
 
 class Garbled(unittest.TestCase):

@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import tempfile
+import tomllib
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -11,8 +12,9 @@ LEGALISE = os.path.join(ROOT, "block", "legalise.tcl")
 FLOW = os.path.join(ROOT, "block", "flow.tcl")
 DENSE = os.path.join(ROOT, "tests", "cases", "dense", "dense.v")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-CELLS = ["drape_pal_inv_vpc", "drape_pal_inv_vpcb", "drape_lpal_inv_vpc", "drape_lpal_inv_vpcb", "drape_inv_1",
-         "drape_tap", "drape_fill_1", "drape_fill_2"]
+# The cells of the dense block, as its sign-off configuration lists them
+with open(os.path.join(ROOT, "signoff", "dense.toml"), "rb") as handle:
+    CELLS = tomllib.load(handle)["library"]["cells"]
 
 
 # Evaluate a script after sourcing the packing procs, and return what it prints
