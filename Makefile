@@ -27,7 +27,7 @@ SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(wildcard tests/unit/*.cpp tests/unit/*.h)
 
-.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing budget signoff signoff-dense faultcell clean
+.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing hold budget signoff signoff-dense faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -199,8 +199,11 @@ review:
 # extracted bench runs at the same corner, load and phase is left to that bench (the Cells page lists them).
 bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted bench-gates-extracted
 	$(STEP) sizing-ci python3 bench/sizing.py --list ci
-	$(STEP) hold python3 bench/hold.py
 	$(STEP) gates python3 bench/gates.py --list ci --jobs $$(nproc)
+
+# Run the hold bench on the schematics, whose six cases signoff's hold bench runs on the extracted cells in CI
+hold: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice
+	$(STEP) hold python3 bench/hold.py
 
 # Check the drawing budget of the architecture on the reports of the cells just drawn
 budget: cells

@@ -20,7 +20,7 @@ ENERGY_PERIODS = 4
 JUDGE_FROM = CLOCK_PERIOD
 SOURCE_LOAD = 100e-15
 END_LOAD = 100e-15
-MAX_JOBS = os.cpu_count() or 1
+MAX_JOBS = len(os.sched_getaffinity(0)) or 1
 
 INVERTER = ("cells/drape_lpal_inv.spice", "drape_lpal_inv")
 GATES = {

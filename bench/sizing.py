@@ -122,7 +122,7 @@ def main():
     parser.add_argument("--list", choices=sorted(LISTS), default="ci")
     parser.add_argument("--extracted-names", action="store_true",
                         help="print the extracted chains that make bench-extracted runs, and run nothing")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 2)
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "bench", "sizing"))
     parser.add_argument("--json")
     arguments = parser.parse_args()

@@ -66,6 +66,9 @@ A schematic case that a bench on the extracted netlists runs at the same corner,
    * - AND2 and XOR2 on VPCB, tt 25 °C, ss 125 °C, ff 125 °C and ss -40 °C, each with 5 fF and 0.1 pF, and ff 125 °C with 1 fF
      - ``gates.py --list ci``, 9 of 14 cases of each gate
      - the gate bench on the extracted cells at the same cases, gate on VPCB (``make bench-gates-extracted``)
+   * - hold bench, tt, ss and ff at -40 °C and 125 °C
+     - ``bench/hold.py``, every case (``make hold`` runs it)
+     - signoff's ``hold`` bench, the same deck on the extracted LPAL inverter at the same six cases (``signoff run``)
 
 The schematic runs that stay in CI are the PAL and LPAL chains at ss -40 °C and tt 25 °C with 0.1 pF, the LPAL chain at ff 25 °C with 5 fF, the gates at ff -40 °C and ff 25 °C with 5 fF and 0.1 pF and at ff 125 °C with 3 fF, and the three listed misses.
 
@@ -309,7 +312,7 @@ The reason is the discharge network of the two-input cells. A stack that mixes t
 Standby hold
 ~~~~~~~~~~~~
 
-The hold bench (``bench/hold.sp``, run on the schematics by ``bench/hold.py``) lets two LPAL inverters evaluate once, one to each value, holds them from their clock peak with every input low, and reads them with running LPAL inverters on VPCB at 150 ns, after 125 ns of standby. Each inverter drives 5 fF. It prints ``errors`` (0 to 2) and the held high rail.
+The hold bench (``bench/hold.sp``, run on the extracted cells by ``signoff run`` in CI and on the schematics by ``make hold``) lets two LPAL inverters evaluate once, one to each value, holds them from their clock peak with every input low, and reads them with running LPAL inverters on VPCB at 150 ns, after 125 ns of standby. Each inverter drives 5 fF. It prints ``errors`` (0 to 2) and the held high rail.
 
 .. list-table:: Standby hold (``python3 bench/hold.py`` on the schematic of commit dd7a41a, 2026-12-23)
    :header-rows: 1

@@ -36,7 +36,7 @@ make check
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list. Every step of `make check` prints its wall time as `step NAME: N s` (`tools/step.sh`), and `make budget` checks that the library's drawing units, read from the drape reports of the build, stay under 250. drape is compiled through `ccache` with each tree's root as its base, so that the copies that `signoff run` makes for its faults compile only what their patches change. The times of a run on two cores are on the Sign-off page.
 
-The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the standby hold bench, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 and XOR2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). A schematic case that an extracted bench runs at the same corner, load and phase is left to that bench, and the independent ngspice runs of each step share every core, one thread each. `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
+The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 and XOR2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). A schematic case that an extracted bench runs at the same corner, load and phase is left to that bench, and the independent ngspice runs of each step share every core, one thread each. The standby hold bench runs on the extracted LPAL inverter as signoff's `hold` bench, and `make hold` runs it on the schematics. `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
 
 To measure how far drape reaches beyond the library, run `make reach`. It draws every netlist of `tests/cases/reach/` (cells of 12 to 30 devices that the library does not hold) into `build/reach/`, judges the drawn ones with `signoff run signoff/drape_reach.toml --only drc,lvs`, and prints a table of devices, sites, bound, Metal2 strips, units, wall time and result. A netlist that drape fails stays in the set with its row in `signoff/pending`.
 
