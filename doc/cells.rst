@@ -123,7 +123,7 @@ A core with the other phase's clock in series with each discharge device needs a
 Mode switch
 ~~~~~~~~~~~
 
-The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``, without the standby clamp) gets 94 of 178 evaluations wrong at ss -40 °C with 5 fF or 0.1 pF and loses 55 of 88 standby windows there. Its evaluations are right at the other corners, but it loses 3 to 6 windows at every fast case, where a held low rail crosses VDD/2. The library's cell, with the transmission gate and the clamp, has no error and no lost window in any case, and it draws less at tt (108.5 fJ against 114.0 fJ with 5 fF, 554.8 fJ against 661.1 fJ with 0.1 pF). At 1 fF the PMOS switch also gets 48 of 178 wrong at ss -40 °C. The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss. These figures come from the ``cases`` list at commit dd7a41a on 2026-12-23, and the transmission gate was chosen at commit f82d3e5, before the clamp, when the two chains drew 103.8 fJ and 114.0 fJ.
+The LPAL chain with the paper's PMOS mode switch (``bench/cores/lpal_inv_pmos_head.spice``, without the standby clamp) gets 94 of 178 evaluations wrong at ss -40 °C with 5 fF or 0.1 pF and loses 55 of 88 standby windows there. Its evaluations are right at the other corners, but it loses 3 to 6 windows at every fast case, where a held low rail crosses VDD/2. The library's cell, with the transmission gate and the clamp, has no error and no lost window in any case, and it draws less at tt (108.5 fJ against 114.0 fJ with 5 fF, 554.8 fJ against 661.1 fJ with 0.1 pF). At 1 fF the PMOS switch also gets 48 of 178 wrong at ss -40 °C. The transmission gate was chosen, and the PMOS switch stays in the bench as a listed miss. These figures come from the ``cases`` list at commit dd7a41a on 2026-12-23, with the random data of that bench, and the transmission gate was chosen at commit f82d3e5, before the clamp, when the two chains drew 103.8 fJ and 114.0 fJ. With the data that cover every transition, the CI list's run of the PMOS switch at ss -40 °C with 0.1 pF gets 58 of 82 evaluations wrong and loses 25 of 40 windows (``make check`` with the bench of commit 2fd2870).
 
 Sizing
 ~~~~~~
@@ -303,11 +303,11 @@ The same bench runs on the netlists that ``signoff extract`` writes for the draw
 
 .. include:: gates_extracted_table.rst
 
-No rail is wrong in any of the 48 runs. The worst low is 0.358 V for the AND2 and 0.325 V for the XOR2, both with the gate on VPCB at ff 125 °C with 1 fF, against the 0.66 V threshold, and the worst high 1.069 V (XOR2 on VPCB, ss 125 °C, 0.1 pF). The XOR2 draws 3 to 19 % more than the AND2 in the same case and phase, for example 219.2 and 217.9 fJ per cycle at tt with 5 fF against 196.8 and 196.7 fJ. The extracted bench draws more than the schematic bench at every case that both run, for example 217.9 fJ against 201 fJ for the XOR2 on VPCB at tt with 5 fF (schematic run at commit dd7a41a). With the LPAL inverter of 17 sites, before the changes of the drape page's section "Routing reach", the extracted AND2 bench on VPCB drew up to 2.1 fJ less in 11 of its 12 cases and 0.5 fJ more at ff 125 °C with 0.1 pF, for example 195.5 fJ against 196.7 fJ at tt with 5 fF, and its worst low was 0.351 V.
+No rail is wrong in any of the 48 runs. With the bench of 12 periods, which measured the last 8 and judged 222 or 223 rails per run (the run of commit 184b7a5), every worst level and energy per cycle of the tables was the same to the printed digit, because both runs measure whole cycles of the same de Bruijn sequence. The worst low is 0.358 V for the AND2 and 0.325 V for the XOR2, both with the gate on VPCB at ff 125 °C with 1 fF, against the 0.66 V threshold, and the worst high 1.069 V (XOR2 on VPCB, ss 125 °C, 0.1 pF). The XOR2 draws 3 to 19 % more than the AND2 in the same case and phase, for example 219.2 and 217.9 fJ per cycle at tt with 5 fF against 196.8 and 196.7 fJ. The extracted bench draws more than the schematic bench at every case that both run, for example 217.9 fJ against 201 fJ for the XOR2 on VPCB at tt with 5 fF (schematic run at commit dd7a41a). With the LPAL inverter of 17 sites, before the changes of the drape page's section "Routing reach", the extracted AND2 bench on VPCB drew up to 2.1 fJ less in 11 of its 12 cases and 0.5 fJ more at ff 125 °C with 0.1 pF, for example 195.5 fJ against 196.7 fJ at tt with 5 fF, and its worst low was 0.351 V.
 
 Every data input of a power-clocked cell (A, A_N, B and B_N) must be driven by a block pin or by an output of a power-clocked cell of the phase before, so a VPC cell reads VPCB cells and a VPCB cell reads VPC cells. You cannot drive a data input from a tie cell, a static CMOS output, a constant or a cell of its own phase. A constant is made as the preceding phase's clock on the true rail and VSS on the false rail. The block flow checks every netlist against this rule after linking and stops on each offence, naming the pin and its driver (``block/inputs.tcl``).
 
-The reason is the discharge network of the two-input cells. A stack that mixes the inputs (three devices on A under one on B) acts as one device on B while A stays high, so the mid-recovery flip of the single-device core comes back. The gate bench therefore also runs the XOR2 with A held at VDD and A_N at VSS, at ff 1.32 V 125 °C with 2 fF, as a listed miss that does not fail the run. It gets 43 of 178 evaluations wrong, against none with A pulsed (``python3 bench/gates.py`` at commit dd7a41a on 2026-12-23). The case has the row ``bench:gates_static_input`` on the pending list. The AND2 got 21 of 178 wrong in the same case with the inverters of before their clamp (commit 5b3b90e), all in the two inverters after it, and none with the clamped inverters, so it is no longer a listed miss. The XOR2 got 65 of 178 then.
+The reason is the discharge network of the two-input cells. A stack that mixes the inputs (three devices on A under one on B) acts as one device on B while A stays high, so the mid-recovery flip of the single-device core comes back. The gate bench therefore also runs the XOR2 with A held at VDD and A_N at VSS, at ff 1.32 V 125 °C with 2 fF, as a listed miss that does not fail the run. It gets 43 of 178 evaluations wrong, against none with A pulsed (``python3 bench/gates.py`` at commit dd7a41a on 2026-12-23), and 19 of 82 in the run of 6 periods (``make check`` with the bench of commit 2fd2870). The case has the row ``bench:gates_static_input`` on the pending list. The AND2 got 21 of 178 wrong in the same case with the inverters of before their clamp (commit 5b3b90e), all in the two inverters after it, and none with the clamped inverters, so it is no longer a listed miss. The XOR2 got 65 of 178 then.
 
 Standby hold
 ~~~~~~~~~~~~
