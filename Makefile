@@ -9,6 +9,9 @@ DRAPE := $(CMAKE_TREE)/bin/drape
 DRAPE_TESTS := $(CMAKE_TREE)/drape_tests
 TEMPLATE := template/drape.toml
 
+# Run a step and print its wall time
+STEP := tools/step.sh
+
 # Read the cell list that signoff/drape.toml includes
 LIBRARY := cells/library.toml
 CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(LIBRARY)", "rb"))["library"]["cells"])')
@@ -55,7 +58,7 @@ $(DRAPE): $(SOURCES) | deps
 	@touch $@
 
 $(DRAPE_TESTS): $(DRAPE) $(TEST_SOURCES)
-	cmake --build $(CMAKE_TREE) --target drape_tests -j$$(nproc)
+	$(STEP) build-tests cmake --build $(CMAKE_TREE) --target drape_tests -j$$(nproc)
 	@touch $@
 
 # Draw every cell
@@ -183,9 +186,7 @@ faultcell: deps drape
 	rm -f build/gds/$(CELL).gds
 	$(MAKE) build/gds/$(CELL).gds
 
-# Check everything, each step printing its wall time (tools/step.sh)
-STEP := tools/step.sh
-
+# Check everything, each step printing its wall time
 check: test review bench budget signoff signoff-dense
 
 test: $(DRAPE_TESTS)
@@ -225,16 +226,16 @@ EXTRACTED_AND2 := build/extracted/drape_lpal_and2_vpc.spice build/extracted/drap
 EXTRACTED_XOR2 := build/extracted/drape_lpal_xor2_vpc.spice build/extracted/drape_lpal_xor2_vpcb.spice
 
 $(EXTRACTED_PAL) &: build/gds/drape_pal_inv_vpc.gds build/gds/drape_pal_inv_vpcb.gds build/cells/drape_pal_inv_vpc.spice build/cells/drape_pal_inv_vpcb.spice
-	signoff extract signoff/drape.toml drape_pal_inv_vpc drape_pal_inv_vpcb
+	$(STEP) extract-pal_inv signoff extract signoff/drape.toml drape_pal_inv_vpc drape_pal_inv_vpcb
 
 $(EXTRACTED_LPAL) &: build/gds/drape_lpal_inv_vpc.gds build/gds/drape_lpal_inv_vpcb.gds build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice
-	signoff extract signoff/drape.toml drape_lpal_inv_vpc drape_lpal_inv_vpcb
+	$(STEP) extract-lpal_inv signoff extract signoff/drape.toml drape_lpal_inv_vpc drape_lpal_inv_vpcb
 
 $(EXTRACTED_AND2) &: build/gds/drape_lpal_and2_vpc.gds build/gds/drape_lpal_and2_vpcb.gds build/cells/drape_lpal_and2_vpc.spice build/cells/drape_lpal_and2_vpcb.spice
-	signoff extract signoff/drape.toml drape_lpal_and2_vpc drape_lpal_and2_vpcb
+	$(STEP) extract-lpal_and2 signoff extract signoff/drape.toml drape_lpal_and2_vpc drape_lpal_and2_vpcb
 
 $(EXTRACTED_XOR2) &: build/gds/drape_lpal_xor2_vpc.gds build/gds/drape_lpal_xor2_vpcb.gds build/cells/drape_lpal_xor2_vpc.spice build/cells/drape_lpal_xor2_vpcb.spice
-	signoff extract signoff/drape.toml drape_lpal_xor2_vpc drape_lpal_xor2_vpcb
+	$(STEP) extract-lpal_xor2 signoff extract signoff/drape.toml drape_lpal_xor2_vpc drape_lpal_xor2_vpcb
 
 # Run the chains on their extracted cells side by side, one ngspice thread each, a case being
 # kind_corner_temperature_load

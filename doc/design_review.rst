@@ -87,7 +87,7 @@ A second review of the plan, made by reading the plan and the specification, fou
    * - 2
      - The LPAL AND2 and XOR2 are never tested with decaying inputs, although their series NMOS stacks have half the drive of the inverter's.
      - A bench places the extracted AND2 and XOR2 between LPAL inverters on alternating phases, applies every input transition, and allows no wrong rail at any corner.
-     - ``make bench-gates-extracted``: the gate bench on the netlists that ``signoff extract`` writes for the AND2, the XOR2 and the LPAL inverter, with the gate in each phase, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C, each with 1 fF, 5 fF and 0.1 pF, every one of the 16 transitions of (A, B) at least twice, no wrong rail allowed
+     - ``make bench-gates-extracted``: the gate bench on the netlists that ``signoff extract`` writes for the AND2, the XOR2 and the LPAL inverter, with the gate in each phase, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C, each with 1 fF, 5 fF and 0.1 pF, every one of the 16 transitions of (A, B) at least once in a de Bruijn sequence, no wrong rail allowed
      - built. No rail is wrong in the 48 runs, and the worst low is 0.325 V (XOR2 on VPCB, ff 125 °C, 1 fF), on the Cells page. The static-input case stays a listed miss (``bench:gates_static_input``)
    * - 3
      - An LPAL cell treated as a latch loses its held data when an input moves while MODE = 1, because the discharge device pulls the floating output low.
@@ -386,13 +386,13 @@ The plan was changed after the LPAL AND2 was drawn: Metal2 strips on the block's
      - high
      - Every corner, load and fault that a limit names keeps its CI run, and the runs get cheaper: schematic repeats of extracted cases leave CI, a bench's data covers every input transition a fixed number of times, ngspice runs share the cores, fault builds reuse the main build's objects through a compiler cache, and characterisation stays under 5,000 points.
      - ``.ci/run`` pinned to two cores on a clean clone at each landing, with the time of each step.
-     - open, with the row ``budget:ci_two_cores``. The changes come with the issue on the CI budget
+     - built. At 779dc13, with the XOR2 and its extracted gate bench, ``.ci/run`` took 29 min 40 s on two cores (build 463 s, check 1314 s, the step times on the Sign-off page). The hold bench on the schematics, 5 chain cases and 18 gate cases left CI to the extracted benches that run them, and the runs are half as long with data that cover every transition. Characterisation, ``chain8`` and the energy benches are not built yet, so the row ``budget:ci_two_cores`` stays
    * - 34
      - 10,000 characterisation points at 0.16 s are 13.3 minutes on two cores against a row of 10, and 300 drawing units at 7.2 s a unit are 18 minutes against a row of 12.
      - medium
      - Characterisation under 5,000 points, the library under 250 units, and the table summed again to 51 minutes.
      - The drawing benchmark's table in the drape user guide, and the two-core CI run.
-     - built for drawing: the library's twelve layouts take 132.9 units with the XOR2. The budget test and the point count come with the CI budget and characterisation
+     - built for drawing: the library's twelve layouts take 132.7 units with the XOR2, and ``make budget`` (``tools/budget.py``, with unit cases at and just past 250) fails the check at 250. The point count comes with characterisation
    * - 35
      - The swapped-rails patch changes the LPAL inverter's schematic, and its fault build redraws only that cell. ``spec:chain_errors`` reads the extracted netlist of the routed ``chain8``, which that build never remakes, so the bench runs on the unpatched chain, or fails on a missing input, which is a catch for the wrong reason.
      - medium

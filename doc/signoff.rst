@@ -87,3 +87,62 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - built
 
 The lowered rule must be one that the PDK's deck checks in the sign-off run and that binds in a central cell, so that ``drc`` catches the fault for the right reason. ``Cnt_c`` qualifies, because every diffusion column at the end of an Activ run keeps exactly ``Cnt_c`` between its contacts and the Activ edge, and the deck's main table runs ``Cnt.c``. ``Cnt_f``, which sets the column pitch, would bind as well, but only the deck's maximal table checks it. A design is never weakened to let a fault be caught.
+
+CI time
+-------
+
+``.ci/run`` prints the time of each of its stages, and ``make check`` prints the wall time of each of its steps as ``step NAME: N s``. The specification gives CI 60 minutes, and the architecture's budgets plan the first release for a machine of two cores. drape is compiled through ``ccache`` with each tree's root as its base (``CCACHE_BASEDIR``), so that the copies that ``signoff run`` makes for its faults find the objects of the main build and compile only what their patches change. A fault build makes drape alone and redraws its one cell.
+
+The table gives a run of ``.ci/run`` on a clean clone of commit 779dc13 with ``CI=true`` and an empty ``HOME``, pinned to two cores with ``taskset -c 0,1``, on 2026-12-24. The other six cores were idle but for edits of the user guide. The steps of one bench run their ngspice runs side by side, one thread each, so a step's time is its wall time on both cores.
+
+.. list-table:: ``.ci/run`` on two cores at commit 779dc13
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - stage or step
+     - time (s)
+     - what it runs
+   * - packages
+     - 3
+     - ``apt-get install`` of the packages that are missing
+   * - build
+     - 463
+     - drape, every cell of the library (132.7 units), and the ``allcells`` and ``dense`` blocks
+   * - ``ctest``
+     - 265.5
+     - the 80 Catch2 cases, two at a time, after the cases are compiled
+   * - ``unittest``
+     - 6.0
+     - the Python unit tests
+   * - ``review``
+     - 4.0
+     - the two review benches
+   * - ``chains-extracted``
+     - 97.2
+     - the PAL and LPAL chains on the extracted cells, six runs of 18 to 38 s, two at a time
+   * - ``gates-extracted``
+     - 526.0
+     - the gate bench on the extracted AND2 and XOR2, 48 runs
+   * - ``sizing-ci``
+     - 114.6
+     - the chain bench on the schematics, five cases and two listed misses
+   * - ``gates``
+     - 121.9
+     - the gate bench on the schematics, ten cases and the listed miss
+   * - ``budget``
+     - 0.1
+     - the library's drawing units against the budget of 250
+   * - ``signoff``
+     - 120.8
+     - ``signoff run signoff/drape.toml``, of which the three faults took 72 s
+   * - ``signoff-dense``
+     - 12.6
+     - ``signoff run signoff/dense.toml --only routed``
+   * - check, in all
+     - 1314
+     - every step above, the compiling of the Catch2 cases and the extraction of the cells
+   * - ``.ci/run``, in all
+     - 1780
+     - 29 min 40 s
+
+At 4ecfeaf, before these changes and without the XOR2, the same run took 40 minutes (build 296 s, check 2101 s). The faults then took 280 s, because each fault copy compiled drape afresh, and the gate bench on the extracted AND2 alone took about 8.5 minutes with 12 clock periods a run. With the XOR2 and before these changes, at 1e79166, the build took 500 s and the check failed after 290 s in two unit tests of the block flow, which commit b0de976 mended.

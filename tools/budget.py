@@ -2,28 +2,28 @@
 # Drawing budget of the library: the units of every cell's drape report, summed, must stay under the limit
 
 import argparse
-import json
 import math
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing_table import ReportError, load  # noqa: E402
 
 
 class BudgetError(Exception):
     pass
 
 
-# Read one report's cell name and units, refusing a report that cannot be read or holds no count
+# Read one drawn cell's name and units, refusing a report that cannot be read or holds no count
 def units_of(path):
     try:
-        with open(path) as handle:
-            report = json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise BudgetError(f"cannot read {path}: {error}") from error
-    if not isinstance(report, dict):
-        raise BudgetError(f"{path} is not a drape report")
+        report = load(path)
+    except (ReportError, AttributeError, TypeError) as error:
+        raise BudgetError(f"{path} is no drape report of a drawn cell: {error}") from error
     units = report.get("units")
     if isinstance(units, bool) or not isinstance(units, (int, float)) or not math.isfinite(units) or units < 0:
         raise BudgetError(f"{path} has no count of units, but {units!r}")
-    return str(report.get("cell", path)), float(units)
+    return str(report["cell"]), float(units)
 
 
 def check(paths, limit):

@@ -16,7 +16,11 @@ class Budget(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
 
+    # Write a report of a drawn cell with the given fields, or the given text
     def report(self, name, content):
+        if isinstance(content, dict):
+            content = dict({"result": "drawn", "sites": 1, "width_um": 0.48, "seconds": 1.0, "stages": [],
+                            "metal2_shapes": 0, "metal2_strips": 0}, **content)
         path = os.path.join(self.folder.name, f"{name}.json")
         with open(path, "w") as handle:
             handle.write(content if isinstance(content, str) else json.dumps(content))
@@ -46,7 +50,8 @@ class Budget(unittest.TestCase):
         cases = [os.path.join(self.folder.name, "absent.json"), self.report("garbled", "{units"),
                  self.report("list", [1]), self.report("none", {"cell": "x"}),
                  self.report("text", {"cell": "x", "units": "12"}), self.report("negative", {"cell": "x", "units": -1}),
-                 self.report("nan", '{"cell": "x", "units": NaN}')]
+                 self.report("nan", {"cell": "x", "units": float("nan")}),
+                 self.report("failed", {"cell": "x", "units": 1.0, "result": "failed"})]
         for path in cases:
             result = self.run_budget(path)
             self.assertEqual(result.returncode, 1, path)

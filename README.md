@@ -32,7 +32,7 @@ make check
 
 `make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell). It then places and routes the `allcells` block and the generated `dense` test block with OpenROAD into `build/block/`, as `doc/blocks.rst` describes.
 
-`make check` runs the Catch2 unit tests through ctest, one test per core, and the Python unit tests in `tests/unit/` (benches, block flow and tools), each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), then the circuit benches (`make bench`, described in `doc/cells.rst`), then `signoff run signoff/drape.toml` on what `make` has just built, and `signoff run signoff/dense.toml --only routed` on the dense block. It fails when any of them fails.
+`make check` runs the Catch2 unit tests through ctest, one test per core, and the Python unit tests in `tests/unit/` (benches, block flow and tools), each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), then the circuit benches (`make bench`, described in `doc/cells.rst`), then the drawing budget (`make budget`), then `signoff run signoff/drape.toml` on what `make` has just built, and `signoff run signoff/dense.toml --only routed` on the dense block. It fails when any of them fails.
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list. Every step of `make check` prints its wall time as `step NAME: N s` (`tools/step.sh`), and `make budget` checks that the library's drawing units, read from the drape reports of the build, stay under 250. drape is compiled through `ccache` with each tree's root as its base, so that the copies that `signoff run` makes for its faults compile only what their patches change. The times of a run on two cores are on the Sign-off page.
 
