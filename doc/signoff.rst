@@ -93,7 +93,7 @@ CI time
 
 ``.ci/run`` prints the time of each of its stages, and ``make check`` prints the wall time of each of its steps as ``step NAME: N s``. The specification gives CI 60 minutes, and the architecture's budgets plan the first release for a machine of two cores. drape is compiled through ``ccache`` with each tree's root as its base (``CCACHE_BASEDIR``), so that the copies that ``signoff run`` makes for its faults find the objects of the main build and compile only what their patches change. A fault build makes drape alone and redraws its one cell.
 
-The table gives a run of ``.ci/run`` on a clean clone of commit 779dc13 with ``CI=true`` and an empty ``HOME``, pinned to two cores with ``taskset -c 0,1``, on 2026-12-24. The other six cores were idle but for edits of the user guide. The steps of one bench run their ngspice runs side by side, one thread each, so a step's time is its wall time on both cores.
+The table gives a run of ``.ci/run`` on a clean clone of commit 779dc13 with ``CI=true`` and an empty ``HOME``, pinned to two cores with ``taskset -c 0,1``, on 2026-12-24. The other six cores ran only edits of the user guide, a search for repeated code and a few seconds of Python unit tests. The steps of one bench run their ngspice runs side by side, one thread each, so a step's time is its wall time on both cores.
 
 .. list-table:: ``.ci/run`` on two cores at commit 779dc13
    :header-rows: 1
