@@ -18,7 +18,7 @@ class BudgetError(Exception):
 def units_of(path):
     try:
         report = load(path)
-    except (ReportError, AttributeError, TypeError) as error:
+    except ReportError as error:
         raise BudgetError(f"{path} is no drape report of a drawn cell: {error}") from error
     units = report.get("units")
     if isinstance(units, bool) or not isinstance(units, (int, float)) or not math.isfinite(units) or units < 0:

@@ -20,6 +20,8 @@ def load(path):
         raise ReportError(f"{path}: cannot read ({error.strerror})") from error
     except json.JSONDecodeError as error:
         raise ReportError(f"{path}: not JSON ({error.msg})") from error
+    if not isinstance(report, dict):
+        raise ReportError(f"{path}: not a report but a JSON {type(report).__name__}")
     missing = [field for field in FIELDS if field not in report]
     if missing:
         raise ReportError(f"{path}: no {', '.join(missing)}")

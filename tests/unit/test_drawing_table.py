@@ -86,6 +86,11 @@ class DrawingTable(unittest.TestCase):
         with self.assertRaises(drawing_table.ReportError):
             drawing_table.load(path)
 
+    def test_report_that_is_no_object_fails(self):
+        print("table: a JSON list in place of a report")
+        with self.assertRaises(drawing_table.ReportError):
+            drawing_table.load(self.write("list.json", [report([])]))
+
     def test_report_without_stages_fails(self):
         print("table: a report with no stages")
         content = report([])
