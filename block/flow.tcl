@@ -303,8 +303,7 @@ proc row_of {inst} {
 }
 # Legalising after a move can push another instance of a master into a row of the same
 # orientation as its siblings, so the moves repeat, a fixed number of rounds at most.
-# Find the leftmost x from the given one at which a cell of this width meets no fixed cell or tap in the row,
-# and where none is left before the row's end, the leftmost such x from the row's start, or -1 for none
+# Find the leftmost x from the given one at which a cell of this width meets no fixed cell or tap in the row
 proc free_x_from {row x width} {
   set moved 1
   while {$moved} {
@@ -323,6 +322,7 @@ proc free_x_from {row x width} {
   }
   return $x
 }
+# Take that x, or where none is left before the row's end the leftmost from the row's start, or -1 for none
 proc free_x {row x width} {
   set found [free_x_from $row $x $width]
   if {$found + $width > [$::core_box xMax]} {
