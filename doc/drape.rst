@@ -746,7 +746,7 @@ The ten cells take 77.7 units in all, against the library's budget of 250, and e
 Negotiation time
 ~~~~~~~~~~~~~~~~
 
-Negotiation costs no deterministic units, but it took most of the wall time of a cell that it cannot route. A ``perf record`` of ``drape_lpal_xor2_vpc`` at commit 9e53247 over its first 100 s put 35 % of the samples in the cost of other nets' claims on an element and its partners, which walked every partner of the element at each look-up, and 32 % in the test of whether a net may use an element, which searched two sets. Both are now read from counts that the negotiator keeps as each net is used and ripped up. The counts give the same prices, so every library cell, both XOR2 phases included, draws the same GDS and LEF, compared byte by byte, and the reports the same units. With the counts alone the XOR2's vpc phase took 170.5 s against 560.7 s (both beside one to three other drape runs on 8 cores), and its 32 negotiations on GatPoly and Metal1 and with strips took 73 s against about 445 s. The path search now also keeps its buffers between searches and resets only what it wrote, in place of filling three arrays of the grid's size for every search; in ``make -j8`` beside the other cells the vpc phase then took 174.2 s, so that part gave no gain that this run could show. The drape of commit d1cbb08 has both changes.
+Negotiation costs no deterministic units, but it took most of the wall time of a cell that it cannot route. A ``perf record`` of ``drape_lpal_xor2_vpc`` at commit 9e53247 over its first 100 s put 35 % of the samples in the cost of other nets' claims on an element and its partners, which walked every partner of the element at each look-up, and 32 % in the test of whether a net may use an element, which searched two sets. Both are now read from counts that the negotiator keeps as each net is used and ripped up. The counts give the same prices, so every library cell, both XOR2 phases included, draws the same GDS and LEF, compared byte by byte, and the reports the same units. With the counts alone the XOR2's vpc phase took 170.5 s against 560.7 s (both beside one to three other drape runs on 8 cores), and its 32 negotiations on GatPoly and Metal1 and with strips took 73 s against about 445 s. The path search now also keeps its buffers between searches and resets only what it wrote, in place of filling three arrays of the grid's size for every search; in ``make -j8`` beside the other cells the vpc phase then took 174.2 s, which shows no gain under that load. On the idle machine, one run of each on a core of its own, the drape of commit 8932c27 drew the vpc phase in 142.2 s with 58.8 s of negotiation, and the same drape with the arrays filled for every search in 147.8 s with 62.7 s, the same GDS both, so the buffers save about 6 % of the negotiation. The drape of commit d1cbb08 has both changes.
 
 Adjacent devices
 ~~~~~~~~~~~~~~~~
