@@ -30,11 +30,11 @@ SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(wildcard tests/unit/*.cpp tests/unit/*.h)
 
-.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing hold budget signoff signoff-dense faultcell clean
+.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing hold domino budget signoff signoff-dense faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: deps drape cells block
+all: deps drape cells block pictures
 
 # Install missing packages
 deps:
@@ -128,10 +128,20 @@ $(BLOCK_LAYOUTS): build/block/%/final.gds: build/block/%/final.odb block/gds.py
 	klayout -zz -r block/gds.py -rd design=$* -rd def=$(@D)/final.def -rd lefs="$(BLOCK_LEFS)" \
 	  -rd cells="$(BLOCK_GDS)" -rd map=$(LAYER_MAP) -rd out=$@
 
-# Draw each block for the user guide
-pictures: block
-	$(foreach block,$(BLOCKS),klayout -zz -r block/png.py -rd gds=build/block/$(block)/final.gds \
-	  -rd lyp=$(KIT)/libs.tech/klayout/tech/sg13g2.lyp -rd out=build/block/$(block)/$(block).png &&) true
+# Draw every cell and block for the user guide, with the PDK's layer colours
+LAYER_COLOURS := $(KIT)/libs.tech/klayout/tech/sg13g2.lyp
+CELL_PICTURES := $(foreach cell,$(CELLS),build/pictures/$(cell).png)
+BLOCK_PICTURES := $(foreach block,$(BLOCKS),build/pictures/$(block).png)
+
+pictures: $(CELL_PICTURES) $(BLOCK_PICTURES)
+
+$(CELL_PICTURES): build/pictures/%.png: build/gds/%.gds tools/png.py
+	@mkdir -p $(@D)
+	klayout -zz -r tools/png.py -rd gds=$< -rd lyp=$(LAYER_COLOURS) -rd out=$@
+
+$(BLOCK_PICTURES): build/pictures/%.png: build/block/%/final.gds tools/png.py
+	@mkdir -p $(@D)
+	klayout -zz -r tools/png.py -rd gds=$< -rd lyp=$(LAYER_COLOURS) -rd out=$@
 
 # Draw every cell one at a time and tabulate the reports
 benchmark: drape $(foreach cell,$(CELLS),build/cells/$(cell).spice)
@@ -207,6 +217,10 @@ hold: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice
 	$(STEP) hold python3 bench/hold.py
 
 # Check the drawing budget of the architecture on the reports of the cells just drawn
+# Compare the domino buffer's keepers on the schematics, whose chosen cell signoff's domino bench runs extracted
+domino: build/cells/drape_domino_buf.spice
+	$(STEP) domino python3 bench/domino.py --study
+
 budget: cells
 	$(STEP) budget python3 tools/budget.py --limit 250 $(foreach cell,$(CELLS),build/drape/$(cell).json)
 

@@ -21,7 +21,7 @@ class HoldError(Exception):
 
 
 # Put this run's models, supply, temperature and cells in place of the deck's own
-def deck_for(text, corner, temp):
+def deck_for(text, corner, temp, cells=CELLS):
     section, vdd = CORNERS[corner]
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     lines = text.splitlines()
@@ -30,7 +30,7 @@ def deck_for(text, corner, temp):
               f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {section}",
               f".param vdd={vdd}",
               f".temp {temp}"]
-    header += [f".include {os.path.join(ROOT, cell)}" for cell in CELLS]
+    header += [f".include {os.path.join(ROOT, cell)}" for cell in cells]
     for index, line in enumerate(body):
         if line.strip().lower() == ".control":
             body.insert(index + 1, f"pre_osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi")

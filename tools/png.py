@@ -1,4 +1,4 @@
-# Block picture
+# Layout picture
 
 import os
 import sys
@@ -28,9 +28,12 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 
-# Keep the aspect of the block
+# Keep the aspect of the layout, with the longer side 1600 pixels
 box = view.active_cellview().cell.bbox()
-width = 1600
-height = max(1, round(width * box.height() / box.width()))
+longer = 1600
+if box.width() >= box.height():
+    width, height = longer, max(1, round(longer * box.height() / box.width()))
+else:
+    width, height = max(1, round(longer * box.width() / box.height())), longer
 view.save_image(out, width, height)
 print(f"png: wrote {out}, {width} x {height} pixels")
