@@ -3,7 +3,7 @@
 Blocks
 ======
 
-The ``allcells`` block is a small circuit that uses every row cell of the library in both row orientations, placed and routed by OpenROAD. It is the library's test of pin access, and ``signoff``'s ``routed`` check judges its GDS with the PDK's DRC deck and LVS. An eight-stage dual-rail PAL chain runs from the block pins A and A_N to Y and Y_N, with ``drape_pal_inv_vpc`` and ``drape_pal_inv_vpcb`` alternating from the first stage. A four-stage LPAL chain runs from C and C_N to W and W_N, also alternating from ``drape_lpal_inv_vpc``, with every stage on the mode lines MODE and MODE_N. A chain of four ``drape_lpal_and2`` cells runs to G and G_N, alternating from ``drape_lpal_and2_vpcb``, each gate reading the previous AND2 or the LPAL chain's first stage on A and a stage of the PAL or LPAL chain of the phase before its own on B. A chain of six ``drape_inv_1`` runs from B to Z. The power clocks VPC and VPCB are block pins and are routed to the cells' clock pins as ordinary signal nets. There are no tie cells yet, so every input is driven from a block pin.
+The ``allcells`` block is a small circuit that uses every row cell of the library in both row orientations, placed and routed by OpenROAD. It is the library's test of pin access, and ``signoff``'s ``routed`` check judges its GDS with the PDK's DRC deck and LVS. An eight-stage dual-rail PAL chain runs from the block pins A and A_N to Y and Y_N, with ``drape_pal_inv_vpc`` and ``drape_pal_inv_vpcb`` alternating from the first stage. A four-stage LPAL chain runs from C and C_N to W and W_N, also alternating from ``drape_lpal_inv_vpc``, with every stage on the mode lines MODE and MODE_N. A chain of four ``drape_lpal_and2`` cells runs to G and G_N, alternating from ``drape_lpal_and2_vpcb``, each gate reading the previous AND2 or the LPAL chain's first stage on A and a stage of the PAL or LPAL chain of the phase before its own on B. A chain of four ``drape_lpal_xor2`` cells runs to X and X_N in the same way. A chain of six ``drape_inv_1`` runs from B to Z. The power clocks VPC and VPCB are block pins and are routed to the cells' clock pins as ordinary signal nets. The mode lines reach the LPAL cells through two ``drape_buf_1`` from the pins MODE and MODE_N, and a third buffers CLK. Two ``drape_domino_buf`` read the LPAL inverter chain's W and the AND2 chain's G while CLK is high, to D and E, and a third, whose A is tied high by a ``drape_tiehi``, gives a copy of CLK through the same delay on R. The other tie cells hold the inputs of three spare cells, a ``drape_buf_1`` tied high and a ``drape_inv_1`` and a ``drape_domino_buf`` tied low, whose outputs are left open. Tie cells drive only CMOS inputs, never a power-clocked one (see the Cells page).
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,10 @@ The ``allcells`` block is a small circuit that uses every row cell of the librar
      - dual-rail data into the first LPAL stage
    * - ``MODE``, ``MODE_N``
      - input
-     - mode lines of every LPAL stage, running while MODE = 0
+     - mode lines of every LPAL cell through a ``drape_buf_1`` each, running while MODE = 0
+   * - ``CLK``
+     - input
+     - clock of the domino buffers, through a ``drape_buf_1``
    * - ``B``
      - input
      - input of the inverter chain
@@ -33,9 +36,21 @@ The ``allcells`` block is a small circuit that uses every row cell of the librar
    * - ``W``, ``W_N``
      - output
      - dual-rail output of the fourth LPAL stage
+   * - ``G``, ``G_N``
+     - output
+     - dual-rail output of the fourth AND2
+   * - ``X``, ``X_N``
+     - output
+     - dual-rail output of the fourth XOR2
    * - ``Z``
      - output
      - output of the inverter chain
+   * - ``D``, ``E``
+     - output
+     - domino buffers reading W and G, high from the first high rail in a CLK-high phase until CLK falls
+   * - ``R``
+     - output
+     - domino buffer with A tied high, a copy of CLK
    * - ``VDD``, ``VSS``
      - supply
      - Metal4 straps of the supply grid
@@ -81,7 +96,7 @@ Running the flow
    export PDK=ihp-sg13g2
    make block
 
-The Makefile sets the paths and settings through the environment (``DESIGN``, ``VERILOG``, ``OUT``, ``LEFS``, ``RULES``, ``ROWS``, ``UTILISATION`` and ``EVERY_CELL``) and runs ``openroad -exit -no_init -threads 3 block/flow.tcl``, then ``klayout -zz -r block/gds.py``. You can point the flow at other views with ``BLOCK_LEFS`` and ``BLOCK_GDS`` on the make command line, which is how the results below that name LEF copies were made. ``make pictures`` draws ``build/block/allcells/allcells.png`` with the PDK's layer colours.
+The Makefile sets the paths and settings through the environment (``DESIGN``, ``VERILOG``, ``OUT``, ``LEFS``, ``RULES``, ``ROWS``, ``UTILISATION`` and ``EVERY_CELL``) and runs ``openroad -exit -no_init -threads 3 block/flow.tcl``, then ``klayout -zz -r block/gds.py``. You can point the flow at other views with ``BLOCK_LEFS`` and ``BLOCK_GDS`` on the make command line, which is how the results below that name LEF copies were made. ``make pictures``, which ``make`` runs, draws ``build/pictures/allcells.png`` and ``build/pictures/dense.png`` with the PDK's layer colours, beside the pictures of the cells.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +129,7 @@ To judge the blocks, run:
 Results
 -------
 
-The figures come from ``make`` on 2026-12-24 with the cells drawn by the drape of commit d1cbb08 and the flow and netlists of commit 184b7a5, and the ``routed`` verdicts from ``signoff run signoff/drape.toml`` and ``signoff run signoff/dense.toml --only routed`` on those blocks. Flow time is the OpenROAD script's own clock, with other flows and benches running on the machine.
+The ``allcells`` figures come from ``make`` on 2026-12-24 at commit 82318c0, with the domino, buffer and tie cells, and its ``routed`` verdict from the release run ``signoff run signoff/drape.toml --release -v`` at that commit. The ``dense`` figures come from ``make`` with the cells drawn by the drape of commit d1cbb08 and the flow and netlists of commit 184b7a5, and its verdict from ``signoff run signoff/dense.toml --only routed``. Flow time is the OpenROAD script's own clock, with other flows and benches running on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -124,34 +139,34 @@ The figures come from ``make`` on 2026-12-24 with the cells drawn by the drape o
      - ``allcells``
      - ``dense``
    * - die
-     - 100.80 x 40.32 um
+     - 114.24 x 40.32 um
      - 100.80 x 97.44 um
    * - core
-     - 87.36 x 20.16 um, 4 rows
+     - 100.80 x 20.16 um, 4 rows
      - 87.36 x 75.60 um, 15 rows
    * - cells
-     - 26 logic, 16 taps, 176 fillers
+     - 39 logic, 16 taps, 208 fillers
      - 190 logic, 60 taps, 272 fillers
    * - utilisation
-     - 53.6 % (logic 49.2 %, taps 4.4 %)
+     - 53.0 % (logic 49.2 %, taps 3.8 %)
      - 81.8 % (logic 77.4 %, taps 4.4 %)
    * - signal wire (``drt::route_layer_lengths``)
-     - 1271.23 um
+     - 1623.35 um
      - 6352.80 um
    * - signal vias
-     - 282
+     - 343
      - 1728
    * - detailed-route violations
      - 0
      - 0
    * - flow time
-     - 41.0 s
+     - 34.4 s
      - 89.1 s
    * - ``routed``
      - passes: every row cell as now drawn, KLayout DRC with no violation, LVS matched
      - passes: every cell of its configuration as now drawn, KLayout DRC with no violation, LVS matched with 2,284 devices
 
-Twelve orientation moves in three rounds were needed in ``allcells``. In the third round row 2 had no room left for the XOR2 ``xor2`` from row 3, so the flow took row 0, the next row of the other orientation. Before the XOR2 joined, the flow looked only at the next row and only to the right of the cell's own place, and it stopped with "no free place for a fixed cell in row 2" when ``lpal1`` was moved in the second round. ``dense`` needed no move. Before the XOR2, at 04e0389, ``allcells`` had 22 logic cells and 12 taps in a 63.84 um core, 855.82 um of signal wire and 218 vias after three orientation moves, and ``dense``, at 91c0352 with 100 PAL and 50 LPAL inverters and 50 ``drape_inv_1``, had 45 taps in an 80.64 um core, 5568.15 um and 1736 vias. Before the AND2, at 91c0352, ``allcells`` had 8 taps, 493.42 um of signal wire and 135 vias, and one orientation move. With ``tapcell``, ``detailed_placement`` and the 12-site LPAL inverter, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias. With the flow's own taps and placement and the 12-site inverter, at 9185444, it had 4 taps, 429.58 um and 135 vias, and ``dense`` had 45 taps in a 70.56 um core, 5600.56 um and 1708 vias.
+Four orientation moves were needed in ``allcells`` (``and4``, ``lpal3``, ``tie_spare_high`` and ``and3``). Before the domino, buffer and tie cells joined, at 184b7a5, it had 26 logic cells in an 87.36 um core, 1271.23 um of signal wire and 282 vias, and needed twelve moves in three rounds. In the third round row 2 had no room left for the XOR2 ``xor2`` from row 3, so the flow took row 0, the next row of the other orientation. Before the XOR2 joined, the flow looked only at the next row and only to the right of the cell's own place, and it stopped with "no free place for a fixed cell in row 2" when ``lpal1`` was moved in the second round. ``dense`` needed no move. Before the XOR2, at 04e0389, ``allcells`` had 22 logic cells and 12 taps in a 63.84 um core, 855.82 um of signal wire and 218 vias after three orientation moves, and ``dense``, at 91c0352 with 100 PAL and 50 LPAL inverters and 50 ``drape_inv_1``, had 45 taps in an 80.64 um core, 5568.15 um and 1736 vias. Before the AND2, at 91c0352, ``allcells`` had 8 taps, 493.42 um of signal wire and 135 vias, and one orientation move. With ``tapcell``, ``detailed_placement`` and the 12-site LPAL inverter, at 5d41aa0, ``allcells`` had 12 taps, 561.31 um of signal wire and 150 vias. With the flow's own taps and placement and the 12-site inverter, at 9185444, it had 4 taps, 429.58 um and 135 vias, and ``dense`` had 45 taps in a 70.56 um core, 5600.56 um and 1708 vias.
 
 Dense block
 -----------

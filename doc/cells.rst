@@ -349,6 +349,179 @@ The hold bench (``bench/hold.sp``, run on the extracted cells by ``signoff run``
 
 Before the clamp the held high rail read 1.244 V at tt 125 °C and 1.277 V at ff 125 °C (commit 394ca33). The clamp adds an off device and a gate to the held high rail, and the rail is 14 to 47 mV lower with it. Note that the held high rail can stand above VDD, by up to 0.11 V at ff -40 °C. The rail floats during standby, and the reading gate's clock couples into it through the gates of the reader's pass and discharge devices. With the readers taken out of the deck, the held rail stayed at 1.324 V at ff -40 °C before the clamp. The held value is read correctly at every corner, and the rule that a holding cell's inputs stay low (above) applies throughout. Now that the LPAL inverter is a drawn library cell, ``signoff`` runs this deck as the ``hold`` bench at -40 °C and 125 °C, as the ``hold_errors`` row of the specification asks, and the row passes.
 
+CMOS and dynamic cells
+----------------------
+
+The static and dynamic cells sit on the same template as the power-clocked cells and run from VDD. They are drawn by drape from the schematics in ``cells/`` like every other cell, with every device at L = 0.13 um.
+
+Domino buffer
+~~~~~~~~~~~~~
+
+``drape_domino_buf`` is a footed domino stage with Y = CLK & A. While CLK is low the precharge PMOS holds the dynamic node X at VDD and Y is low. While CLK is high the stack of A over the CLK footer can discharge X, and the output inverter then drives Y high until CLK falls again. A weak keeper PMOS, gated by Y, holds X at VDD through the evaluate phase while A stays low. Once X has fallen, Y stays high for the rest of the phase even when A falls again, so the cell turns a pulse on an adiabatic rail into a CMOS level that lasts until CLK falls. The ``allcells`` block uses it this way, on LPAL outputs.
+
+.. list-table:: Domino buffer (``cells/drape_domino_buf.spice``)
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - device
+     - W (um)
+     - connection
+   * - XPC
+     - 0.5
+     - precharge sg13_lv_pmos from VDD to X, gated by CLK
+   * - XPK
+     - 0.3
+     - keeper sg13_lv_pmos from VDD to X, gated by Y
+   * - XNA, XNC
+     - 0.74 each
+     - sg13_lv_nmos stack from X through F to VSS, gated by A (upper) and CLK (footer)
+   * - XPY, XNY
+     - 0.96, 0.42
+     - output inverter from X to Y, skewed for a fast rising Y
+
+The keeper is the narrowest PMOS that drape can draw. A contacted diffusion needs ``Cnt_a`` plus two ``Cnt_c`` enclosures, 0.30 um, and drape refuses a 0.15 um keeper because its diffusion is too narrow for a contact. The keeper's W/L is 0.3/0.13 against 0.74/0.13 for each of the two stacked NMOS, and its current is 0.39 to 0.46 of the stack's at the six cases below, each device fully on with VDD/2 across it (``current_ratio`` in ``bench/domino.py``).
+
+The cell is sized with ``bench/domino.sp``. CLK runs at 5 MHz with 0.1 ns edges, so each evaluate phase lasts 100 ns, the longest of the clock. The bench holds three buffers, each with 5 fF on Y:
+
+* the hold case, with A low through the evaluate phase but for a noise pulse of 0.5 V, 20 ns long with 1 ns edges, late in the phase at 170 ns,
+* the evaluate case, with A at VDD throughout,
+* the adiabatic case, with A a single 20 MHz sinusoid bump from 0 to VDD from 110 ns to 160 ns, then low through the next evaluate phase.
+
+The noise height of 0.5 V is stated by the library. It lies above the worst low rail of the gate benches on this page (0.38 V on the schematics and 0.358 V extracted, both at ff 125 °C with 1 fF), so a domino buffer reading an LPAL output has that low rail within its margin. The deck prints six figures, each judged by a row of ``signoff/drape.toml`` at every corner at -40 °C and 125 °C.
+
+.. list-table:: Rows of the domino bench
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - row (figure)
+     - limit
+     - what is measured
+   * - ``domino_hold`` (``hold_y_pct``)
+     - at most 10 %
+     - highest Y of the hold case through the evaluate phase, as a share of VDD
+   * - ``domino_node`` (``hold_x_pct``)
+     - at least 80 %
+     - lowest X of the hold case through the evaluate phase
+   * - ``domino_evaluate`` (``eval_delay_ns``)
+     - at most 1 ns
+     - CLK rising at VDD/2 to Y at 90 % of VDD, evaluate case
+   * - ``domino_reset`` (``reset_delay_ns``)
+     - at most 1 ns
+     - CLK falling at VDD/2 to Y at 10 % of VDD, evaluate case
+   * - ``domino_pulse`` (``pulse_y_pct``)
+     - at least 90 %
+     - lowest Y of the adiabatic case from 150 ns to the CLK fall at 200 ns
+   * - ``domino_again`` (``again_y_pct``)
+     - at most 10 %
+     - highest Y of the adiabatic case in the next evaluate phase, with A low after a discharge
+
+``signoff run`` runs the deck on the netlist that ``signoff extract`` writes for the drawn cell. The table below gives that run's figures, from the release run ``signoff run signoff/drape.toml --release -v`` at commit 82318c0 on 2026-12-24 (``build/signoff/drape/spec/values.csv``). Every row passes at every case.
+
+.. list-table:: Domino buffer, extracted, 5 fF on Y, 0.5 V noise
+   :header-rows: 1
+   :widths: 20 13 13 13 13 13 15
+
+   * - corner
+     - hold Y (%)
+     - hold X (%)
+     - evaluate (ns)
+     - reset (ns)
+     - after the pulse (%)
+     - next phase (%)
+   * - tt 1.2 V -40 °C
+     - 0.009
+     - 98.9
+     - 0.149
+     - 0.166
+     - 99.998
+     - 0.0003
+   * - tt 1.2 V 125 °C
+     - 0.042
+     - 94.8
+     - 0.156
+     - 0.177
+     - 99.999
+     - 0.0006
+   * - ss 1.08 V -40 °C
+     - 0.005
+     - 99.6
+     - 0.221
+     - 0.251
+     - 99.998
+     - 0.0048
+   * - ss 1.08 V 125 °C
+     - 0.043
+     - 96.3
+     - 0.223
+     - 0.262
+     - 99.998
+     - 0.0011
+   * - ff 1.32 V -40 °C
+     - 0.012
+     - 98.1
+     - 0.104
+     - 0.119
+     - 99.998
+     - 0.0001
+   * - ff 1.32 V 125 °C
+     - 0.041
+     - 94.0
+     - 0.118
+     - 0.132
+     - 99.996
+     - 0.0024
+
+The keeper was chosen with ``make domino`` (``python3 bench/domino.py --study``), which runs the same deck on the schematic with each keeper in place of the cell's own, at the same six cases, and finds by a bisection of 8 steps the highest noise pulse under which the hold case still meets ``domino_hold`` and ``domino_node``. The figures below come from that run at commit 82318c0 on 2026-12-24. Without a keeper the 0.5 V pulse discharges X and flips Y at every case. Two 0.3 um keepers in series are weaker than one and give 0.11 V less margin, for 4 % less evaluate delay. A 0.5 um keeper gives 0.09 V more margin for 32 % more evaluate delay. The 0.15 um keeper cannot be drawn and is in the study for comparison only.
+
+.. list-table:: Keepers compared on the schematic, worst of the six cases
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - keeper
+     - noise margin (V)
+     - evaluate (ns)
+     - reset (ns)
+     - current against the stack
+   * - none
+     - 0.093 (ff 125 °C)
+     - 0.175
+     - 0.229
+     - 0
+   * - 0.15/0.13, not drawable
+     - 0.608 (ff 125 °C)
+     - 0.205
+     - 0.235
+     - 0.27 to 0.31
+   * - two 0.3/0.13 in series
+     - 0.567 (ff 125 °C)
+     - 0.209
+     - 0.250
+     - 0.19 to 0.24
+   * - 0.3/0.13, chosen
+     - 0.675 (ss 125 °C)
+     - 0.217
+     - 0.244
+     - 0.39 to 0.46
+   * - 0.5/0.13
+     - 0.768 (ss 125 °C)
+     - 0.286
+     - 0.256
+     - 0.65 to 0.75
+
+The bench's measurements are checked by ``tests/unit/test_domino.py``, which runs the deck on a behavioural cell (``tests/cases/domino/drape_domino_buf.spice``) whose delays and levels are set by hand. Its Y rises through 20 kohm and falls through 40 kohm into 10 fF, so the deck must read 0.461 ns for the evaluate delay and 0.921 ns for the reset delay, and it must read 8.33 % and 79.2 % for the hold case's Y and X.
+
+CMOS buffer
+~~~~~~~~~~~
+
+``drape_buf_1`` is two inverters. Its first stage has the sizes of the PDK's ``sg13g2_buf_1`` (0.55 um NMOS, 0.84 um PMOS) and its output NMOS is 0.74 um as in that cell. The output PMOS is 1.0 um against 1.12 um, because the template's PMOS row holds a finger of at most 1.005 um, and drape refuses a wider one. A 1.12 um device drawn as two fingers (``ng=2``) widens the cell from 4 to 5 sites, so the buffer keeps one 1.0 um finger and the width of ``sg13g2_buf_1``. The same limit sets the 0.96 um PMOS of ``drape_inv_1`` against 1.12 um in ``sg13g2_inv_1``.
+
+Tie cells
+~~~~~~~~~
+
+``drape_tiehi`` and ``drape_tielo`` give a constant through a device, so no gate input in a block is wired to a rail. Each is a pair that holds itself. In ``drape_tiehi`` a 0.84 um PMOS from VDD drives L_HI and a 0.42 um NMOS gated by L_HI holds the PMOS's gate (net LO) at VSS. ``drape_tielo`` is the mirror, a 0.74 um NMOS to VSS on L_LO and a 0.42 um PMOS gated by L_LO holding net HI at VDD. In the bench below both power-up ramps end in the right state at every case. The PDK's tie cells use four devices each.
+
+Tie cells have no logic, so signoff's ``logic`` check runs the stated bench ``bench/ties.sp`` for them. The bench powers up one pair of tie cells in 10 ns and one in 1 us, each output with 10 fF, and reads the outputs 1 us after the supply has settled. The rows ``tie_high`` (at least 95 % of VDD) and ``tie_low`` (at most 5 %) judge every cell at every corner at -40 °C and 125 °C. In the release run at commit 82318c0, L_HI read 100.0 % of VDD and L_LO at most 1.3e-5 % (ff 125 °C) on the extracted cells. The unit test runs the deck on behavioural cells at 97 % and 2 % of VDD and must read those figures.
+
 Cells of the first release
 --------------------------
 
@@ -381,7 +554,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
    * - ``drape_domino_buf``
      - footed domino buffer, Y = CLK & A, reset while CLK = 0
      - A CLK Y VDD VSS
-     - not built yet
+     - drawn
    * - ``drape_inv_1``
      - static CMOS inverter, Y = !A
      - A Y VDD VSS
@@ -389,11 +562,11 @@ PC stands for VPC or VPCB, after the phase of the variant.
    * - ``drape_buf_1``
      - static CMOS buffer, Y = A
      - A Y VDD VSS
-     - not built yet
+     - drawn
    * - ``drape_tiehi``, ``drape_tielo``
      - constant 1 or 0 through a device, never a rail wire
      - L_HI or L_LO, VDD VSS
-     - not built yet
+     - drawn
    * - ``drape_tap``
      - ntap to VDD and ptap to VSS, inside the cell next to each rail, 2 sites wide
      - VDD VSS
@@ -403,7 +576,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - VDD VSS
      - drawn
 
-Every cell that is not drawn yet has a row on the pending list, as described on the Sign-off page.
+Every cell of the first release is drawn.
 
 Adding a cell
 ~~~~~~~~~~~~~
@@ -502,6 +675,34 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 65
      - 11
      - Metal2 stage, ``route.metal2`` ended UNKNOWN and kept the negotiated routing, no bound
+   * - ``drape_domino_buf``
+     - 6
+     - 2.88
+     - 14.52
+     - 0
+     - 0
+     - ``route`` FEASIBLE, bound 5 sites for its placement
+   * - ``drape_buf_1``
+     - 4
+     - 1.92
+     - 9.68
+     - 0
+     - 0
+     - ``route`` FEASIBLE, width proven least for its placement (bound 4 sites)
+   * - ``drape_tiehi``
+     - 3
+     - 1.44
+     - 7.26
+     - 0
+     - 0
+     - fewest sites and least wiring proven (``route`` OPTIMAL)
+   * - ``drape_tielo``
+     - 3
+     - 1.44
+     - 7.26
+     - 0
+     - 0
+     - fewest sites and least wiring proven (``route`` OPTIMAL)
    * - ``drape_tap``
      - 2
      - 0.96
@@ -524,8 +725,132 @@ The drawn cells compare with the PDK's ``sg13g2_inv_1`` (1.44 by 3.78 um, 5.44 u
      - 0
      - no routing
 
+The CMOS, domino and tie cells were drawn in ``make -j8`` at commit af4e1db with the same drape. Against the nearest PDK cells they compare as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 22 14 14
+
+   * - cell
+     - width (um)
+     - area (um2)
+     - PDK cell
+     - width (um)
+     - area (um2)
+   * - ``drape_buf_1``
+     - 1.92
+     - 9.68
+     - ``sg13g2_buf_1``
+     - 1.92
+     - 7.26
+   * - ``drape_tiehi``
+     - 1.44
+     - 7.26
+     - ``sg13g2_tiehi``
+     - 1.92
+     - 7.26
+   * - ``drape_tielo``
+     - 1.44
+     - 7.26
+     - ``sg13g2_tielo``
+     - 1.92
+     - 7.26
+   * - ``drape_domino_buf``
+     - 2.88
+     - 14.52
+     - ``sg13g2_and2_1`` (static, Y = A & B)
+     - 2.40
+     - 9.07
+
+The buffer has the PDK cell's width and is a third larger in area, because the template is 5.04 um tall against 3.78 um. The tie cells are one site narrower than the PDK's, with two devices against four, and equal in area. The PDK has no domino cell, so its static AND2 stands beside the domino buffer.
+
 ``drape_inv_1`` has the width of ``sg13g2_inv_1`` and is taller, because every cell sits on the 5.04 um template. The PAL inverter has twelve devices, and its NMOS row sets the width. Its ten gates form one diffusion from VSS to VSS with the two pass devices sharing PC in the middle, and the three inner nodes of each discharge stack need no contact, so those gates sit at the poly space. A count of that row's columns gives 4.62 um, 10 sites, which both phases reach. The LPAL inverter adds the mode switch and the four clamp devices in the NMOS row and a third PMOS finger. Before the clamp, the count of its NMOS row gave 5.13 um, 11 sites, against 12 drawn, which was the ``route`` stage's bound for the placement drawn. With the clamp it was drawn in 17 sites against a bound of 16 for its placement, in 17.3 units for each phase, and since the changes of the drape page's section "Routing reach" it is drawn in 16 sites, meeting that bound, in 16.2 units. Its placements put the PMOS pair over some of the bare nodes. The placement model counts gate slots and not the compacted width, so it does not see this. A placement objective that counted the compacted joints was tried on 2026-12-23 and was not kept. With it, ``drape_lpal_inv_vpcb`` ended UNKNOWN in ``route.find``, and after the first of the negotiation fixes on the Design review page (finding 18) neither LPAL phase was drawn within 7 minutes, when the runs were stopped. It was not tried again after the second fix.
 
 The XOR2 has 24 devices, 21 of them in the NMOS row: the mode switch's NMOS, the pass tree of six devices with its inner nets NA and NAN, the discharge tree of ten devices with DA, DAN and the stacks' inner nodes, and the clamp's four devices, which ``--adjacent`` holds in one run. Its first placement has 9 nets across its busiest diffusion column against the 5 Metal1 lanes that a column offers, and none of its 24 placements routed in negotiation on GatPoly and Metal1, while ``route.find`` ended UNKNOWN on the first. The Metal2 stage negotiated the placements again, best first, with vertical strips on the block's Metal2 grid, and the sixth routed. ``route.find.metal2`` checked that routing with every variable fixed, and ``route.metal2`` kept it after CP-SAT ended UNKNOWN within its limit, so no width bound is proven. Both phases take 26 sites (12.48 um, 62.90 um2) in 27.5 units, with 12 strips and 88 Metal2 shapes in the vpc phase and 11 strips and 65 shapes in the vpcb phase. The placement drawn holds 24 gate slots, and the compaction of its routing gives 26 sites. With the drape of commit d1cbb08 each phase took 158 to 174 s in ``make -j8`` beside the other cells, against 508 to 561 s with the drape of commit 9e53247 beside one other run, because negotiation no longer walks every partner of an element to price it (see the drape page). Both drapes draw the same GDS and LEF. For scale, the kit's single-rail static ``sg13g2_xor2_1`` is 3.84 by 3.78 um. The XOR2 is three sites wider than the AND2, whose pass and discharge networks need no shared inner net.
 
 The LPAL inverter with the paper's PMOS mode switch (``tests/cases/netlist/lpal_inv_pmos_head.spice``) is drawn as a Catch2 case in ``ctest``, 12 sites wide with no Metal2, though it is not a library cell.
+
+Layouts
+-------
+
+``make`` draws a picture of every cell with KLayout and the PDK's layer colours (``make pictures``, ``tools/png.py``) into ``build/pictures/``. The pictures are built, not committed, so the figures below show once ``make`` has run in your tree.
+
+.. figure:: ../build/pictures/drape_pal_inv_vpc.png
+   :width: 60%
+
+   ``drape_pal_inv_vpc``
+
+.. figure:: ../build/pictures/drape_pal_inv_vpcb.png
+   :width: 60%
+
+   ``drape_pal_inv_vpcb``
+
+.. figure:: ../build/pictures/drape_lpal_inv_vpc.png
+   :width: 60%
+
+   ``drape_lpal_inv_vpc``
+
+.. figure:: ../build/pictures/drape_lpal_inv_vpcb.png
+   :width: 60%
+
+   ``drape_lpal_inv_vpcb``
+
+.. figure:: ../build/pictures/drape_lpal_and2_vpc.png
+   :width: 60%
+
+   ``drape_lpal_and2_vpc``
+
+.. figure:: ../build/pictures/drape_lpal_and2_vpcb.png
+   :width: 60%
+
+   ``drape_lpal_and2_vpcb``
+
+.. figure:: ../build/pictures/drape_lpal_xor2_vpc.png
+   :width: 60%
+
+   ``drape_lpal_xor2_vpc``
+
+.. figure:: ../build/pictures/drape_lpal_xor2_vpcb.png
+   :width: 60%
+
+   ``drape_lpal_xor2_vpcb``
+
+.. figure:: ../build/pictures/drape_domino_buf.png
+   :width: 25%
+
+   ``drape_domino_buf``
+
+.. figure:: ../build/pictures/drape_inv_1.png
+   :width: 25%
+
+   ``drape_inv_1``
+
+.. figure:: ../build/pictures/drape_buf_1.png
+   :width: 25%
+
+   ``drape_buf_1``
+
+.. figure:: ../build/pictures/drape_tiehi.png
+   :width: 25%
+
+   ``drape_tiehi``
+
+.. figure:: ../build/pictures/drape_tielo.png
+   :width: 25%
+
+   ``drape_tielo``
+
+.. figure:: ../build/pictures/drape_tap.png
+   :width: 25%
+
+   ``drape_tap``
+
+.. figure:: ../build/pictures/drape_fill_1.png
+   :width: 25%
+
+   ``drape_fill_1``
+
+.. figure:: ../build/pictures/drape_fill_2.png
+   :width: 25%
+
+   ``drape_fill_2``

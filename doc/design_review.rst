@@ -63,7 +63,7 @@ Review of the architecture
      - medium
      - Inner shapes keep a full rule space from the cell sides, and the whole set is judged by ``signoff run --release`` before any release.
      - ``signoff run --only abutment -v``, which reports its junction count, and the release run.
-     - Spacing from the sides built now in drape. The release run comes with the first release.
+     - Built. signoff counts 528 side-by-side junctions for the 16 row cells and a normal run lays 500 of them, which the pending row ``release:abutment`` records. The release run at commit 82318c0 laid all 528 with no violation (Sign-off page).
 
 Second review of the plan
 -------------------------

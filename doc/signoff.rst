@@ -42,6 +42,14 @@ The last line of the run is the verdict:
 
 The checks that apply to this library are ``drc``, ``abutment``, ``lvs``, ``pex``, ``lef``, ``original``, ``routed``, ``logic``, ``liberty``, ``arcs``, ``spec``, ``rebuilt``, ``goals``, ``faults`` and ``lock``. ``signoff help checks`` describes each of them.
 
+The ``abutment`` check lays every pair of row cells side by side in every flip, with the cells above and below meeting themselves and a sample of the others, and runs the PDK's DRC on the array. A normal run lays at most 500 side-by-side junctions, and the 16 row cells have 528, so a normal run, CI's included, leaves 28 of them out and says so in a note. The pending row ``release:abutment`` records this. The whole set is judged only by the release run:
+
+.. code-block:: sh
+
+   signoff run signoff/drape.toml --release -v
+
+The release run refuses ``--only``, runs every check, lays up to 5,000 junctions and ends in ``SIGNOFF FAIL`` while the pending list holds a row. At commit 82318c0 on 2026-12-24 it printed ``PASS abutment 1 of 1 items passed`` with "no violation on 528 side-by-side junctions in 27 rows", and passed ``lock``, ``original``, ``lef``, ``rebuilt``, ``pex``, ``lvs``, ``drc``, ``routed`` and ``faults`` (3 of 3). It failed ``logic``, ``liberty``, ``arcs`` and ``spec`` on their open rows, and ended ``SIGNOFF FAIL`` after 1 min 40 s. Every cell's side keeps a full rule space from its inner shapes, which is why every junction passes.
+
 The ``routed`` check judges the ``allcells`` block that ``make`` places and routes with OpenROAD (see :ref:`blocks`). It requires every row cell, as now drawn, in the block, and it runs the PDK's DRC and LVS on the block GDS.
 
 Committed views
@@ -52,7 +60,7 @@ drape writes its LEF views into ``build/lef/``. The copies in ``lef/`` are commi
 Pending list
 ------------
 
-``signoff/pending`` lists every item that is not met yet, with its reason, one row each. A row keyed ``drape:CHECK`` or ``drape:CHECK:ITEM`` covers a failing sign-off item, so that a run whose every failure is listed ends ``SIGNOFF OPEN`` instead of ``SIGNOFF FAIL``. Rows with other keys (``cell:``, ``block:``, ``study:``, ``fault:``, ``spec:``, ``review:``, ``bench:``) are the project's own record of the cells, blocks, faults, specification rows and review cases that are not built yet, and of the listed misses of the circuit benches. A listed item is still run and printed.
+``signoff/pending`` lists every item that is not met yet, with its reason, one row each. A row keyed ``drape:CHECK`` or ``drape:CHECK:ITEM`` covers a failing sign-off item, so that a run whose every failure is listed ends ``SIGNOFF OPEN`` instead of ``SIGNOFF FAIL``. Rows with other keys (``cell:``, ``block:``, ``study:``, ``fault:``, ``spec:``, ``review:``, ``bench:``, ``release:``) are the project's own record of the cells, blocks, faults, specification rows and review cases that are not built yet, and of the listed misses of the circuit benches. A listed item is still run and printed.
 
 When a problem lies in ``signoff`` itself, or it cannot serve a cell, the row's reason begins with ``tool:`` and says what was seen, and the smallest bench of the project's own stands in for the check. A row under which nothing fails any more must be removed. CI prints the list at the end of every run, and no release is cut while it holds a row.
 

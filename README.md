@@ -2,7 +2,7 @@
 
 drape-solve is a cell library for the IHP SG13G2 PDK and the C++ tool, drape, that draws it. drape reads a cell's transistor netlist, takes every width, spacing, enclosure and extension value from the PDK's own KLayout rule deck, places and routes the cell by solving constraint models with the OR-Tools CP-SAT solver, and writes GDS, LEF and a JSON report. The library holds power-clocked adiabatic cells from the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic" (PAL and LPAL), a domino buffer, and the static CMOS cells that a row needs. Every cell is judged by the installed `signoff` command.
 
-At present drape draws the PAL and LPAL inverters, the LPAL AND2 and the LPAL XOR2 in both clock phases (`drape_pal_inv_vpc`, `drape_pal_inv_vpcb`, `drape_lpal_inv_vpc`, `drape_lpal_inv_vpcb`, `drape_lpal_and2_vpc`, `drape_lpal_and2_vpcb`, `drape_lpal_xor2_vpc` and `drape_lpal_xor2_vpcb`), the CMOS inverter `drape_inv_1`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`, the cells of `cells/library.toml`. Every one of them but the XOR2 is routed on GatPoly and Metal1. Where those layers cannot route a cell, as in both XOR2 phases, drape adds vertical Metal2 strips on the block's 0.48 um Metal2 grid. Every signal pin offers two Via1 landings on that grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges, and in the `dense` test block, which holds at least ten of each two-input cell. The other cells of the first release are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
+At present drape draws the PAL and LPAL inverters, the LPAL AND2 and the LPAL XOR2 in both clock phases (`drape_pal_inv_vpc`, `drape_pal_inv_vpcb`, `drape_lpal_inv_vpc`, `drape_lpal_inv_vpcb`, `drape_lpal_and2_vpc`, `drape_lpal_and2_vpcb`, `drape_lpal_xor2_vpc` and `drape_lpal_xor2_vpcb`), the footed domino buffer `drape_domino_buf`, the CMOS inverter `drape_inv_1` and buffer `drape_buf_1`, the tie cells `drape_tiehi` and `drape_tielo`, the tap cell `drape_tap` and the fill cells `drape_fill_1` and `drape_fill_2`, the cells of `cells/library.toml`. Every one of them but the XOR2 is routed on GatPoly and Metal1. Where those layers cannot route a cell, as in both XOR2 phases, drape adds vertical Metal2 strips on the block's 0.48 um Metal2 grid. Every signal pin offers two Via1 landings on that grid. OpenROAD places and routes these cells in the `allcells` block, whose GDS signoff judges, and in the `dense` test block, which holds at least ten of each two-input cell. Every cell of the first release is drawn. The `chain8` block, the characterisation and the energy study are not built yet and are listed as open items (see below). The user guide in `doc/` describes the tool, the cells, the blocks and the sign-off.
 
 ## Requirements
 
@@ -30,13 +30,13 @@ make
 make check
 ```
 
-`make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell). It then places and routes the `allcells` block and the generated `dense` test block with OpenROAD into `build/block/`, as `doc/blocks.rst` describes.
+`make` installs what is missing, builds drape into `build/cmake/bin/drape` with CMake (OR-Tools is found through `CMAKE_PREFIX_PATH=/opt/or-tools`), writes the phase variants of the power-clocked schematics into `build/cells/`, and draws every cell into `build/gds/`, `build/lef/` and `build/drape/` (one JSON report per cell). It then places and routes the `allcells` block and the generated `dense` test block with OpenROAD into `build/block/`, as `doc/blocks.rst` describes, and draws a picture of every cell and block into `build/pictures/` with KLayout.
 
 `make check` runs the Catch2 unit tests through ctest, one test per core, and the Python unit tests in `tests/unit/` (benches, block flow and tools), each printing its progress, then the review benches in `bench/review/` (`make review`, two short ngspice runs of an LPAL cell that holds while its inputs move), then the circuit benches (`make bench`, described in `doc/cells.rst`), then the drawing budget (`make budget`), then `signoff run signoff/drape.toml` on what `make` has just built, and `signoff run signoff/dense.toml --only routed` on the dense block. It fails when any of them fails.
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list. Every step of `make check` prints its wall time as `step NAME: N s` (`tools/step.sh`), and `make budget` checks that the library's drawing units, read from the drape reports of the build, stay under 250. drape is compiled through `ccache` with each tree's root as its base, so that the copies that `signoff run` makes for its faults compile only what their patches change. The times of a run on two cores are on the Sign-off page.
 
-The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 and XOR2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). A schematic case that an extracted bench runs at the same corner, load and phase is left to that bench, and the independent ngspice runs of each step share every core, one thread each. The standby hold bench runs on the extracted LPAL inverter as signoff's `hold` bench, and `make hold` runs it on the schematics. `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
+The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 and XOR2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). A schematic case that an extracted bench runs at the same corner, load and phase is left to that bench, and the independent ngspice runs of each step share every core, one thread each. The standby hold bench runs on the extracted LPAL inverter as signoff's `hold` bench, and `make hold` runs it on the schematics. signoff also runs the domino buffer's bench (`bench/domino.sp`) and the tie cells' bench (`bench/ties.sp`) on the extracted cells, and `make domino` compares the domino buffer's keepers on the schematic. `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
 
 To measure how far drape reaches beyond the library, run `make reach`. It draws every netlist of `tests/cases/reach/` (cells of 12 to 30 devices that the library does not hold) into `build/reach/`, judges the drawn ones with `signoff run signoff/drape_reach.toml --only drc,lvs`, and prints a table of devices, sites, bound, Metal2 strips, units, wall time and result. A netlist that drape fails stays in the set with its row in `signoff/pending`.
 
@@ -63,9 +63,9 @@ The library's cells are listed once, in `cells/library.toml`, which the Makefile
 | `cells/` | cell schematics, one `.subckt` per file |
 | `lef/` | committed LEF views and the site LEF |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `bench/` | the chain, sizing, hold and gate benches with their measurement code, `cores/` for the circuits that the sizing study compares, `review/` for the cases of the second design review |
-| `block/` | the OpenROAD block flow, the block netlists and the KLayout scripts that write the block GDS and its picture |
-| `tools/` | the drawing benchmark's table script |
+| `bench/` | the chain, sizing, hold, gate, domino and tie benches with their measurement code, `cores/` for the circuits that the sizing study compares, `review/` for the cases of the second design review |
+| `block/` | the OpenROAD block flow, the block netlists and the KLayout script that writes the block GDS |
+| `tools/` | the drawing table, budget, step timer and layout picture scripts |
 | `tests/` | `unit/` (Catch2 and Python unittest), `cases/` (inputs written for the tests), `fixtures/` (files taken from elsewhere), `faults/` (planted fault patches) |
 | `doc/` | the user guide in reStructuredText, with the design review table |
 | `.ci/run` | the CI entry |
