@@ -115,6 +115,11 @@ class Sources(RuleCase):
         print("inputs: inputs tied to 1'b1 and 1'b0 fail")
         self.fails("constant", {"gate/A": ("no driver", "constant"), "gate/A_N": ("no driver", "constant")})
 
+    def test_library_tie_fails(self):
+        print("inputs: the library's tie cells on an LPAL inverter fail on A and A_N")
+        self.fails("library_tie", {"gate/A": ("tie_high/L_HI (drape_tiehi)", "static output"),
+                                   "gate/A_N": ("tie_low/L_LO (drape_tielo)", "static output")})
+
     def test_static_mode_passes(self):
         print("inputs: MODE and MODE_N from CMOS inverters pass")
         self.passes("mode_static", 2)
