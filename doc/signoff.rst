@@ -101,9 +101,9 @@ CI time
 
 ``.ci/run`` prints the time of each of its stages, and ``make check`` prints the wall time of each of its steps as ``step NAME: N s``. The specification gives CI 60 minutes, and the architecture's budgets plan the first release for a machine of two cores. drape is compiled through ``ccache`` with each tree's root as its base (``CCACHE_BASEDIR``), so that the copies that ``signoff run`` makes for its faults find the objects of the main build and compile only what their patches change. A fault build makes drape alone and redraws its one cell.
 
-The table gives a run of ``.ci/run`` on a clean clone of commit 779dc13 with ``CI=true`` and an empty ``HOME``, pinned to two cores with ``taskset -c 0,1``, on 2026-12-24. The other six cores ran only edits of the user guide, a search for repeated code and a few seconds of Python unit tests. The steps of one bench run their ngspice runs side by side, one thread each, so a step's time is its wall time on both cores.
+The table gives a run of ``.ci/run`` on a clean clone of commit 7eeca37 with ``CI=true`` and an empty ``HOME``, pinned to two cores with ``taskset -c 0,1``, on 2026-12-24. The other six cores ran characterisation runs and ``signoff`` checks of work not yet committed for much of that time. The steps of one bench run their ngspice runs side by side, one thread each, so a step's time is its wall time on both cores.
 
-.. list-table:: ``.ci/run`` on two cores at commit 779dc13
+.. list-table:: ``.ci/run`` on two cores at commit 7eeca37
    :header-rows: 1
    :widths: 30 12 58
 
@@ -111,46 +111,51 @@ The table gives a run of ``.ci/run`` on a clean clone of commit 779dc13 with ``C
      - time (s)
      - what it runs
    * - packages
-     - 3
+     - 2
      - ``apt-get install`` of the packages that are missing
    * - build
-     - 463
-     - drape, every cell of the library (132.7 units), and the ``allcells`` and ``dense`` blocks
+     - 394
+     - drape, every cell of the library (162.2 units), the ``allcells`` and ``dense`` blocks, and the pictures
+   * - ``build-tests``
+     - 30.9
+     - the Catch2 cases, compiled through ``ccache``
    * - ``ctest``
-     - 265.5
-     - the 80 Catch2 cases, two at a time, after the cases are compiled
+     - 220.2
+     - the Catch2 cases, two at a time
    * - ``unittest``
-     - 6.0
+     - 4.9
      - the Python unit tests
    * - ``review``
-     - 4.0
+     - 2.1
      - the two review benches
    * - ``chains-extracted``
-     - 97.2
-     - the PAL and LPAL chains on the extracted cells, six runs of 18 to 38 s, two at a time
+     - 60.2
+     - the PAL and LPAL chains on the extracted cells, six runs of 15 to 23 s, two at a time
    * - ``gates-extracted``
-     - 526.0
+     - 389.8
      - the gate bench on the extracted AND2 and XOR2, 48 runs
    * - ``sizing-ci``
-     - 114.6
+     - 93.6
      - the chain bench on the schematics, five cases and two listed misses
    * - ``gates``
-     - 121.9
+     - 90.0
      - the gate bench on the schematics, ten cases and the listed miss
    * - ``budget``
      - 0.1
      - the library's drawing units against the budget of 250
    * - ``signoff``
-     - 120.8
-     - ``signoff run signoff/drape.toml``, of which the three faults took 72 s
+     - 121.2
+     - ``signoff run signoff/drape.toml``, the domino and tie benches and the three faults included
    * - ``signoff-dense``
-     - 12.6
+     - 15.1
      - ``signoff run signoff/dense.toml --only routed``
    * - check, in all
-     - 1314
-     - every step above, the compiling of the Catch2 cases and the extraction of the cells
+     - 1032
+     - every step above and the extraction of the cells
    * - ``.ci/run``, in all
-     - 1780
-     - 29 min 40 s
+     - 1428
+     - 23 min 48 s
+
+On all eight cores, the run of commit a1603d4 took 205 s to build and 467 s to check. At 779dc13, with the XOR2 and before the domino, buffer and tie cells, the two-core run took 29 min 40 s (build 463 s, check 1314 s), with the gate bench on the extracted cells at 526 s.
 
 At 4ecfeaf, before these changes and without the XOR2, the same run took 40 minutes (build 296 s, check 2101 s). The faults then took 280 s, because each fault copy compiled drape afresh, and the gate bench on the extracted AND2 alone took about 8.5 minutes with 12 clock periods a run. With the XOR2 and before these changes, at 1e79166, the build took 500 s and the check failed after 290 s in two unit tests of the block flow, which commit b0de976 mended.
