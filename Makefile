@@ -30,11 +30,11 @@ SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(wildcard tests/unit/*.cpp tests/unit/*.h)
 
-.PHONY: all deps drape cells cell block pictures benchmark views check test review bench bench-extracted bench-gates-extracted sizing hold domino budget signoff signoff-dense faultcell clean
+.PHONY: all deps drape cells cell block pictures lib verilog benchmark views check test review bench bench-extracted bench-gates-extracted sizing hold domino budget signoff signoff-dense faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: deps drape cells block pictures
+all: deps drape cells block pictures lib verilog
 
 # Install missing packages
 deps:
@@ -187,8 +187,11 @@ build/reach/drape_tap/drape_tap.gds: cells/drape_tap.spice
 	  --report $(@D)/drape_tap.json $$(sed -n 's/^\* drape: //p' $<)
 
 # Refresh the committed LEF
-views: cells
+views: cells lib verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	mkdir -p lib verilog
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 # Redraw one cell, as a fault build does
 faultcell: deps drape
@@ -251,6 +254,31 @@ $(EXTRACTED_AND2) &: build/gds/drape_lpal_and2_vpc.gds build/gds/drape_lpal_and2
 $(EXTRACTED_XOR2) &: build/gds/drape_lpal_xor2_vpc.gds build/gds/drape_lpal_xor2_vpcb.gds build/cells/drape_lpal_xor2_vpc.spice build/cells/drape_lpal_xor2_vpcb.spice
 	$(STEP) extract-lpal_xor2 signoff extract signoff/drape.toml drape_lpal_xor2_vpc drape_lpal_xor2_vpcb
 
+# Extract the other cells in one run
+EXTRACTED_REST := $(foreach cell,$(filter-out drape_pal_inv_% drape_lpal_%,$(CELLS)),build/extracted/$(cell).spice)
+
+$(EXTRACTED_REST) &: $(EXTRACTED_REST:build/extracted/%.spice=build/gds/%.gds) $(EXTRACTED_REST:build/extracted/%.spice=build/cells/%.spice)
+	$(STEP) extract-rest signoff extract signoff/drape.toml $(EXTRACTED_REST:build/extracted/%.spice=%)
+
+# Characterise the cells of char/cells.toml at the three locked corners, and write every Verilog model with
+# the typical Liberty's delays; a cell that the characteriser does not hold yet gets a model without delays
+CHAR_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("char/cells.toml", "rb")))')
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+LIBERTY := $(foreach corner,$(CORNERS),build/lib/drape_$(corner).lib)
+VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
+UNTIMED := $(filter-out $(CHAR_CELLS),$(CELLS))
+
+lib: $(LIBERTY)
+
+verilog: $(VERILOG)
+
+$(LIBERTY) &: char/characterise.py char/liberty.py char/waveform.py char/cells.toml signoff/drape.limits.toml \
+  $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice build/lef/$(cell).lef)
+	$(STEP) char python3 char/characterise.py
+
+$(VERILOG) &: char/specify.py build/lib/drape_typ_1p20V_25C.lib $(wildcard cells/*.v)
+	python3 char/specify.py $(if $(UNTIMED),--untimed $(UNTIMED) --) $(CELLS)
+
 # Run the chains on their extracted cells side by side, one ngspice thread each, a case being
 # kind_corner_temperature_load
 EXTRACTED_CHAINS := $(shell python3 bench/sizing.py --extracted-names)
@@ -282,7 +310,7 @@ bench-gates-extracted: $(EXTRACTED_LPAL) $(EXTRACTED_AND2) $(EXTRACTED_XOR2)
 	$(STEP) gates-extracted python3 bench/gates.py --extracted build/extracted --gate and2 --gate xor2 --jobs $$(nproc) \
 	  --json build/bench/gates_extracted.json
 
-signoff: cells
+signoff: cells lib verilog
 	$(STEP) signoff signoff run signoff/drape.toml
 
 # Judge the dense block with its own configuration

@@ -1,0 +1,3 @@
+// Filler, no logic
+module drape_fill_1 ();
+endmodule

@@ -1,0 +1,3 @@
+// Filler, no logic
+module drape_fill_2 ();
+endmodule

@@ -1,0 +1,6 @@
+// Tie-high cell
+module drape_tiehi (L_HI);
+  output L_HI;
+
+  assign L_HI = 1'b1;
+endmodule

@@ -1,0 +1,6 @@
+// Tie-low cell
+module drape_tielo (L_LO);
+  output L_LO;
+
+  assign L_LO = 1'b0;
+endmodule

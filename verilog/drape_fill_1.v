@@ -1,0 +1,5 @@
+// Written by char/specify.py from cells/drape_fill_1.v, with delays in ns from the typical Liberty
+`timescale 1ns/1ps
+// Filler, no logic
+module drape_fill_1 ();
+endmodule
