@@ -20,6 +20,7 @@ CELLS = os.path.join(ROOT, "char", "cells.toml")
 LIMITS = os.path.join(ROOT, "signoff", "drape.limits.toml")
 LIBRARY = os.path.join(ROOT, "cells", "library.toml")
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+POWER_CLOCKS = ("VPC", "VPCB")
 
 # Table indices: 20 to 80 % input transition in ns and output load in pF. A power clock has one
 # transition, the 20 to 80 % time of its own 20 MHz sinusoid (10.24 ns), and the data inputs of
@@ -145,6 +146,20 @@ def instance(cell, order):
     return f"Xdut {' '.join(nodes)} {cell}"
 
 
+# Name a cell's power clock, or None for a cell on VDD alone
+def power_clock(spec):
+    clocks = [pin for pin in spec["inputs"] if pin in POWER_CLOCKS]
+    return clocks[0] if clocks else None
+
+
+# Record the power clock's voltage and current where it is not the arc's own pin
+def clock_vectors(spec, arc):
+    clock = power_clock(spec)
+    if clock is None or clock == arc["from"]:
+        return ""
+    return f" v({clock.lower()}) i(v{clock.lower()})"
+
+
 # Write the deck of one arc: every table point in one ngspice run, the related pin up then down
 def arc_deck(cell, spec, arc, corner, netlist, order, folder):
     vdd = corner["vdd"]
@@ -168,7 +183,7 @@ def arc_deck(cell, spec, arc, corner, netlist, order, folder):
         path = os.path.join(folder, f"s{slew}_c{load}.txt")
         control += [f"alterparam ramp={ramp}n", f"alterparam t2={second}n", f"alterparam cload={load}p",
                     "reset", f"tran {step}n {stop}n 0 {step}n",
-                    f"wrdata {path} v({pin}) v({arc['to'].lower()}) i(vvdd) i(v{pin})"]
+                    f"wrdata {path} v({pin}) v({arc['to'].lower()}) i(vvdd) i(v{pin})" + clock_vectors(spec, arc)]
         points.append({"slew": slew, "load": load, "ramp": ramp, "second": second, "stop": stop, "path": path})
     return "\n".join(lines + control + [".endc", ".end"]) + "\n", points
 
@@ -296,15 +311,20 @@ def slowest_side(measured):
 
 
 # Measure every point of an arc
-def measure_arc(arc, points, vdd):
+def measure_arc(arc, points, vdd, clock=None):
     pin = arc["from"].lower()
     output = arc["to"].lower()
     rising_output = arc["sense"] != "negative_unate"
     tables = {key: [] for key in ("rise_delay", "rise_slew", "fall_delay", "fall_slew", "rise_energy",
                                   "fall_energy")}
     capacitance = {"rise": [], "fall": []}
+    names = [pin, output, "supply", "source"]
+    if clock is not None and clock != arc["from"]:
+        names += ["clock", "clock_current"]
     for point in points:
-        time_axis, waves = read_waveforms(point["path"], [pin, output, "supply", "source"])
+        time_axis, waves = read_waveforms(point["path"], names)
+        if "clock" not in waves and clock is not None:
+            waves["clock"], waves["clock_current"] = waves[pin], waves["source"]
         first = FIRST_EDGE_NS * 1e-9
         second = point["second"] * 1e-9
         stop = min(point["stop"] * 1e-9, time_axis[-1])
@@ -319,9 +339,9 @@ def measure_arc(arc, points, vdd):
             window = (time_axis >= start) & (time_axis <= end)
             leakage = -waves["supply"][window][-1]
             energy = -vdd * charge(time_axis, waves["supply"], start, end) - leakage * vdd * (end - start)
-            if arc.get("table") == "clock":
+            if clock is not None:
                 # Count what the power clock gives and takes back, less the energy stored in the load
-                energy -= charge(time_axis, waves[pin] * waves["source"], start, end)
+                energy -= charge(time_axis, waves["clock"] * waves["clock_current"], start, end)
                 energy += (-0.5 if output_rising else 0.5) * load * vdd * vdd
             elif output_rising:
                 energy -= load * vdd * vdd
@@ -373,7 +393,7 @@ def characterise(cell, spec, corner, run, extracted):
             one = dict(arc, side=side)
             deck, points = arc_deck(cell, spec, one, corner, netlist, order, os.path.join(folder, name))
             simulate(deck, os.path.join(folder, name), name)
-            tables, capacitance = measure_arc(one, points, corner["vdd"])
+            tables, capacitance = measure_arc(one, points, corner["vdd"], power_clock(spec))
             measured.append(tables)
             result["capacitance"].setdefault(arc["from"], capacitance)
             result["points"] += len(points)

@@ -514,9 +514,9 @@ library (drape_fast_1p32V_m40C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00151826, -0.0171989, -0.17401", \
-            "-0.00151682, -0.0171983, -0.174013", \
-            "-0.00151797, -0.0171961, -0.174008" \
+            "0.014175, 0.024618, 0.127764", \
+            "0.0367318, 0.0489841, 0.149023", \
+            "0.123428, 0.141694, 0.264332" \
           );
         }
       }
@@ -603,9 +603,9 @@ library (drape_fast_1p32V_m40C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00196979, -0.01765, -0.174459", \
-            "-0.00196809, -0.0176496, -0.174463", \
-            "-0.00196722, -0.0176475, -0.174457" \
+            "0.014004, 0.0243492, 0.127234", \
+            "0.0365639, 0.0487352, 0.148558", \
+            "0.123237, 0.141328, 0.26371" \
           );
         }
       }
@@ -731,9 +731,9 @@ library (drape_fast_1p32V_m40C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.0014227, -0.0171033, -0.173914", \
-            "-0.00142135, -0.0171028, -0.173918", \
-            "-0.00142244, -0.0171004, -0.173912" \
+            "0.0145683, 0.0249981, 0.128128", \
+            "0.0371174, 0.0493368, 0.149354", \
+            "0.123802, 0.141996, 0.264574" \
           );
         }
       }
@@ -820,9 +820,9 @@ library (drape_fast_1p32V_m40C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00206521, -0.0177452, -0.174554", \
-            "-0.00206363, -0.0177451, -0.174558", \
-            "-0.00206157, -0.017743, -0.174552" \
+            "0.0135615, 0.0239147, 0.126853", \
+            "0.0360806, 0.0483097, 0.148189", \
+            "0.122521, 0.14082, 0.263412" \
           );
         }
       }

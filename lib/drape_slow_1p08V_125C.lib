@@ -514,9 +514,9 @@ library (drape_slow_1p08V_125C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00101532, -0.0115108, -0.116483", \
-            "-0.00102439, -0.0115127, -0.116484", \
-            "-0.0010151, -0.0115103, -0.11648" \
+            "0.00728948, 0.0142029, 0.0815426", \
+            "0.0119829, 0.0189663, 0.083814", \
+            "0.0294535, 0.0386412, 0.107719" \
           );
         }
       }
@@ -603,9 +603,9 @@ library (drape_slow_1p08V_125C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00131742, -0.0118118, -0.116783", \
-            "-0.00132368, -0.0118139, -0.116783", \
-            "-0.00131722, -0.0118114, -0.11678" \
+            "0.00713474, 0.0139864, 0.0811583", \
+            "0.0118782, 0.0188158, 0.0834496", \
+            "0.0293311, 0.0384491, 0.107398" \
           );
         }
       }
@@ -731,9 +731,9 @@ library (drape_slow_1p08V_125C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.000951384, -0.0114468, -0.116419", \
-            "-0.000960582, -0.0114489, -0.11642", \
-            "-0.000951089, -0.0114462, -0.116416" \
+            "0.00754317, 0.0144589, 0.0817943", \
+            "0.012236, 0.0192102, 0.084046", \
+            "0.0297104, 0.0388567, 0.107919" \
           );
         }
       }
@@ -820,9 +820,9 @@ library (drape_slow_1p08V_125C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00138133, -0.0118756, -0.116846", \
-            "-0.00138837, -0.0118776, -0.116847", \
-            "-0.00138119, -0.0118752, -0.116843" \
+            "0.00683922, 0.0136902, 0.0809179", \
+            "0.011571, 0.0185258, 0.0831989", \
+            "0.0289491, 0.0381465, 0.107165" \
           );
         }
       }

@@ -514,9 +514,9 @@ library (drape_typ_1p20V_25C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00125384, -0.0142135, -0.143809", \
-            "-0.00125348, -0.0142151, -0.143811", \
-            "-0.0012531, -0.0142122, -0.143808" \
+            "0.00989746, 0.0184317, 0.10201", \
+            "0.0206129, 0.0298349, 0.11004", \
+            "0.0600656, 0.0728725, 0.164944" \
           );
         }
       }
@@ -603,9 +603,9 @@ library (drape_typ_1p20V_25C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00162674, -0.0145862, -0.144179", \
-            "-0.00162642, -0.0145872, -0.144182", \
-            "-0.00162636, -0.0145849, -0.144178" \
+            "0.0097384, 0.0181907, 0.101562", \
+            "0.0204795, 0.0296477, 0.10962", \
+            "0.0599001, 0.0726002, 0.164495" \
           );
         }
       }
@@ -731,9 +731,9 @@ library (drape_typ_1p20V_25C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00117479, -0.0141345, -0.14373", \
-            "-0.00117458, -0.0141361, -0.143732", \
-            "-0.00117412, -0.0141331, -0.143729" \
+            "0.010213, 0.0187439, 0.102316", \
+            "0.0209187, 0.0301255, 0.110315", \
+            "0.0603576, 0.0731171, 0.165159" \
           );
         }
       }
@@ -820,9 +820,9 @@ library (drape_typ_1p20V_25C) {
           index_1 ("0.3, 2, 10.24");
           index_2 ("0.001, 0.01, 0.1");
           values ( \
-            "-0.00170553, -0.014665, -0.144258", \
-            "-0.00170536, -0.0146664, -0.14426", \
-            "-0.00170531, -0.0146639, -0.144257" \
+            "0.00937278, 0.0178275, 0.10125", \
+            "0.0200907, 0.0292916, 0.10931", \
+            "0.0593644, 0.0722034, 0.164227" \
           );
         }
       }
