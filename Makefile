@@ -273,7 +273,7 @@ lib: $(LIBERTY)
 verilog: $(VERILOG)
 
 $(LIBERTY) &: char/characterise.py char/liberty.py char/waveform.py char/cells.toml signoff/drape.limits.toml \
-  $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice build/lef/$(cell).lef)
+  $(foreach cell,$(CHAR_CELLS),build/extracted/$(cell).spice build/gds/$(cell).gds)
 	$(STEP) char python3 char/characterise.py
 
 $(VERILOG) &: char/specify.py build/lib/drape_typ_1p20V_25C.lib $(wildcard cells/*.v)
