@@ -589,7 +589,7 @@ To draw the new cell alone, run:
 
    make cell CELL=NAME
 
-Then add an instance to ``block/allcells.v``, in both phases where it has them, because the ``allcells`` block must use every row cell, run ``make views`` and commit the new LEF, give the cell a row in the table above, and take its row off the pending list. A new cell therefore touches its schematic, one line of the list, the ``allcells`` netlist and the table above, and ``make views`` writes its LEF.
+Write the cell's functional model as ``cells/NAME.v`` and give it an entry with its arcs in ``char/cells.toml``, so that ``make lib`` characterises it (see :ref:`models`). Then add an instance to ``block/allcells.v``, in both phases where it has them, because the ``allcells`` block must use every row cell, run ``make views`` and commit the new LEF, Liberty and Verilog views, give the cell a row in the table above, and take its row off the pending list. A new cell therefore touches its schematic and model, one line of the list, its entry in ``char/cells.toml``, the ``allcells`` netlist and the table above, and ``make views`` writes its views.
 
 Pins
 ----

@@ -27,13 +27,13 @@ Review of the architecture
      - high
      - One clock transition (the sinusoid's own), 3 by 3 tables for power-clocked cells, scalar setup and hold in at most 8 bisection steps, a budget counted in simulation points (under 20,000), and fault builds that redraw one cell.
      - The characteriser prints its point count, a unit test fails when the plan exceeds the count, and ``.ci/run`` prints each stage's time.
-     - One-cell fault builds built now (``make faultcell``) and stage times printed by ``.ci/run``. The rest comes later with the characteriser.
+     - Built, but for setup and hold. Fault builds redraw one cell (``make faultcell``), ``.ci/run`` prints its stage times, and ``char/characterise.py`` plans 522 points for the cells it holds, runs them in 41 to 60 s on six workers, and refuses a plan over 5,000 points, the budget of finding 34 (unit cases at 5,000 and 5,001). Clock arcs have the sinusoid's one transition and data tables are 3 by 3 (Models page). Setup and hold are not characterised yet, and the LPAL cells are not in the Liberty (pending rows ``char:setup_hold`` and ``drape:liberty:drape_lpal_*``).
    * - 3
      - Tools wrote the committed views in place, so the ``rebuilt`` check compared a file with itself, and a template change committed without its new LEF passed.
      - medium
      - Every tool writes under ``build/``, ``make views`` copies into the committed folders on purpose, and ``rebuilt`` compares the two.
      - The ``stale_lef.patch`` fault, a committed LEF pin moved by 5 nm, which ``rebuilt`` must catch.
-     - Built now for LEF. Liberty and Verilog views follow with the characteriser.
+     - Built for LEF, Liberty and Verilog, three ``[[rebuilt]]`` entries, the Liberty compared within 1 %.
    * - 4
      - A rule reader that checks every key refuses the PDK's own rule file, which holds text values and areas off the length grid. One that skips areas draws Metal2 jogs smaller than ``Mn_d``.
      - medium
@@ -51,7 +51,7 @@ Review of the architecture
      - medium
      - The chain bench checks every stage's rails through inner probes, so ``spec:chain_errors`` catches the fault beside ``logic``.
      - The swapped-rails ``[[fault]]`` entry, and the chain bench run alone with the patch applied.
-     - Later, with the LPAL inverter and the chain bench.
+     - Built for ``logic``: the ``[[fault]]`` with ``fails = "logic"`` is caught against the Verilog model (11 of 96 steps of Y differ at the typical corner). The chain bench's catch waits for ``chain8`` (pending row ``fault:swapped_rails:spec_chain_errors``).
    * - 7
      - The energy of the CMOS reference chain depends strongly on its input edge through crowbar current in the first stage, and the plan left the edge open, so the comparison turned on that choice.
      - medium
@@ -82,8 +82,8 @@ A second review of the plan, made by reading the plan and the specification, fou
    * - 1
      - With the function Y = PC & A_N in the Verilog and Liberty of PAL and LPAL cells, two gates in a row on complementary clocks only ever pass zeros, because each gate's input has already returned to zero when its own clock is high.
      - The models sample the inputs as they were before the edge when PC rises, hold the result until PC falls, and then clear it. The Verilog of ``chain8`` is checked against the pattern of the chain bench.
-     - none yet, because no Verilog or Liberty model exists
-     - not built yet (pending row ``review:pal_model_chain``)
+     - none yet. The models are built as Y = PC & A_N, the function that signoff's ``logic`` check passes with its still inputs
+     - not built: no model samples its inputs at the PC rise, and no chain of models is checked (pending row ``review:pal_model_chain``)
    * - 2
      - The LPAL AND2 and XOR2 are never tested with decaying inputs, although their series NMOS stacks have half the drive of the inverter's.
      - A bench places the extracted AND2 and XOR2 between LPAL inverters on alternating phases, applies every input transition, and allows no wrong rail at any corner.
@@ -392,7 +392,7 @@ The plan was changed after the LPAL AND2 was drawn: Metal2 strips on the block's
      - medium
      - Characterisation under 5,000 points, the library under 250 units, and the table summed again to 51 minutes.
      - The drawing benchmark's table in the drape user guide, and the two-core CI run.
-     - built for drawing: the library's twelve layouts take 132.7 units with the XOR2, and ``make budget`` (``tools/budget.py``, with unit cases at and just past 250) fails the check at 250. The point count comes with characterisation
+     - built for drawing: the library's twelve layouts take 132.7 units with the XOR2, and ``make budget`` (``tools/budget.py``, with unit cases at and just past 250) fails the check at 250. Characterisation plans 522 points, and ``char/characterise.py`` refuses a plan over 5,000 (Models page).
    * - 35
      - The swapped-rails patch changes the LPAL inverter's schematic, and its fault build redraws only that cell. ``spec:chain_errors`` reads the extracted netlist of the routed ``chain8``, which that build never remakes, so the bench runs on the unpatched chain, or fails on a missing input, which is a catch for the wrong reason.
      - medium

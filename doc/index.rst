@@ -5,7 +5,7 @@ drape-solve is a cell library for the IHP SG13G2 PDK, drawn by its own layout sy
 
 The library is built around power-clocked adiabatic logic from the paper "Energy-saving Design Based on Latched Pass-transistor Adiabatic Logic". Its central cells are the PAL and LPAL dual-rail gates, each in two clock phases, and a domino buffer. Static CMOS cells, ties, taps and fillers complete a row. Every cell is judged by the installed ``signoff`` command, and only a run that ends in ``SIGNOFF PASS`` is signed off.
 
-drape draws the PAL and LPAL inverters in both clock phases, the CMOS inverter ``drape_inv_1``, the tap cell ``drape_tap`` and the fill cells ``drape_fill_1`` and ``drape_fill_2`` now. The remaining cells are listed on the :ref:`cells` page with their state.
+drape draws every cell of the first release: the PAL and LPAL inverters, the LPAL AND2 and XOR2 in both clock phases, the domino buffer, the CMOS inverter and buffer, the tie, tap and fill cells. The :ref:`cells` page lists them, and the :ref:`models` page describes their Liberty and Verilog views.
 
 To build and check everything, run ``make`` and then ``make check`` from the repository root with ``PDK=ihp-sg13g2`` set.
 
@@ -14,6 +14,7 @@ To build and check everything, run ``make`` and then ``make check`` from the rep
 
    drape
    cells
+   models
    blocks
    signoff
    design_review

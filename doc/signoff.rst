@@ -60,7 +60,7 @@ drape writes its LEF views into ``build/lef/``. The copies in ``lef/`` are commi
 Pending list
 ------------
 
-``signoff/pending`` lists every item that is not met yet, with its reason, one row each. A row keyed ``drape:CHECK`` or ``drape:CHECK:ITEM`` covers a failing sign-off item, so that a run whose every failure is listed ends ``SIGNOFF OPEN`` instead of ``SIGNOFF FAIL``. Rows with other keys (``cell:``, ``block:``, ``study:``, ``fault:``, ``spec:``, ``review:``, ``bench:``, ``release:``) are the project's own record of the cells, blocks, faults, specification rows and review cases that are not built yet, and of the listed misses of the circuit benches. A listed item is still run and printed.
+``signoff/pending`` lists every item that is not met yet, with its reason, one row each. A row keyed ``drape:CHECK`` or ``drape:CHECK:ITEM`` covers a failing sign-off item, so that a run whose every failure is listed ends ``SIGNOFF OPEN`` instead of ``SIGNOFF FAIL``. Rows with other keys (``cell:``, ``block:``, ``study:``, ``fault:``, ``spec:``, ``review:``, ``bench:``, ``release:``, ``char:``) are the project's own record of the cells, blocks, faults, specification rows and review cases that are not built yet, and of the listed misses of the circuit benches. A listed item is still run and printed.
 
 When a problem lies in ``signoff`` itself, or it cannot serve a cell, the row's reason begins with ``tool:`` and says what was seen, and the smallest bench of the project's own stands in for the check. A row under which nothing fails any more must be removed. CI prints the list at the end of every run, and no release is cut while it holds a row.
 
@@ -85,10 +85,10 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
      - one pin of a committed LEF view is moved by 5 nm
      - ``rebuilt``
      - built
-   * - not written yet
-     - the LPAL inverter's schematic has A and A_N exchanged throughout, so layout and schematic agree and both disagree with the Verilog model
-     - ``logic``, and ``spec:chain_errors`` through its per-stage probes
-     - needs the LPAL inverter, listed on the pending list
+   * - ``swapped_rails.patch``
+     - the LPAL inverter's schematic has A and A_N exchanged on every device, so layout and schematic agree and both disagree with the Verilog model, and ``drape_lpal_inv_vpc`` is redrawn
+     - ``logic``, and later ``spec:chain_errors`` through its per-stage probes
+     - built for ``logic``. The chain bench's catch waits for ``chain8`` (pending row ``fault:swapped_rails:spec_chain_errors``)
    * - ``mode_gate_contact.patch``
      - drape leaves out every contact of net MODE_N, the gate of the NMOS mode switch XHN, and ``drape_lpal_inv_vpc`` is redrawn
      - ``lvs``

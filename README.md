@@ -38,6 +38,8 @@ CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the
 
 The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 and XOR2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). A schematic case that an extracted bench runs at the same corner, load and phase is left to that bench, and the independent ngspice runs of each step share every core, one thread each. The standby hold bench runs on the extracted LPAL inverter as signoff's `hold` bench, and `make hold` runs it on the schematics. signoff also runs the domino buffer's bench (`bench/domino.sp`) and the tie cells' bench (`bench/ties.sp`) on the extracted cells, and `make domino` compares the domino buffer's keepers on the schematic. `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
 
+`make` also characterises the cells of `char/cells.toml` at the three locked corners with ngspice on the netlists that `signoff extract` writes (`make lib`, about 520 simulation points against a budget of 5,000), and writes each cell's Verilog model with `specify` delays from the typical Liberty (`make verilog`). `doc/models.rst` describes both views.
+
 To measure how far drape reaches beyond the library, run `make reach`. It draws every netlist of `tests/cases/reach/` (cells of 12 to 30 devices that the library does not hold) into `build/reach/`, judges the drawn ones with `signoff run signoff/drape_reach.toml --only drc,lvs`, and prints a table of devices, sites, bound, Metal2 strips, units, wall time and result. A netlist that drape fails stays in the set with its row in `signoff/pending`.
 
 To measure drape, run `make benchmark`. It draws every cell one at a time into `build/benchmark/` and prints a table of each cell's sites, bound, Metal2 shapes, stage statuses, deterministic units and wall seconds, which `doc/drape.rst` keeps with the run that made it.
@@ -50,7 +52,7 @@ Every tool writes only under `build/`. The LEF views in `lef/` are committed, an
 make views
 ```
 
-which copies `build/lef/*.lef` into `lef/`. Commit the refreshed views on their own. The `rebuilt` check of `signoff` compares every committed view with the one just built, so a change to drape, the template or a schematic fails CI until its views are refreshed.
+which copies `build/lef/*.lef` into `lef/`, `build/lib/*.lib` into `lib/` and `build/verilog/*.v` into `verilog/`. Commit the refreshed views on their own. The `rebuilt` check of `signoff` compares every committed view with the one just built, so a change to drape, the template or a schematic fails CI until its views are refreshed.
 
 The library's cells are listed once, in `cells/library.toml`, which the Makefile reads and `signoff/drape.toml` includes. To draw a single cell, for example after editing its schematic, run `make cell CELL=drape_inv_1`, and `make faultcell CELL=drape_inv_1` redraws it even when it is up to date. `doc/cells.rst` says how to add a cell.
 
@@ -60,8 +62,10 @@ The library's cells are listed once, in `cells/library.toml`, which the Makefile
 |---|---|
 | `src/` | drape sources: rule reader, netlist reader, template, placement, routing, drawing, GDS and LEF writers |
 | `template/drape.toml` | the cell template (site, tracks, rails, rows) |
-| `cells/` | cell schematics, one `.subckt` per file |
+| `cells/` | cell schematics, one `.subckt` per file, and each cell's functional Verilog model |
 | `lef/` | committed LEF views and the site LEF |
+| `lib/`, `verilog/` | committed Liberty at each corner and Verilog models, written by the characteriser and `char/specify.py` |
+| `char/` | the characteriser, its cell list, the Liberty writer and the Verilog `specify` writer |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `bench/` | the chain, sizing, hold, gate, domino and tie benches with their measurement code, `cores/` for the circuits that the sizing study compares, `review/` for the cases of the second design review |
 | `block/` | the OpenROAD block flow, the block netlists and the KLayout script that writes the block GDS |
