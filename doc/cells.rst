@@ -508,7 +508,7 @@ The keeper was chosen with ``make domino`` (``python3 bench/domino.py --study``)
      - 0.256
      - 0.65 to 0.75
 
-The bench's measurements are checked by ``tests/unit/test_domino.py``, which runs the deck on a behavioural cell (``tests/cases/domino/drape_domino_buf.spice``) whose delays and levels are set by hand. Its Y rises through 20 kohm and falls through 40 kohm into 10 fF, so the deck must read 0.461 ns for the evaluate delay and 0.921 ns for the reset delay, and it must read 8.33 % and 79.2 % for the hold case's Y and X.
+The bench's measurements are checked by ``tests/unit/test_domino.py``, which runs the deck on a behavioural cell (``tests/cases/domino/drape_domino_buf.spice``) whose delays and levels follow from fixed resistors, capacitors and gains. Its Y rises through 20 kohm and falls through 40 kohm into 10 fF, so the deck must read 0.461 ns for the evaluate delay and 0.921 ns for the reset delay, and it must read 8.33 % and 79.2 % for the hold case's Y and X.
 
 CMOS buffer
 ~~~~~~~~~~~

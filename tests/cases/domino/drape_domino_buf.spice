@@ -1,4 +1,4 @@
-* Behavioural domino buffer with delays and levels set by hand, for the measurement test
+* Behavioural domino buffer with fixed delays and levels, for the measurement test
 * Y follows CLK & L through 20 kohm while rising and 40 kohm while falling, into 5 fF here and 5 fF in the
 * bench, so 90 % takes ln(10) * 20k * 10f = 0.4605 ns and 10 % takes 0.9210 ns. L is set within picoseconds
 * while A and CLK are above VDD/2 and cleared while CLK is low. With A low, Y sits at 0.2 * A and X at
