@@ -73,7 +73,11 @@ def cell_specs(path=CELLS, library=LIBRARY):
         for arc in spec.get("arcs", []):
             if arc["from"] not in spec["inputs"] or arc["to"] not in spec["outputs"]:
                 raise CharError(f"{name}: arc {arc['from']} to {arc['to']} names a pin the cell lacks")
-            if arc.get("table") == "clock" and arc["from"] not in ("VPC", "VPCB"):
+            driven = {arc["from"], arc.get("complement")} | {pin for side in sides(arc) for pin in side}
+            if driven - {None} != set(spec["inputs"]):
+                raise CharError(f"{name}: arc {arc['from']} to {arc['to']} drives {sorted(driven - {None})}, "
+                                f"not every input of {sorted(spec['inputs'])}")
+            if arc.get("table") == "clock" and arc["from"] not in POWER_CLOCKS:
                 raise CharError(f"{name}: arc {arc['from']} to {arc['to']} is on the clock table but no power clock")
             if arc.get("table", "cmos") not in TABLES:
                 raise CharError(f"{name}: arc {arc['from']} to {arc['to']} has table '{arc.get('table')}'")
@@ -434,7 +438,7 @@ def main():
     try:
         specs = cell_specs()
         found_corners = corners()
-    except (CharError, OSError, tomllib.TOMLDecodeError) as error:
+    except (CharError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"char: FAIL, {error}")
         return 1
     planned = plan_points(specs, len(found_corners))

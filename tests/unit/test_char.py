@@ -131,6 +131,32 @@ class Tables(unittest.TestCase):
                 liberty.table("cell_rise", "t", bad, (1, 2), (1, 2), 0)
 
 
+class Specs(unittest.TestCase):
+    def write(self, folder, text):
+        path = os.path.join(folder, "cells.toml")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_library_list_reads(self):
+        print("specs: the library's list reads, every arc driving every input")
+        self.assertIn("drape_inv_1", characterise.cell_specs())
+
+    def test_refusals(self):
+        print("specs: an undriven input, an unknown table, a clock table on data, or a cell outside the library fails")
+        good = ('[drape_buf_1]\ninputs = ["A"]\noutputs = {Y = "A"}\n'
+                'arcs = [{from = "A", to = "Y", sense = "positive_unate", side = {}, edges = "both"}]\n')
+        bad = [good.replace('inputs = ["A"]', 'inputs = ["A", "B"]'),
+               good.replace('edges = "both"', 'edges = "both", table = "slow"'),
+               good.replace('edges = "both"', 'edges = "both", table = "clock"'),
+               good.replace("[drape_buf_1]", "[drape_nosuch_1]")]
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertIn("drape_buf_1", characterise.cell_specs(self.write(folder, good)))
+            for text in bad:
+                with self.assertRaises(characterise.CharError):
+                    characterise.cell_specs(self.write(folder, text))
+
+
 class Plan(unittest.TestCase):
     def spec(self, arcs, inputs=("A",)):
         arc = {"from": "A", "to": "Y", "side": {}, "edges": "both"}
