@@ -69,7 +69,7 @@ The characteriser prints its planned point count before it simulates and refuses
      - a leakage state each
      - 2
 
-On this machine the characterisation took 41 to 60 s on six workers, about 180 CPU-seconds or 0.35 s a point. CI runs it on every core as the ``char`` step of the build.
+On this machine the characterisation took 41 to 60 s on six workers, about 180 CPU-seconds or 0.35 s a point. CI runs it on every core as the ``char`` step of the build, 50.3 s on eight cores (commit a7d3f82) and 137.8 s pinned to two (commit 7b4754f).
 
 Verilog
 -------

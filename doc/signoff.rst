@@ -156,6 +156,6 @@ The table gives a run of ``.ci/run`` on a clean clone of commit 7eeca37 with ``C
      - 1428
      - 23 min 48 s
 
-On all eight cores, the run of commit a1603d4 took 205 s to build and 467 s to check. At 779dc13, with the XOR2 and before the domino, buffer and tie cells, the two-core run took 29 min 40 s (build 463 s, check 1314 s), with the gate bench on the extracted cells at 526 s.
+With characterisation, Liberty and Verilog, the same two-core run at commit 7b4754f took 35 min 19 s: packages 4 s, build 683 s (of which the ``char`` step 137.8 s), check 1432 s, with ``ctest`` 278.9 s, ``gates-extracted`` 482.3 s and ``signoff`` 302.8 s, which now simulates every cell's logic and arcs and a fourth fault. On all eight cores, the run of commit a7d3f82 took 260 s to build (``char`` 50.3 s) and 690 s to check, and that of commit a1603d4, before characterisation, 205 s and 467 s. At 779dc13, with the XOR2 and before the domino, buffer and tie cells, the two-core run took 29 min 40 s (build 463 s, check 1314 s), with the gate bench on the extracted cells at 526 s.
 
 At 4ecfeaf, before these changes and without the XOR2, the same run took 40 minutes (build 296 s, check 2101 s). The faults then took 280 s, because each fault copy compiled drape afresh, and the gate bench on the extracted AND2 alone took about 8.5 minutes with 12 clock periods a run. With the XOR2 and before these changes, at 1e79166, the build took 500 s and the check failed after 290 s in two unit tests of the block flow, which commit b0de976 mended.
