@@ -70,7 +70,13 @@ def cell_specs(path=CELLS, library=LIBRARY):
     for name, spec in specs.items():
         if name not in listed:
             raise CharError(f"{name} of {path} is not a library cell")
-        for arc in spec.get("arcs", []):
+        for key in ("inputs", "outputs", "arcs"):
+            if key not in spec:
+                raise CharError(f"{name} of {path} has no {key}")
+        for arc in spec["arcs"]:
+            for key in ("from", "to", "sense", "side", "edges"):
+                if key not in arc:
+                    raise CharError(f"{name}: an arc of {path} has no {key}")
             if arc["from"] not in spec["inputs"] or arc["to"] not in spec["outputs"]:
                 raise CharError(f"{name}: arc {arc['from']} to {arc['to']} names a pin the cell lacks")
             driven = {arc["from"], arc.get("complement")} | {pin for side in sides(arc) for pin in side}
@@ -438,7 +444,7 @@ def main():
     try:
         specs = cell_specs()
         found_corners = corners()
-    except (CharError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (CharError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"char: FAIL, {error}")
         return 1
     planned = plan_points(specs, len(found_corners))

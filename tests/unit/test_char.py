@@ -143,13 +143,16 @@ class Specs(unittest.TestCase):
         self.assertIn("drape_inv_1", characterise.cell_specs())
 
     def test_refusals(self):
-        print("specs: an undriven input, an unknown table, a clock table on data, or a cell outside the library fails")
+        print("specs: an undriven input, an unknown table, a clock table on data, a cell outside the library "
+              "or a missing key fails")
         good = ('[drape_buf_1]\ninputs = ["A"]\noutputs = {Y = "A"}\n'
                 'arcs = [{from = "A", to = "Y", sense = "positive_unate", side = {}, edges = "both"}]\n')
         bad = [good.replace('inputs = ["A"]', 'inputs = ["A", "B"]'),
                good.replace('edges = "both"', 'edges = "both", table = "slow"'),
                good.replace('edges = "both"', 'edges = "both", table = "clock"'),
-               good.replace("[drape_buf_1]", "[drape_nosuch_1]")]
+               good.replace("[drape_buf_1]", "[drape_nosuch_1]"),
+               good.replace('outputs = {Y = "A"}\n', ""),
+               good.replace('sense = "positive_unate", ', "")]
         with tempfile.TemporaryDirectory() as folder:
             self.assertIn("drape_buf_1", characterise.cell_specs(self.write(folder, good)))
             for text in bad:
