@@ -30,7 +30,7 @@ SUDO := $(shell [ "$$(id -u)" -ne 0 ] && command -v sudo >/dev/null && echo sudo
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(wildcard tests/unit/*.cpp tests/unit/*.h)
 
-.PHONY: all deps drape cells cell block pictures lib verilog benchmark views check test review bench bench-extracted bench-gates-extracted sizing hold domino budget signoff signoff-dense faultcell clean
+.PHONY: all deps drape cells cell block pictures lib verilog benchmark views check test review bench bench-extracted bench-gates-extracted sizing hold domino domino-model budget signoff signoff-dense faultcell clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -223,6 +223,10 @@ hold: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice
 # Compare the domino buffer's keepers on the schematics, whose chosen cell signoff's domino bench runs extracted
 domino: build/cells/drape_domino_buf.spice
 	$(STEP) domino python3 bench/domino.py --study
+
+# Compare the shipped domino model with the extracted cell in the domino bench's adiabatic case
+domino-model: build/extracted/drape_domino_buf.spice
+	$(STEP) domino-model python3 bench/domino_model.py --jobs $$(nproc)
 
 budget: cells
 	$(STEP) budget python3 tools/budget.py --limit 250 $(foreach cell,$(CELLS),build/drape/$(cell).json)
