@@ -211,7 +211,8 @@ review:
 
 # Run the circuit benches, reduced for CI (make sizing runs the whole sweep). A schematic case that an
 # extracted bench runs at the same corner, load and phase is left to that bench (the Cells page lists them).
-bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted bench-gates-extracted
+bench: build/cells/drape_lpal_inv_vpc.spice build/cells/drape_lpal_inv_vpcb.spice bench-extracted bench-gates-extracted \
+  domino-model
 	$(STEP) sizing-ci python3 bench/sizing.py --list ci
 	$(STEP) gates python3 bench/gates.py --list ci --jobs $$(nproc)
 

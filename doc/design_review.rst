@@ -405,3 +405,26 @@ The plan was changed after the LPAL AND2 was drawn: Metal2 strips on the block's
      - A strip of a pin's net is part of that pin's PORT, and only inner nets' strips go under OBS. A cell with strips becomes a library cell once the dense block holds at least ten instances of it in both row orientations and passes ``routed``, whose LVS of the merged GDS sees a short.
      - A Catch2 case that writes a LEF with a pin net's strip and an inner net's strip and finds each in its place, signoff's ``lef`` check on every drawn cell, and ``routed`` on the dense block.
      - built. The XOR2's strips of B, VPC, Y and Y_N lie in those pins' PORTs. The dense block holds 12 AND2 and 12 XOR2, six of each phase, each phase in both row orientations, at 80 % in 15 rows, and passes ``routed`` (2,284 devices match in its LVS, no DRC violation), in CI
+
+
+Models against the cells
+------------------------
+
+This finding comes from a simulation of the committed Verilog models in Icarus Verilog beside the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 22 20 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 37
+     - With A falling while CLK is high, the extracted domino buffer holds Y, but the model Y = CLK & A drops it.
+     - high
+     - The model holds Y until CLK falls.
+     - ``make domino-model`` and a planted fault
+     - built

@@ -76,6 +76,8 @@ Verilog
 
 Each cell's functional model is a source file in ``cells/``, and a power-clocked cell's model is written once with its clock port named PC, as its schematic is. ``char/specify.py`` writes each cell's model into ``build/verilog/`` with the clock port renamed for its phase and a ``specify`` block whose path delays come from the typical Liberty, at the second transition and second load of each table (the last where a table is smaller). A cell that the Liberty does not hold yet, which is now each LPAL cell, is written without delays, and its first line says so.
 
+The domino buffer's Y holds once X has fallen, so its model stores Y, and A falling while CLK is high leaves Y high. ``signoff``'s ``logic`` check never lets A fall while CLK is high (see below), so ``bench/domino_model.py`` (``make domino-model``, a step of ``make bench``) compares this case. It runs the adiabatic case of the domino bench on the extracted cell at the bench's six corners, reads the input edges at half swing and Y at 10 samples from 50 ns to 390 ns, and drives the committed model ``verilog/drape_domino_buf.v`` in Icarus Verilog with the same edges and its ``specify`` delays. A sample of the cell reads 1 at or above 90 % of VDD and 0 at or below 10 %, and any other level or any sample where the model differs fails the bench. The planted fault ``stateless_domino_model.patch`` (Sign-off page) puts the stateless model Y = CLK & A in a copy, and the bench must fail there.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -85,7 +87,7 @@ Each cell's functional model is a source file in ``cells/``, and a power-clocked
    * - ``drape_inv_1``, ``drape_buf_1``
      - Y = !A, Y = A
    * - ``drape_domino_buf``
-     - Y = CLK & A
+     - Y = 0 while CLK = 0, Y set while CLK = 1 and A = 1, and Y held high until CLK falls, even when A falls first
    * - ``drape_pal_inv``
      - Y = PC & A_N, Y_N = PC & A
    * - ``drape_lpal_inv``, ``drape_lpal_and2``, ``drape_lpal_xor2``
@@ -100,7 +102,7 @@ Sign-off
 
 The configuration tells ``signoff`` how to drive the cells that are not static logic:
 
-* the domino buffer has ``precharge = "!CLK"``, so A only rises while CLK is high,
+* the domino buffer has ``precharge = "!CLK"``, so A only rises while CLK is high and never falls before CLK does, which leaves the held Y to ``bench/domino_model.py``,
 * each power-clocked cell has ``precharge`` on its clock, ``legal`` with every dual-rail pair complementary (MODE and MODE_N too), and ``levels`` of at most 0.45 V for a low output and at least VDD - 0.1 V for a high one. The stated swing covers the worst levels of the chain and gate benches on the Cells page (a low of 0.38 V at ff 125 °C with 1 fF and a high of 1.069 V at ss 1.08 V),
 * the tie cells have the stated bench ``ties`` with its rows ``tie_high`` and ``tie_low``, because they have no logic.
 
@@ -168,3 +170,5 @@ Tests
 -----
 
 ``tests/unit/test_char.py`` checks crossings in both directions and before a start time, the delay and transition of an edge against a hand calculation, charge over windows on and off the time grid, the slowest side state from unequal states in both orders, a table one entry larger or smaller than its index, the point count and the budget at 5,000 and 5,001 points, and missing, garbled, short, NaN and time-reversed waveform files. It compares the Liberty's capacitance of ``drape_inv_1`` A (3.17 fF) with a hand calculation from the gate oxide of both devices and the extracted wiring of net A (4.38 fF, the part to Y counted twice), within 40 %, and the PAL inverter's clock arc and one data arc with a second ngspice run that measures them with ``.meas``, within 5 %.
+
+``tests/unit/test_domino_model.py`` runs the domino model bench's deck on the behavioural domino cell of ``tests/cases/domino/`` and compares its edges (A at 122.5 ns and 147.5 ns, where the 20 MHz bump crosses half swing) and its levels with a hand calculation. It checks the levels at 90 % and 10 % and just inside them, differences in both senses, and missing, garbled, NaN and out-of-order figures, and it runs the committed model and a copy with the planted fault applied in Icarus Verilog.

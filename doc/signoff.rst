@@ -67,7 +67,7 @@ When a problem lies in ``signoff`` itself, or it cannot serve a cell, the row's 
 Planted faults
 --------------
 
-Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. It is listed as a ``[[fault]]`` entry in the configuration. The ``faults`` check applies each patch to a copy of the project, runs the entry's build, which redraws only the cell that the patch touches (``make faultcell CELL=NAME``), and requires the named check to fail where it passes without the patch.
+Each fault is a patch under ``tests/faults/`` whose first lines say that it is a deliberate test bug. It is listed as a ``[[fault]]`` entry in the configuration. The ``faults`` check applies each patch to a copy of the project, runs the entry's build, which redraws only the cell that the patch touches (``make faultcell CELL=NAME``), and requires the named check to fail where it passes without the patch. An entry that names a command of the project's own instead requires that command to pass on a clean copy and to fail on the patched one with the stated message.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,10 @@ Each fault is a patch under ``tests/faults/`` whose first lines say that it is a
    * - ``mode_gate_contact.patch``
      - drape leaves out every contact of net MODE_N, the gate of the NMOS mode switch XHN, and ``drape_lpal_inv_vpc`` is redrawn
      - ``lvs``
+     - built
+   * - ``stateless_domino_model.patch``
+     - the domino buffer's model, in ``cells/`` and in the committed ``verilog/``, becomes Y = CLK & A, which lets Y fall with A while CLK is high
+     - ``python3 bench/domino_model.py``, which must print "Y differs from the model"
      - built
 
 The lowered rule must be one that the PDK's deck checks in the sign-off run and that binds in a central cell, so that ``drc`` catches the fault for the right reason. ``Cnt_c`` qualifies, because every diffusion column at the end of an Activ run keeps exactly ``Cnt_c`` between its contacts and the Activ edge, and the deck's main table runs ``Cnt.c``. ``Cnt_f``, which sets the column pitch, would bind as well, but only the deck's maximal table checks it. A design is never weakened to let a fault be caught.

@@ -1,6 +1,7 @@
 # Domino buffer model bench
 
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -16,6 +17,7 @@ HELD = {50: 0.0, 130: 100.0, 150: 99.99, 170: 100.0, 190: 100.0, 205: 0.0, 250: 
         390: 0.0}
 GOOD = EDGES + "".join(f"sample_{time} = {value}\n" for time, value in HELD.items())
 CASE_CELL = os.path.join(ROOT, "tests", "cases", "domino", "drape_domino_buf.spice")
+PATCH = os.path.join(ROOT, "tests", "faults", "stateless_domino_model.patch")
 
 
 class CellFigures(unittest.TestCase):
@@ -86,6 +88,28 @@ class Simulation(unittest.TestCase):
         # The cell catches A and holds Y at VDD until CLK falls, then Y decays with 0.4 ns for 4.95 ns
         for time, value in HELD.items():
             self.assertAlmostEqual(samples[time], value, delta=0.05, msg=f"{time} ns")
+
+    def test_model_in_icarus(self):
+        print("model run: the shipped model holds Y from A until CLK falls, with the cell's edges")
+        edges, _ = domino_model.cell_figures(GOOD, 0)
+        with tempfile.TemporaryDirectory() as folder:
+            model = domino_model.run_model(domino_model.MODEL, edges, folder)
+        self.assertEqual(domino_model.differences(HELD, model), [])
+
+    def test_stateless_model_in_icarus(self):
+        print("model run: the stateless model of the planted fault differs at 150, 170 and 190 ns")
+        edges, _ = domino_model.cell_figures(GOOD, 0)
+        with tempfile.TemporaryDirectory() as folder:
+            os.makedirs(os.path.join(folder, "verilog"))
+            copy = os.path.join(folder, "verilog", "drape_domino_buf.v")
+            shutil.copy(domino_model.MODEL, copy)
+            os.makedirs(os.path.join(folder, "cells"))
+            shutil.copy(os.path.join(ROOT, "cells", "drape_domino_buf.v"), os.path.join(folder, "cells"))
+            with open(PATCH) as handle:
+                done = subprocess.run(["patch", "-p1", "-s", "-d", folder], stdin=handle, capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+            model = domino_model.run_model(copy, edges, os.path.join(folder, "run"))
+        self.assertEqual([time for time, _, _ in domino_model.differences(HELD, model)], [150, 170, 190])
 
     def test_model_that_does_not_compile(self):
         print("model run: a model that iverilog refuses fails")

@@ -15,6 +15,7 @@ You need the following on the machine. None of them is part of this project.
 | `signoff` | on `PATH` |
 | OpenROAD | on `PATH`, used by the block flow |
 | KLayout, Magic, netgen, ngspice | on `PATH`, used by `signoff` (KLayout by the block flow too) |
+| Icarus Verilog (`iverilog`, `vvp`) | on `PATH`, used by the domino model bench |
 
 Set `PDK=ihp-sg13g2` in every shell that runs a tool of the flow, because the machine's default `PDK` names another kit.
 
@@ -36,7 +37,7 @@ make check
 
 CI runs `.ci/run` on a clean clone with an empty `HOME`. The script installs the Debian packages, runs `make` and `make check`, prints the time of each stage and then the pending list. Every step of `make check` prints its wall time as `step NAME: N s` (`tools/step.sh`), and `make budget` checks that the library's drawing units, read from the drape reports of the build, stay under 250. drape is compiled through `ccache` with each tree's root as its base, so that the copies that `signoff run` makes for its faults compile only what their patches change. The times of a run on two cores are on the Sign-off page.
 
-The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 and XOR2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). A schematic case that an extracted bench runs at the same corner, load and phase is left to that bench, and the independent ngspice runs of each step share every core, one thread each. The standby hold bench runs on the extracted LPAL inverter as signoff's `hold` bench, and `make hold` runs it on the schematics. signoff also runs the domino buffer's bench (`bench/domino.sp`) and the tie cells' bench (`bench/ties.sp`) on the extracted cells, and `make domino` compares the domino buffer's keepers on the schematic. `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
+The circuit benches need Python 3 with NumPy (Debian's `python3-numpy`, which `make` installs). `make bench` runs a reduced list of the chain bench on the schematics, the two-input gate bench, and the PAL and LPAL chains on the netlists that `signoff extract` writes, the LPAL chain at ff 125 °C with 1 fF and 5 fF and at tt. The gate bench also runs on the extracted AND2 and XOR2 in both phases between extracted LPAL inverters, at tt 25 °C, ss -40 °C and 125 °C and ff 125 °C with 1 fF, 5 fF and 0.1 pF (`make bench-gates-extracted`). A schematic case that an extracted bench runs at the same corner, load and phase is left to that bench, and the independent ngspice runs of each step share every core, one thread each. The standby hold bench runs on the extracted LPAL inverter as signoff's `hold` bench, and `make hold` runs it on the schematics. signoff also runs the domino buffer's bench (`bench/domino.sp`) and the tie cells' bench (`bench/ties.sp`) on the extracted cells, and `make domino` compares the domino buffer's keepers on the schematic. `make domino-model`, a step of `make bench`, compares the domino buffer's committed Verilog model in Icarus with the extracted cell where A falls while CLK is high (`doc/models.rst`). `make sizing` runs the whole sizing study, 847 ngspice runs, and rewrites `doc/sizing_table.rst`.
 
 `make` also characterises the cells of `char/cells.toml` at the three locked corners with ngspice on the netlists that `signoff extract` writes (`make lib`, about 520 simulation points against a budget of 5,000), and writes each cell's Verilog model with `specify` delays from the typical Liberty (`make verilog`). `doc/models.rst` describes both views.
 
