@@ -8,7 +8,7 @@ Every cell is drawn by drape on the ``DrapeSite`` template, 5.04 um tall with VS
 Power-clocked cells
 -------------------
 
-The power-clocked cells evaluate on a sinusoidal power clock and return its charge when the clock falls. Each is drawn in two phases that differ only in the clock pin. The ``_vpc`` variant has port VPC with its pin on Metal1 track 5 (y = 2.10 um), and the ``_vpcb`` variant has port VPCB with its pin on track 7 (y = 2.94 um). Both come from one schematic in ``cells/`` whose clock port is named PC, and the build renames that port into ``build/cells/``. The clocks enter only on these pins and never share a rail.
+The power-clocked cells evaluate on a sinusoidal power clock and return its charge when the clock falls. VPC and VPCB are 20 MHz sinusoids from 0 to VDD, 180 degrees apart, the clocks for which the cells were sized and at which every bench of the power-clocked cells runs. At a lower power-clock frequency, such as 10 MHz, gates flip in mid-recovery and give wrong data at ff 1.32 V 125 °C with 1 fF to 5 fF per output, a case that the project's benches do not run. Each is drawn in two phases that differ only in the clock pin. The ``_vpc`` variant has port VPC with its pin on Metal1 track 5 (y = 2.10 um), and the ``_vpcb`` variant has port VPCB with its pin on track 7 (y = 2.94 um). Both come from one schematic in ``cells/`` whose clock port is named PC, and the build renames that port into ``build/cells/``. The clocks enter only on these pins and never share a rail.
 
 Inputs and outputs are dual-rail. While the clock is low both output rails are low, and as the clock rises the rail selected by the inputs follows it.
 
@@ -33,7 +33,7 @@ The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-t
 
 Every device has L = 0.13 um. The four-device stack is what keeps a gate's outputs through its recovery. With two clocks 180 degrees apart, a gate's next input rises while its own clock falls, and the following gate reads the outputs at that same time. A single discharge device, gated by the new input, pulled the high rail down in mid-recovery, the PMOS pair then flipped, and the following gate read the wrong value (the light-load failure at the fast corner). The stack conducts little until its gate is near full swing, because the body effect raises the threshold of its upper devices, so it clears the old rail only around the clock's trough, after the following gate has latched. A stack of three held at 5 fF and 0.1 pF but flipped at ff 125 °C with 1 to 3 fF of wire, which the review of the circuit change found (finding 14 on the Design review page), so the cells have four. How the circuit was chosen is described under `Circuit study`_.
 
-The LPAL inverter is the same core behind a mode switch between PC and the core's clock node PCI. The switch is a transmission gate, a 1.0 um sg13_lv_pmos on MODE and a 1.0 um sg13_lv_nmos on MODE_N, so the cell has the port MODE_N beside the paper's MODE. The cell runs while MODE = 0 (MODE_N = 1) and holds its outputs while MODE = 1. The paper's single PMOS switch passes the clock only above its threshold, so after a standby the core's clock node stays near that threshold at the trough, the held rail is not cleared, and the first evaluation goes wrong.
+The LPAL inverter is the same core behind a mode switch between PC and the core's clock node PCI. The switch is a transmission gate, a 1.0 um sg13_lv_pmos on MODE and a 1.0 um sg13_lv_nmos on MODE_N, so the cell has the port MODE_N beside the paper's MODE. The cell runs while MODE = 0 (MODE_N = 1) and holds its outputs while MODE = 1. The hold is verified for the hold bench's standby of 125 ns (see `Standby hold`_). A held rail floats and droops by leakage, and a standby of a microsecond loses the held bit at ff 1.32 V 125 °C with light loads (1 fF per output), a case that the project's benches do not run. The paper's single PMOS switch passes the clock only above its threshold, so after a standby the core's clock node stays near that threshold at the trough, the held rail is not cleared, and the first evaluation goes wrong.
 
 Each rail of the LPAL inverter also has a standby clamp, two series 0.3 um sg13_lv_nmos to VSS, the upper gated by the other rail and the lower by MODE (XKY1, XKY2 and XKN1, XKN2). While the cell runs the clamp is off. When MODE rises, the held high rail turns on the clamp of the held low rail, which clears it within 0.5 ns. Without it a gate can enter standby with 0.3 to 0.4 V left on its low rail, as described under `Standby at light load`_. The clamp takes the cell from 12 to 17 sites.
 
@@ -540,7 +540,7 @@ PC stands for VPC or VPCB, after the phase of the variant.
      - A A_N Y Y_N PC VDD VSS
      - drawn
    * - ``drape_lpal_inv_vpc``, ``drape_lpal_inv_vpcb``
-     - LPAL inverter, as PAL while MODE = 0, holds its outputs while MODE = 1
+     - LPAL inverter, as PAL while MODE = 0, holds its outputs while MODE = 1 for the hold bench's 125 ns standby, and loses them within a microsecond at ff 125 °C with light loads
      - A A_N MODE MODE_N Y Y_N PC VDD VSS
      - drawn
    * - ``drape_lpal_and2_vpc``, ``drape_lpal_and2_vpcb``

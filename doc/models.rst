@@ -76,6 +76,8 @@ Verilog
 
 Each cell's functional model is a source file in ``cells/``, and a power-clocked cell's model is written once with its clock port named PC, as its schematic is. ``char/specify.py`` writes each cell's model into ``build/verilog/`` with the clock port renamed for its phase and a ``specify`` block whose path delays come from the typical Liberty, at the second transition and second load of each table (the last where a table is smaller). A cell that the Liberty does not hold yet, which is now each LPAL cell, is written without delays, and its first line says so.
 
+A chain of the power-clocked models gives every output low. Each model reads its inputs while its own clock is high, when the phase before it has already returned to zero, so a power-clocked block such as ``allcells`` cannot yet be simulated with these views. Models that sample their inputs at the power clock's rise are the pending row ``review:pal_model_chain``.
+
 The domino buffer's Y holds once X has fallen, so its model stores Y, and A falling while CLK is high leaves Y high. ``signoff``'s ``logic`` check never lets A fall while CLK is high (see below), so ``bench/domino_model.py`` (``make domino-model``, a step of ``make bench``) compares this case. It runs the adiabatic case of the domino bench on the extracted cell at the bench's six corners, reads the input edges at half swing and Y at 10 samples from 50 ns to 390 ns, and drives the committed model ``verilog/drape_domino_buf.v`` in Icarus Verilog with the same edges and its ``specify`` delays. A sample of the cell reads 1 at or above 90 % of VDD and 0 at or below 10 %, and any other level or any sample where the model differs fails the bench. The planted fault ``stateless_domino_model.patch`` (Sign-off page) puts the stateless model Y = CLK & A in a copy, and the bench must fail there.
 
 .. list-table::
@@ -91,7 +93,7 @@ The domino buffer's Y holds once X has fallen, so its model stores Y, and A fall
    * - ``drape_pal_inv``
      - Y = PC & A_N, Y_N = PC & A
    * - ``drape_lpal_inv``, ``drape_lpal_and2``, ``drape_lpal_xor2``
-     - the PAL function (Y = PC & A_N, Y = PC & A & B, Y = PC & (A ^ B)) while MODE = 0, the outputs held while MODE = 1
+     - the PAL function (Y = PC & A_N, Y = PC & A & B, Y = PC & (A ^ B)) while MODE = 0, the outputs held while MODE = 1 for any time, where the cells hold them for the hold bench's 125 ns standby and lose them within a microsecond at ff 125 °C with light loads (Cells page)
    * - ``drape_tiehi``, ``drape_tielo``
      - a constant 1 or 0
    * - ``drape_tap``, ``drape_fill_1``, ``drape_fill_2``
