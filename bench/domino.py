@@ -112,12 +112,9 @@ def schematic_with(keeper, folder, source=SCHEMATIC):
     return path
 
 
-# Run the deck once with the given cell and noise height
-def run(deck, corner, temp, folder, cell, vnoise):
+# Run a deck in its own folder on one ngspice thread, keeping its log
+def simulate(text, folder):
     os.makedirs(folder, exist_ok=True)
-    with open(deck) as handle:
-        text = deck_for(handle.read(), corner, temp, [cell])
-    text = re.sub(r"^\.param vnoise=\S+", f".param vnoise={vnoise:.4f}", text, flags=re.MULTILINE)
     path = os.path.join(folder, "domino.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -125,7 +122,15 @@ def run(deck, corner, temp, folder, cell, vnoise):
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     with open(os.path.join(folder, "domino.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
-    return figures(done.stdout, done.returncode)
+    return done.stdout, done.returncode
+
+
+# Run the deck once with the given cell and noise height
+def run(deck, corner, temp, folder, cell, vnoise):
+    with open(deck) as handle:
+        text = deck_for(handle.read(), corner, temp, [cell])
+    text = re.sub(r"^\.param vnoise=\S+", f".param vnoise={vnoise:.4f}", text, flags=re.MULTILINE)
+    return figures(*simulate(text, folder))
 
 
 # Rename the nodes of device lines, keeping each device's name, model and sizes

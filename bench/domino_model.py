@@ -10,6 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from domino import simulate  # noqa: E402
 from hold import CASES, HoldError, deck_for  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -148,20 +149,12 @@ def run_model(model, edges, folder):
 
 # Run the domino deck on the cell at one case
 def run_cell(deck, netlist, corner, temp, folder):
-    os.makedirs(folder, exist_ok=True)
     with open(deck) as handle:
         try:
             text = cell_deck(deck_for(handle.read(), corner, temp, [netlist]))
         except HoldError as error:
             raise ModelError(str(error)) from error
-    path = os.path.join(folder, "domino.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    with open(os.path.join(folder, "domino.log"), "w") as handle:
-        handle.write(done.stdout + done.stderr)
-    return cell_figures(done.stdout, done.returncode)
+    return cell_figures(*simulate(text, folder))
 
 
 # List each sample where the model's Y is not the cell's, as (time, cell percent, model value)

@@ -33,7 +33,7 @@ The PAL inverter follows the paper "Energy-saving Design Based on Latched Pass-t
 
 Every device has L = 0.13 um. The four-device stack is what keeps a gate's outputs through its recovery. With two clocks 180 degrees apart, a gate's next input rises while its own clock falls, and the following gate reads the outputs at that same time. A single discharge device, gated by the new input, pulled the high rail down in mid-recovery, the PMOS pair then flipped, and the following gate read the wrong value (the light-load failure at the fast corner). The stack conducts little until its gate is near full swing, because the body effect raises the threshold of its upper devices, so it clears the old rail only around the clock's trough, after the following gate has latched. A stack of three held at 5 fF and 0.1 pF but flipped at ff 125 °C with 1 to 3 fF of wire, which the review of the circuit change found (finding 14 on the Design review page), so the cells have four. How the circuit was chosen is described under `Circuit study`_.
 
-The LPAL inverter is the same core behind a mode switch between PC and the core's clock node PCI. The switch is a transmission gate, a 1.0 um sg13_lv_pmos on MODE and a 1.0 um sg13_lv_nmos on MODE_N, so the cell has the port MODE_N beside the paper's MODE. The cell runs while MODE = 0 (MODE_N = 1) and holds its outputs while MODE = 1. The hold is verified for the hold bench's standby of 125 ns (see `Standby hold`_). A held rail floats and droops by leakage, and a standby of a microsecond loses the held bit at ff 1.32 V 125 °C with light loads (1 fF per output), a case that the project's benches do not run. The paper's single PMOS switch passes the clock only above its threshold, so after a standby the core's clock node stays near that threshold at the trough, the held rail is not cleared, and the first evaluation goes wrong.
+The LPAL inverter is the same core behind a mode switch between PC and the core's clock node PCI. The switch is a transmission gate, a 1.0 um sg13_lv_pmos on MODE and a 1.0 um sg13_lv_nmos on MODE_N, so the cell has the port MODE_N beside the paper's MODE. The cell runs while MODE = 0 (MODE_N = 1) and holds its outputs while MODE = 1. The hold bench checks the hold after a standby of 125 ns, at tt, ss and ff at -40 °C and 125 °C with 5 fF per output (see `Standby hold`_). A held rail floats and droops by leakage, and a standby of a microsecond loses the held bit at ff 1.32 V 125 °C with light loads (1 fF per output), a case that the project's benches do not run. The paper's single PMOS switch passes the clock only above its threshold, so after a standby the core's clock node stays near that threshold at the trough, the held rail is not cleared, and the first evaluation goes wrong.
 
 Each rail of the LPAL inverter also has a standby clamp, two series 0.3 um sg13_lv_nmos to VSS, the upper gated by the other rail and the lower by MODE (XKY1, XKY2 and XKN1, XKN2). While the cell runs the clamp is off. When MODE rises, the held high rail turns on the clamp of the held low rail, which clears it within 0.5 ns. Without it a gate can enter standby with 0.3 to 0.4 V left on its low rail, as described under `Standby at light load`_. The clamp takes the cell from 12 to 17 sites.
 
